@@ -1,0 +1,53 @@
+SHELL := bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OSDI := build/model/vco_phase.osdi
+HEADERS := build/dev/tt.header
+
+.PHONY: all loop vco model headers unit test swap decks plots clean
+
+all: loop
+
+loop: model
+	signoff sim signoff/mekringphase.toml loop --corner tt
+
+vco:
+	signoff sim signoff/mekringphase.toml vco --corner tt
+
+model: $(OSDI)
+
+$(OSDI): model/vco_phase.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+headers: $(HEADERS)
+
+$(HEADERS): tools/headers.tcl benches/lib/spice.tcl
+	tclsh tools/headers.tcl build/dev
+	tclsh tools/spiceinit.tcl build/dev
+
+unit:
+	@for test in tests/test_*.tcl; do echo "== $$test"; tclsh $$test || exit 1; done
+	@for test in tests/test_*.sh; do echo "== $$test"; bash $$test || exit 1; done
+
+test: model unit
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+swap: model headers
+	tclsh model/swap.tcl tt
+
+DECKS := $(filter-out benches/bias_startup.sp,$(wildcard benches/*.sp))
+CORNER ?= tt
+
+decks: headers
+	@for deck in $(DECKS); do tclsh tools/deck.tcl $$deck $(CORNER) || exit 1; done
+
+RUNS := build/signoff/mekringphase/spec
+
+plots:
+	python3 tools/plot.py lock doc/plots/lock_transient.png "typical corner, transistors" $(RUNS)/loop/tt/closed.phase.csv
+	python3 tools/plot.py bands doc/plots/vco_bands.png "transistors" \
+	    tt=$(RUNS)/vco/tt/vco_bands.txt slow=$(RUNS)/vco/slow/vco_bands.txt fast=$(RUNS)/vco/fast/vco_bands.txt
+
+clean:
+	rm -rf build

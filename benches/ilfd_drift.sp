@@ -1,0 +1,162 @@
+* ilfd free-running frequency at trim code 8 against vddr and temperature, typical process
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.temp 27
+.param vdd=1.2
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../ip/ilfd.spice
+
+* supplies, enable and trim code
+vddr vddr 0 1.1
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+
+* injection gate bias as made by the bias cell
+ibias 0 vinj 40u
+xbias vinj vinj 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* oscillator stand-in: differential sine at 2.5 V less half the swing, 300 ohm each side
+vsp srcp 0 sin(2.3 0.2 1.2g)
+vsn srcn 0 sin(2.3 0.2 1.2g 0 0 180)
+rsp srcp injp 300
+rsn srcn injn 300
+
+xdut vddr vdd 0 injp injn vinj t0 t1 t2 t3 t4 en ph0 ph1 ph2 ph3 ph4 ph5 fbp fbn ilfd
+
+* lane loads and the cml_div2 input
+xl0 o0 ph0 vdd 0 sg13g2_buf_4
+xl1 o1 ph1 vdd 0 sg13g2_buf_4
+xl2 o2 ph2 vdd 0 sg13g2_buf_4
+xl3 o3 ph3 vdd 0 sg13g2_buf_4
+xl4 o4 ph4 vdd 0 sg13g2_buf_4
+xl5 o5 ph5 vdd 0 sg13g2_buf_4
+cl0 ph0 0 50f
+cl1 ph1 0 50f
+cl2 ph2 0 50f
+cl3 ph3 0 50f
+cl4 ph4 0 50f
+cl5 ph5 0 50f
+clp fbp 0 30f
+cln fbn 0 30f
+
+.option method=trap
+.option rshunt=1e12
+.tran 16p 160n
+
+* injection held at its dc bias
+.control
+alter vt3 dc = 1.2
+alter vsp sin = [ 2.3 0 1.2g ]
+alter vsn sin = [ 2.3 0 1.2g 0 0 180 ]
+option temp=-40
+alter vddr dc = 1
+run
+meas tran ta when v(ph2)=0.6 rise=1 td=60n
+meas tran tb when v(ph2)=0.6 rise=31 td=60n
+let free = 30/(tb-ta)
+echo DRIFT -40 1 $&free
+destroy all
+option temp=-40
+alter vddr dc = 1.03
+run
+meas tran ta when v(ph2)=0.6 rise=1 td=60n
+meas tran tb when v(ph2)=0.6 rise=31 td=60n
+let free = 30/(tb-ta)
+echo DRIFT -40 1.03 $&free
+destroy all
+option temp=-40
+alter vddr dc = 1.06
+run
+meas tran ta when v(ph2)=0.6 rise=1 td=60n
+meas tran tb when v(ph2)=0.6 rise=31 td=60n
+let free = 30/(tb-ta)
+echo DRIFT -40 1.06 $&free
+destroy all
+option temp=-40
+alter vddr dc = 1.1
+run
+meas tran ta when v(ph2)=0.6 rise=1 td=60n
+meas tran tb when v(ph2)=0.6 rise=31 td=60n
+let free = 30/(tb-ta)
+echo DRIFT -40 1.1 $&free
+destroy all
+option temp=27
+alter vddr dc = 1
+run
+meas tran ta when v(ph2)=0.6 rise=1 td=60n
+meas tran tb when v(ph2)=0.6 rise=31 td=60n
+let free = 30/(tb-ta)
+echo DRIFT 27 1 $&free
+destroy all
+option temp=27
+alter vddr dc = 1.05
+run
+meas tran ta when v(ph2)=0.6 rise=1 td=60n
+meas tran tb when v(ph2)=0.6 rise=31 td=60n
+let free = 30/(tb-ta)
+echo DRIFT 27 1.05 $&free
+destroy all
+option temp=27
+alter vddr dc = 1.1
+run
+meas tran ta when v(ph2)=0.6 rise=1 td=60n
+meas tran tb when v(ph2)=0.6 rise=31 td=60n
+let free = 30/(tb-ta)
+echo DRIFT 27 1.1 $&free
+destroy all
+option temp=27
+alter vddr dc = 1.15
+run
+meas tran ta when v(ph2)=0.6 rise=1 td=60n
+meas tran tb when v(ph2)=0.6 rise=31 td=60n
+let free = 30/(tb-ta)
+echo DRIFT 27 1.15 $&free
+destroy all
+option temp=27
+alter vddr dc = 1.2
+run
+meas tran ta when v(ph2)=0.6 rise=1 td=60n
+meas tran tb when v(ph2)=0.6 rise=31 td=60n
+let free = 30/(tb-ta)
+echo DRIFT 27 1.2 $&free
+destroy all
+option temp=125
+alter vddr dc = 1.1
+run
+meas tran ta when v(ph2)=0.6 rise=1 td=60n
+meas tran tb when v(ph2)=0.6 rise=31 td=60n
+let free = 30/(tb-ta)
+echo DRIFT 125 1.1 $&free
+destroy all
+option temp=125
+alter vddr dc = 1.15
+run
+meas tran ta when v(ph2)=0.6 rise=1 td=60n
+meas tran tb when v(ph2)=0.6 rise=31 td=60n
+let free = 30/(tb-ta)
+echo DRIFT 125 1.15 $&free
+destroy all
+option temp=125
+alter vddr dc = 1.2
+run
+meas tran ta when v(ph2)=0.6 rise=1 td=60n
+meas tran tb when v(ph2)=0.6 rise=31 td=60n
+let free = 30/(tb-ta)
+echo DRIFT 125 1.2 $&free
+destroy all
+option temp=125
+alter vddr dc = 1.25
+run
+meas tran ta when v(ph2)=0.6 rise=1 td=60n
+meas tran tb when v(ph2)=0.6 rise=31 td=60n
+let free = 30/(tb-ta)
+echo DRIFT 125 1.25 $&free
+destroy all
+.endc
+.end

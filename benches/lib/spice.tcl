@@ -1,0 +1,91 @@
+# running ngspice from a command bench
+package require Tcl 8.6
+namespace eval spice {
+    variable folder ""
+}
+
+# start-up file beside the decks: one thread, the kit's compiled models, any extra models
+proc spice::init {folder_name {extra_osdi {}}} {
+    variable folder
+    set folder $folder_name
+    file mkdir $folder
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "spice: PDK_ROOT is not set"
+    }
+    set osdi_folder [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set lines {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"}
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        set path [file join $osdi_folder $model.osdi]
+        if {![file exists $path]} {
+            error "spice: missing kit model $path"
+        }
+        lappend lines "osdi $path"
+    }
+    foreach path $extra_osdi {
+        if {![file exists $path]} {
+            error "spice: missing compiled model $path"
+        }
+        lappend lines "osdi [file normalize $path]"
+    }
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# run one deck; a failed run, a failed measure or a solver stop is an error
+proc spice::run {name text} {
+    variable folder
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    set start [clock milliseconds]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
+    cd $here
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    if {![file exists $log]} {
+        error "spice: $name left no log"
+    }
+    set channel [open $log]
+    set output [read $channel]
+    close $channel
+    if {$status} {
+        error "spice: $name failed: $message"
+    }
+    foreach pattern {
+        {\merror\M}
+        {timestep too small}
+        {simulation interrupted}
+        {failed!}
+        {no such vector}
+    } {
+        if {[regexp -nocase -line -- "^.*$pattern.*\$" $output hit]} {
+            error "spice: $name: [string trim $hit] (see $log)"
+        }
+    }
+    return $seconds
+}
+
+# a command bench's environment: every name set, files readable
+proc spice::require {names} {
+    foreach name $names {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+        if {[string match *_HEADER $name] || [string match *_NETLIST $name]} {
+            if {![file readable $::env($name)]} {
+                error "$name names no readable file: $::env($name)"
+            }
+        }
+    }
+}
+
+proc spice::path {name} {
+    variable folder
+    return [file join $folder $name]
+}
+
+package provide spice 1.0
