@@ -18,6 +18,8 @@ set f_ref 37.5e6
 set start_offset 2.5e-9
 set run_time 2e-6
 
+pll::bias_nodesets
+
 # preset codes by short measurements
 set band [pll::nearest_code band 1.2e9]
 set trim [pll::nearest_code trim 0.6e9]

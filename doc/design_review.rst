@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - With Kvco / f = 0.11 per volt, 100 uA and 17 kOhm the open loop crosses unity at 1.14 MHz, below the 1.5 MHz minimum.
      - serious
      - Icp 150 uA, R1 20 kOhm, C1 24 pF, C2 0.5 pF including parasitics. Kvco / f at the lock point is held to 0.11 per volt within 15%.
-     - ``kvco_rel`` of every band in the vco bench (printed at every corner). The bandwidth and phase margin rows are pending with the model.
+     - ``kvco_rel`` of every band in the vco bench (printed at every corner), and R1 chosen from those figures. The bandwidth and phase margin rows are pending with the model.
    * - DR2
      - A one-sided band search stops one band short at the slow corner and ratio 2, and vctrl rails 0.8% low.
      - serious
@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - fb runs at up to 170 MHz in the band search.
      - minor
      - The flow constrains the fb counter at 170 MHz, and tspc_div works to 1 GHz.
-     - The tspc_div range deck at every corner. Pending: the flow's slack rows.
+     - Rows ``tspc_div6_1ghz`` to ``tspc_div8_1ghz`` at every corner (tspc_div_range bench). Pending: the flow's slack rows.
    * - DR15
      - The ilfd bench had no real injection source.
      - minor
@@ -111,4 +111,4 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - Bias start-up is never simulated, and the cold start budget gives no time to it.
      - serious
      - A transistor bench that ramps the supplies from zero in either order without preset nodes, at every corner and at slow and cold.
-     - The bias start-up deck (``make bias-startup``). Its figures are not yet in the model's cold start.
+     - Rows ``bias_ok_time`` and ``bias_settle_time`` at every corner (bias_startup bench, both supply orders, every node from 0 V), and one run each at slow and cold and at fast and hot outside CI. The figures are not yet in the model's cold start.

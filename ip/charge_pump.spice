@@ -38,11 +38,12 @@ xdn_snk3 pd iref dn_s3 gnd sg13_hv_nmos w=128u l=4u ng=16 as=2.672e-11 ad=2.432e
 
 * steering pairs
 * The switch sources follow vctrl during a pulse and that charge returns to the idle node,
-* so the pairs are kept as small as the headroom allows.
+* so the pmos pair is kept as small as the headroom allows. The nmos pair is wider so that
+* the channel charge each vctrl-side switch releases at turn-off nearly cancels.
 xst_uon vctrl ug_on pu vddh sg13_hv_pmos w=10u l=0.45u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ smallest that keeps headroom at vctrl 1.8 V, slow
 xst_uoff idle ug_off pu vddh sg13_hv_pmos w=10u l=0.45u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ same as the vctrl side
-xst_don vctrl dg_on pd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ smallest that keeps headroom at vctrl 0.6 V, slow
-xst_doff idle dg_off pd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ same as the vctrl side
+xst_don vctrl dg_on pd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ channel charge near that of the pmos switch
+xst_doff idle dg_off pd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ same as the vctrl side
 
 * vdd detector for the level shifters
 * The latches hold either state with vdd low, so a detector on vddh clears every shifter then.
@@ -57,15 +58,17 @@ xlu_d lu_o lu_ob vddh vddh sg13_hv_pmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.
 xlu_k lu_o vdl gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ clears the shifter while vdd is low
 
 * up switch drivers
-* Two inverters keep the falling edge of the shifter first, so the pmos pair makes before it breaks.
+* Both gates follow lu_ob, whose falling edge is fast at both ends of a pulse. The complement
+* lu_o rises through the weak latch pmos only and stays low for a 0.45 ns pulse in lock.
+* The last stages fall fast and rise slowly, so the pmos pair makes before it breaks.
 xuu_1n ug_1on lu_ob gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ light first stage
 xuu_1p ug_1on lu_ob vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ twice the nmos
-xuu_2n ug_on ug_1on gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ drives the switch gate
-xuu_2p ug_on ug_1on vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ twice the nmos
-xud_1n ug_1off lu_o gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ light first stage
-xud_1p ug_1off lu_o vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ twice the nmos
-xud_2n ug_off ug_1off gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ drives the switch gate
-xud_2p ug_off ug_1off vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ twice the nmos
+xuu_2n ug_on ug_1on gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ fast fall turns the switch on
+xuu_2p ug_on ug_1on vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ slow rise turns it off
+xud_tn ug_1off vddh lu_ob gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ pass gate in place of an inverter
+xud_tp ug_1off gnd lu_ob vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ pass gate in place of an inverter
+xud_2n ug_off ug_1off gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ same skew as the vctrl side
+xud_2p ug_off ug_1off vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ same skew as the vctrl side
 
 * dn level shifter
 xld_a ld_ob dn gnd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ must overcome the pmos with 1.14 V of drive
@@ -75,16 +78,17 @@ xld_d ld_o ld_ob vddh vddh sg13_hv_pmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.
 xld_k ld_o vdl gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ clears the shifter while vdd is low
 
 * dn switch drivers
-* A pass gate stands in for the first inverter of the up path, so the nmos pair gets the
-* rising edge first and the two paths keep the same delay.
+* Both gates follow ld_ob as in the up path. A pass gate stands in for one inverter so that
+* either polarity has two stages, and the last stages rise fast and fall slowly, so the nmos
+* pair makes before it breaks.
 xdu_tn dg_1on vddh ld_ob gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ pass gate in place of an inverter
 xdu_tp dg_1on gnd ld_ob vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ pass gate in place of an inverter
-xdu_2n dg_on dg_1on gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ drives the switch gate
-xdu_2p dg_on dg_1on vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ twice the nmos
-xdd_tn dg_1off vddh ld_o gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ pass gate in place of an inverter
-xdd_tp dg_1off gnd ld_o vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ pass gate in place of an inverter
-xdd_2n dg_off dg_1off gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ drives the switch gate
-xdd_2p dg_off dg_1off vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ twice the nmos
+xdu_2n dg_on dg_1on gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ slow fall turns the switch off
+xdu_2p dg_on dg_1on vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ fast rise turns it on
+xdd_1n dg_1off ld_ob gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ light first stage
+xdd_1p dg_1off ld_ob vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ twice the nmos
+xdd_2n dg_off dg_1off gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ same skew as the vctrl side
+xdd_2p dg_off dg_1off vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ same skew as the vctrl side
 
 * code and preset level shifters
 xc0_in c0_b c0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ static, minimum

@@ -1,12 +1,11 @@
 .subckt loop_filter vctrl gnd
 
-* zero resistor r1, 22 kOhm
-* The measured oscillator gain (0.118 per volt at typical) and the pump's charge for short pulses
-* (0.87 of the current) put the crossover at 1.82 MHz with 20 kOhm. 22 kOhm centres it at 2.0 MHz
-* and keeps 1.61 MHz at slow and 2.42 MHz at fast.
-* rppd is 260 Ohm/sq at typical, so each half is 84.85u/2u (11 kOhm with its heads).
-xr1a vctrl r1_mid gnd rppd w=2u l=84.85u $ first half of r1, 2u wide for matching and noise
-xr1b r1_mid c1_top gnd rppd w=2u l=84.85u $ second half of r1
+* zero resistor r1, 20 kOhm
+* With the measured oscillator gain (0.118 per volt at typical) and the pump's full current the
+* crossover is 2.08 MHz at typical, 1.69 MHz at slow and 2.54 MHz at fast.
+* rppd is 260 Ohm/sq at typical, so each half is 76.9u/2u (10 kOhm with its heads).
+xr1a vctrl r1_mid gnd rppd w=2u l=76.9u $ first half of r1, 2u wide for matching and noise
+xr1b r1_mid c1_top gnd rppd w=2u l=76.9u $ second half of r1
 
 * zero capacitor c1, 24 pF
 * cap_cmim is 1.5 fF/um2 plus 40 aF/um of edge, so each 63.2u square gives 6.0 pF.

@@ -1,31 +1,31 @@
 # tiny self-checking harness: check expects true, fails expects an error
-set passed 0
-set failed 0
+set checks_passed 0
+set checks_failed 0
 
 proc check {name script} {
-    global passed failed
+    global checks_passed checks_failed
     if {[catch {uplevel 1 $script} result] || !$result} {
-        incr failed
+        incr checks_failed
         puts "FAIL $name ($result)"
     } else {
-        incr passed
+        incr checks_passed
         puts "ok   $name"
     }
 }
 
 proc fails {name script} {
-    global passed failed
+    global checks_passed checks_failed
     if {[catch {uplevel 1 $script} result]} {
-        incr passed
+        incr checks_passed
         puts "ok   $name"
     } else {
-        incr failed
+        incr checks_failed
         puts "FAIL $name (no error)"
     }
 }
 
 proc finish {} {
-    global passed failed
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed > 0}]
+    global checks_passed checks_failed
+    puts "$checks_passed passed, $checks_failed failed"
+    exit [expr {$checks_failed > 0}]
 }

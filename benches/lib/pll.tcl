@@ -6,6 +6,17 @@ namespace eval pll {
     variable top_ports {}
     variable top_body ""
     variable f_ref 37.5e6
+    variable nodesets [dict create]
+
+    # the whole deck is numerically fragile: the counter's dynamic nodes have no DC path with the
+    # clock high, and the bias core's HBTs stall Newton or the time step at some codes and corners,
+    # so every node gets a shunt to ground and a run that stalls is tried again with the next set
+    variable solvers {
+        "rshunt=1e8 gmin=1e-10 itl1=500"
+        "rshunt=1e8 gmin=1e-10 itl1=500 reltol=5e-4"
+        "rshunt=1e9 itl1=500"
+        "rshunt=1e9 itl1=500 reltol=5e-4"
+    }
 }
 
 proc pll::setup {header_file netlist_file top_file} {
@@ -38,6 +49,47 @@ proc pll::setup {header_file netlist_file top_file} {
             error "pll: pll_top has no port $needed"
         }
     }
+}
+
+# the bias core's operating point alone, as nodesets that guide the whole deck's one;
+# with the oscillator off its reference pin is held low, which moves the core
+proc pll::bias_nodesets {} {
+    variable header
+    variable netlist
+    variable nodesets
+    set nodesets [dict create]
+    foreach {mode load} {1 "xvco_diode ivco ivco 0 0 npn13G2 Nx=1" 0 "rvco_off ivco 0 1k"} {
+        set lines [list "bias operating point" ".include $header" ".include $netlist"]
+        lappend lines "vsupply vdd 0 {vdd}" "vsupplyh vddh 0 {vddh}"
+        lappend lines "xbias vddh vdd 0 vdd ivco icml icp vinj vpre vddr ok bias" $load
+        lappend lines "xcml_diode icml icml 0 0 sg13_hv_nmos w=20u l=1u"
+        lappend lines "xpump_diode icp icp 0 0 sg13_hv_nmos w=4u l=1u" "iring vddr 0 0.66m"
+        lappend lines ".options rshunt=1e8 gmin=1e-10" ".control" "op" "print all > bias_op$mode.txt" ".endc" ".end"
+        spice::run bias_op$mode [join $lines \n]
+        dict set nodesets $mode [pll::read_nodesets [spice::path bias_op$mode.txt]]
+    }
+}
+
+proc pll::read_nodesets {file} {
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set result {}
+    set outputs 0
+    foreach {-> node value} [regexp -all -inline -line {^([A-Za-z0-9_.]+)\s*=\s*(\S+)$} $text] {
+        if {![string is double -strict $value]} {
+            error "pll: bias operating point gives '$value' for $node"
+        }
+        if {$node in {ivco icml icp vinj vpre vddr}} {
+            incr outputs
+        } elseif {[string match xbias.* $node]} {
+            lappend result "v($node)=$value"
+        }
+    }
+    if {$outputs != 6} {
+        error "pll: the bias operating point gives $outputs of its six outputs"
+    }
+    return $result
 }
 
 proc pll::bits {prefix value width} {
@@ -85,9 +137,12 @@ proc pll::deck {title band trim controls ref_start} {
     lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
     lappend lines "* pll_top, placed flat" $top_body
     lappend lines ".probe i(xilfd,1)"
-    # the counter's dynamic nodes have no DC path with the clock high, and the bias core stalls the
-    # operating point at -40 C, so every node gets 100 MOhm to ground
-    lappend lines ".options method=trap rshunt=1e8"
+    variable nodesets
+    set mode [expr {[dict get $controls vco_en] eq "0" ? 0 : 1}]
+    if {[dict exists $nodesets $mode] && [llength [dict get $nodesets $mode]] > 0} {
+        lappend lines ".nodeset [join [dict get $nodesets $mode] { }]"
+    }
+    lappend lines ".options method=trap" "SOLVER"
     return [join $lines \n]
 }
 
@@ -113,12 +168,27 @@ proc pll::frequency {kind code} {
     set name ${kind}_$code
     set text [pll::deck "$kind code $code" $band $trim $controls ""]
     append text "\n.control\ntran 5p $length 0 10p\nwrdata $name.txt $probe\nrusage all\n.endc\n.end\n"
-    spice::run $name $text
+    pll::simulate $name $text
     lassign [measure::read_wave [spice::path $name.txt]] time values
     if {$level != 0.0} {
         set values [lmap value $values {expr {$value - $level}}]
     }
     return [measure::frequency $time $values 6e-9]
+}
+
+# run a deck, trying the solver sets in turn while the operating point fails
+proc pll::simulate {name text} {
+    variable solvers
+    foreach solver $solvers {
+        set deck [string map [list "\nSOLVER\n" "\n.options $solver\n"] $text]
+        if {![catch {spice::run $name $deck} result]} {
+            return $result
+        }
+        if {![regexp -nocase {transient op failed|operating point could not|timestep too small} $result]} {
+            error $result
+        }
+    }
+    error "pll: $name stalls with every solver set: $result"
 }
 
 proc pll::parameter {name} {
@@ -170,7 +240,7 @@ proc pll::slice {band trim} {
     set controls [dict create en {{vdd}} vco_en {{vdd}} pfd_en 0 pre {{vdd}} sel 0]
     set text [pll::deck "slice of the loop" $band $trim $controls ""]
     append text "\n.control\ntran 5p 100n 0 10p\nwrdata slice.txt v(fb)\nrusage all\n.endc\n.end\n"
-    return [spice::run slice $text]
+    return [pll::simulate slice $text]
 }
 
 proc pll::edges {name node} {
@@ -189,7 +259,7 @@ proc pll::closed {band trim ref_start run_time} {
     append text "\n.control\ntran 5p [format %.6e $run_time] 0 10p\n"
     append text "wrdata closed.txt v(ref) v(fb) v(outp)-v(outn) v(vctrl) i(vsupply) i(vsupplyh) xilfd:vddr#branch v(vddr)\n"
     append text "rusage all\n.endc\n.end\n"
-    return [spice::run closed $text]
+    return [pll::simulate closed $text]
 }
 
 # phase error at the detector, oscillator count and power over the last ten reference cycles

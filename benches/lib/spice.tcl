@@ -52,19 +52,21 @@ proc spice::run {name text} {
     set channel [open $log]
     set output [read $channel]
     close $channel
-    if {$status} {
-        error "spice: $name failed: $message"
-    }
     foreach pattern {
-        {\merror\M}
         {timestep too small}
+        {transient op failed}
         {simulation interrupted}
+        {\merror\M}
         {failed!}
         {no such vector}
+        {is not available}
     } {
         if {[regexp -nocase -line -- "^.*$pattern.*\$" $output hit]} {
             error "spice: $name: [string trim $hit] (see $log)"
         }
+    }
+    if {$status} {
+        error "spice: $name failed: $message (see $log)"
     }
     return $seconds
 }

@@ -23,7 +23,23 @@ mekringphase is an integer-N clock IP for the receive macro of a four-lane seria
 
 ## Results
 
-RESULTS_TABLE
+Schematic figures (transistor netlists with estimated wire loads), from the runs named in the last column. Nothing is drawn yet.
+
+| figure | tt | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| oscillator, lowest frequency over bands | 0.668 GHz | 0.560 GHz | 0.811 GHz | at most 0.9 GHz | vco bench, `signoff sim` at each corner |
+| oscillator, highest frequency over bands | 1.695 GHz | 1.361 GHz | 2.113 GHz | at least 1.2 GHz | same |
+| adjacent band overlap, worst pair | 10.4 % | 7.6 % | 13.9 % | at least 5 % | same |
+| Kvco / f at band centres | 0.116 to 0.120 /V | 0.092 to 0.098 /V | 0.143 to 0.146 /V | printed | same |
+| closed loop at N = 32: worst phase error, last ten reference cycles | 16.3 ps | 5.7 ps | 8.8 ps | at most 100 ps | loop bench (`benches/loop.tcl`) at each corner |
+| count error over the last ten reference cycles | 0.003 | 0.004 | 0.002 | at most 1 cycle | same |
+| phase error at the start | 2.36 ns | 2.33 ns | 2.38 ns | at least 1 ns | same |
+| power at 1.2 GHz, lane loads on every phase | 12.6 mW | 11.7 mW | 13.9 mW | at most 24 mW (typical) | same |
+| divider ring power at 600 MHz | 0.78 mW | 0.72 mW | 0.91 mW | stretch 0.8 mW (typical) | same |
+| 100 ns slice of the whole deck | 83 s | 80 s | 102 s | under 30 min for 2 us | same, with five runs sharing the machine |
+| bias start-up to ok, either supply order | 0.27 to 0.32 us | 0.47 to 0.55 us | 0.13 us | at most 1 us (own row) | bias start-up bench |
+
+The loop bench picks its own codes at each corner (band 23, 29 and 15, trim 8, 2 and 16 at tt, slow and fast). The lock transient at the typical corner is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
 
 Every row of the specification that is not met yet, and every part not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
