@@ -176,7 +176,7 @@ proc pll::frequency {kind code} {
     return [measure::frequency $time $values 6e-9]
 }
 
-# run a deck, trying the solver sets in turn while the operating point fails
+# run a deck, trying the solver sets in turn while the operating point or the time step stalls
 proc pll::simulate {name text} {
     variable solvers
     foreach solver $solvers {
