@@ -1,12 +1,11 @@
 #!/usr/bin/env tclsh
-set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib spice.tcl]
 source [file join $root benches lib pll.tcl]
-source [file join $root tests harness.tcl]
+source [file join $here harness.tcl]
 
-# a locked loop written as ngspice's wrdata would: reference at 37.5 MHz, feedback 40 ps late
-# in the last cycles and 2.5 ns late in the first, oscillator at exactly 32 times the reference
 set folder [file join $root build tests lock_figures]
 file mkdir $folder
 set spice::folder $folder
@@ -16,8 +15,17 @@ puts $channel ".param vdd=1.2\n.param vddh=2.5"
 close $channel
 set pll::header $header
 
-# 100 ps edges, so interpolated crossings are exact between 20 ps samples
-proc square {t period delay} {
+# 22 reference edges at 37.5 MHz from 5 ns: edge 0 starts the run, edges 2 to 11 close
+# the settling cycles and edges 12 to 21 the judged ones, so the judged window runs from
+# edge 11 to edge 21
+set period [expr {1.0 / 37.5e6}]
+set first_edge 5e-9
+set window_start [expr {$first_edge + 11 * $period}]
+set window_end [expr {$first_edge + 21 * $period}]
+
+# 100 ps edges, so interpolated crossings are exact between samples
+proc square {t delay} {
+    global period
     set time [expr {fmod($t - $delay + 10 * $period + 50e-12, $period)}]
     set high [expr {$period / 2}]
     if {$time < 100e-12} {
@@ -30,50 +38,137 @@ proc square {t period delay} {
     return 0.0
 }
 
-proc write_run {name late_first late_last osc_factor} {
-    set period [expr {1.0 / 37.5e6}]
+proc cycle_of {t} {
+    global period first_edge
+    return [expr {int(floor(($t - $first_edge) / $period))}]
+}
+
+# feedback follows edge k with its own delay until 20 ns after it, where it is low either way
+proc feedback {t lates} {
+    global period first_edge
+    set k [expr {int(floor(($t - $first_edge + $period - 20e-9) / $period))}]
+    set k [expr {max(0, min($k, [llength $lates] - 1))}]
+    return [square $t [expr {$first_edge + [lindex $lates $k]}]]
+}
+
+# oscillator cycles since time zero: 32 per reference cycle inside the window, 33 outside
+proc oscillator_phase {t} {
+    global period window_start window_end
+    set f_in [expr {32.0 / $period}]
+    set f_out [expr {33.0 / $period}]
+    set before [expr {min($t, $window_start)}]
+    set inside [expr {max(0.0, min($t, $window_end) - $window_start)}]
+    set after [expr {max(0.0, $t - $window_end)}]
+    return [expr {$f_out * $before + $f_in * $inside + $f_out * $after}]
+}
+
+# supply currents per cycle: vdd 14 mA in the window's first cycle, 2 mA in its last and
+# 5 mA between, vddh 4 mA, and ten times more outside; ring current and voltage swing in step
+proc supplies {t cycle} {
+    set inside [expr {$cycle >= 11 && $cycle <= 20}]
+    if {!$inside} {
+        return [list -50e-3 -40e-3 0.2e-3 1.1]
+    }
+    set i_vdd [expr {$cycle == 11 ? -14e-3 : ($cycle == 20 ? -2e-3 : -5e-3)}]
+    set swing [expr {0.5 * sin(2.0 * acos(-1) * 1.2e9 * $t)}]
+    return [list $i_vdd -4e-3 [expr {0.6e-3 * (1.0 + $swing)}] [expr {1.1 * (1.0 + $swing)}]]
+}
+
+# one sample line as wrdata writes it, a time column before every vector
+proc sample {channel t cycle lates} {
+    set ref [square $t $::first_edge]
+    set fb [feedback $t $lates]
+    set osc [expr {sin(2.0 * acos(-1) * [oscillator_phase $t])}]
+    set values [list $ref $fb $osc 1.2 {*}[supplies $t $cycle]]
+    puts $channel [join [lmap value $values {format "%.12e %.12e" $t $value}] " "]
+}
+
+# lates: feedback delay at each of the 22 reference edges; the supply steps fall exactly
+# on the edges, with a sample on either side of each
+proc write_run {name lates} {
+    global period first_edge
+    set edges {}
+    for {set k 0} {$k < 22} {incr k} {
+        lappend edges [expr {$first_edge + $k * $period}]
+    }
     set channel [open [spice::path $name.txt] w]
-    for {set k 0} {$k <= 16000} {incr k} {
-        set t [expr {$k * 20e-12}]
-        set late [expr {$t < 2 * $period ? $late_first : $late_last}]
-        set ref [square $t $period 5e-9]
-        set fb [square $t $period [expr {5e-9 + $late}]]
-        set osc [expr {sin(2.0 * acos(-1) * 32 * $osc_factor * 37.5e6 * $t)}]
-        set values [list $ref $fb $osc 1.2 -5e-3 -4e-3 6e-4 1.1]
-        puts $channel [join [lmap value $values {format "%.10e %.10e" $t $value}] " "]
+    set next 0
+    for {set n 0} {$n <= 28750} {incr n} {
+        set t [expr {$n * 20e-12}]
+        while {$next < 22 && [lindex $edges $next] <= $t} {
+            set edge [lindex $edges $next]
+            sample $channel $edge [expr {$next - 1}] $lates
+            sample $channel $edge $next $lates
+            incr next
+        }
+        sample $channel $t [cycle_of $t] $lates
     }
     close $channel
 }
 
-write_run locked 2.5e-9 40e-12 1.0
-set figures [pll::lock_figures locked 32]
-check "lock error is the 40 ps of the last cycles" {
-    expr {abs([dict get $figures lock_error_ps] - 40.0) < 0.5}
+proc ps {values} {
+    return [lmap value $values {expr {$value * 1e-12}}]
+}
+
+set settling {95 40 -20 60 30 -50 15 25 -10 80}
+set judged {-70 20 -15 30 5 -25 10 35 -5 45}
+set largest_first [ps [list 2500 400 {*}$settling {*}$judged]]
+set largest_last [ps [list 2500 400 {*}[lreverse $settling] {*}[lreverse $judged]]]
+
+write_run first $largest_first
+set figures [pll::lock_figures first 32]
+check "lock error is the largest of the judged ten, placed first" {
+    expr {abs([dict get $figures lock_error_ps] - 70.0) < 0.5}
+}
+check "settling error is the largest of the ten before, placed first" {
+    expr {abs([dict get $figures settle_error_ps] - 95.0) < 0.5}
 }
 check "start error is the 2.5 ns of the first edge" {
-    expr {abs([dict get $figures start_error_ps] - 2500.0) < 25.0}
+    expr {abs([dict get $figures start_error_ps] - 2500.0) < 0.5}
 }
-check "an oscillator at 32 times the reference counts no error" {
+check "oscillator count is 32 a cycle inside the window, with 33 outside" {
     expr {[dict get $figures count_error] < 0.05}
 }
-check "power is 1.2 V x 5 mA plus 2.5 V x 4 mA" {
-    expr {abs([dict get $figures power_mw] - 16.0) < 0.01}
+check "power averages the window alone: 1.2 V x 5.6 mA plus 2.5 V x 4 mA" {
+    expr {abs([dict get $figures power_mw] - 16.72) < 0.01}
 }
-check "ring power is 1.1 V x 0.6 mA" {
-    expr {abs([dict get $figures ilfd_ring_mw] - 0.66) < 0.001}
-}
-
-write_run early 2.5e-9 -70e-12 1.0
-check "feedback early counts as an error of the same size" {
-    expr {abs([dict get [pll::lock_figures early 32] lock_error_ps] - 70.0) < 0.5}
+check "ring power is the mean product, 0.66 mW x 1.125, not the product of means" {
+    expr {abs([dict get $figures ilfd_ring_mw] - 0.7425) < 0.002}
 }
 
-write_run slipping 2.5e-9 0 1.01
-check "an oscillator 1% fast counts about 3.2 cycles over ten reference cycles" {
-    expr {abs([dict get [pll::lock_figures slipping 32] count_error] - 3.2) < 0.1}
+write_run last $largest_last
+set figures [pll::lock_figures last 32]
+check "lock error is the largest of the judged ten, placed last" {
+    expr {abs([dict get $figures lock_error_ps] - 70.0) < 0.5}
 }
+check "settling error is the largest of the ten before, placed last" {
+    expr {abs([dict get $figures settle_error_ps] - 95.0) < 0.5}
+}
+
+check "the phase file gives every reference edge with its error" {
+    set curve [pll::phase_curve last]
+    expr {[llength $curve] == 22 && abs([lindex $curve 21 1] + 70e-12) < 0.1e-12
+        && abs([lindex $curve 0 0] - 5e-9) < 1e-12 && abs([lindex $curve 1 1] - 400e-12) < 0.1e-12}
+}
+
+write_run early [ps [list -2500 400 {*}$settling 20 -90 {*}[lrange $judged 2 end]]]
+check "feedback early counts as an error of the same size, at start and in the window" {
+    set figures [pll::lock_figures early 32]
+    expr {abs([dict get $figures lock_error_ps] - 90.0) < 0.5 && abs([dict get $figures start_error_ps] - 2500.0) < 0.5}
+}
+
+set channel [open [spice::path short.txt] w]
+foreach line [lrange [split [read [set source [open [spice::path first.txt]]]] \n] 0 20000] {
+    puts $channel $line
+}
+close $source
+close $channel
+fails "a run with fewer than 21 reference edges is refused" {only \d+ reference edges} {pll::lock_figures short 32}
+
+file copy -force [file join $here cases loop closed_garbled.txt] [spice::path garbled.txt]
+fails "a garbled run file is refused" {line 3 holds} {pll::lock_figures garbled 32}
 
 file delete [spice::path missing.txt]
-fails "a missing run file is refused" {pll::lock_figures missing 32}
+fails "a missing run file is refused" {no data file} {pll::lock_figures missing 32}
 
 finish

@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
-set root [file join [file dirname [file normalize [info script]]] ..]
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib spice.tcl]
 source [file join $root benches lib pll.tcl]
-source [file join $root tests harness.tcl]
+source [file join $here harness.tcl]
 
 proc rising {code} {
     return [expr {0.7e9 * pow(1.03, $code)}]
@@ -43,6 +44,6 @@ check "the search measures at most eight codes" {
 proc broken {code} {
     error "no oscillation"
 }
-fails "a measurement that fails stops the search" {pll::search broken 1.2e9}
+fails "a measurement that fails stops the search" {no oscillation} {pll::search broken 1.2e9}
 
 finish

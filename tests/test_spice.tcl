@@ -10,16 +10,16 @@ check "a good deck runs and leaves its output" {
     spice::run good "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nwrdata good.txt v(b)\n.endc\n.end"
     file exists [spice::path good.txt]
 }
-fails "an unknown model is refused" {
+fails "an unknown model is refused" {unknown: simulation interrupted} {
     spice::run unknown "bad model\nv1 a 0 1\nm1 a a 0 0 nosuchmodel\n.control\nop\n.endc\n.end"
 }
-fails "a measure that fails is refused" {
+fails "a measure that fails is refused" {measure: error: measure} {
     spice::run measure "failed measure\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a 0 1k\n.control\ntran 0.1n 20n\nmeas tran t1 when v(a)=2 rise=1\n.endc\n.end"
 }
-fails "a missing vector is refused" {
+fails "a missing vector is refused" {vector nowhere is not available} {
     spice::run vector "missing vector\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end"
 }
-fails "a kit model folder that is missing is refused" {
+fails "a kit model folder that is missing is refused" {missing kit model} {
     set saved $env(PDK_ROOT)
     set env(PDK_ROOT) [file join $folder nokit]
     set refused [catch {spice::init [file join $folder other]} message]

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-source [file join [file dirname [file normalize [info script]]] .. benches lib wave.tcl]
-source [file join [file dirname [file normalize [info script]]] harness.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib wave.tcl]
+source [file join $here harness.tcl]
 
 # a 1 GHz sine sampled every 10 ps
 set time {}
@@ -42,15 +43,15 @@ check "the average of a sine over whole periods is zero and of an offset is the 
 check "a ramp averages to its midpoint over a part window" {
     expr {abs([wave::average {0 1 2} {0 1 2} 0.5 1.5] - 1.0) < 1e-12}
 }
-fails "an unknown direction is refused" {wave::crossings $time $values 0.0 up}
-fails "an averaging window outside the waveform is refused" {wave::average $time $values 0 30e-9}
-fails "a reversed averaging window is refused" {wave::average $time $values 5e-9 2e-9}
-fails "one edge in the counting window is refused" {wave::cycles {1e-9 5e-9} 0 2e-9}
-fails "a missing data file is refused" {wave::read [file join tests cases no_such_file.txt] 1}
-fails "a garbled data line is refused" {wave::read [file join tests cases wave_garbled.txt] 1}
-fails "a line with a missing column is refused" {wave::read [file join tests cases wave_short_line.txt] 2}
+fails "an unknown direction is refused" {must be rise or fall} {wave::crossings $time $values 0.0 up}
+fails "an averaging window outside the waveform is refused" {outside the waveform} {wave::average $time $values 0 30e-9}
+fails "a reversed averaging window is refused" {empty averaging window} {wave::average $time $values 5e-9 2e-9}
+fails "one edge in the counting window is refused" {fewer than two edges} {wave::cycles {1e-9 5e-9} 0 2e-9}
+fails "a missing data file is refused" {no data file} {wave::read [file join $here cases no_such_file.txt] 1}
+fails "a garbled data line is refused" {line 2 holds} {wave::read [file join $here cases wave_garbled.txt] 1}
+fails "a line with a missing column is refused" {line 2 has 3 fields} {wave::read [file join $here cases wave_short_line.txt] 2}
 check "a well-formed data file reads back" {
-    lassign [wave::read [file join tests cases wave_good.txt] 2] t a b
+    lassign [wave::read [file join $here cases wave_good.txt] 2] t a b
     expr {[llength $t] == 3 && [lindex $b 2] == 6.0 && [lindex $a 1] == 2.0}
 }
 
@@ -68,8 +69,8 @@ check "the worst magnitude is found in either order" {
 check "interpolation between samples, and at the ends" {
     expr {[wave::at {0 1 2} {0 10 30} 1.5] == 20.0 && [wave::at {0 1 2} {0 10 30} 2] == 30 && [wave::at {0 1 2} {0 10 30} 0] == 0}
 }
-fails "interpolation outside the waveform is refused" {wave::at {0 1 2} {0 10 30} 3}
-fails "no feedback edges is refused" {wave::phase_errors {1e-9} {}}
-fails "the worst of nothing is refused" {wave::worst {}}
+fails "interpolation outside the waveform is refused" {outside the waveform} {wave::at {0 1 2} {0 10 30} 3}
+fails "no feedback edges is refused" {no feedback edges} {wave::phase_errors {1e-9} {}}
+fails "the worst of nothing is refused" {nothing to take the worst of} {wave::worst {}}
 
 finish

@@ -6,6 +6,7 @@ namespace eval pll {
     variable top_ports {}
     variable top_body ""
     variable f_ref 37.5e6
+    variable max_step 16.7p
     variable nodesets [dict create]
 
     # the whole deck is numerically fragile: the counter's dynamic nodes have no DC path with the
@@ -49,6 +50,67 @@ proc pll::setup {header_file netlist_file top_file} {
             error "pll: pll_top has no port $needed"
         }
     }
+}
+
+# the sign-off loop judges transistors, so behavioural and XSPICE elements are refused
+proc pll::require_transistors {file} {
+    if {![file readable $file]} {
+        error "pll: missing netlist $file"
+    }
+    set channel [open $file]
+    set lines [split [read $channel] \n]
+    close $channel
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] in {* +}} continue
+        set first [string tolower [string index $text 0]]
+        if {$first in {b e f g h a n}} {
+            error "pll: $file line $number holds a behavioural or XSPICE element: $text"
+        }
+        if {[regexp -nocase {^\.model\s+\S+\s+(d_\w+|\w*hdl\w*)} $text]} {
+            error "pll: $file line $number holds an XSPICE model: $text"
+        }
+        if {[regexp -nocase {^\.osdi\s} $text]} {
+            error "pll: $file line $number loads a compiled model: $text"
+        }
+        if {[regexp -nocase {^\.(include|inc|lib)\s+['"]?([^'"\s]+)} $text -> -> name]} {
+            set path [file join [file dirname $file] $name]
+            set kit [file normalize $::env(PDK_ROOT)]
+            if {[string first $kit/ [file normalize $path]] != 0} {
+                pll::require_transistors $path
+            }
+        }
+    }
+}
+
+# pump code for a ratio and band from the generated table
+proc pll::pump_code {table ratio band} {
+    if {![file readable $table]} {
+        error "pll: missing pump table $table"
+    }
+    set channel [open $table]
+    set text [read $channel]
+    close $channel
+    set found ""
+    set entries 0
+    foreach {-> row_ratio row_band code} [regexp -all -inline {\{2'd(\d), 5'd(\d+)\}: pump_code = 4'd(\d+);} $text] {
+        incr entries
+        if {$row_ratio == $ratio && $row_band == $band} {
+            if {$found ne ""} {
+                error "pll: $table gives ratio $ratio band $band twice"
+            }
+            set found $code
+        }
+    }
+    if {$entries == 0} {
+        error "pll: $table holds no pump code entries"
+    }
+    if {$found eq ""} {
+        error "pll: $table has no pump code for ratio $ratio band $band"
+    }
+    return $found
 }
 
 # the bias core's operating point alone, as nodesets that guide the whole deck's one;
@@ -101,19 +163,30 @@ proc pll::bits {prefix value width} {
     return [join $lines \n]
 }
 
+proc pll::nodeset_line {mode} {
+    variable nodesets
+    if {[dict exists $nodesets $mode] && [llength [dict get $nodesets $mode]] > 0} {
+        return ".nodeset [join [dict get $nodesets $mode] { }]"
+    }
+    return "* no nodesets"
+}
+
+proc pll::cells {} {
+    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+}
+
 # every deck: supplies, codes, lane loads on the phases, the reference driver
-proc pll::deck {title band trim controls ref_start} {
+proc pll::deck {title band trim pump controls ref_start} {
     variable header
     variable netlist
     variable top_body
     variable f_ref
-    set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set period [expr {1.0 / $f_ref}]
-    set lines [list $title ".include $header" ".include $netlist" ".include $cells"]
+    set lines [list $title ".include $header" ".include $netlist" ".include [pll::cells]"]
     lappend lines "vsupply vdd 0 {vdd}" "vsupplyh vddh 0 {vddh}" "vlane lane 0 {vdd}" "vdriver drive 0 {vdd}"
 
-    # codes: ratio 2 (m1 m0 = 10), pump code 5
-    lappend lines [pll::bits b $band 5] [pll::bits t $trim 5] [pll::bits c 5 4]
+    # codes, ratio 2 (m1 m0 = 10)
+    lappend lines [pll::bits b $band 5] [pll::bits t $trim 5] [pll::bits c $pump 4]
     lappend lines "vm0 m0 0 0" "vm1 m1 0 {vdd}"
     dict for {name level} $controls {
         lappend lines "vsource_$name source_$name 0 $level"
@@ -133,32 +206,63 @@ proc pll::deck {title band trim controls ref_start} {
     for {set k 0} {$k < 6} {incr k} {
         lappend lines "xlane$k lane_out$k ph$k lane 0 sg13g2_buf_4" "clane$k ph$k 0 50f" "clane_out$k lane_out$k 0 20f"
     }
+
     # the ring oscillator is symmetric, so a short pull on one output stands for the noise that starts it
     lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
     lappend lines "* pll_top, placed flat" $top_body
     lappend lines ".probe i(xilfd,1)"
-    variable nodesets
     set mode [expr {[dict get $controls vco_en] eq "0" ? 0 : 1}]
-    if {[dict exists $nodesets $mode] && [llength [dict get $nodesets $mode]] > 0} {
-        lappend lines ".nodeset [join [dict get $nodesets $mode] { }]"
-    }
-    lappend lines ".options method=trap" "SOLVER"
+    lappend lines [pll::nodeset_line $mode] ".options method=trap" "SOLVER"
     return [join $lines \n]
 }
 
-# frequency of a preset state: band search at vpre, or the free ring
+# short block decks for the preset codes: the oscillator and bias cells at vpre, or the
+# divider ring and bias cells with the injection input held at its bias
+proc pll::block_deck {kind code} {
+    variable header
+    variable netlist
+    set lines [list "$kind code $code" ".include $header" ".include $netlist" ".include [pll::cells]"]
+    lappend lines "vsupply vdd 0 {vdd}" "vsupplyh vddh 0 {vddh}" "vlane lane 0 {vdd}" "vdriver drive 0 {vdd}"
+    lappend lines "vsource_en source_en 0 {vdd}" "xdrive_en en source_en drive 0 sg13g2_buf_1"
+    lappend lines "xbias vddh vdd 0 en ivco icml icp vinj vpre vddr ok bias"
+    lappend lines "cw_ivco ivco 0 15f" "cw_icml icml 0 15f" "cw_icp icp 0 15f" "cw_vinj vinj 0 10f" "cw_vpre vpre 0 15f" "cw_vddr vddr 0 20f"
+
+    # bias loads of the cells left out
+    lappend lines "xcml_diode icml icml 0 0 sg13_hv_nmos w=20u l=1u" "xpump_diode icp icp 0 0 sg13_hv_nmos w=4u l=1u"
+    if {$kind eq "band"} {
+        lappend lines [pll::bits b $code 5]
+        lappend lines "iring vddr 0 0.66m"
+        lappend lines "xvco vddh vdd 0 vpre b0 b1 b2 b3 b4 en ivco outp outn vco"
+
+        # wire, divider ring injection and cml_div2 input on each output
+        lappend lines "cload_p outp 0 45f" "cload_n outn 0 45f"
+        lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
+    } elseif {$kind eq "trim"} {
+        lappend lines [pll::bits t $code 5]
+        lappend lines "xvco_diode ivco ivco 0 0 npn13G2 Nx=1"
+        lappend lines "vinjection injection_bias 0 {vddh}" "rinjection injection_bias inj 500" "cw_inj inj 0 25f"
+        lappend lines "xilfd vddr vdd 0 inj inj vinj t0 t1 t2 t3 t4 en ph0 ph1 ph2 ph3 ph4 ph5 fbp fbn ilfd"
+        for {set k 0} {$k < 6} {incr k} {
+            lappend lines "xlane$k lane_out$k ph$k lane 0 sg13g2_buf_4" "clane$k ph$k 0 50f" "clane_out$k lane_out$k 0 20f"
+        }
+
+        # wire and cml_div2 input on each feedback output
+        lappend lines "cload_p fbp 0 50f" "cload_n fbn 0 50f"
+        lappend lines "ikick inj 0 pulse(0 0.5m 0 20p 20p 100p 1)"
+    } else {
+        error "pll: unknown code kind $kind"
+    }
+    lappend lines [pll::nodeset_line 1] ".options method=trap" "SOLVER"
+    return [join $lines \n]
+}
+
+# frequency of a preset state: the oscillator at vpre, or the free divider ring
 proc pll::frequency {kind code} {
     if {$kind eq "band"} {
-        set band $code
-        set trim 16
-        set controls [dict create en {{vdd}} vco_en {{vdd}} pfd_en 0 pre {{vdd}} sel {{vdd}}]
         set probe "v(outp)-v(outn)"
         set level 0.0
         set length 20n
     } elseif {$kind eq "trim"} {
-        set band 16
-        set trim $code
-        set controls [dict create en {{vdd}} vco_en 0 pfd_en 0 pre {{vdd}} sel 0]
         set probe "v(ph0)"
         set level [expr {0.5 * [pll::parameter vdd]}]
         set length 30n
@@ -166,7 +270,7 @@ proc pll::frequency {kind code} {
         error "pll: unknown code kind $kind"
     }
     set name ${kind}_$code
-    set text [pll::deck "$kind code $code" $band $trim $controls ""]
+    set text [pll::block_deck $kind $code]
     append text "\n.control\ntran 5p $length 0 10p\nwrdata $name.txt $probe\nrusage all\n.endc\n.end\n"
     pll::simulate $name $text
     lassign [measure::read_wave [spice::path $name.txt]] time values
@@ -236,10 +340,11 @@ proc pll::nearest_code {kind target} {
     return $best
 }
 
-proc pll::slice {band trim} {
+proc pll::slice {band trim pump} {
+    variable max_step
     set controls [dict create en {{vdd}} vco_en {{vdd}} pfd_en 0 pre {{vdd}} sel 0]
-    set text [pll::deck "slice of the loop" $band $trim $controls ""]
-    append text "\n.control\ntran 5p 100n 0 10p\nwrdata slice.txt v(fb)\nrusage all\n.endc\n.end\n"
+    set text [pll::deck "slice of the loop" $band $trim $pump $controls ""]
+    append text "\n.control\ntran 5p 100n 0 $max_step\nwrdata slice.txt v(fb)\nrusage all\n.endc\n.end\n"
     return [pll::simulate slice $text]
 }
 
@@ -248,35 +353,41 @@ proc pll::edges {name node} {
     return [wave::crossings $time $values [expr {0.5 * [pll::parameter vdd]}] rise]
 }
 
-# the whole run: preset released and detector enabled 3 ns before the first reference edge
-proc pll::closed {band trim ref_start run_time} {
+# the whole run: preset released and detector enabled 3 ns before the first reference edge,
+# then the given number of reference cycles and a little more, so the last edge is inside
+proc pll::closed {band trim pump ref_start cycles} {
+    variable f_ref
+    variable max_step
+    set run_time [expr {$ref_start + ($cycles + 0.25) / $f_ref}]
     set release [format %.6e [expr {$ref_start - 3e-9}]]
     set after [format %.6e [expr {$ref_start - 2.9e-9}]]
     set rise "pwl(0 0 $release 0 $after {vdd})"
     set fall "pwl(0 {vdd} $release {vdd} $after 0)"
     set controls [dict create en {{vdd}} vco_en {{vdd}} pfd_en $rise pre $fall sel 0]
-    set text [pll::deck "closed loop" $band $trim $controls $ref_start]
-    append text "\n.control\ntran 5p [format %.6e $run_time] 0 10p\n"
+    set text [pll::deck "closed loop" $band $trim $pump $controls $ref_start]
+    append text "\n.control\ntran 5p [format %.6e $run_time] 0 $max_step\n"
     append text "wrdata closed.txt v(ref) v(fb) v(outp)-v(outn) v(vctrl) i(vsupply) i(vsupplyh) xilfd:vddr#branch v(vddr)\n"
     append text "rusage all\n.endc\n.end\n"
     return [pll::simulate closed $text]
 }
 
-# phase error at the detector, oscillator count and power over the last ten reference cycles
+# phase error at the detector over the last ten reference cycles and the ten before them,
+# oscillator count and power over the last ten
 proc pll::lock_figures {name ratio} {
     lassign [wave::read [spice::path $name.txt] 8] time ref fb osc vctrl i_vdd i_vddh i_ring v_ring
     set half [expr {0.5 * [pll::parameter vdd]}]
     set ref_edges [wave::crossings $time $ref $half rise]
     set fb_edges [wave::crossings $time $fb $half rise]
     set osc_edges [wave::crossings $time $osc 0.0 rise]
-    if {[llength $ref_edges] < 12} {
-        error "pll: only [llength $ref_edges] reference edges"
+    if {[llength $ref_edges] < 21} {
+        error "pll: only [llength $ref_edges] reference edges, 21 needed"
     }
     set errors [wave::phase_errors $ref_edges $fb_edges]
     pll::write_errors $name $ref_edges $errors $time $vctrl
     set t1 [lindex $ref_edges end]
     set t0 [lindex $ref_edges end-10]
     set worst [wave::worst [lrange $errors end-9 end]]
+    set settle [wave::worst [lrange $errors end-19 end-10]]
     set cycles [wave::cycles $osc_edges $t0 $t1]
     set vdd_level [pll::parameter vdd]
     set vddh_level [pll::parameter vddh]
@@ -288,12 +399,12 @@ proc pll::lock_figures {name ratio} {
     set ring_power [wave::average $time $products $t0 $t1]
     return [dict create \
         lock_error_ps [expr {$worst * 1e12}] \
+        settle_error_ps [expr {$settle * 1e12}] \
         count_error [expr {abs($cycles - 10 * $ratio)}] \
         start_error_ps [expr {abs([lindex $errors 0]) * 1e12}] \
         power_mw [expr {$power * 1e3}] \
         ilfd_ring_mw [expr {$ring_power * 1e3}]]
 }
-
 
 proc pll::write_errors {name edges errors time vctrl} {
     set channel [open [spice::path $name.phase.csv] w]
@@ -303,6 +414,92 @@ proc pll::write_errors {name edges errors time vctrl} {
         puts $channel "[format %.4f [expr {$edge * 1e9}]],[format %.2f [expr {$error * 1e12}]],[format %.5f $level]"
     }
     close $channel
+}
+
+# {reference edge, phase error} pairs of a run, in seconds, from its phase file
+proc pll::phase_curve {name} {
+    set file [spice::path $name.phase.csv]
+    if {![file readable $file]} {
+        error "pll: no phase file $file"
+    }
+    set channel [open $file]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "ref_edge_ns,phase_error_ps,vctrl_v"} {
+        error "pll: $file has no phase file heading"
+    }
+    set curve {}
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] edge error
+        if {![string is double -strict $edge] || ![string is double -strict $error]} {
+            error "pll: $file holds '$line'"
+        }
+        lappend curve [list [expr {$edge * 1e-9}] [expr {$error * 1e-12}]]
+    }
+    return $curve
+}
+
+# largest difference of two phase step responses, edge by edge, in percent of the start error
+proc pll::step_error {measured modelled start_error} {
+    if {[llength $measured] != [llength $modelled]} {
+        error "pll: step responses of unequal length, [llength $measured] against [llength $modelled] edges"
+    }
+    if {[llength $measured] == 0} {
+        error "pll: empty step responses"
+    }
+    if {![string is double -strict $start_error] || $start_error == 0} {
+        error "pll: start error must be a nonzero number, not '$start_error'"
+    }
+    set worst 0.0
+    foreach a $measured b $modelled {
+        set x [lindex $a 1]
+        set y [lindex $b 1]
+        if {[llength $a] != 2 || [llength $b] != 2 || ![string is double -strict $x] || ![string is double -strict $y]} {
+            error "pll: a step response holds '$a' against '$b'"
+        }
+        set worst [expr {max($worst, abs($x - $y))}]
+    }
+    return [expr {100.0 * $worst / abs($start_error)}]
+}
+
+# the closed loop at N = 32 from preset codes and a start error, as the loop bench and the
+# swap study run it; the pump code comes from the table, or is given
+proc pll::loop {options} {
+    variable f_ref
+    set ratio 32
+    set settings [dict merge {start_offset 2.5e-9 cycles 48 pump_table "" pump ""} $options]
+    dict with settings {}
+    pll::bias_nodesets
+
+    # preset codes by short block decks
+    set band [pll::nearest_code band [expr {$ratio * $f_ref}]]
+    set trim [pll::nearest_code trim [expr {$ratio * $f_ref / 2.0}]]
+    if {$pump eq ""} {
+        set pump [pll::pump_code $pump_table 2 $band]
+    }
+    puts "band_code = $band"
+    puts "trim_code = $trim"
+    puts "pump_code = $pump"
+
+    # 100 ns slice with the detector off, timed
+    set slice_seconds [pll::slice $band $trim $pump]
+    set run_time [expr {60e-9 + $cycles / $f_ref}]
+    puts "slice_s = $slice_seconds"
+    puts "estimate_min = [format %.1f [expr {$slice_seconds * $run_time / 100e-9 / 60.0}]]"
+
+    # reference lands start_offset ahead of a feedback edge after 60 ns
+    set fb_edges [pll::edges slice fb]
+    set fb_index [lsearch -real -sorted -bisect $fb_edges 60e-9]
+    set fb_edge [lindex $fb_edges [expr {$fb_index + 1}]]
+    if {$fb_edge eq ""} {
+        error "pll: no feedback edge after 60 ns in the slice"
+    }
+    set ref_start [expr {$fb_edge - $start_offset}]
+    set closed_seconds [pll::closed $band $trim $pump $ref_start $cycles]
+    puts "closed_s = $closed_seconds"
+
+    set result [pll::lock_figures closed $ratio]
+    return [dict merge $result [dict create band $band trim $trim pump $pump ref_start $ref_start run_time [expr {$ref_start + ($cycles + 0.25) / $f_ref}]]]
 }
 
 package provide pll 1.0

@@ -1,0 +1,3 @@
+.subckt stage vdd gnd in out
+gm out gnd in gnd 1m
+.ends

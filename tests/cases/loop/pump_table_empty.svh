@@ -1,0 +1,1 @@
+    always_comb pump_code = 4'd1;

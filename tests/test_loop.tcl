@@ -1,0 +1,85 @@
+#!/usr/bin/env tclsh
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root benches lib measure.tcl]
+source [file join $root benches lib spice.tcl]
+source [file join $root benches lib pll.tcl]
+source [file join $here harness.tcl]
+set cases [file join $here cases loop]
+
+# transistors only
+check "a netlist of kit devices and passives is accepted" {
+    pll::require_transistors [file join $cases transistors.spice]
+    expr 1
+}
+foreach {stub kind} {b_source B e_source E f_source F g_source G h_source H a_device A n_device N} {
+    fails "an element of kind $kind is refused" "line \\d+ holds a behavioural or XSPICE element" {
+        pll::require_transistors [file join $cases $stub.spice]
+    }
+}
+fails "a netlist with a digital model is refused" {line 3 holds an XSPICE model: \.model latch d_dlatch} {
+    pll::require_transistors [file join $cases d_model.spice]
+}
+fails "a behavioural element in an included file is refused" {g_source.spice line 2} {
+    pll::require_transistors [file join $cases nested.spice]
+}
+fails "a missing netlist is refused" {missing netlist} {
+    pll::require_transistors [file join $cases no_such_netlist.spice]
+}
+check "the loop bench refuses a behavioural netlist before any simulation" {
+    set folder [file join $root build tests loop]
+    file delete -force $folder
+    set saved [array get env SIGNOFF_*]
+    set env(SIGNOFF_HEADER) [file join $cases transistors.spice]
+    set env(SIGNOFF_NETLIST) [file join $cases e_source.spice]
+    set env(SIGNOFF_DIR) $folder
+    set refused [catch {exec tclsh [file join $root benches loop.tcl] 2>@1} output]
+    array unset env SIGNOFF_*
+    array set env $saved
+    expr {$refused && [regexp {behavioural or XSPICE element} $output] && ![file exists $folder]}
+}
+
+# pump table
+set table [file join $cases pump_table.svh]
+check "ratio 2 at band 20 takes code 10" {
+    expr {[pll::pump_code $table 2 20] == 10}
+}
+check "the ratio and band are not swapped or shared" {
+    expr {[pll::pump_code $table 1 20] == 7 && [pll::pump_code $table 2 19] == 9 && [pll::pump_code $table 2 21] == 11}
+}
+fails "a band the table lacks is refused" {no pump code for ratio 2 band 25} {pll::pump_code $table 2 25}
+fails "a table without entries is refused" {no pump code entries} {pll::pump_code [file join $cases pump_table_empty.svh] 2 20}
+fails "a missing table is refused" {missing pump table} {pll::pump_code [file join $cases no_such_table.svh] 2 20}
+
+# model against transistors
+set measured {}
+set offset {}
+set time_shifted {}
+for {set k 0} {$k < 40} {incr k} {
+    set t [expr {$k / 37.5e6}]
+    set error [expr {2.5e-9 * exp(-$k / 8.0) * cos($k / 5.0)}]
+    lappend measured [list $t $error]
+    lappend offset [list $t [expr {$error + 0.25e-9}]]
+}
+set one_late $measured
+lset one_late 17 1 [expr {[lindex $measured 17 1] - 0.5e-9}]
+check "equal step responses differ by 0%" {
+    expr {[pll::step_error $measured $measured 2.5e-9] == 0.0}
+}
+check "a constant offset of 10% of the start gives 10%" {
+    expr {abs([pll::step_error $measured $offset 2.5e-9] - 10.0) < 1e-9
+        && abs([pll::step_error $offset $measured -2.5e-9] - 10.0) < 1e-9}
+}
+check "one edge 0.5 ns apart in 2.5 ns gives 20%, in either order" {
+    expr {abs([pll::step_error $measured $one_late 2.5e-9] - 20.0) < 1e-9
+        && abs([pll::step_error $one_late $measured 2.5e-9] - 20.0) < 1e-9}
+}
+fails "step responses of unequal length are refused" {unequal length, 40 against 39} {
+    pll::step_error $measured [lrange $measured 0 end-1] 2.5e-9
+}
+fails "a zero start error is refused" {nonzero number} {pll::step_error $measured $measured 0}
+fails "a garbled step response is refused" {holds} {
+    pll::step_error $measured [lreplace $measured 3 3 {1e-7 x}] 2.5e-9
+}
+
+finish
