@@ -1,6 +1,7 @@
 SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-OSDI := build/model/vco_phase.osdi
+OSDI := build/model/vco_phase.osdi build/model/ilfd_adler.osdi
+COSIM := build/model/pll_ctrl_cosim.so
 HEADERS := build/dev/tt.header
 
 .PHONY: all loop vco model headers unit test swap decks plots clean
@@ -13,11 +14,19 @@ loop: model
 vco:
 	signoff sim signoff/mekringphase.toml vco --corner tt
 
-model: $(OSDI)
+model: $(OSDI) $(COSIM)
 
-$(OSDI): model/vco_phase.va
+build/model/%.osdi: model/%.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# vlnggen names the library after the first .v source, and the sources here are .sv
+$(COSIM): $(wildcard rtl/*.sv rtl/*.svh)
+	rm -rf build/model/cosim
+	mkdir -p build/model/cosim
+	cd build/model/cosim && ngspice -- vlnggen --top-module pll_ctrl_cosim -I../../../rtl \
+	    ../../../rtl/pll_ctrl_cosim.sv ../../../rtl/pll_ctrl.sv < /dev/null
+	mv build/model/cosim/.so $@
 
 headers: $(HEADERS)
 

@@ -1,0 +1,526 @@
+# behavioural loop decks: Verilog-A oscillator and divider ring, XSPICE dividers and detector,
+# a behavioural pump and the fitted filter, with pll_ctrl through d_cosim
+package require Tcl 8.6
+namespace eval loopmodel {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable vdd 1.2
+    variable scalars {
+        f_ref ring_lock_rel pump_unit_a pump_offset_s pump_vlow pump_vhigh vpre pre_r
+        pfd_reset_s pfd_wide_s filter_r1 filter_c1 filter_c2 div_delay_s ok_s
+    }
+    variable tables {vco_f06 vco_f12 vco_f18 ring_f}
+
+    # d_cosim takes the first node of each vector as the wrapper's leftmost field
+    variable logic_inputs {
+        ref_d rst_d fb_d ok_d wide_d write_d addr3 addr2 addr1 addr0
+        data7 data6 data5 data4 data3 data2 data1 data0
+    }
+    variable logic_outputs {
+        en_d vco_en_d pfd_en_d pre_d sel_d div_rst_d m1_d m0_d b4_d b3_d b2_d b1_d b0_d
+        t4_d t3_d t2_d t1_d t0_d c3_d c2_d c1_d c0_d locked_d loss_d error_d busy_d
+    }
+    variable ratio_address 1
+
+    # fixed delays of the model's own glue, small against the fitted ones
+    variable glue_delay 1e-12
+    variable logic_delay 200e-12
+    variable dff_delay 20e-12
+    variable max_step 1e-9
+}
+
+proc loopmodel::check {params} {
+    variable scalars
+    variable tables
+    foreach key $scalars {
+        if {![dict exists $params $key]} {
+            error "loopmodel: parameter $key is missing"
+        }
+        if {![string is double -strict [dict get $params $key]]} {
+            error "loopmodel: parameter $key is not a number: [dict get $params $key]"
+        }
+    }
+    foreach key $tables {
+        if {![dict exists $params $key]} {
+            error "loopmodel: parameter $key is missing"
+        }
+        set values [dict get $params $key]
+        if {[llength $values] != 32} {
+            error "loopmodel: $key has [llength $values] entries instead of 32"
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || $value <= 0.0} {
+                error "loopmodel: $key holds '$value', not a positive frequency"
+            }
+        }
+    }
+    foreach key {f_ref pump_unit_a pre_r pfd_reset_s pfd_wide_s filter_r1 filter_c1 filter_c2 div_delay_s ok_s} {
+        if {[dict get $params $key] <= 0.0} {
+            error "loopmodel: parameter $key must be positive"
+        }
+    }
+    if {[dict get $params pump_vlow] >= [dict get $params pump_vhigh]} {
+        error "loopmodel: pump_vlow is not below pump_vhigh"
+    }
+}
+
+proc loopmodel::number {value} {
+    return [format %.6e $value]
+}
+
+# .model line split over continuation lines
+proc loopmodel::model_line {name type values} {
+    set lines [list ".model $name $type"]
+    set row {}
+    foreach {key value} $values {
+        lappend row "$key=$value"
+        if {[llength $row] == 6} {
+            lappend lines "+ [join $row { }]"
+            set row {}
+        }
+    }
+    if {[llength $row] > 0} {
+        lappend lines "+ [join $row { }]"
+    }
+    return [join $lines \n]
+}
+
+# counter by 6, 7 or 8 with its reset: after release the first rising output edge comes
+# exactly one full count later, so the reset state leads into the low half of the cycle
+proc loopmodel::counter_states {} {
+    set lines {}
+    set next [dict create]
+    set outputs [dict create 0 0]
+    foreach {m1 m0 count} {0 0 6 0 1 7 1 0 8} {
+        set high [expr {$count / 2}]
+        set base [expr {$count * 100}]
+        for {set s 0} {$s < $count} {incr s} {
+            dict set outputs [expr {$base + $s}] [expr {$s < $high ? 1 : 0}]
+            dict set next [expr {$base + $s}] $m1$m0 [expr {$base + ($s + 1) % $count}]
+        }
+        # reset state, then high - 1 counting states, then the cycle's first low state
+        set chain [list 0]
+        for {set j 1} {$j < $high} {incr j} {
+            lappend chain [expr {$base + 50 + $j}]
+            dict set outputs [expr {$base + 50 + $j}] 0
+        }
+        lappend chain [expr {$base + $high}]
+        for {set j 0} {$j < [llength $chain] - 1} {incr j} {
+            dict set next [lindex $chain $j] $m1$m0 [lindex $chain [expr {$j + 1}]]
+        }
+    }
+    foreach state [lsort -integer [dict keys $outputs]] {
+        set level [dict get $outputs $state]
+        foreach combination {00 01 10 11} {
+            set target 0
+            if {[dict exists $next $state $combination]} {
+                set target [dict get $next $state $combination]
+            }
+            lappend lines "$state ${level}s [join [split $combination {}] { }] -> $target"
+        }
+    }
+    return [join $lines \n]
+}
+
+# the deck; setup holds mode (cold or preset), run_time, release and the mode's own keys
+proc loopmodel::deck {params setup} {
+    variable vdd
+    variable glue_delay
+    variable logic_delay
+    variable dff_delay
+    variable max_step
+    variable logic_inputs
+    variable logic_outputs
+    variable ratio_address
+    variable root
+    loopmodel::check $params
+    set mode [dict get $setup mode]
+    set run_time [dict get $setup run_time]
+    set f_ref [dict get $params f_ref]
+    set period [expr {1.0 / $f_ref}]
+    set half [expr {$vdd / 2.0}]
+    set n [namespace current]::number
+
+    set lines [list "mekringphase loop model, behavioural"]
+
+    set values {}
+    foreach {key prefix} {vco_f06 f06 vco_f12 f12 vco_f18 f18} {
+        set k 0
+        foreach f [dict get $params $key] {
+            lappend values ${prefix}_$k [$n $f]
+            incr k
+        }
+    }
+    lappend values vlogic $vdd
+    lappend lines "** oscillator"
+    lappend lines "nvco vctrl b0 b1 b2 b3 b4 vco_on osc_emit vco_phi osc_half vco_freq vco_outp vco_outn oscillator"
+    lappend lines [loopmodel::model_line oscillator vco_phase $values]
+
+    set values {}
+    set k 0
+    foreach f [dict get $params ring_f] {
+        lappend values ring_f_$k [$n $f]
+        incr k
+    }
+    lappend values lock_rel [$n [dict get $params ring_lock_rel]] vlogic $vdd
+    lappend lines "** divider ring"
+    lappend lines "nring vco_phi vco_on en_a t0 t1 t2 t3 t4 ring_emit ring_phi ring_half divider_ring"
+    lappend lines [loopmodel::model_line divider_ring ilfd_adler $values]
+
+    # logic levels into the Verilog-A blocks
+    lappend lines "** bridges"
+    lappend lines "aanalog \[en_d vco_en_d sel_d nsel_d b0_d b1_d b2_d b3_d b4_d t0_d t1_d t2_d t3_d t4_d\]"
+    lappend lines "+ \[en_a vco_on osc_emit ring_emit b0 b1 b2 b3 b4 t0 t1 t2 t3 t4\] to_analog"
+    lappend lines "adigital \[osc_half ring_half\] \[osc_d ring_d\] to_digital"
+    lappend lines ".model to_analog dac_bridge(out_low=0 out_high=$vdd out_undef=0 input_load=1e-15 t_rise=20e-12 t_fall=20e-12)"
+    lappend lines ".model to_digital adc_bridge(in_low=$half in_high=$half rise_delay=$glue_delay fall_delay=$glue_delay)"
+    lappend lines ".model gate_and d_and(rise_delay=$glue_delay fall_delay=$glue_delay input_load=1e-15)"
+    lappend lines ".model gate_or d_or(rise_delay=$glue_delay fall_delay=$glue_delay input_load=1e-15)"
+    lappend lines ".model gate_not d_inverter(rise_delay=$glue_delay fall_delay=$glue_delay input_load=1e-15)"
+    lappend lines "alow low tie_low" ".model tie_low d_pulldown(load=1e-15)"
+    lappend lines "ahigh high tie_high" ".model tie_high d_pullup(load=1e-15)"
+
+    # selector of cml_div2; each Verilog-A block emits only while selected
+    lappend lines "** cml_div2"
+    lappend lines "ansel sel_d nsel_d gate_not"
+    lappend lines "aosc_path \[osc_d sel_d\] osc_path gate_and"
+    lappend lines "aring_path \[ring_d nsel_d\] ring_path gate_and"
+    lappend lines "adiv2 \[osc_path ring_path\] div2_d gate_or"
+
+    lappend lines "** tspc_div"
+    set delay [$n [dict get $params div_delay_s]]
+    lappend lines "acount \[m1_d m0_d\] div2_d div_rst_d \[fb_d\] counter"
+    lappend lines ".model counter d_state(clk_delay=$delay reset_delay=$delay state_file=\"counter.states\" reset_state=0 input_load=1e-15 clk_load=1e-15 reset_load=1e-15)"
+
+    lappend lines "** pfd"
+    set reset [$n [dict get $params pfd_reset_s]]
+    set wide [$n [dict get $params pfd_wide_s]]
+    lappend lines "aup high ref_d low clear up_d up_n edge"
+    lappend lines "adn high fb_d low clear dn_d dn_n edge"
+    lappend lines ".model edge d_dff(clk_delay=$dff_delay set_delay=$dff_delay reset_delay=$dff_delay ic=0 data_load=1e-15 clk_load=1e-15 set_load=1e-15 reset_load=1e-15 rise_delay=$glue_delay fall_delay=$glue_delay)"
+    lappend lines "aboth \[up_d dn_d\] both both_high"
+    lappend lines ".model both_high d_and(rise_delay=$reset fall_delay=$glue_delay input_load=1e-15)"
+    lappend lines "apfd_off pfd_en_d pfd_off gate_not"
+    lappend lines "aclear \[both pfd_off\] clear gate_or"
+    lappend lines "aref_late ref_d ref_late late" "afb_late fb_d fb_late late"
+    lappend lines ".model late d_buffer(rise_delay=$wide fall_delay=$wide input_load=1e-15)"
+    lappend lines "aup_long up_d ref_late low low up_long up_long_n edge"
+    lappend lines "adn_long dn_d fb_late low low dn_long dn_long_n edge"
+    lappend lines "awide \[up_long dn_long\] wide_d gate_or"
+
+    # Pulse widths set the charge, so the static offset is a delay on the rising edge of one side.
+    lappend lines "** charge_pump"
+    set offset [dict get $params pump_offset_s]
+    set up_extra [$n [expr {$glue_delay + max($offset, 0.0)}]]
+    set dn_extra [$n [expr {$glue_delay + max(-$offset, 0.0)}]]
+    lappend lines "aup_drive up_d up_late up_driver" "adn_drive dn_d dn_late dn_driver"
+    lappend lines ".model up_driver d_buffer(rise_delay=$up_extra fall_delay=$glue_delay input_load=1e-15)"
+    lappend lines ".model dn_driver d_buffer(rise_delay=$dn_extra fall_delay=$glue_delay input_load=1e-15)"
+    lappend lines "apump \[up_late dn_late pre_d c0_d c1_d c2_d c3_d\] \[up_a dn_a pre_a c0 c1 c2 c3\] to_analog"
+    set unit [$n [dict get $params pump_unit_a]]
+    set vlow [$n [dict get $params pump_vlow]]
+    set vhigh [$n [dict get $params pump_vhigh]]
+    set vpre [$n [dict get $params vpre]]
+    set pre_r [$n [dict get $params pre_r]]
+    set code "(1 + u(v(c0)-$half) + 2*u(v(c1)-$half) + 4*u(v(c2)-$half) + 8*u(v(c3)-$half))"
+    lappend lines "bpump 0 vctrl i=$unit*$code*("
+    lappend lines "+ v(up_a)/$vdd*max(0, min(1, ($vhigh-v(vctrl))/0.05))"
+    lappend lines "+ - v(dn_a)/$vdd*max(0, min(1, (v(vctrl)-$vlow)/0.05)))"
+    lappend lines "+ + v(pre_a)/$vdd*($vpre-v(vctrl))/$pre_r"
+
+    lappend lines "** loop_filter"
+    lappend lines "r1 vctrl filter_mid [$n [dict get $params filter_r1]]"
+    lappend lines "c1 filter_mid 0 [$n [dict get $params filter_c1]]"
+    lappend lines "c2 vctrl 0 [$n [dict get $params filter_c2]]"
+
+    lappend lines "** reference"
+    # a digital clock, because ngspice can drop the breakpoint at the end of a source's fast edge
+    set start [dict get $setup ref_start]
+    set fraction [expr {$start / $period - floor($start / $period)}]
+    set phase [expr {360.0 * (0.5 - $fraction)}]
+    lappend lines "vref_control ref_control 0 0"
+    lappend lines "aref ref_control ref_d reference"
+    lappend lines ".model reference d_osc(cntl_array=\[-1 1\] freq_array=\[[$n $f_ref] [$n $f_ref]\] duty_cycle=0.5 init_phase=[format %.6f $phase] rise_delay=$glue_delay fall_delay=$glue_delay)"
+
+    if {$mode eq "cold"} {
+        lappend lines "** bias"
+        lappend lines "aok en_d ok_d bias_ok"
+        lappend lines ".model bias_ok d_buffer(rise_delay=[$n [dict get $params ok_s]] fall_delay=$glue_delay input_load=1e-15)"
+
+        # reset released between reference edges, then one write of the ratio on the next edge
+        lappend lines "** pll_ctrl"
+        set release [dict get $setup release]
+        set write_start [expr {$release + 0.2 * $period}]
+        set write_end [expr {$write_start + $period}]
+        lappend lines "vrst rst 0 pwl(0 0 [$n $release] 0 [$n [expr {$release + 1e-12}]] $vdd)"
+        lappend lines "vwrite write 0 pwl(0 0 [$n $write_start] 0 [$n [expr {$write_start + 1e-12}]] $vdd [$n $write_end] $vdd [$n [expr {$write_end + 1e-12}]] 0)"
+        lappend lines "acontrol \[rst write\] \[rst_d write_d\] to_digital"
+        set ratio [dict get $setup ratio]
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set level [expr {($ratio_address >> $bit) & 1 ? "tie_high" : "tie_low"}]
+            lappend lines "aaddr$bit addr$bit $level"
+        }
+        for {set bit 0} {$bit < 8} {incr bit} {
+            set level [expr {($ratio >> $bit) & 1 ? "tie_high" : "tie_low"}]
+            lappend lines "adata$bit data$bit $level"
+        }
+        lappend lines "alogic \[[join $logic_inputs]\]"
+        lappend lines "+ \[[join $logic_outputs]\] control"
+        set library [file join $root build model pll_ctrl_cosim.so]
+        lappend lines ".model control d_cosim(simulation=\"$library\" delay=$logic_delay queue_size=256)"
+        set ic ".ic v(vctrl)=0 v(filter_mid)=0"
+        set events {ref_d fb_d locked_d loss_d error_d pfd_en_d sel_d pre_d wide_d
+            b4_d b3_d b2_d b1_d b0_d t4_d t3_d t2_d t1_d t0_d c3_d c2_d c1_d c0_d}
+    } else {
+        # preset codes, vctrl at vpre; pre falls and the detector is enabled at release
+        lappend lines "** preset codes"
+        set ratio [dict get $setup ratio]
+        set band [dict get $setup band]
+        set trim [dict get $setup trim]
+        set pump [dict get $setup pump]
+        set settings [list en_d 1 vco_en_d 1 sel_d 0 div_rst_d 0 m1_d [expr {$ratio >> 1 & 1}] m0_d [expr {$ratio & 1}]]
+        for {set bit 0} {$bit < 5} {incr bit} {
+            lappend settings b${bit}_d [expr {$band >> $bit & 1}] t${bit}_d [expr {$trim >> $bit & 1}]
+        }
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend settings c${bit}_d [expr {$pump >> $bit & 1}]
+        }
+        foreach {node level} $settings {
+            lappend lines "aset_$node $node [expr {$level ? {tie_high} : {tie_low}}]"
+        }
+        set release [dict get $setup release]
+        set after [expr {$release + 1e-12}]
+        lappend lines "vpfd_en pfd_en 0 pwl(0 0 [$n $release] 0 [$n $after] $vdd)"
+        lappend lines "vpre_on pre_on 0 pwl(0 $vdd [$n $release] $vdd [$n $after] 0)"
+        lappend lines "acontrol \[pfd_en pre_on\] \[pfd_en_d pre_d\] to_digital"
+        set ic ".ic v(vctrl)=$vpre v(filter_mid)=$vpre"
+        set events {ref_d fb_d pfd_en_d wide_d}
+    }
+
+    lappend lines $ic
+    lappend lines ".options method=trap"
+    lappend lines ".control"
+    lappend lines "tran 10n [$n $run_time] 0 [$n $max_step]"
+    lappend lines "eprint [join $events] > events.txt"
+    lappend lines "linearize v(vctrl)"
+    lappend lines "wrdata vctrl.txt v(vctrl)"
+    lappend lines "rusage all"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]
+}
+
+# start-up file, counter states and deck in the folder; any ngspice error is an error here
+proc loopmodel::run {folder name text} {
+    variable root
+    file mkdir $folder
+    set lines {"set num_threads=1" "set ng_nomodcheck"}
+    foreach model {vco_phase ilfd_adler} {
+        set path [file join $root build model $model.osdi]
+        if {![file exists $path]} {
+            error "loopmodel: missing $path (make model)"
+        }
+        lappend lines "osdi $path"
+    }
+    set library [file join $root build model pll_ctrl_cosim.so]
+    if {[string match *d_cosim* $text] && ![file exists $library]} {
+        error "loopmodel: missing $library (make model)"
+    }
+    foreach {file content} [list .spiceinit [join $lines \n] counter.states [loopmodel::counter_states] $name.sp $text] {
+        set channel [open [file join $folder $file] w]
+        puts $channel $content
+        close $channel
+    }
+    foreach stale {events.txt vctrl.txt} {
+        file delete [file join $folder $stale]
+    }
+    set start [clock milliseconds]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
+    cd $here
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set log [file join $folder $name.log]
+    if {![file exists $log]} {
+        error "loopmodel: $name left no log"
+    }
+    set channel [open $log]
+    set output [read $channel]
+    close $channel
+    foreach pattern {
+        {timestep too small}
+        {transient op failed}
+        {simulation interrupted}
+        {\merror\M}
+        {failed}
+        {no such vector}
+        {is not available}
+        {cannot open}
+        {unknown model}
+    } {
+        if {[regexp -nocase -line -- "^.*$pattern.*\$" $output hit]} {
+            error "loopmodel: $name: [string trim $hit] (see $log)"
+        }
+    }
+    if {$status} {
+        error "loopmodel: $name failed: $message (see $log)"
+    }
+    foreach file {events.txt} {
+        if {![file exists [file join $folder $file]]} {
+            error "loopmodel: $name wrote no $file (see $log)"
+        }
+    }
+    return $seconds
+}
+
+# transitions of the digital nodes printed by eprint: a dict of node to {time level} pairs
+proc loopmodel::read_events {file} {
+    if {![file exists $file]} {
+        error "loopmodel: no event file $file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\nTime or Step\n(.*?)\n\n(.*)$} $text -> header body]} {
+        error "loopmodel: no event table in $file"
+    }
+    set nodes [regexp -all -inline {\S+} $header]
+    set changes [dict create]
+    set previous [dict create]
+    foreach node $nodes {
+        dict set changes $node {}
+    }
+    set rows 0
+    foreach line [split $body \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        if {[string match {\*\*\*\* *} $line]} break
+        if {![string is double -strict [lindex $words 0]] || [llength $words] != [llength $nodes] + 1} {
+            error "loopmodel: unparsed event line '$line' in $file"
+        }
+        set time [lindex $words 0]
+        foreach node $nodes state [lrange $words 1 end] {
+            if {![regexp {^([01U])[srzu]$} $state -> level]} {
+                error "loopmodel: unparsed state '$state' in $file"
+            }
+            if {![dict exists $previous $node] || [dict get $previous $node] ne $level} {
+                dict lappend changes $node [list $time $level]
+            }
+            dict set previous $node $level
+        }
+        incr rows
+    }
+    if {$rows == 0} {
+        error "loopmodel: no events in $file"
+    }
+    return $changes
+}
+
+proc loopmodel::rising {changes node} {
+    if {![dict exists $changes $node]} {
+        error "loopmodel: no events of $node"
+    }
+    set result {}
+    set level ""
+    foreach change [dict get $changes $node] {
+        lassign $change time new
+        if {$level ne "" && $level ne "1" && $new eq "1"} {
+            lappend result $time
+        }
+        set level $new
+    }
+    return $result
+}
+
+# level of a node at the end of the run
+proc loopmodel::final {changes node} {
+    if {![dict exists $changes $node] || [llength [dict get $changes $node]] == 0} {
+        error "loopmodel: no events of $node"
+    }
+    return [lindex [dict get $changes $node] end 1]
+}
+
+# phase error at every reference edge: the nearest fb edge minus the reference edge
+proc loopmodel::phase_errors {reference feedback} {
+    if {[llength $feedback] == 0} {
+        error "loopmodel: no fb edges"
+    }
+    set result {}
+    foreach edge $reference {
+        set index [lsearch -real -sorted -bisect $feedback $edge]
+        set nearest ""
+        foreach k [list $index [expr {$index + 1}]] {
+            if {$k < 0 || $k >= [llength $feedback]} continue
+            set difference [expr {[lindex $feedback $k] - $edge}]
+            if {$nearest eq "" || abs($difference) < abs($nearest)} {
+                set nearest $difference
+            }
+        }
+        lappend result $nearest
+    }
+    return $result
+}
+
+proc loopmodel::code {changes prefix width} {
+    set value 0
+    for {set bit 0} {$bit < $width} {incr bit} {
+        if {[loopmodel::final $changes $prefix${bit}_d] eq "1"} {
+            incr value [expr {1 << $bit}]
+        }
+    }
+    return $value
+}
+
+# time from release until locked is asserted with the phase error inside the window for good
+proc loopmodel::lock_time {changes release {window 100e-12}} {
+    if {[llength [loopmodel::rising $changes error_d]] > 0 || [loopmodel::final $changes error_d] eq "1"} {
+        error "loopmodel: cal_error was asserted"
+    }
+    set locked [loopmodel::rising $changes locked_d]
+    if {[llength $locked] == 0 || [loopmodel::final $changes locked_d] ne "1"} {
+        error "loopmodel: locked is not asserted at the end of the run"
+    }
+    set enabled [loopmodel::rising $changes pfd_en_d]
+    if {[llength $enabled] == 0} {
+        error "loopmodel: the detector was never enabled"
+    }
+    set reference {}
+    foreach edge [loopmodel::rising $changes ref_d] {
+        if {$edge > [lindex $enabled end]} {
+            lappend reference $edge
+        }
+    }
+    set errors [loopmodel::phase_errors $reference [loopmodel::rising $changes fb_d]]
+    if {[llength $errors] < 2 || abs([lindex $errors end]) >= $window} {
+        error "loopmodel: the phase error is not inside [expr {$window * 1e12}] ps at the end of the run"
+    }
+    set settled [lindex $reference 0]
+    for {set k [expr {[llength $errors] - 1}]} {$k >= 0} {incr k -1} {
+        if {abs([lindex $errors $k]) >= $window} {
+            set settled [lindex $reference [expr {$k + 1}]]
+            break
+        }
+    }
+    return [expr {(max([lindex $locked end], $settled) - $release) * 1e6}]
+}
+
+# cold start from reset with vctrl at 0 V, both searches by the logic
+proc loopmodel::cold_start {folder params ratio args} {
+    set options [dict merge {run_time 60e-6 release 100e-9 ref_start 20e-9 name cold} $args]
+    if {$ratio ni {0 1 2}} {
+        error "loopmodel: ratio $ratio is not 0, 1 or 2"
+    }
+    set setup [dict merge $options [dict create mode cold ratio $ratio]]
+    set name [dict get $options name]
+    set seconds [loopmodel::run $folder $name [loopmodel::deck $params $setup]]
+    set changes [loopmodel::read_events [file join $folder events.txt]]
+    set lock_us [loopmodel::lock_time $changes [dict get $options release]]
+    set summary [dict create lock_us [format %.3f $lock_us] ratio $ratio \
+        band [loopmodel::code $changes b 5] trim [loopmodel::code $changes t 5] \
+        pump [loopmodel::code $changes c 4] ngspice_s $seconds]
+    set channel [open [file join $folder $name.summary] w]
+    dict for {key value} $summary {
+        puts $channel "$key = $value"
+    }
+    close $channel
+    return $lock_us
+}
