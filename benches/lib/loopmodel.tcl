@@ -23,8 +23,11 @@ namespace eval loopmodel {
 
     # fixed delays of the model's own glue, small against the fitted ones
     variable glue_delay 1e-12
-    variable logic_delay 200e-12
     variable dff_delay 20e-12
+
+    # With the logic's outputs 200 ps after its clock, d_cosim cut time steps back into the past
+    # and a cold start at ratio 0 stalled, so they follow the clock by 1 ns.
+    variable logic_delay 1e-9
     variable max_step 1e-9
 }
 
@@ -267,6 +270,14 @@ proc loopmodel::deck {params setup} {
         lappend lines "+ \[[join $logic_outputs]\] control"
         set library [file join $root build model pll_ctrl_cosim.so]
         lappend lines ".model control d_cosim(simulation=\"$library\" delay=$logic_delay queue_size=256)"
+        # a charge into the oscillator's phase node advances it by kick_cycles without a change of frequency
+        if {[dict exists $setup kick_time]} {
+            set kick_start [dict get $setup kick_time]
+            set current [expr {[dict get $setup kick_cycles] * 1e-12 / 10e-9}]
+            set corners [list 0 0 $kick_start 0 [expr {$kick_start + 1e-12}] $current \
+                [expr {$kick_start + 10e-9 + 1e-12}] $current [expr {$kick_start + 10e-9 + 2e-12}] 0]
+            lappend lines "ikick 0 vco_phi pwl([join [lmap value $corners {$n $value}]])"
+        }
         set ic ".ic v(vctrl)=0 v(filter_mid)=0"
         set events {ref_d fb_d locked_d loss_d error_d pfd_en_d sel_d pre_d wide_d
             b4_d b3_d b2_d b1_d b0_d t4_d t3_d t2_d t1_d t0_d c3_d c2_d c1_d c0_d}
@@ -277,7 +288,9 @@ proc loopmodel::deck {params setup} {
         set band [dict get $setup band]
         set trim [dict get $setup trim]
         set pump [dict get $setup pump]
-        set settings [list en_d 1 vco_en_d 1 sel_d 0 div_rst_d 0 m1_d [expr {$ratio >> 1 & 1}] m0_d [expr {$ratio & 1}]]
+        set sel [expr {[dict exists $setup sel] ? [dict get $setup sel] : 0}]
+        set vco_en [expr {[dict exists $setup vco_en] ? [dict get $setup vco_en] : 1}]
+        set settings [list en_d 1 vco_en_d $vco_en sel_d $sel div_rst_d 0 m1_d [expr {$ratio >> 1 & 1}] m0_d [expr {$ratio & 1}]]
         for {set bit 0} {$bit < 5} {incr bit} {
             lappend settings b${bit}_d [expr {$band >> $bit & 1}] t${bit}_d [expr {$trim >> $bit & 1}]
         }
@@ -301,6 +314,9 @@ proc loopmodel::deck {params setup} {
     lappend lines ".control"
     lappend lines "tran 10n [$n $run_time] 0 [$n $max_step]"
     lappend lines "eprint [join $events] > events.txt"
+    if {$mode eq "cold"} {
+        lappend lines "eprint div_rst_d div2_d > divider.txt"
+    }
     lappend lines "linearize v(vctrl)"
     lappend lines "wrdata vctrl.txt v(vctrl)"
     lappend lines "rusage all"
@@ -330,7 +346,7 @@ proc loopmodel::run {folder name text} {
         puts $channel $content
         close $channel
     }
-    foreach stale {events.txt vctrl.txt} {
+    foreach stale {events.txt vctrl.txt divider.txt} {
         file delete [file join $folder $stale]
     }
     set start [clock milliseconds]
@@ -518,6 +534,139 @@ proc loopmodel::cold_start {folder params ratio args} {
         band [loopmodel::code $changes b 5] trim [loopmodel::code $changes t 5] \
         pump [loopmodel::code $changes c 4] ngspice_s $seconds]
     set channel [open [file join $folder $name.summary] w]
+    dict for {key value} $summary {
+        puts $channel "$key = $value"
+    }
+    close $channel
+    return $lock_us
+}
+
+proc loopmodel::check_code {name value limit} {
+    if {![string is integer -strict $value] || $value < 0 || $value > $limit} {
+        error "loopmodel: $name $value is not a code from 0 to $limit"
+    }
+}
+
+# closed loop from preset codes with vctrl at vpre: pre falls and the detector is enabled
+# 3 ns before a reference edge that leads a fb edge by start_error; returns pairs of
+# reference edge time (from that edge) and phase error, both in seconds
+proc loopmodel::step {folder params band trim pump ratio start_error run_time} {
+    loopmodel::check_code band $band 31
+    loopmodel::check_code trim $trim 31
+    loopmodel::check_code pump $pump 15
+    loopmodel::check_code ratio $ratio 2
+    if {![string is double -strict $start_error] || ![string is double -strict $run_time] || $run_time <= 0.0} {
+        error "loopmodel: start error '$start_error' or run time '$run_time' is not usable"
+    }
+    set codes [dict create mode preset ratio $ratio band $band trim $trim pump $pump]
+
+    # fb edges with the detector off
+    set slice [dict merge $codes {run_time 200e-9 ref_start 0 release 1}]
+    loopmodel::run $folder slice [loopmodel::deck $params $slice]
+    set feedback [loopmodel::rising [loopmodel::read_events [file join $folder events.txt]] fb_d]
+    set index [lsearch -real -sorted -bisect $feedback [expr {100e-9 + abs($start_error)}]]
+    set fb_edge [lindex $feedback [expr {$index + 1}]]
+    if {$fb_edge eq ""} {
+        error "loopmodel: no fb edge after 100 ns in the slice"
+    }
+
+    set ref_start [expr {$fb_edge - $start_error}]
+    set closed [dict merge $codes [dict create run_time [expr {$ref_start + $run_time}] \
+        ref_start $ref_start release [expr {$ref_start - 3e-9}]]]
+    set seconds [loopmodel::run $folder step [loopmodel::deck $params $closed]]
+    set changes [loopmodel::read_events [file join $folder events.txt]]
+    set reference {}
+    foreach edge [loopmodel::rising $changes ref_d] {
+        if {$edge >= $ref_start} {
+            lappend reference $edge
+        }
+    }
+    set errors [loopmodel::phase_errors $reference [loopmodel::rising $changes fb_d]]
+    set result {}
+    set channel [open [file join $folder step.phase.csv] w]
+    puts $channel "ref_edge_ns,phase_error_ps"
+    foreach edge $reference error $errors {
+        lappend result [list [expr {$edge - $ref_start}] $error]
+        puts $channel "[format %.4f [expr {($edge - $ref_start) * 1e9}]],[format %.2f [expr {$error * 1e12}]]"
+    }
+    close $channel
+    set channel [open [file join $folder step.summary] w]
+    puts $channel "ngspice_s = $seconds"
+    close $channel
+    return $result
+}
+
+# first reference edge that the enabled detector sees, and the fb edge nearest to it
+proc loopmodel::first_edges {changes} {
+    set enabled [loopmodel::rising $changes pfd_en_d]
+    if {[llength $enabled] == 0} {
+        error "loopmodel: the detector was never enabled"
+    }
+    set start [lindex $enabled end]
+    foreach edge [loopmodel::rising $changes ref_d] {
+        if {$edge > $start} {
+            set error [lindex [loopmodel::phase_errors [list $edge] [loopmodel::rising $changes fb_d]] 0]
+            return [list $edge $error]
+        }
+    }
+    error "loopmodel: no reference edge after the detector was enabled"
+}
+
+# Cold start with the worst closing error on one side (early or late). A first run finds
+# where cml_div2's first edge falls after tspc_div's release, and a second run advances the
+# oscillator's phase during the closing hold so that this edge comes 100 ps after the release
+# (early) or 100 ps before the next one (late), the two ends of the range that closing leaves.
+proc loopmodel::closing {folder params ratio side args} {
+    if {$side ni {early late}} {
+        error "loopmodel: closing side '$side' is not early or late"
+    }
+    set margin 100e-12
+    set options [dict merge {run_time 60e-6 release 100e-9 ref_start 20e-9} $args]
+    set setup [dict merge $options [dict create mode cold ratio $ratio]]
+    loopmodel::run $folder closing_free [loopmodel::deck $params $setup]
+    set changes [loopmodel::read_events [file join $folder events.txt]]
+    set free_error [lindex [loopmodel::first_edges $changes] 1]
+    set enabled [lindex [loopmodel::rising $changes pfd_en_d] end]
+
+    set divider [loopmodel::read_events [file join $folder divider.txt]]
+    set release ""
+    foreach change [dict get $divider div_rst_d] {
+        lassign $change time level
+        if {$level eq "0" && $time < $enabled} {
+            set release $time
+        }
+    }
+    if {$release eq ""} {
+        error "loopmodel: tspc_div was never released before closing"
+    }
+    set edges {}
+    foreach edge [loopmodel::rising $divider div2_d] {
+        if {$edge > $release} {
+            lappend edges $edge
+        }
+        if {[llength $edges] == 2} break
+    }
+    if {[llength $edges] < 2} {
+        error "loopmodel: no cml_div2 edges after the release"
+    }
+    lassign $edges first second
+    set period [expr {$second - $first}]
+    set offset [expr {$first - $release}]
+    set target [expr {$side eq "early" ? $margin : $period - $margin}]
+    set shift [expr {$offset - $target}]
+    set shift [expr {$shift - $period * floor($shift / $period)}]
+
+    # cml_div2 runs at a quarter of the oscillator in the closed loop
+    set kicked [dict merge $setup [dict create kick_time [expr {$release - 45e-9}] kick_cycles [expr {4.0 * $shift / $period}]]]
+    set seconds [loopmodel::run $folder closing [loopmodel::deck $params $kicked]]
+    set changes [loopmodel::read_events [file join $folder events.txt]]
+    set lock_us [loopmodel::lock_time $changes [dict get $options release]]
+    set closing_error [lindex [loopmodel::first_edges $changes] 1]
+    set summary [dict create lock_us [format %.3f $lock_us] ratio $ratio side $side \
+        closing_error_ps [format %.1f [expr {$closing_error * 1e12}]] \
+        free_closing_error_ps [format %.1f [expr {$free_error * 1e12}]] \
+        cml_period_ps [format %.1f [expr {$period * 1e12}]] ngspice_s $seconds]
+    set channel [open [file join $folder closing.summary] w]
     dict for {key value} $summary {
         puts $channel "$key = $value"
     }

@@ -1,0 +1,170 @@
+#!/usr/bin/env tclsh
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib loopmodel.tcl]
+source [file join $here harness.tcl]
+set cases [file join $here cases loopmodel]
+set folder [file join [file dirname $here] build test_loopmodel]
+file delete -force $folder
+
+# flat band tables at 1.2 GHz, and a ring with a 5% half-range:
+# code 0 runs 10 MHz fast (locks), code 1 80 MHz fast and code 2 80 MHz slow (both slip)
+set params [dict create f_ref 37.5e6 ring_lock_rel 0.05 pump_unit_a 12.5e-6 pump_offset_s 0 \
+    pump_vlow 0.3 pump_vhigh 2.1 vpre 1.2 pre_r 5e3 pfd_reset_s 200e-12 pfd_wide_s 1e-9 \
+    filter_r1 1e3 filter_c1 24e-12 filter_c2 0.05e-12 div_delay_s 300e-12 ok_s 0.3e-6]
+dict set params vco_f06 [lrepeat 32 1.12e9]
+dict set params vco_f12 [lrepeat 32 1.2e9]
+dict set params vco_f18 [lrepeat 32 1.28e9]
+dict set params ring_f [concat 0.61e9 0.68e9 0.52e9 [lrepeat 29 0.6e9]]
+
+# fb rate over the second half of a 3 us run with the detector off
+proc fb_rate {name settings} {
+    global folder params
+    set setup [dict merge {mode preset run_time 3e-6 ref_start 0 release 1 ratio 2 band 0 trim 0 pump 0} $settings]
+    loopmodel::run [file join $folder $name] $name [loopmodel::deck $params $setup]
+    set edges [loopmodel::rising [loopmodel::read_events [file join $folder $name events.txt]] fb_d]
+    set window [lmap edge $edges {expr {$edge > 1.5e-6 ? $edge : [continue]}}]
+    return [expr {([llength $window] - 1) / ([lindex $window end] - [lindex $window 0])}]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value / $expected - 1.0) < $tolerance}
+}
+
+# divider ring
+check "the ring inside its range locks to half the oscillator" {
+    near [fb_rate ring_lock {trim 0}] [expr {1.2e9 / 32}] 1e-5
+}
+check "the ring 80 MHz fast slips at Adler's beat, f_inj / 2 + sqrt(delta^2 - L^2)" {
+    set expected [expr {(0.6e9 + sqrt(80e6 ** 2 - (0.05 * 0.68e9) ** 2)) / 16}]
+    near [fb_rate ring_fast {trim 1}] $expected 2e-3
+}
+check "the ring 80 MHz slow slips below half the oscillator" {
+    set expected [expr {(0.6e9 - sqrt(80e6 ** 2 - (0.05 * 0.52e9) ** 2)) / 16}]
+    near [fb_rate ring_slow {trim 2}] $expected 2e-3
+}
+check "with the oscillator off the ring runs free" {
+    near [fb_rate ring_free {trim 1 vco_en 0}] [expr {0.68e9 / 16}] 1e-4
+}
+
+# dividers
+foreach {ratio count} {0 6 1 7 2 8} {
+    check "ratio $ratio divides the locked ring by 2 x $count" {
+        near [fb_rate divide$ratio [list ratio $ratio]] [expr {1.2e9 / (4.0 * $count)}] 1e-5
+    }
+}
+check "sel high takes the oscillator into cml_div2" {
+    near [fb_rate selector {sel 1}] [expr {1.2e9 / 16}] 1e-5
+}
+check "after release the counter's first rising output comes a full count later" {
+    set table [loopmodel::counter_states]
+    set ok 1
+    foreach {inputs count} {{0 0} 6 {0 1} 7 {1 0} 8} {
+        set state 0
+        set level 0
+        set first ""
+        for {set edge 1} {$edge <= 2 * $count} {incr edge} {
+            regexp -line "^$state \\S+ $inputs -> (\\d+)\$" $table -> state
+            regexp -line "^$state (\\d)s " $table -> new
+            if {$new == 1 && $level == 0 && $first eq ""} {
+                set first $edge
+            }
+            set level $new
+        }
+        set ok [expr {$ok && $first == $count}]
+    }
+    set ok
+}
+
+# pump: the step's first pulse moves vctrl by Icp (fb - ref) / C1 with the small C2 and R1 here
+proc first_step {name pump start_error} {
+    global folder params
+    set pairs [loopmodel::step [file join $folder $name] $params 0 0 $pump 2 $start_error 20e-9]
+    lassign [measure_vctrl [file join $folder $name vctrl.txt]] first last
+    return [expr {$last - 1.2}]
+}
+proc measure_vctrl {file} {
+    set channel [open $file]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    return [list [lindex $rows 0 1] [lindex $rows end 1]]
+}
+check "fb late gives up pulses and vctrl rises by Icp (fb - ref) / C1" {
+    set rise [first_step late 10 2e-9]
+    near $rise [expr {11 * 12.5e-6 * 2e-9 / 24.05e-12}] 0.05
+}
+check "fb early gives dn pulses and vctrl falls" {
+    set fall [first_step early 10 -2e-9]
+    near $fall [expr {-11 * 12.5e-6 * 2e-9 / 24.05e-12}] 0.05
+}
+check "pump code 3 gives half the charge of code 7" {
+    near [expr {[first_step code3 3 2e-9] / [first_step code7 7 2e-9]}] 0.5 0.03
+}
+
+# parameters
+fails "a missing parameter fails" {
+    loopmodel::deck [dict remove $params ring_lock_rel] {mode preset run_time 1e-6 ref_start 0 release 1 ratio 2 band 0 trim 0 pump 0}
+}
+fails "a band table of 31 entries fails" {
+    loopmodel::check [dict set params vco_f12 [lrepeat 31 1.2e9]]
+}
+fails "a garbled frequency fails" {
+    loopmodel::check [dict set params ring_f [lreplace [dict get $params ring_f] 5 5 0.6GHz]]
+}
+fails "pump compliance upside down fails" {
+    loopmodel::check [dict merge $params {pump_vlow 2.1 pump_vhigh 0.3}]
+}
+
+# event tables and lock time
+check "events give rising edges and final levels" {
+    set changes [loopmodel::read_events [file join $cases events_good.txt]]
+    lassign [loopmodel::rising $changes fb_d] first second extra
+    expr {$first == 3e-8 && $second == 5e-8 && $extra eq "" && [loopmodel::final $changes locked_d] eq "1"}
+}
+fails "a garbled event table fails" {
+    loopmodel::read_events [file join $cases events_garbled.txt]
+}
+fails "a missing event file fails" {
+    loopmodel::read_events [file join $cases no_such_events.txt]
+}
+
+# lock time from synthetic edges: errors of 300 ps and 150 ps before 1 us, then 20 ps
+proc synthetic {errors locked_at} {
+    set reference {}
+    set feedback {}
+    set k 0
+    foreach error $errors {
+        set edge [expr {0.2e-6 + $k * 0.1e-6}]
+        lappend reference [list $edge 1] [list [expr {$edge + 0.05e-6}] 0]
+        lappend feedback [list [expr {$edge + $error}] 1] [list [expr {$edge + $error + 0.05e-6}] 0]
+        incr k
+    }
+    dict create ref_d [concat {{0 0}} $reference] fb_d [concat {{0 0}} $feedback] \
+        pfd_en_d {{0 0} {0.1e-6 1}} error_d {{0 0}} locked_d [list {0 0} [list $locked_at 1]]
+}
+check "lock time is the later of locked and the last error over 100 ps, from the release" {
+    set changes [synthetic {300e-12 20e-12 150e-12 20e-12 20e-12 20e-12} 0.3e-6]
+    near [loopmodel::lock_time $changes 0.05e-6] 0.45 1e-9
+}
+check "the same errors in the other order give the later settling" {
+    set changes [synthetic {150e-12 20e-12 300e-12 -20e-12 20e-12 20e-12} 0.3e-6]
+    near [loopmodel::lock_time $changes 0.05e-6] 0.45 1e-9
+}
+check "a late locked flag sets the lock time" {
+    set changes [synthetic {300e-12 20e-12 20e-12 20e-12 20e-12 20e-12} 0.65e-6]
+    near [loopmodel::lock_time $changes 0.05e-6] 0.6 1e-9
+}
+fails "a negative error over 100 ps at the end fails" {
+    loopmodel::lock_time [synthetic {20e-12 20e-12 -120e-12} 0.3e-6] 0.05e-6
+}
+fails "no locked flag fails" {
+    set changes [synthetic {20e-12 20e-12 20e-12} 0.3e-6]
+    dict set changes locked_d {{0 0}}
+    loopmodel::lock_time $changes 0.05e-6
+}
+fails "cal_error fails" {
+    set changes [synthetic {20e-12 20e-12 20e-12} 0.3e-6]
+    dict set changes error_d {{0 0} {0.4e-6 1}}
+    loopmodel::lock_time $changes 0.05e-6
+}
+
+finish
