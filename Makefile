@@ -60,3 +60,28 @@ plots:
 
 clean:
 	rm -rf build
+
+.PHONY: lint cosim logic
+
+LOGIC := rtl/pll_ctrl.sv rtl/pll_ctrl_cosim.sv rtl/pump_table.svh
+BANDS := doc/results/vco_bands_tt.txt doc/results/vco_bands_slow.txt doc/results/vco_bands_fast.txt
+
+lint: $(LOGIC)
+	verilator --lint-only -Wall -Irtl --top-module pll_ctrl_cosim rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv
+	mkdir -p build
+	yosys -q -p "read_slang -I rtl rtl/pll_ctrl.sv; synth -top pll_ctrl; tee -o build/pll_ctrl.stat stat"
+
+rtl/pump_table.svh: tools/pump_table.tcl $(BANDS)
+	tclsh tools/pump_table.tcl $(BANDS) $@
+
+# vlnggen names its library after a .v source, so the .sv build leaves .so to be renamed
+cosim: build/cosim/pll_ctrl_cosim.so
+
+build/cosim/pll_ctrl_cosim.so: $(LOGIC)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module pll_ctrl_cosim -I../../rtl ../../rtl/pll_ctrl_cosim.sv ../../rtl/pll_ctrl.sv
+	mv build/cosim/.so $@
+
+logic:
+	tclsh benches/logic/run.tcl
