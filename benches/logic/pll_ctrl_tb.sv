@@ -276,10 +276,12 @@ module pll_ctrl_tb;
         check(locked === 1'b1 && lock_rises == 1, "lock held");
         check(loss_of_lock === 1'b0 && busy === 1'b0, "no loss of lock, not busy");
         check($abs(model.phase_error) < 0.1, $sformatf("phase error %.3f ns inside 100 ps", model.phase_error));
+        check(model.vctrl > 0.6 && model.vctrl < 1.8, $sformatf("vctrl %.3f V inside the window", model.vctrl));
         read_register(STATUS, data);
         check(data == {STATE_LOCKED, 4'b0001}, $sformatf("status reads %02h", data));
-        $display("  %s: trim %0d band %0d pump %0d, lock at cycle %0d (%.2f us), phase error %.3f ns",
-                 case_name, trim, band, pump, lock_cycle, lock_cycle * REF_PERIOD / 1000.0, model.phase_error);
+        $display("  %s: trim %0d band %0d pump %0d, lock at cycle %0d (%.2f us), vctrl %.3f V, phase error %.1f ps",
+                 case_name, trim, band, pump, lock_cycle, lock_cycle * REF_PERIOD / 1000.0, model.vctrl,
+                 model.phase_error * 1000.0);
     endtask
 
     // oscillator scale that puts the target at a share of the step above band code at vpre
