@@ -1,5 +1,5 @@
-tspc_div range, division by 6, 7 and 8 at 1 GHz and 100 MHz, power at 300 MHz
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+tspc_div range and reset, division by 6, 7 and 8 at 1 GHz and 100 MHz, first edge after reset at 1 GHz and 225 MHz, power at 300 MHz
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param fclk=1e9
 .option method=trap
 
@@ -9,14 +9,18 @@ vsrc src 0 pulse(0 {vdd} {0.25/fclk} 40p 40p {0.5/fclk-40p} {1/fclk})
 xsrc1 src1 src vdd 0 sg13g2_inv_1
 xsrc2 clk src1 vdd 0 sg13g2_inv_1
 
+* reset from a kit buffer, released on a falling clock edge half a period before the 14th rising edge
+vrstsrc rstsrc 0 pulse({vdd} 0 {12.75/fclk} 40p 40p 1 2)
+xrst rst rstsrc vdd 0 sg13g2_buf_1
+
 * one counter per ratio, each on its own supply
 vhigh high 0 {vdd}
 vsup6 vdd6 0 {vdd}
 vsup7 vdd7 0 {vdd}
 vsup8 vdd8 0 {vdd}
-xdiv6 vdd6 0 clk 0 0 out6 tspc_div
-xdiv7 vdd7 0 clk high 0 out7 tspc_div
-xdiv8 vdd8 0 clk 0 high out8 tspc_div
+xdiv6 vdd6 0 clk 0 0 rst out6 tspc_div
+xdiv7 vdd7 0 clk high 0 rst out7 tspc_div
+xdiv8 vdd8 0 clk 0 high rst out8 tspc_div
 
 * detector and logic inputs
 xload6 load6 out6 vdd 0 sg13g2_buf_1
@@ -30,42 +34,90 @@ cload8 out8 0 20f
 * 1 GHz
 tran 10p 120n
 let half = v(vdd)[0] / 2
-meas tran a6 when v(out6)=$&half rise=6
-meas tran b6 when v(out6)=$&half rise=14
-meas tran a7 when v(out7)=$&half rise=6
-meas tran b7 when v(out7)=$&half rise=14
-meas tran a8 when v(out8)=$&half rise=5
-meas tran b8 when v(out8)=$&half rise=13
-let ratio6_1ghz = (b6 - a6) * 1e9 / 8
-let ratio7_1ghz = (b7 - a7) * 1e9 / 8
-let ratio8_1ghz = (b8 - a8) * 1e9 / 8
+let period = 1e-9
+meas tran release when v(rst)=$&half fall=1
+meas tran first when v(clk)=$&half rise=1 td=$&release
+
+* ratios over 8 output periods from the second edge after release
+meas tran a6 when v(out6)=$&half rise=2 td=$&release
+meas tran b6 when v(out6)=$&half rise=10 td=$&release
+meas tran a7 when v(out7)=$&half rise=2 td=$&release
+meas tran b7 when v(out7)=$&half rise=10 td=$&release
+meas tran a8 when v(out8)=$&half rise=2 td=$&release
+meas tran b8 when v(out8)=$&half rise=10 td=$&release
+let ratio6_1ghz = (b6 - a6) / period / 8
+let ratio7_1ghz = (b7 - a7) / period / 8
+let ratio8_1ghz = (b8 - a8) / period / 8
 print ratio6_1ghz ratio7_1ghz ratio8_1ghz
 
-* 100 MHz
+* first edge after release, less the clock-to-output delay of the second edge
+meas tran e6 when v(out6)=$&half rise=1 td=$&release
+meas tran e7 when v(out7)=$&half rise=1 td=$&release
+meas tran e8 when v(out8)=$&half rise=1 td=$&release
+let back6 = a6 - period
+let back7 = a7 - period
+let back8 = a8 - period
+meas tran k6 when v(clk)=$&half rise=1 td=$&back6
+meas tran k7 when v(clk)=$&half rise=1 td=$&back7
+meas tran k8 when v(clk)=$&half rise=1 td=$&back8
+let reset6_1ghz = (e6 - first - (a6 - k6)) / period
+let reset7_1ghz = (e7 - first - (a7 - k7)) / period
+let reset8_1ghz = (e8 - first - (a8 - k8)) / period
+print reset6_1ghz reset7_1ghz reset8_1ghz
+
+* 225 MHz, the rate at closing
+alterparam fclk=225e6
+reset
+tran 40p 240n
+let half = v(vdd)[0] / 2
+let period = 1 / 225e6
+meas tran release when v(rst)=$&half fall=1
+meas tran first when v(clk)=$&half rise=1 td=$&release
+meas tran a6 when v(out6)=$&half rise=2 td=$&release
+meas tran a7 when v(out7)=$&half rise=2 td=$&release
+meas tran a8 when v(out8)=$&half rise=2 td=$&release
+meas tran e6 when v(out6)=$&half rise=1 td=$&release
+meas tran e7 when v(out7)=$&half rise=1 td=$&release
+meas tran e8 when v(out8)=$&half rise=1 td=$&release
+let back6 = a6 - period
+let back7 = a7 - period
+let back8 = a8 - period
+meas tran k6 when v(clk)=$&half rise=1 td=$&back6
+meas tran k7 when v(clk)=$&half rise=1 td=$&back7
+meas tran k8 when v(clk)=$&half rise=1 td=$&back8
+let reset6_225mhz = (e6 - first - (a6 - k6)) / period
+let reset7_225mhz = (e7 - first - (a7 - k7)) / period
+let reset8_225mhz = (e8 - first - (a8 - k8)) / period
+print reset6_225mhz reset7_225mhz reset8_225mhz
+
+* 100 MHz, over 4 output periods
 alterparam fclk=1e8
 reset
-tran 100p 1.2u
+tran 100p 640n
 let half = v(vdd)[0] / 2
-meas tran a6 when v(out6)=$&half rise=6
-meas tran b6 when v(out6)=$&half rise=14
-meas tran a7 when v(out7)=$&half rise=6
-meas tran b7 when v(out7)=$&half rise=14
-meas tran a8 when v(out8)=$&half rise=5
-meas tran b8 when v(out8)=$&half rise=13
-let ratio6_100mhz = (b6 - a6) * 1e8 / 8
-let ratio7_100mhz = (b7 - a7) * 1e8 / 8
-let ratio8_100mhz = (b8 - a8) * 1e8 / 8
+let period = 1e-8
+meas tran release when v(rst)=$&half fall=1
+meas tran a6 when v(out6)=$&half rise=2 td=$&release
+meas tran b6 when v(out6)=$&half rise=6 td=$&release
+meas tran a7 when v(out7)=$&half rise=2 td=$&release
+meas tran b7 when v(out7)=$&half rise=6 td=$&release
+meas tran a8 when v(out8)=$&half rise=2 td=$&release
+meas tran b8 when v(out8)=$&half rise=6 td=$&release
+let ratio6_100mhz = (b6 - a6) / period / 4
+let ratio7_100mhz = (b7 - a7) / period / 4
+let ratio8_100mhz = (b8 - a8) / period / 4
 print ratio6_100mhz ratio7_100mhz ratio8_100mhz
 
 * power and delay at 300 MHz, ratio 8
 alterparam fclk=3e8
 reset
-tran 30p 200n
+tran 30p 220n
 let half = v(vdd)[0] / 2
-meas tran c8 when v(out8)=$&half rise=2
-meas tran d8 when v(out8)=$&half rise=7
+meas tran release when v(rst)=$&half fall=1
+meas tran c8 when v(out8)=$&half rise=2 td=$&release
+meas tran d8 when v(out8)=$&half rise=6 td=$&release
 meas tran supply8 avg i(vsup8) from=$&c8 to=$&d8
-meas tran out_at when v(out8)=$&half rise=3
+meas tran out_at when v(out8)=$&half rise=3 td=$&release
 let window = out_at - 3.3e-9
 meas tran clk_at when v(clk)=$&half rise=1 td=$&window
 let power_uw_300mhz = -supply8 * v(vdd)[0] * 1e6

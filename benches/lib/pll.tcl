@@ -188,6 +188,7 @@ proc pll::deck {title band trim pump controls ref_start} {
     # codes, ratio 2 (m1 m0 = 10)
     lappend lines [pll::bits b $band 5] [pll::bits t $trim 5] [pll::bits c $pump 4]
     lappend lines "vm0 m0 0 0" "vm1 m1 0 {vdd}"
+    lappend lines "vsource_rst source_rst 0 0" "xdrive_rst rst source_rst drive 0 sg13g2_buf_1"
     dict for {name level} $controls {
         lappend lines "vsource_$name source_$name 0 $level"
         lappend lines "xdrive_$name $name source_$name drive 0 sg13g2_buf_1"
