@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib measure.tcl]
 source [file join $here lib spice.tcl]
 source [file join $here lib pll.tcl]
+set started [clock milliseconds]
 
 spice::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT}
 pll::require_transistors $env(SIGNOFF_NETLIST)
@@ -18,3 +19,8 @@ set result [pll::loop [dict create pump_table [file join $root rtl pump_table.sv
 foreach name {lock_error_ps settle_error_ps count_error start_error_ps power_mw ilfd_ring_mw} {
     puts "$name = [format %.4g [dict get $result $name]]"
 }
+
+# step_error_pct is printed once the fitted loop model is in the tree, from the same codes,
+# start error and run length (dict result: band trim pump start_error_ps run_time)
+puts "ngspice_min = [format %.1f [expr {$spice::seconds / 60.0}]]"
+puts "wall_min = [format %.1f [expr {([clock milliseconds] - $started) / 60000.0}]]"

@@ -10,6 +10,11 @@ check "a good deck runs and leaves its output" {
     spice::run good "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nwrdata good.txt v(b)\n.endc\n.end"
     file exists [spice::path good.txt]
 }
+check "ngspice time adds up over runs" {
+    set before $spice::seconds
+    spice::run again "divider\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end"
+    expr {$spice::seconds > $before}
+}
 fails "an unknown model is refused" {unknown: simulation interrupted} {
     spice::run unknown "bad model\nv1 a 0 1\nm1 a a 0 0 nosuchmodel\n.control\nop\n.endc\n.end"
 }

@@ -261,18 +261,23 @@ proc pll::block_deck {kind code} {
 proc pll::frequency {kind code} {
     if {$kind eq "band"} {
         set probe "v(outp)-v(outn)"
+        set saved "v(outp) v(outn)"
         set level 0.0
-        set length 20n
+        set length 14n
+        set step 10p
     } elseif {$kind eq "trim"} {
         set probe "v(ph0)"
+        set saved "v(ph0)"
         set level [expr {0.5 * [pll::parameter vdd]}]
-        set length 30n
+        set length 20n
+        set step 16.7p
     } else {
         error "pll: unknown code kind $kind"
     }
     set name ${kind}_$code
     set text [pll::block_deck $kind $code]
-    append text "\n.control\ntran 5p $length 0 10p\nwrdata $name.txt $probe\nrusage all\n.endc\n.end\n"
+    append text "\n.control\nsave $saved\ntran 5p $length 0 $step\n"
+    append text "wrdata $name.txt $probe\nrusage all\n.endc\n.end\n"
     pll::simulate $name $text
     lassign [measure::read_wave [spice::path $name.txt]] time values
     if {$level != 0.0} {
@@ -345,7 +350,7 @@ proc pll::slice {band trim pump} {
     variable max_step
     set controls [dict create en {{vdd}} vco_en {{vdd}} pfd_en 0 pre {{vdd}} sel 0]
     set text [pll::deck "slice of the loop" $band $trim $pump $controls ""]
-    append text "\n.control\ntran 5p 100n 0 $max_step\nwrdata slice.txt v(fb)\nrusage all\n.endc\n.end\n"
+    append text "\n.control\nsave v(fb)\ntran 5p 90n 0 $max_step\nwrdata slice.txt v(fb)\nrusage all\n.endc\n.end\n"
     return [pll::simulate slice $text]
 }
 
@@ -366,7 +371,8 @@ proc pll::closed {band trim pump ref_start cycles} {
     set fall "pwl(0 {vdd} $release {vdd} $after 0)"
     set controls [dict create en {{vdd}} vco_en {{vdd}} pfd_en $rise pre $fall sel 0]
     set text [pll::deck "closed loop" $band $trim $pump $controls $ref_start]
-    append text "\n.control\ntran 5p [format %.6e $run_time] 0 $max_step\n"
+    append text "\n.control\nsave v(ref) v(fb) v(outp) v(outn) v(vctrl) vsupply#branch vsupplyh#branch xilfd:vddr#branch v(vddr)\n"
+    append text "tran 5p [format %.6e $run_time] 0 $max_step\n"
     append text "wrdata closed.txt v(ref) v(fb) v(outp)-v(outn) v(vctrl) i(vsupply) i(vsupplyh) xilfd:vddr#branch v(vddr)\n"
     append text "rusage all\n.endc\n.end\n"
     return [pll::simulate closed $text]
@@ -468,7 +474,7 @@ proc pll::step_error {measured modelled start_error} {
 proc pll::loop {options} {
     variable f_ref
     set ratio 32
-    set settings [dict merge {start_offset 2.5e-9 cycles 48 pump_table "" pump ""} $options]
+    set settings [dict merge {start_offset 1.25e-9 cycles 54 pump_table "" pump ""} $options]
     dict with settings {}
     pll::bias_nodesets
 
@@ -482,11 +488,11 @@ proc pll::loop {options} {
     puts "trim_code = $trim"
     puts "pump_code = $pump"
 
-    # 100 ns slice with the detector off, timed
+    # 90 ns slice with the detector off, timed
     set slice_seconds [pll::slice $band $trim $pump]
     set run_time [expr {60e-9 + $cycles / $f_ref}]
     puts "slice_s = $slice_seconds"
-    puts "estimate_min = [format %.1f [expr {$slice_seconds * $run_time / 100e-9 / 60.0}]]"
+    puts "estimate_min = [format %.1f [expr {$slice_seconds * $run_time / 90e-9 / 60.0}]]"
 
     # reference lands start_offset ahead of a feedback edge after 60 ns
     set fb_edges [pll::edges slice fb]

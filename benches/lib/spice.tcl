@@ -2,6 +2,7 @@
 package require Tcl 8.6
 namespace eval spice {
     variable folder ""
+    variable seconds 0.0
 }
 
 # start-up file beside the decks: one thread, the kit's compiled models, any extra models
@@ -46,6 +47,7 @@ proc spice::run {name text} {
     set status [catch {exec ngspice -b $name.sp >& $name.log} message]
     cd $here
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set spice::seconds [expr {$spice::seconds + $seconds}]
     if {![file exists $log]} {
         error "spice: $name left no log"
     }
