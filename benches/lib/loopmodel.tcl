@@ -67,7 +67,7 @@ proc loopmodel::check {params} {
 }
 
 proc loopmodel::number {value} {
-    return [format %.6e $value]
+    return [format %.9e $value]
 }
 
 # .model line split over continuation lines
@@ -210,15 +210,20 @@ proc loopmodel::deck {params setup} {
     lappend lines "adn_long dn_d fb_late low low dn_long dn_long_n edge"
     lappend lines "awide \[up_long dn_long\] wide_d gate_or"
 
-    # Pulse widths set the charge, so the static offset is a delay on the rising edge of one side.
+    # The static offset is a current mismatch over the reset pulse, the time that both sides
+    # conduct: the side that starts first is weaker by overlap / (overlap + |offset|). A delay
+    # on one side would settle its edge onto the other's, and ngspice stalls on two events a
+    # few attoseconds apart, so offsets below 2 ps are taken as 2 ps (fb early) for the same reason.
     lappend lines "** charge_pump"
     set offset [dict get $params pump_offset_s]
-    set up_extra [$n [expr {$glue_delay + max($offset, 0.0)}]]
-    set dn_extra [$n [expr {$glue_delay + max(-$offset, 0.0)}]]
-    lappend lines "aup_drive up_d up_late up_driver" "adn_drive dn_d dn_late dn_driver"
-    lappend lines ".model up_driver d_buffer(rise_delay=$up_extra fall_delay=$glue_delay input_load=1e-15)"
-    lappend lines ".model dn_driver d_buffer(rise_delay=$dn_extra fall_delay=$glue_delay input_load=1e-15)"
-    lappend lines "apump \[up_late dn_late pre_d c0_d c1_d c2_d c3_d\] \[up_a dn_a pre_a c0 c1 c2 c3\] to_analog"
+    if {abs($offset) < 2e-12} {
+        set offset -2e-12
+    }
+    set overlap [expr {[dict get $params pfd_reset_s] + $dff_delay + $glue_delay}]
+    set weaker [expr {$overlap / ($overlap + abs($offset))}]
+    set up_share [expr {$offset > 0.0 ? $weaker : 1.0}]
+    set dn_share [expr {$offset < 0.0 ? $weaker : 1.0}]
+    lappend lines "apump \[up_d dn_d pre_d c0_d c1_d c2_d c3_d\] \[up_a dn_a pre_a c0 c1 c2 c3\] to_analog"
     set unit [$n [dict get $params pump_unit_a]]
     set vlow [$n [dict get $params pump_vlow]]
     set vhigh [$n [dict get $params pump_vhigh]]
@@ -226,8 +231,8 @@ proc loopmodel::deck {params setup} {
     set pre_r [$n [dict get $params pre_r]]
     set code "(1 + u(v(c0)-$half) + 2*u(v(c1)-$half) + 4*u(v(c2)-$half) + 8*u(v(c3)-$half))"
     lappend lines "bpump 0 vctrl i=$unit*$code*("
-    lappend lines "+ v(up_a)/$vdd*max(0, min(1, ($vhigh-v(vctrl))/0.05))"
-    lappend lines "+ - v(dn_a)/$vdd*max(0, min(1, (v(vctrl)-$vlow)/0.05)))"
+    lappend lines "+ [$n $up_share]*v(up_a)/$vdd*max(0, min(1, ($vhigh-v(vctrl))/0.05))"
+    lappend lines "+ - [$n $dn_share]*v(dn_a)/$vdd*max(0, min(1, (v(vctrl)-$vlow)/0.05)))"
     lappend lines "+ + v(pre_a)/$vdd*($vpre-v(vctrl))/$pre_r"
 
     lappend lines "** loop_filter"
@@ -266,7 +271,11 @@ proc loopmodel::deck {params setup} {
             set level [expr {($ratio >> $bit) & 1 ? "tie_high" : "tie_low"}]
             lappend lines "adata$bit data$bit $level"
         }
-        lappend lines "alogic \[[join $logic_inputs]\]"
+        # the clock and fb reach the logic 50 ps after the detector, which also kept d_cosim
+        # from stalling ngspice at a reference edge when fb came 10 ps before it
+        lappend lines "alogic_clock ref_d ref_logic logic_input" "alogic_fb fb_d fb_logic logic_input"
+        lappend lines ".model logic_input d_buffer(rise_delay=50e-12 fall_delay=50e-12 input_load=1e-15)"
+        lappend lines "alogic \[[string map {ref_d ref_logic fb_d fb_logic} [join $logic_inputs]]\]"
         lappend lines "+ \[[join $logic_outputs]\] control"
         set library [file join $root build model pll_ctrl_cosim.so]
         lappend lines ".model control d_cosim(simulation=\"$library\" delay=$logic_delay queue_size=256)"
@@ -486,15 +495,9 @@ proc loopmodel::code {changes prefix width} {
     return $value
 }
 
-# time from release until locked is asserted with the phase error inside the window for good
-proc loopmodel::lock_time {changes release {window 100e-12}} {
-    if {[llength [loopmodel::rising $changes error_d]] > 0 || [loopmodel::final $changes error_d] eq "1"} {
-        error "loopmodel: cal_error was asserted"
-    }
-    set locked [loopmodel::rising $changes locked_d]
-    if {[llength $locked] == 0 || [loopmodel::final $changes locked_d] ne "1"} {
-        error "loopmodel: locked is not asserted at the end of the run"
-    }
+# first reference edge after which the phase error stays inside the window, and the edge that
+# enabled the detector; an error outside the window at the end is an error
+proc loopmodel::settled {changes {window 100e-12}} {
     set enabled [loopmodel::rising $changes pfd_en_d]
     if {[llength $enabled] == 0} {
         error "loopmodel: the detector was never enabled"
@@ -516,7 +519,49 @@ proc loopmodel::lock_time {changes release {window 100e-12}} {
             break
         }
     }
+    return [list $settled [lindex $enabled end]]
+}
+
+# time from release until locked is asserted with the phase error inside the window for good
+proc loopmodel::lock_time {changes release {window 100e-12}} {
+    if {[llength [loopmodel::rising $changes error_d]] > 0 || [loopmodel::final $changes error_d] eq "1"} {
+        error "loopmodel: cal_error was asserted"
+    }
+    set locked [loopmodel::rising $changes locked_d]
+    if {[llength $locked] == 0 || [loopmodel::final $changes locked_d] ne "1"} {
+        error "loopmodel: locked is not asserted at the end of the run"
+    }
+    set settled [lindex [loopmodel::settled $changes $window] 0]
     return [expr {(max([lindex $locked end], $settled) - $release) * 1e6}]
+}
+
+# lowest and highest vctrl after a time, from the run's vctrl.txt
+proc loopmodel::vctrl_range {file after} {
+    if {![file exists $file]} {
+        error "loopmodel: no vctrl file $file"
+    }
+    set channel [open $file]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    set low ""
+    set high ""
+    foreach row $rows {
+        lassign [regexp -all -inline {\S+} $row] time value
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            error "loopmodel: unparsed vctrl line '$row' in $file"
+        }
+        if {$time < $after} continue
+        if {$low eq "" || $value < $low} {
+            set low $value
+        }
+        if {$high eq "" || $value > $high} {
+            set high $value
+        }
+    }
+    if {$low eq ""} {
+        error "loopmodel: no vctrl after [expr {$after * 1e6}] us in $file"
+    }
+    return [list $low $high]
 }
 
 # cold start from reset with vctrl at 0 V, both searches by the logic
@@ -530,9 +575,13 @@ proc loopmodel::cold_start {folder params ratio args} {
     set seconds [loopmodel::run $folder $name [loopmodel::deck $params $setup]]
     set changes [loopmodel::read_events [file join $folder events.txt]]
     set lock_us [loopmodel::lock_time $changes [dict get $options release]]
+    lassign [loopmodel::settled $changes] settled enabled
+    lassign [loopmodel::vctrl_range [file join $folder vctrl.txt] $enabled] low high
     set summary [dict create lock_us [format %.3f $lock_us] ratio $ratio \
         band [loopmodel::code $changes b 5] trim [loopmodel::code $changes t 5] \
-        pump [loopmodel::code $changes c 4] ngspice_s $seconds]
+        pump [loopmodel::code $changes c 4] closing_error_ps [format %.1f [expr {[lindex [loopmodel::first_edges $changes] 1] * 1e12}]] \
+        settle_us [format %.3f [expr {($settled - $enabled) * 1e6}]] \
+        vctrl_low [format %.3f $low] vctrl_high [format %.3f $high] ngspice_s $seconds]
     set channel [open [file join $folder $name.summary] w]
     dict for {key value} $summary {
         puts $channel "$key = $value"
@@ -662,8 +711,12 @@ proc loopmodel::closing {folder params ratio side args} {
     set changes [loopmodel::read_events [file join $folder events.txt]]
     set lock_us [loopmodel::lock_time $changes [dict get $options release]]
     set closing_error [lindex [loopmodel::first_edges $changes] 1]
+    lassign [loopmodel::settled $changes] settled enabled
+    lassign [loopmodel::vctrl_range [file join $folder vctrl.txt] $enabled] low high
     set summary [dict create lock_us [format %.3f $lock_us] ratio $ratio side $side \
         closing_error_ps [format %.1f [expr {$closing_error * 1e12}]] \
+        settle_us [format %.3f [expr {($settled - $enabled) * 1e6}]] \
+        vctrl_low [format %.3f $low] vctrl_high [format %.3f $high] \
         free_closing_error_ps [format %.1f [expr {$free_error * 1e12}]] \
         cml_period_ps [format %.1f [expr {$period * 1e12}]] ngspice_s $seconds]
     set channel [open [file join $folder closing.summary] w]
