@@ -85,3 +85,12 @@ build/cosim/pll_ctrl_cosim.so: $(LOGIC)
 
 logic:
 	tclsh benches/logic/run.tcl
+
+.PHONY: drift crossings
+
+drift:
+	signoff sim signoff/mekringphase.toml drift --corner tt
+
+crossings:
+	tclsh tools/headers.tcl build/dev
+	tclsh tools/crossings.tcl

@@ -11,6 +11,8 @@ set corners {
     fast     ff bcs -40 1.26 2.625
     slowcold ss wcs -40 1.14 2.375
     fasthot  ff bcs 125 1.14 2.375
+    slowpassfast ss bcs 27 1.2 2.5
+    fastpassslow ff wcs 27 1.2 2.5
 }
 foreach {name process spread temperature vdd vddh} $corners {
     set channel [open [file join $folder $name.header] w]
