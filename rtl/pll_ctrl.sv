@@ -279,6 +279,7 @@ module pll_ctrl (
 
     assign window_count = fb_count - window_start;
     assign window_signed = {2'b00, window_count};
+
     always_comb begin
         case (ratio)
             2'd0: offset_in_use = trim_offset[0];
