@@ -1,6 +1,6 @@
 SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-OSDI := build/model/vco_phase.osdi build/model/ilfd_adler.osdi
+OSDI := build/model/vco_phase.osdi build/model/ilfd_adler.osdi build/model/ilfd_wave.osdi
 COSIM := build/model/pll_ctrl_cosim.so
 HEADERS := build/dev/tt.header
 
@@ -21,7 +21,7 @@ build/model/%.osdi: model/%.va
 	openvaf $< -o $@
 
 # vlnggen names the library after the first .v source, and the sources here are .sv
-$(COSIM): $(wildcard rtl/*.sv rtl/*.svh)
+$(COSIM): $(wildcard rtl/*.sv)
 	rm -rf build/model/cosim
 	mkdir -p build/model/cosim
 	cd build/model/cosim && ngspice -- vlnggen --top-module pll_ctrl_cosim -I../../../rtl \

@@ -1,15 +1,32 @@
 #!/usr/bin/env tclsh
 # close the loop on behavioural cells, then swap one cell a step for its transistor netlist
-set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file normalize [info script]]
+set root [file dirname [file dirname $script]]
 cd $root
+
+# one step in its own process, so that every step starts from a clean bench state; the loop
+# bench refuses behavioural cells, so the study calls the loop procedures itself
+if {[lindex $argv 0] eq "step"} {
+    lassign $argv -> header netlist run
+    foreach library {wave measure spice pll} {
+        source [file join benches lib $library.tcl]
+    }
+    spice::init $run [list [file join build model vco_phase.osdi] [file join build model ilfd_wave.osdi]]
+    pll::setup $header $netlist [file join ip pll_top.spice]
+    set result [pll::loop [dict create pump_table [file join rtl pump_table.svh]]]
+    foreach name {lock_error_ps count_error start_error_ps power_mw} {
+        puts "$name = [format %.4g [dict get $result $name]]"
+    }
+    exit 0
+}
+
 set corner [expr {[llength $argv] > 0 ? [lindex $argv 0] : "tt"}]
 set last_step [expr {[llength $argv] > 1 ? [lindex $argv 1] : 8}]
 set header [file join build dev $corner.header]
 if {![file exists $header]} {
     error "swap: no corner header $header (make headers)"
 }
-set osdi [file join build model vco_phase.osdi]
-if {![file exists $osdi]} {
+if {![file exists [file join build model vco_phase.osdi]]} {
     error "swap: build the model first (make model)"
 }
 
@@ -21,7 +38,7 @@ set summary [open [file join $folder summary.txt] w]
 
 for {set step 0} {$step <= min($last_step, [llength $order])} {incr step} {
     set swapped [lrange $order 0 [expr {$step - 1}]]
-    set run [file join $folder step$step]
+    set run [file normalize [file join $folder step$step]]
     file mkdir $run
     set netlist [open [file join $run netlist.spice] w]
     foreach cell $cells {
@@ -31,14 +48,10 @@ for {set step 0} {$step <= min($last_step, [llength $order])} {incr step} {
         close $channel
     }
     close $netlist
-    set env(SIGNOFF_HEADER) [file normalize $header]
-    set env(SIGNOFF_NETLIST) [file normalize [file join $run netlist.spice]]
-    set env(SIGNOFF_DIR) [file normalize $run]
-    set env(MODEL_OSDI) [file normalize $osdi]
     set label [expr {$step == 0 ? "behavioural" : "+[lindex $order [expr {$step - 1}]]"}]
     set start [clock seconds]
-    if {[catch {exec tclsh benches/loop.tcl 2>@1} output]} {
-        set verdict "no result: [lindex [split $output \n] 0]"
+    if {[catch {exec [info nameofexecutable] $script step [file normalize $header] [file join $run netlist.spice] $run 2>@1} output]} {
+        set verdict "no result: [lindex [split $output \n] end]"
     } else {
         set figures {}
         foreach line [split $output \n] {

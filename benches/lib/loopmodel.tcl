@@ -1,5 +1,4 @@
-# behavioural loop decks: Verilog-A oscillator and divider ring, XSPICE dividers and detector,
-# a behavioural pump and the fitted filter, with pll_ctrl through d_cosim
+# behavioural loop decks from the fitted parameters
 package require Tcl 8.6
 namespace eval loopmodel {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -24,10 +23,7 @@ namespace eval loopmodel {
     # fixed delays of the model's own glue, small against the fitted ones
     variable glue_delay 1e-12
     variable dff_delay 20e-12
-
-    # With the logic's outputs 200 ps after its clock, d_cosim cut time steps back into the past
-    # and a cold start at ratio 0 stalled, so they follow the clock by 1 ns.
-    variable logic_delay 1e-9
+    variable logic_delay 200e-12
     variable max_step 1e-9
 }
 
@@ -137,6 +133,9 @@ proc loopmodel::deck {params setup} {
     variable root
     loopmodel::check $params
     set mode [dict get $setup mode]
+    if {$mode ni {cold preset}} {
+        error "loopmodel: deck mode '$mode' is not cold or preset"
+    }
     set run_time [dict get $setup run_time]
     set f_ref [dict get $params f_ref]
     set period [expr {1.0 / $f_ref}]
@@ -271,11 +270,7 @@ proc loopmodel::deck {params setup} {
             set level [expr {($ratio >> $bit) & 1 ? "tie_high" : "tie_low"}]
             lappend lines "adata$bit data$bit $level"
         }
-        # the clock and fb reach the logic 50 ps after the detector, which also kept d_cosim
-        # from stalling ngspice at a reference edge when fb came 10 ps before it
-        lappend lines "alogic_clock ref_d ref_logic logic_input" "alogic_fb fb_d fb_logic logic_input"
-        lappend lines ".model logic_input d_buffer(rise_delay=50e-12 fall_delay=50e-12 input_load=1e-15)"
-        lappend lines "alogic \[[string map {ref_d ref_logic fb_d fb_logic} [join $logic_inputs]]\]"
+        lappend lines "alogic \[[join $logic_inputs]\]"
         lappend lines "+ \[[join $logic_outputs]\] control"
         set library [file join $root build model pll_ctrl_cosim.so]
         lappend lines ".model control d_cosim(simulation=\"$library\" delay=$logic_delay queue_size=256)"
@@ -566,7 +561,7 @@ proc loopmodel::vctrl_range {file after} {
 
 # cold start from reset with vctrl at 0 V, both searches by the logic
 proc loopmodel::cold_start {folder params ratio args} {
-    set options [dict merge {run_time 60e-6 release 100e-9 ref_start 20e-9 name cold} $args]
+    set options [dict merge {run_time 60e-6 release 100e-9 ref_start 7e-9 name cold} $args]
     if {$ratio ni {0 1 2}} {
         error "loopmodel: ratio $ratio is not 0, 1 or 2"
     }
@@ -626,7 +621,7 @@ proc loopmodel::step {folder params band trim pump ratio start_error run_time} {
     set changes [loopmodel::read_events [file join $folder events.txt]]
     set reference {}
     foreach edge [loopmodel::rising $changes ref_d] {
-        if {$edge >= $ref_start} {
+        if {$edge > $ref_start - 0.5e-9} {
             lappend reference $edge
         }
     }
@@ -634,9 +629,10 @@ proc loopmodel::step {folder params band trim pump ratio start_error run_time} {
     set result {}
     set channel [open [file join $folder step.phase.csv] w]
     puts $channel "ref_edge_ns,phase_error_ps"
+    set first [lindex $reference 0]
     foreach edge $reference error $errors {
-        lappend result [list [expr {$edge - $ref_start}] $error]
-        puts $channel "[format %.4f [expr {($edge - $ref_start) * 1e9}]],[format %.2f [expr {$error * 1e12}]]"
+        lappend result [list [expr {$edge - $first}] $error]
+        puts $channel "[format %.4f [expr {($edge - $first) * 1e9}]],[format %.2f [expr {$error * 1e12}]]"
     }
     close $channel
     set channel [open [file join $folder step.summary] w]
@@ -670,7 +666,7 @@ proc loopmodel::closing {folder params ratio side args} {
         error "loopmodel: closing side '$side' is not early or late"
     }
     set margin 100e-12
-    set options [dict merge {run_time 60e-6 release 100e-9 ref_start 20e-9} $args]
+    set options [dict merge {run_time 60e-6 release 100e-9 ref_start 7e-9} $args]
     set setup [dict merge $options [dict create mode cold ratio $ratio]]
     loopmodel::run $folder closing_free [loopmodel::deck $params $setup]
     set changes [loopmodel::read_events [file join $folder events.txt]]
