@@ -100,6 +100,13 @@ check "pump code 3 gives half the charge of code 7" {
     near [expr {[first_step code3 3 2e-9] / [first_step code7 7 2e-9]}] 0.5 0.03
 }
 
+check "a 20 ns first pulse at full current stops at the pump's compliance of 2.1 V" {
+    set strong [dict merge $params {filter_r1 20e3 filter_c2 0.5e-12}]
+    loopmodel::step [file join $folder compliance] $strong 0 0 15 2 20e-9 30e-9
+    set high [lindex [loopmodel::vctrl_range [file join $folder compliance vctrl.txt] 0] 1]
+    expr {$high > 2.0 && $high < 2.11}
+}
+
 # parameters
 fails "a missing parameter fails" {
     loopmodel::deck [dict remove $params ring_lock_rel] {mode preset run_time 1e-6 ref_start 0 release 1 ratio 2 band 0 trim 0 pump 0}
@@ -112,6 +119,13 @@ fails "a garbled frequency fails" {
 }
 fails "pump compliance upside down fails" {
     loopmodel::check [dict merge $params {pump_vlow 2.1 pump_vhigh 0.3}]
+}
+
+fails "ratio 3 is refused" {
+    loopmodel::cold_start [file join $folder refused] $params 3
+}
+fails "a closing side other than early or late is refused" {
+    loopmodel::closing [file join $folder refused] $params 0 worst
 }
 
 # event tables and lock time

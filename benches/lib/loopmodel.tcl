@@ -562,9 +562,7 @@ proc loopmodel::vctrl_range {file after} {
 # cold start from reset with vctrl at 0 V, both searches by the logic
 proc loopmodel::cold_start {folder params ratio args} {
     set options [dict merge {run_time 60e-6 release 100e-9 ref_start 7e-9 name cold} $args]
-    if {$ratio ni {0 1 2}} {
-        error "loopmodel: ratio $ratio is not 0, 1 or 2"
-    }
+    loopmodel::check_code ratio $ratio 2
     set setup [dict merge $options [dict create mode cold ratio $ratio]]
     set name [dict get $options name]
     set seconds [loopmodel::run $folder $name [loopmodel::deck $params $setup]]
@@ -662,6 +660,7 @@ proc loopmodel::first_edges {changes} {
 # oscillator's phase during the closing hold so that this edge comes 100 ps after the release
 # (early) or 100 ps before the next one (late), the two ends of the range that closing leaves.
 proc loopmodel::closing {folder params ratio side args} {
+    loopmodel::check_code ratio $ratio 2
     if {$side ni {early late}} {
         error "loopmodel: closing side '$side' is not early or late"
     }

@@ -1,6 +1,6 @@
 # model: the loop model and its rates
 
-The loop model is an ngspice deck that `benches/lib/loopmodel.tcl` writes from a dict of fitted parameters. It holds the architecture's model of the loop (the architecture, Model and noise): a Verilog-A oscillator, a Verilog-A divider ring after Adler's equation, XSPICE dividers and detector, a behavioural pump, the fitted filter, and pll_ctrl through d_cosim and Verilator. It is a model and is never placed in a transistor testbench.
+The loop model is an ngspice deck that `benches/lib/loopmodel.tcl` writes from a dict of fitted parameters. It holds the architecture's model of the loop (the architecture, Model and noise): a Verilog-A oscillator, a Verilog-A divider ring after Adler's equation, XSPICE dividers and detector, a behavioural pump, the fitted filter, and pll_ctrl through d_cosim and Verilator. It is a model and is never placed in a sign-off transistor testbench.
 
 ## Blocks
 
@@ -10,8 +10,8 @@ The loop model is an ngspice deck that `benches/lib/loopmodel.tcl` writes from a
 | ilfd | `model/ilfd_adler.va`: d phi / dt = f_free - f_lock sin(2 pi (phi - phi_vco / 2)), phase in cycles, with f_free from the trim inputs and f_lock = ring_lock_rel f_free while the oscillator runs (0 while it is off) | ring_f, ring_lock_rel |
 | cml_div2 | toggle in the phase domain (below), selector as XSPICE gates | |
 | tspc_div | XSPICE d_state counter by 6, 7 or 8 from m1 m0, held in reset by div_rst, first rising output a full count after release | div_delay_s (clock to output) |
-| pfd | two XSPICE d_dff, reset through an AND of up and dn with a delay of pfd_reset_s, held clear while pfd_en is low; wide is up sampled pfd_wide_s after ref or dn sampled pfd_wide_s after fb | pfd_reset_s, pfd_wide_s |
-| charge_pump | B source of (code + 1) x pump_unit_a, tapered to zero over the last 50 mV before pump_vlow and pump_vhigh; the static offset is a current mismatch over the reset pulse (model event stall note); while pre is high, (vpre - vctrl) / pre_r into vctrl | pump_unit_a, pump_offset_s, pump_vlow, pump_vhigh, vpre, pre_r |
+| pfd | two XSPICE d_dff, reset through an AND of up and dn with a delay of pfd_reset_s and held clear while pfd_en is low. wide is up sampled pfd_wide_s after ref, or dn sampled pfd_wide_s after fb. | pfd_reset_s, pfd_wide_s |
+| charge_pump | B source of (code + 1) x pump_unit_a, tapered to zero over the last 50 mV before pump_vlow and pump_vhigh. The static offset is a current mismatch over the reset pulse (model event stall note). While pre is high, (vpre - vctrl) / pre_r flows into vctrl. | pump_unit_a, pump_offset_s, pump_vlow, pump_vhigh, vpre, pre_r |
 | loop_filter | R1 in series with C1, C2 in shunt | filter_r1, filter_c1, filter_c2 |
 | bias | ok follows en after ok_s | ok_s |
 | pll_ctrl | `rtl/pll_ctrl_cosim.sv` through d_cosim, built by `make model`, outputs 200 ps after the clock edge | |
@@ -36,7 +36,7 @@ The model is still the architecture's loop. The divider ratios count exactly, ev
 
 | procedure | run | returns |
 |---|---|---|
-| `loopmodel::cold_start folder params ratio ?key value ...?` | from reset with vctrl at 0 V, RATIO written on the first reference edge after reset release, both searches by the logic, 60 us (keys run_time, release, ref_start) | time from reset release until locked is asserted with the phase error inside 100 ps for the rest of the run, in us; an error if that never happens or cal_error is asserted |
+| `loopmodel::cold_start folder params ratio ?key value ...?` | from reset with vctrl at 0 V, RATIO written on the first reference edge after reset release, both searches by the logic, 60 us (keys run_time, release, ref_start) | time from reset release until locked is asserted with the phase error inside 100 ps for the rest of the run, in us. It is an error if that never happens or cal_error is asserted. |
 | `loopmodel::closing folder params ratio early\|late ?key value ...?` | the cold start, then the same with the oscillator's phase advanced during the closing hold so that cml_div2's first edge after tspc_div's release comes 100 ps after it (early) or 100 ps before the next one (late) | time to lock as above |
 | `loopmodel::step folder params band trim pump ratio start_error run_time` | preset codes, vctrl at vpre, pre released and the detector enabled 3 ns before a reference edge that leads a fb edge by start_error, for run_time after that edge | list of {reference edge time, phase error} in seconds, the time from that first edge and the error as fb minus ref |
 
@@ -75,7 +75,7 @@ Band 20, trim 8, pump code 10, ratio 2, 2.4 ns start error, 1.5 us (`loopmodel::
 |---|---|---|---|---|---|---|---|---|---|
 | phase error | 2389 ps | 272 ps | -117 ps | -184 ps | -138 ps | -79 ps | -44 ps | -25 ps | -16 ps |
 
-The error stays inside 100 ps from 0.69 us on. Closed for 60 us from a 2.4 ns start at band 21, trim 13 and pump 11, the loop settles at -7.3 ps against the fitted -10 ps offset, which is the model's edge timing accuracy of a few picoseconds.
+The error stays inside 100 ps from 0.69 us on. Closed for 60 us from a 2.4 ns start at band 21, trim 13 and pump 11, the loop settles at -7.3 ps against the -10 ps offset of the parameters, which is the model's edge timing accuracy of a few picoseconds.
 
 ## Swap study
 
