@@ -20,7 +20,7 @@ foreach name {lock_error_ps settle_error_ps count_error start_error_ps power_mw 
     puts "$name = [format %.4g [dict get $result $name]]"
 }
 
-# step_error_pct is printed once the fitted loop model is in the tree, from the same codes,
-# start error and run length (dict result: band trim pump start_error_ps run_time)
+# step_error_pct comes from pll::agreement once this corner's block fits give the loop
+# model's parameters, so it is not printed yet and its row stays open
 puts "ngspice_min = [format %.1f [expr {$spice::seconds / 60.0}]]"
 puts "wall_min = [format %.1f [expr {([clock milliseconds] - $started) / 60000.0}]]"

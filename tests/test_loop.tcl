@@ -82,4 +82,74 @@ fails "a garbled step response is refused" {holds} {
     pll::step_error $measured [lreplace $measured 3 3 {1e-7 x}] 2.5e-9
 }
 
+# the model's step response against the transistor run's phase file
+set spice::folder [file join $root build tests loop_agreement]
+file mkdir $spice::folder
+set channel [open [spice::path closed.phase.csv] w]
+puts $channel "ref_edge_ns,phase_error_ps,vctrl_v"
+for {set k 0} {$k <= 54} {incr k} {
+    set edge [expr {80.0 + $k * 1e3 / 37.5}]
+    puts $channel "[format %.4f $edge],[format %.2f [expr {1250.0 * exp(-$k / 9.0)}]],0.9"
+}
+close $channel
+namespace eval loopmodel {}
+proc loopmodel::step {folder params band trim pump ratio start_error run_time} {
+    set ::model_call [list $band $trim $pump $ratio $start_error $run_time]
+    set curve {}
+    for {set k 0} {$k / 37.5e6 <= $run_time} {incr k} {
+        set error [expr {1250e-12 * exp(-$k / 9.0) + ($k == 20 ? 0.125e-9 : 0.0)}]
+        lappend curve [list [expr {$k / 37.5e6}] $error]
+    }
+    return $curve
+}
+set run [dict create band 20 trim 14 pump 11 ref_start 80e-9 start_offset 1.25e-9 cycles 54]
+check "one modelled edge 125 ps off a 1.25 ns start gives 10%" {
+    expr {abs([pll::agreement [spice::path model] {} $run] - 10.0) < 0.01}
+}
+check "the model runs the transistor run's codes, ratio, start and length" {
+    lassign $model_call band trim pump ratio start run_time
+    expr {$band == 20 && $trim == 14 && $pump == 11 && $ratio == 2 && $start == 1.25e-9
+        && abs($run_time - 54.25 / 37.5e6) < 1e-12}
+}
+fails "a model run one cycle short is refused" {unequal length, 55 against 54} {
+    pll::agreement [spice::path model] {} [dict replace $run cycles 53]
+}
+
+# solver retries, with ngspice stood in for by a stub
+rename spice::run spice::real_run
+proc spice::run {name deck} {
+    lappend ::decks $deck
+    if {[string match *itl4=100* $deck] && $::stall_until eq "itl4"} {
+        return 1.0
+    }
+    if {[regexp {tran 5p 90n 0 10p} $deck] && $::stall_until eq "fallback"} {
+        return 2.0
+    }
+    error $::stall_message
+}
+set stall_message "spice: x: doAnalyses: TRAN:  Timestep too small; time = 6.35e-09"
+set slice_deck "slice\n.options method=trap\nSOLVER\n.control\ntran 5p 90n 0 16.7p\n.endc\n.end"
+set decks {}
+set stall_until itl4
+check "a stalled run is tried again with the next solver set" {
+    expr {[pll::simulate slice $slice_deck] == 1.0 && [llength $decks] == 2}
+}
+set decks {}
+set stall_until fallback
+check "after every solver set, the first is tried at a 10 ps step" {
+    expr {[pll::simulate slice $slice_deck] == 2.0 && [llength $decks] == 6
+        && [string match "*rshunt=1e8 gmin=1e-10 itl1=500\n*" [lindex $decks end]]}
+}
+set decks {}
+set stall_until never
+fails "a deck that stalls every time is refused" {stalls with every solver set} {pll::simulate slice $slice_deck}
+set stall_message "spice: x: unknown subckt"
+set decks {}
+fails "an error other than a stall is not tried again" {unknown subckt} {pll::simulate slice $slice_deck}
+check "and stops at the first attempt" {
+    expr {[llength $decks] == 1}
+}
+rename spice::run {}
+rename spice::real_run spice::run
+
 finish

@@ -14,10 +14,15 @@ namespace eval pll {
     # so every node gets a shunt to ground and a run that stalls is tried again with the next set
     variable solvers {
         "rshunt=1e8 gmin=1e-10 itl1=500"
+        "rshunt=1e8 gmin=1e-10 itl1=500 itl4=100"
         "rshunt=1e8 gmin=1e-10 itl1=500 reltol=5e-4"
         "rshunt=1e9 itl1=500"
         "rshunt=1e9 itl1=500 reltol=5e-4"
     }
+
+    # At 16.7 ps the HBTs' self-heating went to NaN at one start-up edge (typical, band 23,
+    # trim 8) with every solver set, and the same deck ran at 10 ps, so that is the last resort.
+    variable fallback_step 10p
 }
 
 proc pll::setup {header_file netlist_file top_file} {
@@ -289,9 +294,22 @@ proc pll::frequency {kind code} {
 # run a deck, trying the solver sets in turn while the operating point or the time step stalls
 proc pll::simulate {name text} {
     variable solvers
-    foreach solver $solvers {
-        set deck [string map [list "\nSOLVER\n" "\n.options $solver\n"] $text]
+    variable fallback_step
+    set first [lindex $solvers 0]
+    set fallback [regsub -line {^(tran \S+ \S+ \S+) \S+$} $text "\\1 $fallback_step"]
+    set attempts [lmap solver $solvers {list $solver $text}]
+    if {$fallback ne $text} {
+        lappend attempts [list $first $fallback]
+    }
+    set attempt 0
+    foreach pair $attempts {
+        lassign $pair solver deck
+        incr attempt
+        set deck [string map [list "\nSOLVER\n" "\n.options $solver\n"] $deck]
         if {![catch {spice::run $name $deck} result]} {
+            if {$attempt > 1} {
+                puts "${name}_attempt = $attempt"
+            }
             return $result
         }
         if {![regexp -nocase {transient op failed|operating point could not|timestep too small} $result]} {
@@ -469,6 +487,22 @@ proc pll::step_error {measured modelled start_error} {
     return [expr {100.0 * $worst / abs($start_error)}]
 }
 
+# the fitted model from the same codes, start error and run length as a transistor run
+# (result of pll::loop); loopmodel::step gives its phase error at every reference edge
+proc pll::agreement {folder params result} {
+    variable f_ref
+    set run_time [expr {[dict get $result cycles] / $f_ref + 0.25 / $f_ref}]
+    set start [dict get $result start_offset]
+    set modelled [loopmodel::step $folder $params [dict get $result band] [dict get $result trim] \
+        [dict get $result pump] 2 $start $run_time]
+    set measured {}
+    set ref_start [dict get $result ref_start]
+    foreach point [pll::phase_curve closed] {
+        lappend measured [list [expr {[lindex $point 0] - $ref_start}] [lindex $point 1]]
+    }
+    return [pll::step_error $measured $modelled $start]
+}
+
 # the closed loop at N = 32 from preset codes and a start error, as the loop bench and the
 # swap study run it; the pump code comes from the table, or is given
 proc pll::loop {options} {
@@ -506,7 +540,8 @@ proc pll::loop {options} {
     puts "closed_s = $closed_seconds"
 
     set result [pll::lock_figures closed $ratio]
-    return [dict merge $result [dict create band $band trim $trim pump $pump ref_start $ref_start run_time [expr {$ref_start + ($cycles + 0.25) / $f_ref}]]]
+    return [dict merge $result [dict create band $band trim $trim pump $pump ref_start $ref_start \
+        start_offset $start_offset cycles $cycles]]
 }
 
 package provide pll 1.0
