@@ -330,7 +330,8 @@ proc pll::parameter {name} {
     return $value
 }
 
-# bisection over a monotonic 5-bit code, then the nearer of the two neighbours
+# search over a monotonic 5-bit code: each probe is interpolated in log frequency between
+# the codes that bracket the target, then the nearer of the two neighbours is taken
 proc pll::search {measure target} {
     set measured [dict create]
     foreach code {0 31} {
@@ -339,15 +340,27 @@ proc pll::search {measure target} {
     set rising [expr {[dict get $measured 31] > [dict get $measured 0]}]
     set low 0
     set high 31
+    set last ""
+    set streak 0
     while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        set f [{*}$measure $middle]
-        dict set measured $middle $f
-        if {($f < $target) == $rising} {
-            set low $middle
+        set f_low [dict get $measured $low]
+        set f_high [dict get $measured $high]
+
+        # a curved code table pulls the probes to one side, so two moves of one side bring a bisection
+        set bisect [expr {$streak >= 2}]
+        if {$bisect} {
+            set probe [expr {($low + $high) / 2}]
         } else {
-            set high $middle
+            set fraction [expr {log($target / $f_low) / log($f_high / $f_low)}]
+            set probe [expr {$low + round($fraction * ($high - $low))}]
+            set probe [expr {min(max($probe, $low + 1), $high - 1)}]
         }
+        set f [{*}$measure $probe]
+        dict set measured $probe $f
+        set side [expr {($f < $target) == $rising ? "low" : "high"}]
+        set streak [expr {$bisect ? 0 : ($side eq $last ? $streak + 1 : 1)}]
+        set last $side
+        set $side $probe
     }
     set best $low
     if {abs([dict get $measured $high] - $target) < abs([dict get $measured $low] - $target)} {
@@ -368,7 +381,7 @@ proc pll::slice {band trim pump} {
     variable max_step
     set controls [dict create en {{vdd}} vco_en {{vdd}} pfd_en 0 pre {{vdd}} sel 0]
     set text [pll::deck "slice of the loop" $band $trim $pump $controls ""]
-    append text "\n.control\nsave v(fb)\ntran 5p 90n 0 $max_step\nwrdata slice.txt v(fb)\nrusage all\n.endc\n.end\n"
+    append text "\n.control\nsave v(fb)\ntran 5p 70n 0 $max_step\nwrdata slice.txt v(fb)\nrusage all\n.endc\n.end\n"
     return [pll::simulate slice $text]
 }
 
@@ -522,18 +535,19 @@ proc pll::loop {options} {
     puts "trim_code = $trim"
     puts "pump_code = $pump"
 
-    # 90 ns slice with the detector off, timed
+    # 70 ns slice with the detector off, timed
     set slice_seconds [pll::slice $band $trim $pump]
-    set run_time [expr {60e-9 + $cycles / $f_ref}]
+    set run_time [expr {40e-9 + $cycles / $f_ref}]
     puts "slice_s = $slice_seconds"
-    puts "estimate_min = [format %.1f [expr {$slice_seconds * $run_time / 90e-9 / 60.0}]]"
+    puts "estimate_min = [format %.1f [expr {$slice_seconds * $run_time / 70e-9 / 60.0}]]"
 
-    # reference lands start_offset ahead of a feedback edge after 60 ns
+    # reference lands start_offset ahead of a feedback edge after 40 ns, when the oscillator
+    # and the dividers run steadily
     set fb_edges [pll::edges slice fb]
-    set fb_index [lsearch -real -sorted -bisect $fb_edges 60e-9]
+    set fb_index [lsearch -real -sorted -bisect $fb_edges 40e-9]
     set fb_edge [lindex $fb_edges [expr {$fb_index + 1}]]
     if {$fb_edge eq ""} {
-        error "pll: no feedback edge after 60 ns in the slice"
+        error "pll: no feedback edge after 40 ns in the slice"
     }
     set ref_start [expr {$fb_edge - $start_offset}]
     set closed_seconds [pll::closed $band $trim $pump $ref_start $cycles]
