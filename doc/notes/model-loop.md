@@ -65,7 +65,7 @@ Closing leaves cml_div2's first edge anywhere within one cml_div2 period (4.42 n
 | early | -3972 ps | 1.35 us | 1.040 to 1.200 V | 27.88 us | 18.2 s |
 | late | +247 ps | 0.79 us | 1.017 to 1.205 V | 27.88 us | 19.6 s |
 
-vctrl stays well inside the pump's compliance in both cases, because the loop closes at pump code 1.
+The two closing errors are 4.22 ns apart, one cml_div2 period less the two 100 ps margins, as the phase advance intends. vctrl stays well inside the pump's compliance in both cases, because the loop closes at pump code 1.
 
 ### Step response
 
