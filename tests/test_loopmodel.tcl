@@ -6,15 +6,15 @@ set cases [file join $here cases loopmodel]
 set folder [file join [file dirname $here] build test_loopmodel]
 file delete -force $folder
 
-# flat band tables at 1.2 GHz, and a ring with a 5% half-range:
-# code 0 runs 10 MHz fast (locks), code 1 80 MHz fast and code 2 80 MHz slow (both slip)
+# flat band tables at 1.2 GHz, and a ring with a 5% half-range: code 0 runs 10 MHz fast
+# (locks), code 1 80 MHz fast and code 2 80 MHz slow (both slip), code 3 40 MHz slow
 set params [dict create f_ref 37.5e6 ring_lock_rel 0.05 pump_unit_a 12.5e-6 pump_offset_s 0 \
     pump_vlow 0.3 pump_vhigh 2.1 vpre 1.2 pre_r 5e3 pfd_reset_s 200e-12 pfd_wide_s 1e-9 \
     filter_r1 1e3 filter_c1 24e-12 filter_c2 0.05e-12 div_delay_s 300e-12 ok_s 0.3e-6]
 dict set params vco_f06 [lrepeat 32 1.12e9]
 dict set params vco_f12 [lrepeat 32 1.2e9]
 dict set params vco_f18 [lrepeat 32 1.28e9]
-dict set params ring_f [concat 0.61e9 0.68e9 0.52e9 [lrepeat 29 0.6e9]]
+dict set params ring_f [concat 0.61e9 0.68e9 0.52e9 0.56e9 [lrepeat 28 0.6e9]]
 
 # fb rate over the second half of a 3 us run with the detector off
 proc fb_rate {name settings} {
@@ -44,6 +44,17 @@ check "the ring 80 MHz slow slips below half the oscillator" {
 }
 check "with the oscillator off the ring runs free" {
     near [fb_rate ring_free {trim 1 vco_en 0}] [expr {0.68e9 / 16}] 1e-4
+}
+
+check "a ring trimmed 40 MHz slow slips and holds fb low, so vctrl runs away to the compliance" {
+    loopmodel::step [file join $folder runaway] $params 0 3 0 2 0 4e-6
+    set high [lindex [loopmodel::vctrl_range [file join $folder runaway vctrl.txt] 3.5e-6] 1]
+    expr {$high > 2.0}
+}
+check "the same loop with the ring in range stays near vpre" {
+    loopmodel::step [file join $folder no_runaway] $params 0 0 0 2 0 4e-6
+    lassign [loopmodel::vctrl_range [file join $folder no_runaway vctrl.txt] 0] low high
+    expr {$low > 1.15 && $high < 1.25}
 }
 
 # dividers
