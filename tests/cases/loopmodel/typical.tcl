@@ -1,5 +1,4 @@
-# typical-corner loop parameters from schematic figures, for development and the model's figures;
-# the bands rise geometrically with the code and the ring slows with its trim code
+# typical-corner loop parameters from schematic figures, until the fits give them
 set params [dict create f_ref 37.5e6 ring_lock_rel 0.12 pump_unit_a 12.5e-6 pump_offset_s -10e-12 \
     pump_vlow 0.3 pump_vhigh 2.1 vpre 1.2 pre_r 5e3 pfd_reset_s 200e-12 pfd_wide_s 1e-9 \
     filter_r1 20e3 filter_c1 24e-12 filter_c2 0.5e-12 div_delay_s 300e-12 ok_s 0.3e-6]
