@@ -83,4 +83,4 @@ The error stays inside 100 ps from 0.69 us on. Closed for 60 us from a 2.4 ns st
 
 ## Open
 
-The figures use the development parameters, not the fits, and the logic's interim pump table. ngspice has no count limit that stops a stalled transient, so a stall like the one in the model event stall note would hang a bench rather than fail it.
+The figures use the development parameters, not the fits, and the logic's interim pump table. ngspice has no count limit that stops a stalled transient, so a stall like the one in the model event stall note would hang a bench rather than fail it. d_cosim warns 3 to 7 times a run that XSPICE time is not ahead of the logic's own time after a rejected step. It reports no input in the past, and cold starts at four reference phases gave the same codes and lock times within 20 ns.
