@@ -44,43 +44,108 @@ co_vddh ok_vddh 0 10f
 co_vdd ok_vdd 0 10f
 
 .control
-tran 2n 20u uic
-let last = length(time) - 1
-* times count from the later supply reaching 90%
-let tref = 1.9e-6
-let complete = time[last] gt 19.99e-6
-if complete eq 0
-  echo "error: transient stopped early"
-end
+* the corner's own run, then the same at 125 C with vddh at 2.625 V
+foreach hot 0 1
+  if $hot eq 1
+    alterparam vddh=2.625
+    reset
+    option temp=125
+  end
+  tran 2n 20u uic
+  let last = length(time) - 1
+  * times count from the later supply reaching 90%
+  let tref = 1.9e-6
+  let complete = time[last] gt 19.99e-6
+  if complete eq 0
+    echo "error: transient stopped early"
+  end
 
-* settling of every output to 2% of its value at the end
-foreach order vddh vdd
-  echo "$order first"
-  let fail = 1 - complete
-  let bad = time * 0
-  foreach sig i(vmv_$order) i(vmm_$order) i(vmp_$order) v(vinj_$order) v(vpre_$order) v(vddr_$order)
-    let wave = $sig
-    let final = wave[last]
-    meas tran early find $sig at=18u
-    if abs(early/final - 1) gt 0.002
-      echo "error: $sig still moving at the end"
-      let fail = 1
+  * settling of every output to 2% of its value at the end, in the corner's own run
+  if $hot eq 0
+    foreach order vddh vdd
+      echo "$order first"
+      let fail = 1 - complete
+      let bad = time * 0
+      foreach sig i(vmv_$order) i(vmm_$order) i(vmp_$order) v(vinj_$order) v(vpre_$order) v(vddr_$order)
+        let wave = $sig
+        let final = wave[last]
+        meas tran early find $sig at=18u
+        if abs(early/final - 1) gt 0.002
+          echo "error: $sig still moving at the end"
+          let fail = 1
+        end
+        let bad = bad + (abs(wave/final - 1) gt 0.02)
+      end
+      let tbad = vecmax(time * (bad gt 0))
+      let supply = v(vdd_$order)
+      let okhigh = v(ok_$order) gt supply[last]/2
+      let tlow = vecmax(time * (1 - okhigh))
+      if okhigh[last] eq 0
+        echo "error: ok never rose"
+        let fail = 1
+      end
+      if fail eq 0
+        let ok_us = (tlow - tref)*1e6
+        let settle_us = (tbad - tref)*1e6
+        echo "ok_us = $&ok_us"
+        echo "settle_us = $&settle_us"
+      end
     end
-    let bad = bad + (abs(wave/final - 1) gt 0.02)
   end
-  let tbad = vecmax(time * (bad gt 0))
-  let supply = v(vdd_$order)
-  let okhigh = v(ok_$order) gt supply[last]/2
-  let tlow = vecmax(time * (1 - okhigh))
-  if okhigh[last] eq 0
-    echo "error: ok never rose"
-    let fail = 1
+
+  * collector-emitter voltage of every npn13G2 in the cell
+  * each starts as -1, so a node that the cell lacks shows instead of keeping an older value
+  foreach device xq1 xq2 xq3 xqd1 xqa xqs
+    let vddh_$device = time*0 - 1
+    let vdd_$device = time*0 - 1
   end
-  if fail eq 0
-    let ok_us = (tlow - tref)*1e6
-    let settle_us = (tbad - tref)*1e6
-    echo "ok_us = $&ok_us"
-    echo "settle_us = $&settle_us"
+  let vddh_xq1 = v(xvddh.a)
+  let vdd_xq1 = v(xvdd.a)
+  let vddh_xq2 = v(xvddh.c2) - v(xvddh.e2)
+  let vdd_xq2 = v(xvdd.c2) - v(xvdd.e2)
+  let vddh_xq3 = v(xvddh.c3)
+  let vdd_xq3 = v(xvdd.c3)
+  let vddh_xqd1 = v(xvddh.n1) - v(xvddh.na)
+  let vdd_xqd1 = v(xvdd.n1) - v(xvdd.na)
+  let vddh_xqa = v(xvddh.na)
+  let vdd_xqa = v(xvdd.na)
+  let vddh_xqs = v(xvddh.vg) - v(xvddh.ne)
+  let vdd_xqs = v(xvdd.vg) - v(xvdd.ne)
+
+  * worst of both orders, at the end of the run and over the whole run
+  if complete eq 1
+    let worst_static = 0
+    let worst_transient = 0
+    let missing = 0
+    foreach device xq1 xq2 xq3 xqd1 xqa xqs
+      let first = vddh_$device
+      let second = vdd_$device
+      if vecmin(first) lt -0.5 or vecmin(second) lt -0.5
+        echo "error: no collector-emitter voltage for $device"
+        let missing = 1
+      else
+        let fixed = first[last]
+        if second[last] gt fixed
+          let fixed = second[last]
+        end
+        let peak = vecmax(first)
+        if vecmax(second) gt peak
+          let peak = vecmax(second)
+        end
+        echo "vce_static_$device = $&fixed"
+        echo "vce_transient_$device = $&peak"
+        if fixed gt worst_static
+          let worst_static = fixed
+        end
+        if peak gt worst_transient
+          let worst_transient = peak
+        end
+      end
+    end
+    if missing eq 0
+      echo "vce_static_v = $&worst_static"
+      echo "vce_transient_v = $&worst_transient"
+    end
   end
 end
 .endc
