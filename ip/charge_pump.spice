@@ -1,40 +1,64 @@
+.subckt charge_pump_shift vddh gnd in inb outb
+* outb falls through xsn when in rises and is pulled up through xsp once e has fallen, so
+* both edges are driven from a settled state and the pulse keeps its width. With vdd low
+* in stays low and the keeper holds outb high, which leaves the pump switches off.
+xsn outb in gnd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ fast fall with 1.14 V of drive against the keeper alone
+xsp outb e vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ driven rise, off while e is high
+xsk outb gnd vddh vddh sg13_hv_pmos w=0.5u l=4u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ keeper, a few uA
+xan arm outb gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ arms e within 0.2 ns of a pulse start at slow
+xap arm outb vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ twice the nmos
+xen1 e arm ex gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ series pair, full gate swing
+xen2 ex inb gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ series pair, source at ground for the 1.14 V gate
+xep e arm vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ precharge, off while armed so e falls without contention
+.ends
+
+.subckt charge_pump_level vddh vdd gnd in clr out outb
+xin inb in gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ static, minimum
+xip inb in vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ static, minimum
+xa outb in gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ static shifter
+xb out inb gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ static shifter
+xc outb out vddh vddh sg13_hv_pmos w=0.5u l=0.9u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ weak latch
+xd out outb vddh vddh sg13_hv_pmos w=0.5u l=0.9u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ weak latch
+xk out clr gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ clears the latch while vdd is low
+.ends
+
 .subckt charge_pump vddh vdd gnd up upb dn dnb iref c0 c1 c2 c3 pre vpre vctrl
 
 * reference sink
-* Every pump source and sink is a copy of one unit (nmos 16u/4u in two fingers, pmos 40u/4u in
-* four fingers) behind the same series switch, so the code switches do not skew the ratio.
-xbn_sw bn_s vddh gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ always on, matches the code switches
-xbn_dio iref iref bn_s gnd sg13_hv_nmos w=16u l=4u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ unit sink, long channel for output resistance
+* Every pump source and sink is a copy of one 12.5 uA unit (nmos 8u/4u, pmos 20u/4u in two
+* fingers) behind its own copy of the series switch, so the code switches do not skew the ratio.
+xbn_sw bn_s vddh gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 $ always on, two unit switches
+xbn_dio iref iref bn_s gnd sg13_hv_nmos w=16u l=4u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ two units for the 25 uA reference, long channel for output resistance
 
 * pmos reference
-xbp_nsw bp_n vddh gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ always on, matches the code switches
-xbp_n vgp iref bp_n gnd sg13_hv_nmos w=16u l=4u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ unit sink, its drain sits mid window
-xbp_sw bp_s gnd vddh vddh sg13_hv_pmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ always on, matches the code switches
-xbp_dio vgp vgp bp_s vddh sg13_hv_pmos w=40u l=4u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ unit source diode
+xbp_nsw bp_n vddh gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 $ always on, two unit switches
+xbp_n vgp iref bp_n gnd sg13_hv_nmos w=16u l=4u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ two units, its drain sits mid window
+xbp_sw bp_s gnd vddh vddh sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 $ always on, two unit switches
+xbp_dio vgp vgp bp_s vddh sg13_hv_pmos w=40u l=4u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ two unit sources as the diode
 
 * up sources, unit and code bits
-xup_swa up_sa gnd vddh vddh sg13_hv_pmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ always on, unit switch
-xup_srca pu vgp up_sa vddh sg13_hv_pmos w=40u l=4u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ one unit, 25 uA
-xup_sw0 up_s0 c0_ob vddh vddh sg13_hv_pmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ one unit switch
-xup_src0 pu vgp up_s0 vddh sg13_hv_pmos w=40u l=4u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ one unit, 25 uA
-xup_sw1 up_s1 c1_ob vddh vddh sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ two unit switches
-xup_src1 pu vgp up_s1 vddh sg13_hv_pmos w=80u l=4u ng=8 as=1.82e-11 ad=1.52e-11 ps=0.00010364 pd=8.304e-05 $ two units, 50 uA
-xup_sw2 up_s2 c2_ob vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05 $ four unit switches
-xup_src2 pu vgp up_s2 vddh sg13_hv_pmos w=160u l=4u ng=16 as=3.34e-11 ad=3.04e-11 ps=0.00018668 pd=0.00016608 $ four units, 100 uA
-xup_sw3 up_s3 c3_ob vddh vddh sg13_hv_pmos w=64u l=0.45u ng=8 as=1.456e-11 ad=1.216e-11 ps=8.364e-05 pd=6.704e-05 $ eight unit switches
-xup_src3 pu vgp up_s3 vddh sg13_hv_pmos w=320u l=4u ng=32 as=6.38e-11 ad=6.08e-11 ps=0.00035276 pd=0.00033216 $ eight units, 200 uA
+xup_swa up_sa gnd vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ always on, unit switch
+xup_srca pu vgp up_sa vddh sg13_hv_pmos w=20u l=4u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05 $ one unit, 12.5 uA
+xup_sw0 up_s0 c0_ob vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ one unit switch
+xup_src0 pu vgp up_s0 vddh sg13_hv_pmos w=20u l=4u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05 $ one unit, 12.5 uA
+xup_sw1 up_s1 c1_ob vddh vddh sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 $ two unit switches
+xup_src1 pu vgp up_s1 vddh sg13_hv_pmos w=40u l=4u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ two units, 25 uA
+xup_sw2 up_s2 c2_ob vddh vddh sg13_hv_pmos w=16u l=0.45u ng=4 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 $ four unit switches
+xup_src2 pu vgp up_s2 vddh sg13_hv_pmos w=80u l=4u ng=8 as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05 $ four units, 50 uA
+xup_sw3 up_s3 c3_ob vddh vddh sg13_hv_pmos w=32u l=0.45u ng=8 as=7.28e-12 ad=6.08e-12 ps=4.364e-05 pd=3.504e-05 $ eight unit switches
+xup_src3 pu vgp up_s3 vddh sg13_hv_pmos w=160u l=4u ng=16 as=3.34e-11 ad=3.04e-11 ps=0.0001867 pd=0.0001661 $ eight units, 100 uA
 
 * dn sinks, unit and code bits
-xdn_swa dn_sa vddh gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ always on, unit switch
-xdn_snka pd iref dn_sa gnd sg13_hv_nmos w=16u l=4u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ one unit, 25 uA
-xdn_sw0 dn_s0 c0_o gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ one unit switch
-xdn_snk0 pd iref dn_s0 gnd sg13_hv_nmos w=16u l=4u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ one unit, 25 uA
-xdn_sw1 dn_s1 c1_o gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 $ two unit switches
-xdn_snk1 pd iref dn_s1 gnd sg13_hv_nmos w=32u l=4u ng=4 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05 $ two units, 50 uA
-xdn_sw2 dn_s2 c2_o gnd gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 $ four unit switches
-xdn_snk2 pd iref dn_s2 gnd sg13_hv_nmos w=64u l=4u ng=8 as=1.456e-11 ad=1.216e-11 ps=8.364e-05 pd=6.704e-05 $ four units, 100 uA
-xdn_sw3 dn_s3 c3_o gnd gnd sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28e-12 ad=6.08e-12 ps=4.364e-05 pd=3.504e-05 $ eight unit switches
-xdn_snk3 pd iref dn_s3 gnd sg13_hv_nmos w=128u l=4u ng=16 as=2.672e-11 ad=2.432e-11 ps=0.00015068 pd=0.00013408 $ eight units, 200 uA
+xdn_swa dn_sa vddh gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ always on, unit switch
+xdn_snka pd iref dn_sa gnd sg13_hv_nmos w=8u l=4u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ one unit, 12.5 uA
+xdn_sw0 dn_s0 c0_o gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ one unit switch
+xdn_snk0 pd iref dn_s0 gnd sg13_hv_nmos w=8u l=4u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ one unit, 12.5 uA
+xdn_sw1 dn_s1 c1_o gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 $ two unit switches
+xdn_snk1 pd iref dn_s1 gnd sg13_hv_nmos w=16u l=4u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ two units, 25 uA
+xdn_sw2 dn_s2 c2_o gnd gnd sg13_hv_nmos w=8u l=0.45u ng=4 as=2.12e-12 ad=1.52e-12 ps=1.412e-05 pd=9.52e-06 $ four unit switches
+xdn_snk2 pd iref dn_s2 gnd sg13_hv_nmos w=32u l=4u ng=4 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05 $ four units, 50 uA
+xdn_sw3 dn_s3 c3_o gnd gnd sg13_hv_nmos w=16u l=0.45u ng=8 as=3.64e-12 ad=3.04e-12 ps=2.364e-05 pd=1.904e-05 $ eight unit switches
+xdn_snk3 pd iref dn_s3 gnd sg13_hv_nmos w=64u l=4u ng=8 as=1.456e-11 ad=1.216e-11 ps=8.364e-05 pd=6.704e-05 $ eight units, 100 uA
 
 * steering pairs
 * The switch sources follow vctrl during a pulse and that charge returns to the idle node,
@@ -45,22 +69,17 @@ xst_uoff idle ug_off pu vddh sg13_hv_pmos w=10u l=0.45u as=3.4e-12 ad=3.4e-12 ps
 xst_don vctrl dg_on pd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ channel charge near that of the pmos switch
 xst_doff idle dg_off pd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ same as the vctrl side
 
-* vdd detector for the level shifters
-* The latches hold either state with vdd low, so a detector on vddh clears every shifter then.
+* vdd detector for the code and preset shifters
+* Their latches hold either state with vdd low, so a detector on vddh clears them then.
 xvd_n vdl vdd gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ wins over the long pmos at vdd 1.14 V
 xvd_p vdl vdd vddh vddh sg13_hv_pmos w=0.3u l=10u as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 $ long channel, a few uA with vdd high
 
 * up level shifter
-xlu_a lu_ob up gnd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ must overcome the pmos with 1.14 V of drive
-xlu_b lu_o upb gnd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ must overcome the pmos with 1.14 V of drive
-xlu_c lu_ob lu_o vddh vddh sg13_hv_pmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ weak latch
-xlu_d lu_o lu_ob vddh vddh sg13_hv_pmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ weak latch
-xlu_k lu_o vdl gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ clears the shifter while vdd is low
+xlu vddh gnd up upb lu_ob charge_pump_shift
 
 * up switch drivers
-* Both gates follow lu_ob, whose falling edge is fast at both ends of a pulse. The complement
-* lu_o rises through the weak latch pmos only and stays low for a 0.45 ns pulse in lock.
-* The last stages fall fast and rise slowly, so the pmos pair makes before it breaks.
+* Both gates follow lu_ob, one through two inverters and the other through a pass gate and
+* an inverter. The last stages fall fast and rise slowly, so the pmos pair makes before it breaks.
 xuu_1n ug_1on lu_ob gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ light first stage
 xuu_1p ug_1on lu_ob vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ twice the nmos
 xuu_2n ug_on ug_1on gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ fast fall turns the switch on
@@ -71,11 +90,7 @@ xud_2n ug_off ug_1off gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 
 xud_2p ug_off ug_1off vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ same skew as the vctrl side
 
 * dn level shifter
-xld_a ld_ob dn gnd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ must overcome the pmos with 1.14 V of drive
-xld_b ld_o dnb gnd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ must overcome the pmos with 1.14 V of drive
-xld_c ld_ob ld_o vddh vddh sg13_hv_pmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ weak latch
-xld_d ld_o ld_ob vddh vddh sg13_hv_pmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ weak latch
-xld_k ld_o vdl gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ clears the shifter while vdd is low
+xld vddh gnd dn dnb ld_ob charge_pump_shift
 
 * dn switch drivers
 * Both gates follow ld_ob as in the up path. A pass gate stands in for one inverter so that
@@ -91,41 +106,11 @@ xdd_2n dg_off dg_1off gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps
 xdd_2p dg_off dg_1off vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ same skew as the vctrl side
 
 * code and preset level shifters
-xc0_in c0_b c0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ static, minimum
-xc0_ip c0_b c0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ static, minimum
-xc0_a c0_ob c0 gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ static shifter
-xc0_b c0_o c0_b gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ static shifter
-xc0_c c0_ob c0_o vddh vddh sg13_hv_pmos w=0.5u l=0.9u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ weak latch
-xc0_d c0_o c0_ob vddh vddh sg13_hv_pmos w=0.5u l=0.9u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ weak latch
-xc0_k c0_o vdl gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ clears the shifter while vdd is low
-xc1_in c1_b c1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ static, minimum
-xc1_ip c1_b c1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ static, minimum
-xc1_a c1_ob c1 gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ static shifter
-xc1_b c1_o c1_b gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ static shifter
-xc1_c c1_ob c1_o vddh vddh sg13_hv_pmos w=0.5u l=0.9u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ weak latch
-xc1_d c1_o c1_ob vddh vddh sg13_hv_pmos w=0.5u l=0.9u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ weak latch
-xc1_k c1_o vdl gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ clears the shifter while vdd is low
-xc2_in c2_b c2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ static, minimum
-xc2_ip c2_b c2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ static, minimum
-xc2_a c2_ob c2 gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ static shifter
-xc2_b c2_o c2_b gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ static shifter
-xc2_c c2_ob c2_o vddh vddh sg13_hv_pmos w=0.5u l=0.9u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ weak latch
-xc2_d c2_o c2_ob vddh vddh sg13_hv_pmos w=0.5u l=0.9u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ weak latch
-xc2_k c2_o vdl gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ clears the shifter while vdd is low
-xc3_in c3_b c3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ static, minimum
-xc3_ip c3_b c3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ static, minimum
-xc3_a c3_ob c3 gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ static shifter
-xc3_b c3_o c3_b gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ static shifter
-xc3_c c3_ob c3_o vddh vddh sg13_hv_pmos w=0.5u l=0.9u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ weak latch
-xc3_d c3_o c3_ob vddh vddh sg13_hv_pmos w=0.5u l=0.9u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ weak latch
-xc3_k c3_o vdl gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ clears the shifter while vdd is low
-xpr_in pre_b pre gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ static, minimum
-xpr_ip pre_b pre vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ static, minimum
-xpr_a pre_ob pre gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ static shifter
-xpr_b pre_o pre_b gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ static shifter
-xpr_c pre_ob pre_o vddh vddh sg13_hv_pmos w=0.5u l=0.9u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ weak latch
-xpr_d pre_o pre_ob vddh vddh sg13_hv_pmos w=0.5u l=0.9u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ weak latch
-xpr_k pre_o vdl gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ clears the shifter while vdd is low
+xc0 vddh vdd gnd c0 vdl c0_o c0_ob charge_pump_level
+xc1 vddh vdd gnd c1 vdl c1_o c1_ob charge_pump_level
+xc2 vddh vdd gnd c2 vdl c2_o c2_ob charge_pump_level
+xc3 vddh vdd gnd c3 vdl c3_o c3_ob charge_pump_level
+xpr vddh vdd gnd pre vdl pre_o pre_ob charge_pump_level
 
 * buffer input select and preset switch
 xmx_vn bin pre_ob vctrl gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ small, only gate current flows

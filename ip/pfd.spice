@@ -1,4 +1,42 @@
-.subckt pfd vdd gnd ref fb en up upb dn dnb
+.subckt pfd_delay vdd gnd in out
+xdn drv in gnd gnd sg13_lv_nmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ drives the rc alone
+xdp drv in vdd vdd sg13_lv_pmos w=2u l=0.13u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ twice the nmos
+xr drv rc gnd rppd w=0.5u l=43u $ 23 kohm
+xc rc gnd cap_cmim w=5.7u l=5.7u $ 50 fF, 1.15 ns with xr
+xon out rc gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ minimum, a slow input edge
+xop out rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ twice the nmos
+.ends
+
+.subckt pfd_sample vdd gnd d ck q
+
+* clock phases
+xc1n ckb ck gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ minimum, every device here is
+xc1p ckb ck vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xc2n ckp ckb gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xc2p ckp ckb vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+
+* master, open while ck is low
+xm1n ma ckb d gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xm1p ma ckp d vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xm2n mb ma gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xm2p mb ma vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xm3n mf mb gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xm3p mf mb vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xm4n ma ckp mf gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xm4p ma ckb mf vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+
+* slave, open while ck is high
+xs1n sa ckp mb gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xs1p sa ckb mb vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xs2n q sa gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xs2p q sa vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xs3n sf q gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xs3p sf q vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xs4n sa ckb sf gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xs4p sa ckp sf vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+.ends
+
+.subckt pfd vdd gnd ref fb en up upb dn dnb wide
 
 * up flip-flop, clock inversion
 xup_ckn up_ckb ref gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ light load, only the master gate
@@ -96,6 +134,26 @@ xdo_tp dn_t gnd dn_q vdd sg13_lv_pmos w=2u l=0.13u as=6.8e-13 ad=6.8e-13 ps=4.68
 xdo_cn dnb dn_t gnd gnd sg13_lv_nmos w=2u l=0.13u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ drives the pump level shifter
 xdo_cp dnb dn_t vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ twice the nmos
 
+* wide detector
+* up is sampled 1 ns after ref rises and dn 1 ns after fb rises. Each sample is held for a
+* whole period, so the logic can take wide on ref through its own synchroniser.
+xwd_ref vdd gnd ref ref_d pfd_delay
+xwd_fb vdd gnd fb fb_d pfd_delay
+xws_up vdd gnd up_q ref_d ws_up pfd_sample
+xws_dn vdd gnd dn_q fb_d ws_dn pfd_sample
+
+* wide output, low while en is low
+xw_en enb en gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ minimum
+xw_ep enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ twice the nmos
+xw_o1n wide_b ws_up gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ minimum
+xw_o2n wide_b ws_dn gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ minimum
+xw_o1p wide_x ws_up vdd vdd sg13_lv_pmos w=2u l=0.13u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ series pair
+xw_o2p wide_b ws_dn wide_x vdd sg13_lv_pmos w=2u l=0.13u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ series pair
+xw_d1n wide wide_b gnd gnd sg13_lv_nmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ drives the logic input
+xw_d2n wide enb gnd gnd sg13_lv_nmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ drives the logic input
+xw_d1p wide_y wide_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ series pair
+xw_d2p wide enb wide_y vdd sg13_lv_pmos w=4u l=0.13u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ series pair
+
 * wire loads
 cw_ref ref gnd 10f $ wire load estimate
 cw_fb fb gnd 10f $ wire load estimate
@@ -104,4 +162,5 @@ cw_up up gnd 10f $ wire load estimate
 cw_upb upb gnd 10f $ wire load estimate
 cw_dn dn gnd 10f $ wire load estimate
 cw_dnb dnb gnd 10f $ wire load estimate
+cw_wide wide gnd 10f $ wire load estimate
 .ends
