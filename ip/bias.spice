@@ -18,7 +18,7 @@ xmp_dc pc run vddh vddh sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=
 * ptat core
 xq1 a a gnd gnd npn13G2 Nx=1 $ unit emitter
 xq2 c2 a e2 gnd npn13G2 Nx=8 $ area ratio 8 for 54 mV of delta vbe
-xmn_c2 pg n1 c2 gnd sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode, wider than xmn_b so xq2 stays just out of saturation
+xmn_c2 pg n1 c2 gnd sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode, stronger than xmn_b so xq2 stays just out of saturation
 xr1 e2 gnd gnd rppd w=1u l=20u $ 10.7 uA ptat at 27 c
 xmp1 a pg vddh vddh sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ long for matching over vds
 xmp2 pg pg vddh vddh sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xmp1
@@ -26,7 +26,7 @@ xmp2 pg pg vddh vddh sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68
 * start-up
 * xmn_st is long so that the kick stays near the operating current
 xmp_st st gnd vddh vddh sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 1 uA pull-up
-xq3 c3 a gnd gnd npn13G2 Nx=1 $ sinks the kick current once up
+xq3 c3 a gnd gnd npn13G2 Nx=1 $ sinks the core current once up
 xmn_c3 st vdd c3 gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode from vdd, holds xq3 below a volt while st rises
 xmn_st pg st gnd gnd sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ current-limited kick
 
@@ -80,7 +80,7 @@ xc_b vg gnd cap_cmim w=30u l=30u $ dominant pole, no overshoot at any corner wit
 * an hv nmos follower takes vddh - vddr, which an npn13G2 cannot at the fast corner or while vddr is still low
 xmp_b vb pg vddh vddh sg13_hv_pmos w=32u l=2u ng=4 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 43 uA for the buffer
 xmp_f gnd vg vb vb sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ buffer, a gate voltage below vb keeps xqs under 1.5 v of vce
-xmn_f vddh vb vddr gnd sg13_hv_nmos w=400u l=0.45u ng=40 as=136p ad=136p ps=800.68u pd=800.68u $ wide for a low gate voltage under body effect, vb needs 0.2 v below vddh at slowcold
+xmn_f vddh vb vddr gnd sg13_hv_nmos w=400u l=0.45u ng=40 as=136p ad=136p ps=800.68u pd=800.68u $ wide for a low gate voltage under body effect, so xmp_b keeps its headroom at slowcold
 xr_bl vddr gnd gnd rppd w=2u l=42.1u $ 200 uA bleed holds vddr below 1.25 v with the ring off
 xc_r1 vddr gnd cap_cmim w=75u l=75u $ decoupling, 8.4 pF each
 xc_r2 vddr gnd cap_cmim w=75u l=75u $ as xc_r1
