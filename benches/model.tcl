@@ -1,0 +1,921 @@
+#!/usr/bin/env tclsh
+# block measurements at this corner, the fitted loop parameters, and the open loop at each ratio
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here lib spice.tcl]
+source [file join $here lib fit.tcl]
+source [file join $here lib pll.tcl]
+source [file join $here lib loopmodel.tcl]
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+if {[catch {spice::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT}} message]} {
+    fail $message
+}
+set header_path [file normalize $env(SIGNOFF_HEADER)]
+set netlist_path [file normalize $env(SIGNOFF_NETLIST)]
+set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+if {![file readable $stdcells]} {
+    fail "missing kit cells $stdcells"
+}
+
+# every block as transistors, ports as the netlist declares them
+set channel [open $netlist_path]
+set netlist [read $channel]
+close $channel
+set cells {bias vco ilfd cml_div2 tspc_div pfd charge_pump loop_filter}
+foreach cell $cells {
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $netlist -> ports]} {
+        fail "the netlist holds no .subckt $cell"
+    }
+    set cell_ports($cell) [regexp -all -inline {\S+} $ports]
+}
+if {[regexp -nocase -line {^\s*[abefghu]\S*\s} $netlist hit] || [regexp -nocase {\.model\s+\S+\s+d_} $netlist]} {
+    fail "the netlist holds a behavioural element: [string trim $hit]"
+}
+
+set channel [open $header_path]
+set header [read $channel]
+close $channel
+foreach name {vdd vddh} {
+    if {![regexp -line "^\\s*\\.param\\s+$name\\s*=\\s*(\[0-9.eE+-\]+)\\s*$" $header -> supply($name)]} {
+        fail "the header sets no .param $name"
+    }
+}
+set vdd $supply(vdd)
+set half_vdd [expr {$vdd / 2.0}]
+
+set f_ref 37.5e6
+set period [expr {1.0 / $f_ref}]
+set ratios {0 24 1 28 2 32}
+set ratio_bits {0 {0 0} 1 {1 0} 2 {0 1}}
+set pump_table [file join $root rtl pump_table.svh]
+if {![file exists $pump_table]} {
+    set pump_table ""
+}
+set trim_offset {0 0.0 1 0.0 2 0.0}
+set started [clock milliseconds]
+
+if {[catch {spice::init $env(SIGNOFF_DIR)} message]} {
+    fail $message
+}
+
+# one cell instance; every port of the cell must be named, and names the cell lacks are dropped
+proc place {instance cell connections} {
+    global cell_ports
+    set nets {}
+    foreach port $cell_ports($cell) {
+        if {![dict exists $connections $port]} {
+            error "no net for port $port of $cell"
+        }
+        lappend nets [dict get $connections $port]
+    }
+    return "$instance [join $nets] $cell"
+}
+
+proc has_port {cell port} {
+    global cell_ports
+    return [expr {$port in $cell_ports($cell)}]
+}
+
+proc deck_head {title} {
+    global header_path netlist_path stdcells
+    return [list "* $title" ".include $header_path" ".include $netlist_path" ".include $stdcells" \
+        "vsupply vdd 0 {vdd}" "vsupplyh vddh 0 {vddh}" "vdriver drive 0 {vdd}"]
+}
+
+# a logic input through a kit buffer; level is a number, {vdd}, 0 or a pwl
+proc logic {net level} {
+    return [list "vsource_$net source_$net 0 $level" "xdrive_$net $net source_$net drive 0 sg13g2_buf_1"]
+}
+
+proc bits {prefix value width} {
+    global vdd
+    set lines {}
+    for {set k 0} {$k < $width} {incr k} {
+        lappend lines {*}[logic $prefix$k [expr {($value >> $k) & 1 ? $vdd : 0}]]
+    }
+    return $lines
+}
+
+proc alter_bits {prefix value width} {
+    global vdd
+    set lines {}
+    for {set k 0} {$k < $width} {incr k} {
+        lappend lines "alter vsource_$prefix$k dc=[expr {($value >> $k) & 1 ? $vdd : 0}]"
+    }
+    return $lines
+}
+
+# stand-ins for the receivers of bias outputs whose block is not in a deck
+proc bias_loads {skip} {
+    set lines {}
+    if {"ivco" ni $skip} {
+        lappend lines "xload_ivco ivco ivco 0 0 npn13G2 Nx=1"
+    }
+    if {"icml" ni $skip} {
+        lappend lines "xload_icml icml icml 0 0 sg13_hv_nmos w=20u l=1u ng=4"
+    }
+    if {"icp" ni $skip} {
+        lappend lines "xload_icp icp icp 0 0 sg13_hv_nmos w=16u l=4u ng=2"
+    }
+    if {"vddr" ni $skip} {
+        lappend lines "rload_vddr vddr 0 1.1k" "cload_vddr vddr 0 2p"
+    }
+    if {"vinj" ni $skip} {
+        lappend lines "cload_vinj vinj 0 50f"
+    }
+    return $lines
+}
+
+proc bias_instance {{en en}} {
+    return [place xbias bias [dict create vddh vddh vdd vdd gnd 0 en $en ivco ivco icml icml icp icp \
+        vinj vinj vpre vpre vddr vddr ok ok]]
+}
+
+proc lane_loads {} {
+    set lines {"vlane lane 0 {vdd}"}
+    for {set k 0} {$k < 6} {incr k} {
+        lappend lines "xlane$k lane_out$k ph$k lane 0 sg13g2_buf_4" "clane$k ph$k 0 50f" "clane_out$k lane_out$k 0 20f"
+    }
+    return $lines
+}
+
+# the bias core's own operating point guides every deck's, and a deck that stalls is tried
+# again with the next solver set (the loop bench's)
+proc finish_deck {lines control} {
+    global bias_nodesets
+    if {[info exists bias_nodesets] && [llength $bias_nodesets] > 0} {
+        lappend lines ".nodeset [join $bias_nodesets { }]"
+    }
+    lappend lines ".options method=trap klu" "SOLVER" ".control" {*}$control ".endc" ".end"
+    return [join $lines \n]
+}
+
+proc run_deck {name text} {
+    global deck_seconds
+    set seconds [pll::simulate $name $text]
+    set deck_seconds($name) $seconds
+    return $seconds
+}
+
+proc read_columns {name count} {
+    return [wave::read [spice::path $name] $count]
+}
+
+proc edges {time values level direction {after 0.0} {before 1.0}} {
+    set result {}
+    foreach edge [wave::crossings $time $values $level $direction] {
+        if {$edge >= $after && $edge <= $before} {
+            lappend result $edge
+        }
+    }
+    return $result
+}
+
+proc mean {values} {
+    if {[llength $values] == 0} {
+        error "nothing to average"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# mean period from rising crossings inside a window
+proc window_frequency {time values level after before {minimum 2}} {
+    set found [edges $time $values $level rise $after $before]
+    set periods [expr {[llength $found] - 1}]
+    if {$periods < $minimum} {
+        error "$periods whole periods between $after and $before s, need $minimum"
+    }
+    return [expr {$periods / ([lindex $found end] - [lindex $found 0])}]
+}
+
+# oscillator
+# Each output carries an estimate of the ring's injection coupling and the divider's follower
+# input here, because the real stages cost twice the time. The chain decks below run the
+# picked band into the real stages, and their ratio corrects every band.
+set vco_stop 8e-9
+set vco_settle 1.5e-9
+set vco_step 12e-12
+set vctrl_points {0.6 1.2 1.8}
+
+proc vco_deck {title bands} {
+    global vco_stop vco_step vctrl_points
+    set lines [deck_head $title]
+    lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {ivco}]
+    lappend lines "vvctrl vctrl_source 0 1.2" "rvctrl vctrl_source vctrl 1k"
+    lappend lines {*}[bits b 0 5] {*}[logic vco_en {vdd}]
+    lappend lines [place xvco vco [dict create vddh vddh vdd vdd gnd 0 vctrl vctrl b0 b0 b1 b1 b2 b2 b3 b3 b4 b4 \
+        en vco_en ibias ivco outp outp outn outn]]
+    lappend lines "cload_outp outp 0 75f" "cload_outn outn 0 75f"
+    lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
+    set control {}
+    foreach band $bands {
+        lappend control {*}[alter_bits b $band 5]
+        foreach vctrl $vctrl_points {
+            lappend control "alter vvctrl dc=$vctrl" "tran $vco_step $vco_stop 0 $vco_step" \
+                "wrdata [vco_wave $band $vctrl] v(outp)-v(outn)" "destroy all"
+        }
+    }
+    return [finish_deck $lines $control]
+}
+
+proc vco_wave {band vctrl} {
+    return [format "vco_%02d_%s.txt" $band $vctrl]
+}
+
+proc vco_read {bands} {
+    global vco_f vctrl_points vco_settle vco_stop
+    foreach band $bands {
+        foreach vctrl $vctrl_points {
+            lassign [read_columns [vco_wave $band $vctrl] 1] time values
+            set vco_f($band,$vctrl) [window_frequency $time $values 0.0 $vco_settle $vco_stop 3]
+        }
+    }
+}
+
+proc vco_tables {} {
+    global vco_f vctrl_points
+    set tables {}
+    foreach vctrl $vctrl_points {
+        set measured {}
+        foreach key [array names vco_f *,$vctrl] {
+            dict set measured [lindex [split $key ,] 0] $vco_f($key)
+        }
+        lappend tables [fit::fill $measured 32]
+    }
+    return $tables
+}
+
+# vpre comes from the bias cell's operating point
+if {[catch {
+    set lines [deck_head "bias operating point"]
+    lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {}]
+    run_deck bias_op [finish_deck $lines {"op" "print all > bias_op.txt"}]
+    set bias_nodesets [pll::read_nodesets [spice::path bias_op.txt]]
+    set channel [open [spice::path bias_op.txt]]
+    set text [read $channel]
+    close $channel
+    foreach name {vpre vinj vddr} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> bias_level($name)]} {
+            error "no $name in the operating point"
+        }
+        measure::positive $bias_level($name) $name
+    }
+    set vpre $bias_level(vpre)
+} message]} {
+    fail "bias operating point: $message"
+}
+
+set coarse_bands {0 6 12 18 24 31}
+if {[catch {
+    run_deck vco_coarse [vco_deck "oscillator, coarse bands" $coarse_bands]
+    vco_read $coarse_bands
+} message]} {
+    fail "oscillator bands: $message"
+}
+
+# the band the search picks at vpre, from the interpolated table, then measured exactly
+proc vco_curve {tables band} {
+    global vctrl_points
+    set ys {}
+    foreach table $tables {
+        lappend ys [lindex $table $band]
+    }
+    return [fit::quadratic $vctrl_points $ys]
+}
+
+proc pick_bands {tables vpre} {
+    global ratios f_ref
+    set picks {}
+    foreach {ratio n} $ratios {
+        set at_vpre {}
+        for {set band 0} {$band < 32} {incr band} {
+            lappend at_vpre [fit::polynomial [vco_curve $tables $band] $vpre]
+        }
+        dict set picks $ratio [fit::nearest $at_vpre [expr {$n * $f_ref}]]
+    }
+    return $picks
+}
+
+if {[catch {
+    set picks [pick_bands [vco_tables] $vpre]
+    set fine_bands {}
+    foreach band [lsort -integer -unique [dict values $picks]] {
+        if {$band ni $coarse_bands} {
+            lappend fine_bands $band
+        }
+    }
+    if {[llength $fine_bands] > 0} {
+        run_deck vco_picked [vco_deck "oscillator, picked bands" $fine_bands]
+        vco_read $fine_bands
+    }
+    set vco_tables_light [vco_tables]
+    set picks [pick_bands $vco_tables_light $vpre]
+} message]} {
+    fail "picked bands: $message"
+}
+
+# divider ring, free running with the injection at its dc bias, trim codes stepped in one run
+set trim_codes {0 5 10 15 20 25 31}
+proc ring_segments {} {
+    global trim_codes
+    set segments {}
+    set start 0.5e-9
+    foreach code $trim_codes {
+        # period at the slow corner, about 1.57 ns at code 0 and 3.72 ns at code 31
+        set slow_period [expr {1.57e-9 + $code * (3.72e-9 - 1.57e-9) / 31.0}]
+        set length [expr {($code == [lindex $trim_codes 0] ? 4e-9 : 1.5e-9) + 2.6 * $slow_period}]
+        lappend segments $code $start [expr {$start + $length}]
+        set start [expr {$start + $length}]
+    }
+    return $segments
+}
+
+proc ring_deck {} {
+    global vdd
+    set lines [deck_head "divider ring, free running"]
+    lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {vddr vinj icml}]
+    lappend lines {*}[logic ring_en "pwl(0 0 0.2n 0 0.25n $vdd)"]
+    set segments [ring_segments]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set previous [expr {([lindex $segments 0] >> $bit) & 1 ? $vdd : 0}]
+        set points "0 $previous"
+        foreach {code start stop} $segments {
+            set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
+            append points " [format %.4e $start] $previous [format %.4e [expr {$start + 20e-12}]] $level"
+            set previous $level
+        }
+        lappend lines {*}[logic t$bit "pwl($points)"]
+    }
+    # oscillator off: its outputs rest near vddh behind the load resistors
+    lappend lines "vosc osc_rest 0 {vddh}" "rosc_p osc_rest outp 300" "rosc_n osc_rest outn 300"
+    lappend lines [place xilfd ilfd [dict create vddr vddr vdd vdd gnd 0 injp outp injn outn vinj vinj \
+        t0 t0 t1 t1 t2 t2 t3 t3 t4 t4 en ring_en ph0 ph0 ph1 ph1 ph2 ph2 ph3 ph3 ph4 ph4 ph5 ph5 fbp fbp fbn fbn]]
+    lappend lines {*}[logic sel 0]
+    lappend lines [place xdiv2 cml_div2 [dict create vddh vddh vdd vdd gnd 0 fip fbp fin fbn vip outp vin outn \
+        sel sel ibias icml out half]]
+    lappend lines "chalf half 0 20f" {*}[lane_loads]
+    set stop [lindex $segments end]
+    return [finish_deck $lines [list "tran 10p [format %.4e $stop] 0 10p" "wrdata ring_free.txt v(ph0)"]]
+}
+
+if {[catch {
+    run_deck ring_free [ring_deck]
+    lassign [read_columns ring_free.txt 1] time values
+    set ring_measured {}
+    foreach {code start stop} [ring_segments] {
+        set settle [expr {$code == [lindex $trim_codes 0] ? 3e-9 : 1.2e-9}]
+        dict set ring_measured $code [window_frequency $time $values $half_vdd [expr {$start + $settle}] $stop 2]
+    }
+    set ring_f [fit::fill $ring_measured 32]
+    set trims {}
+    foreach {ratio n} $ratios {
+        set target [expr {$n * $f_ref / 2.0 * (1.0 + [dict get $trim_offset $ratio])}]
+        dict set trims $ratio [fit::nearest $ring_f $target]
+    }
+} message]} {
+    fail "divider ring: $message"
+}
+
+# oscillator into the ring, cml_div2 and tspc_div at ratio 2: divider delays with sel high,
+# and the ring's phase in lock at two injected rates with sel low
+set chain_ratio 2
+set chain_band [dict get $picks $chain_ratio]
+set chain_trim [dict get $trims $chain_ratio]
+set chain_curve [vco_curve $vco_tables_light $chain_band]
+set chain_target [expr {[dict get $ratios $chain_ratio] * $f_ref}]
+if {[catch {
+    set chain_vctrl [fit::solve $chain_curve $chain_target 0.3 2.1 1.2]
+} message]} {
+    fail "the band picked at ratio $chain_ratio does not reach its rate: $message"
+}
+set lock_points [list [expr {$chain_vctrl - 0.15}] [expr {$chain_vctrl + 0.15}]]
+set chain_stop 20e-9
+set chain_window 12e-9
+
+proc chain_deck {} {
+    global chain_band chain_trim chain_ratio ratio_bits chain_stop vdd vpre lock_points
+    set lines [deck_head "oscillator, ring and dividers"]
+    lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {ivco icml vddr vinj}]
+    lappend lines "vvctrl vctrl_source 0 $vpre" "rvctrl vctrl_source vctrl 1k"
+    lappend lines {*}[bits b $chain_band 5] {*}[bits t $chain_trim 5] {*}[logic vco_en {vdd}] {*}[logic sel {vdd}]
+    lassign [dict get $ratio_bits $chain_ratio] m0 m1
+    lappend lines {*}[logic m0 [expr {$m0 ? $vdd : 0}]] {*}[logic m1 [expr {$m1 ? $vdd : 0}]]
+    lappend lines {*}[logic low 0]
+    lappend lines [place xvco vco [dict create vddh vddh vdd vdd gnd 0 vctrl vctrl b0 b0 b1 b1 b2 b2 b3 b3 b4 b4 \
+        en vco_en ibias ivco outp outp outn outn]]
+    lappend lines [place xilfd ilfd [dict create vddr vddr vdd vdd gnd 0 injp outp injn outn vinj vinj \
+        t0 t0 t1 t1 t2 t2 t3 t3 t4 t4 en en ph0 ph0 ph1 ph1 ph2 ph2 ph3 ph3 ph4 ph4 ph5 ph5 fbp fbp fbn fbn]]
+    lappend lines [place xdiv2 cml_div2 [dict create vddh vddh vdd vdd gnd 0 fip fbp fin fbn vip outp vin outn \
+        sel sel ibias icml out half]]
+    lappend lines [place xcount tspc_div [dict create vdd vdd gnd 0 clk half m0 m0 m1 m1 rst low out fb]]
+    lappend lines [place xpfd pfd [dict create vdd vdd gnd 0 ref low fb fb en low up up upb upb dn dn dnb dnb wide wide]]
+    lappend lines {*}[lane_loads]
+    foreach {net load} {outp 25f outn 25f fbp 15f fbn 15f half 10f fb 15f vctrl 20f} {
+        lappend lines "cw_$net $net 0 $load"
+    }
+    lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
+    set control {}
+    lappend control "tran 10p $chain_stop 0 10p" "wrdata chain_direct.txt v(outp)-v(outn) v(half) v(fb)" "destroy all"
+    lappend control "alter vsource_sel dc=0"
+    foreach vctrl $lock_points name {low high} {
+        lappend control "alter vvctrl dc=$vctrl" "tran 10p $chain_stop 0 10p" \
+            "wrdata chain_$name.txt v(outp)-v(outn) v(ph0)" "destroy all"
+    }
+    return [finish_deck $lines $control]
+}
+
+# latest edge of a sorted list at or before t
+proc latest_before {list t} {
+    set index [lsearch -real -sorted -bisect $list $t]
+    if {$index < 0} {
+        return ""
+    }
+    return [lindex $list $index]
+}
+
+# delays from each output edge back to the latest input edge of either direction
+proc stage_delay {input_edges output_edges} {
+    set delays {}
+    foreach edge $output_edges {
+        set before [latest_before $input_edges $edge]
+        if {$before ne ""} {
+            lappend delays [expr {$edge - $before}]
+        }
+    }
+    if {[llength $delays] == 0} {
+        error "no output edge follows an input edge"
+    }
+    return [mean $delays]
+}
+
+if {[catch {
+    run_deck chain [chain_deck]
+
+    # delays, sel high
+    lassign [read_columns chain_direct.txt 3] time oscillator half fb
+    set osc_edges [lsort -real [concat [edges $time $oscillator 0.0 rise 5e-9 $chain_stop] \
+        [edges $time $oscillator 0.0 fall 5e-9 $chain_stop]]]
+    set half_edges [edges $time $half $half_vdd rise 5.5e-9 $chain_stop]
+    set fb_edges [edges $time $fb $half_vdd rise 6e-9 $chain_stop]
+    set cml_delay [stage_delay $osc_edges $half_edges]
+    set tspc_delay [stage_delay $half_edges $fb_edges]
+    set div_delay [expr {$cml_delay + $tspc_delay}]
+
+    # ring phase after the oscillator's rising edge, sel low
+    set ring_free [lindex $ring_f $chain_trim]
+    set detunings {}
+    set delays {}
+    set outputs {}
+    set injected {}
+    foreach name {low high} {
+        lassign [read_columns chain_$name.txt 2] time oscillator phase
+        set f_injected [window_frequency $time $oscillator 0.0 $chain_window $chain_stop 6]
+        set f_output [window_frequency $time $phase $half_vdd $chain_window $chain_stop 3]
+        if {abs($f_output / ($f_injected / 2.0) - 1.0) > 2e-3} {
+            error "the ring runs at [format %.4g $f_output] Hz against [format %.4g [expr {$f_injected / 2.0}]] Hz, not locked"
+        }
+        set rising [edges $time $oscillator 0.0 rise]
+        set taus {}
+        foreach edge [edges $time $phase $half_vdd rise $chain_window $chain_stop] {
+            set before [latest_before $rising $edge]
+            if {$before ne ""} {
+                lappend taus [expr {$edge - $before}]
+            }
+        }
+        # keep the delays on one branch when they straddle an injected period
+        set injected_period [expr {1.0 / $f_injected}]
+        set first [lindex $taus 0]
+        set taus [lmap tau $taus {expr {$tau - $first > $injected_period / 2 ? $tau - $injected_period : ($first - $tau > $injected_period / 2 ? $tau + $injected_period : $tau)}}]
+        lappend delays [mean $taus]
+        lappend detunings [expr {$f_injected / 2.0 - $ring_free}]
+        lappend outputs [expr {$f_injected / 2.0}]
+        lappend injected $f_injected
+    }
+    if {abs([lindex $delays 1] - [lindex $delays 0]) > 0.5 / [lindex $injected 0]} {
+        set delays [list [lindex $delays 0] [expr {[lindex $delays 1] - ([lindex $delays 1] > [lindex $delays 0] ? 1 : -1) / [lindex $injected 1]}]]
+    }
+    # the whole delay counts as the ring's phase, which gives the lower, safer pole
+    set phases [lmap tau $delays f_output $outputs {expr {2.0 * $fit::pi * $f_output * $tau}}]
+    lassign [fit::ring_lock $detunings $phases] ring_pole ring_half_range
+    set ring_lock_rel [expr {$ring_half_range / $ring_free}]
+
+    # the real stages against the estimate, at the same band and vctrl
+    set light [list [fit::polynomial $chain_curve [lindex $lock_points 0]] [fit::polynomial $chain_curve [lindex $lock_points 1]]]
+    set load_factor [mean [list [expr {[lindex $injected 0] / [lindex $light 0]}] [expr {[lindex $injected 1] / [lindex $light 1]}]]]
+} message]} {
+    fail "oscillator, ring and dividers: $message"
+}
+
+# the fitted oscillator with the real load, and the bands and vctrl where each ratio locks
+set vco_tables_fit [lmap table $vco_tables_light {lmap f $table {expr {$f * $load_factor}}}]
+lassign $vco_tables_fit vco_f06 vco_f12 vco_f18
+if {[catch {
+    set picks [pick_bands $vco_tables_fit $vpre]
+    foreach {ratio n} $ratios {
+        set band [dict get $picks $ratio]
+        set curve [vco_curve $vco_tables_fit $band]
+        set lock_vctrl($ratio) [fit::solve $curve [expr {$n * $f_ref}] 0.3 2.1 1.2]
+        set kvco($ratio) [fit::slope $curve $lock_vctrl($ratio)]
+        measure::positive $kvco($ratio) "oscillator gain at ratio $ratio"
+        set pump_codes($ratio) [fit::pump_code $pump_table $ratio $band]
+    }
+} message]} {
+    fail "lock points: $message"
+}
+
+# detector, pump and filter: fb walks through offsets around the reference, one offset a cycle
+set walk_offsets {0 0 -0.1 0.1 -0.3 0.3 -0.45 0.45 -0.6 0.6 -0.9 0.9 -1.2 1.2}
+set walk_first 20e-9
+set walk_code $pump_codes($chain_ratio)
+
+proc walk_deck {} {
+    global walk_offsets walk_first period vdd walk_code
+    set lines [deck_head "detector, pump and filter"]
+    lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {icp}]
+    lappend lines {*}[bits c $walk_code 4]
+    lappend lines {*}[logic pre "pwl(0 $vdd 8n $vdd 8.1n 0)"] {*}[logic pfd_en "pwl(0 0 12n 0 12.1n $vdd)"]
+    set edge 100e-12
+    set high [expr {$period / 2.0 - $edge}]
+    lappend lines "vref_source ref_source 0 pulse(0 $vdd [format %.4e $walk_first] 100p 100p [format %.4e $high] [format %.4e $period])"
+    set points "0 0"
+    set k 0
+    foreach offset $walk_offsets {
+        set rise [expr {$walk_first + $k * $period + $offset * 1e-9}]
+        set fall [expr {$rise + $edge + $high}]
+        append points [format " %.5e 0 %.5e %s %.5e %s %.5e 0" $rise [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}]]
+        incr k
+    }
+    lappend lines "vfb_source fb_source 0 pwl($points)"
+    lappend lines "rref_source ref_source ref_in 200" "xref_driver ref ref_in drive 0 sg13g2_buf_2"
+    lappend lines "rfb_source fb_source fb_in 200" "xfb_driver fb fb_in drive 0 sg13g2_buf_2"
+    lappend lines [place xpfd pfd [dict create vdd vdd gnd 0 ref ref fb fb en pfd_en up up upb upb dn dn dnb dnb wide wide]]
+    lappend lines [place xpump charge_pump [dict create vddh vddh vdd vdd gnd 0 up up upb upb dn dn dnb dnb iref icp \
+        c0 c0 c1 c1 c2 c2 c3 c3 pre pre vpre vpre vctrl vctrl]]
+    lappend lines [place xfilter loop_filter [dict create vctrl vctrl gnd 0]]
+    if {![has_port pfd wide]} {
+        lappend lines "cwide wide 0 1f" "rwide wide 0 1meg"
+    }
+    foreach {net load} {up 8f upb 8f dn 8f dnb 8f vctrl 20f} {
+        lappend lines "cw_$net $net 0 $load"
+    }
+    lappend lines ".probe i(xfilter,1)"
+    set stop [expr {$walk_first + ([llength $walk_offsets] + 0.5) * $period}]
+    set control [list "tran 20p [format %.4e $stop] 0 50p" \
+        "wrdata walk.txt xfilter:vctrl#branch v(up) v(dn) v(wide) v(vctrl)"]
+    return [finish_deck $lines $control]
+}
+
+proc pulse_width {time values start stop} {
+    global half_vdd
+    set rises [edges $time $values $half_vdd rise $start $stop]
+    set falls [edges $time $values $half_vdd fall $start $stop]
+    if {[llength $rises] == 0 || [llength $falls] == 0} {
+        return 0.0
+    }
+    set rise [lindex $rises 0]
+    set fall [lindex $falls [lsearch -real -sorted -bisect $falls $rise]+1]
+    if {$fall eq ""} {
+        error "a pulse at $rise s never ends"
+    }
+    return [expr {$fall - $rise}]
+}
+
+if {[catch {
+    run_deck walk [walk_deck]
+    lassign [read_columns walk.txt 5] time current up dn wide vctrl_wave
+    set programmed [expr {($walk_code + 1) * 12.5e-6}]
+    set offsets {}
+    set charges {}
+    set k 0
+    foreach offset $walk_offsets {
+        set edge [expr {$walk_first + $k * $period}]
+        set t0 [expr {$edge - 0.4 * $period}]
+        set t1 [expr {$edge + 0.6 * $period}]
+        if {$k >= 1} {
+            set charge [expr {[wave::average $time $current $t0 $t1] * $period}]
+            lappend offsets [expr {$offset * 1e-9}]
+            lappend charges $charge
+            set charge_at($k) $charge
+            set up_width($k) [pulse_width $time $up [expr {$edge - 2e-9}] [expr {$edge + 4e-9}]]
+            set dn_width($k) [pulse_width $time $dn [expr {$edge - 2e-9}] [expr {$edge + 4e-9}]]
+            set wide_next($k) [expr {[wave::at $time $wide [expr {$edge + 0.55 * $period}]] > $half_vdd}]
+        }
+        incr k
+    }
+    set pump [fit::pump $offsets $charges $programmed]
+    set pump_up [dict get $pump up]
+    set pump_dn [dict get $pump dn]
+    set pump_offset [dict get $pump offset]
+    set pump_gain [fit::worst_gain [list $pump_up $pump_dn]]
+    set pump_gain_mean [expr {($pump_up + $pump_dn) / 2.0}]
+    set pfd_reset [mean [list $up_width(1) $dn_width(1)]]
+    measure::positive $pfd_reset "pulse width at zero offset"
+
+    # wide threshold on each side, midway between the last short and the first long pulse
+    set wide_limits {}
+    if {[has_port pfd wide]} {
+        foreach sign {1 -1} {
+            set short 0.0
+            set long ""
+            set k 0
+            foreach offset $walk_offsets {
+                if {$k >= 1 && $sign * $offset > 0} {
+                    set size [expr {abs($offset) * 1e-9}]
+                    if {$wide_next($k)} {
+                        if {$long eq "" || $size < $long} {
+                            set long $size
+                        }
+                    } elseif {$size > $short} {
+                        set short $size
+                    }
+                }
+                incr k
+            }
+            if {$long eq ""} {
+                error "wide never rises for offsets up to 1.2 ns of sign $sign"
+            }
+            if {$long < $short} {
+                error "wide rises at [format %.2g $long] s but not at [format %.2g $short] s of sign $sign"
+            }
+            # the model samples up or dn that long after its own edge, so the reset pulse counts too
+            lappend wide_limits [expr {($short + $long) / 2.0 + $pfd_reset}]
+        }
+    }
+} message]} {
+    fail "detector and pump: $message"
+}
+
+# small-signal and dc: filter, pump and oscillator at vctrl, pump compliance and preset
+proc dc_deck {} {
+    global walk_code chain_band vdd
+    set lines [deck_head "pump compliance and vctrl loads"]
+    lappend lines {*}[logic en {vdd}] {*}[bits c $walk_code 4] {*}[bits b $chain_band 5] {*}[logic vco_en {vdd}]
+    lappend lines {*}[logic high {vdd}] {*}[logic low 0]
+    lappend lines "vsweep sweep 0 dc 1.2 ac 1 pwl(0 1.2 10n 1.2 30n 0.2 40n 0.2 440n 2.3)"
+    foreach {name up upb dn dnb pre} {
+        up high low low high low
+        dn low high high low low
+        pre low high low high high
+        idle low high low high low
+    } {
+        global bias_nodesets
+        if {[info exists bias_nodesets] && [llength $bias_nodesets] > 0} {
+            lappend lines ".nodeset [string map [list xbias. xbias_$name.] [join $bias_nodesets { }]]"
+        }
+        lappend lines [place xbias_$name bias [dict create vddh vddh vdd vdd gnd 0 en en ivco ivco_$name icml icml_$name \
+            icp icp_$name vinj vinj_$name vpre vpre_$name vddr vddr_$name ok ok_$name]]
+        lappend lines "xload_ivco_$name ivco_$name ivco_$name 0 0 npn13G2 Nx=1" \
+            "xload_icml_$name icml_$name icml_$name 0 0 sg13_hv_nmos w=20u l=1u ng=4" \
+            "rload_vddr_$name vddr_$name 0 1.1k"
+        lappend lines [place xpump_$name charge_pump [dict create vddh vddh vdd vdd gnd 0 up $up upb $upb dn $dn dnb $dnb \
+            iref icp_$name c0 c0 c1 c1 c2 c2 c3 c3 pre $pre vpre vpre_$name vctrl vctrl_$name]]
+        if {$name eq "idle"} {
+            lappend lines "vac_pump vctrl_$name 0 dc 1.2 ac 1"
+        } else {
+            lappend lines "vmeter_$name sweep vctrl_$name 0"
+        }
+    }
+    lappend lines [bias_instance] {*}[bias_loads {ivco}]
+    lappend lines [place xvco vco [dict create vddh vddh vdd vdd gnd 0 vctrl vctrl_vco b0 b0 b1 b1 b2 b2 b3 b3 b4 b4 \
+        en vco_en ibias ivco outp outp outn outn]]
+    lappend lines "cload_outp outp 0 75f" "cload_outn outn 0 75f" "vac_vco vctrl_vco 0 dc 1.2 ac 1"
+    lappend lines [place xfilter loop_filter [dict create vctrl vctrl_filter gnd 0]] "vac_filter vctrl_filter 0 dc 1.2 ac 1"
+    # a slow ramp stands in for a dc sweep, which stalls on the bias cells at every point
+    set control [list "ac dec 1 1e4 1e8" "let filter_g = -real(i(vac_filter))" "let filter_b = -imag(i(vac_filter))" \
+        "let pump_b = -imag(i(vac_pump))" "let vco_b = -imag(i(vac_vco))" "let pre_g = real(i(vmeter_pre))" \
+        "print filter_g > ac_filter_g.txt" "print filter_b > ac_filter_b.txt" "print pump_b > ac_pump_b.txt" \
+        "print vco_b > ac_vco_b.txt" "print pre_g > ac_pre_g.txt" "destroy all"]
+    # the oscillator would start in the ramp and only slow it down
+    lappend control "alter vsource_vco_en dc=0" "tran 1n 440n 0 1n" "wrdata pump_dc.txt v(sweep) i(vmeter_up) i(vmeter_dn)"
+    return [finish_deck $lines $control]
+}
+
+# one row a decade from 10 kHz: the ac sources measure current out of their positive node,
+# so each load's admittance is its negative
+set ac_frequencies {1e4 1e5 1e6 1e7 1e8}
+proc ac_rows {} {
+    global ac_frequencies
+    set columns {}
+    foreach name {filter_g filter_b pump_b vco_b pre_g} {
+        set channel [open [spice::path ac_$name.txt]]
+        set text [read $channel]
+        close $channel
+        set column {}
+        foreach line [split $text \n] {
+            set fields [regexp -all -inline {[^\s,]+} $line]
+            if {[llength $fields] < 3 || ![string is integer -strict [lindex $fields 0]]} continue
+            lappend column [measure::number [lindex $fields end] $name]
+        }
+        if {[llength $column] != [llength $ac_frequencies]} {
+            error "ac gives [llength $column] values of $name, expected [llength $ac_frequencies]"
+        }
+        lappend columns $column
+    }
+    set rows {}
+    for {set k 0} {$k < [llength $ac_frequencies]} {incr k} {
+        lappend rows [lmap column $columns {lindex $column $k}]
+    }
+    return $rows
+}
+
+# vctrl where a current first falls below 90% of its value at 1.2 V, going away from 1.2 V
+proc compliance {levels currents direction} {
+    set index [lsearch -real -sorted -bisect $levels 1.2]
+    set reference [lindex $currents $index]
+    measure::positive [expr {abs($reference)}] "current at 1.2 V"
+    set step [expr {$direction eq "up" ? 1 : -1}]
+    for {set k $index} {$k >= 0 && $k < [llength $levels]} {incr k $step} {
+        set current [lindex $currents $k]
+        if {$current / $reference < 0.9} {
+            set previous [expr {$k - $step}]
+            set share [expr {(0.9 - [lindex $currents $previous] / $reference) / (($current - [lindex $currents $previous]) / $reference)}]
+            return [expr {[lindex $levels $previous] + $share * ([lindex $levels $k] - [lindex $levels $previous])}]
+        }
+    }
+    error "the current holds 90% over the whole sweep"
+}
+
+if {[catch {
+    run_deck dc_ac [dc_deck]
+    lassign [read_columns pump_dc.txt 3] ramp_time ramp up_current dn_current
+    set levels {}
+    set ups {}
+    set dns {}
+    foreach t $ramp_time ramp_level $ramp up $up_current dn $dn_current {
+        if {$t > 41e-9 && ([llength $levels] == 0 || $ramp_level > [lindex $levels end])} {
+            lappend levels $ramp_level
+            # the meters sit between the ramp and the pump, so the up current flows out of them negative
+            lappend ups [expr {-$up}]
+            lappend dns $dn
+        }
+    }
+    set pump_vhigh [compliance $levels $ups up]
+    set pump_vlow [compliance $levels $dns down]
+
+    set rows [ac_rows]
+    set admittances {}
+    foreach index {0 2 4} {
+        lassign [lindex $rows $index] real imaginary
+        lappend admittances [list $real $imaginary]
+    }
+    lassign [fit::filter [lmap index {0 2 4} {lindex $ac_frequencies $index}] $admittances] filter_r1 filter_c1 filter_c2_cell
+    lassign [lindex $rows 2] - - pump_imaginary vco_imaginary
+    set pump_c [expr {$pump_imaginary / (2.0 * $fit::pi * 1e6)}]
+    set vco_c [expr {$vco_imaginary / (2.0 * $fit::pi * 1e6)}]
+    set pre_conductance [lindex $rows 0 4]
+    measure::positive $pre_conductance "preset conductance"
+    set pre_r [expr {1.0 / $pre_conductance}]
+    measure::positive $pump_c "pump capacitance at vctrl"
+    measure::positive $vco_c "oscillator capacitance at vctrl"
+
+    # the top level's wire estimate on vctrl
+    set wire_c 0.0
+    set top [file join $root ip pll_top.spice]
+    if {[file exists $top]} {
+        set channel [open $top]
+        set text [read $channel]
+        close $channel
+        if {[regexp -line {^c\S*\s+vctrl\s+gnd\s+(\d+(?:\.\d+)?)f\s*$} $text -> femto]} {
+            set wire_c [expr {$femto * 1e-15}]
+        }
+    }
+    set filter_c2 [expr {$filter_c2_cell + $pump_c + $vco_c + $wire_c}]
+} message]} {
+    fail "pump compliance and vctrl loads: $message"
+}
+
+# bias start: ok after en rises with the supplies up
+proc ok_deck {} {
+    global vdd
+    set lines [deck_head "bias start"]
+    lappend lines {*}[logic en "pwl(0 0 20n 0 20.1n $vdd)"] [bias_instance] {*}[bias_loads {}] "cload_ok ok 0 10f"
+    return [finish_deck $lines [list "tran 1n 2u 0 1n" "wrdata bias_ok.txt v(en) v(ok)"]]
+}
+
+if {[catch {
+    run_deck bias_ok [ok_deck]
+    lassign [read_columns bias_ok.txt 2] time en ok
+    set en_rise [lindex [edges $time $en $half_vdd rise] 0]
+    set ok_rise [lindex [edges $time $ok $half_vdd rise] 0]
+    if {$en_rise eq "" || $ok_rise eq ""} {
+        error "ok never rises within 2 us of en"
+    }
+    set ok_time [expr {$ok_rise - $en_rise}]
+} message]} {
+    fail "bias start: $message"
+}
+
+# fitted parameters
+set unit_current [expr {12.5e-6 * $pump_gain_mean}]
+set parameters [dict create \
+    f_ref $f_ref vco_f06 $vco_f06 vco_f12 $vco_f12 vco_f18 $vco_f18 ring_f $ring_f ring_lock_rel $ring_lock_rel \
+    pump_unit_a $unit_current pump_offset_s $pump_offset pump_vlow $pump_vlow pump_vhigh $pump_vhigh \
+    vpre $vpre pre_r $pre_r pfd_reset_s $pfd_reset filter_r1 $filter_r1 filter_c1 $filter_c1 filter_c2 $filter_c2 \
+    div_delay_s $div_delay ok_s $ok_time]
+if {[llength $wide_limits] == 2} {
+    dict set parameters pfd_wide_s [mean $wide_limits]
+}
+
+set printed {
+    fit_pump_gain_up $pump_up ratio
+    fit_pump_gain_dn $pump_dn ratio
+    fit_pump_unit_a $unit_current A
+    fit_pump_offset_s $pump_offset s
+    fit_pump_vlow $pump_vlow V
+    fit_pump_vhigh $pump_vhigh V
+    fit_vpre $vpre V
+    fit_pre_r $pre_r Ohm
+    fit_pfd_reset_s $pfd_reset s
+    fit_filter_r1 $filter_r1 Ohm
+    fit_filter_c1 $filter_c1 F
+    fit_filter_c2_cell $filter_c2_cell F
+    fit_pump_c $pump_c F
+    fit_vco_c $vco_c F
+    fit_wire_c $wire_c F
+    fit_filter_c2 $filter_c2 F
+    fit_cml_div2_delay_s $cml_delay s
+    fit_tspc_div_delay_s $tspc_delay s
+    fit_div_delay_s $div_delay s
+    fit_ring_pole_hz $ring_pole Hz
+    fit_ring_lock_rel $ring_lock_rel ratio
+    fit_vco_load_factor $load_factor ratio
+    fit_ok_s $ok_time s
+}
+foreach {name value unit} [subst $printed] {
+    puts "$name = [format %.5g $value]"
+}
+if {[llength $wide_limits] == 2} {
+    puts "fit_pfd_wide_up_s = [format %.5g [lindex $wide_limits 0]]"
+    puts "fit_pfd_wide_dn_s = [format %.5g [lindex $wide_limits 1]]"
+    puts "fit_pfd_wide_s = [format %.5g [dict get $parameters pfd_wide_s]]"
+} else {
+    puts stderr "model: the pfd has no wide port, so pfd_wide_s is not fitted"
+}
+for {set code 0} {$code < 32} {incr code} {
+    puts [format "fit_vco_band%02d_hz = %.5g %.5g %.5g" $code [lindex $vco_f06 $code] [lindex $vco_f12 $code] [lindex $vco_f18 $code]]
+}
+for {set code 0} {$code < 32} {incr code} {
+    puts [format "fit_ring_trim%02d_hz = %.5g" $code [lindex $ring_f $code]]
+}
+puts "pump_gain = [format %.4f $pump_gain]"
+
+# open loop at each ratio
+set channel [open [spice::path model_parameters.tcl] w]
+puts $channel "# written by benches/model.tcl at this corner"
+puts $channel [list set parameters $parameters]
+close $channel
+if {[catch {
+    foreach {ratio n} $ratios {
+        set band [dict get $picks $ratio]
+        set trim [dict get $trims $ratio]
+        set icp [expr {($pump_codes($ratio) + 1) * $unit_current}]
+        set f_output [expr {$n * $f_ref / 2.0}]
+        set loop [dict create icp $icp kvco $kvco($ratio) n $n r1 $filter_r1 c1 $filter_c1 c2 $filter_c2 \
+            period $period pole [expr {$ring_lock_rel * $f_output}]]
+        lassign [fit::crossover $loop] crossover margin
+        puts "ratio${n}_band = $band"
+        puts "ratio${n}_trim = $trim"
+        puts "ratio${n}_pump_code = $pump_codes($ratio)"
+        puts "ratio${n}_lock_vctrl = [format %.4f $lock_vctrl($ratio)]"
+        puts "ratio${n}_kvco_rel = [format %.4f [expr {$kvco($ratio) / ($n * $f_ref)}]]"
+        puts "bandwidth_mhz = [format %.4f [expr {$crossover / 1e6}]]"
+        puts "phase_margin_deg = [format %.3f $margin]"
+    }
+} message]} {
+    fail "open loop: $message"
+}
+
+puts "block_minutes = [format %.2f [expr {([clock milliseconds] - $started) / 60000.0}]]"
+
+# cold starts on the fitted model: from vctrl at 0 V at every ratio, and at ratio 0, whose first
+# pulse is the longest, from the worst closing error of either sign
+if {![dict exists $parameters pfd_wide_s]} {
+    fail "no cold start without the detector's wide threshold"
+}
+if {[catch {
+    foreach {ratio n} $ratios {
+        set lock_us [loopmodel::cold_start [spice::path cold_$ratio] $parameters $ratio]
+        puts "ratio${n}_cold_lock_us = [format %.3f $lock_us]"
+        puts "cold_lock_us = [format %.3f $lock_us]"
+    }
+    foreach side {early late} {
+        set lock_us [loopmodel::closing [spice::path closing_$side] $parameters 0 $side]
+        puts "ratio24_closing_${side}_lock_us = [format %.3f $lock_us]"
+        puts "cold_lock_us = [format %.3f $lock_us]"
+    }
+} message]} {
+    fail "cold start: $message"
+}
+
+set channel [open [spice::path model_times.txt] w]
+foreach name [lsort [array names deck_seconds]] {
+    puts $channel [format "%-12s %7.1f s" $name $deck_seconds($name)]
+}
+puts $channel [format "%-12s %7.1f s" total [expr {([clock milliseconds] - $started) / 1000.0}]]
+close $channel
+puts "bench_minutes = [format %.2f [expr {([clock milliseconds] - $started) / 60000.0}]]"
