@@ -131,18 +131,23 @@ set stall_message "spice: x: doAnalyses: TRAN:  Timestep too small; time = 6.35e
 set slice_deck "slice\n.options method=trap\nSOLVER\n.control\ntran 5p 90n 0 16.7p\n.endc\n.end"
 set decks {}
 set stall_until itl4
-check "a stalled run is tried again with the next solver set" {
-    expr {[pll::simulate slice $slice_deck] == 1.0 && [llength $decks] == 2}
+check "a stalled run is tried at 10 ps, then with the next solver set" {
+    expr {[pll::simulate slice $slice_deck] == 1.0 && [llength $decks] == 3
+        && [string match "*tran 5p 90n 0 10p*" [lindex $decks 1]] && !$pll::stepped_down}
 }
 set decks {}
 set stall_until fallback
-check "after every solver set, the first is tried at a 10 ps step" {
-    expr {[pll::simulate slice $slice_deck] == 2.0 && [llength $decks] == 6
-        && [string match "*rshunt=1e8 gmin=1e-10 itl1=500\n*" [lindex $decks end]]}
+check "a run that goes through at 10 ps keeps that step for the next decks" {
+    expr {[pll::simulate slice $slice_deck] == 2.0 && [llength $decks] == 2 && $pll::stepped_down
+        && [pll::simulate slice $slice_deck] == 2.0 && [llength $decks] == 3}
 }
+set pll::stepped_down 0
 set decks {}
 set stall_until never
 fails "a deck that stalls every time is refused" {stalls with every solver set} {pll::simulate slice $slice_deck}
+check "after trying every set at both steps" {
+    expr {[llength $decks] == 2 * [llength $pll::solvers]}
+}
 set stall_message "spice: x: unknown subckt"
 set decks {}
 fails "an error other than a stall is not tried again" {unknown subckt} {pll::simulate slice $slice_deck}

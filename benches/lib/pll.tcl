@@ -20,9 +20,11 @@ namespace eval pll {
         "rshunt=1e9 itl1=500 reltol=5e-4"
     }
 
-    # At 16.7 ps the HBTs' self-heating went to NaN at one start-up edge (typical, band 23,
-    # trim 8) with every solver set, and the same deck ran at 10 ps, so that is the last resort.
+    # At 16.7 ps the HBTs' self-heating went to NaN at a start-up edge (typical, band 23, trim 8)
+    # with every solver set, and the same deck ran at 10 ps, so a run that stalls is tried
+    # again at 10 ps, and later decks start there
     variable fallback_step 10p
+    variable stepped_down 0
 }
 
 proc pll::setup {header_file netlist_file top_file} {
@@ -291,24 +293,34 @@ proc pll::frequency {kind code} {
     return [measure::frequency $time $values 6e-9]
 }
 
-# run a deck, trying the solver sets in turn while the operating point or the time step stalls
+# run a deck, trying the solver sets in turn while the operating point or the time step stalls;
+# a set that stalls at the time step is tried again at the fallback step, which then stays
 proc pll::simulate {name text} {
     variable solvers
     variable fallback_step
-    set first [lindex $solvers 0]
-    set fallback [regsub -line {^(tran \S+ \S+ \S+) \S+$} $text "\\1 $fallback_step"]
-    set attempts [lmap solver $solvers {list $solver $text}]
-    if {$fallback ne $text} {
-        lappend attempts [list $first $fallback]
+    variable stepped_down
+    set slower [regsub -line {^(tran \S+ \S+ \S+) \S+$} $text "\\1 $fallback_step"]
+    set attempts {}
+    foreach solver $solvers {
+        if {!$stepped_down} {
+            lappend attempts [list $solver $text 0]
+        }
+        if {$slower ne $text} {
+            lappend attempts [list $solver $slower 1]
+        }
     }
     set attempt 0
-    foreach pair $attempts {
-        lassign $pair solver deck
+    foreach entry $attempts {
+        lassign $entry solver deck fallback
         incr attempt
         set deck [string map [list "\nSOLVER\n" "\n.options $solver\n"] $deck]
         if {![catch {spice::run $name $deck} result]} {
             if {$attempt > 1} {
                 puts "${name}_attempt = $attempt"
+            }
+            if {$fallback} {
+                set stepped_down 1
+                puts "${name}_step_ps = [string trimright $fallback_step p]"
             }
             return $result
         }
@@ -521,7 +533,7 @@ proc pll::agreement {folder params result} {
 proc pll::loop {options} {
     variable f_ref
     set ratio 32
-    set settings [dict merge {start_offset 1.25e-9 cycles 54 pump_table "" pump ""} $options]
+    set settings [dict merge {start_offset 1.25e-9 cycles 50 pump_table "" pump ""} $options]
     dict with settings {}
     pll::bias_nodesets
 
