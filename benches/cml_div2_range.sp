@@ -1,5 +1,5 @@
 cml_div2 range, both selector paths at the ends of their bands, power
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param fvco=0.8e9 fring=0.4e9 swing=0.4
 .option method=trap
 

@@ -13,11 +13,15 @@ set channel [open $deck]
 set lines [split [read $channel] \n]
 close $channel
 
+# ngspice does not expand variables in paths, so the kit's place is written in here
+if {![info exists env(PDK_ROOT)]} {
+    error "deck: PDK_ROOT is not set"
+}
 set body {}
 foreach line [lrange $lines 1 end] {
     if {[regexp -nocase {^\s*\.lib\s} $line]} continue
     if {[regexp -nocase {^\s*\.include\s+(\S*ip/\S+\.spice|\$SIGNOFF_HEADER)} $line]} continue
-    lappend body $line
+    lappend body [string map [list {${PDK_ROOT}} $env(PDK_ROOT) {$PDK_ROOT} $env(PDK_ROOT)] $line]
 }
 set cells {}
 foreach file [lsort [glob [file join $root ip *.spice]]] {
