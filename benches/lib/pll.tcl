@@ -276,7 +276,7 @@ proc pll::frequency {kind code} {
         set probe "v(ph0)"
         set saved "v(ph0)"
         set level [expr {0.5 * [pll::parameter vdd]}]
-        set length 20n
+        set length 30n
         set step 16.7p
     } else {
         error "pll: unknown code kind $kind"
