@@ -6,7 +6,7 @@ pll_ctrl runs on the reference clock (37.5 MHz). It calibrates the divider ring'
 
 fb is counted by a 10-bit binary counter in its own clock domain, which also registers the count's Gray code. The Gray register is sampled into the reference domain through two flip-flops and converted back to binary. Since exactly one bit of the Gray code changes per fb edge, a sample taken during a change is either the old or the new count. A window's count is the difference of two samples, so the synchroniser's latency cancels. The longest window (128 cycles) at the fastest fb (about 170 MHz in the band search) counts about 580, inside the counter's 1024. ok and wide are synchronised by two flip-flops each.
 
-Every count window is preceded by 8 discarded cycles after a change of selector, band or trim, so that a runt edge from cml_div2's selector or the settling of a new code is never counted. A lock window during which sel, band or trim changed is ignored.
+Every count window is preceded by 8 discarded cycles after a change of selector, band or trim, so that a runt edge from cml_div2's selector or the settling of a new code is never counted. The discarded cycles also cover the synchroniser's latency, during which edges at the old rate still arrive. With a single discarded cycle the ring check's direct count read 62 instead of 64 after sel went high, and the check moved the trim three codes in vain (logic bench, typical corner, a trial outside the product). A lock window during which sel, band or trim changed is ignored.
 
 | step | fb | window | target |
 |---|---|---|---|
