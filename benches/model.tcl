@@ -270,7 +270,7 @@ if {[catch {
     fail "bias operating point: $message"
 }
 
-set coarse_bands {0 6 12 18 24 31}
+set coarse_bands {0 8 16 24 31}
 if {[catch {
     run_deck vco_coarse [vco_deck "oscillator, coarse bands" $coarse_bands]
     vco_read $coarse_bands
@@ -395,10 +395,11 @@ if {[catch {
 }
 set lock_points [list [expr {$chain_vctrl - 0.15}] [expr {$chain_vctrl + 0.15}]]
 set chain_stop 20e-9
-set chain_window 12e-9
+set lock_stop 17e-9
+set lock_window 11e-9
 
 proc chain_deck {} {
-    global chain_band chain_trim chain_ratio ratio_bits chain_stop vdd vpre lock_points
+    global chain_band chain_trim chain_ratio ratio_bits chain_stop lock_stop vdd vpre lock_points
     set lines [deck_head "oscillator, ring and dividers"]
     lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {ivco icml vddr vinj}]
     lappend lines "vvctrl vctrl_source 0 $vpre" "rvctrl vctrl_source vctrl 1k"
@@ -423,7 +424,7 @@ proc chain_deck {} {
     lappend control "tran 10p $chain_stop 0 10p" "wrdata chain_direct.txt v(outp)-v(outn) v(half) v(fb)" "destroy all"
     lappend control "alter vsource_sel dc=0"
     foreach vctrl $lock_points name {low high} {
-        lappend control "alter vvctrl dc=$vctrl" "tran 10p $chain_stop 0 10p" \
+        lappend control "alter vvctrl dc=$vctrl" "tran 10p $lock_stop 0 10p" \
             "wrdata chain_$name.txt v(outp)-v(outn) v(ph0)" "destroy all"
     }
     return [finish_deck $lines $control]
@@ -474,14 +475,14 @@ if {[catch {
     set injected {}
     foreach name {low high} {
         lassign [read_columns chain_$name.txt 2] time oscillator phase
-        set f_injected [window_frequency $time $oscillator 0.0 $chain_window $chain_stop 6]
-        set f_output [window_frequency $time $phase $half_vdd $chain_window $chain_stop 3]
+        set f_injected [window_frequency $time $oscillator 0.0 $lock_window $lock_stop 6]
+        set f_output [window_frequency $time $phase $half_vdd $lock_window $lock_stop 2]
         if {abs($f_output / ($f_injected / 2.0) - 1.0) > 2e-3} {
             error "the ring runs at [format %.4g $f_output] Hz against [format %.4g [expr {$f_injected / 2.0}]] Hz, not locked"
         }
         set rising [edges $time $oscillator 0.0 rise]
         set taus {}
-        foreach edge [edges $time $phase $half_vdd rise $chain_window $chain_stop] {
+        foreach edge [edges $time $phase $half_vdd rise $lock_window $lock_stop] {
             set before [latest_before $rising $edge]
             if {$before ne ""} {
                 lappend taus [expr {$edge - $before}]
@@ -857,7 +858,9 @@ if {[llength $wide_limits] == 2} {
     puts stderr "model: the pfd has no wide port, so pfd_wide_s is not fitted"
 }
 for {set code 0} {$code < 32} {incr code} {
-    puts [format "fit_vco_band%02d_hz = %.5g %.5g %.5g" $code [lindex $vco_f06 $code] [lindex $vco_f12 $code] [lindex $vco_f18 $code]]
+    foreach name {f06 f12 f18} {
+        puts [format "fit_vco_band%02d_%s_hz = %.5g" $code $name [lindex [set vco_$name] $code]]
+    }
 }
 for {set code 0} {$code < 32} {incr code} {
     puts [format "fit_ring_trim%02d_hz = %.5g" $code [lindex $ring_f $code]]
@@ -894,22 +897,27 @@ puts "block_minutes = [format %.2f [expr {([clock milliseconds] - $started) / 60
 
 # cold starts on the fitted model: from vctrl at 0 V at every ratio, and at ratio 0, whose first
 # pulse is the longest, from the worst closing error of either sign
-if {![dict exists $parameters pfd_wide_s]} {
-    fail "no cold start without the detector's wide threshold"
-}
+# A start that fails leaves every cold_lock_us unprinted, so that the row fails as a missing
+# figure while the rows already printed are still judged.
+set cold_lines {}
 if {[catch {
+    if {![dict exists $parameters pfd_wide_s]} {
+        error "no cold start without the detector's wide threshold"
+    }
     foreach {ratio n} $ratios {
         set lock_us [loopmodel::cold_start [spice::path cold_$ratio] $parameters $ratio]
-        puts "ratio${n}_cold_lock_us = [format %.3f $lock_us]"
-        puts "cold_lock_us = [format %.3f $lock_us]"
+        lappend cold_lines "ratio${n}_cold_lock_us = [format %.3f $lock_us]" "cold_lock_us = [format %.3f $lock_us]"
     }
     foreach side {early late} {
         set lock_us [loopmodel::closing [spice::path closing_$side] $parameters 0 $side]
-        puts "ratio24_closing_${side}_lock_us = [format %.3f $lock_us]"
-        puts "cold_lock_us = [format %.3f $lock_us]"
+        lappend cold_lines "ratio24_closing_${side}_lock_us = [format %.3f $lock_us]" "cold_lock_us = [format %.3f $lock_us]"
     }
 } message]} {
-    fail "cold start: $message"
+    puts stderr "model: cold start: $message"
+    set cold_lines {}
+}
+foreach line $cold_lines {
+    puts $line
 }
 
 set channel [open [spice::path model_times.txt] w]

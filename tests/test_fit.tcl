@@ -39,11 +39,21 @@ fails "a quadratic needs three different points" {fit::quadratic {0.6 0.6 1.8} {
 fails "a quadratic refuses a missing value" {fit::quadratic {0.6 1.2 1.8} {1 2}}
 
 # filling codes between measured ones
-check "a code between measured codes lies on the line between them" {
+check "a code between measured codes takes the mean period of its neighbours" {
     set filled [fit::fill {0 10.0 4 14.0 31 41.0} 32]
-    expr {[llength $filled] == 32 && [near [lindex $filled 2] 12.0 1e-12] && [near [lindex $filled 20] 30.0 1e-12]
-        && [lindex $filled 31] == 41.0}
+    expr {[llength $filled] == 32 && [near [lindex $filled 2] [expr {2.0 / (1.0 / 10 + 1.0 / 14)}] 1e-12]
+        && [near [lindex $filled 20] [expr {1.0 / (1.0 / 14 + 16.0 / 27 * (1.0 / 41 - 1.0 / 14))}] 1e-12]
+        && [lindex $filled 31] == 41.0 && [lindex $filled 4] == 14.0}
 }
+check "bands whose period falls linearly are filled exactly" {
+    set measured {}
+    foreach code {0 8 16 24 31} {
+        dict set measured $code [expr {1.0 / (1.4e-9 - $code * 0.025e-9)}]
+    }
+    set filled [fit::fill $measured 32]
+    near [lindex $filled 13] [expr {1.0 / (1.4e-9 - 13 * 0.025e-9)}] 1.0
+}
+fails "filling refuses a negative frequency" {fit::fill {0 10.0 31 -41.0} 32}
 fails "filling needs code 0 measured" {fit::fill {2 10.0 31 41.0} 32}
 fails "filling refuses a garbled value" {fit::fill {0 10.0 31 nan} 32}
 check "the nearest code wins in either order" {

@@ -107,7 +107,8 @@ proc fit::solve {coefficients target low high centre} {
     return $best
 }
 
-# a value for every code 0..count-1, linear between measured codes (a dict code -> value)
+# a frequency for every code 0..count-1 from measured codes (a dict code -> frequency); the
+# period is interpolated, since a switched capacitor bank adds delay linearly with its code
 proc fit::fill {measured count} {
     set codes [lsort -integer [dict keys $measured]]
     if {[llength $codes] < 2} {
@@ -126,9 +127,9 @@ proc fit::fill {measured count} {
         set low [lindex $codes $index]
         set high [lindex $codes $index+1]
         set share [expr {double($code - $low) / ($high - $low)}]
-        set below [dict get $measured $low]
-        set above [dict get $measured $high]
-        lappend result [expr {$below + $share * ($above - $below)}]
+        set below [measure::positive [dict get $measured $low] "code $low"]
+        set above [measure::positive [dict get $measured $high] "code $high"]
+        lappend result [expr {1.0 / (1.0 / $below + $share * (1.0 / $above - 1.0 / $below))}]
     }
     return $result
 }
