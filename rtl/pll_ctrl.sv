@@ -242,6 +242,7 @@ module pll_ctrl (
     logic error_flag;
     logic div_hold;
     logic pfd_request;
+    logic pump_chosen;
 
     logic [4:0] band_in_use;
     logic [4:0] trim_in_use;
@@ -355,6 +356,7 @@ module pll_ctrl (
             error_flag <= 1'b0;
             div_hold <= 1'b1;
             pfd_request <= 1'b0;
+            pump_chosen <= 1'b0;
         end else begin
             timer <= timer + 11'd1;
 
@@ -367,10 +369,12 @@ module pll_ctrl (
                 locked_flag <= 1'b0;
                 div_hold <= 1'b1;
                 pfd_request <= 1'b0;
+                pump_chosen <= 1'b0;
             end else if (restart) begin
                 state <= WAIT_OK;
                 locked_flag <= 1'b0;
                 error_flag <= 1'b0;
+                pump_chosen <= 1'b0;
                 if (start_request) begin
                     loss_flag <= 1'b0;
                 end
@@ -454,6 +458,7 @@ module pll_ctrl (
 
                     PUMP_SELECT: begin
                         state <= RING_CHECK;
+                        pump_chosen <= 1'b1;
                         timer <= '0;
                         measuring <= 1'b0;
                         ring_direct_done <= 1'b0;
@@ -533,6 +538,7 @@ module pll_ctrl (
                                 state <= WAIT_OK;
                                 div_hold <= 1'b1;
                                 pfd_request <= 1'b0;
+                                pump_chosen <= 1'b0;
                             end else begin
                                 state <= ACQUIRE;
                             end
@@ -612,7 +618,7 @@ module pll_ctrl (
 
         if (state == SOFT_CLOSE) begin
             pump_in_use = 4'd1;
-        end else if (pump_override) begin
+        end else if (pump_override || !pump_chosen) begin
             pump_in_use = pump_register;
         end else begin
             pump_in_use = pump_table(ratio, band_in_use);

@@ -297,6 +297,7 @@ module pll_ctrl_tb;
         logic [7:0] data;
         int code;
         int band_before;
+        logic [3:0] low_end_pump;
         failures = 0;
         cases = 0;
         misses = 0;
@@ -346,6 +347,7 @@ module pll_ctrl_tb;
         release_reset();
         cold_start(0, 0);
         check(band <= 5'd2, $sformatf("band %0d near code 0", band));
+        low_end_pump = pump;
         end_case();
 
         begin_case("pump_table_high_end");
@@ -353,6 +355,7 @@ module pll_ctrl_tb;
         release_reset();
         cold_start(2, 0);
         check(band >= 5'd29, $sformatf("band %0d near code 31", band));
+        check(pump > low_end_pump, $sformatf("pump %0d above the fast end's %0d", pump, low_end_pump));
         end_case();
 
         // ring centred low once injected: the check moves the trim to faster codes
