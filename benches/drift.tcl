@@ -224,10 +224,10 @@ proc drift::band_deck {band vctrl} {
     return $text
 }
 
-proc drift::oscillator {band vctrl} {
+proc drift::oscillator {band vctrl {length 10e-9}} {
     set name band${band}_[format %.4f $vctrl]
     set text [drift::band_deck $band $vctrl]
-    append text "\n.control\ntran 5p 10n 0 12p\nwrdata $name.txt v(outp)-v(outn)\nrusage all\n.endc\n.end\n"
+    append text "\n.control\ntran 5p [format %.4g $length] 0 12p\nwrdata $name.txt v(outp)-v(outn)\nrusage all\n.endc\n.end\n"
     pll::simulate $name $text
     lassign [measure::read_wave [spice::path $name.txt]] time values
     return [measure::frequency $time $values 4e-9]
