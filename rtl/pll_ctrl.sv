@@ -60,7 +60,7 @@ module pll_ctrl (
     localparam logic signed [11:0] BAND_TARGET = 12'sd64;
     localparam logic signed [11:0] LOCK_TARGET = 12'sd128;
 
-    // A search that ends on its first or last code is an error when the count misses the target
+    // a search that ends on its first or last code is an error when the count misses the target
     // by more than this. The band tolerance is what vctrl reaches about vpre (6.5 %), the trim
     // tolerance keeps the ring's locking margin.
     localparam logic signed [11:0] TRIM_TOLERANCE = 12'sd2;
@@ -580,7 +580,7 @@ module pll_ctrl (
         end
     end
 
-    // Timing exception: pfd_en is taken on the falling reference edge, half a period after
+    // timing exception: pfd_en is taken on the falling reference edge, half a period after
     // div_rst is released, so the detector's first edges come from a known phase.
     logic pfd_enable;
 
