@@ -20,16 +20,27 @@ foreach cell {vco bias} {
 set codes 32
 set window_ends {0.6 1.8}
 set gain_points {1.1 1.3}
-set settle 3e-9
-set stop 12e-9
-set max_step 8e-12
+set levels [concat $window_ends $gain_points]
+set mid_window 1.2
 
-proc wave_name {code vctrl} {
-    return [format "wave_%02d_%s.txt" $code $vctrl]
+# the kick's first crossing comes within 0.4 ns, and the period settles within 1.25 periods of it;
+# each run holds a quarter period more than it needs, since the probe's coarse step misjudges the period slightly
+set first_crossing 0.4e-9
+set settle_periods 1.25
+set spare_periods 0.25
+set measured_periods 3
+set steps_per_period 50
+set probe_start 1e-9
+set probe_stop 5e-9
+set probe_step 35e-12
+set stretch_rounds 2
+
+proc wave_name {kind code vctrl} {
+    return [format "%s_%02d_%s.txt" $kind $code $vctrl]
 }
 
 # bench circuit
-set deck [subst -nocommands {* vco bands
+set deck_head [subst -nocommands {* vco bands
 .include $header_path
 .include $netlist_path
 
@@ -63,10 +74,6 @@ cload_n outn 0 100f
 
 * the ring is symmetric, so one short pull on outp starts it through the buffer's base-collector capacitance
 ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)
-
-.option method=trap
-.control
-set wr_singlescale
 }]
 
 # bit levels follow the corner's vdd, read from the header
@@ -78,49 +85,152 @@ if {![regexp -line {^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$} $header -> vdd_le
     exit 1
 }
 
-for {set code 0} {$code < $codes} {incr code} {
+proc band_lines {code} {
+    global vdd_level
+    set lines {}
     for {set bit 0} {$bit < 5} {incr bit} {
-        append deck "alter vb$bit dc=[expr {($code >> $bit) & 1 ? $vdd_level : 0}]\n"
+        lappend lines "alter vb$bit dc=[expr {($code >> $bit) & 1 ? $vdd_level : 0}]"
     }
-    foreach vctrl [concat $window_ends $gain_points] {
-        append deck "alter vvc dc=$vctrl\n"
-        append deck "tran $max_step $stop 0 $max_step\n"
-        append deck "wrdata [wave_name $code $vctrl] v(outp)-v(outn)\n"
-        append deck "destroy all\n"
-    }
+    return $lines
 }
-append deck ".endc\n.end\n"
+
+# one deck of runs, each a list of kind code vctrl stop step probes
+proc run_deck {name runs} {
+    global deck_head
+    set lines [list $deck_head ".option method=trap" ".control"]
+    foreach run $runs {
+        lassign $run kind code vctrl stop step probes
+        lappend lines {*}[band_lines $code] "alter vvc dc=$vctrl"
+        lappend lines [format "tran %.4g %.4g 0 %.4g" $step $stop $step]
+        lappend lines "wrdata [wave_name $kind $code $vctrl] [join $probes { }]" "destroy all"
+    }
+    lappend lines ".endc" ".end"
+    return [spice::run $name [join $lines \n]]
+}
+
+# one round of runs, then a longer run for every wave that held too few periods
+proc run_bands {name runs start_of periods} {
+    global stretch_rounds
+    set pending $runs
+    set found {}
+    for {set round 0} {[llength $pending] > 0} {incr round} {
+        if {$round > $stretch_rounds} {
+            lassign [lindex $pending 0] kind code vctrl
+            error "band $code at vctrl $vctrl still too slow after $stretch_rounds longer runs"
+        }
+        run_deck ${name}_$round $pending
+        set again {}
+        foreach run $pending {
+            lassign $run kind code vctrl stop step probes
+            lassign [measure::read_wave [spice::path [wave_name $kind $code $vctrl]] 20] time values
+            set start [{*}$start_of $code]
+            if {[catch {measure::frequency $time $values $start $periods} frequency]} {
+                if {[catch {measure::window $time $values $start $periods} longer]} {
+                    set longer [expr {3.0 * $stop}]
+                }
+                lappend again [list $kind $code $vctrl [expr {max($longer, 1.5 * $stop)}] $step $probes]
+            } else {
+                dict set found $code,$vctrl $frequency
+            }
+        }
+        set pending $again
+    }
+    return $found
+}
+
+# measurement start of a probe, and of a band from its probed period
+proc probe_start {code} {
+    return $::probe_start
+}
+
+proc band_start {code} {
+    return [expr {$::first_crossing + $::settle_periods * $::period($code)}]
+}
 
 if {[catch {
     spice::init $env(SIGNOFF_DIR)
-    set seconds [spice::run vco_bands $deck]
-} message]} {
-    puts stderr "vco: $message"
-    exit 1
-}
 
-# frequencies
-if {[catch {
+    # an operating point once, so that every later one starts from it
+    set lines [list $deck_head ".option method=trap" ".control" "op" "wrnodev operating_point.txt" ".endc" ".end"]
+    spice::run operating_point [join $lines \n]
+    set channel [open [spice::path operating_point.txt]]
+    set text [read $channel]
+    close $channel
+    set nodeset [regsub -all -line {^\.ic } $text {.nodeset }]
+    if {![regexp -line {^\.nodeset } $nodeset]} {
+        error "the operating point wrote no node voltages"
+    }
+    set channel [open [spice::path nodeset.txt] w]
+    puts $channel $nodeset
+    close $channel
+    append deck_head "\n.include nodeset.txt\n"
+
+    # every band at the low end of the window, for its period
+    set probe_runs {}
     for {set code 0} {$code < $codes} {incr code} {
-        foreach vctrl [concat $window_ends $gain_points] {
-            lassign [measure::read_wave [spice::path [wave_name $code $vctrl]]] time values
-            set f($code,$vctrl) [expr {[measure::frequency $time $values $settle] / 1e9}]
+        lappend probe_runs [list probe $code 0.6 $probe_stop $probe_step v(outp)-v(outn)]
+    }
+    set probe [run_bands probe $probe_runs probe_start 1]
+    for {set code 0} {$code < $codes} {incr code} {
+        set period($code) [expr {1.0 / [dict get $probe $code,0.6]}]
+    }
+
+    # every band and level, each run sized from its band's slowest period
+    set runs {}
+    for {set code 0} {$code < $codes} {incr code} {
+        set stop [expr {[band_start $code] + ($measured_periods + 1 + $spare_periods) * $period($code)}]
+        set step [expr {$period($code) / $steps_per_period}]
+        foreach vctrl $levels {
+            lappend runs [list wave $code $vctrl $stop $step v(outp)-v(outn)]
         }
     }
-    set all {}
-    foreach key [array names f] {
-        lappend all $f($key)
-    }
-    set f_low [tcl::mathfunc::min {*}$all]
-    set f_high [tcl::mathfunc::max {*}$all]
-    set overlaps {}
-    for {set code 0} {$code < $codes - 1} {incr code} {
-        set next [expr {$code + 1}]
-        lappend overlaps [measure::overlap_pct $f($code,0.6) $f($code,1.8) $f($next,0.6) $f($next,1.8)]
-    }
-    set gains {}
+    set found [run_bands vco_bands $runs band_start $measured_periods]
     for {set code 0} {$code < $codes} {incr code} {
-        lappend gains [measure::kvco_rel $f($code,1.1) $f($code,1.3) 0.2]
+        foreach vctrl $levels {
+            set f($code,$vctrl) [expr {[dict get $found $code,$vctrl] / 1e9}]
+        }
+    }
+
+    # band figures
+    set all {}
+    set lows {}
+    set highs {}
+    set minus {}
+    set plus {}
+    for {set code 0} {$code < $codes} {incr code} {
+        foreach vctrl $levels {
+            lappend all $f($code,$vctrl)
+        }
+        lappend lows $f($code,0.6)
+        lappend highs $f($code,1.8)
+        lappend minus $f($code,1.1)
+        lappend plus $f($code,1.3)
+    }
+    lassign [measure::band_range $all] f_low f_high
+    set overlaps [measure::band_overlaps $lows $highs]
+    set gains [measure::band_gains $minus $plus 0.2]
+
+    # forward base-collector voltage of every hbt, lowest and highest band at mid window
+    set probes [measure::hbt_probes $netlist vco {vddh vdd 0 vctrl b0 b1 b2 b3 b4 en_hi ivco outp outn} xvco]
+    set slowest [lsearch -exact -real $lows [tcl::mathfunc::min {*}$lows]]
+    set fastest [lsearch -exact -real $highs [tcl::mathfunc::max {*}$highs]]
+    set runs {}
+    foreach code [lsort -unique -integer [list $slowest $fastest]] {
+        set stop [expr {[band_start $code] + ($measured_periods + 1 + $spare_periods) * $period($code)}]
+        lappend runs [list junction $code $mid_window $stop [expr {$period($code) / $steps_per_period}] [dict values $probes]]
+    }
+    run_deck junctions $runs
+    set vbc_forward ""
+    foreach run $runs {
+        lassign $run kind code vctrl
+        set columns [wave::read [spice::path [wave_name $kind $code $vctrl]] [dict size $probes]]
+        set time [lindex $columns 0]
+        foreach name [dict keys $probes] values [lrange $columns 1 end] {
+            set peak [measure::peak $time $values [band_start $code]]
+            if {$vbc_forward eq "" || $peak > $vbc_forward} {
+                set vbc_forward $peak
+            }
+        }
     }
 } message]} {
     puts stderr "vco: $message"
@@ -139,7 +249,7 @@ for {set code 0} {$code < $codes} {incr code} {
     puts $channel [format "%4d %9.4f %9.4f %9.4f %9.4f %8.4f %8s" $code $f($code,0.6) $f($code,1.1) \
         $f($code,1.3) $f($code,1.8) [lindex $gains $code] $overlap]
 }
-puts $channel "ngspice seconds: [format %.1f $seconds]"
+puts $channel "ngspice seconds: [format %.1f $spice::seconds]"
 close $channel
 
 puts "f_low_ghz = [format %.4f $f_low]"
@@ -150,3 +260,4 @@ foreach overlap $overlaps {
 foreach gain $gains {
     puts "kvco_rel = [format %.4f $gain]"
 }
+puts "vbc_forward_v = [format %.3f $vbc_forward]"

@@ -74,4 +74,118 @@ proc measure::kvco_rel {f_minus f_plus step} {
     return [expr {2.0 * ($f_plus - $f_minus) / ($step * ($f_plus + $f_minus))}]
 }
 
+# frequency of one wave written by wrdata, after start
+proc measure::wave_frequency {path start {minimum_periods 4}} {
+    lassign [read_wave $path] time values
+    return [frequency $time $values $start $minimum_periods]
+}
+
+# end of a run that holds the given whole periods after start, from the crossings of a shorter run
+proc measure::window {time values start periods} {
+    positive $periods periods
+    set edges {}
+    foreach edge [wave::crossings $time $values 0.0 rise] {
+        if {$edge >= $start} {
+            lappend edges $edge
+        }
+    }
+    if {[llength $edges] < 2} {
+        error "measure: [llength $edges] rising crossings after $start s, too few to size a window"
+    }
+    set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
+    return [expr {$start + ($periods + 1) * $period}]
+}
+
+# lowest and highest of a set of band frequencies
+proc measure::band_range {frequencies} {
+    if {[llength $frequencies] == 0} {
+        error "measure: no band frequencies"
+    }
+    foreach value $frequencies {
+        positive $value "band frequency"
+    }
+    return [list [tcl::mathfunc::min {*}$frequencies] [tcl::mathfunc::max {*}$frequencies]]
+}
+
+# overlap of each band code with the next one, from the frequencies at both ends of the vctrl window
+proc measure::band_overlaps {lows highs} {
+    if {[llength $lows] != [llength $highs]} {
+        error "measure: [llength $lows] low ends against [llength $highs] high ends"
+    }
+    if {[llength $lows] < 2} {
+        error "measure: overlaps need two bands or more"
+    }
+    set overlaps {}
+    for {set code 0} {$code < [llength $lows] - 1} {incr code} {
+        set next [expr {$code + 1}]
+        lappend overlaps [overlap_pct [lindex $lows $code] [lindex $highs $code] [lindex $lows $next] [lindex $highs $next]]
+    }
+    return $overlaps
+}
+
+# relative gain of every band code
+proc measure::band_gains {minus plus step} {
+    if {[llength $minus] != [llength $plus] || [llength $minus] == 0} {
+        error "measure: [llength $minus] and [llength $plus] frequencies for the gains"
+    }
+    set gains {}
+    foreach f_minus $minus f_plus $plus {
+        lappend gains [kvco_rel $f_minus $f_plus $step]
+    }
+    return $gains
+}
+
+# largest value at or after start
+proc measure::peak {time values start} {
+    if {[llength $time] != [llength $values]} {
+        error "measure: [llength $time] times against [llength $values] values"
+    }
+    set found 0
+    set largest 0.0
+    foreach t $time v $values {
+        if {$t >= $start && (!$found || $v > $largest)} {
+            set largest $v
+            set found 1
+        }
+    }
+    if {!$found} {
+        error "measure: no points after $start s"
+    }
+    return $largest
+}
+
+# base-minus-collector expressions of every npn13G2 in a cell, named by device, for an instance
+# whose ports connect to the bench nets given in port order
+proc measure::hbt_probes {netlist cell outside instance} {
+    set text [regsub -all {\n\+} $netlist " "]
+    if {![regexp -nocase -indices -line "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports_at]
+        || ![regexp -nocase -indices -line -start [lindex $ports_at 1] {^\s*\.ends} $text ends_at]} {
+        error "measure: no .subckt $cell"
+    }
+    set ports [regexp -all -inline {\S+} [string range $text {*}$ports_at]]
+    set body [string range $text [lindex $ports_at 1] [lindex $ends_at 0]]
+    if {[llength $ports] != [llength $outside]} {
+        error "measure: $cell has [llength $ports] ports, the bench wires [llength $outside]"
+    }
+    set node {}
+    foreach port $ports net $outside {
+        dict set node [string tolower $port] [expr {$net eq "0" ? "0" : "v($net)"}]
+    }
+    set probes {}
+    foreach line [split $body \n] {
+        if {[regexp -nocase {^\s*(x\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+npn13g2\M} $line -> name collector base]} {
+            set terminals {}
+            foreach net [list $base $collector] {
+                set net [string tolower $net]
+                lappend terminals [expr {[dict exists $node $net] ? [dict get $node $net] : "v($instance.$net)"}]
+            }
+            dict set probes $name "[lindex $terminals 0]-[lindex $terminals 1]"
+        }
+    }
+    if {[dict size $probes] == 0} {
+        error "measure: no npn13G2 in $cell"
+    }
+    return $probes
+}
+
 package provide measure 1.0
