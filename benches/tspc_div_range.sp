@@ -9,8 +9,8 @@ vsrc src 0 pulse(0 {vdd} {0.25/fclk} 40p 40p {0.5/fclk-40p} {1/fclk})
 xsrc1 src1 src vdd 0 sg13g2_inv_1
 xsrc2 clk src1 vdd 0 sg13g2_inv_1
 
-* reset from a kit buffer, released on a falling clock edge half a period before the 14th rising edge
-vrstsrc rstsrc 0 pulse({vdd} 0 {12.75/fclk} 40p 40p 1 2)
+* reset from a kit buffer, released on a falling clock edge half a period before the 10th rising edge
+vrstsrc rstsrc 0 pulse({vdd} 0 {8.75/fclk} 40p 40p 1 2)
 xrst rst rstsrc vdd 0 sg13g2_buf_1
 
 * one counter per ratio, each on its own supply
@@ -32,7 +32,7 @@ cload8 out8 0 20f
 
 .control
 * 1 GHz
-tran 10p 120n
+tran 20p 110n
 let half = v(vdd)[0] / 2
 let period = 1e-9
 meas tran release when v(rst)=$&half fall=1
@@ -68,7 +68,7 @@ print reset6_1ghz reset7_1ghz reset8_1ghz
 * 225 MHz, the rate at closing
 alterparam fclk=225e6
 reset
-tran 40p 240n
+tran 80p 130n
 let half = v(vdd)[0] / 2
 let period = 1 / 225e6
 meas tran release when v(rst)=$&half fall=1
@@ -93,7 +93,7 @@ print reset6_225mhz reset7_225mhz reset8_225mhz
 * 100 MHz, over 4 output periods
 alterparam fclk=1e8
 reset
-tran 100p 640n
+tran 200p 600n
 let half = v(vdd)[0] / 2
 let period = 1e-8
 meas tran release when v(rst)=$&half fall=1
@@ -111,7 +111,7 @@ print ratio6_100mhz ratio7_100mhz ratio8_100mhz
 * power and delay at 300 MHz, ratio 8
 alterparam fclk=3e8
 reset
-tran 30p 220n
+tran 60p 210n
 let half = v(vdd)[0] / 2
 meas tran release when v(rst)=$&half fall=1
 meas tran c8 when v(out8)=$&half rise=2 td=$&release

@@ -24,7 +24,10 @@ The tspc_div_range bench releases rst from a kit buffer on a falling clock edge,
 
 | corner | run | reset 6 / 7 / 8 at 225 MHz | reset 6 / 7 / 8 at 1 GHz | ratio 6 / 7 / 8 at 1 GHz | ratio 6 / 7 / 8 at 100 MHz | power at 300 MHz | clock to out at 300 MHz |
 |---|---|---|---|---|---|---|---|
-| tt | signoff sim | 6.000 / 7.000 / 8.000 | 6.000 / 7.000 / 8.000 | 6.000 / 7.000 / 8.000 | 6.000 / 7.000 / 8.000 | 39.4 uW | 381 ps |
-| slowcold | tools/deck.tcl | 6.000 / 7.000 / 8.000 | 6.000 / 7.000 / 8.000 | 6.000 / 7.000 / 8.000 | 6.000 / 7.000 / 8.000 | 34.2 uW | 535 ps |
+| tt | signoff sim | 6.0007 / 7.0005 / 7.9996 | 6.0000 / 7.0000 / 8.0000 | 6.0000 / 7.0000 / 8.0000 | 6.0000 / 7.0000 / 8.0000 | 39.3 uW | 409 ps |
+| slow | signoff sim | 6.0003 / 7.0001 / 7.9998 | 6.0000 / 7.0000 / 8.0000 | 6.0000 / 7.0000 / 8.0000 | 6.0000 / 7.0001 / 8.0000 | 34.6 uW | 544 ps |
+| fast | signoff sim | 6.0000 / 7.0004 / 7.9999 | 6.0000 / 7.0000 / 8.0000 | 6.0000 / 7.0000 / 8.0000 | 6.0000 / 7.0000 / 8.0000 | 44.9 uW | 290 ps |
+| slowcold | tools/deck.tcl | 6.0000 / 6.9999 / 8.0001 | 6.0000 / 7.0000 / 8.0000 | 6.0000 / 7.0000 / 8.0000 | 6.0000 / 7.0000 / 8.0000 | 33.7 uW | 542 ps |
+| fasthot | tools/deck.tcl | 6.0007 / 7.0001 / 7.9999 | 6.0000 / 7.0000 / 8.0000 | 6.0000 / 7.0000 / 8.0000 | 6.0000 / 7.0002 / 8.0001 | 38.7 uW | 356 ps |
 
-The datasheet gave 0.04 mW at 300 MHz before the reset stage was added, against a budget of 0.5 mW.
+The bench runs 20 ps steps at 1 GHz and about 55 steps a period at the lower rates, so the 100 MHz ratios carry up to 0.0002 of interpolation error, and the clock-to-output delay reads about 30 ps longer than with 10 ps steps (409 against 381 ps at tt). It took 352 s at tt, 334 s at slow, 331 s at slowcold and 442 s at fasthot on a shared machine. The datasheet gave 0.04 mW at 300 MHz before the reset stage was added, against a budget of 0.5 mW.
