@@ -14,7 +14,6 @@ namespace eval drift {
     variable slip_limit 0.05
     variable minimum_ring_edges 8
     variable header ""
-    variable temperature ""
     variable measured [dict create]
 }
 
@@ -128,7 +127,6 @@ proc drift::lock_state {time oscillator ring ring_level start stop} {
 # a later .options temp leaves the header's .temp in force, so a .temp line is appended.
 proc drift::enter {temperature} {
     variable header
-    set drift::temperature $temperature
     set name [string map {- m} $temperature]
     set folder [file join $::env(SIGNOFF_DIR) t$name]
     spice::init $folder
@@ -167,12 +165,12 @@ proc drift::check_temperature {temperature} {
 
 # a preset state's frequency from the loop bench's block decks, cut to what one number needs:
 # the oscillator settles within 3 ns and the free ring within 5 ns to 0.5%, and three whole
-# periods of the slowest code are enough to place it. A state already run at this temperature
-# is taken from the earlier run.
+# periods of the slowest code are enough to place it. A state already run under this header
+# and temperature is taken from the earlier run.
 proc drift::frequency {kind code} {
-    variable temperature
+    variable header
     variable measured
-    set key [list $temperature $kind $code]
+    set key [list $header $kind $code]
     if {[dict exists $measured $key]} {
         return [dict get $measured $key]
     }

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# each block's shortest bench at the corner crossings: tclsh tools/crossings.tcl [BENCH ...]
+# each block's shortest bench at the corner crossings: tclsh tools/crossings.tcl [BENCH ...] [CROSSING ...]
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches drift.tcl]
 if {![info exists env(PDK_ROOT)]} {
@@ -18,8 +18,20 @@ lappend decks benches/cml_div2_range.sp benches/ilfd_phase_spacing.sp benches/il
 
 # the oscillator's bands and the ring's trim range come first, from the loop bench's block decks
 set benches [concat bands $decks]
-if {[llength $argv] > 0} {
-    set benches $argv
+set chosen_benches {}
+set chosen_crossings {}
+foreach argument $argv {
+    if {$argument in $crossings} {
+        lappend chosen_crossings $argument
+    } else {
+        lappend chosen_benches $argument
+    }
+}
+if {[llength $chosen_benches] > 0} {
+    set benches $chosen_benches
+}
+if {[llength $chosen_crossings] > 0} {
+    set crossings $chosen_crossings
 }
 set output [file join $root build crossings]
 file mkdir $output
