@@ -6,9 +6,7 @@ charge pump gain near lock, delivered over programmed charge for a small phase o
 .include ../ip/loop_filter.spice
 .param period=26.667n code=11 vstart=1.2
 .param s0=0.1n s1=0.1n s2=-0.1n s3=-0.1n s4=1n s5=1n s6=-1n s7=-1n
-* A tight truncation error holds the charge per cycle to about 0.1 fC, where a 20 ps fixed step
-* was 1 fC off.
-.option method=trap trtol=0.2
+.option method=trap
 
 ** supplies and reference current
 vh vddh 0 {vddh}
@@ -43,7 +41,8 @@ set noaskquit
 foreach code 1 8 10 11 13 15
   alterparam code = $code
   reset
-  tran 20p 201.50n 0 1n
+  * a fixed 10 ps step, because adaptive steps moved the charge near zero offset by up to 5 fC
+  tran 10p 201.50n 0 10p
   meas tran lag_small integ i(vout) from=14.83n to=41.50n
   meas tran lead_small integ i(vout) from=68.17n to=94.83n
   meas tran lag_large integ i(vout) from=121.50n to=148.17n

@@ -6,9 +6,7 @@ charge pump static offset over vctrl at code 11, and detector and pump power
 .include ../ip/loop_filter.spice
 .param period=26.667n vstart=1.2
 .param s0=0 s1=0 s2=0.1n s3=0.1n s4=-0.1n s5=-0.1n
-* A tight truncation error holds the charge per cycle to about 0.1 fC, where a 20 ps fixed step
-* was 1 fC off.
-.option method=trap trtol=0.2
+.option method=trap
 
 ** supplies, one for each block, and the reference current from vddh
 vh vddh 0 {vddh}
@@ -46,7 +44,8 @@ set noaskquit
 foreach level 0.7 1.7 1.2
   alterparam vstart = $level
   reset
-  tran 20p 148.17n 0 1n
+  * a fixed 10 ps step, because adaptive steps moved the charge near zero offset by up to 5 fC
+  tran 10p 148.17n 0 10p
   meas tran zero integ i(vout) from=14.83n to=41.50n
   meas tran lag integ i(vout) from=68.17n to=94.83n
   meas tran lead integ i(vout) from=121.50n to=148.17n
