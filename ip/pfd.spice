@@ -135,8 +135,9 @@ xdo_cn dnb dn_t gnd gnd sg13_lv_nmos w=2u l=0.13u as=6.8e-13 ad=6.8e-13 ps=4.68e
 xdo_cp dnb dn_t vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ twice the nmos
 
 * wide detector
-* up is sampled 1 ns after ref rises and dn 1 ns after fb rises. Each sample is held for a
-* whole period, so the logic can take wide on ref through its own synchroniser.
+* up is sampled about 1 ns after ref rises (0.8 to 1.4 ns over the corners) and dn as long after
+* fb rises. Each sample is held for a whole period, so the logic can take wide on ref through
+* its own synchroniser.
 xwd_ref vdd gnd ref ref_d pfd_delay
 xwd_fb vdd gnd fb fb_d pfd_delay
 xws_up vdd gnd up_q ref_d ws_up pfd_sample
