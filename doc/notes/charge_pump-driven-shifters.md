@@ -46,6 +46,7 @@ The static offset (fb after ref is positive) follows from the charge at zero off
 | tt | +1 ps | -26 ps | -46 ps |
 | slow | -17 ps | -44 ps | -65 ps |
 | fast | +29 ps | +1 ps | -33 ps |
+| fasthot | -1 ps | -27 ps | -50 ps |
 
 The first pump moved from +18 ps at 0.7 V to -48 ps at 1.7 V (extrapolated) at tt, so the movement over the window is down from about 66 ps to 47 ps at tt. It is 48 ps at slow and 62 ps at fast, which is less of a cut than asked. At 1.2 V the offset also depends on the code, from +149 ps at code 1 to -35 ps at code 15 at tt (+271 ps to -14 ps at fast, +36 ps to -44 ps at slow, from the gain deck), because a fixed charge of about 4 fC per cycle weighs more at a small current.
 
@@ -60,11 +61,11 @@ The up and dn currents at code 11 over vctrl 0.6 to 1.8 V (benches/pump_match.sp
 
 At slowcold the operating point of this deck fails gmin and source stepping and falls back to a transient operating point, and the sweep was stopped after 3 minutes without a result.
 
-The pump draws 1.37 mW at tt, 1.31 mW at slow and 1.43 mW at fast near lock at code 11, including the 25 uA reference (benches/pump_offset.sp).
+The pump draws 1.37 mW at tt, 1.31 mW at slow, 1.43 mW at fast and 1.30 mW at fasthot near lock at code 11, including the 25 uA reference (benches/pump_offset.sp).
 
 ## Open points
 
 - The gain window of 15% is not met at every code and corner (table above). A pair of cascodes between the arrays and the steering switches (56u pmos and 24u nmos with their own bias) was tried on the schematic at tt and slow. It cut the capacitance at pu and pd by some four times, but raised the slopes only to about 0.9, took 4% off the up current at vctrl 1.8 V at slow and code 15, and made the offset move by 138 ps over the window at tt, so it was not kept. Those runs used adaptive steps, which later proved to move the charge near zero offset by up to 5 fC.
-- Wider shifter devices (12u pull-down, 6u pull-up, a 2u/4u arm inverter and a 6u series pair) cut the spread at slow from 371 ps to 73 ps and at tt from 42 ps to 25 ps in benches/pump_shift.sp. The pump gain has not been rerun with them.
+- Wider shifter devices (12u pull-down, 6u pull-up, a 2u/4u arm inverter and a 6u series pair) cut the spread at slow from 371 ps to 73 ps and at tt from 42 ps to 25 ps in benches/pump_shift.sp. In the pump (benches/pump_gain.sp at codes 1 and 11) they bring the centre slope at slow to 1.04 to 1.06, but lower it at tt to 0.83 to 0.94, and leave the lead and lag slopes where they were, so they were not kept either.
 - benches/pump_gain.sp takes about 15 minutes a corner and benches/pump_offset.sp about 6 on this machine, because near zero offset the charge needs a fixed 10 ps step. Adaptive steps with a tighter truncation error or relative tolerance gave centre slopes off by up to a factor of two at fast.
-- The gain and offset decks have not been run at slowcold and fasthot.
+- The gain deck has not been run at slowcold and fasthot, and the offset deck has not been run at slowcold.
