@@ -68,4 +68,4 @@ The pump draws 1.37 mW at tt, 1.31 mW at slow, 1.43 mW at fast and 1.30 mW at fa
 - The gain window of 15% is not met at every code and corner (table above). A pair of cascodes between the arrays and the steering switches (56u pmos and 24u nmos with their own bias) was tried on the schematic at tt and slow. It cut the capacitance at pu and pd by some four times, but raised the slopes only to about 0.9, took 4% off the up current at vctrl 1.8 V at slow and code 15, and made the offset move by 138 ps over the window at tt, so it was not kept. Those runs used adaptive steps, which later proved to move the charge near zero offset by up to 5 fC.
 - Wider shifter devices (12u pull-down, 6u pull-up, a 2u/4u arm inverter and a 6u series pair) cut the spread at slow from 371 ps to 73 ps and at tt from 42 ps to 25 ps in benches/pump_shift.sp. In the pump (benches/pump_gain.sp at codes 1 and 11) they bring the centre slope at slow to 1.04 to 1.06, but lower it at tt to 0.83 to 0.94, and leave the lead and lag slopes where they were, so they were not kept either.
 - benches/pump_gain.sp takes about 15 minutes a corner and benches/pump_offset.sp about 6 on this machine, because near zero offset the charge needs a fixed 10 ps step. Adaptive steps with a tighter truncation error or relative tolerance gave centre slopes off by up to a factor of two at fast.
-- The gain deck has not been run at slowcold and fasthot, and the offset deck has not been run at slowcold.
+- At slowcold no operating point was found for the pump. The offset deck stops with a failed transient operating point (timestep too small), and the match deck was stopped after 3 minutes in its fallbacks. The cause has not been found, and the gain deck has not been run at slowcold or fasthot.
