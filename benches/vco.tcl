@@ -29,11 +29,18 @@ set first_crossing 0.4e-9
 set settle_periods 1.25
 set spare_periods 0.25
 set measured_periods 3
-set steps_per_period 50
 set probe_start 1e-9
-set probe_stop 5e-9
+set probe_stop 4e-9
 set probe_step 35e-12
 set stretch_rounds 2
+
+# runs are sized for 51 steps a period, so that an estimated period still leaves the 50 that each run must hold
+set steps_per_period 51
+set minimum_steps 50
+
+# every operating point here needs gmin stepping, even from stored node voltages, so direct iteration is skipped
+# and gmin falls a thousandfold a step; KLU in this ngspice refuses .nodeset and .ic, so neither is used
+set options ".option method=trap klu noopiter gminfactor=1000"
 
 proc wave_name {kind code vctrl} {
     return [format "%s_%02d_%s.txt" $kind $code $vctrl]
@@ -96,8 +103,8 @@ proc band_lines {code} {
 
 # one deck of runs, each a list of kind code vctrl stop step probes
 proc run_deck {name runs} {
-    global deck_head
-    set lines [list $deck_head ".option method=trap" ".control"]
+    global deck_head options
+    set lines [list $deck_head $options ".control"]
     foreach run $runs {
         lassign $run kind code vctrl stop step probes
         lappend lines {*}[band_lines $code] "alter vvc dc=$vctrl"
@@ -108,15 +115,16 @@ proc run_deck {name runs} {
     return [spice::run $name [join $lines \n]]
 }
 
-# one round of runs, then a longer run for every wave that held too few periods
-proc run_bands {name runs start_of periods} {
-    global stretch_rounds
+# one round of runs, then a longer run for every wave that held too few periods,
+# and a finer one for every wave that held too few steps in a period
+proc run_bands {name runs start_of periods minimum_steps} {
+    global stretch_rounds steps_per_period
     set pending $runs
     set found {}
     for {set round 0} {[llength $pending] > 0} {incr round} {
         if {$round > $stretch_rounds} {
             lassign [lindex $pending 0] kind code vctrl
-            error "band $code at vctrl $vctrl still too slow after $stretch_rounds longer runs"
+            error "band $code at vctrl $vctrl still too slow or too coarse after $stretch_rounds more runs"
         }
         run_deck ${name}_$round $pending
         set again {}
@@ -129,6 +137,8 @@ proc run_bands {name runs start_of periods} {
                     set longer [expr {3.0 * $stop}]
                 }
                 lappend again [list $kind $code $vctrl [expr {max($longer, 1.5 * $stop)}] $step $probes]
+            } elseif {1.0 / ($frequency * $step) < $minimum_steps} {
+                lappend again [list $kind $code $vctrl $stop [expr {1.0 / ($frequency * $steps_per_period)}] $probes]
             } else {
                 dict set found $code,$vctrl $frequency
             }
@@ -147,44 +157,66 @@ proc band_start {code} {
     return [expr {$::first_crossing + $::settle_periods * $::period($code)}]
 }
 
+# period of a band at any vctrl, from its period at the low end and the end bands' rise over the window
+proc level_period {code vctrl} {
+    global probe codes window_ends period
+    lassign $window_ends low high
+    set last [expr {$codes - 1}]
+    set rise [measure::band_rise $code $last [expr {[dict get $probe 0,$high] / [dict get $probe 0,$low]}] \
+        [expr {[dict get $probe $last,$high] / [dict get $probe $last,$low]}]]
+    return [expr {1.0 / [measure::level_frequency [expr {1.0 / $period($code)}] $rise $vctrl $low $high]}]
+}
+
+# run of a band at one level: the window from the band's start, and the step from the level's period
+proc level_run {kind code vctrl probes} {
+    global measured_periods spare_periods steps_per_period
+    set period [level_period $code $vctrl]
+    set stop [expr {[band_start $code] + ($measured_periods + 1 + $spare_periods) * $period}]
+    return [list $kind $code $vctrl $stop [expr {$period / $steps_per_period}] $probes]
+}
+
 if {[catch {
     spice::init $env(SIGNOFF_DIR)
 
-    # an operating point once, so that every later one starts from it
-    set lines [list $deck_head ".option method=trap" ".control" "op" "wrnodev operating_point.txt" ".endc" ".end"]
-    spice::run operating_point [join $lines \n]
-    set channel [open [spice::path operating_point.txt]]
-    set text [read $channel]
-    close $channel
-    set nodeset [regsub -all -line {^\.ic } $text {.nodeset }]
-    if {![regexp -line {^\.nodeset } $nodeset]} {
-        error "the operating point wrote no node voltages"
+    # the end bands at both ends of the window, and each bank bit low alone at the low end
+    lassign $window_ends low high
+    set last [expr {$codes - 1}]
+    set probed [list 0 $last]
+    for {set bit 0} {(1 << $bit) < $codes} {incr bit} {
+        lappend probed [expr {$last - (1 << $bit)}]
     }
-    set channel [open [spice::path nodeset.txt] w]
-    puts $channel $nodeset
-    close $channel
-    append deck_head "\n.include nodeset.txt\n"
-
-    # every band at the low end of the window, for its period
     set probe_runs {}
-    for {set code 0} {$code < $codes} {incr code} {
-        lappend probe_runs [list probe $code 0.6 $probe_stop $probe_step v(outp)-v(outn)]
+    foreach code $probed {
+        lappend probe_runs [list probe $code $low $probe_stop $probe_step v(outp)-v(outn)]
     }
-    set probe [run_bands probe $probe_runs probe_start 1]
-    for {set code 0} {$code < $codes} {incr code} {
-        set period($code) [expr {1.0 / [dict get $probe $code,0.6]}]
+    foreach code [list 0 $last] {
+        lappend probe_runs [list probe $code $high $probe_stop $probe_step v(outp)-v(outn)]
     }
+    set probe [run_bands probe $probe_runs probe_start 1 0]
 
-    # every band and level, each run sized from its band's slowest period
-    set runs {}
+    # slowest period of every band, probed or else summed from the bits that are low; the sum falls up to 2 %
+    # short at the lowest codes, which the spare quarter period and the finer step absorb
+    set top_period [expr {1.0 / [dict get $probe $last,$low]}]
+    set bit_steps {}
+    for {set bit 0} {(1 << $bit) < $codes} {incr bit} {
+        lappend bit_steps [expr {1.0 / [dict get $probe [expr {$last - (1 << $bit)}],$low] - $top_period}]
+    }
     for {set code 0} {$code < $codes} {incr code} {
-        set stop [expr {[band_start $code] + ($measured_periods + 1 + $spare_periods) * $period($code)}]
-        set step [expr {$period($code) / $steps_per_period}]
-        foreach vctrl $levels {
-            lappend runs [list wave $code $vctrl $stop $step v(outp)-v(outn)]
+        if {[dict exists $probe $code,$low]} {
+            set period($code) [expr {1.0 / [dict get $probe $code,$low]}]
+        } else {
+            set period($code) [measure::bank_period $code $top_period $bit_steps]
         }
     }
-    set found [run_bands vco_bands $runs band_start $measured_periods]
+
+    # every band and level, each run started after its band's slowest period and stepped for its own
+    set runs {}
+    for {set code 0} {$code < $codes} {incr code} {
+        foreach vctrl $levels {
+            lappend runs [level_run wave $code $vctrl v(outp)-v(outn)]
+        }
+    }
+    set found [run_bands vco_bands $runs band_start $measured_periods $minimum_steps]
     for {set code 0} {$code < $codes} {incr code} {
         foreach vctrl $levels {
             set f($code,$vctrl) [expr {[dict get $found $code,$vctrl] / 1e9}]
@@ -216,8 +248,7 @@ if {[catch {
     set fastest [lsearch -exact -real $highs [tcl::mathfunc::max {*}$highs]]
     set runs {}
     foreach code [lsort -unique -integer [list $slowest $fastest]] {
-        set stop [expr {[band_start $code] + ($measured_periods + 1 + $spare_periods) * $period($code)}]
-        lappend runs [list junction $code $mid_window $stop [expr {$period($code) / $steps_per_period}] [dict values $probes]]
+        lappend runs [level_run junction $code $mid_window [dict values $probes]]
     }
     run_deck junctions $runs
     set vbc_forward ""

@@ -62,6 +62,49 @@ fails "a garbled band frequency is refused" {not a number} {measure::band_range 
 fails "a zero band frequency is refused" {positive} {measure::band_range {0.7 0}}
 fails "no band frequencies at all" {no band} {measure::band_range {}}
 
+# band periods from the bank bits
+set steps {0.01e-9 0.02e-9 0.04e-9 0.08e-9 0.16e-9}
+check "code 31 keeps the top period and code 0 adds every bit" {
+    expr {[measure::bank_period 31 1e-9 $steps] == 1e-9 && abs([measure::bank_period 0 1e-9 $steps] - 1.31e-9) < 1e-21}
+}
+check "code 16 adds bits 0 to 3 and code 15 adds bit 4 alone, so 16 runs faster" {
+    expr {abs([measure::bank_period 16 1e-9 $steps] - 1.15e-9) < 1e-21
+        && abs([measure::bank_period 15 1e-9 $steps] - 1.16e-9) < 1e-21}
+}
+check "bit steps given in the other order move the other codes" {
+    expr {abs([measure::bank_period 16 1e-9 [lreverse $steps]] - 1.30e-9) < 1e-21}
+}
+check "a bit that shortens the period is taken as it is" {
+    expr {abs([measure::bank_period 30 1e-9 {-0.1e-9 0 0 0 0}] - 0.9e-9) < 1e-21}
+}
+fails "a code past the bank is refused" {outside} {measure::bank_period 32 1e-9 $steps}
+fails "a garbled bit step is refused" {not a number} {measure::bank_period 3 1e-9 {0.01e-9 x 0 0 0}}
+fails "no bank bits" {no bank bits} {measure::bank_period 0 1e-9 {}}
+fails "a missing top period is refused" {not a number} {measure::bank_period 3 {} $steps}
+
+# run sizing between the window ends
+check "the rise of the first and last band, and their mean halfway" {
+    expr {[measure::band_rise 0 31 1.20 1.10] == 1.20 && [measure::band_rise 31 31 1.20 1.10] == 1.10
+        && abs([measure::band_rise 31 62 1.20 1.10] - 1.15) < 1e-12}
+}
+check "a rise that grows with the code grows the same way" {
+    expr {abs([measure::band_rise 10 40 1.10 1.30] - 1.15) < 1e-12}
+}
+check "1 GHz rising 15 percent over 0.6 to 1.8 V is 1 GHz, 1.05 GHz and 1.15 GHz at 0.6, 1.0 and 1.8 V" {
+    expr {abs([measure::level_frequency 1e9 1.15 0.6 0.6 1.8] - 1e9) < 1
+        && abs([measure::level_frequency 1e9 1.15 1.0 0.6 1.8] - 1.05e9) < 1
+        && abs([measure::level_frequency 1e9 1.15 1.8 0.6 1.8] - 1.15e9) < 1}
+}
+check "a frequency falling over the window falls at the high end" {
+    expr {abs([measure::level_frequency 2e9 0.5 1.8 0.6 1.8] - 1e9) < 1}
+}
+fails "window ends in the wrong order are refused" {high end} {measure::level_frequency 1e9 1.15 1.2 1.8 0.6}
+fails "a garbled vctrl is refused" {not a number} {measure::level_frequency 1e9 1.15 1.2x 0.6 1.8}
+fails "a missing rise is refused" {not a number} {measure::level_frequency 1e9 {} 1.2 0.6 1.8}
+fails "a band code past the last is refused" {outside} {measure::band_rise 32 31 1.2 1.1}
+fails "a garbled band code is refused" {outside} {measure::band_rise 3a 31 1.2 1.1}
+fails "a zero rise is refused" {positive} {measure::band_rise 3 31 0 1.1}
+
 # waves and windows
 check "a 0.5 GHz wave written and read back measures 0.5 GHz" {
     set path [file join $scratch half.txt]

@@ -135,6 +135,51 @@ proc measure::band_gains {minus plus step} {
     return $gains
 }
 
+# period of any band code from the top code's period and the period that each bank bit adds when low
+proc measure::bank_period {code top_period bit_steps} {
+    set bits [llength $bit_steps]
+    if {$bits == 0} {
+        error "measure: no bank bits"
+    }
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $bits)} {
+        error "measure: band code '$code' outside 0 to [expr {(1 << $bits) - 1}]"
+    }
+    set period [positive $top_period top_period]
+    set bit 0
+    foreach step $bit_steps {
+        number $step "step of bit $bit"
+        if {!(($code >> $bit) & 1)} {
+            set period [expr {$period + $step}]
+        }
+        incr bit
+    }
+    return [positive $period "period of code $code"]
+}
+
+# rise of a band's frequency over the vctrl window, spread linearly over the codes between the first and last band
+proc measure::band_rise {code last first_rise last_rise} {
+    if {![string is integer -strict $code] || ![string is integer -strict $last] || $last < 1
+            || $code < 0 || $code > $last} {
+        error "measure: band code '$code' outside 0 to '$last'"
+    }
+    positive $first_rise first_rise
+    positive $last_rise last_rise
+    return [expr {$first_rise + ($last_rise - $first_rise) * $code / double($last)}]
+}
+
+# frequency at any vctrl from the one at the window's low end, taken as linear in vctrl over the window
+proc measure::level_frequency {frequency rise vctrl low high} {
+    positive $frequency frequency
+    positive $rise rise
+    number $vctrl vctrl
+    number $low low
+    number $high high
+    if {$high <= $low} {
+        error "measure: the window's high end $high must lie above its low end $low"
+    }
+    return [positive [expr {$frequency * (1.0 + ($rise - 1.0) * ($vctrl - $low) / ($high - $low))}] "level frequency"]
+}
+
 # largest value at or after start
 proc measure::peak {time values start} {
     if {[llength $time] != [llength $values]} {
