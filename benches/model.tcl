@@ -144,8 +144,15 @@ proc lane_loads {} {
     return $lines
 }
 
-# the bias core's own operating point guides every deck's, and a deck that stalls is tried
-# again with the next solver set (the loop bench's)
+# The bias core's own operating point guides every deck's, and a deck that stalls is tried
+# again with the next solver set. The loop bench's retry also shortens the time step of every
+# later deck, which would triple the pump deck's time, so it is not used here.
+set solvers {
+    "rshunt=1e8 gmin=1e-10 itl1=500"
+    "rshunt=1e8 gmin=1e-10 itl1=500 itl4=100"
+    "rshunt=1e8 gmin=1e-10 itl1=500 reltol=5e-4"
+    "rshunt=1e9 itl1=500"
+}
 proc finish_deck {lines control} {
     global bias_nodesets
     if {[info exists bias_nodesets] && [llength $bias_nodesets] > 0} {
@@ -156,10 +163,19 @@ proc finish_deck {lines control} {
 }
 
 proc run_deck {name text} {
-    global deck_seconds
-    set seconds [pll::simulate $name $text]
-    set deck_seconds($name) $seconds
-    return $seconds
+    global deck_seconds solvers
+    foreach solver $solvers {
+        set deck [string map [list "\nSOLVER\n" "\n.options $solver\n"] $text]
+        if {![catch {spice::run $name $deck} result]} {
+            set deck_seconds($name) $result
+            return $result
+        }
+        if {![regexp -nocase {transient op failed|operating point could not|timestep too small} $result]} {
+            error $result
+        }
+        puts stderr "model: $name stalled with $solver"
+    }
+    error "$name stalls with every solver set: $result"
 }
 
 proc read_columns {name count} {
@@ -198,12 +214,19 @@ proc window_frequency {time values level after before {minimum 2}} {
 # input here, because the real stages cost twice the time. The chain decks below run the
 # picked band into the real stages, and their ratio corrects every band.
 set vco_stop 8e-9
+set vco_slow_stop 10.5e-9
 set vco_settle 1.5e-9
 set vco_step 12e-12
 set vctrl_points {0.6 1.2 1.8}
 
+# the lowest bands run near 0.55 GHz at the slow corner and need the longer run for three periods
+proc vco_stop_time {band} {
+    global vco_stop vco_slow_stop
+    return [expr {$band < 12 ? $vco_slow_stop : $vco_stop}]
+}
+
 proc vco_deck {title bands} {
-    global vco_stop vco_step vctrl_points
+    global vco_step vctrl_points
     set lines [deck_head $title]
     lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {ivco}]
     lappend lines "vvctrl vctrl_source 0 1.2" "rvctrl vctrl_source vctrl 1k"
@@ -216,7 +239,7 @@ proc vco_deck {title bands} {
     foreach band $bands {
         lappend control {*}[alter_bits b $band 5]
         foreach vctrl $vctrl_points {
-            lappend control "alter vvctrl dc=$vctrl" "tran $vco_step $vco_stop 0 $vco_step" \
+            lappend control "alter vvctrl dc=$vctrl" "tran $vco_step [vco_stop_time $band] 0 $vco_step" \
                 "wrdata [vco_wave $band $vctrl] v(outp)-v(outn)" "destroy all"
         }
     }
@@ -228,11 +251,11 @@ proc vco_wave {band vctrl} {
 }
 
 proc vco_read {bands} {
-    global vco_f vctrl_points vco_settle vco_stop
+    global vco_f vctrl_points vco_settle
     foreach band $bands {
         foreach vctrl $vctrl_points {
             lassign [read_columns [vco_wave $band $vctrl] 1] time values
-            set vco_f($band,$vctrl) [window_frequency $time $values 0.0 $vco_settle $vco_stop 3]
+            set vco_f($band,$vctrl) [window_frequency $time $values 0.0 $vco_settle [vco_stop_time $band] 3]
         }
     }
 }
@@ -319,38 +342,22 @@ if {[catch {
     fail "picked bands: $message"
 }
 
-# divider ring, free running with the injection at its dc bias, trim codes stepped in one run
-set trim_codes {0 5 10 15 20 25 31}
-proc ring_segments {} {
-    global trim_codes
-    set segments {}
-    set start 0.5e-9
-    foreach code $trim_codes {
-        # period at the slow corner, about 1.57 ns at code 0 and 3.72 ns at code 31
-        set slow_period [expr {1.57e-9 + $code * (3.72e-9 - 1.57e-9) / 31.0}]
-        set length [expr {($code == [lindex $trim_codes 0] ? 4e-9 : 1.5e-9) + 2.6 * $slow_period}]
-        lappend segments $code $start [expr {$start + $length}]
-        set start [expr {$start + $length}]
-    }
-    return $segments
+# divider ring, free running with the injection at its dc bias, one run a trim code
+# Stepping the code inside one run stalled the time step at a code change at the slow corner,
+# so each code starts from its own operating point. The ring there takes up to 10 ns to start.
+set trim_codes {0 6 12 18 24 31}
+set ring_settle 11e-9
+proc ring_stop {code} {
+    # period with its loads at the slow corner, about 1.8 ns at code 0 and 3.7 ns at code 31
+    set slow_period [expr {1.9e-9 + $code * (4.0e-9 - 1.9e-9) / 31.0}]
+    return [expr {11.5e-9 + 2.8 * $slow_period}]
 }
 
 proc ring_deck {} {
-    global vdd
+    global vdd trim_codes
     set lines [deck_head "divider ring, free running"]
     lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {vddr vinj icml}]
-    lappend lines {*}[logic ring_en "pwl(0 0 0.2n 0 0.25n $vdd)"]
-    set segments [ring_segments]
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set previous [expr {([lindex $segments 0] >> $bit) & 1 ? $vdd : 0}]
-        set points "0 $previous"
-        foreach {code start stop} $segments {
-            set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
-            append points " [format %.4e $start] $previous [format %.4e [expr {$start + 20e-12}]] $level"
-            set previous $level
-        }
-        lappend lines {*}[logic t$bit "pwl($points)"]
-    }
+    lappend lines {*}[logic ring_en "pwl(0 0 0.2n 0 0.25n $vdd)"] {*}[bits t 0 5]
     # oscillator off: its outputs rest near vddh behind the load resistors
     lappend lines "vosc osc_rest 0 {vddh}" "rosc_p osc_rest outp 300" "rosc_n osc_rest outn 300"
     lappend lines [place xilfd ilfd [dict create vddr vddr vdd vdd gnd 0 injp outp injn outn vinj vinj \
@@ -359,17 +366,20 @@ proc ring_deck {} {
     lappend lines [place xdiv2 cml_div2 [dict create vddh vddh vdd vdd gnd 0 fip fbp fin fbn vip outp vin outn \
         sel sel ibias icml out half]]
     lappend lines "chalf half 0 20f" {*}[lane_loads]
-    set stop [lindex $segments end]
-    return [finish_deck $lines [list "tran 10p [format %.4e $stop] 0 10p" "wrdata ring_free.txt v(ph0)"]]
+    set control {}
+    foreach code $trim_codes {
+        lappend control {*}[alter_bits t $code 5] "tran 10p [format %.4e [ring_stop $code]] 0 10p" \
+            "wrdata ring_$code.txt v(ph0)" "destroy all"
+    }
+    return [finish_deck $lines $control]
 }
 
 if {[catch {
     run_deck ring_free [ring_deck]
-    lassign [read_columns ring_free.txt 1] time values
     set ring_measured {}
-    foreach {code start stop} [ring_segments] {
-        set settle [expr {$code == [lindex $trim_codes 0] ? 3e-9 : 1.2e-9}]
-        dict set ring_measured $code [window_frequency $time $values $half_vdd [expr {$start + $settle}] $stop 2]
+    foreach code $trim_codes {
+        lassign [read_columns ring_$code.txt 1] time values
+        dict set ring_measured $code [window_frequency $time $values $half_vdd $ring_settle [ring_stop $code] 2]
     }
     set ring_f [fit::fill $ring_measured 32]
     set trims {}
