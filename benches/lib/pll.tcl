@@ -533,7 +533,7 @@ proc pll::agreement {folder params result} {
 proc pll::loop {options} {
     variable f_ref
     set ratio 32
-    set settings [dict merge {start_offset 1.25e-9 cycles 50 pump_table "" pump ""} $options]
+    set settings [dict merge {start_offset 1.25e-9 cycles 56 pump_table "" pump ""} $options]
     dict with settings {}
     pll::bias_nodesets
 
