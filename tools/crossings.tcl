@@ -95,7 +95,7 @@ proc figures {text} {
     set result {}
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {[regexp {^([A-Za-z_]\w*)\s+=\s+(\S+)$} $line -> name value]} {
+        if {[regexp {^([A-Za-z_][\w.]*)\s+=\s+(\S+)$} $line -> name value]} {
             lappend result $line
         } elseif {[regexp {^(TRIM|PHASE|SPACING|POWER)\s} $line]} {
             lappend result $line
