@@ -30,41 +30,8 @@ R1, C1 and C2 come from the filter cell's admittance at 10 kHz, 1 MHz and 100 MH
 
 The ring's phase in lock is measured as the delay from the oscillator's rising edge to the next rising edge of ph0, taken as a phase at half the injected rate. Its slope against the detuning from the free-running frequency is the pole of the ring's phase tracking, and Adler's half-range follows as the root sum of squares of the pole and the mean detuning. The whole delay, buffers included, is counted as phase, which gives the lower of the possible poles and so the larger lag. The large-signal locking range is the ilfd bench's figure and is not measured here.
 
-## Open loop
-
-For each ratio the open loop is L(s) = (Icp / 2 pi) Z(s) (Kvco / s) (1 / N) exp(-s T / 2) H_ilfd(s), as in the architecture's Loop section, with Icp the table's code times `pump_unit_a`, Z(s) from the fitted R1, C1 and C2, T the reference period and H_ilfd a single pole at ring_lock_rel times the output rate. The bandwidth is the unity-gain crossover and the phase margin is 180 degrees plus the phase there. The plan's case (150 uA, 20 kOhm, 24 pF, 0.5 pF, Kvco / f of 0.11 per volt, ring pole 36 MHz) gives 1.94 MHz and 61.1 degrees in `tests/test_fit.tcl`.
-
-## Results
-
-All figures are from the model, fitted to the schematic blocks (estimated wire loads, no layout). The pump and detector are those with the 12.5 uA step, driven level shifters and the wide output, and the pump codes come from the generated pump table.
-
-| parameter | tt |
-|---|---|
-| pump gain up, dn | 0.822, 0.843 |
-| pump_unit_a | 10.4 uA |
-| pump_offset_s | -22 ps |
-| pump_vlow, pump_vhigh | 0.27 V, 2.09 V |
-| vpre, pre_r | 1.199 V, 556 Ohm |
-| pfd_reset_s, pfd_wide_s | 467 ps, 842 ps |
-| filter_r1, filter_c1 | 19.94 kOhm, 24.03 pF |
-| filter_c2 (cell, pump, oscillator, wire) | 0.532 pF (0.319, 0.076, 0.117, 0.020) |
-| cml_div2, tspc_div delay | 315 ps, 350 ps |
-| ring pole, ring_lock_rel | 216 MHz, 0.356 |
-| oscillator load factor | 0.999 |
-| ok_s | 0.60 us |
-
-| corner | ratio | band | trim | pump code | lock vctrl | Kvco / f | bandwidth | phase margin | cold start |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 24 | 12 | 17 | 10 | 1.151 V | 0.114 /V | 1.546 MHz | 64.1 deg | 30.09 us |
-| tt | 28 | 18 | 11 | 10 | 1.229 V | 0.116 /V | 1.573 MHz | 64.2 deg | 30.09 us |
-| tt | 32 | 23 | 6 | 10 | 1.186 V | 0.114 /V | 1.550 MHz | 64.3 deg | 30.09 us |
-
-The tt figures come from `signoff sim signoff/mekringphase.toml model --corner tt`, run before the ring deck was split into one run a code. Both closing errors at ratio 24 also lock at 30.09 us. The bench took 13.5 minutes at tt on a machine shared with about ten other simulations, 11.4 of them for the blocks (chain 233 s, vco 214 s, walk 123 s, ring 76 s, dc and ac 31 s).
-
-The pump misses its row at tt. At dc it delivers 153 uA up and 154 uA down at code 11, but near lock only 0.82 to 0.84 of the programmed current reaches the filter for each picosecond of pulse-width difference. The table's code was chosen for the full current, so the loop crosses at 1.55 MHz, 3% above the bandwidth row's minimum.
-
-The filter fault (`tests/faults/filter_r1_half.patch`, R1 at half length) gives R1 = 10.0 kOhm, a crossover of 0.98 to 0.99 MHz and 49 degrees of margin at tt (model, outside sign-off on a patched copy), and every cold start still locks.
-
 ## Open
 
-The slow and fast corners have no sign-off figures yet. At fast the bench ran past its 20 minutes (`signoff sim`, with about ten other simulations on the machine), because the ring deck stalled twice in the bias cell's HBTs before its third solver set ran, and at slow the pump and ac decks each stalled twice before the third set. These stalls cost more than the blocks themselves, and the bench's time at those corners must come down before the rows can be judged there.
+The slow and fast corners have no sign-off figures yet. At fast the bench ran past its 20 minutes (`signoff sim`, with about ten other simulations on the machine), because the ring deck stalled twice in the bias cell's HBTs before its third solver set ran. At slow, outside sign-off with the same bench and corner header, the oscillator, ring, chain and pump decks ran (the pump deck at its third solver set), but the transient operating point of the compliance ramp failed with every solver set, so the bench stopped before the filter fit and the open loop. These stalls must be removed, and the bench's time brought down, before the rows can be judged at slow and fast.
+
+The pump deck of that slow run, read on its own, gives a pump gain of 0.769 up and 0.745 down at code 13, with a static offset of -40 ps, so the pump misses its row at slow by more than at tt.
