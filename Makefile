@@ -94,3 +94,15 @@ drift:
 crossings:
 	tclsh tools/headers.tcl build/dev
 	tclsh tools/crossings.tcl
+
+.PHONY: closing
+
+# closing at ratio 0 on transistors, outside sign-off (SIDE late or early)
+SIDE ?= late
+CLOSING := build/closing/$(SIDE)
+
+closing: headers
+	mkdir -p $(CLOSING)
+	cat $(filter-out ip/pll_top.spice,$(wildcard ip/*.spice)) > $(CLOSING)/netlist.spice
+	SIGNOFF_HEADER=build/dev/tt.header SIGNOFF_NETLIST=$(CLOSING)/netlist.spice SIGNOFF_DIR=$(CLOSING) \
+	    tclsh benches/closing.tcl side $(SIDE)
