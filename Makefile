@@ -21,7 +21,7 @@ build/model/%.osdi: model/%.va
 	openvaf $< -o $@
 
 # vlnggen names the library after the first .v source, and the sources here are .sv
-$(COSIM): $(wildcard rtl/*.sv)
+$(COSIM): $(wildcard rtl/*.sv) rtl/pump_table.svh
 	rm -rf build/model/cosim
 	mkdir -p build/model/cosim
 	cd build/model/cosim && ngspice -- vlnggen --top-module pll_ctrl_cosim -I../../../rtl \
@@ -61,7 +61,7 @@ plots:
 clean:
 	rm -rf build
 
-.PHONY: lint cosim logic
+.PHONY: lint logic
 
 LOGIC := rtl/pll_ctrl.sv rtl/pll_ctrl_cosim.sv rtl/pump_table.svh
 BANDS := doc/results/vco_bands_tt.txt doc/results/vco_bands_slow.txt doc/results/vco_bands_fast.txt
@@ -73,15 +73,6 @@ lint: $(LOGIC)
 
 rtl/pump_table.svh: tools/pump_table.tcl $(BANDS)
 	tclsh tools/pump_table.tcl $(BANDS) $@
-
-# vlnggen names its library after a .v source, so the .sv build leaves .so to be renamed
-cosim: build/cosim/pll_ctrl_cosim.so
-
-build/cosim/pll_ctrl_cosim.so: $(LOGIC)
-	rm -rf build/cosim
-	mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen -- --top-module pll_ctrl_cosim -I../../rtl ../../rtl/pll_ctrl_cosim.sv ../../rtl/pll_ctrl.sv
-	mv build/cosim/.so $@
 
 logic:
 	tclsh benches/logic/run.tcl
