@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by readers who had only the requirements and the plan and who worked concrete failing cases through it. A second reading of the plan added the cases R1 to R4. Each case below has its fix and the test or run that covers it. A case marked pending has its test in a part that is not built yet, and that part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by readers who had only the requirements and the plan and who worked concrete failing cases through it. A second reading of the plan added the cases R1 to R4. The first transistors were then read as a designer would at a design review (T1 to T12), and the plan changed after them was read once more (DR17 to DR21). Each case below has its fix and the test or run that covers it. A case marked pending has its test in a part that is not built yet, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - A one-sided band search stops one band short at the slow corner and ratio 2, and vctrl rails 0.8% low.
      - serious
      - The search ends with a compare of k and k + 1 and keeps the nearer, so the residual is at most 3.7%.
-     - The loop bench picks its band the same way (bisection, then the nearer neighbour). The cold start rows and the logic case are pending.
+     - Logic bench case ``band_step_top`` (the nearer-code compare keeps the nearer band) and the planted fault ``logic_farther_code``. The cold start row is met at the typical corner (model bench); slow and fast are pending.
    * - DR3
      - A 0.75 GHz band span at typical misses 0.9 GHz at the fast corner after the kit's R and C spread.
      - serious
@@ -31,22 +31,22 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - A one-sided trim search leaves up to 6.3% error against a 10% half-range, a margin of 3.7%.
      - serious
      - The nearer-code compare and a trim target offset for each ratio.
-     - Pending: the ilfd bench with the trim search of the logic.
+     - Pending: the ilfd bench with the logic's trim search. The logic's trim search already ends with the nearer-code compare and uses TRIM_OFFSET0..2.
    * - DR5
      - Closing with the ring out of lock reverses the loop's sign and runs vctrl to a rail.
      - serious
      - The band residual of DR2 and a ring check before closing.
-     - Pending: logic case with the ring trimmed off centre, and the model's cold start. The loop bench closes from codes picked at the corner.
+     - Logic bench cases ``ring_off_centre`` (the ring check moves the trim) and a failing ring check that raises cal_error, and a loop model test of the runaway with the ring trimmed out of range.
    * - DR6
      - The lock detector accepts about 3% frequency error, and a count error of two hangs.
      - serious
      - Lock needs no pulse over 1 ns for 64 cycles and the count within one over 128. A 1024-cycle timeout raises cal_error.
-     - Pending: logic cases with a false lock and a stuck count.
+     - Logic bench cases ``false_lock`` and ``stuck_count`` (a count error of exactly two ends in the 1024-cycle timeout).
    * - DR7
      - A ring calibrated at -40 C and run at 125 C moves 16% against a 10% half-range.
      - serious
      - The ring runs from vddr, made by the bias cell with a PTAT-plus-constant slope so the centre moves less than 2%.
-     - vddr is supplied by the bias cell in every loop run. Pending: the ring's drift in the ilfd bench and the model case from -40 to 125 C.
+     - Drift bench rows ``drift_vctrl`` and ``drift_ring``, met on the schematic. The ring's free-running centre still moves about 6% between -40 and 125 C against the 2% aimed at, which is listed in ``signoff/pending`` (ring_drift).
    * - DR8
      - The six phases are not 60 degrees apart by construction (node levels, injected offset, unequal buffer depth).
      - serious
@@ -56,32 +56,32 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - vddh late after the trim search has started makes every count zero.
      - minor
      - ok from the bias cell gates the sequencer, and level shifters rest off.
-     - The bias start-up deck ramps the supplies in both orders. Pending: the logic case with ok late.
+     - Logic bench case ``ok_late``, and the bias start-up bench in both supply orders.
    * - DR10
      - A SAR never measures its final code, so code 0 is never counted.
      - minor
      - The nearer-code compare counts it.
-     - Pending: logic case with the target below code 0.
+     - Logic bench cases with the target below band 0, reachable and out of reach.
    * - DR11
      - RATIO = 3 gives tspc_div an undefined ratio.
      - minor
      - The register refuses 3.
-     - Pending: logic register case.
+     - Logic bench case ``ratio_three`` (3 is refused and the old value reads back).
    * - DR12
      - Switching the selector sends a runt pulse into the fb counter.
      - minor
      - The first window after any change of selector, band or trim is discarded.
-     - Pending: logic case with a runt edge.
+     - Logic bench case with runt edges after each selector change.
    * - DR13
      - vctrl preset late and weakly makes the first band decisions at 0.5 to 0.9 V.
      - minor
      - Preset from reset, driven by the pump's buffer.
-     - The loop bench holds pre high from the start and releases it at closing. Pending: the model's cold start from vctrl = 0.
+     - The loop model's cold starts from vctrl at 0 V at every ratio (model bench, met at the typical corner).
    * - DR14
      - fb runs at up to 170 MHz in the band search.
      - minor
      - The flow constrains the fb counter at 170 MHz, and tspc_div works to 1 GHz.
-     - Rows ``tspc_div6_1ghz`` to ``tspc_div8_1ghz`` at every corner (tspc_div_range bench). Pending: the flow's slack rows.
+     - Rows ``tspc_div6_1ghz`` to ``tspc_div8_1ghz`` and ``tspc_reset6`` to ``tspc_reset8_1ghz`` at every corner (tspc_div_range bench). Pending: the flow's slack rows.
    * - DR15
      - The ilfd bench had no real injection source.
      - minor
@@ -91,24 +91,176 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - The closed-loop transistor run was estimated at 26 minutes a corner for 3 us.
      - minor
      - 2 us, a 100 ns slice timed at each corner first, and the two-run form past 30 minutes.
-     - The loop bench prints ``slice_s`` and ``estimate_min`` at every corner before the whole run.
+     - Superseded by T6. The loop bench prints ``slice_s``, ``ngspice_min`` and ``wall_min`` at every corner.
    * - R1
      - At 450 MHz the loop can close with the oscillator pushed outside the ring's locking range, and the detector then keeps pumping up.
      - serious
      - A reset of tspc_div released on a reference edge, so the loop closes near zero phase error, a retry when the count goes wrong, and worst residuals of both signs at all starting phases in the model.
-     - Pending: tspc_div has no reset port in this revision, and the model's cold start and logic are not built.
+     - tspc_div holds on ``rst`` and gives its first edge a full count after release (rows ``tspc_reset*``). pll_ctrl releases it on a reference edge and enables the detector half a period later, at pump code 1 (DR18). The loop model closes from the widest errors of both signs at ratio 0, and one transistor run closes at ratio 0 outside CI (``make closing``).
    * - R2
      - Oscillator drift with the band code fixed after a cold calibration has no budget and can run vctrl out of its window.
      - serious
      - A drift budget at fixed band and vctrl over temperature and supply, and a bench that keeps the codes found at one temperature extreme and checks lock at the other.
-     - Pending: the drift bench.
+     - Drift bench (``drift_vctrl``, ``drift_ring``), run once at -40 and 125 C at the typical process.
    * - R3
      - Lock detection needs a 1 ns pulse-width measurement that no block provides.
      - serious
      - A transistor pulse-width detector in pfd with a latched output that pll_ctrl synchronises, its threshold measured at every corner.
-     - Pending: it changes the pfd's ports, which the architecture fixes.
+     - pfd has the output ``wide``. Its threshold is measured at every corner by ``benches/pfd_wide.sp`` and by the model bench, whose fitted value the loop model uses.
    * - R4
      - Bias start-up is never simulated, and the cold start budget gives no time to it.
      - serious
      - A transistor bench that ramps the supplies from zero in either order without preset nodes, at every corner and at slow and cold.
-     - Rows ``bias_ok_time`` and ``bias_settle_time`` at every corner (bias_startup bench, both supply orders, every node from 0 V), and one run each at slow and cold and at fast and hot outside CI. The figures are not yet in the model's cold start.
+     - Rows ``bias_ok_time`` and ``bias_settle_time`` at every corner, and the model's ``ok_s`` from the bias cell at its corner, used in the cold start.
+   * - T1
+     - At 600 MHz the six gaps are 49.5, 82.2, 46.4, 67.2, 61.9 and 52.8 degrees, 22 degrees worst.
+     - serious
+     - Keep the ring core and correct the spacing after it by duty-cycle correction per node and interpolation.
+     - Pending: the phases bench and its own row at slow and fast, with the phase correction.
+   * - T2
+     - The pump delivers 1.9 to 3.7 times its charge near lock, so the crossover lands at 3.2 to 5.9 MHz.
+     - serious
+     - Level shifters with both edges driven, and the pump gain printed by the model bench.
+     - Row ``pump_gain`` (model bench). The stretch is gone, but the gain near lock is 0.82 to 0.84 at the typical corner against 0.85 to 1.15, so the row is pending with its attempts recorded.
+   * - T3
+     - Kvco / f spans 0.092 to 0.146 per volt, which alone fills the bandwidth window.
+     - serious
+     - The pump code comes from a table indexed by ratio and band, generated from the vco bench at three corners.
+     - ``rtl/pump_table.svh`` from ``tools/pump_table.tcl`` and its tests, logic bench cases at both ends of the table, and the bandwidth row (met at the typical corner, pending at slow and fast).
+   * - T4
+     - Code 0 runs 6% above 600 MHz at slow and code 31 3% below 450 MHz at fast, with little room for drawn wiring.
+     - serious
+     - A wider trim span, wire loads matching the planned wiring, and the drawn block's own row.
+     - Pending: the ring bench of the drawn block. The crossings run found code 31 at 457.9 MHz at fast and hot, 1.8% above 450 MHz.
+   * - T5
+     - Bias HBTs rest at 1.55 and 1.56 V against a vce_max of 1.6 V.
+     - serious
+     - hv NMOS followers for vddr and the vbe-over-R stage, and cascodes on the core and start-up devices.
+     - Rows ``bias_vce_static`` (at most 1.5 V) and ``bias_vce_transient`` (at most 1.6 V) at every corner, each also at 125 C with 2.625 V (bias start-up bench).
+   * - T6
+     - The loop bench took 33 minutes at typical and 40 at fast.
+     - serious
+     - Block decks for the codes, 50 steps a cycle, a shorter start and run, and a settling row.
+     - Row ``lock_settle`` at every corner and the bench times. The bench still takes 66 minutes at slow on this machine, so the runtime stays listed (loop_runtime), and the two-run form is being built.
+   * - T7
+     - The lock figures' tests could not catch a wrong worst or window.
+     - serious
+     - Unequal errors in both orders, currents that change at the window's edges, and a harness that checks the error text.
+     - ``tests/test_lock_figures.tcl``.
+   * - T8
+     - The band figures were inline and untested, and a fixed window crashed on a slow band.
+     - minor
+     - Procedures with known-answer tests, and every run sized from its own band.
+     - ``tests/test_vco_bands.tcl``, and the band fault, which now runs to its end at every corner.
+   * - T9
+     - The oscillator's HBTs run with up to 0.45 V of forward base-collector voltage.
+     - minor
+     - The worst forward voltage is printed at every corner, and the stage is kept.
+     - ``vbc_forward_v`` from the vco bench (0.426, 0.467 and 0.383 V at typical, slow and fast), and the note on saturation.
+   * - T10
+     - Sign-off decks named this machine's kit path.
+     - minor
+     - Kit files come through PDK_ROOT.
+     - CI on a clean clone.
+   * - T11
+     - The sign-off loop bench would run behavioural cells.
+     - minor
+     - The bench refuses any netlist with behavioural or XSPICE elements, and the swap study has its own entry point.
+     - ``tests/test_loop.tcl`` on stub netlists, and ``model/swap.tcl``.
+   * - T12
+     - The ring draws 0.78 mW at vddr but 1.65 mW from vddh, and its frequency against vddr turns over near 1.05 V.
+     - minor
+     - Both powers in the datasheet, and vddr clear of the turning point at fast and cold.
+     - ``ilfd_ring_mw`` from the loop bench. Pending: the power from vddh and the turning point, with the divider ring's redesign.
+   * - DR17
+     - Counting at two vctrl levels could not set the pump code to 10%.
+     - serious
+     - No count. The band found gives the corner, and a table indexed by ratio and band gives the code, in 12.5 uA steps.
+     - As T3. The residual of Icp Kvco against nominal is within 2.8% at every corner's picked band.
+   * - DR18
+     - Closing at ratio 0 can throw vctrl past the pump's compliance.
+     - serious
+     - Close at pump code 1 and take the table's code once wide has been low for 8 cycles. The model's pump has its compliance.
+     - The logic closes at code 1 (logic bench), the model bench closes from both ends of the closing range at ratio 0, and ``make closing`` runs the transistor loop from the widest error outside CI.
+   * - DR19
+     - Two levels of interpolation leave about 9.4 degrees before detuning and mismatch.
+     - serious
+     - Duty-cycle correction per node ahead of the interpolators, slow edges, and the interpolators' mismatch in the budget.
+     - Pending: the phases bench with mismatch and the gaps printed at every corner.
+   * - DR20
+     - The benches' estimates came to about 225 core-minutes against 180.
+     - serious
+     - Mismatch samples at the typical corner alone, the drift bench once, block decks and 50 steps a cycle in the loop bench.
+     - The processor time that ``.ci/run`` prints. The whole transistor loop alone costs about three hours of one core on this machine over three corners, so the budget is not met yet (loop_runtime).
+   * - DR21
+     - With the gain step the cold start summed to 40.5 us.
+     - serious
+     - No gain step, 32.3 us with the soft close.
+     - Row ``cold_start`` (30.1 us at every ratio at the typical corner, model bench), and the logic bench's cold starts (30.1 us).
+
+The loop bench does not fit its time on the build machine (T6), so the specification's two-run form was planned: a settling run with the oscillator and dividers behavioural and fitted at the corner, and ten reference cycles on transistors alone, started in lock. That plan was read once more by a reviewer with only the specification and the plan. Its findings below are open until the two-run form replaces the single run in sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TS1
+     - Agreement against the settling run compares the model with itself wherever the oscillator and dividers are behavioural. An oscillator fit with twice the true Kvco gives 0% while the transistor loop runs at half bandwidth.
+     - serious
+     - Compare the model with the ten transistor cycles, from the same preset and error.
+     - Pending: the two-run bench, and a fault that scales the fitted Kvco.
+   * - TS2
+     - A preset from the three-point fit can miss 1.2 GHz by 0.8% (213 ps of drift a reference cycle), which hides the sign of the correction.
+     - serious
+     - Preset from the transistor oscillator at the band found to 0.02%, and measure the fb period in the slice.
+     - Pending: the transistor run at every corner with the residual offset printed.
+   * - TS3
+     - A planted 200 ps error still reads 72 to 150 ps three cycles later, so the lock figure measures the step.
+     - serious
+     - Plant about 50 ps.
+     - Pending: the transistor run at every corner.
+   * - TS4
+     - Counting oscillator edges between reference edges while the phase moves by 160 to 190 ps reads 319 or 321 in about a fifth of alignments.
+     - serious
+     - Count between the fb edges nearest the window's reference edges.
+     - Pending: a unit test with an oscillator edge 50 ps after the window start.
+   * - TS5
+     - Settling below 100 ps only at cycle 34 at slow matches a crossover near 1 MHz, under the bandwidth row's floor.
+     - serious
+     - Check the loop gain at slow from the oscillator deck, size the settling run from the model, and fail when the window is not reached.
+     - The bandwidth row at slow (pending), and the pump gain row.
+   * - TS6
+     - The two runs, the block decks and a fault aimed at a lock row come to 194 to 218 core-minutes.
+     - serious
+     - A timed table of every bench and corner, and both circuit faults aimed at short block benches.
+     - The processor time that ``.ci/run`` prints.
+   * - TS7
+     - The stated costs per cycle and per run disagree by up to 30%.
+     - minor
+     - Restate every cost from one timed slice per corner.
+     - Pending: a timed slice at each corner.
+   * - TS8
+     - Restarting the deck after the slice makes the transistor run 460 ns, 33 minutes at typical, and an oscillator that never starts leaves no fb edge.
+     - minor
+     - One run with stop, alter and resume, and a failure below two fb edges.
+     - Pending: an alter-and-resume test deck and a unit test with no fb edge.
+   * - TS9
+     - Judging the sign by up against dn width fails near zero error with 10 ps of detector skew.
+     - minor
+     - Judge the sign only where the error is at least 50 ps, or on the net charge.
+     - Pending: unit tests with 5 ps of error and 10 ps of skew, and with up and dn swapped.
+   * - TS10
+     - The new measurements have no tests.
+     - minor
+     - Short tests with synthetic edge lists.
+     - Pending: ``tests/test_split.tcl``.
+   * - TS11
+     - Every behavioural fb edge passes an adc_bridge with up to 16.7 ps of jitter, and drives the detector as an ideal edge.
+     - minor
+     - Cap the step near divider edges and drive the detector through the counter's fitted output.
+     - Pending: the settling figure at slow with the step capped.
