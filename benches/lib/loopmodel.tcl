@@ -27,10 +27,13 @@ namespace eval loopmodel {
     variable max_step 1e-9
 }
 
-proc loopmodel::check {params} {
+proc loopmodel::check {params {needed ""}} {
     variable scalars
     variable tables
-    foreach key $scalars {
+    if {$needed eq ""} {
+        set needed $scalars
+    }
+    foreach key $needed {
         if {![dict exists $params $key]} {
             error "loopmodel: parameter $key is missing"
         }
@@ -53,11 +56,11 @@ proc loopmodel::check {params} {
         }
     }
     foreach key {f_ref pump_unit_a pre_r pfd_reset_s pfd_wide_s filter_r1 filter_c1 filter_c2 div_delay_s ok_s} {
-        if {[dict get $params $key] <= 0.0} {
+        if {$key in $needed && [dict get $params $key] <= 0.0} {
             error "loopmodel: parameter $key must be positive"
         }
     }
-    if {[dict get $params pump_vlow] >= [dict get $params pump_vhigh]} {
+    if {"pump_vlow" in $needed && [dict get $params pump_vlow] >= [dict get $params pump_vhigh]} {
         error "loopmodel: pump_vlow is not below pump_vhigh"
     }
 }
@@ -131,10 +134,23 @@ proc loopmodel::deck {params setup} {
     variable logic_outputs
     variable ratio_address
     variable root
-    loopmodel::check $params
     set mode [dict get $setup mode]
     if {$mode ni {cold preset}} {
         error "loopmodel: deck mode '$mode' is not cold or preset"
+    }
+    set cells [expr {[dict exists $setup cells] ? [dict get $setup cells] : ""}]
+    if {$cells eq ""} {
+        loopmodel::check $params
+    } else {
+        if {$mode ne "preset"} {
+            error "loopmodel: transistor cells are placed in preset decks only"
+        }
+        loopmodel::check $params {f_ref ring_lock_rel div_delay_s}
+        foreach key {header netlist stdcells vdd vctrl_load max_step nodeset options} {
+            if {![dict exists $cells $key]} {
+                error "loopmodel: transistor cells need $key"
+            }
+        }
     }
     set run_time [dict get $setup run_time]
     set f_ref [dict get $params f_ref]
@@ -142,7 +158,14 @@ proc loopmodel::deck {params setup} {
     set half [expr {$vdd / 2.0}]
     set n [namespace current]::number
 
-    set lines [list "mekringphase loop model, behavioural"]
+    if {$cells eq ""} {
+        set lines [list "mekringphase loop model, behavioural"]
+    } else {
+        set lines [list "mekringphase loop model, pfd, charge_pump, loop_filter and bias on transistors"]
+        foreach key {header netlist stdcells} {
+            lappend lines ".include [dict get $cells $key]"
+        }
+    }
 
     set values {}
     foreach {key prefix} {vco_f06 f06 vco_f12 f12 vco_f18 f18} {
@@ -193,51 +216,55 @@ proc loopmodel::deck {params setup} {
     lappend lines "acount \[m1_d m0_d\] div2_d div_rst_d \[fb_d\] counter"
     lappend lines ".model counter d_state(clk_delay=$delay reset_delay=$delay state_file=\"counter.states\" reset_state=0 input_load=1e-15 clk_load=1e-15 reset_load=1e-15)"
 
-    lappend lines "** pfd"
-    set reset [$n [dict get $params pfd_reset_s]]
-    set wide [$n [dict get $params pfd_wide_s]]
-    lappend lines "aup high ref_d low clear up_d up_n edge"
-    lappend lines "adn high fb_d low clear dn_d dn_n edge"
-    lappend lines ".model edge d_dff(clk_delay=$dff_delay set_delay=$dff_delay reset_delay=$dff_delay ic=0 data_load=1e-15 clk_load=1e-15 set_load=1e-15 reset_load=1e-15 rise_delay=$glue_delay fall_delay=$glue_delay)"
-    lappend lines "aboth \[up_d dn_d\] both both_high"
-    lappend lines ".model both_high d_and(rise_delay=$reset fall_delay=$glue_delay input_load=1e-15)"
-    lappend lines "apfd_off pfd_en_d pfd_off gate_not"
-    lappend lines "aclear \[both pfd_off\] clear gate_or"
-    lappend lines "aref_late ref_d ref_late late" "afb_late fb_d fb_late late"
-    lappend lines ".model late d_buffer(rise_delay=$wide fall_delay=$wide input_load=1e-15)"
-    lappend lines "aup_long up_d ref_late low low up_long up_long_n edge"
-    lappend lines "adn_long dn_d fb_late low low dn_long dn_long_n edge"
-    lappend lines "awide \[up_long dn_long\] wide_d gate_or"
+    if {$cells eq ""} {
+        lappend lines "** pfd"
+        set reset [$n [dict get $params pfd_reset_s]]
+        set wide [$n [dict get $params pfd_wide_s]]
+        lappend lines "aup high ref_d low clear up_d up_n edge"
+        lappend lines "adn high fb_d low clear dn_d dn_n edge"
+        lappend lines ".model edge d_dff(clk_delay=$dff_delay set_delay=$dff_delay reset_delay=$dff_delay ic=0 data_load=1e-15 clk_load=1e-15 set_load=1e-15 reset_load=1e-15 rise_delay=$glue_delay fall_delay=$glue_delay)"
+        lappend lines "aboth \[up_d dn_d\] both both_high"
+        lappend lines ".model both_high d_and(rise_delay=$reset fall_delay=$glue_delay input_load=1e-15)"
+        lappend lines "apfd_off pfd_en_d pfd_off gate_not"
+        lappend lines "aclear \[both pfd_off\] clear gate_or"
+        lappend lines "aref_late ref_d ref_late late" "afb_late fb_d fb_late late"
+        lappend lines ".model late d_buffer(rise_delay=$wide fall_delay=$wide input_load=1e-15)"
+        lappend lines "aup_long up_d ref_late low low up_long up_long_n edge"
+        lappend lines "adn_long dn_d fb_late low low dn_long dn_long_n edge"
+        lappend lines "awide \[up_long dn_long\] wide_d gate_or"
 
-    # The static offset is a current mismatch over the reset pulse, the time that both sides
-    # conduct: the side that starts first is weaker by overlap / (overlap + |offset|). A delay
-    # on one side would settle its edge onto the other's, and ngspice stalls on two events a
-    # few attoseconds apart, so offsets below 2 ps are taken as 2 ps (fb early) for the same reason.
-    lappend lines "** charge_pump"
-    set offset [dict get $params pump_offset_s]
-    if {abs($offset) < 2e-12} {
-        set offset -2e-12
+        # The static offset is a current mismatch over the reset pulse, the time that both sides
+        # conduct: the side that starts first is weaker by overlap / (overlap + |offset|). A delay
+        # on one side would settle its edge onto the other's, and ngspice stalls on two events a
+        # few attoseconds apart, so offsets below 2 ps are taken as 2 ps (fb early) for the same reason.
+        lappend lines "** charge_pump"
+        set offset [dict get $params pump_offset_s]
+        if {abs($offset) < 2e-12} {
+            set offset -2e-12
+        }
+        set overlap [expr {[dict get $params pfd_reset_s] + $dff_delay + $glue_delay}]
+        set weaker [expr {$overlap / ($overlap + abs($offset))}]
+        set up_share [expr {$offset > 0.0 ? $weaker : 1.0}]
+        set dn_share [expr {$offset < 0.0 ? $weaker : 1.0}]
+        lappend lines "apump \[up_d dn_d pre_d c0_d c1_d c2_d c3_d\] \[up_a dn_a pre_a c0 c1 c2 c3\] to_analog"
+        set unit [$n [dict get $params pump_unit_a]]
+        set vlow [$n [dict get $params pump_vlow]]
+        set vhigh [$n [dict get $params pump_vhigh]]
+        set vpre [$n [dict get $params vpre]]
+        set pre_r [$n [dict get $params pre_r]]
+        set code "(1 + u(v(c0)-$half) + 2*u(v(c1)-$half) + 4*u(v(c2)-$half) + 8*u(v(c3)-$half))"
+        lappend lines "bpump 0 vctrl i=$unit*$code*("
+        lappend lines "+ [$n $up_share]*v(up_a)/$vdd*max(0, min(1, ($vhigh-v(vctrl))/0.05))"
+        lappend lines "+ - [$n $dn_share]*v(dn_a)/$vdd*max(0, min(1, (v(vctrl)-$vlow)/0.05)))"
+        lappend lines "+ + v(pre_a)/$vdd*($vpre-v(vctrl))/$pre_r"
+
+        lappend lines "** loop_filter"
+        lappend lines "r1 vctrl filter_mid [$n [dict get $params filter_r1]]"
+        lappend lines "c1 filter_mid 0 [$n [dict get $params filter_c1]]"
+        lappend lines "c2 vctrl 0 [$n [dict get $params filter_c2]]"
+    } else {
+        lappend lines {*}[loopmodel::cell_lines $setup $cells]
     }
-    set overlap [expr {[dict get $params pfd_reset_s] + $dff_delay + $glue_delay}]
-    set weaker [expr {$overlap / ($overlap + abs($offset))}]
-    set up_share [expr {$offset > 0.0 ? $weaker : 1.0}]
-    set dn_share [expr {$offset < 0.0 ? $weaker : 1.0}]
-    lappend lines "apump \[up_d dn_d pre_d c0_d c1_d c2_d c3_d\] \[up_a dn_a pre_a c0 c1 c2 c3\] to_analog"
-    set unit [$n [dict get $params pump_unit_a]]
-    set vlow [$n [dict get $params pump_vlow]]
-    set vhigh [$n [dict get $params pump_vhigh]]
-    set vpre [$n [dict get $params vpre]]
-    set pre_r [$n [dict get $params pre_r]]
-    set code "(1 + u(v(c0)-$half) + 2*u(v(c1)-$half) + 4*u(v(c2)-$half) + 8*u(v(c3)-$half))"
-    lappend lines "bpump 0 vctrl i=$unit*$code*("
-    lappend lines "+ [$n $up_share]*v(up_a)/$vdd*max(0, min(1, ($vhigh-v(vctrl))/0.05))"
-    lappend lines "+ - [$n $dn_share]*v(dn_a)/$vdd*max(0, min(1, (v(vctrl)-$vlow)/0.05)))"
-    lappend lines "+ + v(pre_a)/$vdd*($vpre-v(vctrl))/$pre_r"
-
-    lappend lines "** loop_filter"
-    lappend lines "r1 vctrl filter_mid [$n [dict get $params filter_r1]]"
-    lappend lines "c1 filter_mid 0 [$n [dict get $params filter_c1]]"
-    lappend lines "c2 vctrl 0 [$n [dict get $params filter_c2]]"
 
     lappend lines "** reference"
     # a digital clock, because ngspice can drop the breakpoint at the end of a source's fast edge
@@ -309,15 +336,27 @@ proc loopmodel::deck {params setup} {
         lappend lines "vpfd_en pfd_en 0 pwl(0 0 [$n $release] 0 [$n $after] $vdd)"
         lappend lines "vpre_on pre_on 0 pwl(0 $vdd [$n $release] $vdd [$n $after] 0)"
         lappend lines "acontrol \[pfd_en pre_on\] \[pfd_en_d pre_d\] to_digital"
-        set ic ".ic v(vctrl)=$vpre v(filter_mid)=$vpre"
         set events {ref_d fb_d pfd_en_d wide_d}
+        if {$cells eq ""} {
+            set ic ".ic v(vctrl)=$vpre v(filter_mid)=$vpre"
+        } else {
+            # pre holds vctrl at the bias cell's own vpre, so the operating point starts the run there
+            set ic ".options [dict get $cells options]\n[dict get $cells nodeset]"
+        }
     }
 
     lappend lines $ic
     lappend lines ".options method=trap"
     lappend lines ".control"
-    lappend lines "tran 10n [$n $run_time] 0 [$n $max_step]"
+    set step $max_step
+    if {$cells ne ""} {
+        set step [dict get $cells max_step]
+    }
+    lappend lines "tran 10n [$n $run_time] 0 [$n $step]"
     lappend lines "eprint [join $events] > events.txt"
+    if {$cells ne ""} {
+        lappend lines "wrdata pfd_inputs.txt v(ref) v(fb) v(vctrl)"
+    }
     if {$mode eq "cold"} {
         lappend lines "eprint div_rst_d div2_d > divider.txt"
     }
@@ -329,11 +368,65 @@ proc loopmodel::deck {params setup} {
     return [join $lines \n]
 }
 
+# the pfd, charge_pump, loop_filter and bias cells from the schematic netlist in place of the
+# behavioural detector, pump and filter; ref and fb leave the event domain through a dac bridge
+# and reach the detector through 200 Ohm and a kit buffer, as the reference does on the loop bench
+proc loopmodel::cell_lines {setup cells} {
+    set supply [dict get $cells vdd]
+    set release [dict get $setup release]
+    set after [format %.9e [expr {$release + 100e-12}]]
+    set release [format %.9e $release]
+    set lines {}
+    lappend lines "** bias" "vsupply vdd 0 {vdd}" "vsupplyh vddh 0 {vddh}" "vdriver drive 0 {vdd}"
+    lappend lines "vsource_en source_en 0 {vdd}" "xdrive_en en source_en drive 0 sg13g2_buf_1"
+    lappend lines "xbias vddh vdd 0 en ivco icml icp vinj vpre vddr ok bias"
+
+    # receivers of the bias outputs whose blocks are behavioural here
+    lappend lines "xivco_load ivco ivco 0 0 npn13G2 Nx=1" "xicml_load icml icml 0 0 sg13_hv_nmos w=20u l=1u"
+    lappend lines "rvddr_load vddr 0 1.1k" "cvddr_load vddr 0 2p" "cvinj_load vinj 0 50f" "cok_load ok 0 5f"
+
+    lappend lines "** pfd"
+    lappend lines "acells \[ref_d fb_d\] \[ref_source fb_source\] to_cells"
+    lappend lines ".model to_cells dac_bridge(out_low=0 out_high=$supply out_undef=0 input_load=1e-15 t_rise=50e-12 t_fall=50e-12)"
+    foreach net {ref fb} {
+        lappend lines "r${net}_source ${net}_source ${net}_in 200" "x${net}_driver $net ${net}_in drive 0 sg13g2_buf_2"
+    }
+    lappend lines "vsource_pfd_en source_pfd_en 0 pwl(0 0 $release 0 $after {vdd})"
+    lappend lines "xdrive_pfd_en pfd_enable source_pfd_en drive 0 sg13g2_buf_1"
+    lappend lines "xpfd vdd 0 ref fb pfd_enable up upb dn dnb wide pfd"
+    lappend lines "awide \[wide\] \[wide_d\] to_digital"
+
+    lappend lines "** charge_pump"
+    set pump [dict get $setup pump]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "vc$bit c$bit 0 [expr {$pump >> $bit & 1 ? {{vdd}} : 0}]"
+    }
+    lappend lines "vsource_pre source_pre 0 pwl(0 {vdd} $release {vdd} $after 0)"
+    lappend lines "xdrive_pre pre source_pre drive 0 sg13g2_buf_1"
+    lappend lines "xpump vddh vdd 0 up upb dn dnb icp c0 c1 c2 c3 pre vpre vctrl charge_pump"
+
+    lappend lines "** loop_filter"
+    lappend lines "xfilter vctrl 0 loop_filter"
+    lappend lines "cvctrl_load vctrl 0 [format %.6e [dict get $cells vctrl_load]]"
+
+    lappend lines "** wire loads"
+    foreach {net load} {fb 15f up 8f upb 8f dn 8f dnb 8f vctrl 20f ivco 15f icml 15f icp 15f vinj 10f vpre 15f vddr 20f} {
+        lappend lines "cw_$net $net 0 $load"
+    }
+    return $lines
+}
+
 # start-up file, counter states and deck in the folder; any ngspice error is an error here
-proc loopmodel::run {folder name text} {
+proc loopmodel::run {folder name text {kit_osdi {}}} {
     variable root
     file mkdir $folder
     set lines {"set num_threads=1" "set ng_nomodcheck"}
+    foreach path $kit_osdi {
+        if {![file exists $path]} {
+            error "loopmodel: missing kit model $path"
+        }
+        lappend lines "osdi $path"
+    }
     foreach model {vco_phase ilfd_adler} {
         set path [file join $root build model $model.osdi]
         if {![file exists $path]} {
@@ -350,7 +443,7 @@ proc loopmodel::run {folder name text} {
         puts $channel $content
         close $channel
     }
-    foreach stale {events.txt vctrl.txt divider.txt} {
+    foreach stale {events.txt vctrl.txt divider.txt pfd_inputs.txt} {
         file delete [file join $folder $stale]
     }
     set start [clock milliseconds]
@@ -592,7 +685,7 @@ proc loopmodel::check_code {name value limit} {
 # closed loop from preset codes with vctrl at vpre: pre falls and the detector is enabled
 # 3 ns before a reference edge that leads a fb edge by start_error; returns pairs of
 # reference edge time (from that edge) and phase error, both in seconds
-proc loopmodel::step {folder params band trim pump ratio start_error run_time} {
+proc loopmodel::step {folder params band trim pump ratio start_error run_time {cells ""}} {
     loopmodel::check_code band $band 31
     loopmodel::check_code trim $trim 31
     loopmodel::check_code pump $pump 15
@@ -601,10 +694,15 @@ proc loopmodel::step {folder params band trim pump ratio start_error run_time} {
         error "loopmodel: start error '$start_error' or run time '$run_time' is not usable"
     }
     set codes [dict create mode preset ratio $ratio band $band trim $trim pump $pump]
+    set kit_osdi {}
+    if {$cells ne ""} {
+        dict set codes cells $cells
+        set kit_osdi [dict get $cells osdi]
+    }
 
     # fb edges with the detector off
     set slice [dict merge $codes {run_time 200e-9 ref_start 0 release 1}]
-    loopmodel::run $folder slice [loopmodel::deck $params $slice]
+    loopmodel::run $folder slice [loopmodel::deck $params $slice] $kit_osdi
     set feedback [loopmodel::rising [loopmodel::read_events [file join $folder events.txt]] fb_d]
     set index [lsearch -real -sorted -bisect $feedback [expr {100e-9 + abs($start_error)}]]
     set fb_edge [lindex $feedback [expr {$index + 1}]]
@@ -615,7 +713,7 @@ proc loopmodel::step {folder params band trim pump ratio start_error run_time} {
     set ref_start [expr {$fb_edge - $start_error}]
     set closed [dict merge $codes [dict create run_time [expr {$ref_start + $run_time}] \
         ref_start $ref_start release [expr {$ref_start - 3e-9}]]]
-    set seconds [loopmodel::run $folder step [loopmodel::deck $params $closed]]
+    set seconds [loopmodel::run $folder step [loopmodel::deck $params $closed] $kit_osdi]
     set changes [loopmodel::read_events [file join $folder events.txt]]
     set reference {}
     foreach edge [loopmodel::rising $changes ref_d] {

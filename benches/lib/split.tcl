@@ -1,0 +1,368 @@
+# the closed loop as two runs: settling on the model with transistor detector, pump, filter
+# and bias (run S), and ten reference cycles on transistors alone from run S's vctrl (run T)
+package require Tcl 8.6
+namespace eval split {
+    variable vctrl_points {0.6 1.2 1.8}
+    variable chain_stop 20e-9
+    variable lock_stop 17e-9
+    variable lock_window 11e-9
+    variable ratio 32
+}
+
+proc split::mean {values what} {
+    if {[llength $values] == 0} {
+        error "split: no $what to average"
+    }
+    set sum 0.0
+    foreach value $values {
+        measure::number $value $what
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+proc split::sorted {edges what} {
+    foreach edge $edges {
+        measure::number $edge $what
+    }
+    if {$edges ne [lsort -real $edges]} {
+        error "split: $what are not in time order"
+    }
+    return $edges
+}
+
+# edges of a list inside a window
+proc split::inside {edges after before} {
+    set result {}
+    foreach edge $edges {
+        if {$edge >= $after && $edge <= $before} {
+            lappend result $edge
+        }
+    }
+    return $result
+}
+
+# mean delay from each output edge back to the latest input edge before it
+proc split::delay {input_edges output_edges} {
+    split::sorted $input_edges "input edges"
+    split::sorted $output_edges "output edges"
+    set delays {}
+    foreach edge $output_edges {
+        set index [lsearch -real -sorted -bisect $input_edges $edge]
+        if {$index >= 0} {
+            lappend delays [expr {$edge - [lindex $input_edges $index]}]
+        }
+    }
+    return [split::mean $delays "delays after an input edge"]
+}
+
+# ring phase in lock: mean delay from the oscillator's rising edge to ph0's, with the delays
+# that straddle an injected period moved onto the branch of the first
+proc split::ring_delay {oscillator_edges phase_edges injected_period} {
+    split::sorted $oscillator_edges "oscillator edges"
+    split::sorted $phase_edges "ring edges"
+    measure::positive $injected_period "injected period"
+    set delays {}
+    foreach edge $phase_edges {
+        set index [lsearch -real -sorted -bisect $oscillator_edges $edge]
+        if {$index < 0} continue
+        set delay [expr {$edge - [lindex $oscillator_edges $index]}]
+        if {[llength $delays] > 0} {
+            set first [lindex $delays 0]
+            if {$delay - $first > $injected_period / 2.0} {
+                set delay [expr {$delay - $injected_period}]
+            } elseif {$first - $delay > $injected_period / 2.0} {
+                set delay [expr {$delay + $injected_period}]
+            }
+        }
+        lappend delays $delay
+    }
+    return [split::mean $delays "ring delays"]
+}
+
+# phase error at every reference edge from a start time on (positive: fb late)
+proc split::errors {ref_edges fb_edges start} {
+    split::sorted $ref_edges "reference edges"
+    split::sorted $fb_edges "feedback edges"
+    set reference [split::inside $ref_edges $start inf]
+    if {[llength $reference] == 0} {
+        error "split: no reference edge after $start s"
+    }
+    return [list $reference [wave::phase_errors $reference $fb_edges]]
+}
+
+# run S: start error, worst over the ten cycles before the last ten, worst over the last ten
+proc split::settling {errors} {
+    if {[llength $errors] < 21} {
+        error "split: [llength $errors] reference edges in the settling run, 21 needed"
+    }
+    return [dict create \
+        start_error_ps [expr {abs([lindex $errors 0]) * 1e12}] \
+        settle_error_ps [expr {[wave::worst [lrange $errors end-19 end-10]] * 1e12}] \
+        last_error_ps [expr {[wave::worst [lrange $errors end-9 end]] * 1e12}]]
+}
+
+# run T: the error must move toward zero at the first correction and end below its start
+proc split::correction {errors} {
+    if {[llength $errors] < 11} {
+        error "split: [llength $errors] reference edges, 11 needed"
+    }
+    lassign $errors start next
+    if {$start == 0.0} {
+        error "split: a zero start error shows no correction"
+    }
+    set toward [expr {($next - $start) * $start < 0.0 && abs($next) < abs($start)}]
+    set ends [expr {[wave::worst [lrange $errors end-9 end]] < abs($start)}]
+    return [expr {$toward && $ends}]
+}
+
+# oscillator, both bias outputs it needs, at a forced vctrl through 1 kOhm with the loads of the band deck
+proc split::oscillator_deck {band} {
+    variable vctrl_points
+    set lines [list "oscillator at band $band" ".include $pll::header" ".include $pll::netlist" ".include [pll::cells]"]
+    lappend lines "vsupply vdd 0 {vdd}" "vsupplyh vddh 0 {vddh}" "vdriver drive 0 {vdd}"
+    lappend lines "vsource_en source_en 0 {vdd}" "xdrive_en en source_en drive 0 sg13g2_buf_1"
+    lappend lines "xbias vddh vdd 0 en ivco icml icp vinj vpre vddr ok bias"
+    lappend lines "cw_ivco ivco 0 15f" "cw_vpre vpre 0 15f" "cw_vddr vddr 0 20f"
+    lappend lines "xcml_diode icml icml 0 0 sg13_hv_nmos w=20u l=1u" "xpump_diode icp icp 0 0 sg13_hv_nmos w=4u l=1u"
+    lappend lines "iring vddr 0 0.66m" [pll::bits b $band 5]
+    lappend lines "vvctrl vctrl_source 0 dc 1.2 ac 1" "rvctrl vctrl_source vctrl 1k"
+    lappend lines "xvco vddh vdd 0 vctrl b0 b1 b2 b3 b4 en ivco outp outn vco"
+    lappend lines "cload_p outp 0 45f" "cload_n outn 0 45f"
+    lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
+    lappend lines [pll::nodeset_line 1] ".options method=trap" "SOLVER" ".control" "save v(outp) v(outn) v(vctrl) i(vvctrl)"
+    lappend lines "ac lin 1 1meg 1meg" "let input_c = imag(-i(vvctrl) / v(vctrl)) / (2 * pi * 1e6)"
+    lappend lines "print input_c > oscillator_input.txt" "destroy all"
+    foreach level $vctrl_points {
+        lappend lines "alter vvctrl dc=$level" "tran 5p 14n 0 10p" "wrdata oscillator_$level.txt v(outp)-v(outn)" "destroy all"
+    }
+    lappend lines "rusage all" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# frequencies at 0.6, 1.2 and 1.8 V and the input capacitance at vctrl
+proc split::oscillator {band} {
+    variable vctrl_points
+    pll::simulate oscillator [split::oscillator_deck $band]
+    set result [dict create]
+    foreach level $vctrl_points {
+        lassign [measure::read_wave [spice::path oscillator_$level.txt]] time values
+        dict set result $level [measure::frequency $time $values 6e-9]
+    }
+    dict set result input_c [split::read_value [spice::path oscillator_input.txt] input_c]
+    return $result
+}
+
+# one value that ngspice's print wrote as name = value
+proc split::read_value {file name} {
+    if {![file readable $file]} {
+        error "split: no file $file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text -> value]} {
+        error "split: $file gives no $name"
+    }
+    return [measure::number $value $name]
+}
+
+# oscillator into the ring, cml_div2 and tspc_div at ratio 2: delays with sel high, then the
+# ring's phase in lock at two forced vctrl levels with sel low
+proc split::chain_deck {band trim levels} {
+    variable chain_stop
+    variable lock_stop
+    set vdd [pll::parameter vdd]
+    set lines [list "oscillator, ring and dividers" ".include $pll::header" ".include $pll::netlist" ".include [pll::cells]"]
+    lappend lines "vsupply vdd 0 {vdd}" "vsupplyh vddh 0 {vddh}" "vdriver drive 0 {vdd}" "vlane lane 0 {vdd}"
+    foreach {net level} [list en $vdd sel $vdd low 0] {
+        lappend lines "vsource_$net source_$net 0 $level" "xdrive_$net $net source_$net drive 0 sg13g2_buf_1"
+    }
+    lappend lines "xbias vddh vdd 0 en ivco icml icp vinj vpre vddr ok bias"
+    lappend lines "xpump_diode icp icp 0 0 sg13_hv_nmos w=4u l=1u"
+    lappend lines [pll::bits b $band 5] [pll::bits t $trim 5] "vm0 m0 0 0" "vm1 m1 0 {vdd}"
+    lappend lines "vvctrl vctrl_source 0 [lindex $levels 0]" "rvctrl vctrl_source vctrl 1k"
+    lappend lines "xvco vddh vdd 0 vctrl b0 b1 b2 b3 b4 en ivco outp outn vco"
+    lappend lines "xilfd vddr vdd 0 outp outn vinj t0 t1 t2 t3 t4 en ph0 ph1 ph2 ph3 ph4 ph5 fbp fbn ilfd"
+    lappend lines "xdiv2 vddh vdd 0 fbp fbn outp outn sel icml half cml_div2"
+    lappend lines "xcount vdd 0 half m0 m1 low fb tspc_div"
+    lappend lines "xpfd vdd 0 low fb low up upb dn dnb wide pfd"
+    for {set k 0} {$k < 6} {incr k} {
+        lappend lines "xlane$k lane_out$k ph$k lane 0 sg13g2_buf_4" "clane$k ph$k 0 50f" "clane_out$k lane_out$k 0 20f"
+    }
+    foreach {net load} {outp 25f outn 25f fbp 15f fbn 15f half 10f fb 15f vctrl 20f ivco 15f icml 15f icp 15f vinj 10f vpre 15f vddr 20f} {
+        lappend lines "cw_$net $net 0 $load"
+    }
+    lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
+    lappend lines [pll::nodeset_line 1] ".options method=trap" "SOLVER" ".control"
+    lappend lines "save v(outp) v(outn) v(half) v(fb) v(ph0)"
+    lappend lines "tran 5p $chain_stop 0 10p" "wrdata chain_direct.txt v(outp)-v(outn) v(half) v(fb)" "destroy all"
+    lappend lines "alter vsource_sel dc=0"
+    foreach level $levels name {low high} {
+        lappend lines "alter vvctrl dc=$level" "tran 5p $lock_stop 0 10p" "wrdata chain_$name.txt v(outp)-v(outn) v(ph0)" "destroy all"
+    }
+    lappend lines "rusage all" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# divider delay and the ring's relative locking half-range
+proc split::chain {band trim levels ring_free} {
+    variable chain_stop
+    variable lock_stop
+    variable lock_window
+    set half [expr {0.5 * [pll::parameter vdd]}]
+    pll::simulate chain [split::chain_deck $band $trim $levels]
+
+    lassign [wave::read [spice::path chain_direct.txt] 3] time oscillator divided fb
+    set oscillator_edges [split::inside [lsort -real [concat [wave::crossings $time $oscillator 0.0 rise] \
+        [wave::crossings $time $oscillator 0.0 fall]]] 5e-9 $chain_stop]
+    set half_edges [split::inside [wave::crossings $time $divided $half rise] 5.5e-9 $chain_stop]
+    set fb_edges [split::inside [wave::crossings $time $fb $half rise] 6e-9 $chain_stop]
+    set delay [expr {[split::delay $oscillator_edges $half_edges] + [split::delay $half_edges $fb_edges]}]
+
+    set detunings {}
+    set phases {}
+    set delays {}
+    foreach name {low high} {
+        lassign [wave::read [spice::path chain_$name.txt] 2] time oscillator phase
+        set rising [wave::crossings $time $oscillator 0.0 rise]
+        set window [split::inside $rising $lock_window $lock_stop]
+        set f_injected [expr {([llength $window] - 1) / ([lindex $window end] - [lindex $window 0])}]
+        set ring_edges [split::inside [wave::crossings $time $phase $half rise] $lock_window $lock_stop]
+        if {[llength $ring_edges] < 3} {
+            error "split: the ring gives [llength $ring_edges] edges in the lock window at vctrl $name"
+        }
+        set f_output [expr {([llength $ring_edges] - 1) / ([lindex $ring_edges end] - [lindex $ring_edges 0])}]
+        if {abs($f_output / ($f_injected / 2.0) - 1.0) > 2e-3} {
+            error "split: the ring runs at [format %.4g $f_output] Hz against [format %.4g [expr {$f_injected / 2.0}]] Hz, not locked"
+        }
+        lappend delays [split::ring_delay $rising $ring_edges [expr {1.0 / $f_injected}]]
+        lappend detunings [expr {$f_injected / 2.0 - $ring_free}]
+        lappend phases [expr {2.0 * $fit::pi * $f_injected / 2.0 * [lindex $delays end]}]
+    }
+    lassign [fit::ring_lock $detunings $phases] pole half_range
+    return [dict create div_delay_s $delay ring_lock_rel [expr {$half_range / $ring_free}] ring_pole_hz $pole]
+}
+
+# loop model parameters: this run's oscillator, ring and divider fits, and the detector, pump
+# and filter entries of a model bench's parameter file when one is given
+proc split::parameters {f_ref band trim oscillator ring_free chain {model_file ""}} {
+    set params [dict create]
+    if {$model_file ne ""} {
+        if {![file readable $model_file]} {
+            error "split: no model parameter file $model_file"
+        }
+        set parameters ""
+        source $model_file
+        if {![dict exists $parameters pump_unit_a]} {
+            error "split: $model_file sets no pump_unit_a"
+        }
+        set params $parameters
+    }
+    dict set params f_ref $f_ref
+    foreach level {0.6 1.2 1.8} key {vco_f06 vco_f12 vco_f18} {
+        dict set params $key [lrepeat 32 [measure::positive [dict get $oscillator $level] "oscillator at $level V"]]
+    }
+    dict set params ring_f [lrepeat 32 [measure::positive $ring_free "free ring"]]
+    dict set params div_delay_s [dict get $chain div_delay_s]
+    dict set params ring_lock_rel [dict get $chain ring_lock_rel]
+    return $params
+}
+
+# run S
+proc split::settle {folder params band trim pump start_error cycles vctrl_load} {
+    set f_ref [dict get $params f_ref]
+    set run_time [expr {($cycles + 0.25) / $f_ref}]
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set cells [dict create header $pll::header netlist $pll::netlist stdcells [pll::cells] \
+        vdd [pll::parameter vdd] vctrl_load $vctrl_load max_step 200e-12 nodeset [pll::nodeset_line 1] \
+        options [lindex $pll::solvers 0] osdi [lmap model {mosvar psp103 psp103_nqs r3_cmc} {file join $osdi $model.osdi}]]
+    set started [clock milliseconds]
+    set curve [loopmodel::step $folder $params $band $trim $pump 2 $start_error $run_time $cells]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    lassign [wave::read [file join $folder pfd_inputs.txt] 3] time ref fb vctrl
+    set half [expr {0.5 * [pll::parameter vdd]}]
+    set ref_edges [wave::crossings $time $ref $half rise]
+    set fb_edges [wave::crossings $time $fb $half rise]
+    set first [lindex [split::inside $ref_edges [expr {[lindex $time end] - $run_time - 0.5e-9}] inf] 0]
+    lassign [split::errors $ref_edges $fb_edges $first] reference errors
+    set figures [split::settling $errors]
+    dict set figures vctrl_v [wave::average $time $vctrl [lindex $reference end-10] [lindex $reference end]]
+    dict set figures curve $curve
+    dict set figures seconds $seconds
+    split::write_curve [file join $folder settle.phase.csv] $reference $errors
+    return $figures
+}
+
+proc split::write_curve {file edges errors} {
+    set channel [open $file w]
+    puts $channel "ref_edge_ns,phase_error_ps"
+    foreach edge $edges error $errors {
+        puts $channel "[format %.4f [expr {$edge * 1e9}]],[format %.2f [expr {$error * 1e12}]]"
+    }
+    close $channel
+}
+
+# run T: whole deck with vctrl and the filter's C1 node preset, pre low
+proc split::transistor_deck {title band trim pump vctrl ref_start} {
+    if {$ref_start eq ""} {
+        set enable 0
+    } else {
+        set release [format %.6e [expr {$ref_start - 3e-9}]]
+        set after [format %.6e [expr {$ref_start - 2.9e-9}]]
+        set enable "pwl(0 0 $release 0 $after {vdd})"
+    }
+    set controls [dict create en {{vdd}} vco_en {{vdd}} pfd_en $enable pre 0 sel 0]
+    set text [pll::deck $title $band $trim $pump $controls $ref_start]
+    set level [format %.6f $vctrl]
+    append text "\n.ic v(vctrl)=$level v(xfilter.c1_top)=$level"
+    return $text
+}
+
+proc split::ten_cycles {band trim pump vctrl offset} {
+    variable ratio
+    set f_ref $pll::f_ref
+    set started [clock milliseconds]
+    set text [split::transistor_deck "ten cycles, slice" $band $trim $pump $vctrl ""]
+    append text "\n.control\nsave v(fb) v(vctrl)\ntran 5p 70n 0 $pll::max_step\nwrdata ten_slice.txt v(fb)\nrusage all\n.endc\n.end\n"
+    pll::simulate ten_slice $text
+    set fb_edges [pll::edges ten_slice fb]
+    set fb_edge [lindex [split::inside $fb_edges 40e-9 inf] 0]
+    if {$fb_edge eq ""} {
+        error "split: no feedback edge after 40 ns in the slice"
+    }
+    set ref_start [expr {$fb_edge - $offset}]
+    set run_time [expr {$ref_start + 12.25 / $f_ref}]
+    set text [split::transistor_deck "ten cycles" $band $trim $pump $vctrl $ref_start]
+    append text "\n.control\nsave v(ref) v(fb) v(outp) v(outn) v(vctrl) vsupply#branch vsupplyh#branch xilfd:vddr#branch v(vddr)\n"
+    append text "tran 5p [format %.6e $run_time] 0 $pll::max_step\n"
+    append text "wrdata ten.txt v(ref) v(fb) v(outp)-v(outn) v(vctrl) i(vsupply) i(vsupplyh) xilfd:vddr#branch v(vddr)\n"
+    append text "rusage all\n.endc\n.end\n"
+    pll::simulate ten $text
+    set figures [split::ten_figures [spice::path ten.txt] [pll::parameter vdd] [pll::parameter vddh] $ratio]
+    dict set figures seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    return $figures
+}
+
+# figures of run T from its wave file: ref, fb, oscillator, vctrl, both supply currents, ring current and supply
+proc split::ten_figures {file vdd vddh ratio} {
+    lassign [wave::read $file 8] time ref fb osc vctrl i_vdd i_vddh i_ring v_ring
+    set half [expr {0.5 * $vdd}]
+    lassign [split::errors [wave::crossings $time $ref $half rise] [wave::crossings $time $fb $half rise] 0.0] reference errors
+    set correction [split::correction $errors]
+    set t0 [lindex $reference end-10]
+    set t1 [lindex $reference end]
+    set cycles [wave::cycles [wave::crossings $time $osc 0.0 rise] $t0 $t1]
+    set power [expr {-($vdd * [wave::average $time $i_vdd $t0 $t1] + $vddh * [wave::average $time $i_vddh $t0 $t1])}]
+    set products [lmap i $i_ring v $v_ring {expr {$i * $v}}]
+    return [dict create \
+        lock_error_ps [expr {[wave::worst [lrange $errors end-9 end]] * 1e12}] \
+        count_error [expr {abs($cycles - 10 * $ratio)}] \
+        start_error_ps [expr {[lindex $errors 0] * 1e12}] \
+        correction_ok $correction \
+        power_mw [expr {$power * 1e3}] \
+        ilfd_ring_mw [expr {[wave::average $time $products $t0 $t1] * 1e3}]]
+}
+
+package provide split 1.0

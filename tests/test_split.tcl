@@ -1,0 +1,226 @@
+#!/usr/bin/env tclsh
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root benches lib measure.tcl]
+source [file join $root benches lib fit.tcl]
+source [file join $root benches lib pll.tcl]
+source [file join $root benches lib loopmodel.tcl]
+source [file join $root benches lib split.tcl]
+source [file join $here harness.tcl]
+set cases [file join $here cases split]
+set folder [file join $root build test_split]
+file delete -force $folder
+file mkdir $folder
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# delays
+check "divider delay is 0.3 ns after each input edge" {
+    near [split::delay {0 1e-9 2e-9 3e-9} {0.3e-9 1.3e-9 2.3e-9}] 0.3e-9 1e-15
+}
+check "the same edges read the other way give 0.7 ns, not 0.3" {
+    near [split::delay {0.3e-9 1.3e-9 2.3e-9} {1e-9 2e-9 3e-9}] 0.7e-9 1e-15
+}
+check "output edges before the first input edge are left out" {
+    near [split::delay {1e-9 2e-9} {0.5e-9 1.2e-9 2.2e-9}] 0.2e-9 1e-15
+}
+fails "edges out of order fail" {order} {
+    split::delay {0 2e-9 1e-9} {0.3e-9}
+}
+fails "no output edge after an input edge fails" {no delays} {
+    split::delay {1e-9} {0.5e-9}
+}
+fails "a garbled edge fails" {not a number} {
+    split::delay {0 abc} {0.3e-9}
+}
+
+# ring phase
+check "ring delay of 0.4 ns at 1 GHz injection" {
+    near [split::ring_delay {0 1e-9 2e-9 3e-9 4e-9 5e-9} {0.4e-9 2.4e-9 4.4e-9} 1e-9] 0.4e-9 1e-15
+}
+check "delays either side of an injected period stay on one branch" {
+    near [split::ring_delay {0 1e-9 2e-9 3e-9 4e-9} {0.95e-9 3.05e-9} 1e-9] 1.0e-9 1e-15
+}
+fails "a zero injected period fails" {positive} {
+    split::ring_delay {0 1e-9} {0.4e-9} 0
+}
+
+# phase errors and run S figures
+set reference {}
+set feedback {}
+set expected {}
+for {set k 0} {$k < 25} {incr k} {
+    set error [expr {$k == 0 ? 1.25e-9 : ($k == 3 ? -90e-12 : ($k == 12 ? 60e-12 : ($k == 20 ? -30e-12 : ($k == 23 ? 20e-12 : 5e-12))))}]
+    lappend reference [expr {100e-9 + $k * 26.6667e-9}]
+    lappend feedback [expr {100e-9 + $k * 26.6667e-9 + $error}]
+    lappend expected $error
+}
+check "fb 1.25 ns late gives a positive start error of 1250 ps" {
+    lassign [split::errors $reference $feedback 99e-9] edges errors
+    set figures [split::settling $errors]
+    expr {[llength $edges] == 25 && [near [dict get $figures start_error_ps] 1250 1e-3] && [lindex $errors 0] > 0}
+}
+check "settling takes the worst of the ten before the last ten (60 ps at edge 12, not 90 at edge 3)" {
+    lassign [split::errors $reference $feedback 0] edges errors
+    near [dict get [split::settling $errors] settle_error_ps] 60 1e-3
+}
+check "the last ten take -30 ps over 20 ps, by magnitude" {
+    lassign [split::errors $reference $feedback 0] edges errors
+    near [dict get [split::settling $errors] last_error_ps] 30 1e-3
+}
+check "the same worst with the two values in the other order" {
+    set swapped [lreplace [lreplace $expected 20 20 20e-12] 23 23 -30e-12]
+    near [dict get [split::settling $swapped] last_error_ps] 30 1e-3
+}
+check "edges before the start are not counted" {
+    lassign [split::errors $reference $feedback 110e-9] edges errors
+    expr {[llength $edges] == 24 && [near [lindex $errors 0] 5e-12 1e-16]}
+}
+fails "twenty edges are too few for run S" {21 needed} {
+    split::settling [lrange $expected 0 19]
+}
+fails "no feedback edge fails" {no feedback} {
+    split::errors $reference {} 0
+}
+
+# correction sign of run T
+check "fb late by 200 ps, shrinking, is a correction of the right sign" {
+    split::correction {200e-12 150e-12 100e-12 60e-12 30e-12 10e-12 5e-12 2e-12 1e-12 0 1e-12}
+}
+check "fb early by 200 ps, shrinking, is right as well" {
+    split::correction {-200e-12 -150e-12 -100e-12 -60e-12 -30e-12 -10e-12 -5e-12 -2e-12 -1e-12 0 -1e-12}
+}
+check "an error that grows is the wrong sign" {
+    expr {![split::correction {200e-12 250e-12 100e-12 60e-12 30e-12 10e-12 5e-12 2e-12 1e-12 0 1e-12}]}
+}
+check "an error thrown past zero to a larger size is not a correction" {
+    expr {![split::correction {200e-12 -250e-12 -100e-12 -60e-12 -30e-12 -10e-12 -5e-12 -2e-12 -1e-12 0 -1e-12}]}
+}
+check "an error that ends above its start is not a correction" {
+    expr {![split::correction {200e-12 150e-12 100e-12 60e-12 30e-12 10e-12 5e-12 2e-12 1e-12 0 210e-12}]}
+}
+fails "a zero start error fails" {zero start} {
+    split::correction {0 0 0 0 0 0 0 0 0 0 0}
+}
+fails "ten edges are too few" {11 needed} {
+    split::correction {200e-12 150e-12 100e-12 60e-12 30e-12 10e-12 5e-12 2e-12 1e-12 0}
+}
+
+# run T figures from a wave file: ref at 37.5 MHz with 100 ps edges, fb 80 ps late and 6 ps
+# less each cycle down to 20 ps, the
+# oscillator at a given rate, 1 mA from vdd, 2 mA from vddh, 0.5 mA at 1.0 V into the ring
+proc square {phase period} {
+    set rise [expr {($phase - 0.1) * $period / 100e-12}]
+    set fall [expr {($phase - 0.6) * $period / 100e-12}]
+    return [expr {1.2 * (min(1.0, max(0.0, $rise + 0.5)) - min(1.0, max(0.0, $fall + 0.5)))}]
+}
+
+proc ten_wave {file f_osc} {
+    set period [expr {1.0 / 37.5e6}]
+    set channel [open $file w]
+    set step 20e-12
+    for {set k 0} {$k <= 17000} {incr k} {
+        set t [expr {$k * $step}]
+        set cycle [expr {int(floor($t / $period))}]
+        set phase [expr {$t / $period - $cycle}]
+        set ref [square $phase $period]
+        set late [expr {max(20e-12, 80e-12 - 6e-12 * $cycle)}]
+        set fb [square [expr {($t - $late) / $period - floor(($t - $late) / $period)}] $period]
+        set osc [expr {sin(2.0 * acos(-1) * $f_osc * $t + 0.3)}]
+        puts $channel [join [list $t $ref $t $fb $t $osc $t 1.21 $t -1e-3 $t -2e-3 $t 0.5e-3 $t 1.0]]
+    }
+    close $channel
+}
+ten_wave [file join $folder ten.txt] 1.2e9
+ten_wave [file join $folder ten_fast.txt] 1.212e9
+check "run T: 80 ps at the first of 13 edges, and 62 ps at the first of the last ten" {
+    set figures [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32]
+    expr {[near [dict get $figures lock_error_ps] 62 0.1] && [near [dict get $figures start_error_ps] 80 0.1]}
+}
+check "run T: 1.2 GHz gives 320 cycles over ten reference cycles" {
+    near [dict get [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32] count_error] 0 0.01
+}
+check "run T: 1% fast gives a count error of 3.2" {
+    near [dict get [split::ten_figures [file join $folder ten_fast.txt] 1.2 2.5 32] count_error] 3.2 0.01
+}
+check "run T: power 1.2 x 1 + 2.5 x 2 mW, ring 0.5 mW" {
+    set figures [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32]
+    expr {[near [dict get $figures power_mw] 6.2 1e-6] && [near [dict get $figures ilfd_ring_mw] 0.5 1e-6]
+        && [dict get $figures correction_ok] == 1}
+}
+fails "run T: a missing wave file fails" {no data file} {
+    split::ten_figures [file join $folder missing.txt] 1.2 2.5 32
+}
+fails "run T: a short line fails" {fields} {
+    split::ten_figures [file join $cases ten_short_line.txt] 1.2 2.5 32
+}
+fails "run T: a garbled value fails" {holds} {
+    split::ten_figures [file join $cases ten_garbled.txt] 1.2 2.5 32
+}
+
+# values that ngspice prints
+check "input capacitance read as printed" {
+    near [split::read_value [file join $cases input_good.txt] input_c] 1.17e-13 1e-18
+}
+fails "a nan capacitance fails" {not a number} {
+    split::read_value [file join $cases input_garbled.txt] input_c
+}
+fails "a missing print file fails" {no file} {
+    split::read_value [file join $cases none.txt] input_c
+}
+fails "another name is not taken" {gives no} {
+    split::read_value [file join $cases input_good.txt] output_c
+}
+
+# parameters
+check "the fits fill every band and trim entry" {
+    set params [split::parameters 37.5e6 23 8 {0.6 1.1e9 1.2 1.2e9 1.8 1.3e9} 0.6e9 {div_delay_s 6e-10 ring_lock_rel 0.3}]
+    expr {[llength [dict get $params vco_f12]] == 32 && [lindex [dict get $params vco_f18] 31] == 1.3e9
+        && [lindex [dict get $params ring_f] 0] == 0.6e9}
+}
+fails "a negative oscillator frequency fails" {positive} {
+    split::parameters 37.5e6 23 8 {0.6 -1.1e9 1.2 1.2e9 1.8 1.3e9} 0.6e9 {div_delay_s 6e-10 ring_lock_rel 0.3}
+}
+fails "a missing model parameter file fails" {no model parameter file} {
+    split::parameters 37.5e6 23 8 {0.6 1.1e9 1.2 1.2e9 1.8 1.3e9} 0.6e9 {div_delay_s 6e-10 ring_lock_rel 0.3} [file join $cases none.tcl]
+}
+
+# the loop model with transistor cells
+set cells [dict create header h.lib netlist n.spice stdcells s.spice vdd 1.14 vctrl_load 117e-15 max_step 200e-12 \
+    nodeset "* no nodesets" options "rshunt=1e8" osdi {}]
+set model [dict create f_ref 37.5e6 ring_lock_rel 0.3 div_delay_s 6e-10 vco_f06 [lrepeat 32 1.1e9] \
+    vco_f12 [lrepeat 32 1.2e9] vco_f18 [lrepeat 32 1.3e9] ring_f [lrepeat 32 0.6e9]]
+set setup [dict create mode preset ratio 2 band 23 trim 8 pump 5 run_time 1e-6 ref_start 100e-9 release 97e-9 cells $cells]
+check "the hybrid deck places the four cells and no behavioural pump or filter" {
+    set deck [loopmodel::deck $model $setup]
+    expr {[regexp -line {^xpfd vdd 0 ref fb pfd_enable up upb dn dnb wide pfd$} $deck]
+        && [regexp -line {^xpump vddh vdd 0 up upb dn dnb icp c0 c1 c2 c3 pre vpre vctrl charge_pump$} $deck]
+        && [regexp -line {^xfilter vctrl 0 loop_filter$} $deck] && [regexp -line {^xbias } $deck]
+        && ![regexp -line {^bpump } $deck] && ![regexp -line {^r1 } $deck] && ![regexp {\.ic } $deck]}
+}
+check "pump code 5 sets c0 and c2" {
+    set deck [loopmodel::deck $model $setup]
+    expr {[regexp -line "^vc0 c0 0 \\{vdd\\}$" $deck] && [regexp -line {^vc1 c1 0 0$} $deck]
+        && [regexp -line "^vc2 c2 0 \\{vdd\\}$" $deck] && [regexp -line {^vc3 c3 0 0$} $deck]}
+}
+check "pre falls and the detector is enabled at the release" {
+    set deck [loopmodel::deck $model $setup]
+    expr {[regexp -line {^vsource_pre source_pre 0 pwl\(0 \{vdd\} 9.700000000e-08 \{vdd\} 9.710000000e-08 0\)$} $deck]
+        && [regexp -line {^vsource_pfd_en source_pfd_en 0 pwl\(0 0 9.700000000e-08 0 9.710000000e-08 \{vdd\}\)$} $deck]}
+}
+check "the bridges into the kit buffers switch to the corner's vdd" {
+    regexp {dac_bridge\(out_low=0 out_high=1.14 } [loopmodel::deck $model $setup]
+}
+fails "a cold deck with transistor cells fails" {preset decks only} {
+    loopmodel::deck $model [dict merge $setup {mode cold}]
+}
+fails "transistor cells without a vctrl load fail" {need vctrl_load} {
+    loopmodel::deck $model [dict set setup cells [dict remove $cells vctrl_load]]
+}
+fails "the hybrid deck still needs the divider delay" {div_delay_s is missing} {
+    loopmodel::deck [dict remove $model div_delay_s] $setup
+}
+
+finish
