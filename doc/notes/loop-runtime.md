@@ -56,7 +56,7 @@ Both runs below used 50 reference cycles, before the bench went to 56. They are 
 | ilfd_ring_mw | 0.779 | 0.713 |
 | run | signoff sim, loop, tt | loop bench outside the sign-off tool, build/dev/slow.header |
 
-At the slow corner the error first grows from 1074 to 1140 ps and then falls by about 7.5 % a cycle, so 50 cycles left 120.6 ps in the settling window and the lock_settle row failed there. With 56 cycles the settling window starts at edge 37, where this run had 75 ps, and the judged window at edge 47, where it had 26 ps. Every corner uses pump code 11, because the pump table gives 11 for every band at ratio 2, so the slow corner's lower oscillator gain is not made up and it settles last.
+At the slow corner the error first grows from 1074 to 1140 ps and then falls by about 7.5 % a cycle, so 50 cycles left 120.6 ps in the settling window and the lock_settle row failed there. With 56 cycles the settling window starts at edge 37, where this run had 75 ps, and the judged window at edge 47, where it had 26 ps. Both runs used pump code 11, which the pump table then gave for every band at ratio 2, so the slow corner's lower oscillator gain was not made up and it settled last. The table generated since from the three corners' band tables gives 10 at band 23 and 13 at band 29, so the slow corner's loop gain rises by about a fifth, and these runs are to be repeated on it.
 
 ## Times
 
