@@ -13,6 +13,8 @@ mekringphase is an integer-N clock IP for the receive macro of a four-lane seria
           +----------+         +----------+  sel=1 (band search)      t4..t0 |
                                                                               +--> ph0..ph5 to the lanes
           bias: ivco, icml, icp, vinj, vpre, the ring supply vddr, ok
+          pll_ctrl (reference clock): sequencer, trim and band searches, pump table, closing, lock;
+          reads fb, ok and the detector's wide, drives the enables, pre, sel, the counter's rst and the codes
 ```
 
 | ratio code | N | oscillator | phases | feedback |
@@ -23,23 +25,31 @@ mekringphase is an integer-N clock IP for the receive macro of a four-lane seria
 
 ## Results
 
-Schematic figures (transistor netlists with estimated wire loads), from the runs named in the last column. Nothing is drawn yet.
+Figures from the schematic (transistor netlists with estimated wire loads) or from the loop model fitted to them, each from the run named in the last column. Nothing is drawn yet. A figure in bold misses its limit, and every such figure stands in `signoff/pending` with its reason.
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| oscillator, lowest frequency over bands | 0.668 GHz | 0.560 GHz | 0.811 GHz | at most 0.9 GHz | vco bench, `signoff sim` at each corner |
-| oscillator, highest frequency over bands | 1.695 GHz | 1.361 GHz | 2.113 GHz | at least 1.2 GHz | same |
-| adjacent band overlap, worst pair | 10.4 % | 7.6 % | 13.9 % | at least 5 % | same |
-| Kvco / f at band centres | 0.116 to 0.120 /V | 0.092 to 0.098 /V | 0.143 to 0.146 /V | printed | same |
-| closed loop at N = 32: worst phase error, last ten reference cycles | 16.3 ps | 5.7 ps | 8.8 ps | at most 100 ps | loop bench (`benches/loop.tcl`) at each corner |
-| count error over the last ten reference cycles | 0.003 | 0.004 | 0.002 | at most 1 cycle | same |
-| phase error at the start | 2.36 ns | 2.33 ns | 2.38 ns | at least 1 ns | same |
-| power at 1.2 GHz, lane loads on every phase | 12.6 mW | 11.7 mW | 13.9 mW | at most 24 mW (typical) | same |
-| divider ring power at 600 MHz | 0.78 mW | 0.72 mW | 0.91 mW | stretch 0.8 mW (typical) | same |
-| 100 ns slice of the whole deck | 83 s | 80 s | 102 s | under 30 min for 2 us | same, with five runs sharing the machine |
-| bias start-up to ok, either supply order | 0.27 to 0.32 us | 0.47 to 0.55 us | 0.13 us | at most 1 us (own row) | bias start-up bench |
+| oscillator, lowest frequency over bands | 0.669 GHz | 0.560 GHz | 0.812 GHz | at most 0.9 GHz | vco bench, `signoff sim` at each corner, schematic |
+| oscillator, highest frequency over bands | 1.694 GHz | 1.359 GHz | 2.112 GHz | at least 1.2 GHz | same |
+| adjacent band overlap, worst pair | 10.4 % | 7.6 % | 13.8 % | at least 5 % | same |
+| Kvco / f over the bands | 0.115 to 0.120 /V | 0.090 to 0.097 /V | 0.142 to 0.147 /V | printed | same |
+| closed loop at N = 32: worst phase error, last ten reference cycles | 34.8 ps | 46.4 ps | not run | at most 100 ps | loop bench, 50 reference cycles, pump code 11, schematic |
+| worst phase error, the ten cycles before those | 65.4 ps | **120.6 ps** | not run | at most 100 ps (own row) | same |
+| count error over the last ten reference cycles | 0.019 | 0.047 | not run | at most 1 cycle | same |
+| phase error at the start | 1.10 ns | 1.07 ns | not run | at least 1 ns | same |
+| power at 1.2 GHz, lane loads on every phase | 12.6 mW | 11.7 mW | not run | at most 24 mW (typical) | same |
+| divider ring power at 600 MHz, at vddr | 0.78 mW | 0.71 mW | not run | stretch 0.8 mW (typical) | same |
+| loop bandwidth, ratios 0, 1, 2 | 1.546, 1.573, 1.550 MHz | no figure | no figure | 1.5 to 2.5 MHz | model bench, model fitted to the schematic blocks |
+| phase margin, ratios 0, 1, 2 | 64.1, 64.2, 64.3 deg | no figure | no figure | at least 55 deg | same |
+| cold start to lock, every ratio and closing case | 30.09 us | no figure | no figure | at most 40 us | same |
+| pump charge near lock over the programmed current | **0.822** | no figure | no figure | 0.85 to 1.15 (own row) | same |
+| bias start-up to ok, either supply order | 0.29 to 0.32 us | 0.51 to 0.56 us | 0.14 us | at most 1 us (own row) | bias start-up bench, schematic |
+| worst HBT Vce in the bias cell, static and during the ramps | 1.03, 1.11 V | 0.99, 1.00 V | 1.02, 1.12 V | 1.5 and 1.6 V (own rows) | same, also at 125 C with 2.625 V |
+| counter, first edge after reset, ratios 6, 7, 8 | 6.0, 7.0, 8.0 periods | same | same | within 0.5 (own rows) | tspc_div_range bench, schematic |
+| logic bench | 0 failures in 22 cases, no unknown output after reset | | | 0, at least 6, 0 | logic bench (Icarus) |
+| vctrl for 1.2 GHz with the band found at the other temperature extreme | 1.476 V (hot), 0.885 V (cold) | | | 0.6 to 1.8 V (own row) | drift bench, typical process, schematic |
 
-The loop bench picks its own codes at each corner (band 23, 29 and 15, trim 8, 2 and 16 at tt, slow and fast). The lock transient at the typical corner is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
+The loop runs above used the pump table's first version, which gave code 11 at every band; the generated table now gives 10 at band 23 and 13 at band 29. The slow run was made outside `signoff sim` with the committed bench and the corner's header. The loop bench takes 96.8 minutes at tt (10 ps steps, because the deck stalls at 16.7 ps) and 66.5 minutes at slow on the build machine, so it misses the 30 minutes a corner that the specification allows, and the specification's two-run form is being built (`benches/loop_split.tcl`, not yet in sign-off). The lock transient from the first loop is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
 
 Every row of the specification that is not met yet, and every part not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -54,19 +64,28 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `make` | the closed-loop transistor bench at the typical corner |
 | `make test` | what CI runs: the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make vco` | the oscillator band bench at the typical corner |
+| `make model` | the Verilog-A models and the logic's d_cosim library |
+| `make logic` | the logic bench and the reset test |
+| `make lint` | Verilator lint and a Yosys synthesis of `pll_ctrl` |
+| `make drift` | the drift bench, once, at -40 and 125 C |
+| `make crossings` | every block's shortest bench at the crossing corners, recorded in `doc/crossings.md` |
+| `make closing` | the transistor loop closed at ratio 0 from the widest closing error (SIDE=late or early), outside CI |
 | `make swap` | the behavioural loop, then one block at a time swapped for its transistor netlist (typical corner) |
-| `make decks` | the block sweep decks in `benches/` (divider ring locking range against injected swing, trim codes, drift, phase spacing, divider ranges), typical corner |
+| `make decks` | the block sweep decks in `benches/`, typical corner |
 | `make plots` | the PNG plots in `doc/` from the last loop and vco runs |
 
-Tools: ngspice 45, OpenVAF, tclsh 8.6, GNU make and the IHP SG13G2 kit under `$PDK_ROOT`, all present on the build machine; `.ci/run` installs the Debian packages it needs. The plots need Python 3 with matplotlib, which CI does not use.
+`rtl/pump_table.svh` is generated by `tools/pump_table.tcl` from the vco bench's band tables at the three corners in `doc/results/`.
+
+Tools: ngspice 45, OpenVAF, Verilator, Icarus Verilog, tclsh 8.6, Python 3, GNU make and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages it needs and prints the processor time of the whole run. The plots need matplotlib, which CI does not use.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `ip/` | one transistor netlist a block (`bias`, `vco`, `ilfd`, `cml_div2`, `tspc_div`, `pfd`, `charge_pump`, `loop_filter`) and `pll_top.spice`, which wires them |
-| `benches/` | the command benches (`vco.tcl`, `loop.tcl`), their measurement library in `benches/lib/`, and plain ngspice decks |
-| `model/` | the Verilog-A oscillator and the behavioural cells of the loop model, and the swap study |
+| `rtl/` | `pll_ctrl`, its d_cosim wrapper and the generated pump table |
+| `benches/` | the command benches (`vco.tcl`, `loop.tcl`, `model.tcl`, `drift.tcl`, `logic/`), their library in `benches/lib/` (measurements, fits, the loop model), and plain ngspice decks |
+| `model/` | the Verilog-A oscillator and divider ring of the loop model, the behavioural cells of the swap study |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, their cases and the planted faults |
-| `doc/` | the datasheet, the design review, design notes and plots |
+| `doc/` | the datasheet, the design review, design notes, attempts on unmet rows, the crossings, result tables and plots |

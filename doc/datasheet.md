@@ -2,7 +2,7 @@
 
 mekringphase is an integer-N charge-pump PLL on IHP SG13G2 that gives six clock phases, 60 degrees apart, at 450 to 600 MHz for the four lanes of a serial receiver. A three-stage differential HBT ring oscillator runs at 0.9 to 1.2 GHz from 2.5 V. Its first feedback divider is a three-stage single-ended CMOS ring on sg13_lv, injection-locked through the gate of its first NMOS. It divides by two, and true and complement buffers on its three nodes give the six phases. An HBT CML divide-by-two and a TSPC counter (6, 7 or 8) close the loop to the 37.5 MHz reference.
 
-Every figure below names its run and its source. Schematic figures are transistor netlists with estimated wire loads. Nothing is drawn or extracted yet.
+Every figure below names its run and its source. Schematic figures are transistor netlists with estimated wire loads, and model figures come from the loop model fitted to block decks of the schematic at the same corner. Nothing is drawn or extracted yet. No corner is signed off: the sign-off verdict is OPEN while the rows in `signoff/pending` stand, and a figure in bold misses its limit.
 
 ## Operating conditions
 
@@ -13,7 +13,7 @@ Every figure below names its run and its source. Schematic figures are transisto
 | temperature | -40 to 125 C |
 | reference | 37.5 MHz, CMOS |
 | ratio N | 24, 28, 32 for 0.9, 1.05, 1.2 GHz |
-| corners signed off | tt (1.2 / 2.5 V, 27 C), slow (ss, wcs, 1.14 / 2.375 V, 125 C), fast (ff, bcs, 1.26 / 2.625 V, -40 C) |
+| corners simulated | tt (1.2 / 2.5 V, 27 C), slow (ss, wcs, 1.14 / 2.375 V, 125 C), fast (ff, bcs, 1.26 / 2.625 V, -40 C); none signed off yet |
 
 ## Ports of pll_top
 
@@ -26,38 +26,67 @@ Every figure below names its run and its source. Schematic figures are transisto
 | pfd_en | in | detector enabled; low holds up and dn low |
 | pre | in | pump buffer drives vctrl to vpre |
 | sel | in | cml_div2 input: 0 the divider ring, 1 the oscillator (band search) |
+| rst | in | counter held while high; the first fb edge comes a full count after the first clock edge that follows release |
 | m1, m0 | in | counter ratio 6, 7, 8 for 00, 01, 10 |
 | b4..b0 | in | oscillator band, a higher code runs faster |
 | t4..t0 | in | divider ring trim, a higher code runs slower |
-| c3..c0 | in | pump current (code + 1) x 25 uA |
+| c3..c0 | in | pump current (code + 1) x 12.5 uA, 150 uA at code 11 |
 | ph0..ph5 | out | the six phases, ph0 on node 1 |
 | fb | out | feedback clock to the detector and the logic |
+| wide | out | high for the next reference period after up or dn stayed high past the detector's sampling delay (threshold 0.45 ns of phase offset at tt in `benches/pfd_wide.sp`; the model bench's coarser offset walk reads 0.84 ns, and the two are not reconciled yet) |
 | ok | out | bias up |
 | vctrl | analog | control voltage, window 0.6 to 1.8 V |
 
 ## Results
 
-Rows of the specification. Figures are from the schematic, runs as named. A row with no figure stands in `signoff/pending` with its reason.
+Rows of the specification and the project's own rows. A row with no figure, or with a figure in bold, stands in `signoff/pending` with its reason.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| oscillator lowest frequency | at most 0.9 GHz | 0.668 GHz | 0.560 GHz | 0.811 GHz | vco bench |
-| oscillator highest frequency | at least 1.2 GHz | 1.695 GHz | 1.361 GHz | 2.113 GHz | vco bench |
-| adjacent band overlap | at least 5 % | 10.4 % | 7.6 % | 13.9 % | vco bench |
+| oscillator lowest frequency | at most 0.9 GHz | 0.669 GHz | 0.560 GHz | 0.812 GHz | vco bench, schematic, commit 3af5cdc |
+| oscillator highest frequency | at least 1.2 GHz | 1.694 GHz | 1.359 GHz | 2.112 GHz | same |
+| adjacent band overlap | at least 5 % | 10.4 % | 7.6 % | 13.8 % | same |
 | divider locking margin after trim | at least 4 % each side | not measured | not measured | not measured | ilfd bench not built |
-| phase spacing, mismatch | at most 12 degrees | 22.1 degrees systematic, no mismatch | not measured | not measured | `benches/ilfd_phase_spacing.sp`, 0.4 V injected |
+| phase spacing, mismatch | at most 12 degrees | **22.1 degrees** systematic, no mismatch | not measured | not measured | `benches/ilfd_phase_spacing.sp`, 0.4 V injected, schematic |
 | integrated jitter | at most 12 ps (stretch 9 ps) | not estimated | | | noise budget not built |
 | reference spur | at most -35 dBc | not measured | | | spur bench not built |
-| bandwidth, phase margin | 1.5 to 2.5 MHz, at least 55 degrees | 2.08 MHz, 64 degrees (hand calculation) | 1.69 MHz, 65 degrees | 2.54 MHz, 62 degrees | measured Kvco and pump current in L(s); model not built |
-| cold start to lock | at most 40 us | not measured | | | model and logic not built |
-| lock on transistors, worst phase error | at most 100 ps | 16.3 ps | 5.7 ps | 8.8 ps | loop bench |
-| count error | at most 1 cycle | 0.003 | 0.004 | 0.002 | loop bench |
-| start error | at least 1 ns | 2.36 ns | 2.33 ns | 2.38 ns | loop bench |
-| model against transistors | at most 20 % | not measured | | | model not built |
-| power at 1.2 GHz, lane loads | at most 24 mW | 12.6 mW | 11.7 mW | 13.9 mW | loop bench |
-| divider ring power | stretch 0.8 mW | 0.78 mW | 0.72 mW | 0.91 mW | loop bench |
+| bandwidth, ratios 0, 1, 2 | 1.5 to 2.5 MHz | 1.546, 1.573, 1.550 MHz | no figure | no figure | model bench, model, commit ba36934 |
+| phase margin, ratios 0, 1, 2 | at least 55 degrees | 64.1, 64.2, 64.3 degrees | no figure | no figure | same |
+| cold start to lock, every ratio and closing case | at most 40 us | 30.09 us | no figure | no figure | same |
+| pump charge near lock over the programmed current | 0.85 to 1.15 | **0.822** | no figure | no figure | same |
+| lock on transistors, worst phase error | at most 100 ps | 34.8 ps | 46.4 ps | not run | loop bench, schematic, pump code 11 |
+| the ten cycles before those | at most 100 ps | 65.4 ps | **120.6 ps** | not run | same |
+| count error | at most 1 cycle | 0.019 | 0.047 | not run | same |
+| start error | at least 1 ns | 1.10 ns | 1.07 ns | not run | same |
+| model against transistors | at most 20 % | not measured | | | the loop bench does not run the model yet |
+| power at 1.2 GHz, lane loads | at most 24 mW | 12.6 mW | 11.7 mW | not run | loop bench, schematic |
+| divider ring power at vddr | stretch 0.8 mW | 0.78 mW | 0.71 mW | not run | same |
+| bias start-up to ok, both supply orders | at most 1 us | 0.29 to 0.32 us | 0.51 to 0.56 us | 0.14 us | bias start-up bench, schematic |
+| worst HBT Vce in the bias cell, static | at most 1.5 V | 1.03 V | 0.99 V | 1.02 V | same, also at 125 C with 2.625 V |
+| worst HBT Vce in the bias cell, during the ramps | at most 1.6 V | 1.11 V | 1.00 V | 1.12 V | same |
+| counter ratio at 1 GHz, and first edge after reset | 6, 7, 8 | 6, 7, 8 | 6, 7, 8 | 6, 7, 8 | tspc_div_range bench, schematic |
+| vctrl for 1.2 GHz with the band found at the other temperature extreme | 0.6 to 1.8 V | 1.476 V at 125 C, 0.885 V at -40 C | | | drift bench, typical process, schematic |
+| divider ring still locked after the same change | locked | locked both ways | | | same |
+| logic bench, failures and cases | 0, at least 6 | 0 of 22 | | | logic bench (Icarus) |
+| output bits unknown after reset | 0 | 0 | | | same |
 
-The project's own rows add the bias start-up (ok within 1 us of the later supply, every output within 2% within 1 us, both supply orders) and the counter ratios at 1 GHz, at every corner.
+The loop bench took 96.8 minutes at tt and 66.5 minutes at slow on the build machine, against 30 minutes a corner. Its runs above used the pump table's first version (code 11 at every band). Fitted loop parameters at tt (model bench): pump_unit_a 10.4 uA, pump offset -22 ps, compliance 0.27 to 2.09 V, R1 19.94 kOhm, C1 24.03 pF, C2 0.532 pF with the pump and oscillator inputs, divider delay 665 ps, wide threshold 842 ps, bias ok after 0.60 us.
+
+## Control registers
+
+pll_ctrl runs on the reference clock. Writes take effect on the rising reference edge, and reg_rdata follows reg_addr one cycle later.
+
+| address | register | bits | reset | function |
+|---|---|---|---|---|
+| 0 | CTRL | 0 start, 1 auto_recal, 2 power_down | 0, 1, 0 | start restarts calibration and reads 0; auto_recal recalibrates on loss of lock; power_down turns everything off with vctrl preset |
+| 1 | RATIO | 1:0 | 2 | ratio code; 3 is refused and the old value reads back; an accepted write restarts calibration |
+| 2 | BAND | 7 override, 4:0 band | 0, 0 | the override skips the band search; reads the band in use |
+| 3 | TRIM | 7 override, 4:0 trim | 0, 0 | the override skips the trim search and the ring check leaves it; reads the trim in use |
+| 4 to 6 | TRIM_OFFSET0..2 | 7:0 signed | 0 | trim target 64 + offset counts, 1.56 % a step, for ratios 0, 1, 2 |
+| 7 | PUMP | 7 override, 3:0 code | 0, 11 | the override replaces the table's code; reads the code in use |
+| 8 | STATUS | 0 locked, 1 loss_of_lock, 2 cal_error, 3 busy, 7:4 state | | read only; writing bit 1 clears loss_of_lock |
+
+The pump code comes from a table indexed by ratio and band, generated from the vco bench at the three corners so that the pump current times Kvco / f stays at 150 uA x 0.11 per volt. At each corner's band the residual is within 2.8 % (codes 10, 13 and 8 at tt, slow and fast). On the logic bench's typical-corner model the cold start locks at 30.1 us at every ratio.
 
 ## Power by block
 
@@ -69,13 +98,13 @@ Block figures come from each block's own testbench at the typical corner (schema
 | cml_div2 | 2.24 mW (oscillator path), 1.73 mW (ring path) | 4 mW |
 | ilfd ring | 0.78 mW at vddr (1.65 mW drawn from vddh through the vddr follower) | 1.2 mW, stretch 0.8 mW |
 | ilfd buffers | 0.84 mW | 1.5 mW |
-| charge_pump | 1.32 mW | 1.5 mW |
+| charge_pump | 1.37 mW near lock at code 11 | 1.5 mW |
 | bias | 1.56 mW without the ring's current | 1.5 mW |
-| tspc_div | 0.04 mW at 300 MHz | 0.5 mW |
-| pfd | 0.02 mW | 0.3 mW |
+| tspc_div | 0.039 mW at 300 MHz | 0.5 mW |
+| pfd | 0.034 mW | 0.3 mW |
 | whole loop, lane loads on every phase | 12.6 mW | 24 mW |
 
-The bias cell is about 60 uW over its budget. The ring's supply is made from vddh by an emitter follower, so the ring costs about twice its own power at vddr.
+The bias cell is about 60 uW over its budget (not measured again after its followers became hv NMOS). The ring's supply is made from vddh by a follower, so the ring costs about twice its own power at vddr. The pump and detector figures come from benches/pump_offset.sp at tt, the counter's from its range bench.
 
 ## Area
 
