@@ -7,6 +7,11 @@ namespace eval split {
     variable lock_stop 17e-9
     variable lock_window 11e-9
     variable ratio 32
+
+    # The model's oscillator and ring integrate their phase in whole cycles on a node. The whole
+    # deck's 1e8 Ohm shunts pull that node to ground and slow the oscillator by 10 kHz a cycle,
+    # and without shunts the bias cell has no operating point, so run S takes 1e12 Ohm (1 Hz a cycle).
+    variable options "rshunt=1e12 gmin=1e-10 itl1=500"
 }
 
 proc split::mean {values what} {
@@ -276,7 +281,7 @@ proc split::settle {folder params band trim pump start_error cycles vctrl_load} 
     set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
     set cells [dict create header $pll::header netlist $pll::netlist stdcells [pll::cells] \
         vdd [pll::parameter vdd] vctrl_load $vctrl_load max_step 200e-12 nodeset [pll::nodeset_line 1] \
-        options [lindex $pll::solvers 0] osdi [lmap model {mosvar psp103 psp103_nqs r3_cmc} {file join $osdi $model.osdi}]]
+        options $split::options osdi [lmap model {mosvar psp103 psp103_nqs r3_cmc} {file join $osdi $model.osdi}]]
     set started [clock milliseconds]
     set curve [loopmodel::step $folder $params $band $trim $pump 2 $start_error $run_time $cells]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
