@@ -106,7 +106,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - Lock detection needs a 1 ns pulse-width measurement that no block provides.
      - serious
      - A transistor pulse-width detector in pfd with a latched output that pll_ctrl synchronises, its threshold measured at every corner.
-     - pfd has the output ``wide``. Its threshold is measured at every corner by ``benches/pfd_wide.sp`` and by the model bench, whose fitted value the loop model uses.
+     - pfd has the output ``wide``. Its threshold is measured at every corner by ``benches/pfd_wide.sp`` (0.38 to 0.47 ns) and at the typical corner by the model bench (0.84 ns with its coarser offset walk), whose fitted value the loop model uses; the two are not reconciled yet.
    * - R4
      - Bias start-up is never simulated, and the cold start budget gives no time to it.
      - serious
