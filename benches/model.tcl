@@ -144,15 +144,9 @@ proc lane_loads {} {
     return $lines
 }
 
-# The bias core's own operating point guides every deck's, and a deck that stalls is tried
-# again with the next solver set. The loop bench's retry also shortens the time step of every
-# later deck, which would triple the pump deck's time, so it is not used here.
-set solvers {
-    "rshunt=1e8 gmin=1e-10 itl1=500"
-    "rshunt=1e8 gmin=1e-10 itl1=500 itl4=100"
-    "rshunt=1e8 gmin=1e-10 itl1=500 reltol=5e-4"
-    "rshunt=1e9 itl1=500"
-}
+# The bias core's own operating point guides every deck's, and a deck that stalls is tried again
+# with the loop bench's solver sets and then at its fallback step. Each deck starts again at its
+# own step, because the walk at the fallback step would take five times as long.
 proc finish_deck {lines control} {
     global bias_nodesets
     if {[info exists bias_nodesets] && [llength $bias_nodesets] > 0} {
@@ -163,19 +157,32 @@ proc finish_deck {lines control} {
 }
 
 proc run_deck {name text} {
-    global deck_seconds solvers
-    foreach solver $solvers {
-        set deck [string map [list "\nSOLVER\n" "\n.options $solver\n"] $text]
-        if {![catch {spice::run $name $deck} result]} {
-            set deck_seconds($name) $result
-            return $result
-        }
-        if {![regexp -nocase {transient op failed|operating point could not|timestep too small} $result]} {
-            error $result
-        }
-        puts stderr "model: $name stalled with $solver"
+    global deck_seconds
+    set pll::stepped_down 0
+    set deck_seconds($name) [pll::simulate $name $text]
+    return $deck_seconds($name)
+}
+
+# A stop time off the step grid left a last step of about 1e-23 s, at which the bias cell's
+# HBTs stalled the time step (ring, fast corner). Every stop is therefore a whole number of
+# steps, of the fallback step too.
+proc transient {step stop {maximum ""}} {
+    if {$maximum eq ""} {
+        set maximum $step
     }
-    error "$name stalls with every solver set: $result"
+    set step_ps [expr {round($step * 1e12)}]
+    set maximum_ps [expr {round($maximum * 1e12)}]
+    set grid 10
+    foreach value [list $step_ps $maximum_ps] {
+        set a $grid
+        set b $value
+        while {$b != 0} {
+            lassign [list $b [expr {$a % $b}]] a b
+        }
+        set grid [expr {$grid * $value / $a}]
+    }
+    set count [expr {entier(ceil($stop * 1e12 / $grid - 1e-6))}]
+    return "tran ${step_ps}p [expr {$count * $grid}]p 0 ${maximum_ps}p"
 }
 
 proc read_columns {name count} {
@@ -213,16 +220,24 @@ proc window_frequency {time values level after before {minimum 2}} {
 # Each output carries an estimate of the ring's injection coupling and the divider's follower
 # input here, because the real stages cost twice the time. The chain decks below run the
 # picked band into the real stages, and their ratio corrects every band.
-set vco_stop 8e-9
-set vco_slow_stop 10.5e-9
 set vco_settle 1.5e-9
 set vco_step 12e-12
 set vctrl_points {0.6 1.2 1.8}
 
-# the lowest bands run near 0.55 GHz at the slow corner and need the longer run for three periods
+# Band 0 runs near 0.55 GHz at the slow corner and needs 10.5 ns for three periods. Every other
+# band runs four and a half periods of its interpolated rate at 0.6 V, less 5%, which moved no
+# frequency by more than 0.05% at tt or slow against 8 ns runs.
+set vco_stops [dict create 0 10.5e-9 31 6e-9]
 proc vco_stop_time {band} {
-    global vco_stop vco_slow_stop
-    return [expr {$band < 12 ? $vco_slow_stop : $vco_stop}]
+    global vco_stops
+    return [dict get $vco_stops $band]
+}
+
+proc vco_set_stop {band f_low} {
+    global vco_stops vco_settle
+    measure::positive $f_low "rate of band $band at 0.6 V"
+    set stop [expr {$vco_settle + 4.5 / (0.95 * $f_low)}]
+    dict set vco_stops $band [expr {max(5e-9, min(10.5e-9, $stop))}]
 }
 
 proc vco_deck {title bands} {
@@ -239,7 +254,7 @@ proc vco_deck {title bands} {
     foreach band $bands {
         lappend control {*}[alter_bits b $band 5]
         foreach vctrl $vctrl_points {
-            lappend control "alter vvctrl dc=$vctrl" "tran $vco_step [vco_stop_time $band] 0 $vco_step" \
+            lappend control "alter vvctrl dc=$vctrl" [transient $vco_step [vco_stop_time $band]] \
                 "wrdata [vco_wave $band $vctrl] v(outp)-v(outn)" "destroy all"
         }
     }
@@ -293,7 +308,7 @@ if {[catch {
     fail "bias operating point: $message"
 }
 
-set coarse_bands {0 8 16 24 31}
+set coarse_bands {0 31}
 if {[catch {
     run_deck vco_coarse [vco_deck "oscillator, coarse bands" $coarse_bands]
     vco_read $coarse_bands
@@ -324,19 +339,28 @@ proc pick_bands {tables vpre} {
     return $picks
 }
 
+# The period is close to linear in code, so bands 0 and 31 place the picks within a band. The
+# picks are then measured, and a pick that moves to a band not yet measured is measured too.
 if {[catch {
-    set picks [pick_bands [vco_tables] $vpre]
-    set fine_bands {}
-    foreach band [lsort -integer -unique [dict values $picks]] {
-        if {$band ni $coarse_bands} {
-            lappend fine_bands $band
-        }
-    }
-    if {[llength $fine_bands] > 0} {
-        run_deck vco_picked [vco_deck "oscillator, picked bands" $fine_bands]
-        vco_read $fine_bands
-    }
+    set measured_bands $coarse_bands
     set vco_tables_light [vco_tables]
+    for {set round 1} {$round <= 2} {incr round} {
+        set picks [pick_bands $vco_tables_light $vpre]
+        set fine_bands {}
+        foreach band [lsort -integer -unique [dict values $picks]] {
+            if {$band ni $measured_bands} {
+                lappend fine_bands $band
+                vco_set_stop $band [lindex $vco_tables_light 0 $band]
+            }
+        }
+        if {[llength $fine_bands] == 0} {
+            break
+        }
+        run_deck vco_picked$round [vco_deck "oscillator, picked bands" $fine_bands]
+        vco_read $fine_bands
+        lappend measured_bands {*}$fine_bands
+        set vco_tables_light [vco_tables]
+    }
     set picks [pick_bands $vco_tables_light $vpre]
 } message]} {
     fail "picked bands: $message"
@@ -368,7 +392,7 @@ proc ring_deck {} {
     lappend lines "chalf half 0 20f" {*}[lane_loads]
     set control {}
     foreach code $trim_codes {
-        lappend control {*}[alter_bits t $code 5] "tran 10p [format %.4e [ring_stop $code]] 0 10p" \
+        lappend control {*}[alter_bits t $code 5] [transient 10e-12 [ring_stop $code]] \
             "wrdata ring_$code.txt v(ph0)" "destroy all"
     }
     return [finish_deck $lines $control]
@@ -404,7 +428,7 @@ if {[catch {
     fail "the band picked at ratio $chain_ratio does not reach its rate: $message"
 }
 set lock_points [list [expr {$chain_vctrl - 0.15}] [expr {$chain_vctrl + 0.15}]]
-set chain_stop 20e-9
+set chain_stop 15.5e-9
 set lock_stop 17e-9
 set lock_window 11e-9
 
@@ -431,10 +455,10 @@ proc chain_deck {} {
     }
     lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
     set control {}
-    lappend control "tran 10p $chain_stop 0 10p" "wrdata chain_direct.txt v(outp)-v(outn) v(half) v(fb)" "destroy all"
+    lappend control [transient 10e-12 $chain_stop] "wrdata chain_direct.txt v(outp)-v(outn) v(half) v(fb)" "destroy all"
     lappend control "alter vsource_sel dc=0"
     foreach vctrl $lock_points name {low high} {
-        lappend control "alter vvctrl dc=$vctrl" "tran 10p $lock_stop 0 10p" \
+        lappend control "alter vvctrl dc=$vctrl" [transient 10e-12 $lock_stop] \
             "wrdata chain_$name.txt v(outp)-v(outn) v(ph0)" "destroy all"
     }
     return [finish_deck $lines $control]
@@ -540,12 +564,12 @@ if {[catch {
 }
 
 # detector, pump and filter: fb walks through offsets around the reference, one offset a cycle
-set walk_offsets {0 0 -0.1 0.1 -0.3 0.3 -0.45 0.45 -0.6 0.6 -0.9 0.9 -1.2 1.2}
+set walk_offsets {0 0 -0.1 0.1 -0.3 0.3 -0.45 0.45 -0.6 0.6 -0.9 0.9}
 set walk_first 20e-9
 set walk_code $pump_codes($chain_ratio)
 
 proc walk_deck {} {
-    global walk_offsets walk_first period vdd walk_code
+    global walk_offsets walk_first period vdd walk_code vpre
     set lines [deck_head "detector, pump and filter"]
     lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {icp}]
     lappend lines {*}[bits c $walk_code 4]
@@ -575,8 +599,10 @@ proc walk_deck {} {
         lappend lines "cw_$net $net 0 $load"
     }
     lappend lines ".probe i(xfilter,1)"
+    # the preset buffer holds vctrl at vpre, and without this guess its operating point failed at slow
+    lappend lines ".nodeset v(vctrl)=[format %.4f $vpre]"
     set stop [expr {$walk_first + ([llength $walk_offsets] + 0.5) * $period}]
-    set control [list "tran 20p [format %.4e $stop] 0 50p" \
+    set control [list [transient 20e-12 $stop 50e-12] \
         "wrdata walk.txt xfilter:vctrl#branch v(up) v(dn) v(wide) v(vctrl)"]
     return [finish_deck $lines $control]
 }
@@ -648,7 +674,7 @@ if {[catch {
                 incr k
             }
             if {$long eq ""} {
-                error "wide never rises for offsets up to 1.2 ns of sign $sign"
+                error "wide never rises for offsets up to [lindex $walk_offsets end] ns of sign $sign"
             }
             if {$long < $short} {
                 error "wide rises at [format %.2g $long] s but not at [format %.2g $short] s of sign $sign"
@@ -661,48 +687,44 @@ if {[catch {
     fail "detector and pump: $message"
 }
 
-# small-signal and dc: filter, pump and oscillator at vctrl, pump compliance and preset
-proc dc_deck {} {
+# small signal on vctrl: filter, idle pump and oscillator, then the pump in preset
+# One bias cell feeds the pump and the oscillator, as in the loop. Five bias cells in one deck,
+# one for each pump state, found no operating point at slow or fast.
+proc ac_deck {} {
     global walk_code chain_band vdd
-    set lines [deck_head "pump compliance and vctrl loads"]
-    lappend lines {*}[logic en {vdd}] {*}[bits c $walk_code 4] {*}[bits b $chain_band 5] {*}[logic vco_en {vdd}]
-    lappend lines {*}[logic high {vdd}] {*}[logic low 0]
-    lappend lines "vsweep sweep 0 dc 1.2 ac 1 pwl(0 1.2 10n 1.2 30n 0.2 40n 0.2 440n 2.3)"
-    foreach {name up upb dn dnb pre} {
-        up high low low high low
-        dn low high high low low
-        pre low high low high high
-        idle low high low high low
-    } {
-        global bias_nodesets
-        if {[info exists bias_nodesets] && [llength $bias_nodesets] > 0} {
-            lappend lines ".nodeset [string map [list xbias. xbias_$name.] [join $bias_nodesets { }]]"
-        }
-        lappend lines [place xbias_$name bias [dict create vddh vddh vdd vdd gnd 0 en en ivco ivco_$name icml icml_$name \
-            icp icp_$name vinj vinj_$name vpre vpre_$name vddr vddr_$name ok ok_$name]]
-        lappend lines "xload_ivco_$name ivco_$name ivco_$name 0 0 npn13G2 Nx=1" \
-            "xload_icml_$name icml_$name icml_$name 0 0 sg13_hv_nmos w=20u l=1u ng=4" \
-            "rload_vddr_$name vddr_$name 0 1.1k"
-        lappend lines [place xpump_$name charge_pump [dict create vddh vddh vdd vdd gnd 0 up $up upb $upb dn $dn dnb $dnb \
-            iref icp_$name c0 c0 c1 c1 c2 c2 c3 c3 pre $pre vpre vpre_$name vctrl vctrl_$name]]
-        if {$name eq "idle"} {
-            lappend lines "vac_pump vctrl_$name 0 dc 1.2 ac 1"
-        } else {
-            lappend lines "vmeter_$name sweep vctrl_$name 0"
-        }
-    }
-    lappend lines [bias_instance] {*}[bias_loads {ivco}]
+    set lines [deck_head "filter, pump and oscillator on vctrl"]
+    lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {ivco icp}]
+    lappend lines {*}[bits c $walk_code 4] {*}[bits b $chain_band 5] {*}[logic vco_en {vdd}]
+    lappend lines {*}[logic up 0] {*}[logic upb {vdd}] {*}[logic dn 0] {*}[logic dnb {vdd}] {*}[logic pre 0]
+    lappend lines [place xpump charge_pump [dict create vddh vddh vdd vdd gnd 0 up up upb upb dn dn dnb dnb \
+        iref icp c0 c0 c1 c1 c2 c2 c3 c3 pre pre vpre vpre vctrl vctrl_pump]]
+    lappend lines "vac_pump vctrl_pump 0 dc 1.2 ac 1"
     lappend lines [place xvco vco [dict create vddh vddh vdd vdd gnd 0 vctrl vctrl_vco b0 b0 b1 b1 b2 b2 b3 b3 b4 b4 \
         en vco_en ibias ivco outp outp outn outn]]
     lappend lines "cload_outp outp 0 75f" "cload_outn outn 0 75f" "vac_vco vctrl_vco 0 dc 1.2 ac 1"
     lappend lines [place xfilter loop_filter [dict create vctrl vctrl_filter gnd 0]] "vac_filter vctrl_filter 0 dc 1.2 ac 1"
-    # a slow ramp stands in for a dc sweep, which stalls on the bias cells at every point
     set control [list "ac dec 1 1e4 1e8" "let filter_g = -real(i(vac_filter))" "let filter_b = -imag(i(vac_filter))" \
-        "let pump_b = -imag(i(vac_pump))" "let vco_b = -imag(i(vac_vco))" "let pre_g = real(i(vmeter_pre))" \
+        "let pump_b = -imag(i(vac_pump))" "let vco_b = -imag(i(vac_vco))" \
         "print filter_g > ac_filter_g.txt" "print filter_b > ac_filter_b.txt" "print pump_b > ac_pump_b.txt" \
-        "print vco_b > ac_vco_b.txt" "print pre_g > ac_pre_g.txt" "destroy all"]
-    # the oscillator would start in the ramp and only slow it down
-    lappend control "alter vsource_vco_en dc=0" "tran 1n 440n 0 1n" "wrdata pump_dc.txt v(sweep) i(vmeter_up) i(vmeter_dn)"
+        "print vco_b > ac_vco_b.txt" "destroy all"]
+    lappend control "alter vsource_pre dc=$vdd" "ac dec 1 1e4 1e8" "let pre_g = -real(i(vac_pump))" "print pre_g > ac_pre_g.txt"
+    return [finish_deck $lines $control]
+}
+
+# pump compliance: vctrl ramped under the pump held up, then held down
+# a slow ramp stands in for a dc sweep, which stalls on the bias cell at every point
+proc ramp_deck {} {
+    global walk_code vdd
+    set lines [deck_head "pump compliance"]
+    lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {icp}]
+    lappend lines {*}[bits c $walk_code 4]
+    lappend lines {*}[logic up {vdd}] {*}[logic upb 0] {*}[logic dn 0] {*}[logic dnb {vdd}] {*}[logic pre 0]
+    lappend lines [place xpump charge_pump [dict create vddh vddh vdd vdd gnd 0 up up upb upb dn dn dnb dnb \
+        iref icp c0 c0 c1 c1 c2 c2 c3 c3 pre pre vpre vpre vctrl vctrl]]
+    lappend lines "vsweep sweep 0 pwl(0 1.2 10n 1.2 30n 0.2 40n 0.2 440n 2.3)" "vmeter sweep vctrl 0"
+    set control [list [transient 1e-9 440e-9] "wrdata pump_up.txt v(sweep) i(vmeter)" "destroy all"]
+    lappend control "alter vsource_up dc=0" "alter vsource_upb dc=$vdd" "alter vsource_dn dc=$vdd" "alter vsource_dnb dc=0" \
+        [transient 1e-9 440e-9] "wrdata pump_dn.txt v(sweep) i(vmeter)"
     return [finish_deck $lines $control]
 }
 
@@ -752,21 +774,22 @@ proc compliance {levels currents direction} {
 }
 
 if {[catch {
-    run_deck dc_ac [dc_deck]
-    lassign [read_columns pump_dc.txt 3] ramp_time ramp up_current dn_current
-    set levels {}
-    set ups {}
-    set dns {}
-    foreach t $ramp_time ramp_level $ramp up $up_current dn $dn_current {
-        if {$t > 41e-9 && ([llength $levels] == 0 || $ramp_level > [lindex $levels end])} {
-            lappend levels $ramp_level
-            # the meters sit between the ramp and the pump, so the up current flows out of them negative
-            lappend ups [expr {-$up}]
-            lappend dns $dn
+    run_deck ac [ac_deck]
+    run_deck ramp [ramp_deck]
+    # the meter sits between the ramp and the pump, so the up current flows out of it negative
+    foreach side {up dn} sign {-1 1} {
+        lassign [read_columns pump_$side.txt 2] ramp_time ramp current
+        set levels($side) {}
+        set currents($side) {}
+        foreach t $ramp_time ramp_level $ramp value $current {
+            if {$t > 41e-9 && ([llength $levels($side)] == 0 || $ramp_level > [lindex $levels($side) end])} {
+                lappend levels($side) $ramp_level
+                lappend currents($side) [expr {$sign * $value}]
+            }
         }
     }
-    set pump_vhigh [compliance $levels $ups up]
-    set pump_vlow [compliance $levels $dns down]
+    set pump_vhigh [compliance $levels(up) $currents(up) up]
+    set pump_vlow [compliance $levels(dn) $currents(dn) down]
 
     set rows [ac_rows]
     set admittances {}
@@ -805,7 +828,7 @@ proc ok_deck {} {
     global vdd
     set lines [deck_head "bias start"]
     lappend lines {*}[logic en "pwl(0 0 20n 0 20.1n $vdd)"] [bias_instance] {*}[bias_loads {}] "cload_ok ok 0 10f"
-    return [finish_deck $lines [list "tran 1n 2u 0 1n" "wrdata bias_ok.txt v(en) v(ok)"]]
+    return [finish_deck $lines [list [transient 1e-9 2e-6] "wrdata bias_ok.txt v(en) v(ok)"]]
 }
 
 if {[catch {
