@@ -371,6 +371,8 @@ if {[catch {
 # so each code starts from its own operating point. The ring there takes up to 10 ns to start.
 set trim_codes {0 6 12 18 24 31}
 set ring_settle 11e-9
+# 16 ps keeps 50 steps a cycle up to 1.25 GHz; code 0 runs at 0.96 GHz at fast
+set ring_step 16e-12
 proc ring_stop {code} {
     # period with its loads at the slow corner, about 1.8 ns at code 0 and 3.7 ns at code 31
     set slow_period [expr {1.9e-9 + $code * (4.0e-9 - 1.9e-9) / 31.0}]
@@ -378,7 +380,7 @@ proc ring_stop {code} {
 }
 
 proc ring_deck {} {
-    global vdd trim_codes
+    global vdd trim_codes ring_step
     set lines [deck_head "divider ring, free running"]
     lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {vddr vinj icml}]
     lappend lines {*}[logic ring_en "pwl(0 0 0.2n 0 0.25n $vdd)"] {*}[bits t 0 5]
@@ -392,7 +394,7 @@ proc ring_deck {} {
     lappend lines "chalf half 0 20f" {*}[lane_loads]
     set control {}
     foreach code $trim_codes {
-        lappend control {*}[alter_bits t $code 5] [transient 10e-12 [ring_stop $code]] \
+        lappend control {*}[alter_bits t $code 5] [transient $ring_step [ring_stop $code]] \
             "wrdata ring_$code.txt v(ph0)" "destroy all"
     }
     return [finish_deck $lines $control]
@@ -429,11 +431,12 @@ if {[catch {
 }
 set lock_points [list [expr {$chain_vctrl - 0.15}] [expr {$chain_vctrl + 0.15}]]
 set chain_stop 15.5e-9
+set chain_step 12e-12
 set lock_stop 17e-9
 set lock_window 11e-9
 
 proc chain_deck {} {
-    global chain_band chain_trim chain_ratio ratio_bits chain_stop lock_stop vdd vpre lock_points
+    global chain_band chain_trim chain_ratio ratio_bits chain_stop chain_step lock_stop vdd vpre lock_points
     set lines [deck_head "oscillator, ring and dividers"]
     lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {ivco icml vddr vinj}]
     lappend lines "vvctrl vctrl_source 0 $vpre" "rvctrl vctrl_source vctrl 1k"
@@ -455,10 +458,10 @@ proc chain_deck {} {
     }
     lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
     set control {}
-    lappend control [transient 10e-12 $chain_stop] "wrdata chain_direct.txt v(outp)-v(outn) v(half) v(fb)" "destroy all"
+    lappend control [transient $chain_step $chain_stop] "wrdata chain_direct.txt v(outp)-v(outn) v(half) v(fb)" "destroy all"
     lappend control "alter vsource_sel dc=0"
     foreach vctrl $lock_points name {low high} {
-        lappend control "alter vvctrl dc=$vctrl" [transient 10e-12 $lock_stop] \
+        lappend control "alter vvctrl dc=$vctrl" [transient $chain_step $lock_stop] \
             "wrdata chain_$name.txt v(outp)-v(outn) v(ph0)" "destroy all"
     }
     return [finish_deck $lines $control]
