@@ -45,6 +45,14 @@ set ring_free [dict get $trims $trim]
 set curve [fit::quadratic {0.6 1.2 1.8} [lmap level {0.6 1.2 1.8} {dict get $oscillator $level}]]
 set lock_vctrl [fit::solve $curve [expr {$ratio * $f_ref}] 0.3 2.1 1.2]
 set chain [split::chain $band $trim [list [expr {$lock_vctrl - 0.15}] [expr {$lock_vctrl + 0.15}]] $ring_free]
+
+# the oscillator deck's 45 fF loads stand in for the ring and cml_div2, which the chain deck holds
+set load_factor [split::load_factor $curve [dict get $chain levels] [dict get $chain injected]]
+foreach level {0.6 1.2 1.8} {
+    dict set oscillator $level [expr {[dict get $oscillator $level] * $load_factor}]
+}
+set curve [fit::quadratic {0.6 1.2 1.8} [lmap level {0.6 1.2 1.8} {dict get $oscillator $level}]]
+set lock_vctrl [fit::solve $curve [expr {$ratio * $f_ref}] 0.3 2.1 1.2]
 foreach level {0.6 1.2 1.8} {
     puts "fit_vco_f[string map {. {}} $level]_ghz = [format %.4f [expr {[dict get $oscillator $level] / 1e9}]]"
 }
@@ -52,6 +60,7 @@ puts "fit_vco_input_ff = [format %.1f [expr {[dict get $oscillator input_c] * 1e
 puts "fit_ring_free_ghz = [format %.4f [expr {$ring_free / 1e9}]]"
 puts "fit_ring_lock_rel = [format %.4f [dict get $chain ring_lock_rel]]"
 puts "fit_div_delay_ps = [format %.1f [expr {[dict get $chain div_delay_s] * 1e12}]]"
+puts "fit_vco_load_factor = [format %.5f $load_factor]"
 puts "fit_lock_vctrl_v = [format %.4f $lock_vctrl]"
 puts "block_min = [format %.1f [expr {[seconds_since $started] / 60.0}]]"
 puts "block_ngspice_min = [format %.1f [expr {$spice::seconds / 60.0}]]"
@@ -71,7 +80,7 @@ if {$model_file ne ""} {
     set modelled [loopmodel::step [spice::path model] $params $band $trim $pump 2 $start_error \
         [expr {($cycles + 0.25) / $f_ref}]]
     puts "step_error_pct = [format %.4g [pll::step_error [dict get $settled curve] $modelled $start_error]]"
-    puts "model_min = [format %.1f [expr {[seconds_since $model_started] / 60.0}]]"
+    puts "model_s = [format %.1f [seconds_since $model_started]]"
 } else {
     puts stderr "loop_split: no MODEL_PARAMETERS, so the model's own step response is not run"
 }

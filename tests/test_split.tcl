@@ -47,6 +47,21 @@ fails "a zero injected period fails" {positive} {
     split::ring_delay {0 1e-9} {0.4e-9} 0
 }
 
+# oscillator load factor
+set line_curve [fit::quadratic {0.6 1.2 1.8} {1.1e9 1.2e9 1.3e9}]
+check "1% fast at 0.6 and 1.8 V gives a load factor of 1.01" {
+    near [split::load_factor $line_curve {0.6 1.8} {1.111e9 1.313e9}] 1.01 1e-9
+}
+check "the levels stay paired with their frequencies" {
+    expr {![near [split::load_factor $line_curve {1.8 0.6} {1.111e9 1.313e9}] 1.01 1e-3]}
+}
+fails "two levels against one frequency fail" {levels against} {
+    split::load_factor $line_curve {0.6 1.8} {1.111e9}
+}
+fails "a garbled frequency fails" {not a number} {
+    split::load_factor $line_curve {0.6 1.8} {1.111e9 x}
+}
+
 # phase errors and run S figures
 set reference {}
 set feedback {}

@@ -228,6 +228,7 @@ proc split::chain {band trim levels ring_free} {
     set detunings {}
     set phases {}
     set delays {}
+    set injected {}
     foreach name {low high} {
         lassign [wave::read [spice::path chain_$name.txt] 2] time oscillator phase
         set rising [wave::crossings $time $oscillator 0.0 rise]
@@ -242,11 +243,13 @@ proc split::chain {band trim levels ring_free} {
             error "split: the ring runs at [format %.4g $f_output] Hz against [format %.4g [expr {$f_injected / 2.0}]] Hz, not locked"
         }
         lappend delays [split::ring_delay $rising $ring_edges [expr {1.0 / $f_injected}]]
+        lappend injected $f_injected
         lappend detunings [expr {$f_injected / 2.0 - $ring_free}]
         lappend phases [expr {2.0 * $fit::pi * $f_injected / 2.0 * [lindex $delays end]}]
     }
     lassign [fit::ring_lock $detunings $phases] pole half_range
-    return [dict create div_delay_s $delay ring_lock_rel [expr {$half_range / $ring_free}] ring_pole_hz $pole]
+    return [dict create div_delay_s $delay ring_lock_rel [expr {$half_range / $ring_free}] ring_pole_hz $pole \
+        levels $levels injected $injected]
 }
 
 # loop model parameters: this run's oscillator, ring and divider fits, and the detector, pump
@@ -309,9 +312,22 @@ proc split::write_curve {file edges errors} {
     close $channel
 }
 
-# run T: whole deck with vctrl and the filter's C1 node preset, pre low
-proc split::transistor_deck {title band trim pump vctrl ref_start} {
-    if {$ref_start eq ""} {
+# the oscillator into the real ring and cml_div2 against the fitted curve at the same vctrl
+proc split::load_factor {curve levels injected} {
+    if {[llength $levels] != [llength $injected] || [llength $levels] == 0} {
+        error "split: [llength $levels] vctrl levels against [llength $injected] frequencies"
+    }
+    set ratios {}
+    foreach level $levels f $injected {
+        lappend ratios [expr {[measure::positive $f "loaded oscillator"] / [measure::positive [fit::polynomial $curve $level] "fitted oscillator"]}]
+    }
+    return [split::mean $ratios "load ratios"]
+}
+
+# run T: whole deck with vctrl and the filter's C1 node preset, pre low; the detector is
+# enabled 3 ns before the first reference edge when enabled is 1
+proc split::transistor_deck {title band trim pump vctrl ref_start enabled} {
+    if {!$enabled} {
         set enable 0
     } else {
         set release [format %.6e [expr {$ref_start - 3e-9}]]
@@ -329,17 +345,21 @@ proc split::ten_cycles {band trim pump vctrl offset} {
     variable ratio
     set f_ref $pll::f_ref
     set started [clock milliseconds]
-    set text [split::transistor_deck "ten cycles, slice" $band $trim $pump $vctrl ""]
-    append text "\n.control\nsave v(fb) v(vctrl)\ntran 5p 70n 0 $pll::max_step\nwrdata ten_slice.txt v(fb)\nrusage all\n.endc\n.end\n"
+
+    # the slice's reference starts at 10 ns with the detector off, which gives the delay of its buffer
+    set text [split::transistor_deck "ten cycles, slice" $band $trim $pump $vctrl 10e-9 0]
+    append text "\n.control\nsave v(fb) v(ref)\ntran 5p 70n 0 $pll::max_step\nwrdata ten_slice.txt v(fb) v(ref)\nrusage all\n.endc\n.end\n"
     pll::simulate ten_slice $text
-    set fb_edges [pll::edges ten_slice fb]
-    set fb_edge [lindex [split::inside $fb_edges 40e-9 inf] 0]
-    if {$fb_edge eq ""} {
-        error "split: no feedback edge after 40 ns in the slice"
+    lassign [wave::read [spice::path ten_slice.txt] 2] time fb ref
+    set half [expr {0.5 * [pll::parameter vdd]}]
+    set fb_edge [lindex [split::inside [wave::crossings $time $fb $half rise] 40e-9 inf] 0]
+    set ref_edge [lindex [split::inside [wave::crossings $time $ref $half rise] 10e-9 inf] 0]
+    if {$fb_edge eq "" || $ref_edge eq ""} {
+        error "split: no feedback edge after 40 ns or no reference edge in the slice"
     }
-    set ref_start [expr {$fb_edge - $offset}]
+    set ref_start [expr {$fb_edge - $offset - ($ref_edge - 10e-9)}]
     set run_time [expr {$ref_start + 12.25 / $f_ref}]
-    set text [split::transistor_deck "ten cycles" $band $trim $pump $vctrl $ref_start]
+    set text [split::transistor_deck "ten cycles" $band $trim $pump $vctrl $ref_start 1]
     append text "\n.control\nsave v(ref) v(fb) v(outp) v(outn) v(vctrl) vsupply#branch vsupplyh#branch xilfd:vddr#branch v(vddr)\n"
     append text "tran 5p [format %.6e $run_time] 0 $pll::max_step\n"
     append text "wrdata ten.txt v(ref) v(fb) v(outp)-v(outn) v(vctrl) i(vsupply) i(vsupplyh) xilfd:vddr#branch v(vddr)\n"
