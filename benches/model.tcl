@@ -371,8 +371,9 @@ if {[catch {
 # so each code starts from its own operating point. The ring there takes up to 10 ns to start.
 set trim_codes {0 6 12 18 24 31}
 set ring_settle 11e-9
-# 16 ps keeps 50 steps a cycle up to 1.25 GHz; code 0 runs at 0.96 GHz at fast
-set ring_step 16e-12
+# At 16 ps the bias cell's HBTs stalled the time step at tt with every solver set, and the
+# fallback step reaches only a deck's first run, so the ring stays at 10 ps.
+set ring_step 10e-12
 proc ring_stop {code} {
     # period with its loads at the slow corner, about 1.8 ns at code 0 and 3.7 ns at code 31
     set slow_period [expr {1.9e-9 + $code * (4.0e-9 - 1.9e-9) / 31.0}]
@@ -431,7 +432,7 @@ if {[catch {
 }
 set lock_points [list [expr {$chain_vctrl - 0.15}] [expr {$chain_vctrl + 0.15}]]
 set chain_stop 15.5e-9
-set chain_step 12e-12
+set chain_step 10e-12
 set lock_stop 17e-9
 set lock_window 11e-9
 
