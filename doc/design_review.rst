@@ -181,7 +181,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - Closing at ratio 0 can throw vctrl past the pump's compliance.
      - serious
      - Close at pump code 1 and take the table's code once wide has been low for 8 cycles. The model's pump has its compliance.
-     - The logic closes at code 1 (logic bench), the model bench closes from both ends of the closing range at ratio 0, and ``make closing`` runs the transistor loop from the widest error outside CI.
+     - The logic closes at code 1 (logic bench), and the model bench closes from both ends of the closing range at ratio 0. ``make closing`` closed the transistor loop at ratio 0 from +4.72 ns (typical corner): vctrl stayed within 0.89 to 1.37 V and the error was inside 100 ps 1.3 us after closing. wide was never low for 8 cycles before a switch at cycle 16 or 24, because the 0.45 ns threshold and the overshoot at code 1 keep it high, so the logic would take the table's code only near cycle 80. The model's counter releases one cml_div2 edge early and its wide threshold reads 0.8 ns, so its closing cases differ from the cells. Open, listed as closing in ``signoff/pending``.
    * - DR19
      - Two levels of interpolation leave about 9.4 degrees before detuning and mismatch.
      - serious
