@@ -9,5 +9,25 @@ The charge that goes missing was traced on the schematic (tt, code 11): during a
 | 1 | level shifters with both edges driven (`charge_pump_shift`), in place of latches that rose through a 1u pmos | lead and lag slopes 0.86 / 0.86 at tt, 0.89 / 0.89 at slow, 0.84 / 0.82 at fast (code 11); model bench 0.822 / 0.843 at tt | benches/pump_gain.sp through tools/deck.tcl at each corner, commit f2a147d; model bench at tt, commit ba36934 |
 | 2 | cascodes between the arrays and the steering switches (56u pmos, 24u nmos, own bias), to cut the capacitance at pu and pd | slopes about 0.9 at tt and slow; up current 0.91 of nominal at 1.8 V, slow, code 15; static offset moving 138 ps over the vctrl window at tt; not kept | scratch runs of benches/pump_gain.sp at tt and slow with adaptive steps, not committed |
 | 3 | wider shifter devices (12u pull-down, 6u pull-up, 2u/4u arm inverter, 6u series pair) | centre slope at slow 1.04 to 1.06, at tt 0.83 to 0.94; lead and lag slopes unchanged; not kept | scratch runs of benches/pump_shift.sp and benches/pump_gain.sp at codes 1 and 11, not committed |
+| 4 | on gates of the steering pairs held at bias levels (vbu and vbn from diode pairs, 1 pF each), so that the switches are saturated and pu and pd stay put, alone and with wider shifters and a 20u pmos pair | lead and lag slopes 0.95 to 1.01 at tt and 0.86 to 0.99 at slow, centre slope up to 1.26 at slow without the wider shifter, static offset -73 to -96 ps at code 11, no transient operating point at fast; not kept | scratch runs of benches/pump_gain.sp at codes 1 and 11, benches/pump_match.sp and benches/pump_offset.sp through tools/deck.tcl on copies of the cell at commit be54bfe, not committed |
 
-The next step is to hold pu and pd at vctrl through the pulse (a replica of the idle buffer on each node, or switches that return them to the idle node only between pulses) rather than to shrink their capacitance, since attempt 2 showed that the capacitance is not the only loss.
+Attempt 4 held the switch nodes still instead of shrinking their capacitance. The on gates of the steering pairs were taken to bias levels instead of the rails. vbu came from two pmos diodes below vddh (0.29, 0.20 and 0.50 V at tt, slow and fast) and vbn from two nmos diodes above ground (1.96, 2.00 and 1.88 V), each fed with about 3 uA and held by 1 pF. Near mid window each switch is then saturated and acts as a cascode, so pu and pd are set by the gate level and not by vctrl. In a DC sweep at tt and code 11 with the gate levels forced by sources, a rise of vctrl from 1.2 to 1.5 V moved pu by 0.11 V with the gate at ground and by 0.04 V with it at 0.35 V. A fall from 1.2 to 0.9 V moved pd by 0.26 V with the gate at vddh and by 0.06 V with it at 1.9 V. Both losses shrink with it, the charge drawn by the node that follows vctrl during the lone pulse and the charge that the other node takes from vctrl when it turns on from the idle level.
+
+The gain figures below are from benches/pump_gain.sp through tools/deck.tcl on copies of the cell at commit be54bfe, at codes 1 and 11 only (schematic, fixed 10 ps step, 218 to 327 s a corner). Version a is the gate bias alone, b adds the shifter devices of attempt 3, c widens the shifter's pull-down to 24u and its pull-up to 8u, and d also widens the pmos steering pair to 20u.
+
+| version | corner | code 1 lead / centre / lag | code 11 lead / centre / lag | offset at 1.2 V, code 1 / 11 |
+|---|---|---|---|---|
+| a | tt | 0.98 / 1.05 / 1.01 | 0.95 / 1.04 / 0.96 | -68 / -86 ps |
+| a | slow | 0.98 / 1.26 / 0.99 | 0.98 / 1.20 / 0.88 | -89 / -77 ps |
+| b | tt | 0.98 / 1.00 / 1.00 | 0.95 / 1.02 / 0.96 | -64 / -86 ps |
+| b | slow | 0.97 / 1.17 / 0.97 | 0.97 / 1.13 / 0.87 | -92 / -87 ps |
+| c | slow | 0.96 / 1.10 / 0.96 | 0.97 / 1.08 / 0.86 | -92 / -96 ps |
+| d | tt | 0.97 / 0.95 / 0.99 | 0.95 / 1.00 / 0.97 | +10 / -73 ps |
+
+With the loss gone the lead and lag slopes reach 0.95 to 1.01 at tt. The centre slope rises by about as much, which points to the shifter's stretch that the loss used to hide. At slow the centre slope of versions a and b lies outside the window, and only the wider shifter of version c brings it back in. The lag slope at slow and code 11 stays at 0.86 to 0.88, probably because vbu is lowest there and the up switch leaves saturation as vctrl rises by 0.3 V. The static offset at 1.2 V and code 11 moved at tt from -26 ps to -73 to -86 ps. The likely cause is that the dn switch now turns on only when its gate has come close to vbn, late in the edge, but this was not probed.
+
+benches/pump_offset.sp at tt gave -81, -81 and -90 ps at vctrl 0.7, 1.2 and 1.7 V on version b (310 s) and -71, -69 and -87 ps on version d (230 s). The movement over the window is 9 and 18 ps against 47 ps before, and the pump draws 1.39 mW in both. benches/pump_match.sp on version b found no operating point at tt within 150 s (gmin stepping failed and source stepping did not finish), and version a none within 100 s. On version b it gave 3.1% at slow, where the up current fell to 0.966 of nominal at the top of the window, and 1.6% at fast. Version d gave 1.5% at tt (3.6 s) and at slow (2.5 s), with the up current at 0.996 to 1.001 of nominal at slow. Version d was not run through the gain deck at slow.
+
+At fast the transient operating point of benches/pump_gain.sp failed (timestep too small at node iref) for versions a, b and d, so this attempt has no slope at fast. Without the two 1 pF capacitors an operating point was found, but that pump delivered almost no charge (slopes between -0.08 and 0.32 at fast and at slow), so it was dropped. Codes 8, 10, 13 and 15 were not run. The change was not kept.
+
+What remains of this approach is the operating point at fast with the gate levels in place, the lag slope at slow, which sits close to the lower limit at code 11, and the static offset that the later dn turn-on adds. The shifter's stretch must be removed together with the loss, since the centre slope at slow follows it once the loss is gone.
