@@ -121,7 +121,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - The pump delivers 1.9 to 3.7 times its charge near lock, so the crossover lands at 3.2 to 5.9 MHz.
      - serious
      - Level shifters with both edges driven, and the pump gain printed by the model bench.
-     - Row ``pump_gain`` (model bench). The stretch is gone, but the gain near lock is 0.82 to 0.84 at the typical corner against 0.85 to 1.15, so the row is pending with its attempts recorded.
+     - Row ``pump_gain`` (model bench). The stretch is gone, but the gain near lock is 0.82 to 0.84 at the typical corner against 0.85 to 1.15, so the row is pending with four attempts recorded.
    * - T3
      - Kvco / f spans 0.092 to 0.146 per volt, which alone fills the bandwidth window.
      - serious
