@@ -56,14 +56,14 @@ Run T figures are from the schematic. Run S figures are from the model plus sche
 | worst error over the last ten | 57.3 ps | 22.4 ps | S |
 | settled vctrl | 1.1835 V | 1.2441 V | S |
 | step_error_pct | 7.3 | not run | S and model |
-| lock_error_ps | RT_TT_LOCK | RT_SLOW_LOCK | T |
-| count_error | RT_TT_COUNT | RT_SLOW_COUNT | T |
-| ten_start_error_ps | RT_TT_START | RT_SLOW_START | T |
-| correction_ok | RT_TT_OK | RT_SLOW_OK | T |
-| power_mw | RT_TT_POWER | RT_SLOW_POWER | T |
-| ilfd_ring_mw | RT_TT_RING | RT_SLOW_RING | T |
+| lock_error_ps | RT_TT_LOCK | 69.9 | T |
+| count_error | RT_TT_COUNT | 0.167 | T |
+| ten_start_error_ps | RT_TT_START | 200.2 | T |
+| correction_ok | RT_TT_OK | 1 | T |
+| power_mw | RT_TT_POWER | 11.74 | T |
+| ilfd_ring_mw | RT_TT_RING | 0.714 | T |
 
-At typical the step_error_pct comparison took the detector, pump and filter entries of the model bench's typical run. No model bench run has finished at slow, so that comparison was not run there.
+In run T at slow the error crosses zero at the fourth reference edge and stays near 70 ps with fb early over the last ten, where the loop's slow mode is still recovering. At typical the step_error_pct comparison took the detector, pump and filter entries of the model bench's typical run. No model bench run has finished at slow, so that comparison was not run there.
 
 ## Times
 
@@ -74,9 +74,9 @@ Each corner ran once on this machine, with both corners and other simulations sh
 | codes and fits (all ngspice) | 5.8 min | 5.3 min |
 | run S (wall, nearly all ngspice) | 4.9 min | 4.8 min |
 | model from the same start | 0.4 s | not run |
-| run T, ngspice | RT_TT_TNG | RT_SLOW_TNG |
-| run T, wall | RT_TT_TWALL | RT_SLOW_TWALL |
-| whole bench, wall | RT_TT_WALL | RT_SLOW_WALL |
+| run T, ngspice | RT_TT_TNG | 15.2 min |
+| run T, wall | RT_TT_TWALL | 15.2 min |
+| whole bench, wall | RT_TT_WALL | 25.2 min |
 
 At typical the whole deck stalls at a 16.7 ps step with band 23 and trim 8 (loop runtime note), so run T's slice and closed run fell back to 10 ps there.
 
