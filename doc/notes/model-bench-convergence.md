@@ -12,7 +12,7 @@ The ring deck stalled at fast at the end of one trim code's run, with a last ste
 
 ## Fix
 
-The ac and the ramp are now two decks with one bias cell each, as in the whole loop. The ac deck holds the filter, one pump and the oscillator, and puts the pump into preset for a second ac analysis. The ramp deck holds one pump, without the oscillator, and ramps vctrl once with up held and once with dn held. The walk deck sets a nodeset of vpre on vctrl. Every stop time is rounded up to a whole number of steps, of the 10 ps fallback step too. A deck that still stalls is tried again with the loop bench's solver sets and then at its fallback step.
+The ac and the ramp are now two decks with one bias cell each, as in the whole loop. The ac deck holds the filter, one pump and the oscillator, and puts the pump into preset for a second ac analysis. The ramp deck holds one pump, without the oscillator, and ramps vctrl once with up held and once with dn held. The walk deck sets a nodeset of vpre on vctrl. Every stop time is rounded up to a whole number of steps, of the 10 ps fallback step too. A deck that still stalls is tried again with the loop bench's solver sets and then at its fallback step. The fallback step replaces the step of a deck's first transient only, so it cannot rescue the ring, whose later trim codes are separate transients in the same deck. The ring therefore stays at 10 ps, since at 16 ps it stalled at tt with every solver set.
 
 ## Results
 
