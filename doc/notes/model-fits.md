@@ -73,7 +73,7 @@ All figures come from the model, fitted from the schematic blocks at each corner
 
 Against the bench before these changes (13.5 minutes at tt), the tt figures moved by less than 0.1%, except the ring pole (209.1 MHz for 216.3 MHz) and the trim of ratio 32 (7 for 6), whose free-running frequency lies near the middle of two codes. The pole comes from a phase difference of about 0.1 rad between the two lock points, so a picosecond in the ring's delay moves it by some 4%, and the oscillator's shorter runs moved the lock points slightly. At 200 MHz against a 1.5 MHz crossover it has no visible effect on the phase margin.
 
-With the filter's R1 drawn at half length (the planted fault of that name, applied to a copy of the tree and run outside sign-off at tt), the fit gives R1 = 10.0 kOhm, the bandwidth falls to 0.98 to 0.99 MHz and the phase margin to 49.0 to 49.4 degrees, so both rows fail. That run ended without an error, and its cold starts did not run, because the copy held no compiled loop model.
+With the filter's R1 drawn at half length (the planted fault of that name, applied to a copy of the tree and run outside sign-off at tt), the fit gives R1 = 10.0 kOhm, the bandwidth falls to 0.98 to 0.99 MHz and the phase margin to 49.0 to 49.4 degrees, so both rows fail. That run ended without an error, and its cold starts did not run, because the copy held no compiled loop model. Its pump gain reads 0.877 against 0.822, so the walk's charge per cycle depends on the filter it drives, and that measurement should be checked against a pump driving a fixed vctrl.
 
 ## Open
 
