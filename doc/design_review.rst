@@ -126,7 +126,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - Kvco / f spans 0.092 to 0.146 per volt, which alone fills the bandwidth window.
      - serious
      - The pump code comes from a table indexed by ratio and band, generated from the vco bench at three corners.
-     - ``rtl/pump_table.svh`` from ``tools/pump_table.tcl`` and its tests, logic bench cases at both ends of the table, and the bandwidth row (met at the typical corner, pending at slow and fast).
+     - ``rtl/pump_table.svh`` from ``tools/pump_table.tcl`` and its tests, logic bench cases at both ends of the table, and the bandwidth row (met at tt and slow, 0.2% under 1.5 MHz at fast, pending).
    * - T4
      - Code 0 runs 6% above 600 MHz at slow and code 31 3% below 450 MHz at fast, with little room for drawn wiring.
      - serious
@@ -196,7 +196,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - With the gain step the cold start summed to 40.5 us.
      - serious
      - No gain step, 32.3 us with the soft close.
-     - Row ``cold_start`` (30.1 us at every ratio at the typical corner, model bench), and the logic bench's cold starts (30.1 us).
+     - Row ``cold_start`` (29.96 to 33.51 us at every ratio and corner, model bench), and the logic bench's cold starts (30.1 us).
 
 The loop bench does not fit its time on the build machine (T6), so the specification's two-run form was planned: a settling run with the oscillator and dividers behavioural and fitted at the corner, and ten reference cycles on transistors alone, started in lock. That plan was read once more by a reviewer with only the specification and the plan. Its findings below are open until the two-run form replaces the single run in sign-off.
 

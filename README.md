@@ -39,10 +39,10 @@ Figures from the schematic (transistor netlists with estimated wire loads) or fr
 | phase error at the start | 1.10 ns | 1.07 ns | not run | at least 1 ns | same |
 | power at 1.2 GHz, lane loads on every phase | 12.6 mW | 11.7 mW | not run | at most 24 mW (typical) | same |
 | divider ring power at 600 MHz, at vddr | 0.78 mW | 0.71 mW | not run | stretch 0.8 mW (typical) | same |
-| loop bandwidth, ratios 0, 1, 2 | 1.546, 1.573, 1.550 MHz | no figure | no figure | 1.5 to 2.5 MHz | model bench, model fitted to the schematic blocks |
-| phase margin, ratios 0, 1, 2 | 64.1, 64.2, 64.3 deg | no figure | no figure | at least 55 deg | same |
-| cold start to lock, every ratio and closing case | 30.09 us | no figure | no figure | at most 40 us | same |
-| pump charge near lock over the programmed current | **0.822** | no figure | no figure | 0.85 to 1.15 (own row) | same |
+| loop bandwidth, ratios 0, 1, 2 | 1.545, 1.571, 1.551 MHz | 1.574, 1.594, 1.580 MHz | **1.498, 1.496, 1.497 MHz** | 1.5 to 2.5 MHz | model bench at commit 7c0f19c, model fitted to the schematic blocks (fast outside `signoff sim`) |
+| phase margin, ratios 0, 1, 2 | 64.1, 64.2, 64.3 deg | 65.1, 65.2, 65.3 deg | 62.1, 62.1, 62.2 deg | at least 55 deg | same |
+| cold start to lock, every ratio and closing case | 30.09 to 33.51 us | 30.31 us | 29.96 us | at most 40 us | same |
+| pump charge near lock over the programmed current | **0.822** | **0.744** | 0.864 | 0.85 to 1.15 (own row) | same |
 | bias start-up to ok, either supply order | 0.29 to 0.32 us | 0.51 to 0.56 us | 0.14 us | at most 1 us (own row) | bias start-up bench, schematic |
 | worst HBT Vce in the bias cell, static and during the ramps | 1.03, 1.11 V | 0.99, 1.00 V | 1.02, 1.12 V | 1.5 and 1.6 V (own rows) | same, also at 125 C with 2.625 V |
 | counter, first edge after reset, ratios 6, 7, 8 | 6.0, 7.0, 8.0 periods | same | same | within 0.5 (own rows) | tspc_div_range bench, schematic |

@@ -50,10 +50,10 @@ Rows of the specification and the project's own rows. A row with no figure, or w
 | phase spacing, mismatch | at most 12 degrees | **22.1 degrees** systematic, no mismatch | not measured | not measured | `benches/ilfd_phase_spacing.sp`, 0.4 V injected, schematic |
 | integrated jitter | at most 12 ps (stretch 9 ps) | not estimated | | | noise budget not built |
 | reference spur | at most -35 dBc | not measured | | | spur bench not built |
-| bandwidth, ratios 0, 1, 2 | 1.5 to 2.5 MHz | 1.546, 1.573, 1.550 MHz | no figure | no figure | model bench, model, commit ba36934 |
-| phase margin, ratios 0, 1, 2 | at least 55 degrees | 64.1, 64.2, 64.3 degrees | no figure | no figure | same |
-| cold start to lock, every ratio and closing case | at most 40 us | 30.09 us | no figure | no figure | same |
-| pump charge near lock over the programmed current | 0.85 to 1.15 | **0.822** | no figure | no figure | same |
+| bandwidth, ratios 0, 1, 2 | 1.5 to 2.5 MHz | 1.545, 1.571, 1.551 MHz | 1.574, 1.594, 1.580 MHz | **1.498, 1.496, 1.497 MHz** | model bench, model, commit 7c0f19c (fast outside `signoff sim`) |
+| phase margin, ratios 0, 1, 2 | at least 55 degrees | 64.1, 64.2, 64.3 degrees | 65.1, 65.2, 65.3 degrees | 62.1, 62.1, 62.2 degrees | same |
+| cold start to lock, every ratio and closing case | at most 40 us | 30.09 to 33.51 us | 30.31 us | 29.96 us | same |
+| pump charge near lock over the programmed current | 0.85 to 1.15 | **0.822** | **0.744** | 0.864 | same |
 | lock on transistors, worst phase error | at most 100 ps | 34.8 ps | 46.4 ps | not run | loop bench, schematic, pump code 11 |
 | the ten cycles before those | at most 100 ps | 65.4 ps | **120.6 ps** | not run | same |
 | count error | at most 1 cycle | 0.019 | 0.047 | not run | same |
