@@ -56,12 +56,12 @@ Run T figures are from the schematic. Run S figures are from the model plus sche
 | worst error over the last ten | 57.3 ps | 22.4 ps | S |
 | settled vctrl | 1.1835 V | 1.2441 V | S |
 | step_error_pct | 7.3 | not run | S and model |
-| lock_error_ps | RT_TT_LOCK | 69.9 | T |
-| count_error | RT_TT_COUNT | 0.167 | T |
-| ten_start_error_ps | RT_TT_START | 200.2 | T |
-| correction_ok | RT_TT_OK | 1 | T |
-| power_mw | RT_TT_POWER | 11.74 | T |
-| ilfd_ring_mw | RT_TT_RING | 0.714 | T |
+| lock_error_ps | 45.6 | 69.9 | T |
+| count_error | 0.149 | 0.167 | T |
+| ten_start_error_ps | 200.3 | 200.2 | T |
+| correction_ok | 1 | 1 | T |
+| power_mw | 12.56 | 11.74 | T |
+| ilfd_ring_mw | 0.779 | 0.714 | T |
 
 In run T at slow the error crosses zero at the fourth reference edge and stays near 70 ps with fb early over the last ten, where the loop's slow mode is still recovering. At typical the step_error_pct comparison took the detector, pump and filter entries of the model bench's typical run. No model bench run has finished at slow, so that comparison was not run there.
 
@@ -74,9 +74,9 @@ Each corner ran once on this machine, with both corners and other simulations sh
 | codes and fits (all ngspice) | 5.8 min | 5.3 min |
 | run S (wall, nearly all ngspice) | 4.9 min | 4.8 min |
 | model from the same start | 0.4 s | not run |
-| run T, ngspice | RT_TT_TNG | 15.2 min |
-| run T, wall | RT_TT_TWALL | 15.2 min |
-| whole bench, wall | RT_TT_WALL | 25.2 min |
+| run T, ngspice | 27.6 min | 15.2 min |
+| run T, wall | 27.7 min | 15.2 min |
+| whole bench, wall | 38.4 min | 25.2 min |
 
 At typical the whole deck stalls at a 16.7 ps step with band 23 and trim 8 (loop runtime note), so run T's slice and closed run fell back to 10 ps there.
 
@@ -95,6 +95,7 @@ The bench is not yet a replacement for the single run in sign-off:
 
 - The comparison with the model reads the detector, pump and filter entries from a model bench parameter file. Benches share no results, so the pump, detector and filter decks of the model bench must become procedures that this bench calls at its own corner, or the comparison must move to the model bench.
 - The sign-off configuration still names the loop bench for the rows lock, lock_typical, lock_count, lock_start, lock_settle, agreement and power. The configuration must point these rows at the two-run bench, with figure names that say which run made them, and its time limit must be set from these times.
+- At typical the bench takes 38.4 minutes, over the 30 a corner, because run T falls back to 10 ps there. Run T must run at 16.7 ps at typical, or be cut, before the bench fits its time.
 - The fast corner has not been run, and each corner has run once.
 - Run S has one solver set. A stall there is an error, with no retry as in `pll::simulate`.
 - The fb buffer of run S stands in for tspc_div's output stage driving the detector. Its delay is matched by the reference's buffer, so the phase error at the detector is not shifted, but the edge shape at fb is a kit buffer's.
