@@ -1,5 +1,6 @@
 # behavioural loop decks from the fitted parameters
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
 namespace eval loopmodel {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable vdd 1.2
@@ -552,27 +553,6 @@ proc loopmodel::final {changes node} {
     return [lindex [dict get $changes $node] end 1]
 }
 
-# phase error at every reference edge: the nearest fb edge minus the reference edge
-proc loopmodel::phase_errors {reference feedback} {
-    if {[llength $feedback] == 0} {
-        error "loopmodel: no fb edges"
-    }
-    set result {}
-    foreach edge $reference {
-        set index [lsearch -real -sorted -bisect $feedback $edge]
-        set nearest ""
-        foreach k [list $index [expr {$index + 1}]] {
-            if {$k < 0 || $k >= [llength $feedback]} continue
-            set difference [expr {[lindex $feedback $k] - $edge}]
-            if {$nearest eq "" || abs($difference) < abs($nearest)} {
-                set nearest $difference
-            }
-        }
-        lappend result $nearest
-    }
-    return $result
-}
-
 proc loopmodel::code {changes prefix width} {
     set value 0
     for {set bit 0} {$bit < $width} {incr bit} {
@@ -596,7 +576,7 @@ proc loopmodel::settled {changes {window 100e-12}} {
             lappend reference $edge
         }
     }
-    set errors [loopmodel::phase_errors $reference [loopmodel::rising $changes fb_d]]
+    set errors [wave::phase_errors $reference [loopmodel::rising $changes fb_d]]
     if {[llength $errors] < 2 || abs([lindex $errors end]) >= $window} {
         error "loopmodel: the phase error is not inside [expr {$window * 1e12}] ps at the end of the run"
     }
@@ -721,7 +701,7 @@ proc loopmodel::step {folder params band trim pump ratio start_error run_time {c
             lappend reference $edge
         }
     }
-    set errors [loopmodel::phase_errors $reference [loopmodel::rising $changes fb_d]]
+    set errors [wave::phase_errors $reference [loopmodel::rising $changes fb_d]]
     set result {}
     set channel [open [file join $folder step.phase.csv] w]
     puts $channel "ref_edge_ns,phase_error_ps"
@@ -746,7 +726,7 @@ proc loopmodel::first_edges {changes} {
     set start [lindex $enabled end]
     foreach edge [loopmodel::rising $changes ref_d] {
         if {$edge > $start} {
-            set error [lindex [loopmodel::phase_errors [list $edge] [loopmodel::rising $changes fb_d]] 0]
+            set error [lindex [wave::phase_errors [list $edge] [loopmodel::rising $changes fb_d]] 0]
             return [list $edge $error]
         }
     }
