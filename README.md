@@ -33,12 +33,12 @@ Figures from the schematic (transistor netlists with estimated wire loads) or fr
 | oscillator, highest frequency over bands | 1.694 GHz | 1.359 GHz | 2.112 GHz | at least 1.2 GHz | same |
 | adjacent band overlap, worst pair | 10.4 % | 7.6 % | 13.8 % | at least 5 % | same |
 | Kvco / f over the bands | 0.115 to 0.120 /V | 0.090 to 0.097 /V | 0.142 to 0.147 /V | printed | same |
-| closed loop at N = 32: worst phase error, last ten reference cycles | 34.8 ps | 46.4 ps | not run | at most 100 ps | loop bench, 50 reference cycles, pump code 11, schematic |
-| worst phase error, the ten cycles before those | 65.4 ps | **120.6 ps** | not run | at most 100 ps (own row) | same |
-| count error over the last ten reference cycles | 0.019 | 0.047 | not run | at most 1 cycle | same |
-| phase error at the start | 1.10 ns | 1.07 ns | not run | at least 1 ns | same |
-| power at 1.2 GHz, lane loads on every phase | 12.6 mW | 11.7 mW | not run | at most 24 mW (typical) | same |
-| divider ring power at 600 MHz, at vddr | 0.78 mW | 0.71 mW | not run | stretch 0.8 mW (typical) | same |
+| closed loop at N = 32: worst phase error, last ten reference cycles | 34.8 ps | 46.4 ps | 31.1 ps | at most 100 ps | loop bench, 50 reference cycles, pump code 11, schematic |
+| worst phase error, the ten cycles before those | 65.4 ps | **120.6 ps** | 22.8 ps | at most 100 ps (own row) | same |
+| count error over the last ten reference cycles | 0.019 | 0.047 | 0.009 | at most 1 cycle | same |
+| phase error at the start | 1.10 ns | 1.07 ns | 1.12 ns | at least 1 ns | same |
+| power at 1.2 GHz, lane loads on every phase | 12.6 mW | 11.7 mW | 13.7 mW | at most 24 mW (typical) | same |
+| divider ring power at 600 MHz, at vddr | 0.78 mW | 0.71 mW | 0.90 mW | stretch 0.8 mW (typical) | same |
 | loop bandwidth, ratios 0, 1, 2 | 1.545, 1.571, 1.551 MHz | 1.574, 1.594, 1.580 MHz | **1.498, 1.496, 1.497 MHz** | 1.5 to 2.5 MHz | model bench at commit 7c0f19c, model fitted to the schematic blocks (fast outside `signoff sim`) |
 | phase margin, ratios 0, 1, 2 | 64.1, 64.2, 64.3 deg | 65.1, 65.2, 65.3 deg | 62.1, 62.1, 62.2 deg | at least 55 deg | same |
 | cold start to lock, every ratio and closing case | 30.09 to 33.51 us | 30.31 us | 29.96 us | at most 40 us | same |
@@ -49,7 +49,7 @@ Figures from the schematic (transistor netlists with estimated wire loads) or fr
 | logic bench | 0 failures in 22 cases, no unknown output after reset | | | 0, at least 6, 0 | logic bench (Icarus) |
 | vctrl for 1.2 GHz with the band found at the other temperature extreme | 1.476 V (hot), 0.885 V (cold) | | | 0.6 to 1.8 V (own row) | drift bench, typical process, schematic |
 
-The loop runs above used the pump table's first version, which gave code 11 at every band; the generated table now gives 10 at band 23 and 13 at band 29. The slow run was made outside `signoff sim` with the committed bench and the corner's header. The loop bench takes 96.8 minutes at tt (10 ps steps, because the deck stalls at 16.7 ps) and 66.5 minutes at slow on the build machine, so it misses the 30 minutes a corner that the specification allows, and the specification's two-run form is being built (`benches/loop_split.tcl`, not yet in sign-off). The lock transient from the first loop is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
+The loop runs above used the pump table's first version, which gave code 11 at every band; the generated table now gives 10 at band 23 and 13 at band 29. The slow and fast runs were made outside `signoff sim` with the committed bench and the corner's header; fast ran 56 cycles at commit be54bfe with the generated table's code 8 (band 15, trim 16) and took 81.0 minutes. The loop bench takes 96.8 minutes at tt (10 ps steps, because the deck stalls at 16.7 ps) and 66.5 minutes at slow on the build machine, so it misses the 30 minutes a corner that the specification allows, and the specification's two-run form is being built (`benches/loop_split.tcl`, not yet in sign-off). The lock transient from the first loop is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
 
 Every row of the specification that is not met yet, and every part not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
