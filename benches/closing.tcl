@@ -133,12 +133,7 @@ proc closing::simulate {name text checkpoints} {
         set channel [open [file join $folder $name.sp] w]
         puts $channel $deck
         close $channel
-        set start [clock milliseconds]
-        set here [pwd]
-        cd $folder
-        set status [catch {exec ngspice -b $name.sp >& $name.log} message]
-        cd $here
-        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        lassign [spice::launch $folder $name] status message seconds
         set spice::seconds [expr {$spice::seconds + $seconds}]
         set channel [open [file join $folder $name.log]]
         set lines [split [read $channel] \n]

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib spice.tcl]
 source [file join $here .. benches lib loopmodel.tcl]
 source [file join $here harness.tcl]
 set cases [file join $here cases loopmodel]

@@ -447,12 +447,7 @@ proc loopmodel::run {folder name text {kit_osdi {}}} {
     foreach stale {events.txt vctrl.txt divider.txt pfd_inputs.txt} {
         file delete [file join $folder $stale]
     }
-    set start [clock milliseconds]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
-    cd $here
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    lassign [spice::launch $folder $name] status message seconds
     set log [file join $folder $name.log]
     if {![file exists $log]} {
         error "loopmodel: $name left no log"

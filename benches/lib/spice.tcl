@@ -33,6 +33,16 @@ proc spice::init {folder_name {extra_osdi {}}} {
     close $channel
 }
 
+# ngspice on a deck already written in folder: exit status, message and seconds
+proc spice::launch {folder name} {
+    set start [clock milliseconds]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
+    cd $here
+    return [list $status $message [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
 # run one deck; a failed run, a failed measure or a solver stop is an error
 proc spice::run {name text} {
     variable folder
@@ -41,12 +51,7 @@ proc spice::run {name text} {
     set channel [open $deck w]
     puts $channel $text
     close $channel
-    set start [clock milliseconds]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
-    cd $here
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    lassign [spice::launch $folder $name] status message seconds
     set spice::seconds [expr {$spice::seconds + $seconds}]
     if {![file exists $log]} {
         error "spice: $name left no log"
