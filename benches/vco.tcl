@@ -23,12 +23,12 @@ set gain_points {1.1 1.3}
 set levels [concat $window_ends $gain_points]
 set mid_window 1.2
 
-# the kick's first crossing comes within 0.4 ns, and the period settles within 1.25 periods of it;
-# each run holds a quarter period more than it needs, since the probe's coarse step misjudges the period slightly
+# the kick's own rising crossing comes within 0.4 ns and the next one within 0.9 periods of it;
+# from the rising crossing after that the period is settled to about 0.1 %
 set first_crossing 0.4e-9
-set settle_periods 1.25
-set spare_periods 0.25
-set measured_periods 3
+set settle_periods 0.9
+set spare_periods 0.15
+set measured_periods 2
 set probe_start 1e-9
 set probe_stop 4e-9
 set probe_step 35e-12
@@ -38,9 +38,13 @@ set stretch_rounds 2
 set steps_per_period 51
 set minimum_steps 50
 
-# every operating point here needs gmin stepping, even from stored node voltages, so direct iteration is skipped
-# and gmin falls a thousandfold a step; KLU in this ngspice refuses .nodeset and .ic, so neither is used
-set options ".option method=trap klu noopiter gminfactor=1000"
+# a cold operating point needs gmin stepping at every corner, so direct iteration is skipped and gmin falls
+# a thousandfold a step; from the first one's node voltages as .nodeset, direct iteration takes about
+# 20 iterations at tt and fast, and the 40 allowed bound what a failure costs before gmin stepping
+set cold_options ".option method=trap klu noopiter gminfactor=1000"
+set warm_options ".option method=trap klu itl1=40 gminfactor=1000"
+set options $cold_options
+set nodeset {}
 
 proc wave_name {kind code vctrl} {
     return [format "%s_%02d_%s.txt" $kind $code $vctrl]
@@ -103,8 +107,8 @@ proc band_lines {code} {
 
 # one deck of runs, each a list of kind code vctrl stop step probes
 proc run_deck {name runs} {
-    global deck_head options
-    set lines [list $deck_head $options ".control"]
+    global deck_head options nodeset
+    set lines [list $deck_head $options {*}$nodeset ".control"]
     foreach run $runs {
         lassign $run kind code vctrl stop step probes
         lappend lines {*}[band_lines $code] "alter vvc dc=$vctrl"
@@ -115,9 +119,23 @@ proc run_deck {name runs} {
     return [spice::run $name [join $lines \n]]
 }
 
+# a deck that fails from the stored node voltages is run once more from a cold start
+proc run_started {name runs} {
+    global options nodeset cold_options
+    if {[llength $nodeset] == 0} {
+        return [run_deck $name $runs]
+    }
+    if {![catch {run_deck $name $runs} seconds]} {
+        return $seconds
+    }
+    set options $cold_options
+    set nodeset {}
+    return [run_deck ${name}_cold $runs]
+}
+
 # one round of runs, then a longer run for every wave that held too few periods,
 # and a finer one for every wave that held too few steps in a period
-proc run_bands {name runs start_of periods minimum_steps} {
+proc run_bands {name runs start_of frequency_of periods minimum_steps} {
     global stretch_rounds steps_per_period
     set pending $runs
     set found {}
@@ -126,13 +144,13 @@ proc run_bands {name runs start_of periods minimum_steps} {
             lassign [lindex $pending 0] kind code vctrl
             error "band $code at vctrl $vctrl still too slow or too coarse after $stretch_rounds more runs"
         }
-        run_deck ${name}_$round $pending
+        run_started ${name}_$round $pending
         set again {}
         foreach run $pending {
             lassign $run kind code vctrl stop step probes
             lassign [measure::read_wave [spice::path [wave_name $kind $code $vctrl]] 20] time values
-            set start [{*}$start_of $code]
-            if {[catch {measure::frequency $time $values $start $periods} frequency]} {
+            set start [{*}$start_of $code $vctrl]
+            if {[catch {{*}$frequency_of $time $values $start $periods} frequency]} {
                 if {[catch {measure::window $time $values $start $periods} longer]} {
                     set longer [expr {3.0 * $stop}]
                 }
@@ -148,13 +166,13 @@ proc run_bands {name runs start_of periods minimum_steps} {
     return $found
 }
 
-# measurement start of a probe, and of a band from its probed period
-proc probe_start {code} {
+# measurement start of a probe, and of a band at one level
+proc probe_start {code vctrl} {
     return $::probe_start
 }
 
-proc band_start {code} {
-    return [expr {$::first_crossing + $::settle_periods * $::period($code)}]
+proc level_start {code vctrl} {
+    return [expr {$::first_crossing + $::settle_periods * [level_period $code $vctrl]}]
 }
 
 # period of a band at any vctrl, from its period at the low end and the end bands' rise over the window
@@ -167,16 +185,37 @@ proc level_period {code vctrl} {
     return [expr {1.0 / [measure::level_frequency [expr {1.0 / $period($code)}] $rise $vctrl $low $high]}]
 }
 
-# run of a band at one level: the window from the band's start, and the step from the level's period
+# run of a band at one level: the settling time, up to a period to the next rising crossing,
+# the measured periods and a spare share, stepped for the level's period
 proc level_run {kind code vctrl probes} {
     global measured_periods spare_periods steps_per_period
     set period [level_period $code $vctrl]
-    set stop [expr {[band_start $code] + ($measured_periods + 1 + $spare_periods) * $period}]
+    set stop [expr {[level_start $code $vctrl] + (1 + $measured_periods + $spare_periods) * $period}]
     return [list $kind $code $vctrl $stop [expr {$period / $steps_per_period}] $probes]
 }
 
 if {[catch {
     spice::init $env(SIGNOFF_DIR)
+
+    # one cold operating point at mid window, whose node voltages start every later one;
+    # KLU takes a .nodeset only where the matrix already has a diagonal entry, so only nets at a transistor get one
+    spice::run operating [join [list $deck_head $options .control op "set width=400" \
+        "print all > operating.txt" .endc .end] \n]
+    set point [measure::operating_point [spice::path operating.txt]]
+    set nets [measure::device_nets $netlist vco {vddh vdd 0 vctrl b0 b1 b2 b3 b4 en_hi ivco outp outn} xvco {vdd vddh}]
+    foreach net [measure::device_nets $netlist bias {vddh vdd 0 en_hi ivco icml icp vinj vpre vddr ok} xbias \
+            {vdd vddh}] {
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    foreach net $nets {
+        if {![dict exists $point $net]} {
+            error "the operating point holds no voltage for $net"
+        }
+        lappend nodeset ".nodeset v($net)=[dict get $point $net]"
+    }
+    set options $warm_options
 
     # the end bands at both ends of the window, and each bank bit low alone at the low end
     lassign $window_ends low high
@@ -192,10 +231,19 @@ if {[catch {
     foreach code [list 0 $last] {
         lappend probe_runs [list probe $code $high $probe_stop $probe_step v(outp)-v(outn)]
     }
-    set probe [run_bands probe $probe_runs probe_start 1 0]
+    set probe [run_bands probe $probe_runs probe_start measure::frequency 1 0]
+
+    # at slow (125 C) direct iteration fails even from the stored voltages, so the later decks start cold there
+    set channel [open [spice::path probe_0.log]]
+    set probe_log [read $channel]
+    close $channel
+    if {[regexp -nocase {gmin stepping|source stepping} $probe_log]} {
+        set options $cold_options
+        set nodeset {}
+    }
 
     # slowest period of every band, probed or else summed from the bits that are low; the sum falls up to 2 %
-    # short at the lowest codes, which the spare quarter period and the finer step absorb
+    # short at the lowest codes, which the spare share of a period and the finer step absorb
     set top_period [expr {1.0 / [dict get $probe $last,$low]}]
     set bit_steps {}
     for {set bit 0} {(1 << $bit) < $codes} {incr bit} {
@@ -209,14 +257,14 @@ if {[catch {
         }
     }
 
-    # every band and level, each run started after its band's slowest period and stepped for its own
+    # every band and level, each run started and stepped for the level's own period
     set runs {}
     for {set code 0} {$code < $codes} {incr code} {
         foreach vctrl $levels {
             lappend runs [level_run wave $code $vctrl v(outp)-v(outn)]
         }
     }
-    set found [run_bands vco_bands $runs band_start $measured_periods $minimum_steps]
+    set found [run_bands vco_bands $runs level_start measure::band_frequency $measured_periods $minimum_steps]
     for {set code 0} {$code < $codes} {incr code} {
         foreach vctrl $levels {
             set f($code,$vctrl) [expr {[dict get $found $code,$vctrl] / 1e9}]
@@ -250,14 +298,14 @@ if {[catch {
     foreach code [lsort -unique -integer [list $slowest $fastest]] {
         lappend runs [level_run junction $code $mid_window [dict values $probes]]
     }
-    run_deck junctions $runs
+    run_started junctions $runs
     set vbc_forward ""
     foreach run $runs {
         lassign $run kind code vctrl
         set columns [wave::read [spice::path [wave_name $kind $code $vctrl]] [dict size $probes]]
         set time [lindex $columns 0]
         foreach name [dict keys $probes] values [lrange $columns 1 end] {
-            set peak [measure::peak $time $values [band_start $code]]
+            set peak [measure::peak $time $values [level_start $code $vctrl]]
             if {$vbc_forward eq "" || $peak > $vbc_forward} {
                 set vbc_forward $peak
             }

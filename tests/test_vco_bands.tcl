@@ -167,5 +167,79 @@ fails "a cell that is not in the netlist" {no .subckt} {measure::hbt_probes $rin
 fails "a bench that wires another number of ports" {5 ports} {measure::hbt_probes $ring ring {vdd 0 ibias op} xr}
 fails "a cell without npn13G2" {no npn13G2} {measure::hbt_probes $ring quiet {a b} xo}
 
+# frequency over a fixed number of periods
+proc chirp {first second switch stop} {
+    set pi [expr {acos(-1)}]
+    set time {}
+    set values {}
+    for {set k 0} {$k * 5e-12 <= $stop + 1e-15} {incr k} {
+        set t [expr {$k * 5e-12}]
+        if {$t < $switch} {
+            set phase [expr {$t / $first}]
+        } else {
+            set phase [expr {$switch / $first + ($t - $switch) / $second}]
+        }
+        lappend time $t
+        lappend values [expr {0.4 * sin(2.0 * $pi * $phase)}]
+    }
+    return [list $time $values]
+}
+check "two periods of the 0.5 GHz wave from 0.5 ns measure 0.5 GHz" {
+    expr {abs([measure::band_frequency $time $values 0.5e-9 2] - 0.5e9) < 1e4}
+}
+check "periods of 2 ns before 8 ns and 1 ns after give 0.5 GHz over two periods and 1 GHz over two later ones" {
+    lassign [chirp 2e-9 1e-9 8e-9 14e-9] chirp_time chirp_values
+    expr {abs([measure::band_frequency $chirp_time $chirp_values 1e-9 2] - 0.5e9) < 1e4
+        && abs([measure::band_frequency $chirp_time $chirp_values 8.5e-9 2] - 1e9) < 1e4}
+}
+check "the same waves the other way round give 1 GHz first and 0.5 GHz later" {
+    lassign [chirp 1e-9 2e-9 4e-9 14e-9] chirp_time chirp_values
+    expr {abs([measure::band_frequency $chirp_time $chirp_values 0.5e-9 2] - 1e9) < 1e4
+        && abs([measure::band_frequency $chirp_time $chirp_values 4.5e-9 2] - 0.5e9) < 1e4}
+}
+check "a short first period before start is left out" {
+    lassign [chirp 1e-9 2e-9 1e-9 12e-9] chirp_time chirp_values
+    expr {abs([measure::band_frequency $chirp_time $chirp_values 1.5e-9 2] - 0.5e9) < 1e4}
+}
+check "the falling wave is measured from its next rising crossing at the same frequency" {
+    set falling {}
+    foreach v $values {
+        lappend falling [expr {-$v}]
+    }
+    expr {abs([measure::band_frequency $time $falling 0.5e-9 2] - 0.5e9) < 1e4}
+}
+check "a falling crossing after start is passed over for the rising one, 1 GHz across a change from 2 to 1 ns" {
+    lassign [chirp 2e-9 1e-9 8e-9 14e-9] chirp_time chirp_values
+    expr {abs([measure::band_frequency $chirp_time $chirp_values 6.5e-9 2] - 1e9) < 1e4}
+}
+fails "too few periods after start are refused" {1 whole periods} {measure::band_frequency $time $values 8.5e-9 2}
+fails "a flat wave has no periods" {0 whole periods} {measure::band_frequency $time [lrepeat [llength $time] 0.1] 0.0 2}
+fails "zero periods are refused" {whole number} {measure::band_frequency $time $values 0.5e-9 0}
+fails "a garbled start is refused" {not a number} {measure::band_frequency $time $values 1e-9x 2}
+
+# nets for the .nodeset
+check "every net at a transistor terminal, in order of appearance, ports as bench nets and ground left out" {
+    expr {[measure::device_nets $ring ring {vdd 0 ib op on} xr] eq {xr.p1 xr.p2 xr.e1 op xr.n1 ib}}
+}
+check "nets in the skip list are left out" {
+    expr {[measure::device_nets $ring ring {vdd 0 ib op on} xr {ib OP}] eq {xr.p1 xr.p2 xr.e1 xr.n1}}
+}
+check "a port wired to another cell's net takes that net's name" {
+    expr {[measure::device_nets $ring other {n5 n6} xo] eq {n5 n6}}
+}
+fails "a cell without transistors" {no transistor} {measure::device_nets $ring quiet {a b} xo}
+fails "a cell missing from the netlist" {no .subckt} {measure::device_nets $ring vco {a b} xo}
+fails "a bench that wires too many ports" {2 ports} {measure::device_nets $ring other {a b c} xo}
+
+# operating point as printed by ngspice
+check "node voltages are read by lower-case name" {
+    set point [measure::operating_point [file join $cases operating.txt]]
+    expr {[dict get $point xvco.p1] == 2.1034 && [dict get $point b0] == 1.6317720645e-08 && [dict size $point] == 3}
+}
+fails "a line without an equals sign is refused" {unreadable line} {measure::operating_point [file join $cases operating_garbled.txt]}
+fails "a voltage that is not a number is refused" {not a number} {measure::operating_point [file join $cases operating_nan.txt]}
+fails "a missing operating point is refused" {no operating point file} {measure::operating_point [file join $cases no_such_point.txt]}
+fails "an empty operating point is refused" {holds no operating point} {measure::operating_point [file join $cases garbled_empty.txt]}
+
 file delete -force $scratch
 finish

@@ -233,4 +233,87 @@ proc measure::hbt_probes {netlist cell outside instance} {
     return $probes
 }
 
+# mean frequency over exactly the given whole periods, from the first rising zero crossing at or after start
+proc measure::band_frequency {time values start periods} {
+    if {![string is integer -strict $periods] || $periods < 1} {
+        error "measure: periods must be a whole number above zero, not '$periods'"
+    }
+    number $start start
+    set edges {}
+    foreach edge [wave::crossings $time $values 0.0 rise] {
+        if {$edge >= $start} {
+            lappend edges $edge
+        }
+    }
+    if {[llength $edges] < $periods + 1} {
+        error "measure: [expr {max(0, [llength $edges] - 1)}] whole periods after $start s, need $periods"
+    }
+    return [positive [expr {$periods / ([lindex $edges $periods] - [lindex $edges 0])}] "band frequency"]
+}
+
+# node names, as ngspice prints them, of every net of a cell that reaches a transistor terminal,
+# for an instance whose ports connect to the bench nets given in port order; nets in skip are left out
+proc measure::device_nets {netlist cell outside instance {skip {}}} {
+    set text [regsub -all {\n\+} $netlist " "]
+    if {![regexp -nocase -indices -line "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports_at]
+        || ![regexp -nocase -indices -line -start [lindex $ports_at 1] {^\s*\.ends} $text ends_at]} {
+        error "measure: no .subckt $cell"
+    }
+    set ports [regexp -all -inline {\S+} [string range $text {*}$ports_at]]
+    set body [string range $text [lindex $ports_at 1] [lindex $ends_at 0]]
+    if {[llength $ports] != [llength $outside]} {
+        error "measure: $cell has [llength $ports] ports, the bench wires [llength $outside]"
+    }
+    set node {}
+    foreach port $ports net $outside {
+        dict set node [string tolower $port] [string tolower $net]
+    }
+    set skip [string tolower $skip]
+    set nets {}
+    foreach line [split $body \n] {
+        if {![regexp -nocase {^\s*x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_[np]mos|npn13g2)\M} $line \
+                -> first second third fourth]} {
+            continue
+        }
+        foreach net [list $first $second $third $fourth] {
+            set net [string tolower $net]
+            if {$net eq "0"} {
+                continue
+            }
+            set name [expr {[dict exists $node $net] ? [dict get $node $net] : "$instance.$net"}]
+            if {$name ne "0" && $name ni $skip && $name ni $nets} {
+                lappend nets $name
+            }
+        }
+    }
+    if {[llength $nets] == 0} {
+        error "measure: no transistor in $cell"
+    }
+    return $nets
+}
+
+# node voltages of an operating point printed by ngspice's print all, as a dict
+proc measure::operating_point {path} {
+    if {![file readable $path]} {
+        error "measure: no operating point file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set point {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            error "measure: $path: unreadable line '$line'"
+        }
+        dict set point [string tolower $name] [number $value "voltage of $name"]
+    }
+    if {[dict size $point] == 0} {
+        error "measure: $path holds no operating point"
+    }
+    return $point
+}
+
 package provide measure 1.0
