@@ -8,9 +8,11 @@ source [file join $here lib pll.tcl]
 namespace eval drift {
     variable f_vco 1.2e9
     variable window {0.6 1.8}
-    variable lock_start 15e-9
-    variable lock_stop 45e-9
-    variable max_step 10p
+    variable lock_start 10e-9
+    variable lock_stop 40e-9
+
+    # at 16.7 ps the ring deck stalls in cml_div2's HBTs during start-up (125 C)
+    variable max_step 12.5p
     variable slip_limit 0.05
     variable minimum_ring_edges 8
     variable header ""
@@ -174,42 +176,129 @@ proc drift::frequency {kind code} {
     if {[dict exists $measured $key]} {
         return [dict get $measured $key]
     }
+    set floor ""
     if {$kind eq "band"} {
         set probe "v(outp)-v(outn)"
         set level 0.0
-        set length 10n
+        set length 10e-9
         set step 12p
         set start 4e-9
+
+        # the band table rises with the code, so the nearest lower code already run bounds the period
+        set below -1
+        dict for {other f} $measured {
+            lassign $other other_header other_kind other_code
+            if {$other_header eq $header && $other_kind eq "band" && $other_code < $code && $other_code > $below} {
+                set below $other_code
+                set floor $f
+            }
+        }
     } elseif {$kind eq "trim"} {
         set probe "v(ph0)"
         set level [expr {0.5 * [pll::parameter vdd]}]
-        set length 20n
+        set length 20e-9
         set step 25p
         set start 5e-9
     } else {
         error "drift: unknown code kind $kind"
     }
     set name ${kind}_$code
-    set text [pll::block_deck $kind $code]
-    append text "\n.control\ntran 5p $length 0 $step\nwrdata $name.txt $probe\nrusage all\n.endc\n.end\n"
-    pll::simulate $name $text
-    lassign [measure::read_wave [spice::path $name.txt]] time values
-    set values [lmap value $values {expr {$value - $level}}]
-    set f [measure::frequency $time $values $start 3]
+    set f [drift::measured_run $name [pll::block_deck $kind $code] $probe $level $step $start 3 $length $floor]
     dict set measured $key $f
     return $f
 }
 
-# the calibration's codes at ratio 2: band at vpre nearest the oscillator target, trim nearest half of it
-proc drift::codes {temperature} {
+# run length for a wave that needs periods whole periods after start: from a frequency that the
+# wave is known to reach (floor), with half a period to spare, or the full length without one
+proc drift::run_length {start periods length floor} {
+    if {$floor eq ""} {
+        return $length
+    }
+    measure::positive $floor "frequency floor"
+    return [expr {min($length, $start + ($periods + 1.5) / $floor)}]
+}
+
+# one block run and its mean frequency; a run cut short by a floor that the wave did not reach
+# is run again at the full length
+proc drift::measured_run {name text probe level step start periods length floor} {
+    set short [drift::run_length $start $periods $length $floor]
+    foreach stop [lsort -unique -real [list $short $length]] {
+        set deck "$text\n.options noopiter\n.control\ntran 5p [format %.4g $stop] 0 $step\nwrdata $name.txt $probe\nrusage all\n.endc\n.end\n"
+        pll::simulate $name $deck
+        lassign [measure::read_wave [spice::path $name.txt]] time values
+        set values [lmap value $values {expr {$value - $level}}]
+        if {![catch {measure::frequency $time $values $start $periods} f]} {
+            return $f
+        }
+        if {![string match "*whole periods*" $f] || $stop >= $length} {
+            error $f
+        }
+        puts "# $name: the [format %.2f [expr {$stop * 1e9}]] ns run is short, run again at [format %.2f [expr {$length * 1e9}]] ns"
+    }
+}
+
+# nearest code to the target by single steps from a start code, for a table that rises or falls
+# with the code; the bracket and the choice between its two codes are those of pll::search, so a
+# monotonic table gives the same code
+proc drift::walk {measure target start rising} {
+    measure::positive $target target
+    if {![string is integer -strict $start] || $start < 0 || $start > 31} {
+        error "drift: start code '$start' is not within 0 to 31"
+    }
+    if {$rising ni {0 1}} {
+        error "drift: rising must be 0 or 1, not '$rising'"
+    }
+    set measured [dict create]
+    set code $start
+    set f [measure::positive [{*}$measure $code] "frequency of code $code"]
+    dict set measured $code $f
+    set step [expr {($f < $target) == $rising ? 1 : -1}]
+    while {1} {
+        set next [expr {$code + $step}]
+        if {$next < 0 || $next > 31} {
+            return [list $code $measured]
+        }
+        set f_next [measure::positive [{*}$measure $next] "frequency of code $next"]
+        dict set measured $next $f_next
+        if {($target - $f) * ($target - $f_next) <= 0} {
+            break
+        }
+        set code $next
+        set f $f_next
+    }
+    set low [expr {min($code, $next)}]
+    set high [expr {max($code, $next)}]
+    set best $low
+    if {abs([dict get $measured $high] - $target) < abs([dict get $measured $low] - $target)} {
+        set best $high
+    }
+    return [list $best $measured]
+}
+
+# the calibration's codes at ratio 2: band at vpre nearest the oscillator target, trim nearest half
+# of it. With the other extreme's codes given, the search walks from them, which takes two to four
+# runs where the full search takes six or seven.
+proc drift::codes {temperature {from {}}} {
     variable f_vco
     drift::enter $temperature
     pll::bias_nodesets
-    lassign [pll::search {drift::frequency band} $f_vco] band band_points
-    lassign [pll::search {drift::frequency trim} [expr {$f_vco / 2.0}]] trim trim_points
+    set targets [dict create band $f_vco trim [expr {$f_vco / 2.0}]]
+    set result [dict create]
+    foreach kind {band trim} {
+        set target [dict get $targets $kind]
+        if {[dict size $from] == 0} {
+            lassign [pll::search [list drift::frequency $kind] $target] code points
+            set rising [expr {[dict get $points 31] > [dict get $points 0]}]
+        } else {
+            set rising [dict get $from ${kind}_rising]
+            lassign [drift::walk [list drift::frequency $kind] $target [dict get $from $kind] $rising] code points
+        }
+        dict set result $kind $code
+        dict set result f_$kind [dict get $points $code]
+        dict set result ${kind}_rising $rising
+    }
     drift::check_temperature $temperature
-    return [dict create band $band trim $trim \
-        f_band [dict get $band_points $band] f_trim [dict get $trim_points $trim]]
+    return $result
 }
 
 # oscillator and bias as the band search sees them, with vctrl from a source through 20 kohm
@@ -222,13 +311,9 @@ proc drift::band_deck {band vctrl} {
     return $text
 }
 
-proc drift::oscillator {band vctrl {length 10e-9}} {
+proc drift::oscillator {band vctrl {length 10e-9} {floor ""}} {
     set name band${band}_[format %.4f $vctrl]
-    set text [drift::band_deck $band $vctrl]
-    append text "\n.control\ntran 5p [format %.4g $length] 0 12p\nwrdata $name.txt v(outp)-v(outn)\nrusage all\n.endc\n.end\n"
-    pll::simulate $name $text
-    lassign [measure::read_wave [spice::path $name.txt]] time values
-    return [measure::frequency $time $values 4e-9]
+    return [drift::measured_run $name [drift::band_deck $band $vctrl] "v(outp)-v(outn)" 0.0 12p 4e-9 4 $length $floor]
 }
 
 # vctrl for the target: both window ends, then one secant step
@@ -236,13 +321,17 @@ proc drift::vctrl_needed {band} {
     variable f_vco
     variable window
     set points {}
+    set floor ""
     foreach vctrl $window {
-        lappend points [list $vctrl [drift::oscillator $band $vctrl]]
+        set f [drift::oscillator $band $vctrl 10e-9 $floor]
+        lappend points [list $vctrl $f]
+        set floor $f
     }
     set limit [expr {[pll::parameter vddh] - 0.3}]
     set vctrl [expr {min(max([drift::interpolate $points $f_vco], 0.1), $limit)}]
     if {[lsearch -real -index 0 $points $vctrl] < 0} {
-        lappend points [list $vctrl [drift::oscillator $band $vctrl]]
+        set floor [tcl::mathfunc::min {*}[lmap point $points {lindex $point 1}]]
+        lappend points [list $vctrl [drift::oscillator $band $vctrl 10e-9 $floor]]
     }
     return [list [drift::interpolate $points $f_vco] $points]
 }
@@ -312,7 +401,7 @@ proc drift::ring {band trim vctrl label} {
     variable max_step
     set name ring_$label
     set text [drift::ring_deck $band $trim $vctrl]
-    append text "\n.control\ntran 5p [format %.4g $lock_stop] 0 $max_step\nwrdata $name.txt v(outp)-v(outn) v(ph0)\nrusage all\n.endc\n.end\n"
+    append text "\n.options noopiter\n.control\ntran 5p [format %.4g $lock_stop] 0 $max_step\nwrdata $name.txt v(outp)-v(outn) v(ph0)\nrusage all\n.endc\n.end\n"
     pll::simulate $name $text
     lassign [wave::read [spice::path $name.txt] 2] time oscillator ring
     return [drift::lock_state $time $oscillator $ring [expr {0.5 * [pll::parameter vdd]}] $lock_start $lock_stop]
@@ -352,7 +441,7 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
         spice::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT}
         pll::require_transistors $env(SIGNOFF_NETLIST)
         set cold [drift::codes -40]
-        set hot [drift::codes 125]
+        set hot [drift::codes 125 $cold]
         drift::direction -40 125 $cold
         drift::direction 125 -40 $hot
     } message]} {
