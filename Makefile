@@ -54,7 +54,7 @@ decks: headers
 RUNS := build/signoff/mekringphase/spec
 
 plots:
-	python3 tools/plot.py lock doc/plots/lock_transient.png "typical corner, transistors" $(RUNS)/loop/tt/closed.phase.csv
+	python3 tools/plot.py lock doc/plots/lock_transient.png "typical corner, settling run" $(RUNS)/loop/tt/settle/settle.phase.csv
 	python3 tools/plot.py bands doc/plots/vco_bands.png "transistors, vco bench" \
 	    tt=$(RUNS)/vco/tt/vco_bands.txt slow=$(RUNS)/vco/slow/vco_bands.txt fast=$(RUNS)/vco/fast/vco_bands.txt
 

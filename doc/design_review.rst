@@ -141,7 +141,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - The loop bench took 33 minutes at typical and 40 at fast.
      - serious
      - Block decks for the codes, 50 steps a cycle, a shorter start and run, and a settling row.
-     - Row ``lock_settle`` at every corner and the bench times. The bench still takes 66 minutes at slow on this machine, so the runtime stays listed (loop_runtime), and the two-run form is being built.
+     - Row ``lock_settle`` at every corner, from the settling run of the two-run form, and the bench times that it prints: 9.5, 9.3 and 11.5 minutes at tt, slow and fast on this machine (``signoff sim``), with ``minutes = 30``. 50 steps a cycle (16.7 ps) stalled the whole deck at tt, so run T takes 14 ps.
    * - T7
      - The lock figures' tests could not catch a wrong worst or window.
      - serious
@@ -191,14 +191,14 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - The benches' estimates came to about 225 core-minutes against 180.
      - serious
      - Mismatch samples at the typical corner alone, the drift bench once, block decks and 50 steps a cycle in the loop bench.
-     - The processor time that ``.ci/run`` prints. The whole transistor loop alone costs about three hours of one core on this machine over three corners, so the budget is not met yet (loop_runtime).
+     - The processor time that ``.ci/run`` prints. The two-run loop bench costs 8.4 to 10.7 ngspice minutes a corner on this machine, against about an hour for the single transistor run.
    * - DR21
      - With the gain step the cold start summed to 40.5 us.
      - serious
      - No gain step, 32.3 us with the soft close.
      - Row ``cold_start`` (29.96 to 33.51 us at every ratio and corner, model bench), and the logic bench's cold starts (30.1 us).
 
-The loop bench does not fit its time on the build machine (T6), so the specification's two-run form was planned: a settling run with the oscillator and dividers behavioural and fitted at the corner, and ten reference cycles on transistors alone, started in lock. That plan was read once more by a reviewer with only the specification and the plan. Its findings below are open until the two-run form replaces the single run in sign-off.
+The loop bench does not fit its time on the build machine (T6), so the specification's two-run form was planned: a settling run with the oscillator and dividers behavioural and fitted at the corner, and ten reference cycles on transistors alone, started in lock. That plan was read once more by a reviewer with only the specification and the plan. The two-run form now is the loop bench in sign-off (``benches/loop.tcl``), and each finding below names what covers it in that bench.
 
 .. list-table::
    :header-rows: 1
@@ -213,22 +213,22 @@ The loop bench does not fit its time on the build machine (T6), so the specifica
      - Agreement against the settling run compares the model with itself wherever the oscillator and dividers are behavioural. An oscillator fit with twice the true Kvco gives 0% while the transistor loop runs at half bandwidth.
      - serious
      - Compare the model with the ten transistor cycles, from the same preset and error.
-     - Pending: the two-run bench, and a fault that scales the fitted Kvco.
+     - Row ``agreement``: the fitted run starts from run T's phase error and from the vctrl where the fitted oscillator runs at run T's own rate before the detector is enabled, and ``step_error_pct`` compares its curve with run T's. Not built: a fault that scales the fitted Kvco.
    * - TS2
      - A preset from the three-point fit can miss 1.2 GHz by 0.8% (213 ps of drift a reference cycle), which hides the sign of the correction.
      - serious
      - Preset from the transistor oscillator at the band found to 0.02%, and measure the fb period in the slice.
-     - Pending: the transistor run at every corner with the residual offset printed.
+     - The preset comes from the chain deck's loaded oscillator (``preset_vctrl_v``), and run T prints ``ten_preset_offset_ps`` (the start error less the planted 50 ps) and ``ten_start_frequency_ppm`` at every corner in CI.
    * - TS3
      - A planted 200 ps error still reads 72 to 150 ps three cycles later, so the lock figure measures the step.
      - serious
      - Plant about 50 ps.
-     - Pending: the transistor run at every corner.
+     - Run T plants 50 ps at every corner (``ten_start_error_ps``), and row ``lock_correction``.
    * - TS4
      - Counting oscillator edges between reference edges while the phase moves by 160 to 190 ps reads 319 or 321 in about a fifth of alignments.
      - serious
      - Count between the fb edges nearest the window's reference edges.
-     - Pending: a unit test with an oscillator edge 50 ps after the window start.
+     - ``tests/test_split.tcl``: fb 68 ps late at the window's start and 20 ps at its end gives 320 less 0.0576 cycles, and 1% fast gives 3.1418.
    * - TS5
      - Settling below 100 ps only at cycle 34 at slow matches a crossover near 1 MHz, under the bandwidth row's floor.
      - serious
@@ -243,24 +243,24 @@ The loop bench does not fit its time on the build machine (T6), so the specifica
      - The stated costs per cycle and per run disagree by up to 30%.
      - minor
      - Restate every cost from one timed slice per corner.
-     - Pending: a timed slice at each corner.
+     - The bench prints ``fits_min``, ``settle_min``, ``ten_min``, ``ngspice_min`` and ``wall_min`` at each corner, and the loop note restates the costs from them.
    * - TS8
      - Restarting the deck after the slice makes the transistor run 460 ns, 33 minutes at typical, and an oscillator that never starts leaves no fb edge.
      - minor
      - One run with stop, alter and resume, and a failure below two fb edges.
-     - Pending: an alter-and-resume test deck and a unit test with no fb edge.
+     - Run T is one run with stop, alter and resume. A run with no fb edge quits before it writes its wave file, and ``tests/test_split.tcl`` checks that a missing wave file fails. No separate alter-and-resume test deck was written.
    * - TS9
      - Judging the sign by up against dn width fails near zero error with 10 ps of detector skew.
      - minor
      - Judge the sign only where the error is at least 50 ps, or on the net charge.
-     - Pending: unit tests with 5 ps of error and 10 ps of skew, and with up and dn swapped.
+     - The sign is judged on the phase errors at the detector's inputs, not on the pulse widths: ``correction_ok`` needs the second error closer to zero than the planted start on its own side. ``tests/test_split.tcl`` checks both signs, an error that grows, one thrown past zero and one that ends above its start. The skew case does not arise, since no pulse width is read.
    * - TS10
      - The new measurements have no tests.
      - minor
      - Short tests with synthetic edge lists.
-     - Pending: ``tests/test_split.tcl``.
+     - ``tests/test_split.tcl`` (62 checks).
    * - TS11
      - Every behavioural fb edge passes an adc_bridge with up to 16.7 ps of jitter, and drives the detector as an ideal edge.
      - minor
      - Cap the step near divider edges and drive the detector through the counter's fitted output.
-     - Pending: the settling figure at slow with the step capped.
+     - Open: run S still drives the detector through the adc bridge and a kit buffer, with a 200 ps step cap.

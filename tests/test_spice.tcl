@@ -24,6 +24,16 @@ fails "a measure that fails is refused" {measure: error: measure} {
 fails "a missing vector is refused" {vector nowhere is not available} {
     spice::run vector "missing vector\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end"
 }
+set stopped "stop and resume\nv1 a 0 pulse(0 1 15n 10p 10p 13n 26n)\nr1 a 0 1k\n.control
+stop when time > 12n when v(a) < 0.1\ntran 10p 60n 0 10p\ndelete all\nstop when v(a) > 0.9\nresume
+meas tran edge when v(a)=0.5 rise=1\nprint edge > stopped.txt\ndelete all\nresume\n.endc\n.end"
+check "a deck's own stops are not taken for an interruption" {
+    spice::run stopped $stopped
+    regexp {edge\s*=\s*1\.50[0-9]*e-08} [read [open [spice::path stopped.txt]]]
+}
+fails "an interruption after a stop is still refused" {unknown: simulation interrupted} {
+    spice::run unknown "bad model after a stop\nv1 a 0 1\nm1 a a 0 0 nosuchmodel\n.control\nstop when time > 1n\ntran 10p 5n\nresume\n.endc\n.end"
+}
 fails "a kit model folder that is missing is refused" {missing kit model} {
     set saved $env(PDK_ROOT)
     set env(PDK_ROOT) [file join $folder nokit]

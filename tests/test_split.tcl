@@ -154,11 +154,15 @@ check "run T: 80 ps at the first of 13 edges, and 62 ps at the first of the last
     set figures [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32]
     expr {[near [dict get $figures lock_error_ps] 62 0.1] && [near [dict get $figures start_error_ps] 80 0.1]}
 }
-check "run T: 1.2 GHz gives 320 cycles over ten reference cycles" {
-    near [dict get [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32] count_error] 0 0.01
+check "run T: counted between fb edges, 68 ps then 20 ps late, 1.2 GHz gives 320 less 0.0576 cycles" {
+    near [dict get [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32] count_error] 0.0576 1e-3
 }
-check "run T: 1% fast gives a count error of 3.2" {
-    near [dict get [split::ten_figures [file join $folder ten_fast.txt] 1.2 2.5 32] count_error] 3.2 0.01
+check "run T: 1% fast gives a count error of 3.1418" {
+    near [dict get [split::ten_figures [file join $folder ten_fast.txt] 1.2 2.5 32] count_error] 3.1418 1e-3
+}
+check "run T: reference edges before the start are left out" {
+    set figures [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32 20e-9]
+    expr {[llength [dict get $figures reference]] == 12 && [near [dict get $figures start_error_ps] 74 0.1]}
 }
 check "run T: power 1.2 x 1 + 2.5 x 2 mW, ring 0.5 mW" {
     set figures [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32]
@@ -173,6 +177,32 @@ fails "run T: a short line fails" {fields} {
 }
 fails "run T: a garbled value fails" {holds} {
     split::ten_figures [file join $cases ten_garbled.txt] 1.2 2.5 32
+}
+
+# the oscillator's rate before the detector is enabled, and the model's vctrl for it
+check "run T: the oscillator runs at 1.2 GHz between 20 and 50 ns" {
+    near [split::free_frequency [file join $folder ten.txt] 20e-9 50e-9] 1.2e9 2e3
+}
+check "run T: and at 1.212 GHz in the 1% fast wave, not 1.2" {
+    near [split::free_frequency [file join $folder ten_fast.txt] 20e-9 50e-9] 1.212e9 2e3
+}
+fails "run T: a window of 5 ns holds too few periods" {10 needed} {
+    split::free_frequency [file join $folder ten.txt] 20e-9 25e-9
+}
+fails "run T: a missing wave file gives no rate" {no data file} {
+    split::free_frequency [file join $folder none.txt] 20e-9 50e-9
+}
+check "the model oscillator, straight at 1.1, 1.2 and 1.3 GHz, runs at 1.25 GHz at 1.5 V" {
+    near [split::model_level {0.6 1.1e9 1.2 1.2e9 1.8 1.3e9} 1.25e9] 1.5 1e-9
+}
+check "a falling table gives 0.9 V for the same rate" {
+    near [split::model_level {0.6 1.3e9 1.2 1.2e9 1.8 1.1e9} 1.25e9] 0.9 1e-9
+}
+fails "a rate beyond the fitted range fails" {not reached} {
+    split::model_level {0.6 1.1e9 1.2 1.2e9 1.8 1.3e9} 1.5e9
+}
+fails "a garbled rate fails" {not a number} {
+    split::model_level {0.6 1.1e9 1.2 1.2e9 1.8 1.3e9} fast
 }
 
 # values that ngspice prints
@@ -198,8 +228,28 @@ check "the fits fill every band and trim entry" {
 fails "a negative oscillator frequency fails" {positive} {
     split::parameters 37.5e6 23 8 {0.6 -1.1e9 1.2 1.2e9 1.8 1.3e9} 0.6e9 {div_delay_s 6e-10 ring_lock_rel 0.3}
 }
-fails "a missing model parameter file fails" {no model parameter file} {
-    split::parameters 37.5e6 23 8 {0.6 1.1e9 1.2 1.2e9 1.8 1.3e9} 0.6e9 {div_delay_s 6e-10 ring_lock_rel 0.3} [file join $cases none.tcl]
+
+# preset for run T
+set f105 [expr {1.01 * [fit::polynomial $line_curve 1.05]}]
+set f135 [expr {1.01 * [fit::polynomial $line_curve 1.35]}]
+check "1% fast when loaded puts 1.2 GHz at 1.12871 V" {
+    near [split::preset_level $line_curve {1.05 1.35} [list $f105 $f135] 1.2e9] 1.128713 1e-5
+}
+check "the same preset with the levels in the other order" {
+    near [split::preset_level $line_curve {1.35 1.05} [list $f135 $f105] 1.2e9] 1.128713 1e-5
+}
+check "a load ratio that changes with vctrl moves the preset" {
+    set f135_slow [expr {1.00 * [fit::polynomial $line_curve 1.35]}]
+    expr {![near [split::preset_level $line_curve {1.05 1.35} [list $f105 $f135_slow] 1.2e9] 1.128713 1e-3]}
+}
+fails "a target out of reach fails" {does not reach} {
+    split::preset_level $line_curve {1.05 1.35} [list $f105 $f135] 2.0e9
+}
+fails "one loaded level fails" {two loaded levels} {
+    split::preset_level $line_curve {1.05} [list $f105] 1.2e9
+}
+fails "a garbled loaded frequency fails" {not a number} {
+    split::preset_level $line_curve {1.05 1.35} [list $f105 nan] 1.2e9
 }
 
 # the loop model with transistor cells
@@ -239,3 +289,4 @@ fails "the hybrid deck still needs the divider delay" {div_delay_s is missing} {
 }
 
 finish
+

@@ -341,8 +341,13 @@ proc loopmodel::deck {params setup} {
         if {$cells eq ""} {
             set ic ".ic v(vctrl)=$vpre v(filter_mid)=$vpre"
         } else {
-            # pre holds vctrl at the bias cell's own vpre, so the operating point starts the run there
+            # pre holds vctrl at the bias cell's own vpre, so the operating point starts the run
+            # there, unless the run starts in lock from a given vctrl with pre low
             set ic ".options [dict get $cells options]\n[dict get $cells nodeset]"
+            if {[dict exists $setup vctrl_start]} {
+                set level [$n [dict get $setup vctrl_start]]
+                append ic "\n.ic v(vctrl)=$level v(xfilter.c1_top)=$level"
+            }
         }
     }
 
@@ -402,7 +407,11 @@ proc loopmodel::cell_lines {setup cells} {
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines "vc$bit c$bit 0 [expr {$pump >> $bit & 1 ? {{vdd}} : 0}]"
     }
-    lappend lines "vsource_pre source_pre 0 pwl(0 {vdd} $release {vdd} $after 0)"
+    if {[dict exists $setup vctrl_start]} {
+        lappend lines "vsource_pre source_pre 0 0"
+    } else {
+        lappend lines "vsource_pre source_pre 0 pwl(0 {vdd} $release {vdd} $after 0)"
+    }
     lappend lines "xdrive_pre pre source_pre drive 0 sg13g2_buf_1"
     lappend lines "xpump vddh vdd 0 up upb dn dnb icp c0 c1 c2 c3 pre vpre vctrl charge_pump"
 
@@ -660,7 +669,7 @@ proc loopmodel::check_code {name value limit} {
 # closed loop from preset codes with vctrl at vpre: pre falls and the detector is enabled
 # 3 ns before a reference edge that leads a fb edge by start_error; returns pairs of
 # reference edge time (from that edge) and phase error, both in seconds
-proc loopmodel::step {folder params band trim pump ratio start_error run_time {cells ""}} {
+proc loopmodel::step {folder params band trim pump ratio start_error run_time {cells ""} {vctrl_start ""}} {
     loopmodel::check_code band $band 31
     loopmodel::check_code trim $trim 31
     loopmodel::check_code pump $pump 15
@@ -673,6 +682,12 @@ proc loopmodel::step {folder params band trim pump ratio start_error run_time {c
     if {$cells ne ""} {
         dict set codes cells $cells
         set kit_osdi [dict get $cells osdi]
+    }
+    if {$vctrl_start ne ""} {
+        if {$cells eq ""} {
+            error "loopmodel: a start from a given vctrl needs the transistor cells"
+        }
+        dict set codes vctrl_start $vctrl_start
     }
 
     # fb edges with the detector off

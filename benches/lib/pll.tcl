@@ -6,7 +6,7 @@ namespace eval pll {
     variable top_ports {}
     variable top_body ""
     variable f_ref 37.5e6
-    variable max_step 16.7p
+    variable max_step 14p
     variable nodesets [dict create]
 
     # the whole deck is numerically fragile: the counter's dynamic nodes have no DC path with the
@@ -20,9 +20,10 @@ namespace eval pll {
         "rshunt=1e9 itl1=500 reltol=5e-4"
     }
 
-    # At 16.7 ps the HBTs' self-heating went to NaN at a start-up edge (typical, band 23, trim 8)
-    # with every solver set, and the same deck ran at 10 ps, so a run that stalls is tried
-    # again at 10 ps, and later decks start there
+    # At 16.7, 20 and 25 ps the bias core's xq1 went to a NaN self-heating temperature at a
+    # start-up edge (typical, band 23, trim 8) with every solver set, and at 14 and 12.5 ps it did
+    # not, so the whole deck runs at 14 ps; a run that stalls all the same is tried again at 10 ps,
+    # and later decks start there
     variable fallback_step 10p
     variable stepped_down 0
 }

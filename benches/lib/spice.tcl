@@ -59,6 +59,9 @@ proc spice::run {name text} {
     set channel [open $log]
     set output [read $channel]
     close $channel
+
+    # a deck's own stop condition pauses the run with the words of an interruption
+    regsub -all -line {^\s*\d+\s*: condition met: stop .*\n(doAnalyses: .*\n)?\s*(tran )?simulation interrupted\s*$} $output "" output
     foreach pattern {
         {timestep too small}
         {transient op failed}

@@ -252,22 +252,10 @@ proc split::chain {band trim levels ring_free} {
         levels $levels injected $injected]
 }
 
-# loop model parameters: this run's oscillator, ring and divider fits, and the detector, pump
-# and filter entries of a model bench's parameter file when one is given
-proc split::parameters {f_ref band trim oscillator ring_free chain {model_file ""}} {
-    set params [dict create]
-    if {$model_file ne ""} {
-        if {![file readable $model_file]} {
-            error "split: no model parameter file $model_file"
-        }
-        set parameters ""
-        source $model_file
-        if {![dict exists $parameters pump_unit_a]} {
-            error "split: $model_file sets no pump_unit_a"
-        }
-        set params $parameters
-    }
-    dict set params f_ref $f_ref
+# loop model parameters for the runs with transistor detector, pump, filter and bias: this
+# run's oscillator, ring and divider fits
+proc split::parameters {f_ref band trim oscillator ring_free chain} {
+    set params [dict create f_ref $f_ref]
     foreach level {0.6 1.2 1.8} key {vco_f06 vco_f12 vco_f18} {
         dict set params $key [lrepeat 32 [measure::positive [dict get $oscillator $level] "oscillator at $level V"]]
     }
@@ -277,14 +265,30 @@ proc split::parameters {f_ref band trim oscillator ring_free chain {model_file "
     return $params
 }
 
+# the transistor cells of the fitted runs
+proc split::cells {vctrl_load} {
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    return [dict create header $pll::header netlist $pll::netlist stdcells [pll::cells] \
+        vdd [pll::parameter vdd] vctrl_load $vctrl_load max_step 200e-12 nodeset [pll::nodeset_line 1] \
+        options $split::options osdi [lmap model {mosvar psp103 psp103_nqs r3_cmc} {file join $osdi $model.osdi}]]
+}
+
+# the fitted run from run T's preset vctrl and start error, over the same number of reference edges
+proc split::same_start {folder params band trim pump start_error edges vctrl_load preset} {
+    set run_time [expr {($edges - 0.75) / [dict get $params f_ref]}]
+    set curve [loopmodel::step $folder $params $band $trim $pump 2 $start_error $run_time \
+        [split::cells $vctrl_load] $preset]
+    if {[llength $curve] != $edges} {
+        error "split: the fitted run gives [llength $curve] reference edges against $edges"
+    }
+    return $curve
+}
+
 # run S
 proc split::settle {folder params band trim pump start_error cycles vctrl_load} {
     set f_ref [dict get $params f_ref]
     set run_time [expr {($cycles + 0.25) / $f_ref}]
-    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set cells [dict create header $pll::header netlist $pll::netlist stdcells [pll::cells] \
-        vdd [pll::parameter vdd] vctrl_load $vctrl_load max_step 200e-12 nodeset [pll::nodeset_line 1] \
-        options $split::options osdi [lmap model {mosvar psp103 psp103_nqs r3_cmc} {file join $osdi $model.osdi}]]
+    set cells [split::cells $vctrl_load]
     set started [clock milliseconds]
     set curve [loopmodel::step $folder $params $band $trim $pump 2 $start_error $run_time $cells]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -299,15 +303,21 @@ proc split::settle {folder params band trim pump start_error cycles vctrl_load} 
     dict set figures vctrl_v [wave::average $time $vctrl [lindex $reference end-10] [lindex $reference end]]
     dict set figures curve $curve
     dict set figures seconds $seconds
-    split::write_curve [file join $folder settle.phase.csv] $reference $errors
+    split::write_curve [file join $folder settle.phase.csv] $reference $errors \
+        [lmap edge $reference {wave::at $time $vctrl $edge}]
     return $figures
 }
 
-proc split::write_curve {file edges errors} {
+# phase file of a run, with vctrl at each reference edge where it is given
+proc split::write_curve {file edges errors {vctrl {}}} {
     set channel [open $file w]
-    puts $channel "ref_edge_ns,phase_error_ps"
-    foreach edge $edges error $errors {
-        puts $channel "[format %.4f [expr {$edge * 1e9}]],[format %.2f [expr {$error * 1e12}]]"
+    puts $channel "ref_edge_ns,phase_error_ps[expr {[llength $vctrl] ? {,vctrl_v} : {}}]"
+    foreach edge $edges error $errors level $vctrl {
+        set line "[format %.4f [expr {$edge * 1e9}]],[format %.2f [expr {$error * 1e12}]]"
+        if {$level ne ""} {
+            append line ",[format %.5f $level]"
+        }
+        puts $channel $line
     }
     close $channel
 }
@@ -324,61 +334,127 @@ proc split::load_factor {curve levels injected} {
     return [split::mean $ratios "load ratios"]
 }
 
-# run T: whole deck with vctrl and the filter's C1 node preset, pre low; the detector is
-# enabled 3 ns before the first reference edge when enabled is 1
-proc split::transistor_deck {title band trim pump vctrl ref_start enabled} {
-    if {!$enabled} {
-        set enable 0
-    } else {
-        set release [format %.6e [expr {$ref_start - 3e-9}]]
-        set after [format %.6e [expr {$ref_start - 2.9e-9}]]
-        set enable "pwl(0 0 $release 0 $after {vdd})"
+# vctrl where the loaded oscillator runs at the target: the fitted curve scaled by the load
+# ratio of the chain deck, taken as linear in vctrl between its two levels
+proc split::preset_level {curve levels injected target} {
+    if {[llength $levels] != 2 || [llength $injected] != 2} {
+        error "split: two loaded levels needed, not [llength $levels] against [llength $injected]"
     }
-    set controls [dict create en {{vdd}} vco_en {{vdd}} pfd_en $enable pre 0 sel 0]
-    set text [pll::deck $title $band $trim $pump $controls $ref_start]
-    set level [format %.6f $vctrl]
-    append text "\n.ic v(vctrl)=$level v(xfilter.c1_top)=$level"
-    return $text
+    lassign $levels v0 v1
+    lassign [lmap level $levels f $injected {
+        expr {[measure::positive $f "loaded oscillator"] / [measure::positive [fit::polynomial $curve $level] "fitted oscillator"]}
+    }] k0 k1
+    if {$v1 == $v0} {
+        error "split: the loaded levels are equal"
+    }
+    set low [expr {min($v0, $v1) - 0.3}]
+    set high [expr {max($v0, $v1) + 0.3}]
+    set loaded [list apply {{curve v0 v1 k0 k1 target v} {
+        expr {[fit::polynomial $curve $v] * ($k0 + ($k1 - $k0) * ($v - $v0) / ($v1 - $v0)) - $target}
+    }} $curve $v0 $v1 $k0 $k1 $target]
+    set below [{*}$loaded $low]
+    if {$below * [{*}$loaded $high] > 0.0} {
+        error "split: the loaded oscillator does not reach [format %.6g $target] Hz between $low and $high V"
+    }
+    for {set k 0} {$k < 60} {incr k} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set value [{*}$loaded $middle]
+        if {$value * $below > 0.0} {
+            set low $middle
+            set below $value
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
 }
 
-proc split::ten_cycles {band trim pump vctrl offset} {
-    variable ratio
-    set f_ref $pll::f_ref
-    set started [clock milliseconds]
+# run T: the whole deck with vctrl and the filter's C1 node preset and pre low. The reference
+# runs from 5 ns with the detector off, which gives its buffer's delay; the run stops after the
+# first fb edge, moves the reference so that its buffered edge leads the next fb edge by the
+# planted error, enables the detector 3 ns before it, and resumes for 10.25 reference cycles.
+# The counter's output can be high at the start, so the first stop waits for it to be low.
+proc split::ten_deck {band trim pump vctrl plant} {
+    set period [expr {1.0 / $pll::f_ref}]
+    set vdd [pll::parameter vdd]
+    set half [expr {0.5 * $vdd}]
+    set controls [dict create en {{vdd}} vco_en {{vdd}} pfd_en "pulse(0 {vdd} 1 100p 100p 1 2)" pre 0 sel 0]
+    set text [pll::deck "ten cycles on transistors" $band $trim $pump $controls 5e-9]
+    set level [format %.6f $vctrl]
+    append text "\n.ic v(vctrl)=$level v(xfilter.c1_top)=$level"
+    set lines [list ".control"]
+    lappend lines "save v(ref) v(fb) v(outp) v(outn) v(vctrl) vsupply#branch vsupplyh#branch xilfd:vddr#branch v(vddr)"
+    lappend lines "stop when time > 12n when v(fb) < [format %.4f [expr {0.1 * $vdd}]]"
+    lappend lines "tran 5p 400n 0 $pll::max_step"
+    lappend lines "delete all" "stop when v(fb) > [format %.4f [expr {0.9 * $vdd}]]" "resume"
+    lappend lines "let ten_fb_edge = -1"
+    lappend lines "meas tran ten_fb_edge when v(fb)=$half rise=1 td=12n"
+    lappend lines "if ten_fb_edge < 0" "quit" "end"
+    lappend lines "meas tran ten_ref_edge when v(ref)=$half rise=1"
+    lappend lines "let ten_buffer = ten_ref_edge - 5.05n"
+    lappend lines "let ten_ref_at = ten_fb_edge + [format %.9e $period] - [format %.6e $plant] - ten_buffer - 50p"
+    lappend lines "let ten_enable_at = ten_ref_at - 3n"
+    lappend lines "let ten_end = ten_ref_at + [format %.9e [expr {10.25 * $period}]]"
+    lappend lines "print ten_fb_edge ten_ref_edge ten_buffer ten_ref_at > ten_start.txt"
+    lappend lines "alter @vrefsource\[pulse\] = \[ 0 $vdd \$&ten_ref_at 100p 100p [format %.9e [expr {$period / 2.0}]] [format %.9e $period] \]"
+    lappend lines "alter @vsource_pfd_en\[pulse\] = \[ 0 $vdd \$&ten_enable_at 100p 100p 1 2 \]"
+    lappend lines "delete all"
+    lappend lines "stop when time > \$&ten_end"
+    lappend lines "resume"
+    lappend lines "wrdata ten.txt v(ref) v(fb) v(outp)-v(outn) v(vctrl) i(vsupply) i(vsupplyh) xilfd:vddr#branch v(vddr)"
+    lappend lines "rusage all" ".endc" ".end"
+    return "$text\n[join $lines \n]\n"
+}
 
-    # the slice's reference starts at 10 ns with the detector off, which gives the delay of its buffer
-    set text [split::transistor_deck "ten cycles, slice" $band $trim $pump $vctrl 10e-9 0]
-    append text "\n.control\nsave v(fb) v(ref)\ntran 5p 70n 0 $pll::max_step\nwrdata ten_slice.txt v(fb) v(ref)\nrusage all\n.endc\n.end\n"
-    pll::simulate ten_slice $text
-    lassign [wave::read [spice::path ten_slice.txt] 2] time fb ref
-    set half [expr {0.5 * [pll::parameter vdd]}]
-    set fb_edge [lindex [split::inside [wave::crossings $time $fb $half rise] 40e-9 inf] 0]
-    set ref_edge [lindex [split::inside [wave::crossings $time $ref $half rise] 10e-9 inf] 0]
-    if {$fb_edge eq "" || $ref_edge eq ""} {
-        error "split: no feedback edge after 40 ns or no reference edge in the slice"
-    }
-    set ref_start [expr {$fb_edge - $offset - ($ref_edge - 10e-9)}]
-    set run_time [expr {$ref_start + 12.25 / $f_ref}]
-    set text [split::transistor_deck "ten cycles" $band $trim $pump $vctrl $ref_start 1]
-    append text "\n.control\nsave v(ref) v(fb) v(outp) v(outn) v(vctrl) vsupply#branch vsupplyh#branch xilfd:vddr#branch v(vddr)\n"
-    append text "tran 5p [format %.6e $run_time] 0 $pll::max_step\n"
-    append text "wrdata ten.txt v(ref) v(fb) v(outp)-v(outn) v(vctrl) i(vsupply) i(vsupplyh) xilfd:vddr#branch v(vddr)\n"
-    append text "rusage all\n.endc\n.end\n"
-    pll::simulate ten $text
-    set figures [split::ten_figures [spice::path ten.txt] [pll::parameter vdd] [pll::parameter vddh] $ratio]
+proc split::ten_cycles {band trim pump vctrl plant} {
+    variable ratio
+    set started [clock milliseconds]
+    pll::simulate ten [split::ten_deck $band $trim $pump $vctrl $plant]
+    set ref_at [split::read_value [spice::path ten_start.txt] ten_ref_at]
+    set fb_edge [split::read_value [spice::path ten_start.txt] ten_fb_edge]
+    set figures [split::ten_figures [spice::path ten.txt] [pll::parameter vdd] [pll::parameter vddh] $ratio \
+        [expr {$ref_at - 1e-9}]]
+
+    # the oscillator's own rate at the start, from the slice's fb edge until the detector is enabled
+    dict set figures start_frequency_hz [split::free_frequency [spice::path ten.txt] $fb_edge [expr {$ref_at - 3e-9}]]
+    split::write_curve [spice::path ten.phase.csv] [dict get $figures reference] [dict get $figures errors]
+    dict set figures buffer_ps [expr {[split::read_value [spice::path ten_start.txt] ten_buffer] * 1e12}]
     dict set figures seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     return $figures
 }
 
-# figures of run T from its wave file: ref, fb, oscillator, vctrl, both supply currents, ring current and supply
-proc split::ten_figures {file vdd vddh ratio} {
+# mean oscillator frequency of run T's wave file between two times, from its rising zero
+# crossings; at least ten periods are needed
+proc split::free_frequency {file from to} {
+    lassign [wave::read $file 8] time - - osc
+    set edges [split::inside [wave::crossings $time $osc 0.0 rise] $from $to]
+    if {[llength $edges] < 11} {
+        error "split: [expr {max(0, [llength $edges] - 1)}] oscillator periods between [format %.4g $from] and [format %.4g $to] s, 10 needed"
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# vctrl at which the model's oscillator (a quadratic through its three fitted points, as in the
+# Verilog-A oscillator) runs at f
+proc split::model_level {oscillator f} {
+    set curve [fit::quadratic {0.6 1.2 1.8} [lmap level {0.6 1.2 1.8} {dict get $oscillator $level}]]
+    return [fit::solve $curve [measure::positive $f "oscillator frequency"] 0.6 1.8 1.2]
+}
+
+# figures of run T from its wave file (ref, fb, oscillator, vctrl, both supply currents, ring
+# current and supply) for the reference edges from start on; the oscillator is counted between
+# the fb edges nearest the window's reference edges, since the phase moves inside the window
+proc split::ten_figures {file vdd vddh ratio {start 0.0}} {
     lassign [wave::read $file 8] time ref fb osc vctrl i_vdd i_vddh i_ring v_ring
     set half [expr {0.5 * $vdd}]
-    lassign [split::errors [wave::crossings $time $ref $half rise] [wave::crossings $time $fb $half rise] 0.0] reference errors
+    set fb_edges [wave::crossings $time $fb $half rise]
+    lassign [split::errors [wave::crossings $time $ref $half rise] $fb_edges $start] reference errors
     set correction [split::correction $errors]
     set t0 [lindex $reference end-10]
     set t1 [lindex $reference end]
-    set cycles [wave::cycles [wave::crossings $time $osc 0.0 rise] $t0 $t1]
+    set first [expr {$t0 + [lindex $errors end-10]}]
+    set last [expr {$t1 + [lindex $errors end]}]
+    set cycles [wave::cycles [wave::crossings $time $osc 0.0 rise] $first $last]
     set power [expr {-($vdd * [wave::average $time $i_vdd $t0 $t1] + $vddh * [wave::average $time $i_vddh $t0 $t1])}]
     set products [lmap i $i_ring v $v_ring {expr {$i * $v}}]
     return [dict create \
@@ -387,7 +463,8 @@ proc split::ten_figures {file vdd vddh ratio} {
         start_error_ps [expr {[lindex $errors 0] * 1e12}] \
         correction_ok $correction \
         power_mw [expr {$power * 1e3}] \
-        ilfd_ring_mw [expr {[wave::average $time $products $t0 $t1] * 1e3}]]
+        ilfd_ring_mw [expr {[wave::average $time $products $t0 $t1] * 1e3}] \
+        reference $reference errors $errors]
 }
 
 package provide split 1.0

@@ -33,12 +33,14 @@ Figures from the schematic (transistor netlists with estimated wire loads) or fr
 | oscillator, highest frequency over bands | 1.694 GHz | 1.359 GHz | 2.112 GHz | at least 1.2 GHz | same |
 | adjacent band overlap, worst pair | 10.4 % | 7.6 % | 13.8 % | at least 5 % | same |
 | Kvco / f over the bands | 0.115 to 0.120 /V | 0.090 to 0.097 /V | 0.142 to 0.147 /V | printed | same |
-| closed loop at N = 32: worst phase error, last ten reference cycles | 34.8 ps | 46.4 ps | 31.1 ps | at most 100 ps | loop bench, 50 reference cycles, pump code 11, schematic |
-| worst phase error, the ten cycles before those | 65.4 ps | **120.6 ps** | 22.8 ps | at most 100 ps (own row) | same |
-| count error over the last ten reference cycles | 0.019 | 0.047 | 0.009 | at most 1 cycle | same |
-| phase error at the start | 1.10 ns | 1.07 ns | 1.12 ns | at least 1 ns | same |
-| power at 1.2 GHz, lane loads on every phase | 12.6 mW | 11.7 mW | 13.7 mW | at most 24 mW (typical) | same |
-| divider ring power at 600 MHz, at vddr | 0.78 mW | 0.71 mW | 0.90 mW | stretch 0.8 mW (typical) | same |
+| closed loop at N = 32 on transistors: worst phase error over ten reference cycles from lock, fb 50 ps late | 35.7 ps | 60.5 ps | 41.6 ps | at most 100 ps | loop bench, run T, schematic |
+| count error over those ten cycles | 0.0037 | 0.0103 | 0.0009 | at most 1 cycle | same |
+| first correction toward zero | 1 | 1 | 1 | 1 (own row) | same |
+| power at 1.2 GHz, lane loads on every phase | 12.57 mW | 11.74 mW | 13.72 mW | at most 24 mW (typical) | same |
+| divider ring power at 600 MHz, at vddr | 0.781 mW | 0.715 mW | 0.900 mW | stretch 0.8 mW (typical) | same |
+| settling from 1.25 ns: worst error over the ten cycles before the last ten of 56 | 86.2 ps | 33.1 ps | 36.3 ps | at most 100 ps (own row) | loop bench, run S: oscillator and dividers fitted at the corner, the rest on transistors |
+| phase error at the start of the settling run | 1.276 ns | 1.281 ns | 1.268 ns | at least 1 ns | same |
+| model against transistors, ten cycles from the same start | **55.1 %** | **72.2 %** | **59.9 %** | at most 20 % | loop bench, run T against the fitted run (slow: before the start rate was matched) |
 | loop bandwidth, ratios 0, 1, 2 | 1.545, 1.571, 1.551 MHz | 1.574, 1.594, 1.580 MHz | **1.498, 1.496, 1.497 MHz** | 1.5 to 2.5 MHz | model bench at commit 7c0f19c, model fitted to the schematic blocks (fast outside `signoff sim`) |
 | phase margin, ratios 0, 1, 2 | 64.1, 64.2, 64.3 deg | 65.1, 65.2, 65.3 deg | 62.1, 62.1, 62.2 deg | at least 55 deg | same |
 | cold start to lock, every ratio and closing case | 30.09 to 33.51 us | 30.31 us | 29.96 us | at most 40 us | same |
@@ -49,7 +51,7 @@ Figures from the schematic (transistor netlists with estimated wire loads) or fr
 | logic bench | 0 failures in 22 cases, no unknown output after reset | | | 0, at least 6, 0 | logic bench (Icarus) |
 | vctrl for 1.2 GHz with the band found at the other temperature extreme | 1.476 V (hot), 0.885 V (cold) | | | 0.6 to 1.8 V (own row) | drift bench, typical process, schematic |
 
-The loop runs above used the pump table's first version, which gave code 11 at every band; the generated table now gives 10 at band 23 and 13 at band 29. The slow and fast runs were made outside `signoff sim` with the committed bench and the corner's header; fast ran 56 cycles at commit be54bfe with the generated table's code 8 (band 15, trim 16) and took 81.0 minutes. The loop bench takes 96.8 minutes at tt (10 ps steps, because the deck stalls at 16.7 ps) and 66.5 minutes at slow on the build machine, so it misses the 30 minutes a corner that the specification allows, and the specification's two-run form is being built (`benches/loop_split.tcl`, not yet in sign-off). The lock transient from the first loop is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
+The loop figures come from `signoff sim` of the loop bench at each corner. The bench takes the specification's two-run form, since the single transistor run needed 66.5 to 96.8 minutes a corner: a settling run with the oscillator and dividers fitted at the corner (run S), and ten reference cycles with every block on transistors, started in lock (run T), which runs beside run S. It took 9.5, 9.3 and 11.5 minutes at tt, slow and fast on the build machine with other benches beside it, against 30 a corner (loop two-run note). The lock transient of the first single transistor run is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
 
 Every row of the specification that is not met yet, and every part not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -61,7 +63,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 | command | what it does |
 |---|---|
-| `make` | the closed-loop transistor bench at the typical corner |
+| `make` | the loop bench (settling run and ten transistor cycles) at the typical corner |
 | `make test` | what CI runs: the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make vco` | the oscillator band bench at the typical corner |
 | `make model` | the Verilog-A models and the logic's d_cosim library |
@@ -72,7 +74,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `make closing` | the transistor loop closed at ratio 0 from the widest closing error (SIDE=late or early), outside CI |
 | `make swap` | the behavioural loop, then one block at a time swapped for its transistor netlist (typical corner) |
 | `make decks` | the block sweep decks in `benches/`, typical corner |
-| `make plots` | the PNG plots in `doc/` from the last loop and vco runs |
+| `make plots` | the PNG plots in `doc/` from the last loop (settling run) and vco runs |
 
 `rtl/pump_table.svh` is generated by `tools/pump_table.tcl` from the vco bench's band tables at the three corners in `doc/results/`.
 

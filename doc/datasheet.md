@@ -54,13 +54,14 @@ Rows of the specification and the project's own rows. A row with no figure, or w
 | phase margin, ratios 0, 1, 2 | at least 55 degrees | 64.1, 64.2, 64.3 degrees | 65.1, 65.2, 65.3 degrees | 62.1, 62.1, 62.2 degrees | same |
 | cold start to lock, every ratio and closing case | at most 40 us | 30.09 to 33.51 us | 30.31 us | 29.96 us | same |
 | pump charge near lock over the programmed current | 0.85 to 1.15 | **0.822** | **0.744** | 0.864 | same |
-| lock on transistors, worst phase error | at most 100 ps | 34.8 ps | 46.4 ps | 31.1 ps | loop bench, schematic, pump code 11 |
-| the ten cycles before those | at most 100 ps | 65.4 ps | **120.6 ps** | 22.8 ps | same |
-| count error | at most 1 cycle | 0.019 | 0.047 | 0.009 | same |
-| start error | at least 1 ns | 1.10 ns | 1.07 ns | 1.12 ns | same |
-| model against transistors | at most 20 % | not measured | | | the loop bench does not run the model yet |
-| power at 1.2 GHz, lane loads | at most 24 mW | 12.6 mW | 11.7 mW | 13.7 mW | loop bench, schematic |
-| divider ring power at vddr | stretch 0.8 mW | 0.78 mW | 0.71 mW | 0.90 mW | same |
+| lock on transistors, worst phase error over ten reference cycles | at most 100 ps | 35.7 ps | 60.5 ps | 41.6 ps | loop bench, run T (every block on transistors, from lock with fb 50 ps late), schematic |
+| count error over those ten cycles | at most 1 cycle | 0.0037 | 0.0103 | 0.0009 | same |
+| first correction toward zero, last ten below the start | 1 | 1 | 1 | 1 | same |
+| settling, worst error over the ten cycles before the last ten of 56 | at most 100 ps | 86.2 ps | 33.1 ps | 36.3 ps | loop bench, run S (oscillator and dividers fitted at the corner, detector, pump, filter and bias on transistors) |
+| start error of the settling run | at least 1 ns | 1.276 ns | 1.281 ns | 1.268 ns | same |
+| model against transistors, largest difference of the phase-error curves | at most 20 % | **55.1 %** | **72.2 %** | **59.9 %** | loop bench, run T against the fitted run from its start (slow: before the start rate was matched) |
+| power at 1.2 GHz, lane loads | at most 24 mW | 12.57 mW | 11.74 mW | 13.72 mW | loop bench, run T, schematic |
+| divider ring power at vddr | stretch 0.8 mW | 0.781 mW | 0.715 mW | 0.900 mW | same |
 | bias start-up to ok, both supply orders | at most 1 us | 0.29 to 0.32 us | 0.51 to 0.56 us | 0.14 us | bias start-up bench, schematic |
 | worst HBT Vce in the bias cell, static | at most 1.5 V | 1.03 V | 0.99 V | 1.02 V | same, also at 125 C with 2.625 V |
 | worst HBT Vce in the bias cell, during the ramps | at most 1.6 V | 1.11 V | 1.00 V | 1.12 V | same |
@@ -70,7 +71,7 @@ Rows of the specification and the project's own rows. A row with no figure, or w
 | logic bench, failures and cases | 0, at least 6 | 0 of 22 | | | logic bench (Icarus) |
 | output bits unknown after reset | 0 | 0 | | | same |
 
-The loop bench took 96.8 minutes at tt and 66.5 minutes at slow on the build machine, against 30 minutes a corner. Its tt and slow runs above used the pump table's first version (code 11 at every band); the fast run used the generated table's code 8 and 56 cycles at commit be54bfe, outside `signoff sim`, and took 81.0 minutes. Fitted loop parameters at tt (model bench): pump_unit_a 10.4 uA, pump offset -22 ps, compliance 0.27 to 2.09 V, R1 19.94 kOhm, C1 24.03 pF, C2 0.532 pF with the pump and oscillator inputs, divider delay 665 ps, wide threshold 842 ps, bias ok after 0.60 us.
+The loop figures are from `signoff sim` of the two-run loop bench at each corner (loop two-run note), which took 9.5, 9.3 and 11.5 minutes at tt, slow and fast on the build machine. Fitted loop parameters at tt (model bench): pump_unit_a 10.4 uA, pump offset -22 ps, compliance 0.27 to 2.09 V, R1 19.94 kOhm, C1 24.03 pF, C2 0.532 pF with the pump and oscillator inputs, divider delay 665 ps, wide threshold 842 ps, bias ok after 0.60 us.
 
 ## Control registers
 

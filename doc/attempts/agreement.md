@@ -1,0 +1,25 @@
+# Agreement of the model with the transistors
+
+The row `agreement` holds `step_error_pct`, the largest difference between two phase-error curves over the same reference edges, as a share of the start error, to at most 20%. The loop bench makes both curves at each corner. Run T runs every block on transistors for ten reference cycles and more, from lock with fb planted 50 ps late. The fitted run starts from the same phase error and runs over the same edges. Its oscillator and dividers are the model's, fitted at the corner, and its detector, pump, filter and bias cell are on transistors. Both runs are schematic. The row is unmet at every corner tried, so it stays pending.
+
+| attempt | what was tried | step_error_pct | run |
+|---|---|---|---|
+| 1 | the fitted run starts at run T's preset vctrl, with run T's start error | 77.3 at tt, 72.2 at slow | loop bench, `signoff sim signoff/mekringphase.toml loop`, at tt and slow, uncommitted tree after commit 7a79e89 |
+| 2 | the fitted run starts where the model's oscillator runs at the rate that run T's oscillator had before its detector was enabled (-89.9 ppm at tt, -121.6 ppm at fast), with run T's start error | 55.1 at tt, 59.9 at fast | same bench with `split::free_frequency` and `split::model_level`, at tt and fast, the tree of the commit that adds this record |
+
+## What the curves show (typical corner, attempt 2)
+
+| reference edge | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| run T, ps | 55.4 | 35.7 | 11.8 | -5.0 | -16.4 | -23.2 | -27.5 | -29.6 | -30.3 | -30.1 | -29.3 |
+| fitted run, ps | 55.4 | 25.2 | -1.2 | -20.7 | -34.2 | -43.3 | -49.1 | -52.9 | -55.8 | -58.1 | -59.9 |
+
+The largest difference, 30.6 ps at the last edge, is 55% of the 55.4 ps start. With a 50 ps plant, a difference of 11 ps anywhere in the run misses the row.
+
+Both runs start with the same phase error and, after attempt 2, at the same oscillator rate. vctrl read at the reference edges then differs in two ways. After the first correction it rises by 2.98 mV in the fitted run against 2.34 mV in run T. Over the next nine cycles it falls by 1.28 mV in the fitted run and by 2.42 mV in run T. Run T at -30 ps draws vctrl down by 0.17 mV a cycle, and the fitted run at -58 ps by only 0.05 mV a cycle. The detector, pump and filter are the same transistor cells in both, so the difference lies in what drives them: the fitted run's fb reaches the detector from the model's counter through a bridge and a kit buffer, and its oscillator drives the counter through a bridge that samples at the analog time step (design review TS11). The fb edges at the detector rise in 88 ps (20 to 80%) in the fitted run and in 94 ps in run T, so the edge shape alone does not explain it.
+
+At slow (attempt 1) run T goes from 64.7 ps to -60.5 ps over the ten cycles and the fitted run to -107.0 ps, so there too the fitted run ends about 45 ps further on the early side.
+
+## Not tried yet
+
+- A third attempt: the fitted run with its analog step capped near the divider's edges and the detector driven from the counter's fitted output stage (TS11), to see whether the residual offset of about 30 ps comes from the bridges.
