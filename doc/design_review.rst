@@ -263,4 +263,4 @@ The loop bench does not fit its time on the build machine (T6), so the specifica
      - Every behavioural fb edge passes an adc_bridge with up to 16.7 ps of jitter, and drives the detector as an ideal edge.
      - minor
      - Cap the step near divider edges and drive the detector through the counter's fitted output.
-     - Open: run S still drives the detector through the adc bridge and a kit buffer, with a 200 ps step cap.
+     - Partly: the fitted run at run T's 14 ps step moved its curve by under 3 ps at every edge (agreement attempt 3), so the cap stays at 200 ps. Open: the detector is still driven through the bridge and a kit buffer, not the counter's fitted output stage.

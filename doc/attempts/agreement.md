@@ -6,6 +6,7 @@ The row `agreement` holds `step_error_pct`, the largest difference between two p
 |---|---|---|---|
 | 1 | the fitted run starts at run T's preset vctrl, with run T's start error | 77.3 at tt, 72.2 at slow | loop bench, `signoff sim signoff/mekringphase.toml loop`, at tt and slow, uncommitted tree after commit 7a79e89 |
 | 2 | the fitted run starts where the model's oscillator runs at the rate that run T's oscillator had before its detector was enabled (-89.9 ppm at tt, -121.6 ppm at fast), with run T's start error | 55.1 at tt, 59.9 at fast | same bench with `split::free_frequency` and `split::model_level`, at tt and fast, the tree of the commit that adds this record |
+| 3 | as 2, with the fitted run's analog step capped at run T's 14 ps in place of 200 ps, so that the bridges from the model's oscillator and dividers sample their edges as finely as run T's transistors (design review TS11); not kept, since it took the fitted run from 31 s to 131 s for under 3 points | 52.3 at tt | same bench at tt on a copy with `split::cells` given 14 ps for the fitted run, after commit 3185c4d |
 
 ## What the curves show (typical corner, attempt 2)
 
@@ -20,6 +21,9 @@ Both runs start with the same phase error and, after attempt 2, at the same osci
 
 At slow (attempt 1) run T goes from 64.7 ps to -60.5 ps over the ten cycles and the fitted run to -107.0 ps, so there too the fitted run ends about 45 ps further on the early side.
 
+With the step capped (attempt 3) the fitted curve moved by under 3 ps at every edge (55.8, 25.2, -1.1, -20.7, -34.0, -42.7, -48.9, -51.7, -54.6, -57.6, -58.3 ps), so the bridges' sampling is not the cause of the 30 ps.
+
 ## Not tried yet
 
-- A third attempt: the fitted run with its analog step capped near the divider's edges and the detector driven from the counter's fitted output stage (TS11), to see whether the residual offset of about 30 ps comes from the bridges.
+- The fitted run with the detector driven from the counter's fitted output stage instead of a kit buffer (the rest of TS11).
+- The oscillator's input capacitance from a transient with the oscillator running, in place of the ac figure at its operating point (117.5 fF at tt); the first correction moves vctrl 27% more in the fitted run, which points at the charge that the pump's pulse leaves on vctrl.
