@@ -141,7 +141,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - The loop bench took 33 minutes at typical and 40 at fast.
      - serious
      - Block decks for the codes, 50 steps a cycle, a shorter start and run, and a settling row.
-     - Row ``lock_settle`` at every corner, from the settling run of the two-run form, and the bench times that it prints: 9.5, 9.3 and 11.5 minutes at tt, slow and fast on this machine (``signoff sim``), with ``minutes = 30``. 50 steps a cycle (16.7 ps) stalled the whole deck at tt, so run T takes 14 ps.
+     - Row ``lock_settle`` at every corner, from the settling run of the two-run form, and the bench times that it prints: 10.8, 10.4 and 12.7 minutes at tt, slow and fast in the whole CI run of commit 3185c4d, with ``minutes = 30``. 50 steps a cycle (16.7 ps) stalled the whole deck at tt, so run T takes 14 ps.
    * - T7
      - The lock figures' tests could not catch a wrong worst or window.
      - serious

@@ -5,7 +5,7 @@ The row `agreement` holds `step_error_pct`, the largest difference between two p
 | attempt | what was tried | step_error_pct | run |
 |---|---|---|---|
 | 1 | the fitted run starts at run T's preset vctrl, with run T's start error | 77.3 at tt, 72.2 at slow | loop bench, `signoff sim signoff/mekringphase.toml loop`, at tt and slow, uncommitted tree after commit 7a79e89 |
-| 2 | the fitted run starts where the model's oscillator runs at the rate that run T's oscillator had before its detector was enabled (-89.9 ppm at tt, -121.6 ppm at fast), with run T's start error | 55.1 at tt, 59.9 at fast | same bench with `split::free_frequency` and `split::model_level`, at tt and fast, the tree of the commit that adds this record |
+| 2 | the fitted run starts where the model's oscillator runs at the rate that run T's oscillator had before its detector was enabled (-89.9 ppm at tt, -121.6 ppm at fast), with run T's start error | 55.1 at tt, 41.6 at slow, 59.9 at fast | same bench with `split::free_frequency` and `split::model_level`, at tt and fast, and the whole CI run of commit 3185c4d at all three |
 | 3 | as 2, with the fitted run's analog step capped at run T's 14 ps in place of 200 ps, so that the bridges from the model's oscillator and dividers sample their edges as finely as run T's transistors (design review TS11); not kept, since it took the fitted run from 31 s to 131 s for under 3 points | 52.3 at tt | same bench at tt on a copy with `split::cells` given 14 ps for the fitted run, after commit 3185c4d |
 
 ## What the curves show (typical corner, attempt 2)

@@ -40,7 +40,7 @@ The fitted run of run S's form starts from run T's phase error, with vctrl where
 
 ## Results
 
-All from `signoff sim signoff/mekringphase.toml loop --corner CORNER` on the tree committed with this note (tt and fast) and on the same bench before the start rate was matched (slow; its step_error_pct is attempt 1). Run T figures are from the schematic; run S figures from the model fitted to the schematic blocks with the detector, pump, filter and bias on transistors.
+All from `signoff sim signoff/mekringphase.toml loop --corner CORNER` on the tree committed with this note (tt and fast) and on the same bench before the start rate was matched (slow); the slow corner's ten_start_frequency_ppm and step_error_pct are from the whole CI run of commit 3185c4d, which gave the same figures at tt and fast. Run T figures are from the schematic; run S figures from the model fitted to the schematic blocks with the detector, pump, filter and bias on transistors.
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
@@ -54,10 +54,10 @@ All from `signoff sim signoff/mekringphase.toml loop --corner CORNER` on the tre
 | count_error | 0.0037 | 0.0103 | 0.0009 | T |
 | correction_ok | 1 | 1 | 1 | T |
 | ten_start_error_ps | 55.4 | 64.7 | 53.2 | T |
-| ten_start_frequency_ppm | -89.9 | not printed | -121.6 | T |
+| ten_start_frequency_ppm | -89.9 | -244.5 | -121.6 | T |
 | power_mw | 12.57 | 11.74 | 13.72 | T |
 | ilfd_ring_mw | 0.781 | 0.715 | 0.900 | T |
-| step_error_pct | 55.1 | 72.2 (attempt 1) | 59.9 | T and the fitted run |
+| step_error_pct | 55.1 | 41.6 | 59.9 | T and the fitted run |
 
 ## Times
 
@@ -70,6 +70,8 @@ One corner a run, two or three runs sharing this 8-core machine, each ngspice on
 | run T (beside run S) | 6.1 min | 6.0 min | 7.5 min |
 | ngspice, both processes | 8.7 min | 8.4 min | 10.7 min |
 | whole bench, wall | 9.5 min | 9.3 min | 11.5 min |
+
+In the whole CI run of commit 3185c4d, with every bench of the sign-off sharing the machine, the bench took 10.8, 10.4 and 12.7 minutes wall (fits 3.0, 2.7 and 4.3, run S 3.2, 3.4 and 2.7, run T 7.0, 6.9 and 7.6 minutes) at tt, slow and fast.
 
 At typical the whole deck stalled at 16.7, 20 and 25 ps steps in the bias core's xq1 (a NaN self-heating temperature at a start-up edge), and ran at 14 and 12.5 ps, so every corner runs at 14 ps.
 
