@@ -82,39 +82,6 @@ fails "a garbled step response is refused" {holds} {
     pll::step_error $measured [lreplace $measured 3 3 {1e-7 x}] 2.5e-9
 }
 
-# the model's step response against the transistor run's phase file
-set spice::folder [file join $root build tests loop_agreement]
-file mkdir $spice::folder
-set channel [open [spice::path closed.phase.csv] w]
-puts $channel "ref_edge_ns,phase_error_ps,vctrl_v"
-for {set k 0} {$k <= 54} {incr k} {
-    set edge [expr {80.0 + $k * 1e3 / 37.5}]
-    puts $channel "[format %.4f $edge],[format %.2f [expr {1250.0 * exp(-$k / 9.0)}]],0.9"
-}
-close $channel
-namespace eval loopmodel {}
-proc loopmodel::step {folder params band trim pump ratio start_error run_time} {
-    set ::model_call [list $band $trim $pump $ratio $start_error $run_time]
-    set curve {}
-    for {set k 0} {$k / 37.5e6 <= $run_time} {incr k} {
-        set error [expr {1250e-12 * exp(-$k / 9.0) + ($k == 20 ? 0.125e-9 : 0.0)}]
-        lappend curve [list [expr {$k / 37.5e6}] $error]
-    }
-    return $curve
-}
-set run [dict create band 20 trim 14 pump 11 ref_start 80e-9 start_offset 1.25e-9 cycles 54]
-check "one modelled edge 125 ps off a 1.25 ns start gives 10%" {
-    expr {abs([pll::agreement [spice::path model] {} $run] - 10.0) < 0.01}
-}
-check "the model runs the transistor run's codes, ratio, start and length" {
-    lassign $model_call band trim pump ratio start run_time
-    expr {$band == 20 && $trim == 14 && $pump == 11 && $ratio == 2 && $start == 1.25e-9
-        && abs($run_time - 54.25 / 37.5e6) < 1e-12}
-}
-fails "a model run one cycle short is refused" {unequal length, 55 against 54} {
-    pll::agreement [spice::path model] {} [dict replace $run cycles 53]
-}
-
 # solver retries, with ngspice stood in for by a stub
 rename spice::run spice::real_run
 proc spice::run {name deck} {

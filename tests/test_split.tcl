@@ -181,16 +181,25 @@ fails "run T: a garbled value fails" {holds} {
 
 # the oscillator's rate before the detector is enabled, and the model's vctrl for it
 check "run T: the oscillator runs at 1.2 GHz between 20 and 50 ns" {
-    near [split::free_frequency [file join $folder ten.txt] 20e-9 50e-9] 1.2e9 2e3
+    near [dict get [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32 0.0 {20e-9 50e-9}] start_frequency_hz] 1.2e9 2e3
 }
 check "run T: and at 1.212 GHz in the 1% fast wave, not 1.2" {
-    near [split::free_frequency [file join $folder ten_fast.txt] 20e-9 50e-9] 1.212e9 2e3
+    near [dict get [split::ten_figures [file join $folder ten_fast.txt] 1.2 2.5 32 0.0 {20e-9 50e-9}] start_frequency_hz] 1.212e9 2e3
+}
+check "run T: no free window gives no start rate" {
+    expr {![dict exists [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32] start_frequency_hz]}
 }
 fails "run T: a window of 5 ns holds too few periods" {10 needed} {
-    split::free_frequency [file join $folder ten.txt] 20e-9 25e-9
+    split::ten_figures [file join $folder ten.txt] 1.2 2.5 32 0.0 {20e-9 25e-9}
 }
-fails "run T: a missing wave file gives no rate" {no data file} {
-    split::free_frequency [file join $folder none.txt] 20e-9 50e-9
+fails "run T: a window with one end fails" {start and an end} {
+    split::ten_figures [file join $folder ten.txt] 1.2 2.5 32 0.0 {20e-9}
+}
+check "eleven edges 1 ns apart give 1 GHz" {
+    near [split::rate [lmap k {0 1 2 3 4 5 6 7 8 9 10} {expr {$k * 1e-9}}] 0 11e-9] 1e9 1e-3
+}
+fails "a garbled edge gives no rate" {not a number} {
+    split::rate {0 1e-9 x 3e-9} 0 4e-9
 }
 check "the model oscillator, straight at 1.1, 1.2 and 1.3 GHz, runs at 1.25 GHz at 1.5 V" {
     near [split::model_level {0.6 1.1e9 1.2 1.2e9 1.8 1.3e9} 1.25e9] 1.5 1e-9
@@ -287,6 +296,44 @@ fails "transistor cells without a vctrl load fail" {need vctrl_load} {
 fails "the hybrid deck still needs the divider delay" {div_delay_s is missing} {
     loopmodel::deck [dict remove $model div_delay_s] $setup
 }
+check "a start from a given vctrl holds pre low and sets vctrl and C1 there" {
+    set deck [loopmodel::deck $model [dict merge $setup [list cells $cells vctrl_start 1.18308]]]
+    expr {[regexp -line {^vsource_pre source_pre 0 0$} $deck]
+        && [regexp -line {^\.ic v\(vctrl\)=1\.183080+e\+00 v\(xfilter\.c1_top\)=1\.183080+e\+00$} $deck]}
+}
+fails "a start from a given vctrl without transistor cells fails" {needs the transistor cells} {
+    loopmodel::step [file join $folder step] $model 23 8 5 2 50e-12 300e-9 "" 1.18
+}
+
+# the fitted run from run T's start, with the loop model stood in for by a stub
+set pll::header [file join $folder tt.header]
+set channel [open $pll::header w]
+puts $channel ".param vdd = 1.2"
+close $channel
+set ::env(PDK_ROOT) [file join $folder pdk]
+rename loopmodel::step loopmodel::real_step
+proc loopmodel::step {folder params band trim pump ratio start_error run_time cells vctrl_start} {
+    set ::model_call [list $band $trim $pump $ratio $start_error $run_time [dict get $cells vctrl_load] $vctrl_start]
+    set curve {}
+    for {set k 0} {$k / 37.5e6 <= $run_time} {incr k} {
+        lappend curve [list [expr {$k / 37.5e6}] [expr {55e-12 * exp(-$k / 3.0)}]]
+    }
+    return $curve
+}
+check "the fitted run takes run T's codes, ratio, start, vctrl and eleven edges" {
+    set curve [split::same_start [file join $folder same] $model 23 8 10 55.4e-12 11 117.5e-15 1.18308]
+    lassign $model_call band trim pump ratio start run_time load vctrl
+    expr {[llength $curve] == 11 && $band == 23 && $trim == 8 && $pump == 10 && $ratio == 2
+        && $start == 55.4e-12 && abs($run_time - 10.25 / 37.5e6) < 1e-15 && $load == 117.5e-15 && $vctrl == 1.18308}
+}
+proc loopmodel::step {folder params band trim pump ratio start_error run_time cells vctrl_start} {
+    return [lrepeat 10 {0.0 0.0}]
+}
+fails "a fitted run one edge short is refused" {10 reference edges against 11} {
+    split::same_start [file join $folder same] $model 23 8 10 55.4e-12 11 117.5e-15 1.18308
+}
+rename loopmodel::step {}
+rename loopmodel::real_step loopmodel::step
 
 finish
 

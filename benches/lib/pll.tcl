@@ -513,24 +513,8 @@ proc pll::step_error {measured modelled start_error} {
     return [expr {100.0 * $worst / abs($start_error)}]
 }
 
-# the fitted model from the same codes, start error and run length as a transistor run
-# (result of pll::loop); loopmodel::step gives its phase error at every reference edge
-proc pll::agreement {folder params result} {
-    variable f_ref
-    set run_time [expr {[dict get $result cycles] / $f_ref + 0.25 / $f_ref}]
-    set start [dict get $result start_offset]
-    set modelled [loopmodel::step $folder $params [dict get $result band] [dict get $result trim] \
-        [dict get $result pump] 2 $start $run_time]
-    set measured {}
-    set ref_start [dict get $result ref_start]
-    foreach point [pll::phase_curve closed] {
-        lappend measured [list [expr {[lindex $point 0] - $ref_start}] [lindex $point 1]]
-    }
-    return [pll::step_error $measured $modelled $start]
-}
-
-# the closed loop at N = 32 from preset codes and a start error, as the loop bench and the
-# swap study run it; the pump code comes from the table, or is given
+# the closed loop at N = 32 from preset codes and a start error, as the swap study runs it;
+# the pump code comes from the table, or is given
 proc pll::loop {options} {
     variable f_ref
     set ratio 32

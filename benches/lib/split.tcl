@@ -412,22 +412,18 @@ proc split::ten_cycles {band trim pump vctrl plant} {
     pll::simulate ten [split::ten_deck $band $trim $pump $vctrl $plant]
     set ref_at [split::read_value [spice::path ten_start.txt] ten_ref_at]
     set fb_edge [split::read_value [spice::path ten_start.txt] ten_fb_edge]
-    set figures [split::ten_figures [spice::path ten.txt] [pll::parameter vdd] [pll::parameter vddh] $ratio \
-        [expr {$ref_at - 1e-9}]]
-
     # the oscillator's own rate at the start, from the slice's fb edge until the detector is enabled
-    dict set figures start_frequency_hz [split::free_frequency [spice::path ten.txt] $fb_edge [expr {$ref_at - 3e-9}]]
+    set figures [split::ten_figures [spice::path ten.txt] [pll::parameter vdd] [pll::parameter vddh] $ratio \
+        [expr {$ref_at - 1e-9}] [list $fb_edge [expr {$ref_at - 3e-9}]]]
     split::write_curve [spice::path ten.phase.csv] [dict get $figures reference] [dict get $figures errors]
     dict set figures buffer_ps [expr {[split::read_value [spice::path ten_start.txt] ten_buffer] * 1e12}]
     dict set figures seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     return $figures
 }
 
-# mean oscillator frequency of run T's wave file between two times, from its rising zero
-# crossings; at least ten periods are needed
-proc split::free_frequency {file from to} {
-    lassign [wave::read $file 8] time - - osc
-    set edges [split::inside [wave::crossings $time $osc 0.0 rise] $from $to]
+# mean frequency of the edges between two times; at least ten periods are needed
+proc split::rate {edges from to} {
+    set edges [split::inside [split::sorted $edges "oscillator edges"] $from $to]
     if {[llength $edges] < 11} {
         error "split: [expr {max(0, [llength $edges] - 1)}] oscillator periods between [format %.4g $from] and [format %.4g $to] s, 10 needed"
     }
@@ -443,8 +439,9 @@ proc split::model_level {oscillator f} {
 
 # figures of run T from its wave file (ref, fb, oscillator, vctrl, both supply currents, ring
 # current and supply) for the reference edges from start on; the oscillator is counted between
-# the fb edges nearest the window's reference edges, since the phase moves inside the window
-proc split::ten_figures {file vdd vddh ratio {start 0.0}} {
+# the fb edges nearest the window's reference edges, since the phase moves inside the window.
+# With a window {from to} for free, the oscillator's rate there is start_frequency_hz.
+proc split::ten_figures {file vdd vddh ratio {start 0.0} {free {}}} {
     lassign [wave::read $file 8] time ref fb osc vctrl i_vdd i_vddh i_ring v_ring
     set half [expr {0.5 * $vdd}]
     set fb_edges [wave::crossings $time $fb $half rise]
@@ -454,10 +451,11 @@ proc split::ten_figures {file vdd vddh ratio {start 0.0}} {
     set t1 [lindex $reference end]
     set first [expr {$t0 + [lindex $errors end-10]}]
     set last [expr {$t1 + [lindex $errors end]}]
-    set cycles [wave::cycles [wave::crossings $time $osc 0.0 rise] $first $last]
+    set osc_edges [wave::crossings $time $osc 0.0 rise]
+    set cycles [wave::cycles $osc_edges $first $last]
     set power [expr {-($vdd * [wave::average $time $i_vdd $t0 $t1] + $vddh * [wave::average $time $i_vddh $t0 $t1])}]
     set products [lmap i $i_ring v $v_ring {expr {$i * $v}}]
-    return [dict create \
+    set figures [dict create \
         lock_error_ps [expr {[wave::worst [lrange $errors end-9 end]] * 1e12}] \
         count_error [expr {abs($cycles - 10 * $ratio)}] \
         start_error_ps [expr {[lindex $errors 0] * 1e12}] \
@@ -465,6 +463,13 @@ proc split::ten_figures {file vdd vddh ratio {start 0.0}} {
         power_mw [expr {$power * 1e3}] \
         ilfd_ring_mw [expr {[wave::average $time $products $t0 $t1] * 1e3}] \
         reference $reference errors $errors]
+    if {[llength $free] > 0} {
+        if {[llength $free] != 2} {
+            error "split: the free window needs a start and an end, not '$free'"
+        }
+        dict set figures start_frequency_hz [split::rate $osc_edges {*}$free]
+    }
+    return $figures
 }
 
 package provide split 1.0
