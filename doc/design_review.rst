@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - The closed-loop transistor run was estimated at 26 minutes a corner for 3 us.
      - minor
      - 2 us, a 100 ns slice timed at each corner first, and the two-run form past 30 minutes.
-     - Superseded by T6. The loop bench prints ``slice_s``, ``ngspice_min`` and ``wall_min`` at every corner.
+     - Superseded by T6. The loop bench prints ``fits_min``, ``settle_min``, ``ten_min``, ``ngspice_min`` and ``wall_min`` at every corner.
    * - R1
      - At 450 MHz the loop can close with the oscillator pushed outside the ring's locking range, and the detector then keeps pumping up.
      - serious
@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - The lock figures' tests could not catch a wrong worst or window.
      - serious
      - Unequal errors in both orders, currents that change at the window's edges, and a harness that checks the error text.
-     - ``tests/test_lock_figures.tcl``.
+     - ``tests/test_split.tcl`` for the two-run loop bench (the settling worst in both orders, run T's worst, count and power, with currents that change at the window's edges), and ``tests/test_lock_figures.tcl`` for the single run that the swap study keeps.
    * - T8
      - The band figures were inline and untested, and a fixed window crashed on a slow band.
      - minor

@@ -169,6 +169,28 @@ check "run T: power 1.2 x 1 + 2.5 x 2 mW, ring 0.5 mW" {
     expr {[near [dict get $figures power_mw] 6.2 1e-6] && [near [dict get $figures ilfd_ring_mw] 0.5 1e-6]
         && [dict get $figures correction_ok] == 1}
 }
+
+# the same wave with 5 mA from vdd and 3 mA into the ring outside the last ten reference cycles
+set plain [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32]
+set window_start [lindex [dict get $plain reference] end-10]
+set window_end [lindex [dict get $plain reference] end]
+set input [open [file join $folder ten.txt]]
+set output [open [file join $folder ten_edges.txt] w]
+while {[gets $input line] >= 0} {
+    set fields [regexp -all -inline {\S+} $line]
+    set t [lindex $fields 0]
+    if {$t < $window_start || $t > $window_end} {
+        lset fields 9 -5e-3
+        lset fields 13 3e-3
+    }
+    puts $output [join $fields]
+}
+close $input
+close $output
+check "run T: currents that change at the window's edges leave power and ring power as inside it" {
+    set figures [split::ten_figures [file join $folder ten_edges.txt] 1.2 2.5 32]
+    expr {[near [dict get $figures power_mw] 6.2 0.02] && [near [dict get $figures ilfd_ring_mw] 0.5 0.01]}
+}
 fails "run T: a missing wave file fails" {no data file} {
     split::ten_figures [file join $folder missing.txt] 1.2 2.5 32
 }

@@ -38,9 +38,9 @@ Figures from the schematic (transistor netlists with estimated wire loads) or fr
 | first correction toward zero | 1 | 1 | 1 | 1 (own row) | same |
 | power at 1.2 GHz, lane loads on every phase | 12.57 mW | 11.74 mW | 13.72 mW | at most 24 mW (typical) | same |
 | divider ring power at 600 MHz, at vddr | 0.781 mW | 0.715 mW | 0.900 mW | stretch 0.8 mW (typical) | same |
-| settling from 1.25 ns: worst error over the ten cycles before the last ten of 56 | 86.2 ps | 33.1 ps | 36.3 ps | at most 100 ps (own row) | loop bench, run S: oscillator and dividers fitted at the corner, the rest on transistors |
+| settling from 1.25 ns: worst error over the ten cycles before the last ten of 56 | 86.2 ps | 33.1 ps | 36.3 ps | at most 100 ps (own row) | loop bench, run S: model of the oscillator and dividers fitted to the schematic at the corner, the rest schematic |
 | phase error at the start of the settling run | 1.276 ns | 1.281 ns | 1.268 ns | at least 1 ns | same |
-| model against transistors, ten cycles from the same start | **55.1 %** | **41.6 %** | **59.9 %** | at most 20 % | loop bench, run T against the fitted run |
+| model against transistors, ten cycles from the same start | **55.1 %** | **41.6 %** | **59.9 %** | at most 20 % | loop bench, run T (schematic) against the fitted run (model and schematic) |
 | loop bandwidth, ratios 0, 1, 2 | 1.545, 1.571, 1.551 MHz | 1.574, 1.594, 1.580 MHz | **1.498, 1.496, 1.497 MHz** | 1.5 to 2.5 MHz | model bench at commit 7c0f19c, model fitted to the schematic blocks (fast outside `signoff sim`) |
 | phase margin, ratios 0, 1, 2 | 64.1, 64.2, 64.3 deg | 65.1, 65.2, 65.3 deg | 62.1, 62.1, 62.2 deg | at least 55 deg | same |
 | cold start to lock, every ratio and closing case | 30.09 to 33.51 us | 30.31 us | 29.96 us | at most 40 us | same |
@@ -51,7 +51,7 @@ Figures from the schematic (transistor netlists with estimated wire loads) or fr
 | logic bench | 0 failures in 22 cases, no unknown output after reset | | | 0, at least 6, 0 | logic bench (Icarus) |
 | vctrl for 1.2 GHz with the band found at the other temperature extreme | 1.476 V (hot), 0.885 V (cold) | | | 0.6 to 1.8 V (own row) | drift bench, typical process, schematic |
 
-The loop figures come from `signoff sim` of the loop bench at each corner. The bench takes the specification's two-run form, since the single transistor run needed 66.5 to 96.8 minutes a corner: a settling run with the oscillator and dividers fitted at the corner (run S), and ten reference cycles with every block on transistors, started in lock (run T), which runs beside run S. It took 10.8, 10.4 and 12.7 minutes at tt, slow and fast in the whole CI run of commit 3185c4d on the build machine, against 30 a corner and the 20 aimed at (loop two-run note). The lock transient of the first single transistor run is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
+The loop figures come from the loop bench at each corner in the whole CI run of commit b3a7fff, which gave the same figures as `signoff sim` at tt and fast. The bench takes the specification's two-run form, since the single transistor run needed 66.5 to 96.8 minutes a corner: a settling run with the oscillator and dividers fitted at the corner (run S), and ten reference cycles with every block on transistors, started in lock (run T), which runs beside run S. It took 10.8, 10.4 and 12.7 minutes at tt, slow and fast in the whole CI run of commit 3185c4d on the build machine, against 30 a corner and the 20 aimed at (loop two-run note). The lock transient of the first single transistor run is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
 
 Every row of the specification that is not met yet, and every part not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 

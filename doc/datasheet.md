@@ -57,9 +57,9 @@ Rows of the specification and the project's own rows. A row with no figure, or w
 | lock on transistors, worst phase error over ten reference cycles | at most 100 ps | 35.7 ps | 60.5 ps | 41.6 ps | loop bench, run T (every block on transistors, from lock with fb 50 ps late), schematic |
 | count error over those ten cycles | at most 1 cycle | 0.0037 | 0.0103 | 0.0009 | same |
 | first correction toward zero, last ten below the start | 1 | 1 | 1 | 1 | same |
-| settling, worst error over the ten cycles before the last ten of 56 | at most 100 ps | 86.2 ps | 33.1 ps | 36.3 ps | loop bench, run S (oscillator and dividers fitted at the corner, detector, pump, filter and bias on transistors) |
+| settling, worst error over the ten cycles before the last ten of 56 | at most 100 ps | 86.2 ps | 33.1 ps | 36.3 ps | loop bench, run S (model of the oscillator and dividers fitted to the schematic at the corner; detector, pump, filter and bias schematic) |
 | start error of the settling run | at least 1 ns | 1.276 ns | 1.281 ns | 1.268 ns | same |
-| model against transistors, largest difference of the phase-error curves | at most 20 % | **55.1 %** | **41.6 %** | **59.9 %** | loop bench, run T against the fitted run from its start |
+| model against transistors, largest difference of the phase-error curves | at most 20 % | **55.1 %** | **41.6 %** | **59.9 %** | loop bench, run T (schematic) against the fitted run from its start (model and schematic) |
 | power at 1.2 GHz, lane loads | at most 24 mW | 12.57 mW | 11.74 mW | 13.72 mW | loop bench, run T, schematic |
 | divider ring power at vddr | stretch 0.8 mW | 0.781 mW | 0.715 mW | 0.900 mW | same |
 | bias start-up to ok, both supply orders | at most 1 us | 0.29 to 0.32 us | 0.51 to 0.56 us | 0.14 us | bias start-up bench, schematic |
@@ -71,7 +71,7 @@ Rows of the specification and the project's own rows. A row with no figure, or w
 | logic bench, failures and cases | 0, at least 6 | 0 of 22 | | | logic bench (Icarus) |
 | output bits unknown after reset | 0 | 0 | | | same |
 
-The loop figures are from `signoff sim` of the two-run loop bench at each corner (loop two-run note), which took 9.5, 9.3 and 11.5 minutes at tt, slow and fast on the build machine, and 10.8, 10.4 and 12.7 minutes in the whole CI run of commit 3185c4d. Fitted loop parameters at tt (model bench): pump_unit_a 10.4 uA, pump offset -22 ps, compliance 0.27 to 2.09 V, R1 19.94 kOhm, C1 24.03 pF, C2 0.532 pF with the pump and oscillator inputs, divider delay 665 ps, wide threshold 842 ps, bias ok after 0.60 us.
+The loop figures are from the two-run loop bench at each corner in the whole CI run of commit b3a7fff, the same as `signoff sim` gave at tt and fast (loop two-run note), which took 9.5, 9.3 and 11.5 minutes at tt, slow and fast on the build machine, and 10.8, 10.4 and 12.7 minutes in the whole CI run of commit 3185c4d. Fitted loop parameters at tt (model bench): pump_unit_a 10.4 uA, pump offset -22 ps, compliance 0.27 to 2.09 V, R1 19.94 kOhm, C1 24.03 pF, C2 0.532 pF with the pump and oscillator inputs, divider delay 665 ps, wide threshold 842 ps, bias ok after 0.60 us.
 
 ## Control registers
 

@@ -79,6 +79,10 @@ At typical the whole deck stalled at 16.7, 20 and 25 ps steps in the bias core's
 
 In the first runs of the two-run form the oscillator was fitted on the 45 fF estimates alone, and run T's reference was placed 200 ps ahead of fb at its source. Run S then settled where the fitted oscillator gives 1.2 GHz, but the real ring and cml_div2 make the oscillator 0.31% (typical) and 0.45% (slow) faster at the same vctrl, so run T started out of lock. fb gained up to 100 ps a reference cycle, and at the end of the run the error had fallen only to 210 ps (typical) and 324 ps (slow), fb early. The reference's buffer also took 150 to 180 ps of the 200 ps start. The fix: the fit is scaled by the chain deck's load factor, the reference is placed after its buffer's delay, and the planted error is 50 ps.
 
+## Its own stop read as a failed run
+
+Run T pauses itself with ngspice's `stop when`, and ngspice then logs "condition met: stop" and "simulation interrupted". The bench's log check (`spice::run`) treated "simulation interrupted" as a failed run, so the first run T of each corner stopped the bench. Fix: `spice::run` drops a deck's own stop messages before it looks for errors, and an interruption with no stop condition before it still fails (tests/test_spice.tcl).
+
 ## Open
 
 - The fitted run drives the detector through bridges and a kit buffer, with a 200 ps step cap (design review TS11).
