@@ -266,13 +266,7 @@ proc drift::walk {measure target start rising} {
         set code $next
         set f $f_next
     }
-    set low [expr {min($code, $next)}]
-    set high [expr {max($code, $next)}]
-    set best $low
-    if {abs([dict get $measured $high] - $target) < abs([dict get $measured $low] - $target)} {
-        set best $high
-    }
-    return [list $best $measured]
+    return [list [pll::nearer $measured [expr {min($code, $next)}] [expr {max($code, $next)}] $target] $measured]
 }
 
 # the calibration's codes at ratio 2: band at vpre nearest the oscillator target, trim nearest half

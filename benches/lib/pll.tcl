@@ -375,11 +375,15 @@ proc pll::search {measure target} {
         set last $side
         set $side $probe
     }
-    set best $low
+    return [list [pll::nearer $measured $low $high $target] $measured]
+}
+
+# of two measured codes, the one whose frequency lies nearer the target (the lower on a tie)
+proc pll::nearer {measured low high target} {
     if {abs([dict get $measured $high] - $target) < abs([dict get $measured $low] - $target)} {
-        set best $high
+        return $high
     }
-    return [list $best $measured]
+    return $low
 }
 
 proc pll::nearest_code {kind target} {
