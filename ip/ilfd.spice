@@ -27,45 +27,45 @@ xn3 n3 n2 gnd gnd sg13_lv_nmos w=7.5u l=0.13u ng=1 as=2.55p ad=2.55p ps=15.68u p
 xrload vddr n3 gnd rppd w=0.75u l=6u $ about 2.1k, where the phase and gain limited edges meet
 
 * ring wire loads
-cw_n1 n1 gnd 5f $ wire load estimate
-cw_n2 n2 gnd 5f $ wire load estimate
-cw_n3 n3 gnd 5f $ wire load estimate
+cw_n1 n1 gnd 15f $ about 100 um of metal2 and metal3 from the core to its capacitor column and along it at 0.11 fF/um (kit extraction rules, 0.2 um wide, one neighbour), and 2 fF of via stacks
+cw_n2 n2 gnd 15f
+cw_n3 n3 gnd 15f
 
 * fixed node capacitance
-xcfix1 n1 gnd cap_cmim w=8.87u l=8.87u $ sets the top of the trim range
-xcfix2 n2 gnd cap_cmim w=8.87u l=8.87u
-xcfix3 n3 gnd cap_cmim w=8.87u l=8.87u
+xcfix1 n1 gnd cap_cmim w=8.3u l=8.3u $ sets the top of the trim range
+xcfix2 n2 gnd cap_cmim w=8.3u l=8.3u
+xcfix3 n3 gnd cap_cmim w=8.3u l=8.3u
 
 * trim bank, each bit split over the three nodes
-xct01 n1 sw01 cap_cmim w=2.23u l=2.23u $ bit 0
+xct01 n1 sw01 cap_cmim w=2.42u l=2.42u $ bit 0
 xst01 sw01 t0 gnd gnd sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u $ on resistance scaled with the bit
-xct02 n2 sw02 cap_cmim w=2.23u l=2.23u
+xct02 n2 sw02 cap_cmim w=2.42u l=2.42u
 xst02 sw02 t0 gnd gnd sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
-xct03 n3 sw03 cap_cmim w=2.23u l=2.23u
+xct03 n3 sw03 cap_cmim w=2.42u l=2.42u
 xst03 sw03 t0 gnd gnd sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
-xct11 n1 sw11 cap_cmim w=3.17u l=3.17u $ bit 1
+xct11 n1 sw11 cap_cmim w=3.44u l=3.44u $ bit 1
 xst11 sw11 t1 gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ on resistance scaled with the bit
-xct12 n2 sw12 cap_cmim w=3.17u l=3.17u
+xct12 n2 sw12 cap_cmim w=3.44u l=3.44u
 xst12 sw12 t1 gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xct13 n3 sw13 cap_cmim w=3.17u l=3.17u
+xct13 n3 sw13 cap_cmim w=3.44u l=3.44u
 xst13 sw13 t1 gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xct21 n1 sw21 cap_cmim w=4.53u l=4.53u $ bit 2
+xct21 n1 sw21 cap_cmim w=4.89u l=4.89u $ bit 2
 xst21 sw21 t2 gnd gnd sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ on resistance scaled with the bit
-xct22 n2 sw22 cap_cmim w=4.53u l=4.53u
+xct22 n2 sw22 cap_cmim w=4.89u l=4.89u
 xst22 sw22 t2 gnd gnd sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xct23 n3 sw23 cap_cmim w=4.53u l=4.53u
+xct23 n3 sw23 cap_cmim w=4.89u l=4.89u
 xst23 sw23 t2 gnd gnd sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xct31 n1 sw31 cap_cmim w=6.43u l=6.43u $ bit 3
+xct31 n1 sw31 cap_cmim w=6.93u l=6.93u $ bit 3
 xst31 sw31 t3 gnd gnd sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ on resistance scaled with the bit
-xct32 n2 sw32 cap_cmim w=6.43u l=6.43u
+xct32 n2 sw32 cap_cmim w=6.93u l=6.93u
 xst32 sw32 t3 gnd gnd sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xct33 n3 sw33 cap_cmim w=6.43u l=6.43u
+xct33 n3 sw33 cap_cmim w=6.93u l=6.93u
 xst33 sw33 t3 gnd gnd sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xct41 n1 sw41 cap_cmim w=9.09u l=9.09u $ bit 4
+xct41 n1 sw41 cap_cmim w=9.83u l=9.83u $ bit 4
 xst41 sw41 t4 gnd gnd sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ on resistance scaled with the bit
-xct42 n2 sw42 cap_cmim w=9.09u l=9.09u
+xct42 n2 sw42 cap_cmim w=9.83u l=9.83u
 xst42 sw42 t4 gnd gnd sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
-xct43 n3 sw43 cap_cmim w=9.09u l=9.09u
+xct43 n3 sw43 cap_cmim w=9.83u l=9.83u
 xst43 sw43 t4 gnd gnd sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
 
 * slicers, ac coupled, self biased
