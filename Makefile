@@ -97,3 +97,20 @@ closing: headers
 	cat $(filter-out ip/pll_top.spice,$(wildcard ip/*.spice)) > $(CLOSING)/netlist.spice
 	SIGNOFF_HEADER=build/dev/tt.header SIGNOFF_NETLIST=$(CLOSING)/netlist.spice SIGNOFF_DIR=$(CLOSING) \
 	    tclsh benches/closing.tcl side $(SIDE)
+
+.PHONY: layout
+
+# the drawn divider ring; Magic's exit status does not tell a script error
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/ilfd.gds
+
+test: build/gds/ilfd.gds
+
+build/gds/ilfd.gds: layout/ilfd.tcl tools/extblock.py
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ilfd.tcl $@ < /dev/null > build/gds/ilfd.log 2>&1
+	test -s $@ || { tail -n 5 build/gds/ilfd.log; exit 1; }
+	$(KLAYOUT_PYTHON) tools/extblock.py $@

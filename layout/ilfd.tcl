@@ -1,0 +1,728 @@
+set out [lindex $argv end]
+
+# sizes in um, total width for a transistor
+set lmin 0.13
+
+# ring
+set w_p1 7.5
+set w_n1 4.5
+set w_n2 7.5
+set w_p2 1.5
+set w_n2off 0.3
+set w_n3 7.5
+set rload_w 0.75
+set rload_l 6
+
+# injection
+set cinj_side 8
+set rinj_w 0.5
+set rinj_l 40
+set w_dum 4.5
+
+# fixed caps
+set cfix_side 8.3
+
+# trim bits, bit 0 first
+set ctrim_side {2.42 3.44 4.89 6.93 9.83}
+set w_trim {0.35 0.6 1.2 2.4 4.8}
+
+# slicers
+set cs_side 4.5
+set rs_w 0.5
+set rs_l 60
+set rs_bends 3
+set w_sp 1.5
+set w_sn 1
+set w_sf 1
+set w_su 0.5
+
+# buffers and enable
+set w_a1n 0.5
+set w_a1p 1
+set w_tgn 0.5
+set w_tgp 1
+set w_a2n 1
+set w_a2p 2
+set w_kn 0.3
+set w_kp 0.6
+set w_enbn 0.5
+set w_enbp 1
+
+# drivers and feedback
+set w_drn 2
+set w_drp 4
+set nf_dr 2
+set w_fbn 1
+set w_fbp 2
+
+# drawing rules kept here
+set track_pitch 0.7
+set tap_height 1.3
+set group_gap 2.0
+set stub_w 0.26
+set sd_pitch 0.51
+
+# paint helpers
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pad {layer x y hw hh} {
+    rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+}
+
+proc cut {layer x y {half 0.1}} {
+    pad $layer $x $y $half $half
+}
+
+proc label_at {net layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $net c $layer
+    port make
+}
+
+# one via from metal n to metal n+1; the lower pad is no taller than a track,
+# so that pads on neighbouring tracks and rails leave no notch
+proc via {n x y} {
+    if {$n == 1} {
+        pad m1 $x $y 0.13 0.2
+        pad m2 $x $y 0.2 0.15
+    } else {
+        pad m$n $x $y 0.2 0.15
+        pad m[expr {$n + 1}] $x $y 0.2 0.2
+    }
+    cut via$n $x $y
+}
+
+proc stack {from to x y} {
+    for {set n $from} {$n < $to} {incr n} {
+        via $n $x $y
+    }
+}
+
+# top via from metal5 to TopMetal1
+proc topvia {x y} {
+    pad m5 $x $y 0.4 0.4
+    pad m6 $x $y 0.85 0.85
+    cut via5 $x $y 0.31
+}
+
+# vertical metal4 risers, checked against each other
+set risers {}
+proc riser {x y1 y2 {net ""}} {
+    global risers
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    foreach r $risers {
+        lassign $r rx ry1 ry2 rnet
+        if {$rnet ne $net && abs($rx - $x) < 0.7 && $ry1 < $y2 + 0.5 && $y1 < $ry2 + 0.5} {
+            error "riser $net at $x overlaps riser $rnet at $rx"
+        }
+    }
+    lappend risers [list $x $y1 $y2 $net]
+    rect m4 [expr {$x - 0.15}] [expr {$y1 - 0.2}] [expr {$x + 0.15}] [expr {$y2 + 0.2}]
+}
+
+# horizontal metal3 jogs between the cap region and the logic row
+proc jog {y x1 x2} {
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    rect m3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+}
+
+# device cells from the kit's generators
+
+box values 0 0 0 0
+load ilfd_scratch
+set cells [dict create]
+proc device_cell {gen args} {
+    global cells
+    set key [list $gen {*}$args]
+    if {![dict exists $cells $key]} {
+        box values 0 0 0 0
+        magic::gencell sg13g2::$gen scratch {*}$args
+        dict set cells $key [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    return [dict get $cells $key]
+}
+
+proc mos_cell {kind w nf} {
+    global lmin
+    set gen [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    set wf [expr {double($w) / $nf}]
+    return [device_cell $gen w $wf l $lmin nf $nf guard 0 topc 1 botc 0 \
+        viasrc 0 viadrn 0 viagate 0]
+}
+
+proc cap_cell {side} {
+    return [device_cell cap_cmim w $side l $side]
+}
+
+# a bent resistor is drawn as straight segments in series, since Magic
+# reads its own snake back as broken pieces
+proc res_cell {w l {segments 1}} {
+    return [device_cell rppd w $w l $l nx $segments bar 0]
+}
+
+proc cell_size {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    load ilfd
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+proc place {inst cell x y {orient 0}} {
+    load ilfd
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
+    identify $inst
+}
+
+units microns
+load ilfd
+
+# rows of transistors
+#
+# A row is a tap strip with the ground and body rails, a lower channel for
+# sources and drains, the transistors with their gates at the top, and an
+# upper channel for gates.  Each net gets a metal2 track in a channel, and a
+# net in both channels gets a metal3 jumper at one of its gates.
+
+proc mos {inst kind w nf d g s} {
+    return [list mos $inst $kind $w $nf $d $g $s]
+}
+
+proc space {width} {
+    return [list space $width]
+}
+
+proc span_add {varname net x} {
+    upvar $varname spans
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] lo hi
+        dict set spans $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    } else {
+        dict set spans $net [list $x $x]
+    }
+}
+
+# greedy packing of spans onto track lines, each line keeps its right end
+proc pack {spans} {
+    set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]]
+    set ends {}
+    set lines [dict create]
+    foreach item $order {
+        set net [lindex $item 0]
+        lassign [dict get $spans $net] lo hi
+        set line -1
+        for {set i 0} {$i < [llength $ends]} {incr i} {
+            if {[lindex $ends $i] + 1.0 <= $lo} {
+                set line $i
+                break
+            }
+        }
+        if {$line < 0} {
+            set line [llength $ends]
+            lappend ends $hi
+        } else {
+            lset ends $line $hi
+        }
+        dict set lines $net $line
+    }
+    return [list $lines [llength $ends]]
+}
+
+# device centres and tap groups of a row, and its right end
+proc positions {x0 devices} {
+    global group_gap sd_pitch
+    set x $x0
+    set previous ""
+    set placed {}
+    set groups {}
+    foreach item $devices {
+        if {[lindex $item 0] eq "space"} {
+            set x [expr {$x + [lindex $item 1]}]
+            continue
+        }
+        lassign $item - inst kind w nf d g s
+        if {$previous ne "" && $previous ne $kind} {
+            set x [expr {$x + $group_gap}]
+        }
+        set pitch [expr {$nf * $sd_pitch + 0.9}]
+        if {$previous ne $kind} {
+            lappend groups [list $kind $x $x]
+        }
+        lset groups end 2 [expr {$x + $pitch}]
+        lappend placed [list $inst $kind $w $nf $d $g $s [expr {$x + $pitch / 2.0}]]
+        set x [expr {$x + $pitch}]
+        set previous $kind
+    }
+    return [list $placed $groups $x]
+}
+
+proc centres {x0 devices} {
+    set result [dict create]
+    foreach dev [lindex [positions $x0 $devices] 0] {
+        dict set result [lindex $dev 0] [lindex $dev end]
+    }
+    return $result
+}
+
+# place and wire a row; exits is a list of {net lower|upper x ?label?}, where
+# a stack up to metal4 is drawn for a riser unless the item says label
+proc row {name x0 y0 body devices exits} {
+    global track_pitch tap_height group_gap stub_w sd_pitch rows
+
+    lassign [positions $x0 $devices] placed groups x
+    set x1 $x
+    foreach exit $exits {
+        set x1 [expr {max($x1, [lindex $exit 2] + 0.5)}]
+    }
+    set rails [list gnd $body]
+
+    # terminals: lower stubs on signal nets, rail stubs, gates
+    set lower [dict create]
+    set upper [dict create]
+    set stubs {}
+    set jumpers [dict create]
+    foreach dev $placed {
+        lassign $dev inst kind w nf d g s xc
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {$k % 2 == 0 ? $d : $s}]
+            set xs [expr {$xc + ($k - $nf / 2.0) * $sd_pitch}]
+            set tap [expr {$kind eq "n" ? "gnd" : $body}]
+            if {$net eq $tap} {
+                lappend stubs [list rail $net $xs $inst]
+            } elseif {$net in $rails} {
+                error "$inst: $net on a transistor that does not tap it"
+            } else {
+                lappend stubs [list lower $net $xs $inst]
+                span_add lower $net $xs
+            }
+        }
+        lappend stubs [list upper $g $xc $inst]
+        span_add upper $g $xc
+        if {![dict exists $jumpers $g]} {
+            dict set jumpers $g $xc
+        }
+    }
+    foreach exit $exits {
+        lassign $exit net channel xe
+        if {$net in $rails && $channel eq "lower"} continue
+        span_add $channel $net $xe
+        foreach {jnet jx} $jumpers {
+            if {abs($jx - $xe) < 0.6 && ([llength $exit] < 4)} {
+                error "$name: exit $net at $xe is too near the jumper of $jnet"
+            }
+        }
+    }
+
+    # jumpers only where a gate net also has a lower track or is a rail
+    dict for {net xj} $jumpers {
+        if {[dict exists $lower $net]} {
+            span_add lower $net $xj
+        } elseif {$net ni $rails} {
+            dict unset jumpers $net
+        }
+    }
+    dict for {net span} $lower {
+        if {[lindex $span 0] == [lindex $span 1]} {
+            dict set lower $net [list [expr {[lindex $span 0] - 0.2}] [expr {[lindex $span 1] + 0.2}]]
+        }
+    }
+    dict for {net span} $upper {
+        if {[lindex $span 0] == [lindex $span 1]} {
+            dict set upper $net [list [expr {[lindex $span 0] - 0.2}] [expr {[lindex $span 1] + 0.2}]]
+        }
+    }
+    lassign [pack $lower] lower_line lower_count
+    lassign [pack $upper] upper_line upper_count
+
+    # heights
+    set rail_y [dict create gnd [expr {$y0 + 0.35}] $body [expr {$y0 + 0.95}]]
+    set lower_y0 [expr {$y0 + $tap_height + 0.45}]
+    set yb [expr {$lower_y0 + max($lower_count - 1, 0) * $track_pitch + 0.7}]
+    set wmax 0
+    foreach dev $placed {
+        lassign $dev inst kind w nf
+        set wmax [expr {max($wmax, double($w) / $nf)}]
+    }
+    set upper_y0 [expr {$yb + $wmax + 0.9}]
+    set top [expr {$upper_y0 + max($upper_count - 1, 0) * $track_pitch + 0.5}]
+
+    # transistors
+    set gates [dict create]
+    foreach dev $placed {
+        lassign $dev inst kind w nf d g s xc
+        set wf [expr {double($w) / $nf}]
+        place $inst [mos_cell $kind $w $nf] $xc [expr {$yb + $wf / 2.0 + 0.095}]
+        set gate_y [expr {$yb + $wf + 0.22}]
+        if {$nf > 1} {
+            rect m1 [expr {$xc - ($nf - 1) * $sd_pitch / 2.0 - 0.215}] [expr {$gate_y - 0.105}] \
+                [expr {$xc + ($nf - 1) * $sd_pitch / 2.0 + 0.215}] [expr {$gate_y + 0.105}]
+        }
+        dict set gates $inst [list $xc $gate_y [expr {$yb + $wf / 2.0}]]
+    }
+
+    # taps, wells and rails
+    foreach group $groups {
+        lassign $group kind gx0 gx1
+        set tx0 [expr {$gx0 + 0.2}]
+        set tx1 [expr {$gx1 - 0.2}]
+        if {$kind eq "n"} {
+            rect psubdiff $tx0 [expr {$y0 + 0.15}] $tx1 [expr {$y0 + 1.15}]
+            rect psubdiffcont [expr {$tx0 + 0.1}] [expr {$y0 + 0.57}] [expr {$tx1 - 0.1}] [expr {$y0 + 0.73}]
+            set rail gnd
+        } else {
+            rect nwell [expr {$gx0 - 0.3}] [expr {$y0 - 0.2}] [expr {$gx1 + 0.3}] [expr {$yb + $wmax + 0.5}]
+            rect nsubdiff $tx0 [expr {$y0 + 0.15}] $tx1 [expr {$y0 + 1.15}]
+            rect nsubdiffcont [expr {$tx0 + 0.1}] [expr {$y0 + 0.57}] [expr {$tx1 - 0.1}] [expr {$y0 + 0.73}]
+            set rail $body
+        }
+        rect m1 $tx0 [expr {$y0 + 0.15}] $tx1 [expr {$y0 + 1.15}]
+        for {set xv [expr {$tx0 + 0.3}]} {$xv < $tx1 - 0.25} {set xv [expr {$xv + 0.8}]} {
+            via 1 $xv [dict get $rail_y $rail]
+        }
+    }
+    set rx0 $x0
+    foreach exit $exits {
+        set rx0 [expr {min($rx0, [lindex $exit 2] - 0.5)}]
+    }
+    foreach net $rails {
+        set ry [dict get $rail_y $net]
+        rect m2 [expr {$rx0 - 0.3}] [expr {$ry - 0.15}] [expr {$x1 + 0.3}] [expr {$ry + 0.15}]
+    }
+
+    # stubs
+    foreach stub $stubs {
+        lassign $stub channel net xs inst
+        lassign [dict get $gates $inst] xc gate_y ymid
+        set hw [expr {$stub_w / 2.0}]
+        switch $channel {
+            rail {
+                rect m1 [expr {$xs - $hw}] [expr {$y0 + 0.6}] [expr {$xs + $hw}] $ymid
+            }
+            lower {
+                set ty [expr {$lower_y0 + [dict get $lower_line $net] * $track_pitch}]
+                rect m1 [expr {$xs - $hw}] [expr {$ty - 0.2}] [expr {$xs + $hw}] $ymid
+                via 1 $xs $ty
+            }
+            upper {
+                set ty [expr {$upper_y0 + [dict get $upper_line $net] * $track_pitch}]
+                rect m1 [expr {$xs - $hw}] $gate_y [expr {$xs + $hw}] [expr {$ty + 0.2}]
+                via 1 $xs $ty
+            }
+        }
+    }
+
+    # tracks
+    foreach {channel base} [list lower $lower_y0 upper $upper_y0] {
+        set lines [set ${channel}_line]
+        dict for {net span} [set $channel] {
+            lassign $span lo hi
+            set ty [expr {$base + [dict get $lines $net] * $track_pitch}]
+            rect m2 [expr {$lo - 0.2}] [expr {$ty - 0.15}] [expr {$hi + 0.2}] [expr {$ty + 0.15}]
+        }
+    }
+
+    # jumpers
+    dict for {net xj} $jumpers {
+        set yu [expr {$upper_y0 + [dict get $upper_line $net] * $track_pitch}]
+        if {$net in $rails} {
+            set yl [dict get $rail_y $net]
+        } else {
+            set yl [expr {$lower_y0 + [dict get $lower_line $net] * $track_pitch}]
+        }
+        rect m3 [expr {$xj - 0.15}] [expr {$yl - 0.2}] [expr {$xj + 0.15}] [expr {$yu + 0.2}]
+        via 2 $xj $yu
+        via 2 $xj $yl
+    }
+
+    # exits
+    set ends [dict create]
+    foreach exit $exits {
+        lassign $exit net channel xe what
+        if {$net in $rails && $channel eq "lower"} {
+            set ty [dict get $rail_y $net]
+        } else {
+            set base [set ${channel}_y0]
+            set ty [expr {$base + [dict get [set ${channel}_line] $net] * $track_pitch}]
+        }
+        if {$what eq "label"} {
+            label_at $net m2 $xe $ty
+        } else {
+            stack 2 4 $xe $ty
+        }
+        dict set ends "$net $channel $xe" $ty
+    }
+    dict set rows $name [dict create x0 $x0 x1 $x1 y0 $y0 top $top ends $ends placed $placed]
+    return $top
+}
+
+proc end_y {row net channel x} {
+    global rows
+    return [dict get $rows $row ends "$net $channel $x"]
+}
+
+proc device_x {row inst} {
+    global rows
+    foreach dev [dict get $rows $row placed] {
+        if {[lindex $dev 0] eq $inst} {
+            return [lindex $dev end]
+        }
+    }
+    error "$inst is not in row $row"
+}
+
+# floorplan: row B (ring core, trim switches, injection dummy) at the bottom,
+# the capacitor columns of the three ring nodes above it, then a band of
+# metal3 jogs and row A (slicers, buffers, drivers) on top
+
+set h_inj [expr {$cinj_side / 2.0 + 0.6}]
+set x_rdum 1.2
+set x_rinj 3.7
+set x_cdum [expr {$x_rinj + 1.6 + $h_inj}]
+set x_cinj [expr {$x_cdum + 2 * $h_inj + 0.8}]
+set x_enb 0.3
+set x_gnd -0.8
+
+# row B
+set row_b [list [space [expr {$x_cdum + 1.2}]] [mos xdum n $w_dum 1 gnd dgate gnd]]
+set lane_start [expr {$x_cinj + $h_inj + 0.6}]
+lappend row_b [space [expr {$lane_start - $x_cdum - 1.2 - 1.41}]]
+set stage(1) [list [mos xn1 n $w_n1 1 n1 gate gnd] [mos xp1 p $w_p1 1 n1 n3 vddr]]
+set stage(2) [list [mos xn2 n $w_n2 1 n2 n1 gnd] [mos xn2off n $w_n2off 1 n2 enb gnd] \
+    [mos xp2 p $w_p2 1 n2 enb vddr]]
+set stage(3) [list [mos xn3 n $w_n3 1 n3 n2 gnd] [space 2.0]]
+foreach i {1 2 3} {
+    for {set j 0} {$j < 5} {incr j} {
+        lappend row_b [mos xst$j$i n [lindex $w_trim $j] 1 sw$j$i t$j gnd]
+    }
+    lappend row_b [space 1.4]
+    lappend row_b {*}$stage($i)
+}
+set centre_b [centres 0 $row_b]
+
+# column centres and the lane risers of each column
+set column(1) [expr {([dict get $centre_b xn1] + [dict get $centre_b xp1]) / 2.0}]
+set column(2) [expr {([dict get $centre_b xn2off] + [dict get $centre_b xp2]) / 2.0}]
+set column(3) [expr {[dict get $centre_b xn3] + 1.7}]
+set x_rload [expr {$column(3) + [lindex $ctrim_side end] / 2.0 + 2.6}]
+set exits_b [list [list dgate upper $x_rdum] [list gate upper $x_rinj] \
+    [list dgate upper $x_cdum] [list gate upper $x_cinj] [list enb upper $x_enb] \
+    [list gnd lower $x_gnd] [list n3 upper $x_rload] [list vddr lower [expr {$x_rload + 1.2}]] \
+    [list vddr lower 0.0 label] [list gnd lower 0.0 label]]
+foreach i {1 2 3} {
+    for {set j 0} {$j < 5} {incr j} {
+        set lane($j,$i) [expr {[dict get $centre_b xst$j$i] + 0.705}]
+        lappend exits_b [list sw$j$i lower $lane($j,$i)]
+    }
+    set lane(gnd,$i) [expr {[dict get $centre_b xst4$i] + 1.405}]
+    lappend exits_b [list gnd lower $lane(gnd,$i)] [list n$i upper $column($i)]
+}
+for {set j 0} {$j < 5} {incr j} {
+    lappend exits_b [list t$j upper [dict get $centre_b xst${j}1] label]
+}
+set top_b [row b 0 0 vddr $row_b $exits_b]
+
+# capacitor columns, fixed capacitor at the bottom and the slicer capacitor
+# on top; the trim capacitors hang from the node's TopMetal1 spine
+set base [expr {$top_b + 1.0}]
+set via_low [expr {$base + 0.5}]
+set y [expr {$via_low + 0.65}]
+set stack_sides [list $cfix_side {*}[lreverse $ctrim_side]]
+set stack_y {}
+set previous 0
+foreach side $stack_sides {
+    set half [expr {$side / 2.0 + 0.6}]
+    if {$previous > 0} {
+        set y [expr {$y + $previous + 0.6}]
+    }
+    set y [expr {$y + $half}]
+    lappend stack_y $y
+    set y [expr {$y + 0}]
+    set previous $half
+}
+set via_high [expr {[lindex $stack_y end] + $previous + 0.65}]
+set h_cs [expr {$cs_side / 2.0 + 0.6}]
+set y_cs [expr {$via_high + 4.6}]
+set via_cs [expr {$y_cs + $h_cs + 0.65}]
+
+foreach i {1 2 3} {
+    set xc $column($i)
+    place xcfix$i [cap_cell $cfix_side] $xc [lindex $stack_y 0]
+    set half [expr {$cfix_side / 2.0 + 0.6}]
+    rect m5 [expr {$lane(gnd,$i) - 0.3}] [expr {[lindex $stack_y 0] - 0.3}] \
+        [expr {$xc - $half + 0.3}] [expr {[lindex $stack_y 0] + 0.3}]
+    via 4 $lane(gnd,$i) [lindex $stack_y 0]
+    riser $lane(gnd,$i) [end_y b gnd lower $lane(gnd,$i)] [lindex $stack_y 0] gnd
+
+    for {set j 0} {$j < 5} {incr j} {
+        set side [lindex $ctrim_side $j]
+        set yj [lindex $stack_y [expr {5 - $j}]]
+        set half [expr {$side / 2.0 + 0.6}]
+        place xct$j$i [cap_cell $side] $xc $yj
+        rect m5 [expr {$lane($j,$i) - 0.3}] [expr {$yj - 0.3}] [expr {$xc - $half + 0.3}] [expr {$yj + 0.3}]
+        via 4 $lane($j,$i) $yj
+        riser $lane($j,$i) [end_y b sw$j$i lower $lane($j,$i)] $yj sw$j$i
+    }
+
+    # node spine, from row B up to the slicer capacitor's bottom plate
+    riser $xc [end_y b n$i upper $xc] $via_low n$i
+    via 4 $xc $via_low
+    topvia $xc $via_low
+    rect m6 [expr {$xc - 0.85}] [expr {$via_low - 0.85}] [expr {$xc + 0.85}] [expr {$via_high + 0.85}]
+    topvia $xc $via_high
+    rect m5 [expr {$xc - 0.4}] $via_high [expr {$xc + 0.4}] [expr {$y_cs - $h_cs + 0.3}]
+
+    place xcs$i [cap_cell $cs_side] $xc $y_cs
+    rect m6 [expr {$xc - 0.85}] $y_cs [expr {$xc + 0.85}] [expr {$via_cs + 0.85}]
+    topvia $xc $via_cs
+    via 4 $xc $via_cs
+}
+
+# injection coupling and dummy, top plates down to row B
+foreach {cap x net port} [list xcdum $x_cdum dgate injn xcinj $x_cinj gate injp] {
+    set yc [expr {$via_low + 0.65 + $h_inj}]
+    place $cap [cap_cell $cinj_side] $x $yc
+    rect m6 [expr {$x - 0.85}] [expr {$via_low - 0.85}] [expr {$x + 0.85}] $yc
+    topvia $x $via_low
+    via 4 $x $via_low
+    riser $x [end_y b $net upper $x] $via_low $net
+    rect m5 [expr {$x + $h_inj - 1.0}] [expr {$yc - 0.5}] [expr {$x + $h_inj}] [expr {$yc + 0.5}]
+    label_at $port m5 [expr {$x + $h_inj - 0.5}] $yc
+}
+
+# gate bias resistors, vinj joined on metal2 at their far ends
+set y_rinj [expr {$base + $rinj_l / 2.0 + 1.17}]
+foreach {res x net} [list xrdum $x_rdum dgate xrinj $x_rinj gate] {
+    place $res [res_cell $rinj_w $rinj_l] $x $y_rinj
+    set y_end [expr {$y_rinj - $rinj_l / 2.0 - 0.28}]
+    stack 2 4 $x $y_end
+    riser $x [end_y b $net upper $x] $y_end $net
+}
+set y_vinj [expr {$y_rinj + $rinj_l / 2.0 + 0.28}]
+rect m2 [expr {$x_rdum - 0.2}] [expr {$y_vinj - 0.15}] [expr {$x_rinj + 0.2}] [expr {$y_vinj + 0.15}]
+label_at vinj m2 [expr {($x_rdum + $x_rinj) / 2.0}] $y_vinj
+
+# stage 3 load, vddr end taken to row B's rail
+set y_rload [expr {$base + $rload_l / 2.0 + 1.3}]
+place xrload [res_cell $rload_w $rload_l] $x_rload $y_rload
+set y_end [expr {$y_rload - $rload_l / 2.0 - 0.28}]
+stack 2 4 $x_rload $y_end
+riser $x_rload [end_y b n3 upper $x_rload] $y_end n3
+set y_end [expr {$y_rload + $rload_l / 2.0 + 0.28}]
+stack 2 3 $x_rload $y_end
+jog $y_end $x_rload [expr {$x_rload + 1.2}]
+via 3 [expr {$x_rload + 1.2}] $y_end
+riser [expr {$x_rload + 1.2}] [end_y b vddr lower [expr {$x_rload + 1.2}]] $y_end vddr
+
+# slicer bias resistors, segments joined on metal2 so that both ends face row A
+set x_rs0 [expr {$x_rload + 5.0}]
+set segments [expr {$rs_bends + 1}]
+set rs_cell [res_cell $rs_w $rs_l $segments]
+lassign [cell_size $rs_cell] rs_width rs_height
+set segment_pitch [expr {($rs_width - [lindex [cell_size [res_cell $rs_w $rs_l]] 0]) / ($segments - 1)}]
+set y_rs [expr {$base + $rs_height / 2.0 + 0.2}]
+set y_rs_end [expr {$y_rs + $rs_l / 2.0 + 0.28}]
+set y_rs_low [expr {$y_rs - $rs_l / 2.0 - 0.28}]
+foreach i {1 2 3} {
+    set x_rs($i) [expr {$x_rs0 + ($i - 1) * ($rs_width + 0.6)}]
+    place xrs$i $rs_cell $x_rs($i) $y_rs
+    set x_first [expr {$x_rs($i) - ($segments - 1) * $segment_pitch / 2.0}]
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set y_link [expr {$k % 2 == 0 ? $y_rs_low : $y_rs_end}]
+        set xa [expr {$x_first + $k * $segment_pitch}]
+        rect m2 [expr {$xa - 0.2}] [expr {$y_link - 0.15}] [expr {$xa + $segment_pitch + 0.2}] [expr {$y_link + 0.15}]
+    }
+    set x_q($i) $x_first
+    set x_s($i) [expr {$x_first + ($segments - 1) * $segment_pitch}]
+    stack 2 4 $x_q($i) $y_rs_end
+    stack 2 4 $x_s($i) $y_rs_end
+}
+
+# row A, one section for each ring node
+set drivers {1 {xdph0 ph0 xdph3 ph3 xfdu1 fdu1 xfdv1 fdv1}
+    2 {xdph4 ph4 xdph1 ph1 xfdu2 fdu2 xfdv2 fdv2}
+    3 {xdph2 ph2 xdph5 ph5 xfbp fbp xfbn fbn}}
+set row_a [list [space 1.4]]
+foreach i {1 2 3} {
+    lassign [dict get $drivers $i] drive_u out_u drive_v out_v tap_u fb_u tap_v fb_v
+    set nmos {}
+    set pmos {}
+    if {$i == 1} {
+        lappend nmos [mos xenbn n $w_enbn 1 enb en gnd]
+    }
+    lappend nmos [mos xsf$i n $w_sf 1 f$i en gnd] [mos xsn$i n $w_sn 1 q$i s$i f$i] \
+        [mos xa1n$i n $w_a1n 1 x$i q$i gnd] [mos xtgn$i n $w_tgn 1 y$i vdd q$i] \
+        [mos xa2n$i n $w_a2n 1 u$i x$i gnd] [mos xkun$i n $w_kn 1 u$i v$i gnd] \
+        [mos xb2n$i n $w_a2n 1 v$i y$i gnd] [mos xkvn$i n $w_kn 1 v$i u$i gnd] \
+        [mos ${drive_u}n n $w_drn $nf_dr $out_u u$i gnd] [mos ${tap_u}n n $w_fbn 1 $fb_u u$i gnd] \
+        [mos ${drive_v}n n $w_drn $nf_dr $out_v v$i gnd] [mos ${tap_v}n n $w_fbn 1 $fb_v v$i gnd]
+    lappend pmos [mos xsu$i p $w_su 1 q$i en vdd] [mos xsp$i p $w_sp 1 q$i s$i vdd] \
+        [mos xa1p$i p $w_a1p 1 x$i q$i vdd] [mos xtgp$i p $w_tgp 1 y$i gnd q$i] \
+        [mos xa2p$i p $w_a2p 1 u$i x$i vdd] [mos xkup$i p $w_kp 1 u$i v$i vdd] \
+        [mos xb2p$i p $w_a2p 1 v$i y$i vdd] [mos xkvp$i p $w_kp 1 v$i u$i vdd] \
+        [mos ${drive_u}p p $w_drp $nf_dr $out_u u$i vdd] [mos ${tap_u}p p $w_fbp 1 $fb_u u$i vdd] \
+        [mos ${drive_v}p p $w_drp $nf_dr $out_v v$i vdd] [mos ${tap_v}p p $w_fbp 1 $fb_v v$i vdd]
+    if {$i == 1} {
+        lappend pmos [mos xenbp p $w_enbp 1 enb en vdd]
+    }
+    lappend row_a {*}$nmos {*}$pmos
+    set last_n($i) [lindex $nmos end 1]
+    set first_p($i) [lindex $pmos 0 1]
+}
+set centre_a [centres 0 $row_a]
+set x_a_enb 1.2
+set exits_a [list [list gnd lower $x_gnd] [list enb lower $x_a_enb] \
+    [list vdd lower 0.0 label] [list en upper [dict get $centre_a xenbn] label]]
+foreach i {1 2 3} {
+    set middle [expr {([dict get $centre_a $last_n($i)] + [dict get $centre_a $first_p($i)]) / 2.0}]
+    set x_a_s($i) [expr {$middle - 0.4}]
+    set x_a_q($i) [expr {$middle + 0.4}]
+    lappend exits_a [list s$i upper $x_a_s($i)] [list q$i lower $x_a_q($i)]
+    lassign [dict get $drivers $i] drive_u out_u drive_v out_v tap_u fb_u tap_v fb_v
+    foreach {device net} [list $drive_u $out_u $drive_v $out_v] {
+        lappend exits_a [list $net lower [dict get $centre_a ${device}n] label]
+    }
+}
+lappend exits_a [list fbp lower [expr {[dict get $centre_a xfbpn] - 0.255}] label] \
+    [list fbn lower [expr {[dict get $centre_a xfbnn] - 0.255}] label]
+
+# jog band between the columns and row A
+set band [expr {max($via_cs + 0.85, $y_rs + $rs_height / 2.0, $y_vinj) + 1.0}]
+set jog_nets {s1 s2 s3 q1 q2 q3 enb}
+foreach net $jog_nets {
+    set jog_y($net) [expr {$band + [lsearch $jog_nets $net] * $track_pitch}]
+}
+set y_a [expr {$band + [llength $jog_nets] * $track_pitch + 0.8}]
+set top_a [row a 0 $y_a vdd $row_a $exits_a]
+
+proc join_jog {net points} {
+    global jog_y
+    set y $jog_y($net)
+    set xs {}
+    foreach point $points {
+        lassign $point x y_from
+        riser $x $y_from $y $net
+        via 3 $x $y
+        lappend xs $x
+    }
+    jog $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+foreach i {1 2 3} {
+    join_jog s$i [list [list $column($i) $via_cs] [list $x_s($i) $y_rs_end] \
+        [list $x_a_s($i) [end_y a s$i upper $x_a_s($i)]]]
+    join_jog q$i [list [list $x_q($i) $y_rs_end] [list $x_a_q($i) [end_y a q$i lower $x_a_q($i)]]]
+}
+join_jog enb [list [list $x_a_enb [end_y a enb lower $x_a_enb]] [list $x_enb [end_y b enb upper $x_enb]]]
+riser $x_gnd [end_y b gnd lower $x_gnd] [end_y a gnd lower $x_gnd] gnd
+
+load ilfd
+select top cell
+puts "ilfd: [box values]"
+gds write $out
+quit -noprompt
