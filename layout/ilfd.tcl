@@ -77,6 +77,11 @@ proc cut {layer x y {half 0.1}} {
     pad $layer $x $y $half $half
 }
 
+proc name_at {net layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $net c $layer
+}
+
 proc label_at {net layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $net c $layer
@@ -319,6 +324,15 @@ proc row {name x0 y0 body devices exits} {
         }
     }
 
+    # a net that leaves the row from its upper track is jumped there, which
+    # keeps its lower track short
+    foreach exit $exits {
+        lassign $exit net channel xe what
+        if {$channel eq "upper" && $what eq "" && [dict exists $lower $net]} {
+            dict set jumpers $net $xe
+        }
+    }
+
     # jumpers only where a gate net also has a lower track or is a rail
     dict for {net xj} $jumpers {
         if {[dict exists $lower $net]} {
@@ -452,6 +466,8 @@ proc row {name x0 y0 body devices exits} {
         }
         if {$what eq "label"} {
             label_at $net m2 $xe $ty
+        } elseif {$what eq "name"} {
+            name_at $net m2 $xe $ty
         } else {
             stack 2 4 $xe $ty
         }
@@ -477,24 +493,27 @@ proc device_x {row inst} {
 }
 
 # floorplan: row B (ring core, trim switches, injection dummy) at the bottom,
-# the capacitor columns of the three ring nodes above it, then a band of
-# metal3 jogs and row A (slicers, buffers, drivers) on top
+# the capacitor columns of the three ring nodes above it with each slicer's
+# bias resistor beside its column, row S (slicers) over the columns, a band
+# of metal3 jogs, and row A (buffers, drivers, enable) on top
 
 set h_inj [expr {$cinj_side / 2.0 + 0.6}]
 set x_rdum 1.2
 set x_rinj 3.7
 set x_cdum [expr {$x_rinj + 1.6 + $h_inj}]
 set x_cinj [expr {$x_cdum + 2 * $h_inj + 0.8}]
-set x_enb 0.3
+set x_enb 0.0
+set x_en 0.8
 set x_gnd -0.8
+set x_vdd -1.6
 
 # row B
 set row_b [list [space [expr {$x_cdum + 1.2}]] [mos xdum n $w_dum 1 gnd dgate gnd]]
 set lane_start [expr {$x_cinj + $h_inj + 0.6}]
 lappend row_b [space [expr {$lane_start - $x_cdum - 1.2 - 1.41}]]
-set stage(1) [list [mos xn1 n $w_n1 1 n1 gate gnd] [mos xp1 p $w_p1 1 n1 n3 vddr]]
+set stage(1) [list [mos xn1 n $w_n1 1 n1 gate gnd] [mos xp1 p $w_p1 1 n1 n3 vddr] [space 0.6]]
 set stage(2) [list [mos xn2 n $w_n2 1 n2 n1 gnd] [mos xn2off n $w_n2off 1 n2 enb gnd] \
-    [mos xp2 p $w_p2 1 n2 enb vddr]]
+    [mos xp2 p $w_p2 1 n2 enb vddr] [space 1.7]]
 set stage(3) [list [mos xn3 n $w_n3 1 n3 n2 gnd] [space 2.0]]
 foreach i {1 2 3} {
     for {set j 0} {$j < 5} {incr j} {
@@ -509,9 +528,25 @@ set centre_b [centres 0 $row_b]
 set column(1) [expr {([dict get $centre_b xn1] + [dict get $centre_b xp1]) / 2.0}]
 set column(2) [expr {([dict get $centre_b xn2off] + [dict get $centre_b xp2]) / 2.0}]
 set column(3) [expr {[dict get $centre_b xn3] + 1.7}]
-set x_rload [expr {$column(3) + [lindex $ctrim_side end] / 2.0 + 2.6}]
+
+# each slicer resistor sits between its column and the next
+set segments [expr {$rs_bends + 1}]
+set rs_cell [res_cell $rs_w $rs_l $segments]
+lassign [cell_size $rs_cell] rs_width rs_height
+set segment_pitch [expr {($rs_width - [lindex [cell_size [res_cell $rs_w $rs_l]] 0]) / ($segments - 1)}]
+set h_big [expr {[lindex $ctrim_side end] / 2.0 + 0.6}]
+foreach i {1 2 3} {
+    set x_rs($i) [expr {$column($i) + $h_big + 0.2 + $rs_width / 2.0}]
+    set x_q($i) [expr {$x_rs($i) - ($segments - 1) * $segment_pitch / 2.0}]
+    set x_s($i) [expr {$x_rs($i) + ($segments - 1) * $segment_pitch / 2.0}]
+    if {$i < 3 && $x_rs($i) + $rs_width / 2.0 + 0.2 > $column([expr {$i + 1}]) - $h_big} {
+        error "no room for xrs$i between columns $i and [expr {$i + 1}]"
+    }
+}
+set x_rload [expr {$x_rs(3) + $rs_width / 2.0 + 1.6}]
 set exits_b [list [list dgate upper $x_rdum] [list gate upper $x_rinj] \
     [list dgate upper $x_cdum] [list gate upper $x_cinj] [list enb upper $x_enb] \
+    [list gate upper $x_cinj name] [list dgate upper $x_cdum name] [list enb upper $x_enb name] \
     [list gnd lower $x_gnd] [list n3 upper $x_rload] [list vddr lower [expr {$x_rload + 1.2}]] \
     [list vddr lower 0.0 label] [list gnd lower 0.0 label]]
 foreach i {1 2 3} {
@@ -520,7 +555,8 @@ foreach i {1 2 3} {
         lappend exits_b [list sw$j$i lower $lane($j,$i)]
     }
     set lane(gnd,$i) [expr {[dict get $centre_b xst4$i] + 1.405}]
-    lappend exits_b [list gnd lower $lane(gnd,$i)] [list n$i upper $column($i)]
+    lappend exits_b [list gnd lower $lane(gnd,$i)] [list n$i upper $column($i)] \
+        [list n$i upper $column($i) name]
 }
 for {set j 0} {$j < 5} {incr j} {
     lappend exits_b [list t$j upper [dict get $centre_b xst${j}1] label]
@@ -619,35 +655,49 @@ jog $y_end $x_rload [expr {$x_rload + 1.2}]
 via 3 [expr {$x_rload + 1.2}] $y_end
 riser [expr {$x_rload + 1.2}] [end_y b vddr lower [expr {$x_rload + 1.2}]] $y_end vddr
 
-# slicer bias resistors, segments joined on metal2 so that both ends face row A
-set x_rs0 [expr {$x_rload + 5.0}]
-set segments [expr {$rs_bends + 1}]
-set rs_cell [res_cell $rs_w $rs_l $segments]
-lassign [cell_size $rs_cell] rs_width rs_height
-set segment_pitch [expr {($rs_width - [lindex [cell_size [res_cell $rs_w $rs_l]] 0]) / ($segments - 1)}]
+# slicer bias resistors, segments joined on metal2 so that both ends face row S
 set y_rs [expr {$base + $rs_height / 2.0 + 0.2}]
 set y_rs_end [expr {$y_rs + $rs_l / 2.0 + 0.28}]
 set y_rs_low [expr {$y_rs - $rs_l / 2.0 - 0.28}]
 foreach i {1 2 3} {
-    set x_rs($i) [expr {$x_rs0 + ($i - 1) * ($rs_width + 0.6)}]
     place xrs$i $rs_cell $x_rs($i) $y_rs
-    set x_first [expr {$x_rs($i) - ($segments - 1) * $segment_pitch / 2.0}]
     for {set k 0} {$k < $segments - 1} {incr k} {
         set y_link [expr {$k % 2 == 0 ? $y_rs_low : $y_rs_end}]
-        set xa [expr {$x_first + $k * $segment_pitch}]
+        set xa [expr {$x_q($i) + $k * $segment_pitch}]
         rect m2 [expr {$xa - 0.2}] [expr {$y_link - 0.15}] [expr {$xa + $segment_pitch + 0.2}] [expr {$y_link + 0.15}]
     }
-    set x_q($i) $x_first
-    set x_s($i) [expr {$x_first + ($segments - 1) * $segment_pitch}]
     stack 2 4 $x_q($i) $y_rs_end
     stack 2 4 $x_s($i) $y_rs_end
 }
 
-# row A, one section for each ring node
+# row S, each slicer over its column with its input exit at the column centre
+set row_s {}
+set x 0
+foreach i {1 2 3} {
+    set start [expr {$column($i) - 1.0 - 2 * 1.41}]
+    set gap [expr {$i == 1 ? 0 : $group_gap}]
+    lappend row_s [space [expr {$start - $x - $gap}]] \
+        [mos xsf$i n $w_sf 1 f$i en gnd] [mos xsn$i n $w_sn 1 q$i s$i f$i] \
+        [mos xsp$i p $w_sp 1 q$i s$i vdd] [mos xsu$i p $w_su 1 q$i en vdd]
+    set x [expr {$column($i) + 1.0 + 2 * 1.41}]
+}
+set exits_s [list [list gnd lower $x_gnd] [list vdd lower $x_vdd] [list en upper $x_en]]
+foreach i {1 2 3} {
+    lappend exits_s [list s$i upper $column($i)] [list s$i upper $x_s($i)] [list q$i lower $x_q($i)] \
+        [list s$i upper $column($i) name] [list q$i lower $x_q($i) name]
+}
+set y_s [expr {max($via_cs + 0.85, $y_rs + $rs_height / 2.0, $y_vinj) + 1.0}]
+set top_s [row s 0 $y_s vdd $row_s $exits_s]
+foreach i {1 2 3} {
+    riser $column($i) $via_cs [end_y s s$i upper $column($i)] s$i
+    riser $x_s($i) $y_rs_end [end_y s s$i upper $x_s($i)] s$i
+}
+
+# row A, one section of buffers and drivers for each ring node
 set drivers {1 {xdph0 ph0 xdph3 ph3 xfdu1 fdu1 xfdv1 fdv1}
     2 {xdph4 ph4 xdph1 ph1 xfdu2 fdu2 xfdv2 fdv2}
     3 {xdph2 ph2 xdph5 ph5 xfbp fbp xfbn fbn}}
-set row_a [list [space 1.4]]
+set row_a [list [space 1.6]]
 foreach i {1 2 3} {
     lassign [dict get $drivers $i] drive_u out_u drive_v out_v tap_u fb_u tap_v fb_v
     set nmos {}
@@ -655,14 +705,12 @@ foreach i {1 2 3} {
     if {$i == 1} {
         lappend nmos [mos xenbn n $w_enbn 1 enb en gnd]
     }
-    lappend nmos [mos xsf$i n $w_sf 1 f$i en gnd] [mos xsn$i n $w_sn 1 q$i s$i f$i] \
-        [mos xa1n$i n $w_a1n 1 x$i q$i gnd] [mos xtgn$i n $w_tgn 1 y$i vdd q$i] \
+    lappend nmos [mos xa1n$i n $w_a1n 1 x$i q$i gnd] [mos xtgn$i n $w_tgn 1 y$i vdd q$i] \
         [mos xa2n$i n $w_a2n 1 u$i x$i gnd] [mos xkun$i n $w_kn 1 u$i v$i gnd] \
         [mos xb2n$i n $w_a2n 1 v$i y$i gnd] [mos xkvn$i n $w_kn 1 v$i u$i gnd] \
         [mos ${drive_u}n n $w_drn $nf_dr $out_u u$i gnd] [mos ${tap_u}n n $w_fbn 1 $fb_u u$i gnd] \
         [mos ${drive_v}n n $w_drn $nf_dr $out_v v$i gnd] [mos ${tap_v}n n $w_fbn 1 $fb_v v$i gnd]
-    lappend pmos [mos xsu$i p $w_su 1 q$i en vdd] [mos xsp$i p $w_sp 1 q$i s$i vdd] \
-        [mos xa1p$i p $w_a1p 1 x$i q$i vdd] [mos xtgp$i p $w_tgp 1 y$i gnd q$i] \
+    lappend pmos [mos xa1p$i p $w_a1p 1 x$i q$i vdd] [mos xtgp$i p $w_tgp 1 y$i gnd q$i] \
         [mos xa2p$i p $w_a2p 1 u$i x$i vdd] [mos xkup$i p $w_kp 1 u$i v$i vdd] \
         [mos xb2p$i p $w_a2p 1 v$i y$i vdd] [mos xkvp$i p $w_kp 1 v$i u$i vdd] \
         [mos ${drive_u}p p $w_drp $nf_dr $out_u u$i vdd] [mos ${tap_u}p p $w_fbp 1 $fb_u u$i vdd] \
@@ -675,14 +723,11 @@ foreach i {1 2 3} {
     set first_p($i) [lindex $pmos 0 1]
 }
 set centre_a [centres 0 $row_a]
-set x_a_enb 1.2
-set exits_a [list [list gnd lower $x_gnd] [list enb lower $x_a_enb] \
-    [list vdd lower 0.0 label] [list en upper [dict get $centre_a xenbn] label]]
+set exits_a [list [list gnd lower $x_gnd] [list vdd lower $x_vdd] [list enb lower $x_enb] \
+    [list en upper $x_en] [list vdd lower 0.0 label] [list en upper $x_en label]]
 foreach i {1 2 3} {
-    set middle [expr {([dict get $centre_a $last_n($i)] + [dict get $centre_a $first_p($i)]) / 2.0}]
-    set x_a_s($i) [expr {$middle - 0.4}]
-    set x_a_q($i) [expr {$middle + 0.4}]
-    lappend exits_a [list s$i upper $x_a_s($i)] [list q$i lower $x_a_q($i)]
+    set x_a_q($i) [expr {([dict get $centre_a $last_n($i)] + [dict get $centre_a $first_p($i)]) / 2.0}]
+    lappend exits_a [list q$i lower $x_a_q($i)]
     lassign [dict get $drivers $i] drive_u out_u drive_v out_v tap_u fb_u tap_v fb_v
     foreach {device net} [list $drive_u $out_u $drive_v $out_v] {
         lappend exits_a [list $net lower [dict get $centre_a ${device}n] label]
@@ -691,9 +736,9 @@ foreach i {1 2 3} {
 lappend exits_a [list fbp lower [expr {[dict get $centre_a xfbpn] - 0.255}] label] \
     [list fbn lower [expr {[dict get $centre_a xfbnn] - 0.255}] label]
 
-# jog band between the columns and row A
-set band [expr {max($via_cs + 0.85, $y_rs + $rs_height / 2.0, $y_vinj) + 1.0}]
-set jog_nets {s1 s2 s3 q1 q2 q3 enb}
+# jog band between row S and row A
+set band [expr {$top_s + 1.0}]
+set jog_nets {q1 q2 q3}
 foreach net $jog_nets {
     set jog_y($net) [expr {$band + [lsearch $jog_nets $net] * $track_pitch}]
 }
@@ -714,12 +759,14 @@ proc join_jog {net points} {
 }
 
 foreach i {1 2 3} {
-    join_jog s$i [list [list $column($i) $via_cs] [list $x_s($i) $y_rs_end] \
-        [list $x_a_s($i) [end_y a s$i upper $x_a_s($i)]]]
     join_jog q$i [list [list $x_q($i) $y_rs_end] [list $x_a_q($i) [end_y a q$i lower $x_a_q($i)]]]
 }
-join_jog enb [list [list $x_a_enb [end_y a enb lower $x_a_enb]] [list $x_enb [end_y b enb upper $x_enb]]]
+
+# links between the rows
+riser $x_enb [end_y b enb upper $x_enb] [end_y a enb lower $x_enb] enb
+riser $x_en [end_y s en upper $x_en] [end_y a en upper $x_en] en
 riser $x_gnd [end_y b gnd lower $x_gnd] [end_y a gnd lower $x_gnd] gnd
+riser $x_vdd [end_y s vdd lower $x_vdd] [end_y a vdd lower $x_vdd] vdd
 
 load ilfd
 select top cell
