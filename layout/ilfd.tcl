@@ -213,13 +213,17 @@ proc span_add {varname net x} {
     }
 }
 
-# greedy packing of spans onto track lines, each line keeps its right end
-proc pack {spans} {
+# greedy packing of spans onto track lines, each line keeps its right end;
+# an isolated net gets a line of its own beyond the others, with an empty
+# line on either side, because neighbours at the track pitch would add more
+# capacitance than the track itself
+proc pack {spans isolated} {
     set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]]
     set ends {}
     set lines [dict create]
     foreach item $order {
         set net [lindex $item 0]
+        if {$net in $isolated} continue
         lassign [dict get $spans $net] lo hi
         set line -1
         for {set i 0} {$i < [llength $ends]} {incr i} {
@@ -236,7 +240,14 @@ proc pack {spans} {
         }
         dict set lines $net $line
     }
-    return [list $lines [llength $ends]]
+    set count [llength $ends]
+    foreach net $isolated {
+        if {[dict exists $spans $net]} {
+            dict set lines $net [incr count]
+            incr count
+        }
+    }
+    return [list $lines $count]
 }
 
 # device centres and tap groups of a row, and its right end
@@ -277,7 +288,7 @@ proc centres {x0 devices} {
 
 # place and wire a row; exits is a list of {net lower|upper x ?label?}, where
 # a stack up to metal4 is drawn for a riser unless the item says label
-proc row {name x0 y0 body devices exits} {
+proc row {name x0 y0 body devices exits {isolated {}}} {
     global track_pitch tap_height group_gap stub_w sd_pitch rows
 
     lassign [positions $x0 $devices] placed groups x
@@ -351,8 +362,8 @@ proc row {name x0 y0 body devices exits} {
             dict set upper $net [list [expr {[lindex $span 0] - 0.2}] [expr {[lindex $span 1] + 0.2}]]
         }
     }
-    lassign [pack $lower] lower_line lower_count
-    lassign [pack $upper] upper_line upper_count
+    lassign [pack $lower {}] lower_line lower_count
+    lassign [pack $upper $isolated] upper_line upper_count
 
     # heights
     set rail_y [dict create gnd [expr {$y0 + 0.35}] $body [expr {$y0 + 0.95}]]
@@ -561,7 +572,7 @@ foreach i {1 2 3} {
 for {set j 0} {$j < 5} {incr j} {
     lappend exits_b [list t$j upper [dict get $centre_b xst${j}1] label]
 }
-set top_b [row b 0 0 vddr $row_b $exits_b]
+set top_b [row b 0 0 vddr $row_b $exits_b {n1 n2 n3}]
 
 # capacitor columns, fixed capacitor at the bottom and the slicer capacitor
 # on top; the trim capacitors hang from the node's TopMetal1 spine
