@@ -114,3 +114,6 @@ build/gds/ilfd.gds: layout/ilfd.tcl tools/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ilfd.tcl $@ < /dev/null > build/gds/ilfd.log 2>&1
 	test -s $@ || { tail -n 5 build/gds/ilfd.log; exit 1; }
 	$(KLAYOUT_PYTHON) tools/extblock.py $@
+
+doc/plots/ilfd_layout.png: build/gds/ilfd.gds tools/layout_plot.py
+	$(KLAYOUT_PYTHON) tools/layout_plot.py $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@ 1400
