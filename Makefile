@@ -3,8 +3,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSDI := build/model/vco_phase.osdi build/model/ilfd_adler.osdi build/model/ilfd_wave.osdi
 COSIM := build/model/pll_ctrl_cosim.so
 HEADERS := build/dev/tt.header
+TRIM := build/trim/obj/trim_search
 
-.PHONY: all loop vco model headers unit test swap decks plots clean
+.PHONY: all loop vco model headers unit test swap decks plots clean trim
 
 all: loop
 
@@ -28,17 +29,26 @@ $(COSIM): $(wildcard rtl/*.sv) rtl/pump_table.svh
 	    ../../../rtl/pll_ctrl_cosim.sv ../../../rtl/pll_ctrl.sv < /dev/null
 	mv build/model/cosim/.so $@
 
+trim: $(TRIM)
+
+# the trim search of pll_ctrl under Verilator, fed fb from a table of ring frequencies
+$(TRIM): rtl/pll_ctrl.sv rtl/pump_table.svh benches/trim/trim_search.cpp
+	rm -rf build/trim
+	mkdir -p build/trim
+	verilator --cc --exe --build -j 2 --top-module pll_ctrl -Irtl rtl/pll_ctrl.sv \
+	    benches/trim/trim_search.cpp -Mdir build/trim/obj -o trim_search
+
 headers: $(HEADERS)
 
 $(HEADERS): tools/headers.tcl benches/lib/spice.tcl
 	tclsh tools/headers.tcl build/dev
 	tclsh tools/spiceinit.tcl build/dev
 
-unit:
+unit: $(TRIM)
 	@for test in tests/test_*.tcl; do echo "== $$test"; tclsh $$test || exit 1; done
 	@for test in tests/test_*.sh; do echo "== $$test"; bash $$test || exit 1; done
 
-test: model unit
+test: model $(TRIM) unit
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -1,0 +1,508 @@
+# divider ring benches: decks, free-running and injected runs, lock, phase gaps, the trim search
+package require Tcl 8.6
+set ring_library [file normalize [info script]]
+source [file join [file dirname $ring_library] spice.tcl]
+source [file join [file dirname $ring_library] measure.tcl]
+source [file join [file dirname $ring_library] pll.tcl]
+
+namespace eval ring {
+    variable library $::ring_library
+    variable root [file dirname [file dirname [file dirname $::ring_library]]]
+    variable includes {}
+    variable ports [dict create]
+    variable f_ref 37.5e6
+    variable harness [file join [file dirname [file dirname [file dirname $::ring_library]]] build trim obj trim_search]
+
+    # 12.5 ps as in the drift bench: at 16.7 ps cml_div2's HBTs stall at start-up
+    variable max_step 12.5p
+
+    # the free ring runs below 1.1 GHz with the oscillator off, so 20 ps still gives 45 steps a cycle
+    variable free_step 20p
+    variable slip_limit 0.05
+    variable ratio_tolerance 0.01
+    variable minimum_edges 3
+    variable cores 2
+
+    # runs that may wait, taken into a batch that leaves a core idle; names of runs done
+    variable spare {}
+    variable done [dict create]
+}
+
+# the corner's netlist, and the project's schematics of the cells it lacks where that is allowed
+proc ring::setup {header netlist {borrowed {}}} {
+    variable root
+    variable includes
+    variable ports
+    pll::setup $header $netlist [file join $root ip pll_top.spice]
+    set includes [list $netlist]
+    set ports [dict create]
+    ring::read_ports $netlist
+    foreach cell {ilfd bias vco cml_div2} {
+        if {[dict exists $ports $cell]} continue
+        if {$cell ni $borrowed} {
+            error "ring: the netlist holds no .subckt $cell"
+        }
+        set file [file join $root ip $cell.spice]
+        lappend includes $file
+        ring::read_ports $file
+    }
+}
+
+proc ring::read_ports {file} {
+    variable ports
+    if {![file readable $file]} {
+        error "ring: missing netlist $file"
+    }
+    set channel [open $file]
+    set text [regsub -all {\n\+} [read $channel] " "]
+    close $channel
+    foreach {-> cell names} [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)\s+(.*)$} $text] {
+        set list {}
+        foreach port [regexp -all -inline {\S+} $names] {
+            if {[string match *=* $port]} break
+            lappend list [string tolower $port]
+        }
+        dict set ports [string tolower $cell] $list
+    }
+}
+
+# instance line from the cell's own port names, so that an extracted cell with its ports in
+# another order still connects
+proc ring::instance {name cell nets} {
+    variable ports
+    if {![dict exists $ports $cell]} {
+        error "ring: no .subckt $cell"
+    }
+    set line [list $name]
+    foreach port [dict get $ports $cell] {
+        if {![dict exists $nets $port]} {
+            error "ring: no net for port $port of $cell"
+        }
+        lappend line [dict get $nets $port]
+    }
+    lappend line $cell
+    return [join $line]
+}
+
+# piecewise-linear source text from {time value} pairs, or a constant
+proc ring::source_value {levels} {
+    if {[llength $levels] == 1} {
+        return [measure::number $levels level]
+    }
+    if {[llength $levels] % 2 != 0} {
+        error "ring: a level list needs time and value pairs, not '$levels'"
+    }
+    set points {}
+    foreach {time value} $levels {
+        lappend points [format %.6e [measure::number $time time]] [format %.5f [measure::number $value level]]
+    }
+    return "pwl([join $points])"
+}
+
+# the ring with the bias cell, the oscillator (off for a free-running run), cml_div2 on the
+# feedback pair and a lane load on every phase; settings: trim, band, vco_on, vctrl
+proc ring::deck {title settings} {
+    variable includes
+    dict with settings {}
+    set lines [list $title ".include $pll::header"]
+    foreach file $includes {
+        lappend lines ".include $file"
+    }
+    lappend lines ".include [pll::cells]"
+
+    # The kit draws each device's mismatch in the order the instances are expanded, so the ring
+    # comes first and every deck holds the same instances: a sample is then the same circuit in
+    # each run of a bench.
+    set common {vddh vddh vdd vdd gnd 0}
+    set ring_nets [dict merge $common {vddr vddr injp outp injn outn vinj vinj en en fbp fbp fbn fbn}]
+    for {set k 0} {$k < 6} {incr k} {
+        dict set ring_nets ph$k ph$k
+    }
+    for {set k 0} {$k < 5} {incr k} {
+        dict set ring_nets t$k t$k
+    }
+    lappend lines [ring::instance xilfd ilfd $ring_nets]
+    lappend lines [ring::instance xbias bias [dict merge $common {en en ivco ivco icml icml icp icp vinj vinj vpre vpre vddr vddr ok ok}]]
+    lappend lines [ring::instance xvco vco [dict merge $common {vctrl vctrl en vco_en ibias ivco outp outp outn outn b0 b0 b1 b1 b2 b2 b3 b3 b4 b4}]]
+    lappend lines [ring::instance xdiv2 cml_div2 [dict merge $common {fip fbp fin fbn vip outp vin outn sel sel ibias icml out half}]]
+    for {set k 0} {$k < 6} {incr k} {
+        lappend lines "xlane$k lane_out$k ph$k lane 0 sg13g2_buf_4" "clane$k ph$k 0 50f" "clane_out$k lane_out$k 0 20f"
+    }
+
+    # supplies, controls through kit buffers, codes
+    lappend lines "vsupply vdd 0 {vdd}" "vsupplyh vddh 0 {vddh}" "vlane lane 0 {vdd}" "vdriver drive 0 {vdd}"
+    foreach {name level} [list en "{vdd}" vco_en [expr {$vco_on ? "{vdd}" : 0}] sel 0] {
+        lappend lines "vsource_$name source_$name 0 $level" "xdrive_$name $name source_$name drive 0 sg13g2_buf_1"
+    }
+    lappend lines [pll::bits t $trim 5] [pll::bits b $band 5]
+
+    # vctrl from a low impedance, so that a step settles within a ring cycle
+    lappend lines "vcontrol control 0 [ring::source_value $vctrl]" "rcontrol control vctrl 1k"
+
+    # pump bias, the counter's clock input and wire between blocks
+    lappend lines "xpump_diode icp icp 0 0 sg13_hv_nmos w=4u l=1u" "ccounter half 0 5f"
+    foreach {net load} {outp 25f outn 25f fbp 15f fbn 15f half 10f vctrl 20f ivco 15f icml 15f icp 15f vinj 10f vpre 15f vddr 20f} {
+        lappend lines "cw_$net $net 0 $load"
+    }
+
+    # the oscillator is symmetric, so a short pull on one output starts it, or the ring through
+    # the injection coupling while the oscillator is off
+    lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
+    lappend lines ".options method=trap" "SOLVER"
+    return [join $lines \n]
+}
+
+proc ring::transient {text name length probes {step ""}} {
+    variable max_step
+    if {$step eq ""} {
+        set step $max_step
+    }
+    append text "\n.options noopiter\n.control\ntran 5p [format %.4g $length] 0 $step\n"
+    append text "wrdata $name.txt [join $probes]\nrusage all\n.endc\n.end\n"
+    return $text
+}
+
+# decks in parallel, at most cores at once, each in its own tclsh through pll::simulate; a batch
+# with a core left over takes a spare run
+proc ring::simulate_all {runs} {
+    variable cores
+    variable library
+    variable spare
+    variable done
+    set pending $runs
+    set errors {}
+    while {[llength $pending] > 0} {
+        set batch [lrange $pending 0 [expr {$cores - 1}]]
+        set pending [lrange $pending $cores end]
+        while {[llength $batch] < $cores && [llength $spare] > 0} {
+            lappend batch [lindex $spare 0]
+            set spare [lrange $spare 1 end]
+        }
+        set channels {}
+        foreach {name text} [concat {*}$batch] {
+            set channel [open [spice::path $name.deck] w]
+            puts $channel $text
+            close $channel
+            lappend channels $name [open [list | tclsh $library simulate $spice::folder $name 2>@1] r]
+        }
+        foreach {name channel} $channels {
+            set output [read $channel]
+            if {[catch {close $channel} message]} {
+                lappend errors "$name: [string trim $output]"
+            } else {
+                dict set done $name 1
+            }
+        }
+    }
+    if {[llength $errors] > 0} {
+        error "ring: [join $errors {; }]"
+    }
+}
+
+# mean frequency of a wave over whole periods after start, sliced at level
+proc ring::wave_frequency {file level start periods} {
+    lassign [measure::read_wave $file] time values
+    set values [lmap value $values {expr {$value - $level}}]
+    return [measure::frequency $time $values $start $periods]
+}
+
+# free-running ring at each trim code, oscillator off and the injection gate at its bias, as the
+# calibration counts it; a run that holds too few periods is run again at twice the length
+proc ring::free_frequencies {codes} {
+    set level [expr {0.5 * [pll::parameter vdd]}]
+    set result [dict create]
+    set todo $codes
+    variable free_step
+    foreach length {15e-9 30e-9} {
+        set runs {}
+        foreach code $todo {
+            set name free_$code
+            set text [ring::deck "free ring, trim $code" [dict create trim $code band 16 vco_on 0 vctrl 1.2]]
+            lappend runs [list $name [ring::transient $text $name $length v(ph0) $free_step]]
+        }
+        ring::simulate_all $runs
+        set short {}
+        foreach code $todo {
+            if {[catch {ring::wave_frequency [spice::path free_$code.txt] $level 4e-9 3} f]} {
+                if {![string match "*whole periods*" $f] || $length > 15e-9} {
+                    error "ring: trim $code: $f"
+                }
+                lappend short $code
+                continue
+            }
+            dict set result $code $f
+        }
+        if {[llength $short] == 0} break
+        set todo $short
+    }
+    return $result
+}
+
+# oscillator runs at {band vctrl} pairs, with the ring at a middle code injected
+proc ring::oscillator_runs {points} {
+    set runs {}
+    foreach point $points {
+        lassign $point band vctrl
+        set name [ring::oscillator_name $band $vctrl]
+        set text [ring::deck "oscillator, band $band" [dict create trim 16 band $band vco_on 1 vctrl $vctrl]]
+        lappend runs [list $name [ring::transient $text $name 10e-9 v(outp)-v(outn)]]
+    }
+    return $runs
+}
+
+proc ring::oscillator_name {band vctrl} {
+    return osc_${band}_[format %.3f $vctrl]
+}
+
+# oscillator frequency at each {band vctrl} pair, from spare runs already done or run now
+proc ring::oscillator_frequencies {points} {
+    variable spare
+    variable done
+    set runs {}
+    foreach run [ring::oscillator_runs $points] {
+        set name [lindex $run 0]
+        if {[dict exists $done $name]} continue
+        set spare [lsearch -all -inline -not -index 0 $spare $name]
+        lappend runs $run
+    }
+    ring::simulate_all $runs
+    set result {}
+    foreach point $points {
+        lassign $point band vctrl
+        lappend result [ring::wave_frequency [spice::path [ring::oscillator_name $band $vctrl].txt] 0.0 2e-9 4]
+    }
+    return $result
+}
+
+# the harness's words: visited codes, and either the code needed next or the code found
+proc ring::harness_result {text} {
+    set result [dict create]
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {^(visited|need|code|off_target|cycles) =((?: \d+)*)$} $line -> key values]} {
+            error "ring: unparsed harness line '$line'"
+        }
+        if {[dict exists $result $key]} {
+            error "ring: the harness printed $key twice"
+        }
+        dict set result $key [string trim $values]
+    }
+    if {![dict exists $result visited] || [llength [dict get $result visited]] == 0} {
+        error "ring: the harness visited no code"
+    }
+    if {[dict exists $result need] == [dict exists $result code]} {
+        error "ring: the harness gave neither a needed code nor a result"
+    }
+    foreach key {need code off_target} {
+        if {[dict exists $result $key] && [llength [dict get $result $key]] != 1} {
+            error "ring: the harness gave '[dict get $result $key]' as $key"
+        }
+    }
+    if {[dict exists $result code] && ![dict exists $result off_target]} {
+        error "ring: the harness gave a code without off_target"
+    }
+    return $result
+}
+
+# pll_ctrl's trim search on a table of measured frequencies; the search is deterministic, so a
+# code it needs is measured and the search run again from reset
+proc ring::harness_run {table ratio file} {
+    variable harness
+    if {![file executable $harness]} {
+        error "ring: no trim search harness $harness (make trim)"
+    }
+    set channel [open $file w]
+    dict for {code f} $table {
+        puts $channel "$code [format %.6e $f]"
+    }
+    close $channel
+    return [ring::harness_result [exec $harness $file $ratio 2>@1]]
+}
+
+# codes the search picks at each ratio code, with the frequencies that it needed; measure gets
+# a list of codes and returns a dict of their frequencies
+proc ring::trim_search {ratios measure folder} {
+    set table [dict create]
+    set results [dict create]
+    for {set round 0} {$round < 33} {incr round} {
+        set needed {}
+        foreach ratio $ratios {
+            set result [ring::harness_run $table $ratio [file join $folder trim_table_$ratio.txt]]
+            if {[dict exists $result need]} {
+                lappend needed [dict get $result need]
+            } else {
+                dict set results $ratio $result
+            }
+        }
+        if {[llength $needed] == 0} {
+            return [list $results $table]
+        }
+        set fresh [{*}$measure [lsort -unique -integer $needed]]
+        dict for {code f} $fresh {
+            dict set table $code [measure::positive $f "frequency of trim code $code"]
+        }
+        foreach code $needed {
+            if {![dict exists $table $code]} {
+                error "ring: trim code $code was asked for and not measured"
+            }
+        }
+    }
+    error "ring: the trim search still asks for codes after 33 rounds"
+}
+
+# the ring's phase against half the injection over a window, in ring cycles; locked when the ring
+# runs at half the injected rate within ratio_tolerance and its phase spread stays under slip_limit
+proc ring::lock_state {time oscillator ring ring_level start stop} {
+    variable slip_limit
+    variable ratio_tolerance
+    variable minimum_edges
+    if {$stop <= $start} {
+        error "ring: empty lock window"
+    }
+    if {$stop > [lindex $time end] || $start < [lindex $time 0]} {
+        error "ring: lock window $start to $stop s lies outside the wave"
+    }
+    set osc_edges [ring::inside [wave::crossings $time $oscillator 0.0 rise] $start $stop]
+    set ring_edges [ring::inside [wave::crossings $time $ring $ring_level rise] $start $stop]
+    if {[llength $osc_edges] < 2 * $minimum_edges} {
+        error "ring: [llength $osc_edges] injection edges in the lock window, [expr {2 * $minimum_edges}] needed"
+    }
+    set f_osc [expr {([llength $osc_edges] - 1) / ([lindex $osc_edges end] - [lindex $osc_edges 0])}]
+    if {[llength $ring_edges] < 2} {
+        return [dict create locked 0 slip_cycles inf ratio inf f_osc $f_osc f_ring 0]
+    }
+    set f_ring [expr {([llength $ring_edges] - 1) / ([lindex $ring_edges end] - [lindex $ring_edges 0])}]
+
+    # injection phase at each ring edge, in injection cycles, halved
+    set phases {}
+    set k 0
+    foreach edge $ring_edges {
+        set index [lsearch -real -sorted -bisect $osc_edges $edge]
+        if {$index >= 0 && $index < [llength $osc_edges] - 1} {
+            set e0 [lindex $osc_edges $index]
+            set e1 [lindex $osc_edges $index+1]
+            lappend phases [expr {($index + ($edge - $e0) / ($e1 - $e0)) / 2.0 - $k}]
+        }
+        incr k
+    }
+    set ratio [expr {$f_osc / $f_ring}]
+    if {[llength $phases] < $minimum_edges - 1} {
+        return [dict create locked 0 slip_cycles inf ratio $ratio f_osc $f_osc f_ring $f_ring]
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$phases] - [tcl::mathfunc::min {*}$phases]}]
+    set locked [expr {$spread < $slip_limit && abs($ratio / 2.0 - 1.0) < $ratio_tolerance}]
+    return [dict create locked $locked slip_cycles $spread ratio $ratio f_osc $f_osc f_ring $f_ring]
+}
+
+proc ring::inside {edges start stop} {
+    set result {}
+    foreach edge $edges {
+        if {$edge >= $start && $edge <= $stop} {
+            lappend result $edge
+        }
+    }
+    return $result
+}
+
+# the gaps between the rising edges of ph0 to ph5 and the next ph0, in degrees of the ph0
+# period, averaged over every ph0 cycle of the window that holds all six phases
+proc ring::gaps {edges start stop} {
+    if {[llength $edges] != 6} {
+        error "ring: [llength $edges] phases, six needed"
+    }
+    set phases {}
+    foreach list $edges {
+        lappend phases [ring::inside $list $start $stop]
+    }
+    set first [lindex $phases 0]
+    set sums [lrepeat 6 0.0]
+    set cycles 0
+    foreach t0 [lrange $first 0 end-1] t6 [lrange $first 1 end] {
+        set times [list $t0]
+        foreach list [lrange $phases 1 end] {
+            set index [lsearch -real -sorted -bisect $list $t0]
+            set next [lindex $list [expr {$index + 1}]]
+            if {$next eq "" || $next >= $t6} {
+                set times {}
+                break
+            }
+            lappend times $next
+        }
+        if {[llength $times] != 6} continue
+        lappend times $t6
+        set period [expr {$t6 - $t0}]
+        for {set k 0} {$k < 6} {incr k} {
+            lset sums $k [expr {[lindex $sums $k] + 360.0 * ([lindex $times $k+1] - [lindex $times $k]) / $period}]
+        }
+        incr cycles
+    }
+    if {$cycles < 2} {
+        error "ring: $cycles ph0 cycles hold all six phases in order, two needed"
+    }
+    return [lmap sum $sums {expr {$sum / $cycles}}]
+}
+
+# worst distance of a gap from 60 degrees
+proc ring::spacing_error {gaps} {
+    if {[llength $gaps] != 6} {
+        error "ring: [llength $gaps] gaps, six needed"
+    }
+    set worst 0.0
+    foreach gap $gaps {
+        set worst [expr {max($worst, abs([measure::number $gap gap] - 60.0))}]
+    }
+    return $worst
+}
+
+# band model from codes 0 and 31 at a few vctrl levels (v, f0 and f31, lists of equal length):
+# the period is taken as linear in the code, since the bank is binary-weighted capacitance on a
+# fixed one, and the frequency as piecewise linear in vctrl
+proc ring::band_frequency {model band vctrl} {
+    if {![string is integer -strict $band] || $band < 0 || $band > 31} {
+        error "ring: band '$band' outside 0 to 31"
+    }
+    set levels [dict get $model v]
+    set points {}
+    foreach v $levels f0 [dict get $model f0] f31 [dict get $model f31] {
+        set period [expr {1.0 / $f0 + $band * (1.0 / $f31 - 1.0 / $f0) / 31.0}]
+        lappend points [list $v [expr {1.0 / $period}]]
+    }
+    set index [expr {min(max([lsearch -real -sorted -bisect $levels $vctrl], 0), [llength $levels] - 2)}]
+    lassign [lindex $points $index] v0 f0
+    lassign [lindex $points $index+1] v1 f1
+    return [expr {$f0 + ($f1 - $f0) * ($vctrl - $v0) / ($v1 - $v0)}]
+}
+
+# vctrl that the model gives for a frequency at a band, from the segment that holds it or the
+# nearer end segment
+proc ring::band_vctrl {model band frequency} {
+    set levels [dict get $model v]
+    set values [lmap v $levels {ring::band_frequency $model $band $v}]
+    set index [expr {[llength $levels] - 2}]
+    for {set k 0} {$k < [llength $levels] - 1} {incr k} {
+        if {$frequency <= [lindex $values $k+1]} {
+            set index $k
+            break
+        }
+    }
+    set v0 [lindex $levels $index]
+    set v1 [lindex $levels $index+1]
+    set f0 [lindex $values $index]
+    set f1 [lindex $values $index+1]
+    return [expr {$v0 + ($frequency - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
+}
+
+# a deck written by the parent, run by pll::simulate in a process of its own
+if {[info exists argv0] && [file normalize $argv0] eq $ring_library && [lindex $argv 0] eq "simulate"} {
+    lassign $argv -> folder name
+    set spice::folder $folder
+    set channel [open [file join $folder $name.deck]]
+    set text [read $channel]
+    close $channel
+    if {[catch {pll::simulate $name $text} message]} {
+        puts stderr $message
+        exit 1
+    }
+    exit 0
+}
+
+package provide ring 1.0

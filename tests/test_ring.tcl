@@ -1,0 +1,173 @@
+#!/usr/bin/env tclsh
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases ring]
+source [file join $root benches lib ring.tcl]
+source [file join $root benches ilfd.tcl]
+source [file join $root tests harness.tcl]
+
+set pi [expr {acos(-1)}]
+
+# injection at f_osc and a ring wave at f_ring, sampled every 5 ps over 60 ns
+proc waves {f_osc f_ring {ring_phase 0.1}} {
+    set time {}
+    set oscillator {}
+    set ring {}
+    for {set k 0} {$k <= 12000} {incr k} {
+        set t [expr {$k * 5e-12}]
+        lappend time $t
+        lappend oscillator [expr {0.3 * sin(2.0 * $::pi * $f_osc * $t)}]
+        lappend ring [expr {0.6 + 0.6 * sin(2.0 * $::pi * ($f_ring * $t - $ring_phase))}]
+    }
+    return [list $time $oscillator $ring]
+}
+
+# lock
+lassign [waves 1.2e9 0.6e9] time oscillator ring
+check "a ring at half the injection is locked, ratio 2" {
+    set state [ring::lock_state $time $oscillator $ring 0.6 20e-9 50e-9]
+    expr {[dict get $state locked] && abs([dict get $state ratio] - 2.0) < 1e-3 && [dict get $state slip_cycles] < 1e-3}
+}
+lassign [waves 1.2e9 0.594e9] time oscillator ring
+check "a ring 1% slow of half the injection is not locked" {
+    set state [ring::lock_state $time $oscillator $ring 0.6 20e-9 50e-9]
+    expr {![dict get $state locked] && [dict get $state slip_cycles] > 0.1}
+}
+lassign [waves 1.2e9 1.2e9] time oscillator ring
+check "a ring at the injected rate is not locked" {
+    set state [ring::lock_state $time $oscillator $ring 0.6 20e-9 50e-9]
+    expr {![dict get $state locked] && abs([dict get $state ratio] - 1.0) < 1e-3}
+}
+lassign [waves 1.2e9 0.6e9] time oscillator ring
+check "the window's own edges are the only ones judged" {
+    set late [lmap t $time r $ring {expr {$t > 30e-9 ? 0.6 + 0.6 * sin(2.0 * $::pi * 0.59e9 * $t) : $r}}]
+    expr {[dict get [ring::lock_state $time $oscillator $late 0.6 5e-9 29e-9] locked]
+        && ![dict get [ring::lock_state $time $oscillator $late 0.6 31e-9 59e-9] locked]}
+}
+check "a flat ring is not locked" {
+    set flat [lrepeat [llength $time] 0.0]
+    expr {![dict get [ring::lock_state $time $oscillator $flat 0.6 20e-9 50e-9] locked]}
+}
+fails "a window past the wave is refused" {outside the wave} {ring::lock_state $time $oscillator $ring 0.6 20e-9 70e-9}
+fails "an empty window is refused" {empty lock window} {ring::lock_state $time $oscillator $ring 0.6 30e-9 20e-9}
+fails "a window without injection edges is refused" {injection edges} {
+    ring::lock_state $time [lrepeat [llength $time] 0.0] $ring 0.6 20e-9 50e-9
+}
+
+# gaps between six phases of 600 MHz placed at the given degrees
+proc phase_edges {degrees {period 1.6667e-9}} {
+    set edges {}
+    foreach degree $degrees {
+        set list {}
+        for {set k 0} {$k < 12} {incr k} {
+            lappend list [expr {($k + $degree / 360.0) * $period}]
+        }
+        lappend edges $list
+    }
+    return $edges
+}
+check "even phases give six gaps of 60 degrees" {
+    set gaps [ring::gaps [phase_edges {0 60 120 180 240 300}] 0 20e-9]
+    expr {[llength $gaps] == 6 && [ring::spacing_error $gaps] < 1e-6}
+}
+check "known uneven phases give their own gaps, last one back to ph0" {
+    set gaps [ring::gaps [phase_edges {0 50 130 180 250 290}] 0 20e-9]
+    set expected {50 80 50 70 40 70}
+    set worst 0.0
+    foreach gap $gaps value $expected {
+        set worst [expr {max($worst, abs($gap - $value))}]
+    }
+    expr {$worst < 1e-6 && abs([ring::spacing_error $gaps] - 20.0) < 1e-6}
+}
+check "phases out of order give a large error, not a small one" {
+    expr {[ring::spacing_error [ring::gaps [phase_edges {0 120 60 180 240 300}] 0 20e-9]] > 100}
+}
+check "a gap is taken in degrees of the period, whatever the rate" {
+    set gaps [ring::gaps [phase_edges {0 50 130 180 250 290} 2.2222e-9] 0 25e-9]
+    expr {abs([lindex $gaps 1] - 80.0) < 1e-6}
+}
+check "the worst gap is found in either order, below and above 60" {
+    expr {[ring::spacing_error {66 47 60 60 67 60}] == 13.0 && [ring::spacing_error {47 66 60 60 60 67}] == 13.0
+        && [ring::spacing_error {75 52 60 60 53 60}] == 15.0 && [ring::spacing_error {52 75 60 60 60 53}] == 15.0}
+}
+fails "five phases are refused" {six needed} {ring::gaps [lrange [phase_edges {0 60 120 180 240 300}] 0 4] 0 20e-9}
+fails "a phase without edges is refused" {two needed} {
+    ring::gaps [lreplace [phase_edges {0 60 120 180 240 300}] 3 3 {}] 0 20e-9
+}
+fails "a garbled gap is refused" {not a number} {ring::spacing_error {60 60 sixty 60 60 60}}
+
+# band model: period linear in the code, frequency linear in vctrl
+set model [dict create v {0.5 2.3} f0 {0.6e9 0.8e9} f31 {1.5e9 2.0e9}]
+check "the model returns its own points at codes 0 and 31" {
+    expr {abs([ring::band_frequency $model 0 0.5] - 0.6e9) < 1 && abs([ring::band_frequency $model 31 2.3] - 2.0e9) < 1}
+}
+check "code 10 lies a third of the way from code 0's period to code 31's" {
+    set period [expr {1.0 / 0.6e9 + 10.0 / 31.0 * (1.0 / 1.5e9 - 1.0 / 0.6e9)}]
+    expr {abs([ring::band_frequency [dict replace $model f0 {0.6e9 0.6e9} f31 {1.5e9 1.5e9}] 10 1.0] - 1.0 / $period) < 1}
+}
+check "vctrl for a frequency inverts the model" {
+    set f [ring::band_frequency $model 12 1.4]
+    expr {abs([ring::band_vctrl $model 12 $f] - 1.4) < 1e-9}
+}
+check "a middle level bends the model, and vctrl follows the bend" {
+    set bent [dict create v {0.5 1.1 2.3} f0 {0.6e9 0.7e9 0.8e9} f31 {1.5e9 1.75e9 2.0e9}]
+    expr {abs([ring::band_frequency $bent 0 0.8] - 0.65e9) < 1 && abs([ring::band_frequency $bent 0 1.7] - 0.75e9) < 1
+        && abs([ring::band_vctrl $bent 0 0.75e9] - 1.7) < 1e-9 && abs([ring::band_vctrl $bent 0 0.65e9] - 0.8) < 1e-9}
+}
+fails "a band outside 0 to 31 is refused" {outside 0 to 31} {ring::band_frequency $model 32 1.0}
+
+# sweep plans and reach
+check "a low sweep takes a band that starts it near the top of vctrl and falls" {
+    lassign [ilfd::sweep_plan $model 450e6 low] band levels
+    set first [ring::band_frequency $model $band [lindex $levels 0]]
+    expr {[lindex $levels 0] <= 2.3 && [lindex $levels end] >= 0.5 && abs($first / 913.5e6 - 1.0) < 1e-6
+        && [lsort -real -decreasing $levels] eq $levels && [ring::band_frequency $model [expr {$band - 1}] 2.3] < 913.5e6}
+}
+check "a high sweep starts below the rate and rises" {
+    lassign [ilfd::sweep_plan $model 600e6 high] band levels
+    set first [ring::band_frequency $model $band [lindex $levels 0]]
+    expr {abs($first / 1182e6 - 1.0) < 1e-6 && [lsort -real -increasing $levels] eq $levels && [llength $levels] >= 4}
+}
+check "each level of a schedule ends its own cycles after the last" {
+    lassign [ilfd::schedule 500e6 {2.0 1.5 1.0}] ends wave
+    expr {abs([lindex $ends 0] - 18e-9) < 1e-15 && abs([lindex $ends 2] - 38e-9) < 1e-15
+        && [lindex $wave 1] == 2.0 && [lindex $wave end] == 1.0 && [llength $wave] == 10}
+}
+proc states {rate locks frequencies} {
+    lmap lock $locks f $frequencies {dict create locked $lock f_osc [expr {2.0 * $f}]}
+}
+check "the lowest locked level before the first unlocked one gives the low margin" {
+    lassign [ilfd::reach 600e6 low [states 600e6 {1 1 1 0 1} {610e6 590e6 570e6 550e6 530e6}]] margin reached open
+    expr {abs($margin - 5.0) < 1e-9 && $reached == 570e6 && $open == 0}
+}
+check "the highest locked level gives the high margin, open when every level locked" {
+    lassign [ilfd::reach 450e6 high [states 450e6 {1 1 1} {445e6 470e6 495e6}]] margin reached open
+    expr {abs($margin - 10.0) < 1e-9 && $open == 1}
+}
+check "a sweep whose first level is not locked has no margin" {
+    lassign [ilfd::reach 450e6 high [states 450e6 {0 1 1} {445e6 470e6 495e6}]] margin reached open
+    expr {$margin == 0.0 && $reached eq ""}
+}
+fails "a low sweep that starts below the rate is refused" {far side of the rate} {
+    ilfd::reach 600e6 low [states 600e6 {1 1} {595e6 580e6}]
+}
+
+# deck pieces
+check "instances follow the cell's own port order, continuation lines included" {
+    ring::read_ports [file join $cases reordered.spice]
+    set nets {}
+    foreach port {vddr vdd gnd injp injn vinj t0 t1 t2 t3 t4 en ph0 ph1 ph2 ph3 ph4 ph5 fbp fbn} {
+        dict set nets $port n_$port
+    }
+    expr {[ring::instance xilfd ilfd $nets] eq "xilfd n_gnd n_vdd n_vddr n_t4 n_t3 n_t2 n_t1 n_t0 n_injn n_injp n_vinj n_en n_ph5 n_ph4 n_ph3 n_ph2 n_ph1 n_ph0 n_fbn n_fbp ilfd"}
+}
+fails "a port without a net is refused" {no net for port fbp} {
+    ring::instance xilfd ilfd [dict remove $nets fbp]
+}
+fails "a cell not in the netlist is refused" {no .subckt vco} {ring::instance xvco vco $nets}
+check "a level list becomes a piecewise-linear source, a number stays a number" {
+    expr {[ring::source_value {0 1.2 1e-9 1.0}] eq "pwl(0.000000e+00 1.20000 1.000000e-09 1.00000)" && [ring::source_value 1.2] == 1.2}
+}
+fails "an odd level list is refused" {time and value pairs} {ring::source_value {0 1.2 1e-9}}
+
+finish

@@ -1,0 +1,94 @@
+#!/usr/bin/env tclsh
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases ring]
+source [file join $root benches lib ring.tcl]
+source [file join $here harness.tcl]
+
+set folder [file join $root build tests ring_trim]
+file mkdir $folder
+
+proc table {file} {
+    set channel [open $file]
+    set result [dict create]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^(\d+) (\S+)$} $line -> code f]} {
+            dict set result $code $f
+        }
+    }
+    close $channel
+    return $result
+}
+
+# a measurement stand-in that reads the table and keeps the codes asked for
+set asked {}
+proc from_table {table codes} {
+    lappend ::asked {*}$codes
+    set result [dict create]
+    foreach code $codes {
+        dict set result $code [dict get $table $code]
+    }
+    return $result
+}
+
+set geometric [table [file join $cases table_geometric.txt]]
+check "the harness picks the code at 600 MHz from a 4% table" {
+    set result [ring::harness_run $geometric 2 [file join $folder geometric.txt]]
+    expr {[dict get $result code] == 12 && [dict get $result off_target] == 0}
+}
+check "the harness picks the nearer code to 450 MHz, 455.9 over 438.3" {
+    expr {[dict get [ring::harness_run $geometric 0 [file join $folder geometric.txt]] code] == 19}
+}
+check "an empty table asks for the search's first code" {
+    set result [ring::harness_run {} 1 [file join $folder empty.txt]]
+    expr {[dict get $result need] == 16 && [dict get $result visited] == 16}
+}
+check "the search driver measures only the codes visited, and finds the same codes" {
+    set ::asked {}
+    lassign [ring::trim_search {0 1 2} [list from_table $geometric] $folder] results measured
+    set visited {}
+    dict for {ratio result} $results {
+        lappend visited {*}[dict get $result visited]
+    }
+    expr {[dict get $results 2 code] == 12 && [dict get $results 0 code] == 19
+        && [lsort -integer -unique $::asked] eq [lsort -integer -unique $visited]
+        && [llength $::asked] == [llength [lsort -unique $::asked]] && [dict size $measured] < 16}
+}
+check "a table above the target ends at code 31, off target" {
+    lassign [ring::trim_search 2 [list from_table [table [file join $cases table_fast.txt]]] $folder] results
+    expr {[dict get $results 2 code] == 31 && [dict get $results 2 off_target] == 1}
+}
+proc broken {codes} {
+    error "no oscillation"
+}
+fails "a measurement that fails stops the search" {no oscillation} {ring::trim_search 2 broken $folder}
+proc forgetful {codes} {
+    return [dict create 3 5e8]
+}
+fails "a code asked for and not measured is refused" {asked for and not measured} {ring::trim_search 2 forgetful $folder}
+fails "a garbled frequency is refused" {frequency of trim code 16} {
+    ring::trim_search 2 {apply {{codes} {dict create 16 fast}}} $folder
+}
+foreach {file pattern} {table_garbled.txt {line 2 is not a code} table_twice.txt {code 0 twice} table_code.txt {has code '32'}} {
+    fails "the harness refuses $file" $pattern {exec $ring::harness [file join $cases $file] 2}
+}
+fails "the harness refuses ratio code 3" {ratio code '3'} {exec $ring::harness [file join $cases table_geometric.txt] 3}
+
+# the harness's words
+check "a finished search reads back" {
+    set result [ring::harness_result "visited = 16 8 12\ncode = 12\noff_target = 0\ncycles = 505"]
+    expr {[dict get $result code] == 12 && [dict get $result visited] eq "16 8 12"}
+}
+fails "an unparsed line is refused" {unparsed harness line} {ring::harness_result "visited = 16\ncode: 12\noff_target = 0"}
+fails "a result without off_target is refused" {without off_target} {ring::harness_result "visited = 16\ncode = 12"}
+fails "both a need and a code are refused" {neither} {ring::harness_result "visited = 16\nneed = 8\ncode = 12\noff_target = 0"}
+fails "no visited code is refused" {visited no code} {ring::harness_result "visited =\nneed = 8"}
+fails "a missing harness is refused" {no trim search harness} {
+    set saved $ring::harness
+    set ring::harness [file join $folder no_such_harness]
+    catch {ring::harness_run {} 2 [file join $folder empty.txt]} message
+    set ring::harness $saved
+    error $message
+}
+
+finish
