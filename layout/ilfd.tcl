@@ -493,16 +493,6 @@ proc end_y {row net channel x} {
     return [dict get $rows $row ends "$net $channel $x"]
 }
 
-proc device_x {row inst} {
-    global rows
-    foreach dev [dict get $rows $row placed] {
-        if {[lindex $dev 0] eq $inst} {
-            return [lindex $dev end]
-        }
-    }
-    error "$inst is not in row $row"
-}
-
 # floorplan: row B (ring core, trim switches, injection dummy) at the bottom,
 # the capacitor columns of the three ring nodes above it with each slicer's
 # bias resistor beside its column, row S (slicers) over the columns, a band
@@ -704,35 +694,40 @@ foreach i {1 2 3} {
     riser $x_s($i) $y_rs_end [end_y s s$i upper $x_s($i)] s$i
 }
 
-# row A, one section of buffers and drivers for each ring node
+# row A: the enable inverter, then one section of buffers and drivers for
+# each ring node, mirrored about the gap where its slicer output comes in;
+# the u and v drivers swap places between the halves so that every phase
+# output has the same length of track
 set drivers {1 {xdph0 ph0 xdph3 ph3 xfdu1 fdu1 xfdv1 fdv1}
     2 {xdph4 ph4 xdph1 ph1 xfdu2 fdu2 xfdv2 fdv2}
     3 {xdph2 ph2 xdph5 ph5 xfbp fbp xfbn fbn}}
-set row_a [list [space 1.6]]
+set row_a [list [space 1.6] [mos xenbn n $w_enbn 1 enb en gnd] [mos xenbp p $w_enbp 1 enb en vdd] [space 0]]
 foreach i {1 2 3} {
     lassign [dict get $drivers $i] drive_u out_u drive_v out_v tap_u fb_u tap_v fb_v
-    set nmos {}
-    set pmos {}
-    if {$i == 1} {
-        lappend nmos [mos xenbn n $w_enbn 1 enb en gnd]
-    }
-    lappend nmos [mos xa1n$i n $w_a1n 1 x$i q$i gnd] [mos xtgn$i n $w_tgn 1 y$i vdd q$i] \
+    set nmos [list [mos xa1n$i n $w_a1n 1 x$i q$i gnd] [mos xtgn$i n $w_tgn 1 y$i vdd q$i] \
         [mos xa2n$i n $w_a2n 1 u$i x$i gnd] [mos xkun$i n $w_kn 1 u$i v$i gnd] \
         [mos xb2n$i n $w_a2n 1 v$i y$i gnd] [mos xkvn$i n $w_kn 1 v$i u$i gnd] \
-        [mos ${drive_u}n n $w_drn $nf_dr $out_u u$i gnd] [mos ${tap_u}n n $w_fbn 1 $fb_u u$i gnd] \
-        [mos ${drive_v}n n $w_drn $nf_dr $out_v v$i gnd] [mos ${tap_v}n n $w_fbn 1 $fb_v v$i gnd]
-    lappend pmos [mos xa1p$i p $w_a1p 1 x$i q$i vdd] [mos xtgp$i p $w_tgp 1 y$i gnd q$i] \
+        [mos ${drive_u}n n $w_drn $nf_dr $out_u u$i gnd] [mos ${drive_v}n n $w_drn $nf_dr $out_v v$i gnd] \
+        [mos ${tap_u}n n $w_fbn 1 $fb_u u$i gnd] [mos ${tap_v}n n $w_fbn 1 $fb_v v$i gnd]]
+    set pmos [list [mos xa1p$i p $w_a1p 1 x$i q$i vdd] [mos xtgp$i p $w_tgp 1 y$i gnd q$i] \
         [mos xa2p$i p $w_a2p 1 u$i x$i vdd] [mos xkup$i p $w_kp 1 u$i v$i vdd] \
         [mos xb2p$i p $w_a2p 1 v$i y$i vdd] [mos xkvp$i p $w_kp 1 v$i u$i vdd] \
-        [mos ${drive_u}p p $w_drp $nf_dr $out_u u$i vdd] [mos ${tap_u}p p $w_fbp 1 $fb_u u$i vdd] \
-        [mos ${drive_v}p p $w_drp $nf_dr $out_v v$i vdd] [mos ${tap_v}p p $w_fbp 1 $fb_v v$i vdd]
-    if {$i == 1} {
-        lappend pmos [mos xenbp p $w_enbp 1 enb en vdd]
-    }
-    lappend row_a {*}$nmos {*}$pmos
-    set last_n($i) [lindex $nmos end 1]
+        [mos ${drive_v}p p $w_drp $nf_dr $out_v v$i vdd] [mos ${drive_u}p p $w_drp $nf_dr $out_u u$i vdd] \
+        [mos ${tap_v}p p $w_fbp 1 $fb_v v$i vdd] [mos ${tap_u}p p $w_fbp 1 $fb_u u$i vdd]]
+    lappend row_a {*}[lreverse $nmos] {*}$pmos
+    set last_n($i) [lindex $nmos 0 1]
     set first_p($i) [lindex $pmos 0 1]
 }
+set centre_a [centres 0 $row_a]
+
+# row A moves right until the longest q jog is as short as it can be
+set offsets {}
+foreach i {1 2 3} {
+    set middle [expr {([dict get $centre_a $last_n($i)] + [dict get $centre_a $first_p($i)]) / 2.0}]
+    lappend offsets [expr {$x_q($i) - $middle}]
+}
+set shift [expr {max(0.0, ([tcl::mathfunc::max {*}$offsets] + [tcl::mathfunc::min {*}$offsets]) / 2.0)}]
+lset row_a 3 [space $shift]
 set centre_a [centres 0 $row_a]
 set exits_a [list [list gnd lower $x_gnd] [list vdd lower $x_vdd] [list enb lower $x_enb] \
     [list en upper $x_en] [list vdd lower 0.0 label] [list en upper $x_en label]]
@@ -766,11 +761,27 @@ proc join_jog {net points} {
         via 3 $x $y
         lappend xs $x
     }
-    jog $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    jog $y $x1 $x2
+    if {$x2 - $x1 < 1.0} {
+        rect m4 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+    }
 }
 
+# the shorter q jogs run on past row A's exit, so that every slicer output
+# carries the same length of jog
+set longest 0
+foreach i {1 2 3} {
+    set longest [expr {max($longest, abs($x_a_q($i) - $x_q($i)))}]
+}
 foreach i {1 2 3} {
     join_jog q$i [list [list $x_q($i) $y_rs_end] [list $x_a_q($i) [end_y a q$i lower $x_a_q($i)]]]
+    set extra [expr {$longest - abs($x_a_q($i) - $x_q($i))}]
+    if {$extra > 0.1} {
+        set side [expr {$x_a_q($i) >= $x_q($i) ? 1 : -1}]
+        jog $jog_y(q$i) $x_a_q($i) [expr {$x_a_q($i) + $side * $extra}]
+    }
 }
 
 # links between the rows
