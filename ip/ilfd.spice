@@ -1,3 +1,60 @@
+.subckt ilfd_slicer in out en vdd gnd coupling=4.5u
+xcc gate in cap_cmim w={coupling} l={coupling}
+xrf out gate gnd rppd w=0.5u l=60u b=3 $ feedback bias, slices at the input mean
+xsp out gate vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ trip point near mid supply with the stacked nmos
+xsn out gate foot gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsf foot en gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ footer, cuts the bias current while disabled
+xsu out en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the output high while disabled
+.ends ilfd_slicer
+
+.subckt ilfd_node node true complement feedp feedn en vdd gnd
+xslice node sliced en vdd gnd ilfd_slicer coupling=3u $ about 14f, light on the ring node, and a small gate swing gives the bias loop more gain
+
+* duty correction
+xri sliced ramp gnd rppd w=0.5u l=38u $ about 20k, with the ramp cap near one 600 MHz period, so the ramp crosses its mean half a period apart at any duty
+xci ramp gnd cap_cmim w=7.3u l=7.3u
+xsquare ramp square en vdd gnd ilfd_slicer coupling=8.2u $ about 100f, so the feedback bias barely disturbs the small ramp
+
+* true and complement paths
+xrn sharp square gnd gnd sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ full swing ahead of the split, otherwise the pass gate lags by about 30 ps
+xrp sharp square vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xa1n x sharp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xa1p x sharp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtgn y vdd sharp gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtgp y gnd sharp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa2n complement x gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa2p complement x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xb2n true y gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xb2p true y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkun true complement gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xkup true complement vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xkvn complement true gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xkvp complement true vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
+* feedback pair, a dummy on nodes 1 and 2
+xfpn feedp complement gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfpp feedp complement vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfnn feedn true gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfnp feedn true vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends ilfd_node
+
+.subckt ilfd_interpolator source tap previous next en enb out vdd gnd
+xtp1 tapx enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ nor with enb, so every tap rests low while disabled
+xtp2 tap source tapx vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xtn1 tap source gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtn2 tap enb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* equal weights on the phase and its two neighbours
+xr1 previous sum gnd rppd w=0.5u l=28u b=3 $ about 60k, well above the tap drivers
+xr2 tap sum gnd rppd w=0.5u l=28u b=3
+xr3 next sum gnd rppd w=0.5u l=28u b=3
+xcsum sum gnd cap_cmim w=6u l=6u $ about 0.8 of the 600 MHz period with the three resistors
+
+xslice sum sliced en vdd gnd ilfd_slicer coupling=8.2u
+xdn out sliced gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ drives a buf_4 input and 50f of wire
+xdp out sliced vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+.ends ilfd_interpolator
+
 .subckt ilfd vddr vdd gnd injp injn vinj t0 t1 t2 t3 t4 en ph0 ph1 ph2 ph3 ph4 ph5 fbp fbn
 
 * enable
@@ -68,91 +125,18 @@ xst42 sw42 t4 gnd gnd sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10
 xct43 n3 sw43 cap_cmim w=9.83u l=9.83u
 xst43 sw43 t4 gnd gnd sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
 
-* slicers, ac coupled, self biased
-xcs1 s1 n1 cap_cmim w=4.5u l=4.5u $ about 31f, keeps the slicer load on the node small
-xrs1 q1 s1 gnd rppd w=0.5u l=60u b=3 $ feedback bias, slices at the node mean
-xsp1 q1 s1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ trip point near mid supply with the stacked nmos
-xsn1 q1 s1 f1 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, limits the bias current
-xsf1 f1 en gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ footer, cuts the bias current while disabled
-xsu1 q1 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the slicer output high while disabled
-xcs2 s2 n2 cap_cmim w=4.5u l=4.5u
-xrs2 q2 s2 gnd rppd w=0.5u l=60u b=3
-xsp2 q2 s2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xsn2 q2 s2 f2 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsf2 f2 en gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsu2 q2 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcs3 s3 n3 cap_cmim w=4.5u l=4.5u
-xrs3 q3 s3 gnd rppd w=0.5u l=60u b=3
-xsp3 q3 s3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xsn3 q3 s3 f3 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsf3 f3 en gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsu3 q3 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* node buffers, duty correction and the feedback pair
+xnode1 n1 u1 v1 fdp1 fdn1 en vdd gnd ilfd_node
+xnode2 n2 u2 v2 fdp2 fdn2 en vdd gnd ilfd_node
+xnode3 n3 u3 v3 fbp fbn en vdd gnd ilfd_node
 
-* true and complement paths, three stages each
-xa1n1 x1 q1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ light load on the slicer
-xa1p1 x1 q1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos
-xtgn1 y1 vdd q1 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pass gate matches the inverter delay
-xtgp1 y1 gnd q1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same gate area as the inverter
-xa2n1 u1 x1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the phase driver and the feedback tap
-xa2p1 u1 x1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the nmos
-xb2n1 v1 y1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as the true path
-xb2p1 v1 y1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xkun1 u1 v1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak cross coupling aligns the pair
-xkup1 u1 v1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ a third of the path inverter
-xkvn1 v1 u1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkvp1 v1 u1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xa1n2 x2 q2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xa1p2 x2 q2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtgn2 y2 vdd q2 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtgp2 y2 gnd q2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa2n2 u2 x2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa2p2 u2 x2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xb2n2 v2 y2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xb2p2 v2 y2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xkun2 u2 v2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkup2 u2 v2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xkvn2 v2 u2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkvp2 v2 u2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xa1n3 x3 q3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xa1p3 x3 q3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtgn3 y3 vdd q3 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtgp3 y3 gnd q3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa2n3 u3 x3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa2p3 u3 x3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xb2n3 v3 y3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xb2p3 v3 y3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xkun3 u3 v3 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkup3 u3 v3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xkvn3 v3 u3 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkvp3 v3 u3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
-* phase drivers
-xdph0n ph0 u1 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ drives a buf_4 input and 50f of wire
-xdph0p ph0 u1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xdph3n ph3 v1 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-xdph3p ph3 v1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xdph4n ph4 u2 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-xdph4p ph4 u2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xdph1n ph1 v2 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-xdph1p ph1 v2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xdph2n ph2 u3 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-xdph2p ph2 u3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xdph5n ph5 v3 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-xdph5p ph5 v3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-
-* feedback pair from node 3, dummies on nodes 1 and 2
-xfbpn fbp u3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the ac coupled cml_div2 input
-xfbpp fbp u3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xfbnn fbn v3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfbnp fbn v3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xfdu1n fdu1 u1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ dummy, same load as the feedback tap
-xfdu1p fdu1 u1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xfdv1n fdv1 v1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdv1p fdv1 v1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xfdu2n fdu2 u2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdu2p fdu2 u2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xfdv2n fdv2 v2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdv2p fdv2 v2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* phase correction, each phase blended with its neighbours
+xcorr0 v1 tap0 tap5 tap1 en enb ph0 vdd gnd ilfd_interpolator
+xcorr1 u2 tap1 tap0 tap2 en enb ph1 vdd gnd ilfd_interpolator
+xcorr2 v3 tap2 tap1 tap3 en enb ph2 vdd gnd ilfd_interpolator
+xcorr3 u1 tap3 tap2 tap4 en enb ph3 vdd gnd ilfd_interpolator
+xcorr4 v2 tap4 tap3 tap5 en enb ph4 vdd gnd ilfd_interpolator
+xcorr5 u3 tap5 tap4 tap0 en enb ph5 vdd gnd ilfd_interpolator
 
 * port wire loads
 cw_vddr vddr gnd 20f $ wire load estimate
