@@ -26,8 +26,7 @@ set cfix_side 8.3
 set ctrim_side {2.42 3.44 4.89 6.93 9.83}
 set w_trim {0.35 0.6 1.2 2.4 4.8}
 
-# slicers
-set cs_side 4.5
+# slicers, one cell drawn for every ilfd_slicer
 set rs_w 0.5
 set rs_l 60
 set rs_bends 3
@@ -35,25 +34,43 @@ set w_sp 1.5
 set w_sn 1
 set w_sf 1
 set w_su 0.5
+set cs_node 3
+set cs_square 8.2
+set cs_sum 8.2
 
-# buffers and enable
+# duty correction
+set ri_w 0.5
+set ri_l 38
+set ci_side 7.3
+
+# buffers, feedback pair and enable
+set w_rn 0.75
+set w_rp 1.5
 set w_a1n 0.5
 set w_a1p 1
 set w_tgn 0.5
 set w_tgp 1
 set w_a2n 1
 set w_a2p 2
-set w_kn 0.3
-set w_kp 0.6
+set w_kn 0.6
+set w_kp 1.2
+set w_fbn 1
+set w_fbp 2
 set w_enbn 0.5
 set w_enbp 1
 
-# drivers and feedback
+# interpolators and phase drivers
+set w_tp 4
+set nf_tp 2
+set w_tn 2
+set w_tnoff 0.5
+set rsum_w 0.5
+set rsum_l 28
+set rsum_bends 3
+set csum_side 6
 set w_drn 2
 set w_drp 4
 set nf_dr 2
-set w_fbn 1
-set w_fbp 2
 
 # drawing rules kept here
 set track_pitch 0.7
@@ -121,7 +138,7 @@ proc riser {x y1 y2 {net ""}} {
     if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
     foreach r $risers {
         lassign $r rx ry1 ry2 rnet
-        if {$rnet ne $net && abs($rx - $x) < 0.7 && $ry1 < $y2 + 0.5 && $y1 < $ry2 + 0.5} {
+        if {$rnet ne $net && abs($rx - $x) < 0.65 && $ry1 < $y2 + 0.5 && $y1 < $ry2 + 0.5} {
             error "riser $net at $x overlaps riser $rnet at $rx"
         }
     }
@@ -203,6 +220,11 @@ proc space {width} {
     return [list space $width]
 }
 
+# room in a row where a net leaves it for a riser
+proc outlet {net channel} {
+    return [list port $net $channel]
+}
+
 proc span_add {varname net x} {
     upvar $varname spans
     if {[dict exists $spans $net]} {
@@ -250,17 +272,25 @@ proc pack {spans isolated} {
     return [list $lines $count]
 }
 
-# device centres and tap groups of a row, and its right end
+# device centres, tap groups and ports of a row, and its right end
 proc positions {x0 devices} {
     global group_gap sd_pitch
     set x $x0
     set previous ""
     set placed {}
     set groups {}
+    set ports {}
     foreach item $devices {
-        if {[lindex $item 0] eq "space"} {
-            set x [expr {$x + [lindex $item 1]}]
-            continue
+        switch [lindex $item 0] {
+            space {
+                set x [expr {$x + [lindex $item 1]}]
+                continue
+            }
+            port {
+                lappend ports [list [lindex $item 1] [lindex $item 2] [expr {$x + 0.7}]]
+                set x [expr {$x + 1.4}]
+                continue
+            }
         }
         lassign $item - inst kind w nf d g s
         if {$previous ne "" && $previous ne $kind} {
@@ -275,7 +305,16 @@ proc positions {x0 devices} {
         set x [expr {$x + $pitch}]
         set previous $kind
     }
-    return [list $placed $groups $x]
+    return [list $placed $groups $x $ports]
+}
+
+proc port_x {x0 devices net} {
+    foreach item [lindex [positions $x0 $devices] 3] {
+        if {[lindex $item 0] eq $net} {
+            return [lindex $item 2]
+        }
+    }
+    error "no port for $net"
 }
 
 proc centres {x0 devices} {
@@ -291,7 +330,10 @@ proc centres {x0 devices} {
 proc row {name x0 y0 body devices exits {isolated {}}} {
     global track_pitch tap_height group_gap stub_w sd_pitch rows
 
-    lassign [positions $x0 $devices] placed groups x
+    lassign [positions $x0 $devices] placed groups x ports
+    foreach item $ports {
+        lappend exits $item
+    }
     set x1 $x
     foreach exit $exits {
         set x1 [expr {max($x1, [lindex $exit 2] + 0.5)}]
@@ -493,6 +535,157 @@ proc end_y {row net channel x} {
     return [dict get $rows $row ends "$net $channel $x"]
 }
 
+# passives whose terminals all face up, each ending on a metal4 pad
+
+proc resistor {inst w l segments x y0} {
+    set cell [res_cell $w $l $segments]
+    lassign [cell_size $cell] width height
+    set single [lindex [cell_size [res_cell $w $l]] 0]
+    set segment_pitch [expr {($width - $single) / ($segments - 1)}]
+    set yc [expr {$y0 + $height / 2.0}]
+    place $inst $cell $x $yc
+    set top [expr {$yc + $l / 2.0 + 0.28}]
+    set bottom [expr {$yc - $l / 2.0 - 0.28}]
+    set first [expr {$x - ($segments - 1) * $segment_pitch / 2.0}]
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set y [expr {$k % 2 == 0 ? $bottom : $top}]
+        set xa [expr {$first + $k * $segment_pitch}]
+        rect m2 [expr {$xa - 0.2}] [expr {$y - 0.15}] [expr {$xa + $segment_pitch + 0.2}] [expr {$y + 0.15}]
+    }
+    set last [expr {$first + ($segments - 1) * $segment_pitch}]
+    stack 2 4 $first $top
+    stack 2 4 $last $top
+    return [list [list $first $top] [list $last $top] [expr {$y0 + $height}]]
+}
+
+# the top plate leaves through TopMetal1 and a TopVia1 above the plate, the
+# bottom plate through a metal5 tab at its right or left edge
+proc capacitor {inst side x yc {tab right}} {
+    set half [expr {$side / 2.0 + 0.6}]
+    place $inst [cap_cell $side] $x $yc
+    set y [expr {$yc + $half + 0.65}]
+    rect m6 [expr {$x - 0.85}] $yc [expr {$x + 0.85}] [expr {$y + 0.85}]
+    topvia $x $y
+    via 4 $x $y
+    set xb [expr {$x + ($tab eq "right" ? 1 : -1) * ($side / 2.0 + 0.3)}]
+    rect m5 [expr {$xb - 0.2}] [expr {$yc + $half - 0.3}] [expr {$xb + 0.2}] [expr {$y + 0.2}]
+    via 4 $xb $y
+    return [list [list $x $y] [list $xb $y] [expr {$y + 0.85}]]
+}
+
+proc cap_offset {side} {
+    return [expr {$side / 2.0 + 0.3}]
+}
+
+# a band of metal3 lines under a row, one line for each net; every point of
+# a net rises from below or falls from the row above (y 0 until the row is
+# built) on metal4 to the net's line.  A net falling at the x of another
+# net's rising riser must have its line above that net's line, and the
+# lines are ordered so, or the result is empty.
+proc band_order {points} {
+    set below [dict create]
+    dict for {net list} $points {
+        dict set below $net {}
+    }
+    dict for {upper list} $points {
+        foreach fall $list {
+            if {[lindex $fall 1] != 0} continue
+            dict for {lower others} $points {
+                if {$lower eq $upper} continue
+                foreach rise $others {
+                    if {[lindex $rise 1] != 0 && abs([lindex $rise 0] - [lindex $fall 0]) < 0.7} {
+                        dict lappend below $upper $lower
+                    }
+                }
+            }
+        }
+    }
+    set lines [dict create]
+    set count 0
+    while {[dict size $lines] < [dict size $below]} {
+        set progress 0
+        foreach net [lsort [dict keys $below]] {
+            if {[dict exists $lines $net]} continue
+            set ready 1
+            foreach lower [dict get $below $net] {
+                if {![dict exists $lines $lower]} {
+                    set ready 0
+                }
+            }
+            if {$ready} {
+                dict set lines $net $count
+                incr count
+                set progress 1
+            }
+        }
+        if {!$progress} {
+            return {}
+        }
+    }
+    return [list $lines $count]
+}
+
+proc band_draw {y0 lines points} {
+    global track_pitch
+    dict for {net line} $lines {
+        set list [dict get $points $net]
+        if {[llength $list] < 2} continue
+        set y [expr {$y0 + 0.5 + $line * $track_pitch}]
+        set xs {}
+        foreach point $list {
+            lassign $point x yp
+            riser $x $yp $y $net
+            lappend xs $x
+        }
+
+        # risers closer than a via pitch share one via and a metal4 bar
+        set xs [lsort -real $xs]
+        set last ""
+        foreach x $xs {
+            if {$last ne "" && $x - $last < 1.0} {
+                rect m4 [expr {$last - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            }
+            if {$last eq "" || $x - $last >= 0.45} {
+                via 3 $x $y
+                set last $x
+            }
+        }
+        jog $y [lindex $xs 0] [lindex $xs end]
+    }
+}
+
+# the smallest move of a row's ports (0.1 um steps) for which every band
+# touching them can be ordered; each band is {points nets y}, where the
+# row's ports of those nets join the points at height y
+proc clear_shift {ports bands} {
+    for {set step 0} {$step <= 60} {incr step} {
+        set shift [expr {$step * 0.1}]
+        set clear 1
+        foreach band $bands {
+            lassign $band points nets y
+            foreach item $ports {
+                lassign $item net channel x
+                if {$net in $nets} {
+                    dict lappend points $net [list [expr {$x + $shift}] $y]
+                }
+            }
+            if {[band_order $points] eq {}} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return $shift
+        }
+    }
+    error "no position of the ports lets the bands be ordered"
+}
+
+proc band_height {count} {
+    global track_pitch
+    return [expr {max($count, 1) * $track_pitch + 0.6}]
+}
+
 # floorplan: row B (ring core, trim switches, injection dummy) at the bottom,
 # the capacitor columns of the three ring nodes above it with each slicer's
 # bias resistor beside its column, row S (slicers) over the columns, a band
@@ -583,7 +776,7 @@ foreach side $stack_sides {
     set previous $half
 }
 set via_high [expr {[lindex $stack_y end] + $previous + 0.65}]
-set h_cs [expr {$cs_side / 2.0 + 0.6}]
+set h_cs [expr {$cs_node / 2.0 + 0.6}]
 set y_cs [expr {$via_high + 4.6}]
 set via_cs [expr {$y_cs + $h_cs + 0.65}]
 
@@ -614,7 +807,7 @@ foreach i {1 2 3} {
     topvia $xc $via_high
     rect m5 [expr {$xc - 0.4}] $via_high [expr {$xc + 0.4}] [expr {$y_cs - $h_cs + 0.3}]
 
-    place xcs$i [cap_cell $cs_side] $xc $y_cs
+    place xcs$i [cap_cell $cs_node] $xc $y_cs
     rect m6 [expr {$xc - 0.85}] $y_cs [expr {$xc + 0.85}] [expr {$via_cs + 0.85}]
     topvia $xc $via_cs
     via 4 $xc $via_cs
@@ -671,7 +864,8 @@ foreach i {1 2 3} {
     stack 2 4 $x_s($i) $y_rs_end
 }
 
-# row S, each slicer over its column with its input exit at the column centre
+# row S, each node's first slicer over its column with its input exit at the
+# column centre
 set row_s {}
 set x 0
 foreach i {1 2 3} {
@@ -684,8 +878,7 @@ foreach i {1 2 3} {
 }
 set exits_s [list [list gnd lower $x_gnd] [list vdd lower $x_vdd] [list en upper $x_en]]
 foreach i {1 2 3} {
-    lappend exits_s [list s$i upper $column($i)] [list s$i upper $x_s($i)] [list q$i lower $x_q($i)] \
-        [list s$i upper $column($i) name] [list q$i lower $x_q($i) name]
+    lappend exits_s [list s$i upper $column($i)] [list s$i upper $x_s($i)] [list q$i lower $x_q($i)]
 }
 set y_s [expr {max($via_cs + 0.85, $y_rs + $rs_height / 2.0, $y_vinj) + 1.0}]
 set top_s [row s 0 $y_s vdd $row_s $exits_s]
@@ -694,101 +887,216 @@ foreach i {1 2 3} {
     riser $x_s($i) $y_rs_end [end_y s s$i upper $x_s($i)] s$i
 }
 
-# row A: the enable inverter, then one section of buffers and drivers for
-# each ring node, mirrored about the gap where its slicer output comes in;
-# the u and v drivers swap places between the halves so that every phase
-# output has the same length of track
-set drivers {1 {xdph0 ph0 xdph3 ph3 xfdu1 fdu1 xfdv1 fdv1}
-    2 {xdph4 ph4 xdph1 ph1 xfdu2 fdu2 xfdv2 fdv2}
-    3 {xdph2 ph2 xdph5 ph5 xfbp fbp xfbn fbn}}
-set row_a [list [space 1.6] [mos xenbn n $w_enbn 1 enb en gnd] [mos xenbp p $w_enbp 1 enb en vdd] [space 0]]
+# duty correction passives over row S, one group per node: the square
+# slicer's resistor, the ramp resistor in two segments so that both ends
+# face up, the ramp capacitor above it and the square slicer's coupling
+# capacitor above that; the ramp joins them on one riser
+set base_p1 [expr {$top_s + 1.0}]
+set points_a [dict create]
 foreach i {1 2 3} {
-    lassign [dict get $drivers $i] drive_u out_u drive_v out_v tap_u fb_u tap_v fb_v
-    set nmos [list [mos xa1n$i n $w_a1n 1 x$i q$i gnd] [mos xtgn$i n $w_tgn 1 y$i vdd q$i] \
-        [mos xa2n$i n $w_a2n 1 u$i x$i gnd] [mos xkun$i n $w_kn 1 u$i v$i gnd] \
-        [mos xb2n$i n $w_a2n 1 v$i y$i gnd] [mos xkvn$i n $w_kn 1 v$i u$i gnd] \
-        [mos ${drive_u}n n $w_drn $nf_dr $out_u u$i gnd] [mos ${drive_v}n n $w_drn $nf_dr $out_v v$i gnd] \
-        [mos ${tap_u}n n $w_fbn 1 $fb_u u$i gnd] [mos ${tap_v}n n $w_fbn 1 $fb_v v$i gnd]]
-    set pmos [list [mos xa1p$i p $w_a1p 1 x$i q$i vdd] [mos xtgp$i p $w_tgp 1 y$i gnd q$i] \
-        [mos xa2p$i p $w_a2p 1 u$i x$i vdd] [mos xkup$i p $w_kp 1 u$i v$i vdd] \
-        [mos xb2p$i p $w_a2p 1 v$i y$i vdd] [mos xkvp$i p $w_kp 1 v$i u$i vdd] \
-        [mos ${drive_v}p p $w_drp $nf_dr $out_v v$i vdd] [mos ${drive_u}p p $w_drp $nf_dr $out_u u$i vdd] \
-        [mos ${tap_v}p p $w_fbp 1 $fb_v v$i vdd] [mos ${tap_u}p p $w_fbp 1 $fb_u u$i vdd]]
-    lappend row_a {*}[lreverse $nmos] {*}$pmos
-    set last_n($i) [lindex $nmos 0 1]
-    set first_p($i) [lindex $pmos 0 1]
+    set x0 [expr {$x_q($i) - 7.71}]
+    lassign [resistor xrf2$i $rs_w $rs_l [expr {$rs_bends + 1}] [expr {$x0 + 3.64}] $base_p1] square gate2 top_p1
+    dict lappend points_a square$i $square
+    dict lappend points_a gate2$i $gate2
+    lassign [resistor xri$i $ri_w [expr {$ri_l / 2.0}] 2 [expr {$x0 + 8.2}] $base_p1] sliced ramp ri_top
+    riser $x_q($i) $y_rs_end [lindex $sliced 1] q$i
+    set yc [expr {$ri_top + 0.6 + $ci_side / 2.0 + 0.6}]
+    lassign [capacitor xci$i $ci_side [lindex $ramp 0] $yc] ramp_top ground ci_top
+    dict lappend points_a gnd $ground
+    set xc [expr {[lindex $ramp 0] - [cap_offset $cs_square]}]
+    set yc [expr {$ci_top + 1.64 + $cs_square / 2.0 - 0.2}]
+    lassign [capacitor xcc2$i $cs_square $xc $yc] gate2_top ramp_bottom
+    riser [lindex $ramp 0] [lindex $ramp 1] [lindex $ramp_bottom 1] ramp$i
+    dict lappend points_a gate2$i $gate2_top
 }
-set centre_a [centres 0 $row_a]
+set band_a [expr {$top_p1 + 1.0}]
 
-# row A moves right until the longest q jog is as short as it can be
-set offsets {}
+# row A: the enable inverter, then each node's square slicer, squaring
+# inverter, buffers, cross-coupled pair and feedback pair, mirrored about the
+# ports where the slicer's resistor and capacitor come in
+set feeds {1 {fdp1 fdn1} 2 {fdp2 fdn2} 3 {fbp fbn}}
+set row_a [list [space 1.6] [mos xenbn n $w_enbn 1 enb en gnd] [mos xenbp p $w_enbp 1 enb en vdd] [space 2.0]]
 foreach i {1 2 3} {
-    set middle [expr {([dict get $centre_a $last_n($i)] + [dict get $centre_a $first_p($i)]) / 2.0}]
-    lappend offsets [expr {$x_q($i) - $middle}]
+    lassign [dict get $feeds $i] feedp feedn
+    set nmos [list [mos xsn2$i n $w_sn 1 square$i gate2$i f2$i] [mos xsf2$i n $w_sf 1 f2$i en gnd] \
+        [mos xrn$i n $w_rn 1 sharp$i square$i gnd] [mos xa1n$i n $w_a1n 1 x$i sharp$i gnd] \
+        [mos xtgn$i n $w_tgn 1 y$i vdd sharp$i] [mos xa2n$i n $w_a2n 1 v$i x$i gnd] \
+        [mos xb2n$i n $w_a2n 1 u$i y$i gnd] [mos xkun$i n $w_kn 1 u$i v$i gnd] \
+        [mos xkvn$i n $w_kn 1 v$i u$i gnd] [mos xfpn$i n $w_fbn 1 $feedp v$i gnd] \
+        [mos xfnn$i n $w_fbn 1 $feedn u$i gnd]]
+    set pmos [list [mos xsp2$i p $w_sp 1 square$i gate2$i vdd] [mos xsu2$i p $w_su 1 square$i en vdd] \
+        [mos xrp$i p $w_rp 1 sharp$i square$i vdd] [mos xa1p$i p $w_a1p 1 x$i sharp$i vdd] \
+        [mos xtgp$i p $w_tgp 1 y$i gnd sharp$i] [mos xa2p$i p $w_a2p 1 v$i x$i vdd] \
+        [mos xb2p$i p $w_a2p 1 u$i y$i vdd] [mos xkup$i p $w_kp 1 u$i v$i vdd] \
+        [mos xkvp$i p $w_kp 1 v$i u$i vdd] [mos xfpp$i p $w_fbp 1 $feedp v$i vdd] \
+        [mos xfnp$i p $w_fbp 1 $feedn u$i vdd]]
+    set ground [expr {$i == 2 ? [list [outlet gnd lower]] : {}}]
+    lappend row_a [outlet u$i lower] {*}[lreverse $nmos] [outlet gate2$i upper] [outlet square$i lower] \
+        {*}$ground {*}$pmos [outlet v$i lower] [space 0.6]
 }
-set shift [expr {max(0.0, ([tcl::mathfunc::max {*}$offsets] + [tcl::mathfunc::min {*}$offsets]) / 2.0)}]
-lset row_a 3 [space $shift]
-set centre_a [centres 0 $row_a]
+set tile_width 27.2
+set order {0 5 1 4 2 3}
+set sources {0 v1 1 u2 2 v3 3 u1 4 v2 5 u3}
+set x 3.0
+foreach k $order {
+    set tile_x($k) $x
+    set lane($k) [expr {$x + 25.5}]
+    set x [expr {$x + $tile_width}]
+}
+set lanes [dict create]
+foreach k $order {
+    dict lappend lanes [dict get $sources $k] [list $lane($k) 0]
+}
+set band_nets_a [list gnd]
+foreach i {1 2 3} {
+    lappend band_nets_a gate2$i square$i
+}
+set shift [clear_shift [lindex [positions 0 $row_a] 3] [list [list $points_a $band_nets_a 0] \
+    [list $lanes [dict values $sources] 1]]]
+lset row_a 0 [space [expr {1.6 + $shift}]]
 set exits_a [list [list gnd lower $x_gnd] [list vdd lower $x_vdd] [list enb lower $x_enb] \
-    [list en upper $x_en] [list vdd lower 0.0 label] [list en upper $x_en label]]
+    [list en upper $x_en] [list vdd lower 0.0 label] [list en upper $x_en label] \
+    [list fbp lower [expr {[dict get [centres 0 $row_a] xfpn3] - 0.255}] label] \
+    [list fbn lower [expr {[dict get [centres 0 $row_a] xfnn3] - 0.255}] label]]
 foreach i {1 2 3} {
-    set x_a_q($i) [expr {([dict get $centre_a $last_n($i)] + [dict get $centre_a $first_p($i)]) / 2.0}]
-    lappend exits_a [list q$i lower $x_a_q($i)]
-    lassign [dict get $drivers $i] drive_u out_u drive_v out_v tap_u fb_u tap_v fb_v
-    foreach {device net} [list $drive_u $out_u $drive_v $out_v] {
-        lappend exits_a [list $net lower [dict get $centre_a ${device}n] label]
+    foreach net [list gate2$i square$i] {
+        dict lappend points_a $net [list [port_x 0 $row_a $net] 0]
     }
 }
-lappend exits_a [list fbp lower [expr {[dict get $centre_a xfbpn] - 0.255}] label] \
-    [list fbn lower [expr {[dict get $centre_a xfbnn] - 0.255}] label]
-
-# jog band between row S and row A
-set band [expr {$top_s + 1.0}]
-set jog_nets {q1 q2 q3}
-foreach net $jog_nets {
-    set jog_y($net) [expr {$band + [lsearch $jog_nets $net] * $track_pitch}]
-}
-set y_a [expr {$band + [llength $jog_nets] * $track_pitch + 0.8}]
+dict lappend points_a gnd [list [port_x 0 $row_a gnd] 0]
+set lines_a [band_order $points_a]
+set y_a [expr {$band_a + [band_height [lindex $lines_a 1]]}]
 set top_a [row a 0 $y_a vdd $row_a $exits_a]
+foreach net [dict keys $points_a] {
+    set list {}
+    foreach point [dict get $points_a $net] {
+        lassign $point x y
+        if {$y == 0} {
+            set channel [expr {$net in {gnd} || [string match square* $net] ? "lower" : "upper"}]
+            set y [end_y a $net $channel $x]
+        }
+        lappend list [list $x $y]
+    }
+    dict set points_a $net $list
+}
+band_draw $band_a [lindex $lines_a 0] $points_a
 
-proc join_jog {net points} {
-    global jog_y
-    set y $jog_y($net)
-    set xs {}
-    foreach point $points {
-        lassign $point x y_from
-        riser $x $y_from $y $net
-        via 3 $x $y
-        lappend xs $x
+# row C: the six interpolators, ordered so that every tap reaches its
+# neighbours within two sections; each is mirrored about its ports
+proc interpolator {k source} {
+    global w_tn w_tnoff w_tp nf_tp w_sn w_sf w_sp w_su w_drn w_drp nf_dr
+    set nmos [list [mos xtn1$k n $w_tn 1 tap$k $source gnd] [mos xtn2$k n $w_tnoff 1 tap$k enb gnd] \
+        [mos xisn$k n $w_sn 1 isl$k igate$k ifoot$k] [mos xisf$k n $w_sf 1 ifoot$k en gnd] \
+        [mos xdph${k}n n $w_drn $nf_dr ph$k isl$k gnd]]
+    set pmos [list [mos xtp2$k p $w_tp $nf_tp tap$k $source tapx$k] [mos xtp1$k p $w_tp $nf_tp tapx$k enb vdd] \
+        [mos xisp$k p $w_sp 1 isl$k igate$k vdd] [mos xisu$k p $w_su 1 isl$k en vdd] \
+        [mos xdph${k}p p $w_drp $nf_dr ph$k isl$k vdd]]
+    set ground [expr {$k == 1 ? [list [outlet gnd lower]] : {}}]
+    return [list {*}[lreverse $nmos] [outlet tap$k lower] [outlet $source upper] [outlet igate$k upper] \
+        [outlet isl$k lower] {*}$ground {*}$pmos]
+}
+set row_c [list [space 3.0]]
+foreach k $order {
+    set section [interpolator $k [dict get $sources $k]]
+    set width [lindex [positions 0 $section] 2]
+    if {$width + $group_gap > $tile_width} {
+        error "interpolator section is [expr {$width + $group_gap}] um wide, the tile $tile_width"
     }
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
-    jog $y $x1 $x2
-    if {$x2 - $x1 < 1.0} {
-        rect m4 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
-    }
+    lappend row_c {*}$section [space [expr {$tile_width - $width}]]
 }
 
-# the shorter q jogs run on past row A's exit, so that every slicer output
-# carries the same length of jog
-set longest 0
-foreach i {1 2 3} {
-    set longest [expr {max($longest, abs($x_a_q($i) - $x_q($i)))}]
+# interpolator passives under row C: three tap resistors with the sum and
+# slicer capacitors stacked over them, and the slicer's resistor; each
+# source comes up a lane at the tile's right edge
+set band_a2 [expr {$top_a + 1.0}]
+set points_a2 $lanes
+foreach k $order {
+    set net [dict get $sources $k]
+    set x [port_x 0 $row_a $net]
+    dict lappend points_a2 $net [list $x [end_y a $net lower $x]]
 }
-foreach i {1 2 3} {
-    join_jog q$i [list [list $x_q($i) $y_rs_end] [list $x_a_q($i) [end_y a q$i lower $x_a_q($i)]]]
-    set extra [expr {$longest - abs($x_a_q($i) - $x_q($i))}]
-    if {$extra > 0.1} {
-        set side [expr {$x_a_q($i) >= $x_q($i) ? 1 : -1}]
-        jog $jog_y(q$i) $x_a_q($i) [expr {$x_a_q($i) + $side * $extra}]
+set lines_a2 [band_order $points_a2]
+set base_p2 [expr {$band_a2 + [band_height [lindex $lines_a2 1]] + 0.5}]
+foreach net [dict keys $points_a2] {
+    set list {}
+    foreach point [dict get $points_a2 $net] {
+        lassign $point x y
+        lappend list [list $x [expr {$y == 0 ? $base_p2 : $y}]]
+    }
+    dict set points_a2 $net $list
+}
+band_draw $band_a2 [lindex $lines_a2 0] $points_a2
+
+set points_c [dict create]
+set top_p2 0
+foreach k $order {
+    set x0 $tile_x($k)
+    set previous [expr {($k + 5) % 6}]
+    set next [expr {($k + 1) % 6}]
+    set width [lindex [cell_size [res_cell $rsum_w $rsum_l [expr {$rsum_bends + 1}]]] 0]
+    set r_top 0
+    foreach {name from place} [list xr1$k tap$previous 0 xr2$k tap$k 1 xr3$k tap$next 2] {
+        lassign [resistor $name $rsum_w $rsum_l [expr {$rsum_bends + 1}] \
+            [expr {$x0 + 0.6 + $width / 2.0 + $place * ($width + 0.6) + ($place == 2 ? 0.9 : 0)}] \
+            $base_p2] end sum r_top
+        dict lappend points_c $from $end
+        dict lappend points_c sum$k $sum
+        set sum_x($place) [lindex $sum 0]
+    }
+    set yc [expr {$r_top + 0.6 + $csum_side / 2.0 + 0.6}]
+    lassign [capacitor xcsum$k $csum_side $sum_x(1) $yc] - ground csum_top
+    dict lappend points_c gnd $ground
+    set xc [expr {$sum_x(0) + [cap_offset $cs_sum]}]
+    set yc [expr {$csum_top + 1.64 + $cs_sum / 2.0 - 0.2}]
+    lassign [capacitor xics$k $cs_sum $xc $yc left] igate - cs_top
+    dict lappend points_c igate$k $igate
+    lassign [resistor xirf$k $rs_w $rs_l [expr {$rs_bends + 1}] \
+        [expr {$x0 + 0.6 + 3 * ($width + 0.6) + 0.9 + $rs_width / 2.0}] $base_p2] isl igate rf_top
+    dict lappend points_c isl$k $isl
+    dict lappend points_c igate$k $igate
+    dict lappend points_c [dict get $sources $k] [list $lane($k) $base_p2]
+    set top_p2 [expr {max($top_p2, $rf_top, $cs_top)}]
+}
+set band_c [expr {$top_p2 + 1.0}]
+set band_nets_c [list gnd]
+foreach k $order {
+    lappend band_nets_c tap$k [dict get $sources $k] igate$k isl$k
+}
+set shift [clear_shift [lindex [positions 0 $row_c] 3] [list [list $points_c $band_nets_c 0]]]
+lset row_c 0 [space [expr {3.0 + $shift}]]
+foreach k $order {
+    foreach net [list tap$k [dict get $sources $k] igate$k isl$k] {
+        dict lappend points_c $net [list [port_x 0 $row_c $net] 0]
     }
 }
+dict lappend points_c gnd [list [port_x 0 $row_c gnd] 0]
+set lines_c [band_order $points_c]
+set y_c [expr {$band_c + [band_height [lindex $lines_c 1]]}]
+set exits_c [list [list gnd lower $x_gnd] [list vdd lower $x_vdd] [list enb upper $x_enb] \
+    [list en upper $x_en]]
+foreach k $order {
+    lappend exits_c [list ph$k lower [dict get [centres 0 $row_c] xdph${k}n] label]
+}
+set top_c [row c 0 $y_c vdd $row_c $exits_c]
+foreach net [dict keys $points_c] {
+    set list {}
+    foreach point [dict get $points_c $net] {
+        lassign $point x y
+        if {$y == 0} {
+            set channel [expr {[regexp {^(tap|isl|gnd)} $net] ? "lower" : "upper"}]
+            set y [end_y c $net $channel $x]
+        }
+        lappend list [list $x $y]
+    }
+    dict set points_c $net $list
+}
+band_draw $band_c [lindex $lines_c 0] $points_c
 
 # links between the rows
-riser $x_enb [end_y b enb upper $x_enb] [end_y a enb lower $x_enb] enb
-riser $x_en [end_y s en upper $x_en] [end_y a en upper $x_en] en
-riser $x_gnd [end_y b gnd lower $x_gnd] [end_y a gnd lower $x_gnd] gnd
-riser $x_vdd [end_y s vdd lower $x_vdd] [end_y a vdd lower $x_vdd] vdd
+riser $x_enb [end_y b enb upper $x_enb] [end_y c enb upper $x_enb] enb
+riser $x_en [end_y s en upper $x_en] [end_y c en upper $x_en] en
+riser $x_gnd [end_y b gnd lower $x_gnd] [end_y c gnd lower $x_gnd] gnd
+riser $x_vdd [end_y s vdd lower $x_vdd] [end_y c vdd lower $x_vdd] vdd
 
 load ilfd
 select top cell
