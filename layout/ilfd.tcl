@@ -887,19 +887,21 @@ foreach i {1 2 3} {
     riser $x_s($i) $y_rs_end [end_y s s$i upper $x_s($i)] s$i
 }
 
-# duty correction passives over row S, one group per node: the square
-# slicer's resistor, the ramp resistor in two segments so that both ends
-# face up, the ramp capacitor above it and the square slicer's coupling
-# capacitor above that; the ramp joins them on one riser
-set base_p1 [expr {$top_s + 1.0}]
+# duty correction passives to the right of the capacitor region, one group
+# per node: the square slicer's resistor, the ramp resistor in two segments
+# so that both ends face up, the ramp capacitor above it and the square
+# slicer's coupling capacitor above that; the ramp joins them on one riser
+set x_p1 [expr {max([dict get $rows b x1], [dict get $rows s x1]) + 2.5}]
+set base_p1 [expr {$top_s - $rs_height - 0.2}]
 set points_a [dict create]
 foreach i {1 2 3} {
-    set x0 [expr {$x_q($i) - 7.71}]
+    set x0 [expr {$x_p1 + ($i - 1) * 14.5}]
     lassign [resistor xrf2$i $rs_w $rs_l [expr {$rs_bends + 1}] [expr {$x0 + 3.64}] $base_p1] square gate2 top_p1
     dict lappend points_a square$i $square
     dict lappend points_a gate2$i $gate2
     lassign [resistor xri$i $ri_w [expr {$ri_l / 2.0}] 2 [expr {$x0 + 8.2}] $base_p1] sliced ramp ri_top
-    riser $x_q($i) $y_rs_end [lindex $sliced 1] q$i
+    riser $x_q($i) $y_rs_end [end_y s q$i lower $x_q($i)] q$i
+    dict lappend points_a q$i [list $x_q($i) [end_y s q$i lower $x_q($i)]] $sliced
     set yc [expr {$ri_top + 0.6 + $ci_side / 2.0 + 0.6}]
     lassign [capacitor xci$i $ci_side [lindex $ramp 0] $yc] ramp_top ground ci_top
     dict lappend points_a gnd $ground
@@ -909,7 +911,7 @@ foreach i {1 2 3} {
     riser [lindex $ramp 0] [lindex $ramp 1] [lindex $ramp_bottom 1] ramp$i
     dict lappend points_a gate2$i $gate2_top
 }
-set band_a [expr {$top_p1 + 1.0}]
+set band_a [expr {max($top_p1, $top_s) + 1.0}]
 
 # row A: the enable inverter, then each node's square slicer, squaring
 # inverter, buffers, cross-coupled pair and feedback pair, mirrored about the
