@@ -582,7 +582,7 @@ proc cap_offset {side} {
 # built) on metal4 to the net's line.  A net falling at the x of another
 # net's rising riser must have its line above that net's line, and the
 # lines are ordered so, or the result is empty.
-proc band_order {points} {
+proc band_order {points {roles {}}} {
     set below [dict create]
     dict for {net list} $points {
         dict set below $net {}
@@ -602,13 +602,22 @@ proc band_order {points} {
     }
     set lines [dict create]
     set count 0
-    while {[dict size $lines] < [dict size $below]} {
+    set ranked {}
+    foreach net [dict keys $below] {
+        foreach role $roles {
+            if {[string match $role $net]} {
+                dict set ranked $net [lsearch $roles $role]
+            }
+        }
+    }
+    set others [expr {[dict size $below] - [dict size $ranked]}]
+    while {[dict size $lines] < $others} {
         set progress 0
         foreach net [lsort [dict keys $below]] {
-            if {[dict exists $lines $net]} continue
+            if {[dict exists $lines $net] || [dict exists $ranked $net]} continue
             set ready 1
             foreach lower [dict get $below $net] {
-                if {![dict exists $lines $lower]} {
+                if {![dict exists $lines $lower] && ![dict exists $ranked $lower]} {
                     set ready 0
                 }
             }
@@ -622,11 +631,45 @@ proc band_order {points} {
             return {}
         }
     }
+
+    # nets of one role share a line above the others, where their tiles
+    # lie apart
+    set spans [dict create]
+    dict for {net list} $points {
+        foreach point $list {
+            span_add spans $net [lindex $point 0]
+        }
+    }
+    dict for {net rank} $ranked {
+        dict for {other used} $lines {
+            if {$used == $count + $rank} {
+                lassign [dict get $spans $other] lo hi
+                lassign [dict get $spans $net] from to
+                if {$from < $hi + 1.0 && $lo < $to + 1.0} {
+                    return {}
+                }
+            }
+        }
+        dict set lines $net [expr {$count + $rank}]
+    }
+    set count [expr {$count + [llength $roles]}]
+    dict for {net lower} $below {
+        foreach other $lower {
+            if {[dict get $lines $other] >= [dict get $lines $net]} {
+                return {}
+            }
+        }
+    }
     return [list $lines $count]
 }
 
-proc band_draw {y0 lines points} {
+proc band_draw {y0 lines points {groups {}}} {
     global track_pitch
+    set length [dict create]
+    dict for {net list} $points {
+        set xs [lmap point $list {lindex $point 0}]
+        dict set length $net [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+    }
     dict for {net line} $lines {
         set list [dict get $points $net]
         if {[llength $list] < 2} continue
@@ -651,13 +694,24 @@ proc band_draw {y0 lines points} {
             }
         }
         jog $y [lindex $xs 0] [lindex $xs end]
+
+        # lines of one group run on past their last riser to the longest
+        # line's length, so that the nets of the three nodes carry alike
+        foreach group $groups {
+            if {$net ni $group} continue
+            set longest [tcl::mathfunc::max {*}[lmap other $group {dict get $length $other}]]
+            set extra [expr {$longest - [dict get $length $net]}]
+            if {$extra > 0.1} {
+                jog $y [lindex $xs end] [expr {[lindex $xs end] + $extra}]
+            }
+        }
     }
 }
 
 # the smallest move of a row's ports (0.1 um steps) for which every band
 # touching them can be ordered; each band is {points nets y}, where the
 # row's ports of those nets join the points at height y
-proc clear_shift {ports bands} {
+proc clear_shift {ports bands {roles {}}} {
     for {set step 0} {$step <= 60} {incr step} {
         set shift [expr {$step * 0.1}]
         set clear 1
@@ -669,7 +723,7 @@ proc clear_shift {ports bands} {
                     dict lappend points $net [list [expr {$x + $shift}] $y]
                 }
             }
-            if {[band_order $points] eq {}} {
+            if {[band_order $points $roles] eq {}} {
                 set clear 0
                 break
             }
@@ -981,7 +1035,7 @@ foreach net [dict keys $points_a] {
     }
     dict set points_a $net $list
 }
-band_draw $band_a [lindex $lines_a 0] $points_a
+band_draw $band_a [lindex $lines_a 0] $points_a {{square1 square2 square3} {gate21 gate22 gate23} {q1 q2 q3}}
 
 # row C: the six interpolators, ordered so that every tap reaches its
 # neighbours within two sections; each is mirrored about its ports
@@ -1042,16 +1096,25 @@ foreach k $order {
             [expr {$x0 + 0.6 + $width / 2.0 + $place * ($width + 0.6) + ($place == 2 ? 0.9 : 0)}] \
             $base_p2] end sum r_top
         dict lappend points_c $from $end
-        dict lappend points_c sum$k $sum
-        set sum_x($place) [lindex $sum 0]
+        lassign $sum sum_x($place) sum_y
     }
     set yc [expr {$r_top + 0.6 + $csum_side / 2.0 + 0.6}]
-    lassign [capacitor xcsum$k $csum_side $sum_x(1) $yc] - ground csum_top
+    lassign [capacitor xcsum$k $csum_side $sum_x(1) $yc] sum_top ground csum_top
     dict lappend points_c gnd $ground
     set xc [expr {$sum_x(0) + [cap_offset $cs_sum]}]
     set yc [expr {$csum_top + 1.64 + $cs_sum / 2.0 - 0.2}]
-    lassign [capacitor xics$k $cs_sum $xc $yc left] igate - cs_top
+    lassign [capacitor xics$k $cs_sum $xc $yc left] igate sum_bottom cs_top
     dict lappend points_c igate$k $igate
+
+    # the sum node stays inside its tile, so that all six are drawn alike
+    set y [expr {$sum_y + 0.8}]
+    riser $sum_x(0) $sum_y [lindex $sum_bottom 1] sum$k
+    riser $sum_x(1) $sum_y [lindex $sum_top 1] sum$k
+    riser $sum_x(2) $sum_y $y sum$k
+    foreach place {0 1 2} {
+        via 3 $sum_x($place) $y
+    }
+    jog $y $sum_x(0) $sum_x(2)
     lassign [resistor xirf$k $rs_w $rs_l [expr {$rs_bends + 1}] \
         [expr {$x0 + 0.6 + 3 * ($width + 0.6) + 0.9 + $rs_width / 2.0}] $base_p2] isl igate rf_top
     dict lappend points_c isl$k $isl
@@ -1064,7 +1127,8 @@ set band_nets_c [list gnd]
 foreach k $order {
     lappend band_nets_c tap$k [dict get $sources $k] igate$k isl$k
 }
-set shift [clear_shift [lindex [positions 0 $row_c] 3] [list [list $points_c $band_nets_c 0]]]
+set roles_c {isl* igate* u? v?}
+set shift [clear_shift [lindex [positions 0 $row_c] 3] [list [list $points_c $band_nets_c 0]] $roles_c]
 lset row_c 0 [space [expr {3.0 + $shift}]]
 foreach k $order {
     foreach net [list tap$k [dict get $sources $k] igate$k isl$k] {
@@ -1072,7 +1136,7 @@ foreach k $order {
     }
 }
 dict lappend points_c gnd [list [port_x 0 $row_c gnd] 0]
-set lines_c [band_order $points_c]
+set lines_c [band_order $points_c $roles_c]
 set y_c [expr {$band_c + [band_height [lindex $lines_c 1]]}]
 set exits_c [list [list gnd lower $x_gnd] [list vdd lower $x_vdd] [list enb upper $x_enb] \
     [list en upper $x_en]]
