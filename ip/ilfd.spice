@@ -1,6 +1,8 @@
-.subckt ilfd_slicer in out en vdd gnd coupling=4.5u
+.subckt ilfd_slicer in out feedback en vdd gnd coupling=4.5u
 xcc gate in cap_cmim w={coupling} l={coupling}
-xrf out gate gnd rppd w=0.5u l=60u b=3 $ feedback bias, slices at the input mean
+xrf feedback filtered gnd rppd w=0.5u l=60u b=1 $ bias from a full-swing node, split by a cap so that little of its square wave reaches the small input
+xcf filtered gnd cap_cmim w=5.8u l=5.8u
+xrg filtered gate gnd rppd w=0.5u l=60u b=1
 xsp out gate vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ trip point near mid supply with the stacked nmos
 xsn out gate foot gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsf foot en gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ footer, cuts the bias current while disabled
@@ -8,12 +10,12 @@ xsu out en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 .ends ilfd_slicer
 
 .subckt ilfd_node node true complement feedp feedn en vdd gnd
-xslice node sliced en vdd gnd ilfd_slicer coupling=3u $ about 14f, light on the ring node, and a small gate swing gives the bias loop more gain
+xslice node sliced sliced en vdd gnd ilfd_slicer coupling=3u $ about 14f, light on the ring node, and a small gate swing gives the bias loop more gain
 
 * duty correction
 xri sliced ramp gnd rppd w=0.5u l=38u $ about 20k, with the ramp cap near one 600 MHz period, so the ramp crosses its mean half a period apart at any duty
 xci ramp gnd cap_cmim w=7.3u l=7.3u
-xsquare ramp square en vdd gnd ilfd_slicer coupling=8.2u $ about 100f, so the feedback bias barely disturbs the small ramp
+xsquare ramp square x en vdd gnd ilfd_slicer coupling=8.2u $ biased from the first true-path inverter, so its duty and not its soft output mean is held
 
 * true and complement paths
 xrn sharp square gnd gnd sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ full swing ahead of the split, otherwise the pass gate lags by about 30 ps
@@ -48,11 +50,15 @@ xtn2 tap enb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 xr1 previous sum gnd rppd w=0.5u l=28u b=3 $ about 60k, well above the tap drivers
 xr2 tap sum gnd rppd w=0.5u l=28u b=3
 xr3 next sum gnd rppd w=0.5u l=28u b=3
-xcsum sum gnd cap_cmim w=6u l=6u $ about 0.8 of the 600 MHz period with the three resistors
+xcsum sum gnd cap_cmim w=4u l=4u $ about 0.5 of the 600 MHz period with the three resistors
 
-xslice sum sliced en vdd gnd ilfd_slicer coupling=8.2u
-xdn out sliced gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ drives a buf_4 input and 50f of wire
-xdp out sliced vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xslice sum sliced restored en vdd gnd ilfd_slicer coupling=8.2u $ biased from the restored output for the same reason as the duty slicer
+xgn middle sliced gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgp middle sliced vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhn restored middle gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhp restored middle vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdn out restored gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ drives a buf_4 input and 50f of wire
+xdp out restored vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 .ends ilfd_interpolator
 
 .subckt ilfd vddr vdd gnd injp injn vinj t0 t1 t2 t3 t4 en ph0 ph1 ph2 ph3 ph4 ph5 fbp fbn
