@@ -15,9 +15,9 @@ namespace eval ilfd {
 
     # levels of a sweep in percent of the rate, the first on the near side so that the rate
     # itself lies inside the locked run
-    variable offsets {1.5 4 7 10 14 18}
-    variable first_ns 18
-    variable level_cycles 5
+    variable offsets {1.5 4 7 10 14}
+    variable first_ns 14
+    variable level_cycles 6
     variable window_cycles 3.5
     variable ramp 0.3e-9
 }
@@ -93,7 +93,8 @@ proc ilfd::schedule {rate levels} {
     return [list $ends $wave]
 }
 
-# lock at every level, from the wave of one sweep
+# lock at every level, from the feedback tap, which starts with the ring core, while a phase
+# output waits for its slicer's self-bias
 proc ilfd::judge {name rate ends} {
     variable window_cycles
     lassign [wave::read [spice::path $name.txt] 2] time oscillator ring
@@ -166,7 +167,7 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
                 puts "# $name: band $band, trim $trim, vctrl [join [lmap level $levels {format %.3f $level}]]"
                 set text [ring::deck "lock sweep $side of $label MHz" [dict create trim $trim band $band vco_on 1 vctrl $wave]]
                 set length [expr {[lindex $ends end] + 0.2e-9}]
-                lappend runs [list $name [ring::transient $text $name $length "v(outp)-v(outn) v(ph0)"]]
+                lappend runs [list $name [ring::transient $text $name $length "v(outp)-v(outn) v(fbp)"]]
             }
         }
         ring::simulate_all $runs

@@ -130,7 +130,7 @@ check "a high sweep starts below the rate and rises" {
 }
 check "each level of a schedule ends its own cycles after the last" {
     lassign [ilfd::schedule 500e6 {2.0 1.5 1.0}] ends wave
-    expr {abs([lindex $ends 0] - 18e-9) < 1e-15 && abs([lindex $ends 2] - 38e-9) < 1e-15
+    expr {abs([lindex $ends 0] - 14e-9) < 1e-15 && abs([lindex $ends 2] - 38e-9) < 1e-15
         && [lindex $wave 1] == 2.0 && [lindex $wave end] == 1.0 && [llength $wave] == 10}
 }
 proc states {rate locks frequencies} {

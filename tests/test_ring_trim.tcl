@@ -22,7 +22,9 @@ proc table {file} {
 
 # a measurement stand-in that reads the table and keeps the codes asked for
 set asked {}
+set calls 0
 proc from_table {table codes} {
+    incr ::calls
     lappend ::asked {*}$codes
     set result [dict create]
     foreach code $codes {
@@ -43,16 +45,26 @@ check "an empty table asks for the search's first code" {
     set result [ring::harness_run {} 1 [file join $folder empty.txt]]
     expr {[dict get $result need] == 16 && [dict get $result visited] == 16}
 }
-check "the search driver measures only the codes visited, and finds the same codes" {
+check "the search driver measures every code visited, each once, and finds the same codes" {
     set ::asked {}
     lassign [ring::trim_search {0 1 2} [list from_table $geometric] $folder] results measured
     set visited {}
     dict for {ratio result} $results {
         lappend visited {*}[dict get $result visited]
     }
-    expr {[dict get $results 2 code] == 12 && [dict get $results 0 code] == 19
-        && [lsort -integer -unique $::asked] eq [lsort -integer -unique $visited]
+    set missing [lmap code $visited {expr {$code in $::asked ? [continue] : $code}}]
+    expr {[dict get $results 2 code] == 12 && [dict get $results 0 code] == 19 && [llength $missing] == 0
         && [llength $::asked] == [llength [lsort -unique $::asked]] && [dict size $measured] < 16}
+}
+check "with one ratio the idle core measures the next code ahead, in fewer rounds than codes" {
+    set ::calls 0
+    lassign [ring::trim_search 2 [list from_table $geometric] $folder] results measured
+    expr {[dict get $results 2 code] == 12 && $::calls < [llength [lsort -unique [dict get $results 2 visited]]]}
+}
+check "an estimate takes the period linear in the code, or 3% a code from one point" {
+    set table [dict create 8 [expr {1.0 / 1.6e-9}] 16 [expr {1.0 / 2.4e-9}]]
+    expr {abs([ring::estimate $table 12] * 2.0e-9 - 1.0) < 1e-9 && abs([ring::estimate $table 20] * 2.8e-9 - 1.0) < 1e-9
+        && abs([ring::estimate [dict create 16 5e8] 18] - 5e8 / 1.06) < 1 && [ring::estimate {} 4] eq ""}
 }
 check "a table above the target ends at code 31, off target" {
     lassign [ring::trim_search 2 [list from_table [table [file join $cases table_fast.txt]]] $folder] results

@@ -15,11 +15,10 @@ namespace eval ring {
 
     # 12.5 ps as in the drift bench: at 16.7 ps cml_div2's HBTs stall at start-up
     variable max_step 12.5p
-
-    # the free ring runs below 1.1 GHz with the oscillator off, so 20 ps still gives 45 steps a cycle
-    variable free_step 20p
+    # a window holds three or four ring edges, so the ratio is only good to a few percent; the
+    # phase spread catches a slow slip
     variable slip_limit 0.05
-    variable ratio_tolerance 0.01
+    variable ratio_tolerance 0.03
     variable minimum_edges 3
     variable cores 2
 
@@ -207,18 +206,19 @@ proc ring::wave_frequency {file level start periods} {
 }
 
 # free-running ring at each trim code, oscillator off and the injection gate at its bias, as the
-# calibration counts it; a run that holds too few periods is run again at twice the length
+# calibration counts it: at fbp, the tap that cml_div2 and the counter divide. The phase outputs
+# are not used here, because under mismatch a slicer can take over 15 ns to start. A run that
+# holds too few periods is run again at twice the length.
 proc ring::free_frequencies {codes} {
     set level [expr {0.5 * [pll::parameter vdd]}]
     set result [dict create]
     set todo $codes
-    variable free_step
     foreach length {15e-9 30e-9} {
         set runs {}
         foreach code $todo {
             set name free_$code
             set text [ring::deck "free ring, trim $code" [dict create trim $code band 16 vco_on 0 vctrl 1.2]]
-            lappend runs [list $name [ring::transient $text $name $length v(ph0) $free_step]]
+            lappend runs [list $name [ring::transient $text $name $length v(fbp)]]
         }
         ring::simulate_all $runs
         set short {}
@@ -319,16 +319,21 @@ proc ring::harness_run {table ratio file} {
 }
 
 # codes the search picks at each ratio code, with the frequencies that it needed; measure gets
-# a list of codes and returns a dict of their frequencies
+# a list of codes and returns a dict of their frequencies. Cores that the needed codes leave idle
+# measure the code that the harness itself would ask for next if the needed one ran at its
+# estimated frequency.
 proc ring::trim_search {ratios measure folder} {
+    variable cores
     set table [dict create]
     set results [dict create]
     for {set round 0} {$round < 33} {incr round} {
         set needed {}
+        set asking {}
         foreach ratio $ratios {
             set result [ring::harness_run $table $ratio [file join $folder trim_table_$ratio.txt]]
             if {[dict exists $result need]} {
                 lappend needed [dict get $result need]
+                lappend asking $ratio [dict get $result need]
             } else {
                 dict set results $ratio $result
             }
@@ -336,7 +341,19 @@ proc ring::trim_search {ratios measure folder} {
         if {[llength $needed] == 0} {
             return [list $results $table]
         }
-        set fresh [{*}$measure [lsort -unique -integer $needed]]
+        set needed [lsort -unique -integer $needed]
+        set codes $needed
+        foreach {ratio code} $asking {
+            if {[llength $codes] % $cores == 0} break
+            set guess [ring::estimate $table $code]
+            if {$guess eq ""} continue
+            set next [ring::harness_run [dict merge $table [dict create $code $guess]] $ratio \
+                [file join $folder trim_guess_$ratio.txt]]
+            if {[dict exists $next need] && [dict get $next need] ni $codes && ![dict exists $table [dict get $next need]]} {
+                lappend codes [dict get $next need]
+            }
+        }
+        set fresh [{*}$measure $codes]
         dict for {code f} $fresh {
             dict set table $code [measure::positive $f "frequency of trim code $code"]
         }
@@ -347,6 +364,30 @@ proc ring::trim_search {ratios measure folder} {
         }
     }
     error "ring: the trim search still asks for codes after 33 rounds"
+}
+
+# frequency of a code from the measured ones, with the period linear in the code between or
+# beyond the two nearest; from one code, 3% of period a code; nothing from none
+proc ring::estimate {table code} {
+    set known [lsort -integer [dict keys $table]]
+    if {[llength $known] == 0} {
+        return ""
+    }
+    if {[llength $known] == 1} {
+        set other [lindex $known 0]
+        return [expr {[dict get $table $other] / (1.0 + 0.03 * ($code - $other))}]
+    }
+    set nearest [lrange [lsort -integer -command [list apply {{code a b} {
+        expr {abs($a - $code) - abs($b - $code)}
+    }} $code] $known] 0 1]
+    lassign [lsort -integer $nearest] a b
+    set period_a [expr {1.0 / [dict get $table $a]}]
+    set period_b [expr {1.0 / [dict get $table $b]}]
+    set period [expr {$period_a + ($code - $a) * ($period_b - $period_a) / ($b - $a)}]
+    if {$period <= 0} {
+        return ""
+    }
+    return [expr {1.0 / $period}]
 }
 
 # the ring's phase against half the injection over a window, in ring cycles; locked when the ring

@@ -1,0 +1,95 @@
+#!/usr/bin/env tclsh
+# six phases at 600 MHz, injected by the oscillator, at the trim code that pll_ctrl's search picks
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib ring.tcl]
+
+namespace eval phases {
+    variable rate 600e6
+    variable ratio 2
+    variable v_low 0.6
+    variable v_high 1.8
+    # the slicers' self-bias settles within about 10 ns of the ring's start, and by 30 ns the gaps
+    # are within half a degree of their final values
+    variable settle_ns 30
+    variable window_cycles 8
+}
+
+# band whose middle is nearest the injected rate, and the vctrl that gives it: the model's guess,
+# then a secant through two runs either side of it
+proc phases::injection {} {
+    variable rate
+    variable v_low
+    variable v_high
+    set points [list [list 0 $v_low] [list 0 $v_high] [list 31 $v_low] [list 31 $v_high]]
+    lassign [ring::oscillator_frequencies $points] low0 high0 low31 high31
+    set model [dict create v [list $v_low $v_high] f0 [list $low0 $high0] f31 [list $low31 $high31]]
+    set target [expr {2.0 * $rate}]
+    set middle [expr {0.5 * ($v_low + $v_high)}]
+    set band 0
+    for {set code 1} {$code < 32} {incr code} {
+        if {abs([ring::band_frequency $model $code $middle] - $target) < abs([ring::band_frequency $model $band $middle] - $target)} {
+            set band $code
+        }
+    }
+    set guess [ring::band_vctrl $model $band $target]
+    set pair [list [list $band [expr {$guess - 0.1}]] [list $band [expr {$guess + 0.1}]]]
+    lassign [ring::oscillator_frequencies $pair] f_minus f_plus
+    set vctrl [expr {$guess - 0.1 + 0.2 * ($target - $f_minus) / ($f_plus - $f_minus)}]
+    puts "# band $band: [format %.4f [expr {$f_minus / 1e9}]] GHz at [format %.3f [expr {$guess - 0.1}]] V, [format %.4f [expr {$f_plus / 1e9}]] GHz at [format %.3f [expr {$guess + 0.1}]] V"
+    return [list $band $vctrl]
+}
+
+if {[file normalize [info script]] eq [file normalize $argv0]} {
+    set started [clock milliseconds]
+    if {[catch {
+        spice::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT}
+        spice::init $env(SIGNOFF_DIR)
+        pll::require_transistors $env(SIGNOFF_NETLIST)
+        ring::setup $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
+
+        # the oscillator's model runs wait for the cores that the trim search leaves idle
+        set ring::spare [ring::oscillator_runs [list [list 0 $phases::v_low] [list 0 $phases::v_high] \
+            [list 31 $phases::v_low] [list 31 $phases::v_high]]]
+        lassign [ring::trim_search $phases::ratio ring::free_frequencies $env(SIGNOFF_DIR)] searches table
+        set search [dict get $searches $phases::ratio]
+        set trim [dict get $search code]
+        puts "# trim search visited [dict get $search visited]"
+
+        lassign [phases::injection] band vctrl
+        set name lock
+        set length [expr {$phases::settle_ns * 1e-9 + $phases::window_cycles / $phases::rate + 0.2e-9}]
+        set text [ring::deck "six phases at 600 MHz" [dict create trim $trim band $band vco_on 1 vctrl $vctrl]]
+        ring::simulate_all [list [list $name [ring::transient $text $name $length \
+            "v(outp)-v(outn) v(fbp) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)"]]]
+
+        set columns [wave::read [spice::path $name.txt] 8]
+        lassign $columns time oscillator feedback
+        set phase_waves [lrange $columns 3 end]
+        set level [expr {0.5 * [pll::parameter vdd]}]
+        set stop [expr {$length - 0.1e-9}]
+        set start [expr {$stop - $phases::window_cycles / $phases::rate}]
+        set state [ring::lock_state $time $oscillator $feedback $level $start $stop]
+        set edges [lmap wave $phase_waves {wave::crossings $time $wave $level rise}]
+        set gaps [ring::gaps $edges $start $stop]
+    } message]} {
+        puts stderr "phases: $message"
+        exit 1
+    }
+    puts "trim_code = $trim"
+    puts "trim_off_target = [dict get $search off_target]"
+    puts "trim_free_mhz = [format %.2f [expr {[dict get $table $trim] / 1e6}]]"
+    puts "band_code = $band"
+    puts "vctrl_v = [format %.4f $vctrl]"
+    puts "injection_ghz = [format %.4f [expr {[dict get $state f_osc] / 1e9}]]"
+    puts "ring_locked = [dict get $state locked]"
+    puts "ring_slip_cycles = [format %.4f [dict get $state slip_cycles]]"
+    foreach gap $gaps k {0 1 2 3 4 5} {
+        puts "gap${k}[expr {($k + 1) % 6}]_deg = [format %.2f $gap]"
+    }
+    puts "wall_min = [format %.2f [expr {([clock milliseconds] - $started) / 60000.0}]]"
+    if {![dict get $state locked]} {
+        puts stderr "phases: the ring is not locked at 600 MHz, so the phases have no spacing"
+        exit 1
+    }
+    puts "spacing_error_deg = [format %.2f [ring::spacing_error $gaps]]"
+}
