@@ -8,7 +8,7 @@
 .include ../ip/ilfd.spice
 
 * supplies, enable and trim code
-vddr vddr 0 1.1
+vddr vddr 0 1.109
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vt0 t0 0 0
@@ -51,7 +51,7 @@ cln fbn 0 30f
 
 * lock means both 20-cycle windows after 100 ns at exactly half the injected rate (within 2e-5)
 .control
-foreach code 18 12 8
+foreach code 16 11 8
   let c = $code
   alter vt0 dc = 1.2*(c%2 >= 1)
   alter vt1 dc = 1.2*((floor(c/2))%2 >= 1)

@@ -26,12 +26,12 @@ xn3 n3 n2 0 0 sg13_lv_nmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=15.68u
 xrload vddr n3 0 rppd w=0.75u l={rl}
 
 * node capacitance at code 8: fixed cap, bit 3, slicer coupling and wire
-xcf1 n1 0 cap_cmim w=8.87u l=8.87u
-xcf2 n2 0 cap_cmim w=8.87u l=8.87u
-xcf3 n3 0 cap_cmim w=8.87u l=8.87u
-xcb1 n1 0 cap_cmim w=6.43u l=6.43u
-xcb2 n2 0 cap_cmim w=6.43u l=6.43u
-xcb3 n3 0 cap_cmim w=6.43u l=6.43u
+xcf1 n1 0 cap_cmim w=8.3u l=8.3u
+xcf2 n2 0 cap_cmim w=8.3u l=8.3u
+xcf3 n3 0 cap_cmim w=8.3u l=8.3u
+xcb1 n1 0 cap_cmim w=6.93u l=6.93u
+xcb2 n2 0 cap_cmim w=6.93u l=6.93u
+xcb3 n3 0 cap_cmim w=6.93u l=6.93u
 cw1 n1 0 20f
 cw2 n2 0 20f
 cw3 n3 0 20f

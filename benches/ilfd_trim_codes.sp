@@ -8,7 +8,7 @@
 .include ../ip/ilfd.spice
 
 * supplies, enable and trim code
-vddr vddr 0 1.1
+vddr vddr 0 1.109
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vt0 t0 0 0

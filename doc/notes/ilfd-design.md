@@ -4,7 +4,13 @@
 
 The divider is a three-stage single-ended ring on sg13_lv, supplied from vddr. Stage 1 is a PMOS driven by node 3 against an NMOS whose gate is the injection gate. That gate rests at vinj through an rppd resistor, so the NMOS mirrors the bias cell's 40 uA replica, and the oscillator's injp reaches it through a cap_cmim. Stage 2 is an NMOS driven by node 1 with a small PMOS load in triode. Stage 3 is an NMOS driven by node 2 with an rppd load, sized where the gain-limited and phase-limited upper edges of the locking range meet (Frequency Division, section 7.7). The nodes settle at unequal DC levels, and the swings shrink as the injected rate rises, which widens the locking range (Frequency Division, section 7.6). injn drives the same coupling capacitor and bias resistor into a dummy gate, so the oscillator sees a balanced load.
 
-Each node carries a fixed cap_cmim and one third of a 5-bit binary cap_cmim bank (t0 LSB to t4 MSB), each bit switched to gnd by an lv NMOS scaled with the bit. Each node is AC-coupled into a self-biased slicer (a NAND with en, its output fed back to its input through rppd), so it slices at the node's own mean. A true path of three inverters and a complement path of a pass gate and two inverters follow, with weak cross-coupled inverters between their middle nodes. fbp and fbn are tapped from node 3's pair, and nodes 1 and 2 carry the same inverters as dummies. en low turns off the stage 2 load and parks node 2 low, so the ring stops with node 1 and node 2 at gnd and node 3 at vddr, and the slicers go high, so ph0, ph2, ph4 and fbp rest low and ph1, ph3, ph5 and fbn rest high.
+Each node carries a fixed cap_cmim and one third of a 5-bit binary cap_cmim bank (t0 LSB to t4 MSB), each bit switched to gnd by an lv NMOS scaled with the bit. The schematic carries 15 fF of estimated wire on each ring node, for about 100 um of metal2 and metal3 from the core to its capacitor column and along it at 0.11 fF/um (the kit's extraction rules for a 0.2 um wire with one neighbour) and 2 fF of via stacks.
+
+Every slicer in the block is one `ilfd_slicer`, an inverter with an AC-coupled input biased through rppd from a full-swing node of the opposite sign. The feedback resistor is split in two with a cap_cmim to ground between the halves, so little of the square wave reaches the input. Each node feeds one `ilfd_node` chain. A slicer on the node (14 fF coupling) slices it near its mean. Its square wave drives an rppd into a cap_cmim, an RC integrator near one 600 MHz period. A ramp made from a square wave crosses its own mean in the middle of each high and low interval, so a second slicer on the ramp, biased from the first inverter of the true path, gives 50 % duty whatever the duty of the node, with its edges at the node's mean timing. One inverter restores full swing, and a true path of two inverters and a complement path of a pass gate and an inverter follow, with cross-coupled inverters between them. Each chain carries a feedback inverter pair, which drives fbp and fbn on node 3 and is a dummy on nodes 1 and 2.
+
+Six `ilfd_interpolator` stages give the phases. Each re-drives its own phase as a tap (a NOR with enb) and sums three taps, its own and its two neighbours, through equal rppd into a cap_cmim. After the duty correction the error left is the node-to-node pattern of mean timing, which repeats every third phase, and equal weights on three neighbours cancel it because 1 + 2 cos 120 deg = 0. The weights are resistor ratios, so they do not depend on edge rates. The summing node feeds a slicer, biased from the second of two restoring inverters, and the phase driver.
+
+en low stops the ring with node 1 and node 2 at gnd and node 3 at vddr, holds every slicer output high and every tap low, so no resistor carries current. All six phases and fbn then rest low and fbp high.
 
 | device | size | reason |
 |---|---|---|
@@ -13,10 +19,14 @@ Each node carries a fixed cap_cmim and one third of a 5-bit binary cap_cmim bank
 | stage 2 NMOS, PMOS load | 7.5 / 0.13, 1.5 / 0.13 um | vddr-driven edges set the frequency |
 | stage 3 NMOS, rppd load | 7.5 / 0.13 um, 0.75 x 6 um (2.1 kOhm) | load sweep optimum |
 | injection coupling, gate bias | cap_cmim 8 x 8 um (97 fF), rppd 0.5 x 40 um (21 kOhm) | |
-| fixed node cap | cap_cmim 8.87 x 8.87 um (about 120 fF) | top of the trim range |
-| trim bits 0 to 4, each node | cap_cmim 2.23, 3.17, 4.53, 6.43, 9.09 um square (about 7.8 to 125 fF) | |
+| fixed node cap | cap_cmim 8.3 x 8.3 um (about 105 fF) | top of the trim range |
+| trim bits 0 to 4, each node | cap_cmim 2.42, 3.44, 4.89, 6.93, 9.83 um square (about 9 to 146 fF) | |
 | trim switches | 0.35, 0.6, 1.2, 2.4, 4.8 um | |
-| slicer coupling, feedback | cap_cmim 4.5 x 4.5 um, rppd 0.5 x 60 um with 3 bends (about 125 kOhm) | |
+| node slicer coupling | cap_cmim 3 x 3 um | light node load |
+| duty ramp | rppd 0.5 x 38 um (20 kOhm), cap_cmim 7.3 x 7.3 um, coupling 8.2 x 8.2 um | near one 600 MHz period |
+| interpolator | 3 x rppd 0.5 x 28 um with 3 bends (about 60 kOhm), cap_cmim 4 x 4 um, coupling 8.2 x 8.2 um | about half the 600 MHz period |
+| slicer feedback | 2 x rppd 0.5 x 60 um with 1 bend (about 62 kOhm each), cap_cmim 5.8 x 5.8 um between them | |
+| tap NOR | 4 / 2 um, enb devices 4 / 0.5 um | well below the 20 kOhm load |
 | phase drivers | 2 / 4 um, 2 fingers | buf_4 input and 50 fF |
 
 ## Results
@@ -25,19 +35,27 @@ All figures come from the schematic with estimated wire loads. The injection sta
 
 ### Trim range
 
-Free-running frequency with the injection at its DC bias (`benches/ilfd_trim_codes.sp` at typical, and the same testbench with the slow and fast corner libraries at codes 0 and 31). vddr follows the slope below (1.136 V at slow, 125 C, and 1.075 V at fast, -40 C).
+Free-running frequency with the injection at its DC bias, vddr at the bias cell's operating point with a 0.66 mA load (1.109 V at typical, 1.146 V at slow, 1.080 V at fast, 1.136 V at fasthot, 1.085 V at slowcold). Schematic with the 15 fF node wire loads, plain decks in the trim-codes form run from the run folder, codes 0 and 31 at every corner and the whole sweep at typical.
 
-| corner | vddr | code 0 | code 31 |
+| corner | vddr | code 0 | code 31 | room at 600 MHz | room at 450 MHz |
+|---|---|---|---|---|---|
+| typical, 27 C | 1.109 V | 823.9 MHz | 315.1 MHz | 37 % | 30 % |
+| slow, 125 C | 1.146 V | 666.2 MHz | 250.7 MHz | 11.0 % | 44 % |
+| fast, -40 C | 1.080 V | 1023.1 MHz | 403.3 MHz | 71 % | 10.4 % |
+| fasthot, 125 C, 1.14 V | 1.136 V | 978.5 MHz | 390.3 MHz | 63 % | 13.3 % |
+| slowcold, -40 C, 1.14 V | 1.085 V | 704.7 MHz | 277.9 MHz | 17.5 % | 38 % |
+
+Room is code 0 over 600 MHz less one, and one less code 31 over 450 MHz. The aim is about 10 % on the schematic so that the drawn ring keeps the 5 % of the trim_cover row. A step is 4.6 % at the top of the range and 2.1 % at the bottom. The codes nearest each rate are:
+
+| corner | 600 MHz | 525 MHz | 450 MHz |
 |---|---|---|---|
-| typical, 27 C | 1.100 V | 794 MHz | 339 MHz |
-| slow, 125 C | 1.136 V | 638 MHz | 269 MHz |
-| fast, -40 C | 1.075 V | 998 MHz | 436 MHz |
-
-At typical the nearest codes are 8 (594.0 MHz, 1.0 % below 600 MHz), 12 (526.3 MHz, 0.3 % above 525 MHz) and 18 (449.1 MHz, 0.2 % below 450 MHz). A step is 3.1 to 4.2 % of the frequency. The fast corner reaches 450 MHz with 3 % to spare and the slow corner reaches 600 MHz with 6 %.
+| typical | 8 (588.9 MHz) | 11 (530.6 MHz) | 16 (453.0 MHz) |
+| slow | 2 (608.5 MHz) | 5 (535.0 MHz) | 10 (443.1 MHz) |
+| fast | 15 (592.1 MHz) | FASTMID | FASTLOW |
 
 ### Locking range
 
-`benches/ilfd_lock_sweep.sp`, typical, offsets of the injected rate from twice the free-running frequency of the code. A rate is locked when two 20-cycle windows of ph2 after 100 ns both run at half the injected rate within 2e-5.
+Measured with the earlier trim bank (8.87 um fixed cap, 5 fF node wire) and not rerun since. `benches/ilfd_lock_sweep.sp` (now at codes 16, 11 and 8), typical, offsets of the injected rate from twice the free-running frequency of the code. A rate is locked when two 20-cycle windows of ph2 after 100 ns both run at half the injected rate within 2e-5.
 
 | rate | code | 0.4 V swing, low | 0.4 V swing, high | 0.6 V swing, low | 0.6 V swing, high |
 |---|---|---|---|---|---|
@@ -49,7 +67,7 @@ At 0.4 V a narrow window near -25 % also divides at some codes, separated from t
 
 ### Drift and the vddr slope
 
-`benches/ilfd_drift.sp`, code 8, typical process, injection at its DC bias, 40 uA into the vinj replica at every temperature.
+Measured with the earlier trim bank and not rerun since. `benches/ilfd_drift.sp`, code 8, typical process, injection at its DC bias, 40 uA into the vinj replica at every temperature.
 
 | temperature | vddr | free running |
 |---|---|---|
@@ -59,8 +77,30 @@ At 0.4 V a narrow window near -25 % also divides at some codes, separated from t
 
 At a fixed 1.1 V the ring moves -0.029 %/K. Around 1.1 V at 27 C it moves +90 %/V. A vddr of 1.1 V at 27 C with a slope of +0.37 mV/K (1.075 V at -40 C, 1.136 V at 125 C) holds the centre within 0.8 % peak to peak over -40, -10, 27, 60 and 125 C (591.4, 590.6, 594.0, 595.1 and 594.1 MHz). Below about 1.06 V the frequency stops falling with vddr, so vddr must stay above 1.06 V at every corner.
 
-### Power and phases at 600 MHz
+### Phase spacing
 
-In lock at 1.2 GHz injection, code 8, typical: the ring draws 0.66 mA from vddr (0.73 mW at 1.1 V) with a 0.4 V swing and 0.67 mA with 0.6 V. The buffers draw 0.70 mA from vdd (0.84 mW). With en low both currents are below 5 nA.
+Worst gap error over the six gaps between rising mid-supply crossings of ph0 to ph5 in lock, 0.4 V injected swing, the code nearest each rate, vddr at the bias cell's value, rising crossings averaged over the first and fourth cycle after 140 ns. The injection runs at the rate itself and at twice the code's free-running frequency 2.5 % either side (the detuning that the trim search can leave). Schematic, commit 01d0c08, run folder decks x_CORNER_RATE.
 
-The worst gap between adjacent phases is 22.1 degrees from 60 at 0.4 V swing and 23.1 degrees at 0.6 V (`benches/ilfd_phase_spacing.sp`), which misses the specification. The cause is described in the phase spacing note.
+| corner | rate | code | at the rate | free -2.5 % | free +2.5 % |
+|---|---|---|---|---|---|
+| typical | 600 MHz | 8 | 2.59 | 2.03 | 2.67 |
+| typical | 525 MHz | 11 | 2.22 | 2.03 | 2.58 |
+| typical | 450 MHz | 16 | 2.35 | 2.08 | 2.71 |
+| slow | 600 MHz | 2 | 2.73 | 2.43 | 3.70 |
+| slow | 525 MHz | 5 | 2.34 | 2.28 | 3.15 |
+| slow | 450 MHz | 10 | 2.55 | 2.33 | 2.57 |
+| fast | 600 MHz | 15 | 2.43 | 2.15 | 2.50 |
+| fast | 525 MHz | 19 | 2.33 | 2.20 | 2.59 |
+| fast | 450 MHz | 26 | 2.51 | 2.22 | 2.67 |
+
+All figures are in degrees. With 0.6 V swing at typical and 600 MHz the worst gap error is 3.34 degrees. Without the correction the same bench gave 22.1 degrees at typical and 600 MHz.
+
+With the kit's MOS, rppd and cap_cmim mismatch (the _mismatch sections of its corner libraries, `.option seed` 1 to 10), typical, code 8 at 1.2 GHz:
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| worst gap error, degrees | 3.76 | 4.84 | 1.56 | 3.63 | 3.57 | 3.82 | 3.63 | 3.15 | 6.26 | 3.43 |
+
+### Power
+
+In lock at 600 MHz, code 8, typical, 0.4 V swing: the ring draws 0.673 mA from vddr, which is 0.75 mW at 1.109 V, and 1.68 mW from vddh because the bias cell's follower passes the ring current from 2.5 V. At slow and fast the ring draws 0.603 and 0.786 mA. The block draws 1.153 mA from vdd (1.38 mW for the slicers, duty correction, interpolation and drivers), and the six lane loads a further 0.090 mA on their own supply (`benches/ilfd_phase_spacing.sp` through `tools/deck.tcl` at typical). The same deck gives 2.15 and 2.75 degrees at 2.5 % either side of the code's free-running 593.7 MHz, and 3.34, 2.86 and 3.71 degrees with 0.6 V swing. With en low both supplies draw below 5 nA (typical, operating point with one lane load).

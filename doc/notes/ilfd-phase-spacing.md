@@ -15,6 +15,6 @@ Phases are in degrees after ph0. The specification allows 12 degrees including m
 
 Two errors add. The stage delays of the asymmetric ring are unequal, so the midpoint of node 3's two edges lags its ideal place by about 10 degrees while nodes 1 and 2 sit within 3 degrees. The slicers remove the offset of each node mean, but slicing at the mean gives 50 % duty only for a symmetric waveform. Node 2 rises slowly through its triode PMOS load and falls fast, so its sliced duty is about 54 % and its two edges are each about 8 degrees off. Both errors move with the injected swing, because the injection reshapes the node waveforms.
 
-## Fix (open)
+## Fix
 
-The inter-node delay needs the stage delays balanced in the ring itself, for example a shorter rppd load (4.5 um is still at the upper locking edge, see the load sweep) or a wider stage 2 load, then the drift and locking figures rerun. The duty of each node can be trimmed by moving its slicer's trip point away from mid supply with its own PMOS-to-NMOS ratio, since the feedback resistor holds the input mean at the output mean. A skew in the phase drivers would correct only one rate and corner and is not used.
+The ring core stays as the specification has it, and the spacing is corrected after it by structure (design note, phase correction). Each node's square wave is integrated into a ramp and sliced again, which puts both of its edges half a period apart around the node's mean timing and removes the duty error. Each phase is then interpolated with equal weights from its own and its two neighbours' square waves through matched rppd, which cancels the node-to-node timing pattern because it repeats every third phase. With the same bench (0.4 V swing, 600 MHz, typical, code 8) the worst gap error fell from 22.1 to 2.6 degrees on the schematic. A skew in the phase drivers or a trimmed slicer trip point was not used, since either would hold at one rate and corner only.
