@@ -29,7 +29,8 @@ set w_trim {0.35 0.6 1.2 2.4 4.8}
 # slicers, one cell drawn for every ilfd_slicer
 set rs_w 0.5
 set rs_l 60
-set rs_bends 3
+set rs_bends 1
+set cf_side 5.8
 set w_sp 1.5
 set w_sn 1
 set w_sf 1
@@ -67,7 +68,7 @@ set w_tnoff 0.5
 set rsum_w 0.5
 set rsum_l 28
 set rsum_bends 3
-set csum_side 6
+set csum_side 4
 set w_drn 2
 set w_drp 4
 set nf_dr 2
@@ -573,6 +574,24 @@ proc capacitor {inst side x yc {tab right}} {
     return [list [list $x $y] [list $xb $y] [expr {$y + 0.85}]]
 }
 
+# a slicer's filter capacitor over its split resistor, the filtered node
+# joined on metal3 just over the resistor ends; gives the ground tab's point
+proc filter_cap {inst left right top net} {
+    global cf_side
+    lassign $left xl y
+    set xr [lindex $right 0]
+    set yj [expr {$y + 0.8}]
+    riser $xl $y $yj $net
+    riser $xr $y $yj $net
+    via 3 $xl $yj
+    via 3 $xr $yj
+    jog $yj $xl $xr
+    set yc [expr {$top + 0.6 + $cf_side / 2.0 + 0.6}]
+    lassign [capacitor $inst $cf_side $xl $yc left] pad ground cap_top
+    riser $xl $yj [lindex $pad 1] $net
+    return [list $ground $cap_top]
+}
+
 proc cap_offset {side} {
     return [expr {$side / 2.0 + 0.3}]
 }
@@ -600,9 +619,7 @@ proc band_order {points {roles {}}} {
             }
         }
     }
-    set lines [dict create]
-    set count 0
-    set ranked {}
+    set ranked [dict create]
     foreach net [dict keys $below] {
         foreach role $roles {
             if {[string match $role $net]} {
@@ -610,14 +627,36 @@ proc band_order {points {roles {}}} {
             }
         }
     }
-    set others [expr {[dict size $below] - [dict size $ranked]}]
-    while {[dict size $lines] < $others} {
+
+    # nets of one role share a line at the bottom of the band, where their
+    # tiles lie apart
+    set spans [dict create]
+    dict for {net list} $points {
+        foreach point $list {
+            span_add spans $net [lindex $point 0]
+        }
+    }
+    set lines [dict create]
+    dict for {net rank} $ranked {
+        dict for {other used} $lines {
+            if {$used == $rank} {
+                lassign [dict get $spans $other] lo hi
+                lassign [dict get $spans $net] from to
+                if {$from < $hi + 1.0 && $lo < $to + 1.0} {
+                    return {}
+                }
+            }
+        }
+        dict set lines $net $rank
+    }
+    set count [llength $roles]
+    while {[dict size $lines] < [dict size $below]} {
         set progress 0
         foreach net [lsort [dict keys $below]] {
-            if {[dict exists $lines $net] || [dict exists $ranked $net]} continue
+            if {[dict exists $lines $net]} continue
             set ready 1
             foreach lower [dict get $below $net] {
-                if {![dict exists $lines $lower] && ![dict exists $ranked $lower]} {
+                if {![dict exists $lines $lower]} {
                     set ready 0
                 }
             }
@@ -631,28 +670,6 @@ proc band_order {points {roles {}}} {
             return {}
         }
     }
-
-    # nets of one role share a line above the others, where their tiles
-    # lie apart
-    set spans [dict create]
-    dict for {net list} $points {
-        foreach point $list {
-            span_add spans $net [lindex $point 0]
-        }
-    }
-    dict for {net rank} $ranked {
-        dict for {other used} $lines {
-            if {$used == $count + $rank} {
-                lassign [dict get $spans $other] lo hi
-                lassign [dict get $spans $net] from to
-                if {$from < $hi + 1.0 && $lo < $to + 1.0} {
-                    return {}
-                }
-            }
-        }
-        dict set lines $net [expr {$count + $rank}]
-    }
-    set count [expr {$count + [llength $roles]}]
     dict for {net lower} $below {
         foreach other $lower {
             if {[dict get $lines $other] >= [dict get $lines $net]} {
@@ -735,6 +752,34 @@ proc clear_shift {ports bands {roles {}}} {
     error "no position of the ports lets the bands be ordered"
 }
 
+# widen a device list in front of any port whose riser would come within
+# 0.7 um of another net's riser from below
+proc dodge {x0 devices fixed} {
+    for {set pass 0} {$pass < 400} {incr pass} {
+        set moved 0
+        set index 0
+        foreach item $devices {
+            if {[lindex $item 0] eq "port"} {
+                set net [lindex $item 1]
+                set x [expr {$x0 + [lindex [positions 0 [lrange $devices 0 $index]] 2] - 0.7}]
+                foreach point $fixed {
+                    if {[lindex $point 0] ne $net && abs([lindex $point 1] - $x) < 0.7} {
+                        set devices [linsert $devices $index [space 0.1]]
+                        set moved 1
+                        break
+                    }
+                }
+            }
+            if {$moved} break
+            incr index
+        }
+        if {!$moved} {
+            return $devices
+        }
+    }
+    error "ports could not be moved clear of the risers below them"
+}
+
 proc band_height {count} {
     global track_pitch
     return [expr {max($count, 1) * $track_pitch + 0.6}]
@@ -759,9 +804,9 @@ set x_vdd -1.6
 set row_b [list [space [expr {$x_cdum + 1.2}]] [mos xdum n $w_dum 1 gnd dgate gnd]]
 set lane_start [expr {$x_cinj + $h_inj + 0.6}]
 lappend row_b [space [expr {$lane_start - $x_cdum - 1.2 - 1.41}]]
-set stage(1) [list [mos xn1 n $w_n1 1 n1 gate gnd] [mos xp1 p $w_p1 1 n1 n3 vddr] [space 0.6]]
+set stage(1) [list [mos xn1 n $w_n1 1 n1 gate gnd] [mos xp1 p $w_p1 1 n1 n3 vddr] [space 2.9]]
 set stage(2) [list [mos xn2 n $w_n2 1 n2 n1 gnd] [mos xn2off n $w_n2off 1 n2 enb gnd] \
-    [mos xp2 p $w_p2 1 n2 enb vddr] [space 1.7]]
+    [mos xp2 p $w_p2 1 n2 enb vddr] [space 4.0]]
 set stage(3) [list [mos xn3 n $w_n3 1 n3 n2 gnd] [space 2.0]]
 foreach i {1 2 3} {
     for {set j 0} {$j < 5} {incr j} {
@@ -777,21 +822,22 @@ set column(1) [expr {([dict get $centre_b xn1] + [dict get $centre_b xp1]) / 2.0
 set column(2) [expr {([dict get $centre_b xn2off] + [dict get $centre_b xp2]) / 2.0}]
 set column(3) [expr {[dict get $centre_b xn3] + 1.7}]
 
-# each slicer resistor sits between its column and the next
+# each slicer's split feedback resistor sits between its column and the next
 set segments [expr {$rs_bends + 1}]
 set rs_cell [res_cell $rs_w $rs_l $segments]
 lassign [cell_size $rs_cell] rs_width rs_height
-set segment_pitch [expr {($rs_width - [lindex [cell_size [res_cell $rs_w $rs_l]] 0]) / ($segments - 1)}]
+set half_pitch [expr {($rs_width - [lindex [cell_size [res_cell $rs_w $rs_l]] 0]) / 2.0}]
 set h_big [expr {[lindex $ctrim_side end] / 2.0 + 0.6}]
 foreach i {1 2 3} {
-    set x_rs($i) [expr {$column($i) + $h_big + 0.2 + $rs_width / 2.0}]
-    set x_q($i) [expr {$x_rs($i) - ($segments - 1) * $segment_pitch / 2.0}]
-    set x_s($i) [expr {$x_rs($i) + ($segments - 1) * $segment_pitch / 2.0}]
-    if {$i < 3 && $x_rs($i) + $rs_width / 2.0 + 0.2 > $column([expr {$i + 1}]) - $h_big} {
-        error "no room for xrs$i between columns $i and [expr {$i + 1}]"
+    set x_rf($i) [expr {$column($i) + $h_big + 0.2 + $rs_width / 2.0}]
+    set x_rg($i) [expr {$x_rf($i) + $rs_width + 0.6}]
+    set x_q($i) [expr {$x_rf($i) - $half_pitch}]
+    set x_s($i) [expr {$x_rg($i) + $half_pitch}]
+    if {$i < 3 && $x_rg($i) + $rs_width / 2.0 + 0.2 > $column([expr {$i + 1}]) - $h_big} {
+        error "no room for the feedback resistors of node $i between columns $i and [expr {$i + 1}]"
     }
 }
-set x_rload [expr {$x_rs(3) + $rs_width / 2.0 + 1.6}]
+set x_rload [expr {$x_rg(3) + $rs_width / 2.0 + 1.6}]
 set exits_b [list [list dgate upper $x_rdum] [list gate upper $x_rinj] \
     [list dgate upper $x_cdum] [list gate upper $x_cinj] [list enb upper $x_enb] \
     [list gate upper $x_cinj name] [list dgate upper $x_cdum name] [list enb upper $x_enb name] \
@@ -903,20 +949,15 @@ jog $y_end $x_rload [expr {$x_rload + 1.2}]
 via 3 [expr {$x_rload + 1.2}] $y_end
 riser [expr {$x_rload + 1.2}] [end_y b vddr lower [expr {$x_rload + 1.2}]] $y_end vddr
 
-# slicer bias resistors, segments joined on metal2 so that both ends face row S
-set y_rs [expr {$base + $rs_height / 2.0 + 0.2}]
-set y_rs_end [expr {$y_rs + $rs_l / 2.0 + 0.28}]
-set y_rs_low [expr {$y_rs - $rs_l / 2.0 - 0.28}]
+# split feedback resistors of the node slicers with their filter capacitor
+# above them; the filtered node is joined on metal3 just over the resistors
+set top_cf 0
 foreach i {1 2 3} {
-    place xrs$i $rs_cell $x_rs($i) $y_rs
-    for {set k 0} {$k < $segments - 1} {incr k} {
-        set y_link [expr {$k % 2 == 0 ? $y_rs_low : $y_rs_end}]
-        set xa [expr {$x_q($i) + $k * $segment_pitch}]
-        rect m2 [expr {$xa - 0.2}] [expr {$y_link - 0.15}] [expr {$xa + $segment_pitch + 0.2}] [expr {$y_link + 0.15}]
-    }
-    stack 2 4 $x_q($i) $y_rs_end
-    stack 2 4 $x_s($i) $y_rs_end
+    lassign [resistor xrf$i $rs_w $rs_l $segments $x_rf($i) $base] - filtered top_r
+    lassign [resistor xrg$i $rs_w $rs_l $segments $x_rg($i) $base] filtered_too -
+    lassign [filter_cap xcf$i $filtered $filtered_too $top_r filtered$i] cf_ground($i) top_cf
 }
+set y_rs_end [lindex $filtered 1]
 
 # row S, each node's first slicer over its column with its input exit at the
 # column centre
@@ -932,40 +973,18 @@ foreach i {1 2 3} {
 }
 set exits_s [list [list gnd lower $x_gnd] [list vdd lower $x_vdd] [list en upper $x_en]]
 foreach i {1 2 3} {
-    lappend exits_s [list s$i upper $column($i)] [list s$i upper $x_s($i)] [list q$i lower $x_q($i)]
+    lappend exits_s [list s$i upper $column($i)] [list s$i upper $x_s($i)] [list q$i lower $x_q($i)] \
+        [list gnd lower [lindex $cf_ground($i) 0]]
 }
-set y_s [expr {max($via_cs + 0.85, $y_rs + $rs_height / 2.0, $y_vinj) + 1.0}]
+set y_s [expr {max($via_cs + 0.85, $top_cf, $y_vinj) + 1.0}]
 set top_s [row s 0 $y_s vdd $row_s $exits_s]
 foreach i {1 2 3} {
     riser $column($i) $via_cs [end_y s s$i upper $column($i)] s$i
     riser $x_s($i) $y_rs_end [end_y s s$i upper $x_s($i)] s$i
+    lassign $cf_ground($i) x y
+    riser $x $y [end_y s gnd lower $x] gnd
 }
 
-# duty correction passives to the right of the capacitor region, one group
-# per node: the square slicer's resistor, the ramp resistor in two segments
-# so that both ends face up, the ramp capacitor above it and the square
-# slicer's coupling capacitor above that; the ramp joins them on one riser
-set x_p1 [expr {max([dict get $rows b x1], [dict get $rows s x1]) + 2.5}]
-set base_p1 [expr {$top_s - $rs_height - 0.2}]
-set points_a [dict create]
-foreach i {1 2 3} {
-    set x0 [expr {$x_p1 + ($i - 1) * 14.5}]
-    lassign [resistor xrf2$i $rs_w $rs_l [expr {$rs_bends + 1}] [expr {$x0 + 3.64}] $base_p1] square gate2 top_p1
-    dict lappend points_a square$i $square
-    dict lappend points_a gate2$i $gate2
-    lassign [resistor xri$i $ri_w [expr {$ri_l / 2.0}] 2 [expr {$x0 + 8.2}] $base_p1] sliced ramp ri_top
-    riser $x_q($i) $y_rs_end [end_y s q$i lower $x_q($i)] q$i
-    dict lappend points_a q$i [list $x_q($i) [end_y s q$i lower $x_q($i)]] $sliced
-    set yc [expr {$ri_top + 0.6 + $ci_side / 2.0 + 0.6}]
-    lassign [capacitor xci$i $ci_side [lindex $ramp 0] $yc] ramp_top ground ci_top
-    dict lappend points_a gnd $ground
-    set xc [expr {[lindex $ramp 0] - [cap_offset $cs_square]}]
-    set yc [expr {$ci_top + 1.64 + $cs_square / 2.0 - 0.2}]
-    lassign [capacitor xcc2$i $cs_square $xc $yc] gate2_top ramp_bottom
-    riser [lindex $ramp 0] [lindex $ramp 1] [lindex $ramp_bottom 1] ramp$i
-    dict lappend points_a gate2$i $gate2_top
-}
-set band_a [expr {max($top_p1, $top_s) + 1.0}]
 
 # row A: the enable inverter, then each node's square slicer, squaring
 # inverter, buffers, cross-coupled pair and feedback pair, mirrored about the
@@ -986,17 +1005,16 @@ foreach i {1 2 3} {
         [mos xb2p$i p $w_a2p 1 u$i y$i vdd] [mos xkup$i p $w_kp 1 u$i v$i vdd] \
         [mos xkvp$i p $w_kp 1 v$i u$i vdd] [mos xfpp$i p $w_fbp 1 $feedp v$i vdd] \
         [mos xfnp$i p $w_fbp 1 $feedn u$i vdd]]
-    set ground [expr {$i == 2 ? [list [outlet gnd lower]] : {}}]
-    lappend row_a [outlet u$i lower] {*}[lreverse $nmos] [outlet gate2$i upper] [outlet square$i lower] \
-        {*}$ground {*}$pmos [outlet v$i lower] [space 0.6]
+    lappend row_a [outlet u$i lower] {*}[lreverse $nmos] [outlet x$i lower] [space 3.7] \
+        [outlet gate2$i upper] {*}$pmos [outlet v$i lower] [space 0.6]
 }
-set tile_width 27.2
+set tile_width 35.0
 set order {0 5 1 4 2 3}
 set sources {0 v1 1 u2 2 v3 3 u1 4 v2 5 u3}
 set x 3.0
 foreach k $order {
     set tile_x($k) $x
-    set lane($k) [expr {$x + 25.5}]
+    set lane($k) [expr {$x + 28.2}]
     set x [expr {$x + $tile_width}]
 }
 set lanes [dict create]
@@ -1005,21 +1023,67 @@ foreach k $order {
 }
 set band_nets_a [list gnd]
 foreach i {1 2 3} {
-    lappend band_nets_a gate2$i square$i
+    lappend band_nets_a gate2$i x$i
 }
-set shift [clear_shift [lindex [positions 0 $row_a] 3] [list [list $points_a $band_nets_a 0] \
-    [list $lanes [dict values $sources] 1]]]
-lset row_a 0 [space [expr {1.6 + $shift}]]
+set fixed {}
+dict for {net list} $lanes {
+    foreach point $list {
+        lappend fixed [list $net [lindex $point 0]]
+    }
+}
+set row_a [dodge 0 $row_a $fixed]
+
+# duty correction passives between row S and row A, one group under each
+# section of row A: the square slicer's resistor with its ends right under
+# the section's square and gate2 ports, the ramp resistor in two segments so
+# that both ends face up, the ramp capacitor above it and the square slicer's
+# coupling capacitor above that; the ramp joins them on one riser
+set band_s [expr {$top_s + 1.0}]
+set points_s [dict create]
+foreach i {1 2 3} {
+    riser $x_q($i) $y_rs_end [end_y s q$i lower $x_q($i)] q$i
+    dict lappend points_s q$i [list $x_q($i) [end_y s q$i lower $x_q($i)]] \
+        [list [expr {[port_x 0 $row_a x$i] - 1.87 + 10.39}] 0]
+}
+set lines_s [band_order $points_s]
+if {$lines_s eq {}} {
+    error "the slicer outputs cannot be ordered between row S and the duty correction passives"
+}
+set base_p1 [expr {$band_s + [band_height [lindex $lines_s 1]] + 0.5}]
+set points_a [dict create]
+set top_p1 0
+foreach i {1 2 3} {
+    set x0 [expr {[port_x 0 $row_a x$i] - 1.87}]
+    lassign [resistor xrf2$i $rs_w $rs_l $segments [expr {$x0 + 2.36}] $base_p1] feedback filtered top_r
+    lassign [resistor xrg2$i $rs_w $rs_l $segments [expr {$x0 + 6.48}] $base_p1] filtered_too gate2
+    lassign [filter_cap xcf2$i $filtered $filtered_too $top_r filtered2$i] ground top
+    set top_p1 [expr {max($top_p1, $top)}]
+    dict lappend points_a x$i $feedback
+    dict lappend points_a gate2$i $gate2
+    dict lappend points_a gnd $ground
+    lassign [resistor xri$i $ri_w [expr {$ri_l / 2.0}] 2 [expr {$x0 + 10.88}] $base_p1] sliced ramp ri_top
+    dict set points_s q$i [list [lindex [dict get $points_s q$i] 0] $sliced]
+    set yc [expr {$ri_top + 0.6 + $ci_side / 2.0 + 0.6}]
+    lassign [capacitor xci$i $ci_side [lindex $ramp 0] $yc] - ground ci_top
+    dict lappend points_a gnd $ground
+    set xc [expr {[lindex $ramp 0] - [cap_offset $cs_square]}]
+    set yc [expr {$ci_top + 1.64 + $cs_square / 2.0 - 0.2}]
+    lassign [capacitor xcc2$i $cs_square $xc $yc] gate2_top ramp_bottom
+    riser [lindex $ramp 0] [lindex $ramp 1] [lindex $ramp_bottom 1] ramp$i
+    riser [lindex $gate2_top 0] [lindex $gate2_top 1] [lindex $gate2 1] gate2$i
+}
+band_draw $band_s [lindex $lines_s 0] $points_s
+set band_a [expr {$top_p1 + 1.0}]
 set exits_a [list [list gnd lower $x_gnd] [list vdd lower $x_vdd] [list enb lower $x_enb] \
     [list en upper $x_en] [list vdd lower 0.0 label] [list en upper $x_en label] \
     [list fbp lower [expr {[dict get [centres 0 $row_a] xfpn3] - 0.255}] label] \
     [list fbn lower [expr {[dict get [centres 0 $row_a] xfnn3] - 0.255}] label]]
 foreach i {1 2 3} {
-    foreach net [list gate2$i square$i] {
+    foreach net [list gate2$i x$i] {
         dict lappend points_a $net [list [port_x 0 $row_a $net] 0]
     }
 }
-dict lappend points_a gnd [list [port_x 0 $row_a gnd] 0]
+dict lappend points_a gnd [list $x_gnd 0]
 set lines_a [band_order $points_a]
 set y_a [expr {$band_a + [band_height [lindex $lines_a 1]]}]
 set top_a [row a 0 $y_a vdd $row_a $exits_a]
@@ -1028,28 +1092,29 @@ foreach net [dict keys $points_a] {
     foreach point [dict get $points_a $net] {
         lassign $point x y
         if {$y == 0} {
-            set channel [expr {$net in {gnd} || [string match square* $net] ? "lower" : "upper"}]
+            set channel [expr {$net in {gnd} || [string match x* $net] ? "lower" : "upper"}]
             set y [end_y a $net $channel $x]
         }
         lappend list [list $x $y]
     }
     dict set points_a $net $list
 }
-band_draw $band_a [lindex $lines_a 0] $points_a {{square1 square2 square3} {gate21 gate22 gate23} {q1 q2 q3}}
+band_draw $band_a [lindex $lines_a 0] $points_a
 
 # row C: the six interpolators, ordered so that every tap reaches its
 # neighbours within two sections; each is mirrored about its ports
 proc interpolator {k source} {
-    global w_tn w_tnoff w_tp nf_tp w_sn w_sf w_sp w_su w_drn w_drp nf_dr
+    global w_tn w_tnoff w_tp nf_tp w_sn w_sf w_sp w_su w_a1n w_a1p w_a2n w_a2p w_drn w_drp nf_dr
     set nmos [list [mos xtn1$k n $w_tn 1 tap$k $source gnd] [mos xtn2$k n $w_tnoff 1 tap$k enb gnd] \
         [mos xisn$k n $w_sn 1 isl$k igate$k ifoot$k] [mos xisf$k n $w_sf 1 ifoot$k en gnd] \
-        [mos xdph${k}n n $w_drn $nf_dr ph$k isl$k gnd]]
+        [mos xgn$k n $w_a1n 1 middle$k isl$k gnd] [mos xhn$k n $w_a2n 1 restored$k middle$k gnd] \
+        [mos xdph${k}n n $w_drn $nf_dr ph$k restored$k gnd]]
     set pmos [list [mos xtp2$k p $w_tp $nf_tp tap$k $source tapx$k] [mos xtp1$k p $w_tp $nf_tp tapx$k enb vdd] \
         [mos xisp$k p $w_sp 1 isl$k igate$k vdd] [mos xisu$k p $w_su 1 isl$k en vdd] \
-        [mos xdph${k}p p $w_drp $nf_dr ph$k isl$k vdd]]
-    set ground [expr {$k == 1 ? [list [outlet gnd lower]] : {}}]
+        [mos xgp$k p $w_a1p 1 middle$k isl$k vdd] [mos xhp$k p $w_a2p 1 restored$k middle$k vdd] \
+        [mos xdph${k}p p $w_drp $nf_dr ph$k restored$k vdd]]
     return [list {*}[lreverse $nmos] [outlet tap$k lower] [outlet $source upper] [outlet igate$k upper] \
-        [outlet isl$k lower] {*}$ground {*}$pmos]
+        [outlet restored$k lower] {*}$pmos]
 }
 set row_c [list [space 3.0]]
 foreach k $order {
@@ -1115,27 +1180,47 @@ foreach k $order {
         via 3 $sum_x($place) $y
     }
     jog $y $sum_x(0) $sum_x(2)
-    lassign [resistor xirf$k $rs_w $rs_l [expr {$rs_bends + 1}] \
-        [expr {$x0 + 0.6 + 3 * ($width + 0.6) + 0.9 + $rs_width / 2.0}] $base_p2] isl igate rf_top
-    dict lappend points_c isl$k $isl
-    dict lappend points_c igate$k $igate
+
+    set x_f [expr {$sum_x(2) - 1.47 + $width / 2.0 + 0.6 + $rs_width / 2.0}]
+    lassign [resistor xirf$k $rs_w $rs_l $segments $x_f $base_p2] restored filtered top_r
+    lassign [resistor xirg$k $rs_w $rs_l $segments [expr {$x_f + $rs_width + 0.6}] $base_p2] \
+        filtered_too igate_end
+    lassign [filter_cap xicf$k $filtered $filtered_too $top_r ifiltered$k] ground top
+    dict lappend points_c restored$k $restored
+    dict lappend points_c igate$k $igate_end
+    dict lappend points_c gnd $ground
     dict lappend points_c [dict get $sources $k] [list $lane($k) $base_p2]
-    set top_p2 [expr {max($top_p2, $rf_top, $cs_top)}]
+    set top_p2 [expr {max($top_p2, $top, $cs_top)}]
 }
 set band_c [expr {$top_p2 + 1.0}]
 set band_nets_c [list gnd]
 foreach k $order {
-    lappend band_nets_c tap$k [dict get $sources $k] igate$k isl$k
+    lappend band_nets_c tap$k [dict get $sources $k] igate$k restored$k
 }
-set roles_c {isl* igate* u? v?}
-set shift [clear_shift [lindex [positions 0 $row_c] 3] [list [list $points_c $band_nets_c 0]] $roles_c]
-lset row_c 0 [space [expr {3.0 + $shift}]]
+set roles_c {igate* restored* u? v?}
+set fixed {}
+dict for {net list} $points_c {
+    foreach point $list {
+        lappend fixed [list $net [lindex $point 0]]
+    }
+}
+# the row puts a well gap ahead of every section after the first
+set row_c [list [space 3.0]]
 foreach k $order {
-    foreach net [list tap$k [dict get $sources $k] igate$k isl$k] {
+    set gap [expr {$k == [lindex $order 0] ? 0 : $group_gap}]
+    set section [dodge [expr {$tile_x($k) + $gap}] [interpolator $k [dict get $sources $k]] $fixed]
+    set width [expr {[lindex [positions 0 $section] 2] + $gap}]
+    if {$width + $group_gap - $gap > $tile_width} {
+        error "interpolator section is $width um wide, the tile $tile_width"
+    }
+    lappend row_c {*}$section [space [expr {$tile_width - $width}]]
+}
+foreach k $order {
+    foreach net [list tap$k [dict get $sources $k] igate$k restored$k] {
         dict lappend points_c $net [list [port_x 0 $row_c $net] 0]
     }
 }
-dict lappend points_c gnd [list [port_x 0 $row_c gnd] 0]
+dict lappend points_c gnd [list $x_gnd 0]
 set lines_c [band_order $points_c $roles_c]
 set y_c [expr {$band_c + [band_height [lindex $lines_c 1]]}]
 set exits_c [list [list gnd lower $x_gnd] [list vdd lower $x_vdd] [list enb upper $x_enb] \
@@ -1149,7 +1234,7 @@ foreach net [dict keys $points_c] {
     foreach point [dict get $points_c $net] {
         lassign $point x y
         if {$y == 0} {
-            set channel [expr {[regexp {^(tap|isl|gnd)} $net] ? "lower" : "upper"}]
+            set channel [expr {[regexp {^(tap|restored|gnd)} $net] ? "lower" : "upper"}]
             set y [end_y c $net $channel $x]
         }
         lappend list [list $x $y]
