@@ -990,7 +990,19 @@ foreach i {1 2 3} {
 # inverter, buffers, cross-coupled pair and feedback pair, mirrored about the
 # ports where the slicer's resistor and capacitor come in
 set feeds {1 {fdp1 fdn1} 2 {fdp2 fdn2} 3 {fbp fbn}}
-set row_a [list [space 1.6] [mos xenbn n $w_enbn 1 enb en gnd] [mos xenbp p $w_enbp 1 enb en vdd] [space 2.0]]
+# the interpolator tiles of row C, in an order that puts the two sources of
+# each node next to each other and the node's true output on the left
+set tile_width 35.0
+set order {3 0 1 4 5 2}
+set sources {0 v1 1 u2 2 v3 3 u1 4 v2 5 u3}
+set x 3.0
+foreach k $order {
+    set tile_x($k) $x
+    set lane($k) [expr {$x + 28.2}]
+    set x [expr {$x + $tile_width}]
+}
+
+set row_a [list [space 1.6] [mos xenbn n $w_enbn 1 enb en gnd] [mos xenbp p $w_enbp 1 enb en vdd]]
 foreach i {1 2 3} {
     lassign [dict get $feeds $i] feedp feedn
     set nmos [list [mos xsn2$i n $w_sn 1 square$i gate2$i f2$i] [mos xsf2$i n $w_sf 1 f2$i en gnd] \
@@ -1005,17 +1017,9 @@ foreach i {1 2 3} {
         [mos xb2p$i p $w_a2p 1 u$i y$i vdd] [mos xkup$i p $w_kp 1 u$i v$i vdd] \
         [mos xkvp$i p $w_kp 1 v$i u$i vdd] [mos xfpp$i p $w_fbp 1 $feedp v$i vdd] \
         [mos xfnp$i p $w_fbp 1 $feedn u$i vdd]]
-    lappend row_a [outlet u$i lower] {*}[lreverse $nmos] [outlet x$i lower] [space 3.7] \
-        [outlet gate2$i upper] {*}$pmos [outlet v$i lower] [space 0.6]
-}
-set tile_width 35.0
-set order {0 5 1 4 2 3}
-set sources {0 v1 1 u2 2 v3 3 u1 4 v2 5 u3}
-set x 3.0
-foreach k $order {
-    set tile_x($k) $x
-    set lane($k) [expr {$x + 28.2}]
-    set x [expr {$x + $tile_width}]
+    set start [expr {$lane([lindex $order [expr {2 * $i - 2}]]) - 0.7 - [lindex [positions 0 $row_a] 2]}]
+    lappend row_a [space $start] [outlet u$i lower] {*}[lreverse $nmos] [outlet x$i lower] [space 3.7] \
+        [outlet gate2$i upper] {*}$pmos [outlet v$i lower]
 }
 set lanes [dict create]
 foreach k $order {
