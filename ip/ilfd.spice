@@ -13,8 +13,8 @@ xsu out en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 xslice node sliced sliced en vdd gnd ilfd_slicer coupling=3u $ about 14f, light on the ring node, and a small gate swing gives the bias loop more gain
 
 * duty correction
-xri sliced ramp gnd rppd w=0.5u l=38u $ about 20k, with the ramp cap near one 600 MHz period, so the ramp crosses its mean half a period apart at any duty
-xci ramp gnd cap_cmim w=7.3u l=7.3u
+xri sliced ramp gnd rppd w=0.5u l=38u $ about 20k, with the ramp cap 0.75 of the 600 MHz period, so the ramp crosses its mean half a period apart at any duty
+xci ramp gnd cap_cmim w=6u l=6u $ no larger, or the ramp gets too small for its slicer above 600 MHz at slow
 xsquare ramp square x en vdd gnd ilfd_slicer coupling=8.2u $ biased from the first true-path inverter, so its duty and not its soft output mean is held
 
 * true and complement paths
@@ -33,11 +33,11 @@ xkup true complement vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408
 xkvn complement true gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xkvp complement true vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* feedback pair, a dummy on nodes 1 and 2
-xfpn feedp complement gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfpp feedp complement vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xfnn feedn true gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfnp feedn true vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* feedback pair from the node slicer, a dummy on nodes 1 and 2
+xfpn feedp sliced gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfpp feedp sliced vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfnn feedn feedp gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfnp feedn feedp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends ilfd_node
 
 .subckt ilfd_interpolator source tap previous next en enb out vdd gnd

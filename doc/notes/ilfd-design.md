@@ -35,23 +35,23 @@ All figures come from the schematic with estimated wire loads. The injection sta
 
 ### Trim range
 
-Free-running frequency with the injection at its DC bias, vddr at the bias cell's operating point with a 0.66 mA load (1.109 V at typical, 1.146 V at slow, 1.080 V at fast, 1.136 V at fasthot, 1.085 V at slowcold). Schematic with the 15 fF node wire loads, plain decks in the trim-codes form run from the run folder, codes 0 and 31 at every corner and the whole sweep at typical.
+Free-running frequency with the injection at its DC bias, vddr at the bias cell's operating point with a 0.66 mA load (1.109 V at typical, 1.146 V at slow, 1.080 V at fast, 1.136 V at fasthot, 1.085 V at slowcold), measured at node 3 or ph2. Schematic with the 15 fF node wire loads, plain decks of the trim-codes form in the run folder (decks z_* and fr_* for the committed netlist, w2_* for the crossings, which ran before the node slicer's coupling went from 31 to 14 fF and so read about 1.5 % low).
 
 | corner | vddr | code 0 | code 31 | room at 600 MHz | room at 450 MHz |
 |---|---|---|---|---|---|
-| typical, 27 C | 1.109 V | 823.9 MHz | 315.1 MHz | 37 % | 30 % |
-| slow, 125 C | 1.146 V | 666.2 MHz | 250.7 MHz | 11.0 % | 44 % |
-| fast, -40 C | 1.080 V | 1023.1 MHz | 403.3 MHz | 71 % | 10.4 % |
+| typical, 27 C | 1.109 V | 836.2 MHz | 315.8 MHz | 39 % | 30 % |
+| slow, 125 C | 1.146 V | 676.7 MHz | 251.4 MHz | 12.8 % | 44 % |
+| fast, -40 C | 1.080 V | 1039.0 MHz | 404.0 MHz | 73 % | 10.2 % |
 | fasthot, 125 C, 1.14 V | 1.136 V | 978.5 MHz | 390.3 MHz | 63 % | 13.3 % |
 | slowcold, -40 C, 1.14 V | 1.085 V | 704.7 MHz | 277.9 MHz | 17.5 % | 38 % |
 
-Room is code 0 over 600 MHz less one, and one less code 31 over 450 MHz. The aim is about 10 % on the schematic so that the drawn ring keeps the 5 % of the trim_cover row. A step is 4.6 % at the top of the range and 2.1 % at the bottom. The codes nearest each rate are:
+Room is code 0 over 600 MHz less one, and one less code 31 over 450 MHz. The aim is about 10 % on the schematic so that the drawn ring keeps the 5 % of the trim_cover row. A step is about 4.6 % at the top of the range and 2.1 % at the bottom. The codes nearest each rate, with their free-running frequencies, are:
 
 | corner | 600 MHz | 525 MHz | 450 MHz |
 |---|---|---|---|
-| typical | 8 (588.9 MHz) | 11 (530.6 MHz) | 16 (453.0 MHz) |
-| slow | 2 (608.5 MHz) | 5 (535.0 MHz) | 10 (443.1 MHz) |
-| fast | 15 (592.1 MHz) | FASTMID | FASTLOW |
+| typical | 8 (593.6 MHz) | 11 (534.1 MHz) | 16 (455.1 MHz) |
+| slow | 2 (615.9 MHz) | 5 (539.8 MHz) | 10 (445.3 MHz) |
+| fast | 15 (595.8 MHz) | 19 (532.4 MHz) | 26 (449.3 MHz) |
 
 ### Locking range
 

@@ -24,6 +24,6 @@ Each slicer now takes its bias from a full-swing node of the right sign: the fir
 | run | before | bias from full swing | and split feedback, 4 um summing cap |
 |---|---|---|---|
 | typical, seed 3 | 16.1 degrees | 9.0 degrees | 1.6 degrees |
-| slow, code 2 | 7.5 degrees | 4.1 degrees | SLOWK3 |
+| slow, code 2 | 7.5 degrees | 4.1 degrees | 2.7 degrees |
 
 Same benches and runs as above (decks h1_* and k3_*).
