@@ -42,7 +42,7 @@ set cs_sum 8.2
 # duty correction
 set ri_w 0.5
 set ri_l 38
-set ci_side 7.3
+set ci_side 6
 
 # buffers, feedback pair and enable
 set w_rn 0.75
@@ -1005,21 +1005,21 @@ foreach k $order {
 set row_a [list [space 1.6] [mos xenbn n $w_enbn 1 enb en gnd] [mos xenbp p $w_enbp 1 enb en vdd]]
 foreach i {1 2 3} {
     lassign [dict get $feeds $i] feedp feedn
-    set nmos [list [mos xsn2$i n $w_sn 1 square$i gate2$i f2$i] [mos xsf2$i n $w_sf 1 f2$i en gnd] \
+    set nmos [list [mos xfpn$i n $w_fbn 1 $feedp q$i gnd] [mos xfnn$i n $w_fbn 1 $feedn $feedp gnd] \
+        [mos xsn2$i n $w_sn 1 square$i gate2$i f2$i] [mos xsf2$i n $w_sf 1 f2$i en gnd] \
         [mos xrn$i n $w_rn 1 sharp$i square$i gnd] [mos xa1n$i n $w_a1n 1 x$i sharp$i gnd] \
         [mos xtgn$i n $w_tgn 1 y$i vdd sharp$i] [mos xa2n$i n $w_a2n 1 v$i x$i gnd] \
         [mos xb2n$i n $w_a2n 1 u$i y$i gnd] [mos xkun$i n $w_kn 1 u$i v$i gnd] \
-        [mos xkvn$i n $w_kn 1 v$i u$i gnd] [mos xfpn$i n $w_fbn 1 $feedp v$i gnd] \
-        [mos xfnn$i n $w_fbn 1 $feedn u$i gnd]]
-    set pmos [list [mos xsp2$i p $w_sp 1 square$i gate2$i vdd] [mos xsu2$i p $w_su 1 square$i en vdd] \
+        [mos xkvn$i n $w_kn 1 v$i u$i gnd]]
+    set pmos [list [mos xfpp$i p $w_fbp 1 $feedp q$i vdd] [mos xfnp$i p $w_fbp 1 $feedn $feedp vdd] \
+        [mos xsp2$i p $w_sp 1 square$i gate2$i vdd] [mos xsu2$i p $w_su 1 square$i en vdd] \
         [mos xrp$i p $w_rp 1 sharp$i square$i vdd] [mos xa1p$i p $w_a1p 1 x$i sharp$i vdd] \
         [mos xtgp$i p $w_tgp 1 y$i gnd sharp$i] [mos xa2p$i p $w_a2p 1 v$i x$i vdd] \
         [mos xb2p$i p $w_a2p 1 u$i y$i vdd] [mos xkup$i p $w_kp 1 u$i v$i vdd] \
-        [mos xkvp$i p $w_kp 1 v$i u$i vdd] [mos xfpp$i p $w_fbp 1 $feedp v$i vdd] \
-        [mos xfnp$i p $w_fbp 1 $feedn u$i vdd]]
+        [mos xkvp$i p $w_kp 1 v$i u$i vdd]]
     set start [expr {$lane([lindex $order [expr {2 * $i - 2}]]) - 0.7 - [lindex [positions 0 $row_a] 2]}]
     lappend row_a [space $start] [outlet u$i lower] {*}[lreverse $nmos] [outlet x$i lower] [space 3.7] \
-        [outlet gate2$i upper] {*}$pmos [outlet v$i lower]
+        [outlet gate2$i upper] [outlet q$i upper] {*}$pmos [outlet v$i lower]
 }
 set lanes [dict create]
 foreach k $order {
@@ -1067,6 +1067,7 @@ foreach i {1 2 3} {
     dict lappend points_a gnd $ground
     lassign [resistor xri$i $ri_w [expr {$ri_l / 2.0}] 2 [expr {$x0 + 10.88}] $base_p1] sliced ramp ri_top
     dict set points_s q$i [list [lindex [dict get $points_s q$i] 0] $sliced]
+    dict lappend points_a q$i $sliced
     set yc [expr {$ri_top + 0.6 + $ci_side / 2.0 + 0.6}]
     lassign [capacitor xci$i $ci_side [lindex $ramp 0] $yc] - ground ci_top
     dict lappend points_a gnd $ground
@@ -1083,7 +1084,7 @@ set exits_a [list [list gnd lower $x_gnd] [list vdd lower $x_vdd] [list enb lowe
     [list fbp lower [expr {[dict get [centres 0 $row_a] xfpn3] - 0.255}] label] \
     [list fbn lower [expr {[dict get [centres 0 $row_a] xfnn3] - 0.255}] label]]
 foreach i {1 2 3} {
-    foreach net [list gate2$i x$i] {
+    foreach net [list gate2$i x$i q$i] {
         dict lappend points_a $net [list [port_x 0 $row_a $net] 0]
     }
 }
