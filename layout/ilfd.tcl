@@ -538,7 +538,7 @@ proc end_y {row net channel x} {
 
 # passives whose terminals all face up, each ending on a metal4 pad
 
-proc resistor {inst w l segments x y0} {
+proc resistor {inst w l segments x y0 {face up}} {
     set cell [res_cell $w $l $segments]
     lassign [cell_size $cell] width height
     set single [lindex [cell_size [res_cell $w $l]] 0]
@@ -548,6 +548,9 @@ proc resistor {inst w l segments x y0} {
     set top [expr {$yc + $l / 2.0 + 0.28}]
     set bottom [expr {$yc - $l / 2.0 - 0.28}]
     set first [expr {$x - ($segments - 1) * $segment_pitch / 2.0}]
+    if {$face eq "down"} {
+        lassign [list $top $bottom] bottom top
+    }
     for {set k 0} {$k < $segments - 1} {incr k} {
         set y [expr {$k % 2 == 0 ? $bottom : $top}]
         set xa [expr {$first + $k * $segment_pitch}]
@@ -680,7 +683,7 @@ proc band_order {points {roles {}}} {
     return [list $lines $count]
 }
 
-proc band_draw {y0 lines points {groups {}}} {
+proc band_draw {y0 lines points {groups {}} {spread 1}} {
     global track_pitch
     set length [dict create]
     dict for {net list} $points {
@@ -690,7 +693,7 @@ proc band_draw {y0 lines points {groups {}}} {
     dict for {net line} $lines {
         set list [dict get $points $net]
         if {[llength $list] < 2} continue
-        set y [expr {$y0 + 0.5 + $line * $track_pitch}]
+        set y [expr {$y0 + 0.5 + $line * $spread * $track_pitch}]
         set xs {}
         foreach point $list {
             lassign $point x yp
@@ -791,8 +794,12 @@ proc band_height {count} {
 # of metal3 jogs, and row A (buffers, drivers, enable) on top
 
 set h_inj [expr {$cinj_side / 2.0 + 0.6}]
-set x_rdum 1.2
-set x_rinj 3.7
+# the ring core sits right of the left edge by x_core, which brings column 2
+# under the duty correction passives of node 2 and shortens the slicer
+# outputs' lines to the outer nodes
+set x_core 60
+set x_rdum [expr {$x_core + 1.2}]
+set x_rinj [expr {$x_core + 3.7}]
 set x_cdum [expr {$x_rinj + 1.6 + $h_inj}]
 set x_cinj [expr {$x_cdum + 2 * $h_inj + 0.8}]
 set x_enb 0.0
@@ -963,15 +970,22 @@ set y_rs_end [lindex $filtered 1]
 # column centre
 set row_s {}
 set x 0
+set feeds {1 {fdp1 fdn1} 2 {fdp2 fdn2} 3 {fbp fbn}}
 foreach i {1 2 3} {
-    set start [expr {$column($i) - 1.0 - 2 * 1.41}]
+    lassign [dict get $feeds $i] feedp feedn
+    set start [expr {$column($i) - 1.0 - 4 * 1.41}]
     set gap [expr {$i == 1 ? 0 : $group_gap}]
     lappend row_s [space [expr {$start - $x - $gap}]] \
+        [mos xfnn$i n $w_fbn 1 $feedn $feedp gnd] [mos xfpn$i n $w_fbn 1 $feedp q$i gnd] \
         [mos xsf$i n $w_sf 1 f$i en gnd] [mos xsn$i n $w_sn 1 q$i s$i f$i] \
-        [mos xsp$i p $w_sp 1 q$i s$i vdd] [mos xsu$i p $w_su 1 q$i en vdd]
-    set x [expr {$column($i) + 1.0 + 2 * 1.41}]
+        [mos xsp$i p $w_sp 1 q$i s$i vdd] [mos xsu$i p $w_su 1 q$i en vdd] \
+        [mos xfpp$i p $w_fbp 1 $feedp q$i vdd] [mos xfnp$i p $w_fbp 1 $feedn $feedp vdd]
+    set x [expr {$column($i) + 1.0 + 4 * 1.41}]
 }
-set exits_s [list [list gnd lower $x_gnd] [list vdd lower $x_vdd] [list en upper $x_en]]
+set centre_s [centres 0 $row_s]
+set exits_s [list [list gnd lower $x_gnd] [list vdd lower $x_vdd] [list en upper $x_en] \
+    [list fbp lower [expr {[dict get $centre_s xfpn3] - 0.255}] label] \
+    [list fbn lower [expr {[dict get $centre_s xfnn3] - 0.255}] label]]
 foreach i {1 2 3} {
     lappend exits_s [list s$i upper $column($i)] [list s$i upper $x_s($i)] [list q$i lower $x_q($i)] \
         [list gnd lower [lindex $cf_ground($i) 0]]
@@ -989,7 +1003,6 @@ foreach i {1 2 3} {
 # row A: the enable inverter, then each node's square slicer, squaring
 # inverter, buffers, cross-coupled pair and feedback pair, mirrored about the
 # ports where the slicer's resistor and capacitor come in
-set feeds {1 {fdp1 fdn1} 2 {fdp2 fdn2} 3 {fbp fbn}}
 # the interpolator tiles of row C, in an order that puts the two sources of
 # each node next to each other and the node's true output on the left
 set tile_width 35.0
@@ -1004,22 +1017,19 @@ foreach k $order {
 
 set row_a [list [space 1.6] [mos xenbn n $w_enbn 1 enb en gnd] [mos xenbp p $w_enbp 1 enb en vdd]]
 foreach i {1 2 3} {
-    lassign [dict get $feeds $i] feedp feedn
-    set nmos [list [mos xfpn$i n $w_fbn 1 $feedp q$i gnd] [mos xfnn$i n $w_fbn 1 $feedn $feedp gnd] \
-        [mos xsn2$i n $w_sn 1 square$i gate2$i f2$i] [mos xsf2$i n $w_sf 1 f2$i en gnd] \
+    set nmos [list [mos xsn2$i n $w_sn 1 square$i gate2$i f2$i] [mos xsf2$i n $w_sf 1 f2$i en gnd] \
         [mos xrn$i n $w_rn 1 sharp$i square$i gnd] [mos xa1n$i n $w_a1n 1 x$i sharp$i gnd] \
         [mos xtgn$i n $w_tgn 1 y$i vdd sharp$i] [mos xa2n$i n $w_a2n 1 v$i x$i gnd] \
         [mos xb2n$i n $w_a2n 1 u$i y$i gnd] [mos xkun$i n $w_kn 1 u$i v$i gnd] \
         [mos xkvn$i n $w_kn 1 v$i u$i gnd]]
-    set pmos [list [mos xfpp$i p $w_fbp 1 $feedp q$i vdd] [mos xfnp$i p $w_fbp 1 $feedn $feedp vdd] \
-        [mos xsp2$i p $w_sp 1 square$i gate2$i vdd] [mos xsu2$i p $w_su 1 square$i en vdd] \
+    set pmos [list [mos xsp2$i p $w_sp 1 square$i gate2$i vdd] [mos xsu2$i p $w_su 1 square$i en vdd] \
         [mos xrp$i p $w_rp 1 sharp$i square$i vdd] [mos xa1p$i p $w_a1p 1 x$i sharp$i vdd] \
         [mos xtgp$i p $w_tgp 1 y$i gnd sharp$i] [mos xa2p$i p $w_a2p 1 v$i x$i vdd] \
         [mos xb2p$i p $w_a2p 1 u$i y$i vdd] [mos xkup$i p $w_kp 1 u$i v$i vdd] \
         [mos xkvp$i p $w_kp 1 v$i u$i vdd]]
     set start [expr {$lane([lindex $order [expr {2 * $i - 2}]]) - 0.7 - [lindex [positions 0 $row_a] 2]}]
     lappend row_a [space $start] [outlet u$i lower] {*}[lreverse $nmos] [outlet x$i lower] [space 3.7] \
-        [outlet gate2$i upper] [outlet q$i upper] {*}$pmos [outlet v$i lower]
+        [outlet gate2$i upper] {*}$pmos [outlet v$i lower]
 }
 set lanes [dict create]
 foreach k $order {
@@ -1053,7 +1063,7 @@ set lines_s [band_order $points_s]
 if {$lines_s eq {}} {
     error "the slicer outputs cannot be ordered between row S and the duty correction passives"
 }
-set base_p1 [expr {$band_s + [band_height [lindex $lines_s 1]] + 0.5}]
+set base_p1 [expr {$band_s + [band_height [expr {2 * [lindex $lines_s 1]}]] + 0.5}]
 set points_a [dict create]
 set top_p1 0
 foreach i {1 2 3} {
@@ -1065,9 +1075,8 @@ foreach i {1 2 3} {
     dict lappend points_a x$i $feedback
     dict lappend points_a gate2$i $gate2
     dict lappend points_a gnd $ground
-    lassign [resistor xri$i $ri_w [expr {$ri_l / 2.0}] 2 [expr {$x0 + 10.88}] $base_p1] sliced ramp ri_top
+    lassign [resistor xri$i $ri_w [expr {$ri_l / 2.0}] 2 [expr {$x0 + 10.88}] $base_p1 down] sliced ramp ri_top
     dict set points_s q$i [list [lindex [dict get $points_s q$i] 0] $sliced]
-    dict lappend points_a q$i $sliced
     set yc [expr {$ri_top + 0.6 + $ci_side / 2.0 + 0.6}]
     lassign [capacitor xci$i $ci_side [lindex $ramp 0] $yc] - ground ci_top
     dict lappend points_a gnd $ground
@@ -1077,14 +1086,12 @@ foreach i {1 2 3} {
     riser [lindex $ramp 0] [lindex $ramp 1] [lindex $ramp_bottom 1] ramp$i
     riser [lindex $gate2_top 0] [lindex $gate2_top 1] [lindex $gate2 1] gate2$i
 }
-band_draw $band_s [lindex $lines_s 0] $points_s
+band_draw $band_s [lindex $lines_s 0] $points_s {{q1 q2 q3}} 2
 set band_a [expr {$top_p1 + 1.0}]
 set exits_a [list [list gnd lower $x_gnd] [list vdd lower $x_vdd] [list enb lower $x_enb] \
-    [list en upper $x_en] [list vdd lower 0.0 label] [list en upper $x_en label] \
-    [list fbp lower [expr {[dict get [centres 0 $row_a] xfpn3] - 0.255}] label] \
-    [list fbn lower [expr {[dict get [centres 0 $row_a] xfnn3] - 0.255}] label]]
+    [list en upper $x_en] [list vdd lower 0.0 label] [list en upper $x_en label]]
 foreach i {1 2 3} {
-    foreach net [list gate2$i x$i q$i] {
+    foreach net [list gate2$i x$i] {
         dict lappend points_a $net [list [port_x 0 $row_a $net] 0]
     }
 }
