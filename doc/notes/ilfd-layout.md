@@ -12,13 +12,15 @@ The picture is made by `make doc/plots/ilfd_layout.png` (`tools/layout_plot.py`,
 |---|---|
 | row B | ring core (xp1, xn1, xn2, xp2, xn2off, xn3), the 15 trim switches in five-switch lanes, the injection dummy xdum |
 | capacitor region | one column per ring node with the node slicer's coupling capacitor on top, the injection coupling and dummy capacitors with their gate bias resistors on the left, each node slicer's feedback resistors and filter capacitor between its column and the next, the stage 3 load right of column 3 |
-| row S | the three node slicers, each over its column |
+| row S | the three node slicers with their feedback pairs (fbp and fbn on node 3, dummies on nodes 1 and 2), each over its column |
 | duty correction passives | under each section of row A: the square slicer's resistors and filter capacitor, the ramp resistor, ramp capacitor and the square slicer's coupling capacitor |
-| row A | the enable inverter, then one section per node: square slicer, squaring inverter, true and complement paths, cross-coupled pair, feedback pair |
+| row A | the enable inverter, then one section per node: square slicer, squaring inverter, true and complement paths, cross-coupled pair |
 | interpolator passives | one tile per interpolator: the three tap resistors with the sum and slicer coupling capacitors over them, the slicer's resistors and filter capacitor |
 | row C | one section per interpolator: tap NOR, slicer, restoring inverters, phase driver |
 
 A row of transistors is a tap strip (ptap or ntap 1 um wide under metal1, with the gnd and body rails on metal2 above it), a lower channel for sources and drains, the transistors with their gate contacts at the top, and an upper channel for gates. Each net has a metal2 track in a channel, and a net found in both channels is joined by a metal3 jumper at one of its gates, or where it leaves the row upward. Row B's PMOS wells are on vddr, those of rows S, A and C on vdd.
+
+The ring core and its columns sit 60 um in from the left edge, so that column 2 lies under node 2's duty correction passives and the node slicer outputs reach the outer nodes' ramp resistors over 54 um lines, drawn equal and two tracks apart.
 
 Between a row and the passives under it lies a band of metal3 lines, one for each net, with metal4 risers down from the row's ports and up from the passives. A port is moved along its row until its riser clears every riser of another net coming up from below, so the lines can always be ordered. The script stops with an error where two risers of different nets would overlap. Each interpolator's sum node stays inside its tile on a metal3 line of its own, and the interpolator tiles are ordered 3, 0, 1, 4, 5, 2 so that each node's two sources sit under its section of row A.
 
@@ -26,17 +28,17 @@ A capacitor column holds, from the bottom, the fixed capacitor, trim bits 4 to 0
 
 ## Results
 
-Commit 7142993 against ip/ilfd.spice of commit 01d0c08, Magic extraction with capacitance only, as `signoff extract` writes it.
+Commit 7a94d3a against ip/ilfd.spice of commit 55ff46b, Magic extraction with capacitance only, as `signoff extract` writes it.
 
 | figure | value |
 |---|---|
-| size | 217.5 x 302.7 um |
-| CELL.area_um2 | 65843 |
-| CELL.wiring_fF | 2302 |
+| size | 215.7 x 306.7 um |
+| CELL.area_um2 | 66155 |
+| CELL.wiring_fF | 2299 |
 | DRC, kit's KLayout deck | 0 errors |
 | LVS against the schematic with its cw_ lines removed | match |
 
-About a quarter of the area is empty, mostly right of the capacitor region and left of the duty correction passives, because row C's six tiles set the width.
+About a quarter of the area is empty, mostly beside the capacitor region, because row C's six tiles set the width.
 
 ### Ring node wiring
 
@@ -52,25 +54,27 @@ The split was taken from a copy of the script without the riser and the spine. A
 
 | net, for each of the three nodes or six interpolators | extracted wiring |
 |---|---|
-| node slicer gate (xnodeN/xslice/gate) | 6.4 to 7.2 fF |
-| node slicer output (xnodeN/sliced) | 7.1 to 9.8 fF |
-| ramp | 7.3 fF |
-| square slicer gate, output | 10.1 to 10.3 fF, 10.3 to 10.6 fF |
-| true outputs u1 to u3, complement outputs v1 to v3 | 39.7 to 41.4 fF, 37.9 to 39.3 fF |
+| node slicer gate (xnodeN/xslice/gate) | 7.4 to 7.5 fF |
+| node slicer output (xnodeN/sliced) | 14.4 to 14.9 fF |
+| ramp | 8.1 fF |
+| square slicer gate, output | 9.8 to 10.1 fF, 10.3 to 10.5 fF |
+| true outputs u1 to u3, complement outputs v1 to v3 | 35.6 to 37.0 fF, 35.1 to 36.6 fF |
 | interpolator sum | 9.9 fF |
-| interpolator slicer gate, restored output | 14.9 to 15.2 fF, 21.3 to 22.0 fF |
+| interpolator slicer gate, restored output | 14.7 to 15.4 fF, 21.2 to 22.7 fF |
 | ph0 to ph5 | 11.5 to 11.9 fF |
+| fbp, fbn | 8.2 fF, 4.7 fF |
 | taps (tap0 to tap5, driven by the tap NORs) | 39.6 to 66.3 fF |
 
-The schematic carries no wire load on these nets. An earlier layout (commit 46ded2f, against the schematic of commit 9c84b35), which routed the square slicer's gate and output up to 60 um across the cell, gave 16 to 21 fF on each of them with 1.9 fF between gate and output. In the ring bench's free-running deck at code 0 (typical) its square slicer output then swung only from 0.39 to 0.68 V, against 0.06 to 1.14 V on the schematic.
+The schematic carries no wire load on these nets. An earlier layout (commit 46ded2f, against the schematic of commit 9c84b35), which routed the square slicer's gate and output up to 60 um across the cell, gave 16 to 21 fF on each of them with 1.9 fF between gate and output. In the ring bench's free-running deck at code 0 (typical) its square slicer output then swung only from 0.39 to 0.68 V, against 0.06 to 1.14 V on the schematic. With the feedback pair in row A (commit 51fa83e) the node slicer outputs carried 20 to 32 fF. The same loads, added to the schematic as capacitors, made fbp miss 2 of its 12 rising edges in 15 ns in that deck, so the feedback pair now sits beside the slicer. On the extracted netlist of commit 7a94d3a, fbp rises once per ring period (1.3 ns) over the last 5 ns of that deck.
 
 ## Checks
 
 | command | time |
 |---|---|
-| `make build/gds/ilfd.gds` | 1.8 s |
-| `signoff extract signoff/ilfd.toml` | 3.2 s |
-| `signoff run signoff/ilfd.toml --only drc,lvs,pex` | 6.7 s (drc 6 s) |
+| `make build/gds/ilfd.gds` | 1.6 s |
+| `signoff extract signoff/ilfd.toml` | 3.3 s |
+| `signoff run signoff/ilfd.toml --only drc,lvs,pex` | 9.2 s (drc 8 s) |
+| the lvs check on a copy of the schematic without the cw_ lines | 8.0 s |
 
 The lvs check of `signoff run` refuses the schematic as long as it holds the estimated wire loads: "the schematic holds ideal elements, which can't be drawn: cw_n1, cw_n2, cw_n3, cw_vddr, cw_vdd and 17 more". `signoff extract` leaves them out and matches, and the lvs check passes on a copy of the schematic without the cw_ lines.
 
