@@ -728,33 +728,6 @@ proc band_draw {y0 lines points {groups {}} {spread 1}} {
     }
 }
 
-# the smallest move of a row's ports (0.1 um steps) for which every band
-# touching them can be ordered; each band is {points nets y}, where the
-# row's ports of those nets join the points at height y
-proc clear_shift {ports bands {roles {}}} {
-    for {set step 0} {$step <= 60} {incr step} {
-        set shift [expr {$step * 0.1}]
-        set clear 1
-        foreach band $bands {
-            lassign $band points nets y
-            foreach item $ports {
-                lassign $item net channel x
-                if {$net in $nets} {
-                    dict lappend points $net [list [expr {$x + $shift}] $y]
-                }
-            }
-            if {[band_order $points $roles] eq {}} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} {
-            return $shift
-        }
-    }
-    error "no position of the ports lets the bands be ordered"
-}
-
 # widen a device list in front of any port whose riser would come within
 # 0.7 um of another net's riser from below
 proc dodge {x0 devices fixed} {
@@ -1035,10 +1008,6 @@ set lanes [dict create]
 foreach k $order {
     dict lappend lanes [dict get $sources $k] [list $lane($k) 0]
 }
-set band_nets_a [list gnd]
-foreach i {1 2 3} {
-    lappend band_nets_a gate2$i x$i
-}
 set fixed {}
 dict for {net list} $lanes {
     foreach point $list {
@@ -1097,6 +1066,9 @@ foreach i {1 2 3} {
 }
 dict lappend points_a gnd [list $x_gnd 0]
 set lines_a [band_order $points_a]
+if {$lines_a eq {}} {
+    error "band A cannot be ordered"
+}
 set y_a [expr {$band_a + [band_height [lindex $lines_a 1]]}]
 set top_a [row a 0 $y_a vdd $row_a $exits_a]
 foreach net [dict keys $points_a] {
@@ -1149,6 +1121,9 @@ foreach k $order {
     dict lappend points_a2 $net [list $x [end_y a $net lower $x]]
 }
 set lines_a2 [band_order $points_a2]
+if {$lines_a2 eq {}} {
+    error "band A2 cannot be ordered"
+}
 set base_p2 [expr {$band_a2 + [band_height [lindex $lines_a2 1]] + 0.5}]
 foreach net [dict keys $points_a2] {
     set list {}
@@ -1205,10 +1180,6 @@ foreach k $order {
     set top_p2 [expr {max($top_p2, $top, $cs_top)}]
 }
 set band_c [expr {$top_p2 + 1.0}]
-set band_nets_c [list gnd]
-foreach k $order {
-    lappend band_nets_c tap$k [dict get $sources $k] igate$k restored$k
-}
 set roles_c {igate* restored* u? v?}
 set fixed {}
 dict for {net list} $points_c {
@@ -1234,6 +1205,9 @@ foreach k $order {
 }
 dict lappend points_c gnd [list $x_gnd 0]
 set lines_c [band_order $points_c $roles_c]
+if {$lines_c eq {}} {
+    error "band C cannot be ordered"
+}
 set y_c [expr {$band_c + [band_height [lindex $lines_c 1]]}]
 set exits_c [list [list gnd lower $x_gnd] [list vdd lower $x_vdd] [list enb upper $x_enb] \
     [list en upper $x_en]]
