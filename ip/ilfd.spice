@@ -1,5 +1,5 @@
-.subckt ilfd_slicer in out feedback en vdd gnd coupling=4.5u
-xcc gate in cap_cmim w={coupling} l={coupling}
+.subckt ilfd_slicer in out feedback en vdd gnd coupling=8.2u
+xcc gate in cap_cmim w={coupling} l={coupling} $ about 100f, large against the gate so that the small ramps reach it
 xrf feedback filtered gnd rppd w=0.5u l=60u b=1 $ bias from a full-swing node, split by a cap so that little of its square wave reaches the small input
 xcf filtered gnd cap_cmim w=5.8u l=5.8u
 xrg filtered gate gnd rppd w=0.5u l=60u b=1
@@ -15,7 +15,7 @@ xslice node sliced sliced en vdd gnd ilfd_slicer coupling=3u $ about 14f, light 
 * duty correction
 xri sliced ramp gnd rppd w=0.5u l=38u $ about 20k, with the ramp cap 0.75 of the 600 MHz period, so the ramp crosses its mean half a period apart at any duty
 xci ramp gnd cap_cmim w=6u l=6u $ no larger, or the ramp gets too small for its slicer above 600 MHz at slow
-xsquare ramp square x en vdd gnd ilfd_slicer coupling=8.2u $ biased from the first true-path inverter, so its duty and not its soft output mean is held
+xsquare ramp square x en vdd gnd ilfd_slicer $ biased from the first true-path inverter, so its duty and not its soft output mean is held
 
 * true and complement paths
 xrn sharp square gnd gnd sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ full swing ahead of the split, otherwise the pass gate lags by about 30 ps
@@ -52,7 +52,7 @@ xr2 tap sum gnd rppd w=0.5u l=28u b=3
 xr3 next sum gnd rppd w=0.5u l=28u b=3
 xcsum sum gnd cap_cmim w=4u l=4u $ about 0.5 of the 600 MHz period with the three resistors
 
-xslice sum sliced restored en vdd gnd ilfd_slicer coupling=8.2u $ biased from the restored output for the same reason as the duty slicer
+xslice sum sliced restored en vdd gnd ilfd_slicer $ biased from the restored output for the same reason as the duty slicer
 xgn middle sliced gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xgp middle sliced vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhn restored middle gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -10,7 +10,7 @@ Every slicer in the block is one `ilfd_slicer`, an inverter with an AC-coupled i
 
 Six `ilfd_interpolator` stages give the phases. Each re-drives its own phase as a tap (a NOR with enb) and sums three taps, its own and its two neighbours, through equal rppd into a cap_cmim. After the duty correction the error left is the node-to-node pattern of mean timing, which repeats every third phase, and equal weights on three neighbours cancel it because 1 + 2 cos 120 deg = 0. The weights are resistor ratios, so they do not depend on edge rates. The summing node feeds a slicer, biased from the second of two restoring inverters, and the phase driver.
 
-en low stops the ring with node 1 and node 2 at gnd and node 3 at vddr, holds every slicer output high and every tap low, so no resistor carries current. All six phases and fbn then rest low and fbp high.
+en low stops the ring with node 1 and node 2 at gnd and node 3 at vddr, holds every slicer output high and every tap low, so no resistor carries current. All six phases and fbp then rest low and fbn high.
 
 | device | size | reason |
 |---|---|---|
@@ -79,28 +79,28 @@ At a fixed 1.1 V the ring moves -0.029 %/K. Around 1.1 V at 27 C it moves +90 %/
 
 ### Phase spacing
 
-Worst gap error over the six gaps between rising mid-supply crossings of ph0 to ph5 in lock, 0.4 V injected swing, the code nearest each rate, vddr at the bias cell's value, rising crossings averaged over the first and fourth cycle after 140 ns. The injection runs at the rate itself and at twice the code's free-running frequency 2.5 % either side (the detuning that the trim search can leave). Schematic, commit 01d0c08, run folder decks x_CORNER_RATE.
+Worst gap error over the six gaps between rising mid-supply crossings of ph0 to ph5 in lock, 0.4 V injected swing, the code nearest each rate, vddr at the bias cell's value, rising crossings averaged over the first and fourth cycle after 140 ns. The injection runs at the rate itself and at twice the code's free-running frequency 2.5 % either side (the detuning that the trim search can leave). Schematic, commit 55ff46b, run folder decks v_CORNER_RATE.
 
 | corner | rate | code | at the rate | free -2.5 % | free +2.5 % |
 |---|---|---|---|---|---|
-| typical | 600 MHz | 8 | 2.59 | 2.03 | 2.67 |
-| typical | 525 MHz | 11 | 2.22 | 2.03 | 2.58 |
-| typical | 450 MHz | 16 | 2.35 | 2.08 | 2.71 |
-| slow | 600 MHz | 2 | 2.73 | 2.43 | 3.70 |
-| slow | 525 MHz | 5 | 2.34 | 2.28 | 3.15 |
-| slow | 450 MHz | 10 | 2.55 | 2.33 | 2.57 |
-| fast | 600 MHz | 15 | 2.43 | 2.15 | 2.50 |
-| fast | 525 MHz | 19 | 2.33 | 2.20 | 2.59 |
-| fast | 450 MHz | 26 | 2.51 | 2.22 | 2.67 |
+| typical | 600 MHz | 8 | 2.64 | 2.24 | 2.79 |
+| typical | 525 MHz | 11 | 2.34 | 2.25 | 2.75 |
+| typical | 450 MHz | 16 | 2.58 | 2.40 | 2.98 |
+| slow | 600 MHz | 2 | 2.29 | 2.29 | 3.15 |
+| slow | 525 MHz | 5 | 2.35 | 2.38 | 3.00 |
+| slow | 450 MHz | 10 | 2.47 | 2.29 | 2.55 |
+| fast | 600 MHz | 15 | 2.58 | 2.34 | 2.71 |
+| fast | 525 MHz | 19 | 2.53 | 2.43 | 2.84 |
+| fast | 450 MHz | 26 | 2.78 | 2.54 | 3.02 |
 
-All figures are in degrees. With 0.6 V swing at typical and 600 MHz the worst gap error is 3.34 degrees. Without the correction the same bench gave 22.1 degrees at typical and 600 MHz.
+All figures are in degrees. Without the correction the same bench gave 22.1 degrees at typical and 600 MHz.
 
 With the kit's MOS, rppd and cap_cmim mismatch (the _mismatch sections of its corner libraries, `.option seed` 1 to 10), typical, code 8 at 1.2 GHz:
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| worst gap error, degrees | 3.76 | 4.84 | 1.56 | 3.63 | 3.57 | 3.82 | 3.63 | 3.15 | 6.26 | 3.43 |
+| worst gap error, degrees | 3.67 | 4.80 | 1.47 | 3.78 | 3.44 | 3.76 | 3.68 | 3.13 | 6.13 | 3.55 |
 
 ### Power
 
-In lock at 600 MHz, code 8, typical, 0.4 V swing: the ring draws 0.673 mA from vddr, which is 0.75 mW at 1.109 V, and 1.68 mW from vddh because the bias cell's follower passes the ring current from 2.5 V. At slow and fast the ring draws 0.603 and 0.786 mA. The block draws 1.153 mA from vdd (1.38 mW for the slicers, duty correction, interpolation and drivers), and the six lane loads a further 0.090 mA on their own supply (`benches/ilfd_phase_spacing.sp` through `tools/deck.tcl` at typical). The same deck gives 2.15 and 2.75 degrees at 2.5 % either side of the code's free-running 593.7 MHz, and 3.34, 2.86 and 3.71 degrees with 0.6 V swing. With en low both supplies draw below 5 nA (typical, operating point with one lane load).
+In lock at 600 MHz, code 8, typical, 0.4 V swing: the ring draws 0.673 mA from vddr, which is 0.75 mW at 1.109 V, and 1.68 mW from vddh because the bias cell's follower passes the ring current from 2.5 V. At slow and fast the ring draws 0.603 and 0.786 mA. The block draws 1.153 mA from vdd (1.38 mW for the slicers, duty correction, interpolation and drivers), and the six lane loads a further 0.090 mA on their own supply (`benches/ilfd_phase_spacing.sp` through `tools/deck.tcl` at typical, commit 01d0c08, whose block draws the same within 1 %). That deck gave 2.15 and 2.75 degrees at 2.5 % either side of the code's free-running 593.7 MHz, and 3.34, 2.86 and 3.71 degrees with 0.6 V swing, before the duty ramp cap went from 80 to 54 fF. With en low the block draws 0.6 nA from vddr and 5.3 nA from vdd, including one lane load's buf_4 (typical, operating point).
