@@ -40,6 +40,16 @@ Commit 7a94d3a against ip/ilfd.spice of commit 55ff46b, Magic extraction with ca
 
 About a quarter of the area is empty, mostly beside the capacitor region, because row C's six tiles set the width.
 
+### Trim range on the extracted netlist
+
+`signoff sim signoff/ilfd.toml ring --corner CORNER` with the ring bench of commit 2c1298b, one corner at a time (not a sign-off run).
+
+| corner | code 0 | code 31 | trim_cover margin (at least 5 %) | bench time |
+|---|---|---|---|---|
+| tt | 772.3 MHz | 317.5 MHz | 28.7 % | 1.0 min |
+| slow | 638.2 MHz | 253.9 MHz | 6.4 % | 1.0 min |
+| fast | 967.3 MHz | 404.9 MHz | 10.0 % | 0.5 min |
+
 ### Ring node wiring
 
 | node | extracted wiring | in row B | riser, spine and coupling capacitor link | schematic estimate |
