@@ -147,7 +147,7 @@ proc riser {x y1 y2 {net ""}} {
     rect m4 [expr {$x - 0.15}] [expr {$y1 - 0.2}] [expr {$x + 0.15}] [expr {$y2 + 0.2}]
 }
 
-# horizontal metal3 jogs between the cap region and the logic row
+# horizontal metal3 jogs
 proc jog {y x1 x2} {
     if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
     rect m3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
@@ -761,10 +761,10 @@ proc band_height {count} {
     return [expr {max($count, 1) * $track_pitch + 0.6}]
 }
 
-# floorplan: row B (ring core, trim switches, injection dummy) at the bottom,
-# the capacitor columns of the three ring nodes above it with each slicer's
-# bias resistor beside its column, row S (slicers) over the columns, a band
-# of metal3 jogs, and row A (buffers, drivers, enable) on top
+# floorplan, bottom to top: row B (ring core, trim switches, injection
+# dummy), the capacitor columns of the three ring nodes, row S (node slicers
+# and feedback pairs), the duty correction passives, row A (square slicers
+# and buffers), the interpolator passives and row C (interpolators)
 
 set h_inj [expr {$cinj_side / 2.0 + 0.6}]
 # the ring core sits right of the left edge by x_core, which brings column 2
@@ -837,8 +837,9 @@ for {set j 0} {$j < 5} {incr j} {
 }
 set top_b [row b 0 0 vddr $row_b $exits_b {n1 n2 n3}]
 
-# capacitor columns, fixed capacitor at the bottom and the slicer capacitor
-# on top; the trim capacitors hang from the node's TopMetal1 spine
+# capacitor columns, fixed capacitor at the bottom and the node slicer's
+# coupling capacitor on top; the trim capacitors hang from the node's
+# TopMetal1 spine
 set base [expr {$top_b + 1.0}]
 set via_low [expr {$base + 0.5}]
 set y [expr {$via_low + 0.65}]
@@ -939,8 +940,8 @@ foreach i {1 2 3} {
 }
 set y_rs_end [lindex $filtered 1]
 
-# row S, each node's first slicer over its column with its input exit at the
-# column centre
+# row S, each node's first slicer and its feedback pair over the node's
+# column, with the slicer's input exit at the column centre
 set row_s {}
 set x 0
 set feeds {1 {fdp1 fdn1} 2 {fdp2 fdn2} 3 {fbp fbn}}
@@ -973,9 +974,6 @@ foreach i {1 2 3} {
 }
 
 
-# row A: the enable inverter, then each node's square slicer, squaring
-# inverter, buffers, cross-coupled pair and feedback pair, mirrored about the
-# ports where the slicer's resistor and capacitor come in
 # the interpolator tiles of row C, in an order that puts the two sources of
 # each node next to each other and the node's true output on the left
 set tile_width 35.0
@@ -988,6 +986,9 @@ foreach k $order {
     set x [expr {$x + $tile_width}]
 }
 
+# row A: the enable inverter, then each node's square slicer, squaring
+# inverter, true and complement paths and cross-coupled pair, mirrored about
+# the ports of the square slicer's passives and placed over the node's tiles
 set row_a [list [space 1.6] [mos xenbn n $w_enbn 1 enb en gnd] [mos xenbp p $w_enbp 1 enb en vdd]]
 foreach i {1 2 3} {
     set nmos [list [mos xsn2$i n $w_sn 1 square$i gate2$i f2$i] [mos xsf2$i n $w_sf 1 f2$i en gnd] \
@@ -1017,10 +1018,11 @@ dict for {net list} $lanes {
 set row_a [dodge 0 $row_a $fixed]
 
 # duty correction passives between row S and row A, one group under each
-# section of row A: the square slicer's resistor with its ends right under
-# the section's square and gate2 ports, the ramp resistor in two segments so
-# that both ends face up, the ramp capacitor above it and the square slicer's
-# coupling capacitor above that; the ramp joins them on one riser
+# section of row A: the square slicer's split resistor right under the
+# section's x and gate2 ports with its filter capacitor over it, the ramp
+# resistor in two segments with both ends facing row S, the ramp capacitor
+# above it and the square slicer's coupling capacitor above that; the ramp
+# joins them on one riser
 set band_s [expr {$top_s + 1.0}]
 set points_s [dict create]
 foreach i {1 2 3} {
@@ -1085,8 +1087,7 @@ foreach net [dict keys $points_a] {
 }
 band_draw $band_a [lindex $lines_a 0] $points_a
 
-# row C: the six interpolators, ordered so that every tap reaches its
-# neighbours within two sections; each is mirrored about its ports
+# row C: the six interpolators, each mirrored about its ports
 proc interpolator {k source} {
     global w_tn w_tnoff w_tp nf_tp w_sn w_sf w_sp w_su w_a1n w_a1p w_a2n w_a2p w_drn w_drp nf_dr
     set nmos [list [mos xtn1$k n $w_tn 1 tap$k $source gnd] [mos xtn2$k n $w_tnoff 1 tap$k enb gnd] \
@@ -1111,8 +1112,8 @@ foreach k $order {
 }
 
 # interpolator passives under row C: three tap resistors with the sum and
-# slicer capacitors stacked over them, and the slicer's resistor; each
-# source comes up a lane at the tile's right edge
+# slicer capacitors stacked over them, and the slicer's split resistor with
+# its filter capacitor; each source comes up a lane at the tile's right edge
 set band_a2 [expr {$top_a + 1.0}]
 set points_a2 $lanes
 foreach k $order {
