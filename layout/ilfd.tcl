@@ -171,10 +171,15 @@ proc device_cell {gen args} {
     return [dict get $cells $key]
 }
 
+# the stubs assume the generator's plain contacts, which it draws from a
+# finger width of 0.3 um up
 proc mos_cell {kind w nf} {
     global lmin
     set gen [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
     set wf [expr {double($w) / $nf}]
+    if {$wf < 0.3} {
+        error "finger width $wf um is below 0.3 um"
+    }
     return [device_cell $gen w $wf l $lmin nf $nf guard 0 topc 1 botc 0 \
         viasrc 0 viadrn 0 viagate 0]
 }
