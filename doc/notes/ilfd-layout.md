@@ -28,7 +28,7 @@ A capacitor column holds, from the bottom, the fixed capacitor, trim bits 4 to 0
 
 ## Results
 
-Commit 7a94d3a against ip/ilfd.spice of commit 55ff46b, Magic extraction with capacitance only, as `signoff extract` writes it.
+Layout of commit 7a94d3a (later commits change no geometry) against ip/ilfd.spice of commit 55ff46b, Magic extraction with capacitance only, as `signoff extract` writes it.
 
 | figure | value |
 |---|---|
@@ -93,7 +93,7 @@ The layout fault `tests/faults/layout_spine_via.patch` leaves out the TopVia1 at
 ## Traps
 
 - Magic writes rppd cells without EXTBlock (111/0), and then the kit's decks see no resistor. `tools/extblock.py` draws it from the cell's GatPoly and PolyRes grown by 0.18 um, with gaps under 0.31 um closed, as Magic's own output style describes it.
-- Magic's own snake rppd comes back from its GDS as self-shorted pieces (one read as l = 0.48 mm, w = 4.5 um). A bent resistor is therefore drawn as straight segments in series, joined on metal2 with both ends at the top: two 60 um segments for b = 1, four 28 um segments for b = 3, and two 19 um segments for the straight 38 um ramp resistor, so that its ends face up too. LVS merges the segments and matches. The extracted netlist holds the segments as separate rppd, which drops the model's bend terms (0.73 um of length each) and adds the contact heads of the extra segments. By the model's formula this lowers the 28 um tap resistors by about 1.2 % and the 60 um feedback resistors by about 0.3 %.
+- Magic's own snake rppd comes back from its GDS as self-shorted pieces (one read as l = 0.48 mm, w = 4.5 um). A bent resistor is therefore drawn as straight segments in series, joined on metal2 with both ends on one side: two 60 um segments for b = 1 and four 28 um segments for b = 3. The straight 38 um ramp resistor is drawn as two 19 um segments for the same reason. LVS merges the segments and matches. The extracted netlist holds the segments as separate rppd, which drops the model's bend terms (0.73 um of length each) and adds the contact heads of the extra segments. By the model's formula this lowers the 28 um tap resistors by about 1.2 % and the 60 um feedback resistors by about 0.3 %.
 - With the bottom gate contact left out (botc 0), the MOS generator centres the cell on the diffusion and the top contact together, so the diffusion sits 0.095 um below the cell origin.
 - At w = 0.3 um the source and drain stripes are only 0.16 um long. A metal1 stub that runs past the stripe's end comes within 0.14 um of the gate contact (M1.b), so stubs end at the diffusion centre.
 - Via pads wider than a track on neighbouring rails or tracks leave 0.2 um gaps and 0.05 um notches (M2.b), so lower pads are no taller than a track. Two risers of one net closer than a via pitch share one via3 and a metal4 bar (V3.b).
