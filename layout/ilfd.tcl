@@ -582,9 +582,10 @@ proc capacitor {inst side x yc {tab right}} {
     return [list [list $x $y] [list $xb $y] [expr {$y + 0.85}]]
 }
 
-# a slicer's filter capacitor over its split resistor, the filtered node
-# joined on metal3 just over the resistor ends; gives the ground tab's point
-proc filter_cap {inst left right top net} {
+# a slicer's filter capacitor, over its split resistor or at the given
+# centre, the filtered node joined on metal3 just over the resistor ends;
+# gives the ground tab's point
+proc filter_cap {inst left right top net {centre {}}} {
     global cf_side
     lassign $left xl y
     set xr [lindex $right 0]
@@ -593,10 +594,16 @@ proc filter_cap {inst left right top net} {
     riser $xr $y $yj $net
     via 3 $xl $yj
     via 3 $xr $yj
-    jog $yj $xl $xr
-    set yc [expr {$top + 0.6 + $cf_side / 2.0 + 0.6}]
-    lassign [capacitor $inst $cf_side $xl $yc left] pad ground cap_top
-    riser $xl $yj [lindex $pad 1] $net
+    if {$centre eq {}} {
+        set centre [list $xl [expr {$top + 0.6 + $cf_side / 2.0 + 0.6}]]
+    }
+    lassign $centre xc yc
+    lassign [capacitor $inst $cf_side $xc $yc left] pad ground cap_top
+    if {$xc != $xl && $xc != $xr} {
+        via 3 $xc $yj
+    }
+    jog $yj [expr {min($xl, $xc)}] [expr {max($xr, $xc)}]
+    riser $xc $yj [lindex $pad 1] $net
     return [list $ground $cap_top]
 }
 
@@ -1046,11 +1053,9 @@ foreach i {1 2 3} {
     set x0 [expr {[port_x 0 $row_a x$i] - 1.87}]
     lassign [resistor xrf2$i $rs_w $rs_l $segments [expr {$x0 + 2.36}] $base_p1] feedback filtered top_r
     lassign [resistor xrg2$i $rs_w $rs_l $segments [expr {$x0 + 6.48}] $base_p1] filtered_too gate2
-    lassign [filter_cap xcf2$i $filtered $filtered_too $top_r filtered2$i] ground top
-    set top_p1 [expr {max($top_p1, $top)}]
+    set top_p1 [expr {max($top_p1, $top_r)}]
     dict lappend points_a x$i $feedback
     dict lappend points_a gate2$i $gate2
-    dict lappend points_a gnd $ground
     lassign [resistor xri$i $ri_w [expr {$ri_l / 2.0}] 2 [expr {$x0 + 10.88}] $base_p1 down] sliced ramp ri_top
     dict set points_s q$i [list [lindex [dict get $points_s q$i] 0] $sliced]
     set yc [expr {$ri_top + 0.6 + $ci_side / 2.0 + 0.6}]
@@ -1058,9 +1063,18 @@ foreach i {1 2 3} {
     dict lappend points_a gnd $ground
     set xc [expr {[lindex $ramp 0] - [cap_offset $cs_square]}]
     set yc [expr {$ci_top + 1.64 + $cs_square / 2.0 - 0.2}]
-    lassign [capacitor xcc2$i $cs_square $xc $yc] gate2_top ramp_bottom
+    lassign [capacitor xcc2$i $cs_square $xc $yc] gate2_top ramp_bottom cc_top
     riser [lindex $ramp 0] [lindex $ramp 1] [lindex $ramp_bottom 1] ramp$i
     riser [lindex $gate2_top 0] [lindex $gate2_top 1] [lindex $gate2 1] gate2$i
+
+    # the filter capacitor sits over the coupling capacitor, below the
+    # resistor ends
+    set yc [expr {$cc_top + 1.64 + $cf_side / 2.0 - 0.2}]
+    lassign [filter_cap xcf2$i $filtered $filtered_too $top_r filtered2$i [list [lindex $filtered 0] $yc]] ground top
+    if {$top > [lindex $filtered 1]} {
+        error "the filter capacitor of node $i reaches over its resistor ends"
+    }
+    dict lappend points_a gnd $ground
 }
 band_draw $band_s [lindex $lines_s 0] $points_s {{q1 q2 q3}} 2
 set band_a [expr {$top_p1 + 1.0}]
@@ -1178,12 +1192,17 @@ foreach k $order {
     lassign [resistor xirf$k $rs_w $rs_l $segments $x_f $base_p2] restored filtered top_r
     lassign [resistor xirg$k $rs_w $rs_l $segments [expr {$x_f + $rs_width + 0.6}] $base_p2] \
         filtered_too igate_end
-    lassign [filter_cap xicf$k $filtered $filtered_too $top_r ifiltered$k] ground top
+    set yc [expr {$cs_top + 1.64 + $cf_side / 2.0 - 0.2}]
+    lassign [filter_cap xicf$k $filtered $filtered_too $top_r ifiltered$k [list [expr {$x0 + 3.3}] $yc]] \
+        ground top
+    if {$top > [lindex $filtered 1]} {
+        error "the filter capacitor of interpolator $k reaches over its resistor ends"
+    }
     dict lappend points_c restored$k $restored
     dict lappend points_c igate$k $igate_end
     dict lappend points_c gnd $ground
     dict lappend points_c [dict get $sources $k] [list $lane($k) $base_p2]
-    set top_p2 [expr {max($top_p2, $top, $cs_top)}]
+    set top_p2 [expr {max($top_p2, $top_r, $cs_top)}]
 }
 set band_c [expr {$top_p2 + 1.0}]
 set roles_c {igate* restored* u? v?}
