@@ -942,13 +942,16 @@ jog $y_end $x_rload [expr {$x_rload + 1.2}]
 via 3 [expr {$x_rload + 1.2}] $y_end
 riser [expr {$x_rload + 1.2}] [end_y b vddr lower [expr {$x_rload + 1.2}]] $y_end vddr
 
-# split feedback resistors of the node slicers with their filter capacitor
-# above them; the filtered node is joined on metal3 just over the resistors
+# split feedback resistors of the node slicers, the filter capacitor over
+# the column's coupling capacitor; the filtered node is joined on metal3 just
+# over the resistors
 set top_cf 0
 foreach i {1 2 3} {
     lassign [resistor xrf$i $rs_w $rs_l $segments $x_rf($i) $base] - filtered top_r
     lassign [resistor xrg$i $rs_w $rs_l $segments $x_rg($i) $base] filtered_too -
-    lassign [filter_cap xcf$i $filtered $filtered_too $top_r filtered$i] cf_ground($i) top_cf
+    set centre [list [expr {$column($i) + 2.0}] [expr {$via_cs + 0.85 + 1.64 + $cf_side / 2.0 - 0.2}]]
+    lassign [filter_cap xcf$i $filtered $filtered_too $top_r filtered$i $centre] cf_ground($i) top
+    set top_cf [expr {max($top_cf, $top, $top_r)}]
 }
 set y_rs_end [lindex $filtered 1]
 
