@@ -15,8 +15,8 @@ namespace eval ilfd {
 
     # levels of a sweep in percent of the rate, the first on the near side so that the rate
     # itself lies inside the locked run
-    variable offsets {1.5 4 7 10 14}
-    variable first_ns 14
+    variable offsets {1.5 4 8 12}
+    variable first_ns 18
     variable level_cycles 6
     variable window_cycles 3.5
     variable ramp 0.3e-9
@@ -93,16 +93,18 @@ proc ilfd::schedule {rate levels} {
     return [list $ends $wave]
 }
 
-# lock at every level, from the feedback tap, which starts with the ring core, while a phase
-# output waits for its slicer's self-bias
+# lock at every level, judged at the ring core (node 1, sliced at its mean over the window),
+# because the slicers and duty correction after it move the edges of every output from cycle to
+# cycle at the slow corner
 proc ilfd::judge {name rate ends} {
     variable window_cycles
     lassign [wave::read [spice::path $name.txt] 2] time oscillator ring
-    set level [expr {0.5 * [pll::parameter vdd]}]
     set states {}
     foreach end $ends {
         set stop [expr {$end - 0.1e-9}]
-        lappend states [ring::lock_state $time $oscillator $ring $level [expr {$stop - $window_cycles / $rate}] $stop]
+        set start [expr {$stop - $window_cycles / $rate}]
+        set level [wave::average $time $ring $start $stop]
+        lappend states [ring::lock_state $time $oscillator $ring $level $start $stop]
     }
     return $states
 }
@@ -144,6 +146,10 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
         foreach code [lsort -integer [dict keys $table]] {
             puts "free_mhz_code$code = [format %.2f [expr {[dict get $table $code] / 1e6}]]"
         }
+        dict for {code counts} $ring::dropped {
+            puts "# trim code $code: fbp has [lindex $counts 1] rising edges where the ring core has [lindex $counts 0]"
+        }
+        puts "tap_dropped_codes = [dict size $ring::dropped]"
         dict for {ratio rate} $ilfd::rates {
             set label [expr {int($rate / 1e6)}]
             set search [dict get $searches $ratio]
@@ -167,7 +173,7 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
                 puts "# $name: band $band, trim $trim, vctrl [join [lmap level $levels {format %.3f $level}]]"
                 set text [ring::deck "lock sweep $side of $label MHz" [dict create trim $trim band $band vco_on 1 vctrl $wave]]
                 set length [expr {[lindex $ends end] + 0.2e-9}]
-                lappend runs [list $name [ring::transient $text $name $length "v(outp)-v(outn) v(fbp)"]]
+                lappend runs [list $name [ring::transient $text $name $length "v(outp)-v(outn) v(xilfd.n1)"]]
             }
         }
         ring::simulate_all $runs

@@ -54,27 +54,31 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
         set search [dict get $searches $phases::ratio]
         set trim [dict get $search code]
         puts "# trim search visited [dict get $search visited]"
+        dict for {code counts} $ring::dropped {
+            puts "# trim code $code: fbp has [lindex $counts 1] rising edges where the ring core has [lindex $counts 0]"
+        }
 
         lassign [phases::injection] band vctrl
         set name lock
         set length [expr {$phases::settle_ns * 1e-9 + $phases::window_cycles / $phases::rate + 0.2e-9}]
         set text [ring::deck "six phases at 600 MHz" [dict create trim $trim band $band vco_on 1 vctrl $vctrl]]
         ring::simulate_all [list [list $name [ring::transient $text $name $length \
-            "v(outp)-v(outn) v(fbp) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)"]]]
+            "v(outp)-v(outn) v(xilfd.n1) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)"]]]
 
         set columns [wave::read [spice::path $name.txt] 8]
-        lassign $columns time oscillator feedback
+        lassign $columns time oscillator core
         set phase_waves [lrange $columns 3 end]
         set level [expr {0.5 * [pll::parameter vdd]}]
         set stop [expr {$length - 0.1e-9}]
         set start [expr {$stop - $phases::window_cycles / $phases::rate}]
-        set state [ring::lock_state $time $oscillator $feedback $level $start $stop]
+        set state [ring::lock_state $time $oscillator $core [wave::average $time $core $start $stop] $start $stop]
         set edges [lmap wave $phase_waves {wave::crossings $time $wave $level rise}]
         set gaps [ring::gaps $edges $start $stop]
     } message]} {
         puts stderr "phases: $message"
         exit 1
     }
+    puts "tap_dropped_codes = [dict size $ring::dropped]"
     puts "trim_code = $trim"
     puts "trim_off_target = [dict get $search off_target]"
     puts "trim_free_mhz = [format %.2f [expr {[dict get $table $trim] / 1e6}]]"

@@ -23,6 +23,10 @@ if {[catch {
     puts stderr "ring: $message"
     exit 1
 }
+dict for {code counts} $ring::dropped {
+    puts "# trim code $code: fbp has [lindex $counts 1] rising edges where the ring core has [lindex $counts 0]"
+}
+puts "tap_dropped_codes = [dict size $ring::dropped]"
 puts "f_code0_mhz = [format %.2f [expr {$fast / 1e6}]]"
 puts "f_code31_mhz = [format %.2f [expr {$slow / 1e6}]]"
 puts "cover_margin_pct = [format %.2f $margin]"

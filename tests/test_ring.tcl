@@ -130,7 +130,7 @@ check "a high sweep starts below the rate and rises" {
 }
 check "each level of a schedule ends its own cycles after the last" {
     lassign [ilfd::schedule 500e6 {2.0 1.5 1.0}] ends wave
-    expr {abs([lindex $ends 0] - 14e-9) < 1e-15 && abs([lindex $ends 2] - 38e-9) < 1e-15
+    expr {abs([lindex $ends 0] - 18e-9) < 1e-15 && abs([lindex $ends 2] - 42e-9) < 1e-15
         && [lindex $wave 1] == 2.0 && [lindex $wave end] == 1.0 && [llength $wave] == 10}
 }
 proc states {rate locks frequencies} {
@@ -151,6 +151,28 @@ check "a sweep whose first level is not locked has no margin" {
 fails "a low sweep that starts below the rate is refused" {far side of the rate} {
     ilfd::reach 600e6 low [states 600e6 {1 1} {595e6 580e6}]
 }
+
+# free-running frequency from a wave file
+check "a ring core at 500 MHz with a tap that follows it reads 500 MHz, every edge counted" {
+    lassign [ring::counted_frequency [file join $cases free_500mhz.txt] 0.6 4e-9 3] f core tap
+    expr {abs($f / 500e6 - 1.0) < 1e-4 && $core == $tap && $core >= 5}
+}
+check "a tap that toggles once in three core cycles reads a third of the core" {
+    lassign [ring::counted_frequency [file join $cases free_dropped.txt] 0.6 4e-9 3] f core tap
+    expr {abs($f / (500e6 * $tap / $core) - 1.0) < 1e-4 && $tap < $core / 2 && $f < 250e6}
+}
+fails "a core with too few periods after the start is refused" {whole periods} {
+    ring::counted_frequency [file join $cases free_500mhz.txt] 0.6 14e-9 3
+}
+fails "a wave with one column where two are expected is refused" {fields} {
+    ring::counted_frequency [file join $cases fbp_500mhz.txt] 0.6 1e-9 3
+}
+check "a 500 MHz wave sliced at mid supply reads 500 MHz" {
+    expr {abs([ring::wave_frequency [file join $cases fbp_500mhz.txt] 0.6 1e-9 4] / 500e6 - 1.0) < 1e-4}
+}
+fails "too few periods after the start are refused" {whole periods} {ring::wave_frequency [file join $cases fbp_500mhz.txt] 0.6 8e-9 4}
+fails "a garbled wave is refused" {holds 'nan'} {ring::wave_frequency [file join $cases fbp_garbled.txt] 0.6 1e-9 4}
+fails "a missing wave is refused" {no data file} {ring::wave_frequency [file join $cases no_such_wave.txt] 0.6 1e-9 4}
 
 # deck pieces
 check "instances follow the cell's own port order, continuation lines included" {

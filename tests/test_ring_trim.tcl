@@ -23,7 +23,7 @@ proc table {file} {
 # a measurement stand-in that reads the table and keeps the codes asked for
 set asked {}
 set calls 0
-proc from_table {table codes} {
+proc from_table {table codes measured} {
     incr ::calls
     lappend ::asked {*}$codes
     set result [dict create]
@@ -70,16 +70,16 @@ check "a table above the target ends at code 31, off target" {
     lassign [ring::trim_search 2 [list from_table [table [file join $cases table_fast.txt]]] $folder] results
     expr {[dict get $results 2 code] == 31 && [dict get $results 2 off_target] == 1}
 }
-proc broken {codes} {
+proc broken {codes measured} {
     error "no oscillation"
 }
 fails "a measurement that fails stops the search" {no oscillation} {ring::trim_search 2 broken $folder}
-proc forgetful {codes} {
+proc forgetful {codes measured} {
     return [dict create 3 5e8]
 }
 fails "a code asked for and not measured is refused" {asked for and not measured} {ring::trim_search 2 forgetful $folder}
 fails "a garbled frequency is refused" {frequency of trim code 16} {
-    ring::trim_search 2 {apply {{codes} {dict create 16 fast}}} $folder
+    ring::trim_search 2 {apply {{codes measured} {dict create 16 fast}}} $folder
 }
 foreach {file pattern} {table_garbled.txt {line 2 is not a code} table_twice.txt {code 0 twice} table_code.txt {has code '32'}} {
     fails "the harness refuses $file" $pattern {exec $ring::harness [file join $cases $file] 2}

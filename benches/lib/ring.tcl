@@ -25,6 +25,9 @@ namespace eval ring {
     # runs that may wait, taken into a batch that leaves a core idle; names of runs done
     variable spare {}
     variable done [dict create]
+
+    # trim codes whose feedback tap missed edges against the ring core, with both counts
+    variable dropped [dict create]
 }
 
 # the corner's netlist, and the project's schematics of the cells it lacks where that is allowed
@@ -206,29 +209,47 @@ proc ring::wave_frequency {file level start periods} {
 }
 
 # free-running ring at each trim code, oscillator off and the injection gate at its bias, as the
-# calibration counts it: at fbp, the tap that cml_div2 and the counter divide. The phase outputs
-# are not used here, because under mismatch a slicer can take over 15 ns to start. A run that
-# holds too few periods is run again at twice the length.
-proc ring::free_frequencies {codes} {
+# calibration counts it. The ring core (node 1) settles within 4 ns of its start, while the slicer
+# and duty correction ahead of fbp move its edges by a few percent from cycle to cycle, so the
+# period is taken at node 1 and fbp is only counted: where fbp drops edges, the frequency is scaled
+# to fbp's count, which is what the logic sees through cml_div2 and the counter. A run is sized from
+# the code's estimate in the table measured so far, and one that holds too few periods is run again
+# at twice the length.
+proc ring::free_frequencies {codes {table {}}} {
+    variable dropped
     set level [expr {0.5 * [pll::parameter vdd]}]
     set result [dict create]
     set todo $codes
-    foreach length {15e-9 30e-9} {
+    set lengths [dict create]
+    foreach code $codes {
+        set guess [ring::estimate $table $code]
+        set length 13e-9
+        if {$guess ne ""} {
+            set length [expr {min(max(4e-9 + 4.5 / (0.9 * $guess), 9e-9), 20e-9)}]
+        }
+        dict set lengths $code $length
+    }
+    foreach round {first second} {
         set runs {}
         foreach code $todo {
             set name free_$code
             set text [ring::deck "free ring, trim $code" [dict create trim $code band 16 vco_on 0 vctrl 1.2]]
-            lappend runs [list $name [ring::transient $text $name $length v(fbp)]]
+            lappend runs [list $name [ring::transient $text $name [dict get $lengths $code] "v(xilfd.n1) v(fbp)"]]
         }
         ring::simulate_all $runs
         set short {}
         foreach code $todo {
-            if {[catch {ring::wave_frequency [spice::path free_$code.txt] $level 4e-9 3} f]} {
-                if {![string match "*whole periods*" $f] || $length > 15e-9} {
-                    error "ring: trim $code: $f"
+            if {[catch {ring::counted_frequency [spice::path free_$code.txt] $level 4e-9 3} counted]} {
+                if {![string match "*whole periods*" $counted] || $round eq "second"} {
+                    error "ring: trim $code: $counted"
                 }
                 lappend short $code
+                dict set lengths $code [expr {2.0 * [dict get $lengths $code]}]
                 continue
+            }
+            lassign $counted f core_edges tap_edges
+            if {$core_edges != $tap_edges} {
+                dict set dropped $code [list $core_edges $tap_edges]
             }
             dict set result $code $f
         }
@@ -238,6 +259,29 @@ proc ring::free_frequencies {codes} {
     return $result
 }
 
+# frequency of the ring core from node 1, sliced at its own mean, after start, and the rising
+# edges of node 1 and of the tap in the same window; a tap that misses more than one edge
+# scales the frequency to its own count
+proc ring::counted_frequency {file tap_level start periods} {
+    lassign [wave::read $file 2] time core tap
+    if {[llength $time] < 100} {
+        error "ring: $file holds [llength $time] points, fewer than 100"
+    }
+    set stop [lindex $time end]
+    if {$stop <= $start} {
+        error "ring: $file ends before $start s"
+    }
+    set mean [wave::average $time $core $start $stop]
+    set f [measure::frequency $time [lmap value $core {expr {$value - $mean}}] $start $periods]
+    set first [lindex [ring::inside [wave::crossings $time $core $mean rise] $start $stop] 0]
+    set core_edges [llength [ring::inside [wave::crossings $time $core $mean rise] $first $stop]]
+    set tap_edges [llength [ring::inside [wave::crossings $time $tap $tap_level rise] $first $stop]]
+    if {abs($core_edges - $tap_edges) > 1} {
+        return [list [expr {$f * $tap_edges / double($core_edges)}] $core_edges $tap_edges]
+    }
+    return [list $f $core_edges $core_edges]
+}
+
 # oscillator runs at {band vctrl} pairs, with the ring at a middle code injected
 proc ring::oscillator_runs {points} {
     set runs {}
@@ -245,7 +289,7 @@ proc ring::oscillator_runs {points} {
         lassign $point band vctrl
         set name [ring::oscillator_name $band $vctrl]
         set text [ring::deck "oscillator, band $band" [dict create trim 16 band $band vco_on 1 vctrl $vctrl]]
-        lappend runs [list $name [ring::transient $text $name 10e-9 v(outp)-v(outn)]]
+        lappend runs [list $name [ring::transient $text $name 13e-9 v(outp)-v(outn)]]
     }
     return $runs
 }
@@ -319,7 +363,7 @@ proc ring::harness_run {table ratio file} {
 }
 
 # codes the search picks at each ratio code, with the frequencies that it needed; measure gets
-# a list of codes and returns a dict of their frequencies. Cores that the needed codes leave idle
+# a list of codes and the table so far, and returns a dict of their frequencies. Cores that the needed codes leave idle
 # measure the code that the harness itself would ask for next if the needed one ran at its
 # estimated frequency.
 proc ring::trim_search {ratios measure folder} {
@@ -353,7 +397,7 @@ proc ring::trim_search {ratios measure folder} {
                 lappend codes [dict get $next need]
             }
         }
-        set fresh [{*}$measure $codes]
+        set fresh [{*}$measure $codes $table]
         dict for {code f} $fresh {
             dict set table $code [measure::positive $f "frequency of trim code $code"]
         }

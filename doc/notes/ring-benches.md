@@ -1,0 +1,27 @@
+# Divider ring benches
+
+Three command benches measure the divider ring. ilfd gives the locking margin at each rate after the logic's trim search, phases gives the spacing of the six phases at 600 MHz, and ring gives the trim range of the drawn ring in the analog configuration. They share `benches/lib/ring.tcl`.
+
+## Decks
+
+Every deck holds the ring, the bias cell, the oscillator, cml_div2 and a lane load on every phase (sg13g2_buf_4 input and 50 fF), in that order. cml_div2 takes fbp and fbn with sel low, and 5 fF stands for the counter's clock input. The oscillator is disabled for a free-running run and enabled for an injected one, and vctrl comes from a source through 1 kOhm so that a step settles within a ring cycle. The ring bench takes the bias cell, the oscillator and cml_div2 from the project's schematics, because the analog configuration's netlist holds the extracted ring alone, so vinj and vddr are those of the bias cell at the corner with the ring's own current.
+
+The kit draws each device's mismatch in the order the instances are expanded. Moving one lane buffer ahead of the ring moved a sample's free-running frequency by 1.4%, and one after it by 0.001% (its load). The ring therefore comes first and every deck of a bench holds the same instances, so a sample is the same circuit in each of its runs.
+
+## Trim search
+
+`benches/trim/trim_search.cpp` runs pll_ctrl under Verilator (`make trim`) from reset at one ratio code. Its fb is the ring's frequency for the code that the logic drives, divided by 2 M, from a table of measured frequencies. When the search drives a code that the table lacks, the harness stops and names it. The bench measures that code and runs the harness again from reset, which gives the same windows because the search is deterministic. A core left idle in a round measures the code that the harness would ask for next if the needed code ran at its estimated frequency. The harness ends when the search leaves its state, and prints the code, the codes visited and whether the search raised cal_error.
+
+The free-running frequency is taken at fbp, the tap that cml_div2 and the counter divide, over three periods after 8 ns. The ring core settles within 4 ns of its start, but the slicer and duty correction ahead of fbp move its edges for another 4 ns. At fast and trim code 8 (ip/ilfd.spice at commit 01d0c08, schematic) the periods of fbp were 1.279, 1.270, 1.305 and 1.336 ns from 4 ns on, against 1.339 ns settled, so three periods from 4 ns read 770.7 MHz where the settled ring runs at 747 MHz.
+
+## Locking range
+
+For each rate the ilfd bench runs two vctrl sweeps with the oscillator injecting the ring at the trim code found. Below the rate the band is the slowest that reaches the first level at 2.3 V, and above it the fastest that reaches it at 0.5 V, so each sweep has the whole vctrl range to run over. The levels lie 1.5% on the near side of the rate and 4, 8 and 12% beyond it on the far side, as far as vctrl reaches. Band and vctrl come from a model of the oscillator measured at codes 0 and 31 and at 0.5, 1.1 and 2.3 V, and the injected frequency at each level is measured in the sweep itself. The first level is held 18 ns and each later one six ring cycles.
+
+A level is locked when, over its last 3.5 ring cycles, fbp runs at half the injected rate within 3% and its phase against half the injection spreads less than 0.05 ring cycles. The margin is the distance from the rate to the last level of the locked run that starts at the first level. A sweep that is still locked at its last level prints `lock_*_open = 1`, and its margin is then the reach of the sweep, so the edge lies further out.
+
+## Phases
+
+The phases bench runs the trim search at ratio code 2, takes the band whose middle lies nearest 1.2 GHz and a vctrl from two runs either side of the model's guess, and injects the ring for 30 ns plus eight ring cycles. The gaps are taken between the rising mid-supply crossings of ph0 to ph5 and the next ph0, averaged over the last eight cycles. In one mismatch sample the gaps still moved 1.1 degrees between 20 and 44 ns, and by 30 ns they are within about half a degree of their final values.
+
+The phase_spacing row runs ten mismatch samples at the typical corner. signoff gives each sample a header with the kit's mismatch sections and `.option seed=N`, and runs no unperturbed typical run for that row. The row phase_spacing_corners holds the same figure at slow and fast without mismatch.
