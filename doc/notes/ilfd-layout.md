@@ -1,6 +1,6 @@
 # ilfd: layout
 
-The divider ring is drawn by `layout/ilfd.tcl`, a Magic script that places cells from the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd) and wires them with painted rectangles and vias. `make layout` runs it and writes `build/gds/ilfd.gds`, and `tools/extblock.py` then adds the EXTBlock layer that Magic leaves out of its rppd cells. Every device size is a variable at the top of the script, grouped as in the schematic (ring, injection, fixed caps, trim bits, slicers, duty correction, buffers, interpolators). The three node chains and the six interpolators are drawn by loops, and every ilfd_slicer gets the same passive group: coupling capacitor, the two halves of its feedback resistor and the filter capacitor over them.
+The divider ring is drawn by `layout/ilfd.tcl`, a Magic script that places cells from the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd) and wires them with painted rectangles and vias. `make layout` runs it and writes `build/gds/ilfd.gds`, and `tools/extblock.py` then adds the EXTBlock layer that Magic leaves out of its rppd cells. Every device size is a variable at the top of the script, grouped as in the schematic (ring, injection, fixed caps, trim bits, slicers, duty correction, buffers, interpolators). The three node chains and the six interpolators are drawn by loops, and every ilfd_slicer gets the same passive group: coupling capacitor, the two halves of its feedback resistor side by side, and the filter capacitor over the coupling capacitor, joined to the resistors' middle on metal3.
 
 ![ilfd layout](../plots/ilfd_layout.png)
 
@@ -11,11 +11,11 @@ The picture is made by `make doc/plots/ilfd_layout.png` (`tools/layout_plot.py`,
 | region, bottom to top | contents |
 |---|---|
 | row B | ring core (xp1, xn1, xn2, xp2, xn2off, xn3), the 15 trim switches in five-switch lanes, the injection dummy xdum |
-| capacitor region | one column per ring node with the node slicer's coupling capacitor on top, the injection coupling and dummy capacitors with their gate bias resistors on the left, each node slicer's feedback resistors and filter capacitor between its column and the next, the stage 3 load right of column 3 |
+| capacitor region | one column per ring node with the node slicer's coupling capacitor and filter capacitor on top, the injection coupling and dummy capacitors with their gate bias resistors on the left, each node slicer's feedback resistors between its column and the next, the stage 3 load right of column 3 |
 | row S | the three node slicers with their feedback pairs (fbp and fbn on node 3, dummies on nodes 1 and 2), each over its column |
-| duty correction passives | under each section of row A: the square slicer's resistors and filter capacitor, the ramp resistor, ramp capacitor and the square slicer's coupling capacitor |
+| duty correction passives | under each section of row A: the square slicer's resistors, the ramp resistor, and over it the ramp capacitor, the square slicer's coupling capacitor and its filter capacitor |
 | row A | the enable inverter, then one section per node: square slicer, squaring inverter, true and complement paths, cross-coupled pair |
-| interpolator passives | one tile per interpolator: the three tap resistors with the sum and slicer coupling capacitors over them, the slicer's resistors and filter capacitor |
+| interpolator passives | one tile per interpolator: the three tap resistors with the sum, slicer coupling and filter capacitors over them, the slicer's resistors |
 | row C | one section per interpolator: tap NOR, slicer, restoring inverters, phase driver |
 
 A row of transistors is a tap strip (ptap or ntap 1 um wide under metal1, with the gnd and body rails on metal2 above it), a lower channel for sources and drains, the transistors with their gate contacts at the top, and an upper channel for gates. Each net has a metal2 track in a channel, and a net found in both channels is joined by a metal3 jumper at one of its gates, or where it leaves the row upward. Row B's PMOS wells are on vddr, those of rows S, A and C on vdd.
@@ -28,21 +28,21 @@ A capacitor column holds, from the bottom, the fixed capacitor, trim bits 4 to 0
 
 ## Results
 
-Layout of commit 7a94d3a (later commits change no geometry) against ip/ilfd.spice of commit 55ff46b, Magic extraction with capacitance only, as `signoff extract` writes it.
+Layout of commit 0fb8895 against ip/ilfd.spice of commit 5097e60, Magic extraction with capacitance only, as `signoff extract` writes it.
 
 | figure | value |
 |---|---|
-| size | 215.7 x 306.7 um |
-| CELL.area_um2 | 66155 |
-| CELL.wiring_fF | 2299 |
+| size | 215.7 x 281.9 um |
+| CELL.area_um2 | 60795 |
+| CELL.wiring_fF | 2255 |
 | DRC, kit's KLayout deck | 0 errors |
 | LVS against the schematic with its cw_ lines removed | match |
 
-About a quarter of the area is empty, mostly beside the capacitor region, because row C's six tiles set the width.
+About a third of the area is empty, beside the capacitor region and between the duty correction groups, because row C's six tiles set the width and the three node chains must sit over their tiles.
 
 ### Trim range on the extracted netlist
 
-`signoff sim signoff/ilfd.toml ring --corner CORNER` with the ring bench of commit 2c1298b, one corner at a time (not a sign-off run).
+`signoff sim signoff/ilfd.toml ring --corner CORNER` with the ring bench of commit 2c1298b on the layout of commit 7a94d3a, one corner at a time (not a sign-off run).
 
 | corner | code 0 | code 31 | trim_cover margin (at least 5 %) | bench time |
 |---|---|---|---|---|
@@ -65,15 +65,15 @@ The split was taken from a copy of the script without the riser and the spine. A
 | net, for each of the three nodes or six interpolators | extracted wiring |
 |---|---|
 | node slicer gate (xnodeN/xslice/gate) | 7.4 to 7.5 fF |
-| node slicer output (xnodeN/sliced) | 14.4 to 14.9 fF |
+| node slicer output (xnodeN/sliced) | 13.1 to 13.6 fF |
 | ramp | 8.1 fF |
-| square slicer gate, output | 9.8 to 10.1 fF, 10.3 to 10.5 fF |
-| true outputs u1 to u3, complement outputs v1 to v3 | 35.6 to 37.0 fF, 35.1 to 36.6 fF |
+| square slicer gate, output | 9.3 to 9.6 fF, 10.3 to 10.5 fF |
+| true outputs u1 to u3, complement outputs v1 to v3 | 34.9 to 36.3 fF, 33.9 to 35.7 fF |
 | interpolator sum | 9.9 fF |
-| interpolator slicer gate, restored output | 14.7 to 15.4 fF, 21.2 to 22.7 fF |
-| ph0 to ph5 | 11.5 to 11.9 fF |
+| interpolator slicer gate, restored output | 13.2 to 13.9 fF, 19.4 to 21.2 fF |
+| ph0 to ph5 | 11.5 to 11.7 fF |
 | fbp, fbn | 8.2 fF, 4.7 fF |
-| taps (tap0 to tap5, driven by the tap NORs) | 39.6 to 66.3 fF |
+| taps (tap0 to tap5, driven by the tap NORs) | 38.7 to 65.6 fF |
 
 The schematic carries no wire load on these nets. An earlier layout (commit 46ded2f, against the schematic of commit 9c84b35), which routed the square slicer's gate and output up to 60 um across the cell, gave 16 to 21 fF on each of them with 1.9 fF between gate and output. In the ring bench's free-running deck at code 0 (typical) its square slicer output then swung only from 0.39 to 0.68 V, against 0.06 to 1.14 V on the schematic. With the feedback pair in row A (commit 51fa83e) the node slicer outputs carried 20 to 32 fF. The same loads, added to the schematic as capacitors, made fbp miss 2 of its 12 rising edges in 15 ns in that deck, so the feedback pair now sits beside the slicer. On the extracted netlist of commit 7a94d3a, fbp rises once per ring period (1.3 ns) over the last 5 ns of that deck.
 
@@ -83,7 +83,7 @@ The schematic carries no wire load on these nets. An earlier layout (commit 46de
 |---|---|
 | `make build/gds/ilfd.gds` | 1.6 s |
 | `signoff extract signoff/ilfd.toml` | 3.3 s |
-| `signoff run signoff/ilfd.toml --only drc,lvs,pex` | 9.2 s (drc 8 s) |
+| `signoff run signoff/ilfd.toml --only drc,lvs,pex` | 8.1 s (drc 7 s) |
 | the lvs check on a copy of the schematic without the cw_ lines | 8.0 s |
 
 The lvs check of `signoff run` refuses the schematic as long as it holds the estimated wire loads: "the schematic holds ideal elements, which can't be drawn: cw_n1, cw_n2, cw_n3, cw_vddr, cw_vdd and 17 more". `signoff extract` leaves them out and matches, and the lvs check passes on a copy of the schematic without the cw_ lines.
