@@ -42,13 +42,13 @@ About a third of the area is empty, beside the capacitor region and between the 
 
 ### Trim range on the extracted netlist
 
-`signoff sim signoff/ilfd.toml ring --corner CORNER` with the ring bench of commit 2c1298b on the layout of commit 7a94d3a, one corner at a time (not a sign-off run).
+`signoff sim signoff/ilfd.toml ring --corner CORNER` with the ring bench of commit 3b5b4dd on the layout of commit 0fb8895, one corner at a time (not a sign-off run). The bench found no code at which the feedback tap dropped ring periods.
 
 | corner | code 0 | code 31 | trim_cover margin (at least 5 %) | bench time |
 |---|---|---|---|---|
-| tt | 772.3 MHz | 317.5 MHz | 28.7 % | 1.0 min |
-| slow | 638.2 MHz | 253.9 MHz | 6.4 % | 1.0 min |
-| fast | 967.3 MHz | 404.9 MHz | 10.0 % | 0.5 min |
+| tt | 786.4 MHz | 318.1 MHz | 29.3 % | 0.7 min |
+| slow | 644.8 MHz | 256.0 MHz | 7.5 % | 0.6 min |
+| fast | 971.0 MHz | 404.9 MHz | 10.0 % | 0.6 min |
 
 ### Ring node wiring
 
