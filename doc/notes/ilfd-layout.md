@@ -42,7 +42,7 @@ About a third of the area is empty, beside the capacitor region and between the 
 
 ### Trim range on the extracted netlist
 
-`signoff sim signoff/ilfd.toml ring --corner CORNER` with the ring bench of commit 3b5b4dd on the layout of commit 0fb8895, one corner at a time (not a sign-off run). The bench found no code at which the feedback tap dropped ring periods.
+`signoff sim signoff/ilfd.toml ring --corner CORNER` with the ring bench of commit 3b5b4dd on the layout of commit 0fb8895, one corner at a time (not a sign-off run). Its count of codes at which the feedback tap dropped ring periods (tap_dropped_codes) was 0 at every corner.
 
 | corner | code 0 | code 31 | trim_cover margin (at least 5 %) | bench time |
 |---|---|---|---|---|
