@@ -12,13 +12,13 @@ The kit draws each device's mismatch in the order the instances are expanded. Mo
 
 `benches/trim/trim_search.cpp` runs pll_ctrl under Verilator (`make trim`) from reset at one ratio code. Its fb is the ring's frequency for the code that the logic drives, divided by 2 M, from a table of measured frequencies. When the search drives a code that the table lacks, the harness stops and names it. The bench measures that code and runs the harness again from reset, which gives the same windows because the search is deterministic. A core left idle in a round measures the code that the harness would ask for next if the needed code ran at its estimated frequency. The harness ends when the search leaves its state, and prints the code, the codes visited and whether the search raised cal_error.
 
-The free-running frequency is taken at fbp, the tap that cml_div2 and the counter divide, over three periods after 8 ns. The ring core settles within 4 ns of its start, but the slicer and duty correction ahead of fbp move its edges for another 4 ns. At fast and trim code 8 (ip/ilfd.spice at commit 01d0c08, schematic) the periods of fbp were 1.279, 1.270, 1.305 and 1.336 ns from 4 ns on, against 1.339 ns settled, so three periods from 4 ns read 770.7 MHz where the settled ring runs at 747 MHz.
+The free-running period is taken at the ring core (node 1, sliced at its own mean) over three periods after 4 ns, and the rising edges of fbp, the tap that cml_div2 and the counter divide, are counted against those of node 1 in the same window. Where fbp misses more than one edge, the frequency is scaled to fbp's count, since that is what the logic counts, and the bench names the code. fbp itself is not timed, because the slicer and duty correction ahead of it move its edges from cycle to cycle. On the extracted ring at slow and trim code 0 (layout of commit 8252056) node 1 ran at 1.556 to 1.567 ns a period from 5 ns on, while fbp's periods wandered between 1.49 and 1.64 ns with a period of about ten ring cycles, and ph0 rose only every 11 to 13 ns.
 
 ## Locking range
 
 For each rate the ilfd bench runs two vctrl sweeps with the oscillator injecting the ring at the trim code found. Below the rate the band is the slowest that reaches the first level at 2.3 V, and above it the fastest that reaches it at 0.5 V, so each sweep has the whole vctrl range to run over. The levels lie 1.5% on the near side of the rate and 4, 8 and 12% beyond it on the far side, as far as vctrl reaches. Band and vctrl come from a model of the oscillator measured at codes 0 and 31 and at 0.5, 1.1 and 2.3 V, and the injected frequency at each level is measured in the sweep itself. The first level is held 18 ns and each later one six ring cycles.
 
-A level is locked when, over its last 3.5 ring cycles, fbp runs at half the injected rate within 3% and its phase against half the injection spreads less than 0.05 ring cycles. The margin is the distance from the rate to the last level of the locked run that starts at the first level. A sweep that is still locked at its last level prints `lock_*_open = 1`, and its margin is then the reach of the sweep, so the edge lies further out.
+A level is locked when, over its last 3.5 ring cycles, the ring core runs at half the injected rate within 3% and its phase against half the injection spreads less than 0.05 ring cycles. The margin is the distance from the rate to the last level of the locked run that starts at the first level. A sweep that is still locked at its last level prints `lock_*_open = 1`, and its margin is then the reach of the sweep, so the edge lies further out.
 
 ## Phases
 
