@@ -6,9 +6,8 @@ source [file join $here lib ring.tcl]
 namespace eval ilfd {
     variable rates {0 450e6 1 525e6 2 600e6}
 
-    # oscillator model points; a sweep stays inside them
-    # below 0.5 V the oscillator no longer tunes, and up to 2.3 V it still does; the gain falls
-    # towards both ends, so the model has a middle level
+    # oscillator model levels, which a sweep stays inside. Below 0.5 V the oscillator no longer
+    # tunes, up to 2.3 V it still does, and its gain falls towards both ends.
     variable levels {0.5 1.1 2.3}
     variable v_low 0.5
     variable v_high 2.3

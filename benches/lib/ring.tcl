@@ -1,4 +1,4 @@
-# divider ring benches: decks, free-running and injected runs, lock, phase gaps, the trim search
+# decks and measurements of the divider ring benches
 package require Tcl 8.6
 set ring_library [file normalize [info script]]
 source [file join [file dirname $ring_library] spice.tcl]
@@ -10,11 +10,11 @@ namespace eval ring {
     variable root [file dirname [file dirname [file dirname $::ring_library]]]
     variable includes {}
     variable ports [dict create]
-    variable f_ref 37.5e6
-    variable harness [file join [file dirname [file dirname [file dirname $::ring_library]]] build trim obj trim_search]
+    variable harness [file join $root build trim obj trim_search]
 
     # 12.5 ps as in the drift bench: at 16.7 ps cml_div2's HBTs stall at start-up
     variable max_step 12.5p
+
     # a window holds three or four ring edges, so the ratio is only good to a few percent; the
     # phase spread catches a slow slip
     variable slip_limit 0.05
@@ -154,12 +154,9 @@ proc ring::deck {title settings} {
     return [join $lines \n]
 }
 
-proc ring::transient {text name length probes {step ""}} {
+proc ring::transient {text name length probes} {
     variable max_step
-    if {$step eq ""} {
-        set step $max_step
-    }
-    append text "\n.options noopiter\n.control\ntran 5p [format %.4g $length] 0 $step\n"
+    append text "\n.options noopiter\n.control\ntran 5p [format %.4g $length] 0 $max_step\n"
     append text "wrdata $name.txt [join $probes]\nrusage all\n.endc\n.end\n"
     return $text
 }
