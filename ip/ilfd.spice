@@ -3,9 +3,9 @@ xcc gate in cap_cmim w={coupling} l={coupling} $ about 100f, large against the g
 xrf feedback filtered gnd rppd w=0.5u l=60u b=1 $ bias from a full-swing node, split by a cap so that little of its square wave reaches the small input
 xcf filtered gnd cap_cmim w=5.8u l=5.8u
 xrg filtered gate gnd rppd w=0.5u l=60u b=1
-xsp out gate vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ trip point near mid supply with the stacked nmos
-xsn out gate foot gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsf foot en gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ footer, cuts the bias current while disabled
+xsp out gate vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ long and wide, since the trip-point mismatch sets each phase edge; trip near mid supply with the stacked nmos
+xsn out gate foot gnd sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsf foot en gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ footer, cuts the bias current while disabled
 xsu out en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the output high while disabled
 .ends ilfd_slicer
 

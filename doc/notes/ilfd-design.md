@@ -23,8 +23,9 @@ en low stops the ring with node 1 and node 2 at gnd and node 3 at vddr, holds ev
 | trim bits 0 to 4, each node | cap_cmim 2.42, 3.44, 4.89, 6.93, 9.83 um square (about 9 to 146 fF) | |
 | trim switches | 0.35, 0.6, 1.2, 2.4, 4.8 um | |
 | node slicer coupling | cap_cmim 3 x 3 um | light node load |
-| duty ramp | rppd 0.5 x 38 um (20 kOhm), cap_cmim 7.3 x 7.3 um, coupling 8.2 x 8.2 um | near one 600 MHz period |
+| duty ramp | rppd 0.5 x 38 um (20 kOhm), cap_cmim 6 x 6 um, coupling 8.2 x 8.2 um | 0.75 of the 600 MHz period |
 | interpolator | 3 x rppd 0.5 x 28 um with 3 bends (about 60 kOhm), cap_cmim 4 x 4 um, coupling 8.2 x 8.2 um | about half the 600 MHz period |
+| slicer | 3 / 2 um at 0.26 um, footer 2 um | trip-point mismatch |
 | slicer feedback | 2 x rppd 0.5 x 60 um with 1 bend (about 62 kOhm each), cap_cmim 5.8 x 5.8 um between them | |
 | tap NOR | 4 / 2 um, enb devices 4 / 0.5 um | well below the 20 kOhm load |
 | phase drivers | 2 / 4 um, 2 fingers | buf_4 input and 50 fF |
