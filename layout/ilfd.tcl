@@ -31,9 +31,10 @@ set rs_w 0.5
 set rs_l 60
 set rs_bends 1
 set cf_side 5.8
-set w_sp 1.5
-set w_sn 1
-set w_sf 1
+set w_sp 3
+set w_sn 2
+set l_slice 0.26
+set w_sf 2
 set w_su 0.5
 set cs_node 3
 set cs_square 8.2
@@ -78,7 +79,7 @@ set track_pitch 0.7
 set tap_height 1.3
 set group_gap 2.0
 set stub_w 0.26
-set sd_pitch 0.51
+set contact_gap 0.19
 
 # paint helpers
 
@@ -173,14 +174,13 @@ proc device_cell {gen args} {
 
 # the stubs assume the generator's plain contacts, which it draws from a
 # finger width of 0.3 um up
-proc mos_cell {kind w nf} {
-    global lmin
+proc mos_cell {kind w nf l} {
     set gen [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
     set wf [expr {double($w) / $nf}]
     if {$wf < 0.3} {
         error "finger width $wf um is below 0.3 um"
     }
-    return [device_cell $gen w $wf l $lmin nf $nf guard 0 topc 1 botc 0 \
+    return [device_cell $gen w $wf l $l nf $nf guard 0 topc 1 botc 0 \
         viasrc 0 viadrn 0 viagate 0]
 }
 
@@ -218,8 +218,12 @@ load ilfd
 # upper channel for gates.  Each net gets a metal2 track in a channel, and a
 # net in both channels gets a metal3 jumper at one of its gates.
 
-proc mos {inst kind w nf d g s} {
-    return [list mos $inst $kind $w $nf $d $g $s]
+proc mos {inst kind w nf d g s {l ""}} {
+    global lmin
+    if {$l eq ""} {
+        set l $lmin
+    }
+    return [list mos $inst $kind $w $nf $d $g $s $l]
 }
 
 proc space {width} {
@@ -280,7 +284,7 @@ proc pack {spans isolated} {
 
 # device centres, tap groups and ports of a row, and its right end
 proc positions {x0 devices} {
-    global group_gap sd_pitch
+    global group_gap contact_gap
     set x $x0
     set previous ""
     set placed {}
@@ -298,16 +302,16 @@ proc positions {x0 devices} {
                 continue
             }
         }
-        lassign $item - inst kind w nf d g s
+        lassign $item - inst kind w nf d g s l
         if {$previous ne "" && $previous ne $kind} {
             set x [expr {$x + $group_gap}]
         }
-        set pitch [expr {$nf * $sd_pitch + 0.9}]
+        set pitch [expr {$nf * ($l + 2 * $contact_gap) + 0.9}]
         if {$previous ne $kind} {
             lappend groups [list $kind $x $x]
         }
         lset groups end 2 [expr {$x + $pitch}]
-        lappend placed [list $inst $kind $w $nf $d $g $s [expr {$x + $pitch / 2.0}]]
+        lappend placed [list $inst $kind $w $nf $d $g $s $l [expr {$x + $pitch / 2.0}]]
         set x [expr {$x + $pitch}]
         set previous $kind
     }
@@ -334,7 +338,7 @@ proc centres {x0 devices} {
 # place and wire a row; exits is a list of {net lower|upper x ?label?}, where
 # a stack up to metal4 is drawn for a riser unless the item says label
 proc row {name x0 y0 body devices exits {isolated {}}} {
-    global track_pitch tap_height group_gap stub_w sd_pitch rows
+    global track_pitch tap_height group_gap stub_w contact_gap rows
 
     lassign [positions $x0 $devices] placed groups x ports
     foreach item $ports {
@@ -352,10 +356,10 @@ proc row {name x0 y0 body devices exits {isolated {}}} {
     set stubs {}
     set jumpers [dict create]
     foreach dev $placed {
-        lassign $dev inst kind w nf d g s xc
+        lassign $dev inst kind w nf d g s l xc
         for {set k 0} {$k <= $nf} {incr k} {
             set net [expr {$k % 2 == 0 ? $d : $s}]
-            set xs [expr {$xc + ($k - $nf / 2.0) * $sd_pitch}]
+            set xs [expr {$xc + ($k - $nf / 2.0) * ($l + 2 * $contact_gap)}]
             set tap [expr {$kind eq "n" ? "gnd" : $body}]
             if {$net eq $tap} {
                 lappend stubs [list rail $net $xs $inst]
@@ -428,13 +432,13 @@ proc row {name x0 y0 body devices exits {isolated {}}} {
     # transistors
     set gates [dict create]
     foreach dev $placed {
-        lassign $dev inst kind w nf d g s xc
+        lassign $dev inst kind w nf d g s l xc
         set wf [expr {double($w) / $nf}]
-        place $inst [mos_cell $kind $w $nf] $xc [expr {$yb + $wf / 2.0 + 0.095}]
+        place $inst [mos_cell $kind $w $nf $l] $xc [expr {$yb + $wf / 2.0 + 0.095}]
         set gate_y [expr {$yb + $wf + 0.22}]
         if {$nf > 1} {
-            rect m1 [expr {$xc - ($nf - 1) * $sd_pitch / 2.0 - 0.215}] [expr {$gate_y - 0.105}] \
-                [expr {$xc + ($nf - 1) * $sd_pitch / 2.0 + 0.215}] [expr {$gate_y + 0.105}]
+            set half [expr {($nf - 1) * ($l + 2 * $contact_gap) / 2.0 + 0.215}]
+            rect m1 [expr {$xc - $half}] [expr {$gate_y - 0.105}] [expr {$xc + $half}] [expr {$gate_y + 0.105}]
         }
         dict set gates $inst [list $xc $gate_y [expr {$yb + $wf / 2.0}]]
     }
@@ -966,8 +970,8 @@ foreach i {1 2 3} {
     set gap [expr {$i == 1 ? 0 : $group_gap}]
     lappend row_s [space [expr {$start - $x - $gap}]] \
         [mos xfnn$i n $w_fbn 1 $feedn $feedp gnd] [mos xfpn$i n $w_fbn 1 $feedp q$i gnd] \
-        [mos xsf$i n $w_sf 1 f$i en gnd] [mos xsn$i n $w_sn 1 q$i s$i f$i] \
-        [mos xsp$i p $w_sp 1 q$i s$i vdd] [mos xsu$i p $w_su 1 q$i en vdd] \
+        [mos xsf$i n $w_sf 1 f$i en gnd] [mos xsn$i n $w_sn 1 q$i s$i f$i $l_slice] \
+        [mos xsp$i p $w_sp 1 q$i s$i vdd $l_slice] [mos xsu$i p $w_su 1 q$i en vdd] \
         [mos xfpp$i p $w_fbp 1 $feedp q$i vdd] [mos xfnp$i p $w_fbp 1 $feedn $feedp vdd]
     set x [expr {$column($i) + 1.0 + 4 * 1.41}]
 }
@@ -1006,12 +1010,12 @@ foreach k $order {
 # the ports of the square slicer's passives and placed over the node's tiles
 set row_a [list [space 1.6] [mos xenbn n $w_enbn 1 enb en gnd] [mos xenbp p $w_enbp 1 enb en vdd]]
 foreach i {1 2 3} {
-    set nmos [list [mos xsn2$i n $w_sn 1 square$i gate2$i f2$i] [mos xsf2$i n $w_sf 1 f2$i en gnd] \
+    set nmos [list [mos xsn2$i n $w_sn 1 square$i gate2$i f2$i $l_slice] [mos xsf2$i n $w_sf 1 f2$i en gnd] \
         [mos xrn$i n $w_rn 1 sharp$i square$i gnd] [mos xa1n$i n $w_a1n 1 x$i sharp$i gnd] \
         [mos xtgn$i n $w_tgn 1 y$i vdd sharp$i] [mos xa2n$i n $w_a2n 1 v$i x$i gnd] \
         [mos xb2n$i n $w_a2n 1 u$i y$i gnd] [mos xkun$i n $w_kn 1 u$i v$i gnd] \
         [mos xkvn$i n $w_kn 1 v$i u$i gnd]]
-    set pmos [list [mos xsp2$i p $w_sp 1 square$i gate2$i vdd] [mos xsu2$i p $w_su 1 square$i en vdd] \
+    set pmos [list [mos xsp2$i p $w_sp 1 square$i gate2$i vdd $l_slice] [mos xsu2$i p $w_su 1 square$i en vdd] \
         [mos xrp$i p $w_rp 1 sharp$i square$i vdd] [mos xa1p$i p $w_a1p 1 x$i sharp$i vdd] \
         [mos xtgp$i p $w_tgp 1 y$i gnd sharp$i] [mos xa2p$i p $w_a2p 1 v$i x$i vdd] \
         [mos xb2p$i p $w_a2p 1 u$i y$i vdd] [mos xkup$i p $w_kp 1 u$i v$i vdd] \
@@ -1111,13 +1115,13 @@ band_draw $band_a [lindex $lines_a 0] $points_a
 
 # row C: the six interpolators, each mirrored about its ports
 proc interpolator {k source} {
-    global w_tn w_tnoff w_tp nf_tp w_sn w_sf w_sp w_su w_a1n w_a1p w_a2n w_a2p w_drn w_drp nf_dr
+    global w_tn w_tnoff w_tp nf_tp w_sn w_sf w_sp w_su l_slice w_a1n w_a1p w_a2n w_a2p w_drn w_drp nf_dr
     set nmos [list [mos xtn1$k n $w_tn 1 tap$k $source gnd] [mos xtn2$k n $w_tnoff 1 tap$k enb gnd] \
-        [mos xisn$k n $w_sn 1 isl$k igate$k ifoot$k] [mos xisf$k n $w_sf 1 ifoot$k en gnd] \
+        [mos xisn$k n $w_sn 1 isl$k igate$k ifoot$k $l_slice] [mos xisf$k n $w_sf 1 ifoot$k en gnd] \
         [mos xgn$k n $w_a1n 1 middle$k isl$k gnd] [mos xhn$k n $w_a2n 1 restored$k middle$k gnd] \
         [mos xdph${k}n n $w_drn $nf_dr ph$k restored$k gnd]]
     set pmos [list [mos xtp2$k p $w_tp $nf_tp tap$k $source tapx$k] [mos xtp1$k p $w_tp $nf_tp tapx$k enb vdd] \
-        [mos xisp$k p $w_sp 1 isl$k igate$k vdd] [mos xisu$k p $w_su 1 isl$k en vdd] \
+        [mos xisp$k p $w_sp 1 isl$k igate$k vdd $l_slice] [mos xisu$k p $w_su 1 isl$k en vdd] \
         [mos xgp$k p $w_a1p 1 middle$k isl$k vdd] [mos xhp$k p $w_a2p 1 restored$k middle$k vdd] \
         [mos xdph${k}p p $w_drp $nf_dr ph$k restored$k vdd]]
     return [list {*}[lreverse $nmos] [outlet tap$k lower] [outlet $source upper] [outlet igate$k upper] \
