@@ -36,23 +36,23 @@ All figures come from the schematic with estimated wire loads. The injection sta
 
 ### Trim range
 
-Free-running frequency with the injection at its DC bias, vddr at the bias cell's operating point with a 0.66 mA load (1.109 V at typical, 1.146 V at slow, 1.080 V at fast, 1.136 V at fasthot, 1.085 V at slowcold), measured at node 3 or ph2. Schematic with the 15 fF node wire loads, plain decks of the trim-codes form in the run folder (decks z_* and fr_* for the committed netlist, w2_* for the crossings, which ran before the node slicer's coupling went from 31 to 14 fF and so read about 1.5 % low).
+Free-running frequency with the injection at its DC bias, vddr at the bias cell's operating point with a 0.66 mA load (1.109 V at typical, 1.146 V at slow, 1.080 V at fast, 1.136 V at fasthot, 1.085 V at slowcold), measured at node 3, fbp and ph2, which agree. Schematic with the 15 fF node wire loads, plain decks of the trim-codes form in the run folder (decks fq_* for commit ace26aa; w2_* for the crossings, which ran with the first node slicer; at typical and slow its code 0 is within 0.3 % of the present one).
 
 | corner | vddr | code 0 | code 31 | room at 600 MHz | room at 450 MHz |
 |---|---|---|---|---|---|
-| typical, 27 C | 1.109 V | 836.2 MHz | 315.8 MHz | 39 % | 30 % |
-| slow, 125 C | 1.146 V | 676.7 MHz | 251.4 MHz | 12.8 % | 44 % |
-| fast, -40 C | 1.080 V | 1039.0 MHz | 404.0 MHz | 73 % | 10.2 % |
+| typical, 27 C | 1.109 V | 822.5 MHz | 313.3 MHz | 37 % | 30 % |
+| slow, 125 C | 1.146 V | 664.7 MHz | 251.4 MHz (commit 55ff46b) | 10.8 % | 44 % |
+| fast, -40 C | 1.080 V | 1022.0 MHz | 400.7 MHz | 70 % | 11.0 % |
 | fasthot, 125 C, 1.14 V | 1.136 V | 978.5 MHz | 390.3 MHz | 63 % | 13.3 % |
 | slowcold, -40 C, 1.14 V | 1.085 V | 704.7 MHz | 277.9 MHz | 17.5 % | 38 % |
 
-Room is code 0 over 600 MHz less one, and one less code 31 over 450 MHz. The aim is about 10 % on the schematic so that the drawn ring keeps the 5 % of the trim_cover row. A step is about 4.6 % at the top of the range and 2.1 % at the bottom. The codes nearest each rate, with their free-running frequencies, are:
+Room is code 0 over 600 MHz less one, and one less code 31 over 450 MHz. The aim is about 10 % on the schematic so that the drawn ring keeps the 5 % of the trim_cover row. A step is about 4.6 % at the top of the range and 2.1 % at the bottom. The codes used for the spacing runs, with their free-running frequencies, are:
 
 | corner | 600 MHz | 525 MHz | 450 MHz |
 |---|---|---|---|
-| typical | 8 (593.6 MHz) | 11 (534.1 MHz) | 16 (455.1 MHz) |
-| slow | 2 (615.9 MHz) | 5 (539.8 MHz) | 10 (445.3 MHz) |
-| fast | 15 (595.8 MHz) | 19 (532.4 MHz) | 26 (449.3 MHz) |
+| typical | 8 (585.5 MHz) | 11 (527.4 MHz) | 16 (450.1 MHz) |
+| slow | 2 (606.2 MHz) | 5 (531.7 MHz) | 10 (439.4 MHz) |
+| fast | 15 (589.2 MHz) | 19 (527.0 MHz) | 26 (445.3 MHz) |
 
 ### Locking range
 
@@ -80,28 +80,30 @@ At a fixed 1.1 V the ring moves -0.029 %/K. Around 1.1 V at 27 C it moves +90 %/
 
 ### Phase spacing
 
-Worst gap error over the six gaps between rising mid-supply crossings of ph0 to ph5 in lock, 0.4 V injected swing, the code nearest each rate, vddr at the bias cell's value, rising crossings averaged over the first and fourth cycle after 140 ns. The injection runs at the rate itself and at twice the code's free-running frequency 2.5 % either side (the detuning that the trim search can leave). Schematic, commit 55ff46b, run folder decks v_CORNER_RATE.
+Worst gap error over the six gaps between rising mid-supply crossings of ph0 to ph5 in lock, 0.4 V injected swing, the codes of the trim table, vddr at the bias cell's value, rising crossings averaged over the first and fourth cycle after 140 ns. The injection runs at the rate itself and at twice the code's free-running frequency 2.5 % either side (the detuning that the trim search can leave). Schematic, commit ace26aa, run folder decks r_CORNER_RATE.
 
 | corner | rate | code | at the rate | free -2.5 % | free +2.5 % |
 |---|---|---|---|---|---|
-| typical | 600 MHz | 8 | 2.64 | 2.24 | 2.79 |
-| typical | 525 MHz | 11 | 2.34 | 2.25 | 2.75 |
-| typical | 450 MHz | 16 | 2.58 | 2.40 | 2.98 |
-| slow | 600 MHz | 2 | 2.29 | 2.29 | 3.15 |
-| slow | 525 MHz | 5 | 2.35 | 2.38 | 3.00 |
-| slow | 450 MHz | 10 | 2.47 | 2.29 | 2.55 |
-| fast | 600 MHz | 15 | 2.58 | 2.34 | 2.71 |
-| fast | 525 MHz | 19 | 2.53 | 2.43 | 2.84 |
-| fast | 450 MHz | 26 | 2.78 | 2.54 | 3.02 |
+| typical | 600 MHz | 8 | 2.44 | 1.73 | 2.43 |
+| typical | 525 MHz | 11 | 1.55 | 1.37 | 1.95 |
+| typical | 450 MHz | 16 | 1.84 | 1.65 | 2.02 |
+| slow | 600 MHz | 2 | 1.69 | 1.48 | 2.15 |
+| slow | 525 MHz | 5 | 1.52 | 1.36 | 1.87 |
+| slow | 450 MHz | 10 | 1.41 | 0.95 | 1.42 |
+| fast | 600 MHz | 15 | 2.35 | 2.01 | 2.46 |
+| fast | 525 MHz | 19 | 2.39 | 2.20 | 2.59 |
+| fast | 450 MHz | 26 | 2.71 | 2.29 | 2.86 |
 
-All figures are in degrees. Without the correction the same bench gave 22.1 degrees at typical and 600 MHz.
+All figures are in degrees. Without the correction the same bench gave 22.1 degrees at typical and 600 MHz. At typical, code 8, the ring stays locked from 15 % below to 15 % above twice its free-running frequency, with 1.2 to 3.4 degrees over that span (commit 55ff46b, deck l_tt).
 
-With the kit's MOS, rppd and cap_cmim mismatch (the _mismatch sections of its corner libraries, `.option seed` 1 to 10), typical, code 8 at 1.2 GHz:
+With the kit's MOS, rppd and cap_cmim mismatch (the _mismatch sections of its corner libraries, `.option seed` 1 to 10), typical, code 8 at 1.2 GHz (decks r_mm*):
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| worst gap error, degrees | 3.67 | 4.80 | 1.47 | 3.78 | 3.44 | 3.76 | 3.68 | 3.13 | 6.13 | 3.55 |
+| worst gap error, degrees | 2.57 | 3.80 | 2.13 | 3.55 | 2.65 | 4.79 | 4.08 | 3.45 | 4.03 | 3.26 |
+
+With the slow corner's mismatch libraries, seeds 3 and 9 gave 2.75 and 6.76 degrees (code 2 at 1.2 GHz, commit 55ff46b for seed 3 and ace26aa for seed 9).
 
 ### Power
 
-In lock at 600 MHz, code 8, typical, 0.4 V swing: the ring draws 0.673 mA from vddr, which is 0.75 mW at 1.109 V, and 1.68 mW from vddh because the bias cell's follower passes the ring current from 2.5 V. At slow and fast the ring draws 0.603 and 0.786 mA. The block draws 1.153 mA from vdd (1.38 mW for the slicers, duty correction, interpolation and drivers), and the six lane loads a further 0.090 mA on their own supply (`benches/ilfd_phase_spacing.sp` through `tools/deck.tcl` at typical, commit 01d0c08, whose block draws the same within 1 %). That deck gave 2.15 and 2.75 degrees at 2.5 % either side of the code's free-running 593.7 MHz, and 3.34, 2.86 and 3.71 degrees with 0.6 V swing, before the duty ramp cap went from 80 to 54 fF. With en low the block draws 0.6 nA from vddr and 5.3 nA from vdd, including one lane load's buf_4 (typical, operating point).
+In lock at 600 MHz, code 8, typical, 0.4 V swing (commit ace26aa): the ring draws 0.671 mA from vddr, which is 0.74 mW at 1.109 V, and 1.68 mW from vddh because the bias cell's follower passes the ring current from 2.5 V. At slow and fast the ring draws 0.602 and 0.784 mA. The block draws 1.36 mA from vdd (1.63 mW for the slicers, duty correction, interpolation and drivers), after taking off the six lane loads' 0.090 mA, which `benches/ilfd_phase_spacing.sp` measures on their own supply. With en low the block draws 0.6 nA from vddr and 5.7 nA from vdd, including one lane load's buf_4 (typical, operating point).
