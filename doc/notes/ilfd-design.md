@@ -6,7 +6,7 @@ The divider is a three-stage single-ended ring on sg13_lv, supplied from vddr. S
 
 Each node carries a fixed cap_cmim and one third of a 5-bit binary cap_cmim bank (t0 LSB to t4 MSB), each bit switched to gnd by an lv NMOS scaled with the bit. The schematic carries 15 fF of estimated wire on each ring node, for about 100 um of metal2 and metal3 from the core to its capacitor column and along it at 0.11 fF/um (the kit's extraction rules for a 0.2 um wire with one neighbour) and 2 fF of via stacks.
 
-Every slicer in the block is one `ilfd_slicer`, an inverter with an AC-coupled input biased through rppd from a full-swing node of the opposite sign. The feedback resistor is split in two with a cap_cmim to ground between the halves, so little of the square wave reaches the input. Each node feeds one `ilfd_node` chain. A slicer on the node (14 fF coupling) slices it near its mean. Its square wave drives an rppd into a cap_cmim, an RC integrator near one 600 MHz period. A ramp made from a square wave crosses its own mean in the middle of each high and low interval, so a second slicer on the ramp, biased from the first inverter of the true path, gives 50 % duty whatever the duty of the node, with its edges at the node's mean timing. One inverter restores full swing, and a true path of two inverters and a complement path of a pass gate and an inverter follow, with cross-coupled inverters between them. Each chain carries a feedback inverter pair, which drives fbp and fbn on node 3 and is a dummy on nodes 1 and 2.
+Every slicer in the block is one `ilfd_slicer`, an inverter with an AC-coupled input biased through rppd from a full-swing node of the opposite sign. The feedback resistor is split in two with a cap_cmim to ground between the halves, so little of the square wave reaches the input. Each node feeds one `ilfd_node` chain. A slicer on the node (14 fF coupling) slices it near its mean. Its square wave drives an rppd into a cap_cmim, an RC integrator of about 0.75 of the 600 MHz period. A ramp made from a square wave crosses its own mean in the middle of each high and low interval, so a second slicer on the ramp, biased from the first inverter of the true path, gives 50 % duty whatever the duty of the node, with its edges at the node's mean timing. One inverter restores full swing, and a true path of two inverters and a complement path of a pass gate and an inverter follow, with cross-coupled inverters between them. Each chain carries a feedback inverter pair on the node slicer's output, ahead of the duty correction (fbp by one inverter, fbn by a second one from fbp). It drives fbp and fbn on node 3 and is a dummy on nodes 1 and 2.
 
 Six `ilfd_interpolator` stages give the phases. Each re-drives its own phase as a tap (a NOR with enb) and sums three taps, its own and its two neighbours, through equal rppd into a cap_cmim. After the duty correction the error left is the node-to-node pattern of mean timing, which repeats every third phase, and equal weights on three neighbours cancel it because 1 + 2 cos 120 deg = 0. The weights are resistor ratios, so they do not depend on edge rates. The summing node feeds a slicer, biased from the second of two restoring inverters, and the phase driver.
 
@@ -36,7 +36,7 @@ All figures come from the schematic with estimated wire loads. The injection sta
 
 ### Trim range
 
-Free-running frequency with the injection at its DC bias, vddr at the bias cell's operating point with a 0.66 mA load (1.109 V at typical, 1.146 V at slow, 1.080 V at fast, 1.136 V at fasthot, 1.085 V at slowcold), measured at node 3, fbp and ph2, which agree. Schematic with the 15 fF node wire loads, plain decks of the trim-codes form in the run folder (decks fq_* for commit ace26aa; w2_* for the crossings, which ran with the first node slicer; at typical and slow its code 0 is within 0.3 % of the present one).
+Free-running frequency with the injection at its DC bias, vddr at the bias cell's operating point with a 0.66 mA load (1.109 V at typical, 1.146 V at slow, 1.080 V at fast, 1.136 V at fasthot, 1.085 V at slowcold), measured at node 3, fbp and ph2, which agree. Schematic with the 15 fF node wire loads, plain decks of the form of `benches/ilfd_trim_codes.sp` run outside CI with the corner libraries (commit ace26aa; the crossings ran with the first node slicer of commit 0bc1881, whose code 0 at typical and slow is within 0.3 % of the present one).
 
 | corner | vddr | code 0 | code 31 | room at 600 MHz | room at 450 MHz |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ At a fixed 1.1 V the ring moves -0.029 %/K. Around 1.1 V at 27 C it moves +90 %/
 
 ### Phase spacing
 
-Worst gap error over the six gaps between rising mid-supply crossings of ph0 to ph5 in lock, 0.4 V injected swing, the codes of the trim table, vddr at the bias cell's value, rising crossings averaged over the first and fourth cycle after 140 ns. The injection runs at the rate itself and at twice the code's free-running frequency 2.5 % either side (the detuning that the trim search can leave). Schematic, commit ace26aa, run folder decks r_CORNER_RATE.
+Worst gap error over the six gaps between rising mid-supply crossings of ph0 to ph5 in lock, 0.4 V injected swing, the codes of the trim table, vddr at the bias cell's value, rising crossings averaged over the first and fourth cycle after 140 ns. The injection runs at the rate itself and at twice the code's free-running frequency 2.5 % either side (the detuning that the trim search can leave). Schematic, commit ace26aa, plain decks of the form of `benches/ilfd_phase_spacing.sp` run outside CI with the corner libraries.
 
 | corner | rate | code | at the rate | free -2.5 % | free +2.5 % |
 |---|---|---|---|---|---|
@@ -94,9 +94,9 @@ Worst gap error over the six gaps between rising mid-supply crossings of ph0 to 
 | fast | 525 MHz | 19 | 2.39 | 2.20 | 2.59 |
 | fast | 450 MHz | 26 | 2.71 | 2.29 | 2.86 |
 
-All figures are in degrees. Without the correction the same bench gave 22.1 degrees at typical and 600 MHz. At typical, code 8, the ring stays locked from 15 % below to 15 % above twice its free-running frequency, with 1.2 to 3.4 degrees over that span (commit 55ff46b, deck l_tt).
+All figures are in degrees. Without the correction the same bench gave 22.1 degrees at typical and 600 MHz. At typical, code 8, the ring stays locked from 15 % below to 15 % above twice its free-running frequency, with 1.2 to 3.4 degrees over that span (commit 55ff46b).
 
-With the kit's MOS, rppd and cap_cmim mismatch (the _mismatch sections of its corner libraries, `.option seed` 1 to 10), typical, code 8 at 1.2 GHz (decks r_mm*):
+With the kit's MOS, rppd and cap_cmim mismatch (the _mismatch sections of its corner libraries, `.option seed` 1 to 10), typical, code 8 at 1.2 GHz:
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|

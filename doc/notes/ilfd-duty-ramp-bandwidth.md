@@ -10,7 +10,7 @@ With commit 01d0c08 the free-running ring at the slow corner (trim code 0, 676.6
 | feedback pair on the node slicer, ph2 | no lock to the node | no lock to the node | 615.3 MHz against 616.5 | not run |
 | and a 54 fF ramp cap | 676.7 MHz, right | 644.9 MHz, right | 616.6 MHz, right | 1040.6 MHz, right |
 
-Schematic, vddr 1.146 V at slow and 1.080 V at fast, injection at its DC bias, 20 rising edges after 80 ns (run folder, decks w_zslow, fr_p1, fr_p2 and fr_p2f).
+Schematic, vddr 1.146 V at slow and 1.080 V at fast, injection at its DC bias, 20 rising edges after 80 ns (plain free-running decks run outside CI).
 
 ## Cause
 

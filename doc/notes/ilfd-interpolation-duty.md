@@ -11,7 +11,7 @@ The first phase correction interpolated the six buffered phases directly, each p
 | with a duty-correcting ramp per node, 0.35 period | 4.7 degrees |
 | with the ramp near one period and a 100 fF slicer coupling | 4.0 degrees |
 
-Schematic, typical corner, trim code 8 injected at 1.2 GHz with 0.4 V swing (1.9 % detuned), rising 0.6 V crossings after 180 ns (run folder, decks p_c1, p_c2, d_e2).
+Schematic, typical corner, trim code 8 injected at 1.2 GHz with 0.4 V swing (1.9 % detuned), rising 0.6 V crossings after 180 ns (plain decks of the form of `benches/ilfd_phase_spacing.sp`, run outside CI).
 
 ## Cause
 

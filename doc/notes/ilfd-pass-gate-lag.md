@@ -10,7 +10,7 @@ With the first duty-corrected node chain, the complement output of every node la
 | cross-coupling at full path strength | 6.0 to 7.1 degrees | 6.9 to 7.1 degrees | 5.9 degrees |
 | full-swing inverter ahead of the split | 0.2 to 1.0 degree | 0.9 to 1.0 degree | 5.6 degrees |
 
-Schematic, typical corner, trim code 8 injected at 1.2 GHz with 0.4 V swing, rising 0.6 V crossings after 175 ns (run folder, decks w_c4b and w_c5). The worst gap of the last row is limited by the duty residue of the interpolator note, not by the split.
+Schematic, typical corner, trim code 8 injected at 1.2 GHz with 0.4 V swing, rising 0.6 V crossings after 175 ns (plain decks of the form of `benches/ilfd_phase_spacing.sp`, run outside CI). The worst gap of the last row is limited by the duty residue of the interpolator note, not by the split.
 
 ## Cause
 

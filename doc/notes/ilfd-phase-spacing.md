@@ -17,4 +17,4 @@ Two errors add. The stage delays of the asymmetric ring are unequal, so the midp
 
 ## Fix
 
-The ring core stays as the specification has it, and the spacing is corrected after it by structure (design note, phase correction). Each node's square wave is integrated into a ramp and sliced again, which puts both of its edges half a period apart around the node's mean timing and removes the duty error. Each phase is then interpolated with equal weights from its own and its two neighbours' square waves through matched rppd, which cancels the node-to-node timing pattern because it repeats every third phase. With the same bench (0.4 V swing, 600 MHz, typical, code 8) the worst gap error fell from 22.1 to 2.6 degrees on the schematic. A skew in the phase drivers or a trimmed slicer trip point was not used, since either would hold at one rate and corner only.
+The ring core stays as the specification has it, and the spacing is corrected after it by structure (design note, phase correction). Each node's square wave is integrated into a ramp and sliced again, which puts both of its edges half a period apart around the node's mean timing and removes the duty error. Each phase is then interpolated with equal weights from its own and its two neighbours' square waves through matched rppd, which cancels the node-to-node timing pattern because it repeats every third phase. With the same bench (0.4 V swing, 600 MHz, typical, code 8) the worst gap error fell from 22.1 to 2.4 degrees on the schematic (commit ace26aa). A skew in the phase drivers or a trimmed slicer trip point was not used, since either would hold at one rate and corner only.

@@ -11,7 +11,7 @@ The first committed phase correction (commit 9c84b35) met the spacing at typical
 | fast, code 15, 1.2 GHz | 3.2 degrees |
 | typical, mismatch seeds 1 to 10 | 6.4, 5.8, 16.1, 5.1, 5.6, 10.5, 5.1, 5.6, 14.4, 7.5 degrees |
 
-Schematic, 0.4 V injected swing, rising mid-supply crossings after 140 ns (run folder, decks m_* and mm_*). At slow the taps alternated between 44 % and 55 % duty. In seed 3 the six summing nodes crossed their means within 2.1 degrees of 60, while the delays from summing node to phase output spread over 16 degrees.
+Schematic, 0.4 V injected swing, rising mid-supply crossings after 140 ns (plain decks of the form of `benches/ilfd_phase_spacing.sp` with the corner and mismatch libraries, run outside CI). At slow the taps alternated between 44 % and 55 % duty. In seed 3 the six summing nodes crossed their means within 2.1 degrees of 60, while the delays from summing node to phase output spread over 16 degrees.
 
 ## Cause
 
@@ -26,4 +26,4 @@ Each slicer now takes its bias from a full-swing node of the right sign: the fir
 | typical, seed 3 | 16.1 degrees | 9.0 degrees | 1.6 degrees |
 | slow, code 2 | 7.5 degrees | 4.1 degrees | 2.7 degrees |
 
-Same benches and runs as above (decks h1_* and k3_*).
+Same decks as above, on the changed netlist.

@@ -10,7 +10,7 @@ With commit 5097e60 the ten mismatch seeds at typical stayed within 6.2 degrees,
 | typical, seed 9 | 6.13 degrees | 4.03 degrees |
 | slow, seed 9 | 12.37 degrees | 6.76 degrees |
 
-Schematic, code 8 at typical and code 2 at slow, injection at 1.2 GHz with 0.4 V swing (run folder, decks ms_9, w_ms9 and q1_*).
+Schematic, code 8 at typical and code 2 at slow, injection at 1.2 GHz with 0.4 V swing (plain decks of the form of `benches/ilfd_phase_spacing.sp` with the corner and mismatch libraries, run outside CI).
 
 ## Cause
 
