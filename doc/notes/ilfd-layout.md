@@ -28,13 +28,13 @@ A capacitor column holds, from the bottom, the fixed capacitor, trim bits 4 to 0
 
 ## Results
 
-Layout of commit 0fb8895 against ip/ilfd.spice of commit 5097e60, Magic extraction with capacitance only, as `signoff extract` writes it.
+Layout of commit 7ba84f3 against ip/ilfd.spice of commit ace26aa, Magic extraction with capacitance only, as `signoff extract` writes it.
 
 | figure | value |
 |---|---|
-| size | 215.7 x 281.9 um |
-| CELL.area_um2 | 60795 |
-| CELL.wiring_fF | 2255 |
+| size | 215.7 x 284.9 um |
+| CELL.area_um2 | 61442 |
+| CELL.wiring_fF | 2278 |
 | DRC, kit's KLayout deck | 0 errors |
 | LVS against the schematic with its cw_ lines removed | match |
 
@@ -64,16 +64,16 @@ The split was taken from a copy of the script without the riser and the spine. A
 
 | net, for each of the three nodes or six interpolators | extracted wiring |
 |---|---|
-| node slicer gate (xnodeN/xslice/gate) | 7.4 to 7.5 fF |
-| node slicer output (xnodeN/sliced) | 13.1 to 13.6 fF |
+| node slicer gate (xnodeN/xslice/gate) | 7.6 to 7.7 fF |
+| node slicer output (xnodeN/sliced) | 13.6 to 14.1 fF |
 | ramp | 8.1 fF |
-| square slicer gate, output | 9.3 to 9.6 fF, 10.3 to 10.5 fF |
-| true outputs u1 to u3, complement outputs v1 to v3 | 34.9 to 36.3 fF, 33.9 to 35.7 fF |
+| square slicer gate, output | 9.6 to 9.8 fF, 10.7 to 11.0 fF |
+| true outputs u1 to u3, complement outputs v1 to v3 | 35.5 to 36.8 fF, 34.6 to 36.4 fF |
 | interpolator sum | 9.9 fF |
-| interpolator slicer gate, restored output | 13.2 to 13.9 fF, 19.4 to 21.2 fF |
-| ph0 to ph5 | 11.5 to 11.7 fF |
-| fbp, fbn | 8.2 fF, 4.7 fF |
-| taps (tap0 to tap5, driven by the tap NORs) | 38.7 to 65.6 fF |
+| interpolator slicer gate, restored output | 13.4 to 14.2 fF, 19.7 to 21.4 fF |
+| ph0 to ph5 | 11.7 to 11.8 fF |
+| fbp, fbn | 8.5 fF, 4.8 fF |
+| taps (tap0 to tap5, driven by the tap NORs) | 38.7 to 65.5 fF |
 
 The schematic carries no wire load on these nets. An earlier layout (commit 46ded2f, against the schematic of commit 9c84b35), which routed the square slicer's gate and output up to 60 um across the cell, gave 16 to 21 fF on each of them with 1.9 fF between gate and output. In the ring bench's free-running deck at code 0 (typical) its square slicer output then swung only from 0.39 to 0.68 V, against 0.06 to 1.14 V on the schematic. With the feedback pair in row A (commit 51fa83e) the node slicer outputs carried 20 to 32 fF. The same loads, added to the schematic as capacitors, made fbp miss 2 of its 12 rising edges in 15 ns in that deck, so the feedback pair now sits beside the slicer. On the extracted netlist of commit 7a94d3a, fbp rises once per ring period (1.3 ns) over the last 5 ns of that deck.
 
@@ -83,7 +83,7 @@ The schematic carries no wire load on these nets. An earlier layout (commit 46de
 |---|---|
 | `make build/gds/ilfd.gds` | 1.6 s |
 | `signoff extract signoff/ilfd.toml` | 3.3 s |
-| `signoff run signoff/ilfd.toml --only drc,lvs,pex` | 8.1 s (drc 7 s) |
+| `signoff run signoff/ilfd.toml --only drc,lvs,pex` | 7.5 s (drc 7 s) |
 | the lvs check on a copy of the schematic without the cw_ lines | 8.0 s |
 
 The lvs check of `signoff run` refuses the schematic as long as it holds the estimated wire loads: "the schematic holds ideal elements, which can't be drawn: cw_n1, cw_n2, cw_n3, cw_vddr, cw_vdd and 17 more". `signoff extract` leaves them out and matches, and the lvs check passes on a copy of the schematic without the cw_ lines.
@@ -94,7 +94,7 @@ The layout fault `tests/faults/layout_spine_via.patch` leaves out the TopVia1 at
 
 - Magic writes rppd cells without EXTBlock (111/0), and then the kit's decks see no resistor. `tools/extblock.py` draws it from the cell's GatPoly and PolyRes grown by 0.18 um, with gaps under 0.31 um closed, as Magic's own output style describes it.
 - Magic's own snake rppd comes back from its GDS as self-shorted pieces (one read as l = 0.48 mm, w = 4.5 um). A bent resistor is therefore drawn as straight segments in series, joined on metal2 with both ends on one side: two 60 um segments for b = 1 and four 28 um segments for b = 3. The straight 38 um ramp resistor is drawn as two 19 um segments for the same reason. LVS merges the segments and matches. The extracted netlist holds the segments as separate rppd, which drops the model's bend terms (0.73 um of length each) and adds the contact heads of the extra segments. By the model's formula this lowers the 28 um tap resistors by about 1.2 % and the 60 um feedback resistors by about 0.3 %.
-- With the bottom gate contact left out (botc 0), the MOS generator centres the cell on the diffusion and the top contact together, so the diffusion sits 0.095 um below the cell origin.
+- With the bottom gate contact left out (botc 0), the MOS generator centres the cell on the diffusion and the top contact together, so the diffusion sits 0.095 um below the cell origin. Source and drain contacts sit l / 2 + 0.19 um from the gate's centre at any length, and the script stops on a finger under 0.3 um wide, where the generator draws its contacts differently.
 - At w = 0.3 um the source and drain stripes are only 0.16 um long. A metal1 stub that runs past the stripe's end comes within 0.14 um of the gate contact (M1.b), so stubs end at the diffusion centre.
 - Via pads wider than a track on neighbouring rails or tracks leave 0.2 um gaps and 0.05 um notches (M2.b), so lower pads are no taller than a track. Two risers of one net closer than a via pitch share one via3 and a metal4 bar (V3.b).
 - `magic::gencell` leaves its new cell as the edit cell in batch mode. The script makes each cell in a scratch cell, deletes the instance, and places it with `getcell`, which also puts the cell's origin exactly on the given point.
