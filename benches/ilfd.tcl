@@ -67,9 +67,16 @@ proc ilfd::sweep_plan {model rate side} {
         error "ilfd: no band reaches [format %.4f [expr {$first / 1e9}]] GHz for the $side sweep"
     }
     set levels [list [ring::band_vctrl $model $band $first]]
+    set end [expr {$side eq "low" ? $v_low : $v_high}]
     foreach offset [lrange $offsets 1 end] {
         set vctrl [ring::band_vctrl $model $band [expr {2.0 * $rate * (1.0 + $sign * $offset / 100.0)}]]
-        if {$vctrl < $v_low || $vctrl > $v_high} break
+        if {$vctrl < $v_low || $vctrl > $v_high} {
+            # the band's end of vctrl still reaches further than the last level
+            if {abs($end - [lindex $levels end]) > 0.1} {
+                lappend levels $end
+            }
+            break
+        }
         lappend levels $vctrl
     }
     return [list $band $levels]

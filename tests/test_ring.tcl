@@ -123,6 +123,11 @@ check "a low sweep takes a band that starts it near the top of vctrl and falls" 
     expr {[lindex $levels 0] <= 2.3 && [lindex $levels end] >= 0.5 && abs($first / 913.5e6 - 1.0) < 1e-6
         && [lsort -real -decreasing $levels] eq $levels && [ring::band_frequency $model [expr {$band - 1}] 2.3] < 913.5e6}
 }
+check "a sweep that runs out of vctrl before its next level ends at the end of vctrl" {
+    set narrow [dict create v {0.5 2.3} f0 {0.6e9 0.64e9} f31 {1.5e9 1.6e9}]
+    lassign [ilfd::sweep_plan $narrow 600e6 low] band levels
+    expr {[lindex $levels end] == 0.5 && [llength $levels] == 2 && [ring::band_frequency $narrow $band 0.5] < 1.2e9}
+}
 check "a high sweep starts below the rate and rises" {
     lassign [ilfd::sweep_plan $model 600e6 high] band levels
     set first [ring::band_frequency $model $band [lindex $levels 0]]

@@ -16,7 +16,7 @@ The free-running period is taken at the ring core (node 1, sliced at its own mea
 
 ## Locking range
 
-For each rate the ilfd bench runs two vctrl sweeps with the oscillator injecting the ring at the trim code found. Below the rate the band is the slowest that reaches the first level at 2.3 V, and above it the fastest that reaches it at 0.5 V, so each sweep has the whole vctrl range to run over. The levels lie 1.5% on the near side of the rate and 4, 8 and 12% beyond it on the far side, as far as vctrl reaches. Band and vctrl come from a model of the oscillator measured at codes 0 and 31 and at 0.5, 1.1 and 2.3 V, and the injected frequency at each level is measured in the sweep itself. The first level is held 18 ns and each later one six ring cycles.
+For each rate the ilfd bench runs two vctrl sweeps with the oscillator injecting the ring at the trim code found. Below the rate the band is the slowest that reaches the first level at 2.3 V, and above it the fastest that reaches it at 0.5 V, so each sweep has the whole vctrl range to run over. The levels lie 1.5% on the near side of the rate and 4, 8 and 12% beyond it on the far side, as far as vctrl reaches, and a sweep whose next level lies beyond its vctrl range ends at the end of that range. At slow one band covers about 10% over 0.5 to 2.3 V, so there the reach and not the ring sets the margins. Band and vctrl come from a model of the oscillator measured at codes 0 and 31 and at 0.5, 1.1 and 2.3 V, and the injected frequency at each level is measured in the sweep itself. The first level is held 18 ns and each later one six ring cycles.
 
 A level is locked when, over its last 3.5 ring cycles, the ring core runs at half the injected rate within 3% and its phase against half the injection spreads less than 0.05 ring cycles. The margin is the distance from the rate to the last level of the locked run that starts at the first level. A sweep that is still locked at its last level prints `lock_*_open = 1`, and its margin is then the reach of the sweep, so the edge lies further out.
 
@@ -25,3 +25,18 @@ A level is locked when, over its last 3.5 ring cycles, the ring core runs at hal
 The phases bench runs the trim search at ratio code 2, takes the band whose middle lies nearest 1.2 GHz and a vctrl from two runs either side of the model's guess, and injects the ring for 30 ns plus eight ring cycles. The gaps are taken between the rising mid-supply crossings of ph0 to ph5 and the next ph0, averaged over the last eight cycles. In one mismatch sample the gaps still moved 1.1 degrees between 20 and 44 ns, and by 30 ns they are within about half a degree of their final values.
 
 The phase_spacing row runs ten mismatch samples at the typical corner. signoff gives each sample a header with the kit's mismatch sections and `.option seed=N`, and runs no unperturbed typical run for that row. The row phase_spacing_corners holds the same figure at slow and fast without mismatch.
+
+## Results
+
+Figures from `signoff sim` at each corner, with the schematic of ip/ilfd.spice at the commit named (the models configuration has no layout key for the ring yet) and the extracted ring for the ring bench. At every corner run the sweeps were still locked at their last level, so the margins are the reach of the sweeps and the edges lie further out.
+
+| bench | corner | ilfd.spice | trim codes (450, 525, 600 MHz) | figures | wall time |
+|---|---|---|---|---|---|
+| ilfd | tt | 5097e60 | 17, 12, 8 | margin low 10.87, 10.41, 9.93%, high 11.69, 11.53, 11.72% | 4.3 min |
+| phases | tt, ten mismatch samples | ace26aa | 6 to 10 at 600 MHz | 1.66 to 6.97 degrees, worst sample 6 | 1.6 to 2.4 min a sample |
+| phases | tt | ace26aa | 8 | 2.71 degrees | 1.6 min |
+| phases | slow | 5097e60 | 3 | 6.03 degrees | 1.9 min |
+| phases | fast | 5097e60 | 15 | 2.18 degrees | 2.0 min |
+| ring | tt, slow, fast | layout of commit 8252056, extracted | | code 0 at 786.4, 644.8, 971.0 MHz, code 31 at 318.1, 256.0, 404.9 MHz, cover margin 29.32, 7.47, 10.02% | 0.8, 0.8, 0.6 min |
+
+The wall times were taken with two ngspice processes on a machine shared with other runs (load average 4 to 6 on 8 cores).
