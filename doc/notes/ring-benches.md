@@ -33,10 +33,15 @@ Figures from `signoff sim` at each corner, with the schematic of ip/ilfd.spice a
 | bench | corner | ilfd.spice | trim codes (450, 525, 600 MHz) | figures | wall time |
 |---|---|---|---|---|---|
 | ilfd | tt | 5097e60 | 17, 12, 8 | margin low 10.87, 10.41, 9.93%, high 11.69, 11.53, 11.72% | 4.3 min |
+| ilfd | slow | ace26aa | 10, 6, 3 | margin low 9.39, 8.61, 7.22%, high 12.09, 10.50, 9.42% | 3.9 min |
+| ilfd | fast | ace26aa | 26, 19, 14 | margin low 7.21, 11.49, 11.00%, high 10.70, 10.71, 10.33% | 4.4 min |
 | phases | tt, ten mismatch samples | ace26aa | 6 to 10 at 600 MHz | 1.66 to 6.97 degrees, worst sample 6 | 1.6 to 2.4 min a sample |
 | phases | tt | ace26aa | 8 | 2.71 degrees | 1.6 min |
 | phases | slow | 5097e60 | 3 | 6.03 degrees | 1.9 min |
 | phases | fast | 5097e60 | 15 | 2.18 degrees | 2.0 min |
 | ring | tt, slow, fast | layout of commit 8252056, extracted | | code 0 at 786.4, 644.8, 971.0 MHz, code 31 at 318.1, 256.0, 404.9 MHz, cover margin 29.32, 7.47, 10.02% | 0.8, 0.8, 0.6 min |
+| ring | tt, slow, fast | layout of commit 7ba84f3, extracted | | code 0 at 777.2, 424.8, 959.6 MHz, code 31 at 316.3, 254.6, 402.5 MHz, cover margin 29.53, -29.2, 10.55% | 0.8, 0.7, 0.6 min |
+
+With the layout of commit 7ba84f3 at slow, fbp rose 4 times at trim code 0 where the ring core rose 6 times, so the logic would count two thirds of the ring's edges. The ring core itself ran at about 637 MHz, and the bench reports the counted 424.8 MHz.
 
 The wall times were taken with two ngspice processes on a machine shared with other runs (load average 4 to 6 on 8 cores).
