@@ -824,16 +824,17 @@ set rs_cell [res_cell $rs_w $rs_l $segments]
 lassign [cell_size $rs_cell] rs_width rs_height
 set half_pitch [expr {($rs_width - [lindex [cell_size [res_cell $rs_w $rs_l]] 0]) / 2.0}]
 set h_big [expr {[lindex $ctrim_side end] / 2.0 + 0.6}]
+# the half on the slicer's gate comes first, to keep that small-swing net short
 foreach i {1 2 3} {
-    set x_rf($i) [expr {$column($i) + $h_big + 0.2 + $rs_width / 2.0}]
-    set x_rg($i) [expr {$x_rf($i) + $rs_width + 0.6}]
-    set x_q($i) [expr {$x_rf($i) - $half_pitch}]
-    set x_s($i) [expr {$x_rg($i) + $half_pitch}]
-    if {$i < 3 && $x_rg($i) + $rs_width / 2.0 + 0.2 > $column([expr {$i + 1}]) - $h_big} {
+    set x_rg($i) [expr {$column($i) + $h_big + 0.2 + $rs_width / 2.0}]
+    set x_rf($i) [expr {$x_rg($i) + $rs_width + 0.6}]
+    set x_s($i) [expr {$x_rg($i) - $half_pitch}]
+    set x_q($i) [expr {$x_rf($i) + $half_pitch}]
+    if {$i < 3 && $x_rf($i) + $rs_width / 2.0 + 0.2 > $column([expr {$i + 1}]) - $h_big} {
         error "no room for the feedback resistors of node $i between columns $i and [expr {$i + 1}]"
     }
 }
-set x_rload [expr {$x_rg(3) + $rs_width / 2.0 + 1.6}]
+set x_rload [expr {$x_rf(3) + $rs_width / 2.0 + 1.6}]
 set exits_b [list [list dgate upper $x_rdum] [list gate upper $x_rinj] \
     [list dgate upper $x_cdum] [list gate upper $x_cinj] [list enb upper $x_enb] \
     [list gate upper $x_cinj name] [list dgate upper $x_cdum name] [list enb upper $x_enb name] \
@@ -951,8 +952,8 @@ riser [expr {$x_rload + 1.2}] [end_y b vddr lower [expr {$x_rload + 1.2}]] $y_en
 # over the resistors
 set top_cf 0
 foreach i {1 2 3} {
-    lassign [resistor xrf$i $rs_w $rs_l $segments $x_rf($i) $base] - filtered top_r
-    lassign [resistor xrg$i $rs_w $rs_l $segments $x_rg($i) $base] filtered_too -
+    lassign [resistor xrg$i $rs_w $rs_l $segments $x_rg($i) $base] - filtered top_r
+    lassign [resistor xrf$i $rs_w $rs_l $segments $x_rf($i) $base] filtered_too -
     set centre [list [expr {$column($i) + 2.0}] [expr {$via_cs + 0.85 + 1.64 + $cf_side / 2.0 - 0.2}]]
     lassign [filter_cap xcf$i $filtered $filtered_too $top_r filtered$i $centre] cf_ground($i) top
     set top_cf [expr {max($top_cf, $top, $top_r)}]
