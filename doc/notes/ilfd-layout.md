@@ -11,7 +11,7 @@ The picture is made by `make doc/plots/ilfd_layout.png` (`tools/layout_plot.py`,
 | region, bottom to top | contents |
 |---|---|
 | row B | ring core (xp1, xn1, xn2, xp2, xn2off, xn3), the 15 trim switches in five-switch lanes, the injection dummy xdum |
-| capacitor region | one column per ring node with the node slicer's coupling capacitor and filter capacitor on top, the injection coupling and dummy capacitors with their gate bias resistors on the left, each node slicer's feedback resistors between its column and the next, the stage 3 load right of column 3 |
+| capacitor region | one column per ring node with the node slicer's coupling capacitor and filter capacitor on top, the injection coupling and dummy capacitors with their gate bias resistors on the left, each node slicer's feedback resistors between its column and the next (the gate-side half nearer the column), the stage 3 load right of column 3 |
 | row S | the three node slicers with their feedback pairs (fbp and fbn on node 3, dummies on nodes 1 and 2), each over its column |
 | duty correction passives | under each section of row A: the square slicer's resistors, the ramp resistor, and over it the ramp capacitor, the square slicer's coupling capacitor and its filter capacitor |
 | row A | the enable inverter, then one section per node: square slicer, squaring inverter, true and complement paths, cross-coupled pair |
@@ -28,13 +28,13 @@ A capacitor column holds, from the bottom, the fixed capacitor, trim bits 4 to 0
 
 ## Results
 
-Layout of commit 7ba84f3 against ip/ilfd.spice of commit ace26aa, Magic extraction with capacitance only, as `signoff extract` writes it.
+Layout of commit 6609469 against ip/ilfd.spice of commit ace26aa, Magic extraction with capacitance only, as `signoff extract` writes it.
 
 | figure | value |
 |---|---|
 | size | 215.7 x 284.9 um |
 | CELL.area_um2 | 61442 |
-| CELL.wiring_fF | 2278 |
+| CELL.wiring_fF | 2277 |
 | DRC, kit's KLayout deck | 0 errors |
 | LVS against the schematic with its cw_ lines removed | match |
 
@@ -42,13 +42,15 @@ About a third of the area is empty, beside the capacitor region and between the 
 
 ### Trim range on the extracted netlist
 
-`signoff sim signoff/ilfd.toml ring --corner CORNER` with the ring bench of commit 3b5b4dd on the layout of commit 0fb8895, one corner at a time (not a sign-off run). Its count of codes at which the feedback tap dropped ring periods (tap_dropped_codes) was 0 at every corner.
+`signoff sim signoff/ilfd.toml ring --corner CORNER` with the ring bench of commit 3b5b4dd on the layout of commit 6609469 and ip/ilfd.spice of commit ace26aa, one corner at a time (not a sign-off run). Its count of codes at which the feedback tap dropped ring periods (tap_dropped_codes) was 0 at every corner.
 
 | corner | code 0 | code 31 | trim_cover margin (at least 5 %) | bench time |
 |---|---|---|---|---|
-| tt | 786.4 MHz | 318.1 MHz | 29.3 % | 0.7 min |
-| slow | 644.8 MHz | 256.0 MHz | 7.5 % | 0.6 min |
-| fast | 971.0 MHz | 404.9 MHz | 10.0 % | 0.6 min |
+| tt | 777.7 MHz | 316.4 MHz | 29.6 % | 0.6 min |
+| slow | 637.7 MHz | 254.7 MHz | 6.3 % | 0.6 min |
+| fast | 960.2 MHz | 402.6 MHz | 10.5 % | 0.7 min |
+
+The slow corner has little room. With the slicers of commit ace26aa and the node slicer's gate-side resistor on the far side (layout of commit 7ba84f3, 7.6 fF on each node slicer's gate), fbp rose only 4 times where the ring core rose 6 at code 0, and the bench gave -29.2 % at slow. Moving that resistor next to its column took the gate to 7.1 fF, and the tap then followed. The schematic gives 13.1 % at slow.
 
 ### Ring node wiring
 
@@ -64,8 +66,8 @@ The split was taken from a copy of the script without the riser and the spine. A
 
 | net, for each of the three nodes or six interpolators | extracted wiring |
 |---|---|
-| node slicer gate (xnodeN/xslice/gate) | 7.6 to 7.7 fF |
-| node slicer output (xnodeN/sliced) | 13.6 to 14.1 fF |
+| node slicer gate (xnodeN/xslice/gate) | 7.1 to 7.2 fF |
+| node slicer output (xnodeN/sliced) | 13.8 to 14.3 fF |
 | ramp | 8.1 fF |
 | square slicer gate, output | 9.6 to 9.8 fF, 10.7 to 11.0 fF |
 | true outputs u1 to u3, complement outputs v1 to v3 | 35.5 to 36.8 fF, 34.6 to 36.4 fF |
@@ -83,7 +85,7 @@ The schematic carries no wire load on these nets. An earlier layout (commit 46de
 |---|---|
 | `make build/gds/ilfd.gds` | 1.6 s |
 | `signoff extract signoff/ilfd.toml` | 3.3 s |
-| `signoff run signoff/ilfd.toml --only drc,lvs,pex` | 7.5 s (drc 7 s) |
+| `signoff run signoff/ilfd.toml --only drc,lvs,pex` | 6.9 s (drc 6 s) |
 | the lvs check on a copy of the schematic without the cw_ lines | 8.0 s |
 
 The lvs check of `signoff run` refuses the schematic as long as it holds the estimated wire loads: "the schematic holds ideal elements, which can't be drawn: cw_n1, cw_n2, cw_n3, cw_vddr, cw_vdd and 17 more". `signoff extract` leaves them out and matches, and the lvs check passes on a copy of the schematic without the cw_ lines.
