@@ -28,13 +28,13 @@ A capacitor column holds, from the bottom, the fixed capacitor, trim bits 4 to 0
 
 ## Results
 
-Layout of commit 6609469 against ip/ilfd.spice of commit ace26aa, Magic extraction with capacitance only, as `signoff extract` writes it.
+Layout and ip/ilfd.spice of commit 018951b, Magic extraction with capacitance only, as `signoff extract` writes it.
 
 | figure | value |
 |---|---|
 | size | 215.7 x 284.9 um |
 | CELL.area_um2 | 61442 |
-| CELL.wiring_fF | 2277 |
+| CELL.wiring_fF | 2211 |
 | DRC, kit's KLayout deck | 0 errors |
 | LVS against the schematic with its cw_ lines removed | match |
 
@@ -42,15 +42,15 @@ About a third of the area is empty, beside the capacitor region and between the 
 
 ### Trim range on the extracted netlist
 
-`signoff sim signoff/ilfd.toml ring --corner CORNER` with the ring bench of commit 3b5b4dd on the layout of commit 6609469 and ip/ilfd.spice of commit ace26aa, one corner at a time (not a sign-off run). Its count of codes at which the feedback tap dropped ring periods (tap_dropped_codes) was 0 at every corner.
+`signoff sim signoff/ilfd.toml ring --corner CORNER` with the ring bench of commit 3b5b4dd on the layout and ip/ilfd.spice of commit 018951b, one corner at a time (not a sign-off run). Its count of codes at which the feedback tap dropped ring periods (tap_dropped_codes) was 0 at every corner.
 
 | corner | code 0 | code 31 | trim_cover margin (at least 5 %) | bench time |
 |---|---|---|---|---|
-| tt | 777.7 MHz | 316.4 MHz | 29.6 % | 0.6 min |
-| slow | 637.7 MHz | 254.7 MHz | 6.3 % | 0.6 min |
-| fast | 960.2 MHz | 402.6 MHz | 10.5 % | 0.7 min |
+| tt | 781.3 MHz | 317.2 MHz | 29.5 % | 0.6 min |
+| slow | 640.9 MHz | 255.4 MHz | 6.8 % | 0.6 min |
+| fast | 963.8 MHz | 403.7 MHz | 10.3 % | 0.7 min |
 
-The slow corner has little room. With the slicers of commit ace26aa and the node slicer's gate-side resistor on the far side (layout of commit 7ba84f3, 7.6 fF on each node slicer's gate), fbp rose only 4 times where the ring core rose 6 at code 0, and the bench gave -29.2 % at slow. Moving that resistor next to its column took the gate to 7.1 fF, and the tap then followed. The schematic gives 13.1 % at slow.
+The slow corner has little room. With the slicers of commit ace26aa and the node slicer's gate-side resistor on the far side (layout of commit 7ba84f3, 7.6 fF on each node slicer's gate), fbp rose only 4 times where the ring core rose 6 at code 0, and the bench gave -29.2 % at slow. Moving that resistor next to its column took the gate to 7.1 fF, and the tap then followed (6.3 % at slow, commit 6609469). The schematic of commit ace26aa gave 13.1 % at slow.
 
 ### Ring node wiring
 
@@ -66,16 +66,16 @@ The split was taken from a copy of the script without the riser and the spine. A
 
 | net, for each of the three nodes or six interpolators | extracted wiring |
 |---|---|
-| node slicer gate (xnodeN/xslice/gate) | 7.1 to 7.2 fF |
-| node slicer output (xnodeN/sliced) | 13.8 to 14.3 fF |
-| ramp | 8.1 fF |
-| square slicer gate, output | 9.6 to 9.8 fF, 10.7 to 11.0 fF |
-| true outputs u1 to u3, complement outputs v1 to v3 | 35.5 to 36.8 fF, 34.6 to 36.4 fF |
-| interpolator sum | 9.9 fF |
-| interpolator slicer gate, restored output | 13.4 to 14.2 fF, 19.7 to 21.4 fF |
-| ph0 to ph5 | 11.7 to 11.8 fF |
-| fbp, fbn | 8.5 fF, 4.8 fF |
-| taps (tap0 to tap5, driven by the tap NORs) | 38.7 to 65.5 fF |
+| node slicer gate (xnodeN/xslice/gate) | 7.0 to 7.1 fF |
+| node slicer output (xnodeN/sliced) | 14.1 to 14.6 fF |
+| ramp | 7.5 fF |
+| square slicer gate, output | 9.9 to 10.2 fF, 11.0 to 11.3 fF |
+| true outputs u1 to u3, complement outputs v1 to v3 | 35.4 to 36.5 fF, 34.4 to 36.2 fF |
+| interpolator sum | 9.5 fF |
+| interpolator slicer gate, restored output | 14.0 to 14.8 fF, 19.7 to 21.3 fF |
+| ph0 to ph5 | 11.6 to 11.8 fF |
+| fbp, fbn | 8.4 fF, 4.7 fF |
+| taps (tap0 to tap5, driven by the tap NORs) | 40.2 to 67.0 fF |
 
 The schematic carries no wire load on these nets. An earlier layout (commit 46ded2f, against the schematic of commit 9c84b35), which routed the square slicer's gate and output up to 60 um across the cell, gave 16 to 21 fF on each of them with 1.9 fF between gate and output. In the ring bench's free-running deck at code 0 (typical) its square slicer output then swung only from 0.39 to 0.68 V, against 0.06 to 1.14 V on the schematic. With the feedback pair in row A (commit 51fa83e) the node slicer outputs carried 20 to 32 fF. The same loads, added to the schematic as capacitors, made fbp miss 2 of its 12 rising edges in 15 ns in that deck, so the feedback pair now sits beside the slicer. On the extracted netlist of commit 7a94d3a, fbp rises once per ring period (1.3 ns) over the last 5 ns of that deck.
 
@@ -84,8 +84,8 @@ The schematic carries no wire load on these nets. An earlier layout (commit 46de
 | command | time |
 |---|---|
 | `make build/gds/ilfd.gds` | 1.6 s |
-| `signoff extract signoff/ilfd.toml` | 3.3 s |
-| `signoff run signoff/ilfd.toml --only drc,lvs,pex` | 6.9 s (drc 6 s) |
+| `signoff extract signoff/ilfd.toml` | 2.8 s |
+| `signoff run signoff/ilfd.toml --only drc,lvs,pex` | 6.8 s (drc 6 s) |
 | the lvs check on a copy of the schematic without the cw_ lines | 8.0 s |
 
 The lvs check of `signoff run` refuses the schematic as long as it holds the estimated wire loads: "the schematic holds ideal elements, which can't be drawn: cw_n1, cw_n2, cw_n3, cw_vddr, cw_vdd and 17 more". `signoff extract` leaves them out and matches, and the lvs check passes on a copy of the schematic without the cw_ lines.
