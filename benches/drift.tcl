@@ -194,7 +194,7 @@ proc drift::frequency {kind code} {
             }
         }
     } elseif {$kind eq "trim"} {
-        set probe "v(ph0)"
+        set probe "v(fbp)"
         set level [expr {0.5 * [pll::parameter vdd]}]
         set length 20e-9
         set step 25p
@@ -395,7 +395,7 @@ proc drift::ring {band trim vctrl label} {
     variable max_step
     set name ring_$label
     set text [drift::ring_deck $band $trim $vctrl]
-    append text "\n.options noopiter\n.control\ntran 5p [format %.4g $lock_stop] 0 $max_step\nwrdata $name.txt v(outp)-v(outn) v(ph0)\nrusage all\n.endc\n.end\n"
+    append text "\n.options noopiter\n.control\ntran 5p [format %.4g $lock_stop] 0 $max_step\nwrdata $name.txt v(outp)-v(outn) v(fbp)\nrusage all\n.endc\n.end\n"
     pll::simulate $name $text
     lassign [wave::read [spice::path $name.txt] 2] time oscillator ring
     return [drift::lock_state $time $oscillator $ring [expr {0.5 * [pll::parameter vdd]}] $lock_start $lock_stop]

@@ -396,7 +396,7 @@ proc ring_deck {} {
     set control {}
     foreach code $trim_codes {
         lappend control {*}[alter_bits t $code 5] [transient $ring_step [ring_stop $code]] \
-            "wrdata ring_$code.txt v(ph0)" "destroy all"
+            "wrdata ring_$code.txt v(fbp)" "destroy all"
     }
     return [finish_deck $lines $control]
 }
@@ -463,7 +463,7 @@ proc chain_deck {} {
     lappend control "alter vsource_sel dc=0"
     foreach vctrl $lock_points name {low high} {
         lappend control "alter vvctrl dc=$vctrl" [transient $chain_step $lock_stop] \
-            "wrdata chain_$name.txt v(outp)-v(outn) v(ph0)" "destroy all"
+            "wrdata chain_$name.txt v(outp)-v(outn) v(fbp)" "destroy all"
     }
     return [finish_deck $lines $control]
 }

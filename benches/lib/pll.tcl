@@ -274,8 +274,8 @@ proc pll::frequency {kind code} {
         set length 14n
         set step 10p
     } elseif {$kind eq "trim"} {
-        set probe "v(ph0)"
-        set saved "v(ph0)"
+        set probe "v(fbp)"
+        set saved "v(fbp)"
         set level [expr {0.5 * [pll::parameter vdd]}]
         set length 30n
         set step 16.7p

@@ -61,7 +61,7 @@ proc split::delay {input_edges output_edges} {
     return [split::mean $delays "delays after an input edge"]
 }
 
-# ring phase in lock: mean delay from the oscillator's rising edge to ph0's, with the delays
+# ring phase in lock: mean delay from the oscillator's rising edge to fbp's, with the delays
 # that straddle an injected period moved onto the branch of the first
 proc split::ring_delay {oscillator_edges phase_edges injected_period} {
     split::sorted $oscillator_edges "oscillator edges"
@@ -200,11 +200,11 @@ proc split::chain_deck {band trim levels} {
     }
     lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
     lappend lines [pll::nodeset_line 1] ".options method=trap" "SOLVER" ".control"
-    lappend lines "save v(outp) v(outn) v(half) v(fb) v(ph0)"
+    lappend lines "save v(outp) v(outn) v(half) v(fb) v(fbp)"
     lappend lines "tran 5p $chain_stop 0 10p" "wrdata chain_direct.txt v(outp)-v(outn) v(half) v(fb)" "destroy all"
     lappend lines "alter vsource_sel dc=0"
     foreach level $levels name {low high} {
-        lappend lines "alter vvctrl dc=$level" "tran 5p $lock_stop 0 10p" "wrdata chain_$name.txt v(outp)-v(outn) v(ph0)" "destroy all"
+        lappend lines "alter vvctrl dc=$level" "tran 5p $lock_stop 0 10p" "wrdata chain_$name.txt v(outp)-v(outn) v(fbp)" "destroy all"
     }
     lappend lines "rusage all" ".endc" ".end"
     return [join $lines \n]
