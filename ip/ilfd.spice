@@ -5,7 +5,7 @@ xcf filtered gnd cap_cmim w=5.8u l=5.8u
 xrg filtered gate gnd rppd w=0.5u l=60u b=1
 xsp out gate vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ wide, since the trip-point mismatch sets each phase edge, and short, because at 0.26 um the bias loops limit-cycled on the drawn wiring. Trip near mid supply with the stacked nmos.
 xsn out gate foot gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsf foot en gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ footer, cuts the bias current while disabled
+xsf foot en gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ footer, cuts the bias current while disabled
 xsu out en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the output high while disabled
 .ends ilfd_slicer
 
@@ -13,7 +13,7 @@ xsu out en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 xslice node sliced sliced en vdd gnd ilfd_slicer coupling=3u $ about 14f, light on the ring node, and a small gate swing gives the bias loop more gain
 
 * duty correction
-xri sliced ramp gnd rppd w=0.5u l=19u $ about 10k, with the ramp cap and its load about half the 600 MHz period. At 20k the ramp was too small for the square slicer on the drawn wiring.
+xri sliced ramp gnd rppd w=0.5u l=13u $ about 7k, with the ramp cap and its load about half the 600 MHz period. At 20k and 10k the ramp was too small for the square slicer on the drawn wiring.
 xci ramp gnd cap_cmim w=6u l=6u $ no larger, or the ramp gets too small for its slicer above 600 MHz at slow
 xsquare ramp square x en vdd gnd ilfd_slicer $ biased from the first true-path inverter, so its duty and not its soft output mean is held
 
@@ -47,10 +47,10 @@ xtn1 tap source gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 xtn2 tap enb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * equal weights on the phase and its two neighbours
-xr1 previous sum gnd rppd w=0.5u l=20u b=3 $ about 43k, well above the tap drivers
-xr2 tap sum gnd rppd w=0.5u l=20u b=3
-xr3 next sum gnd rppd w=0.5u l=20u b=3
-xcsum sum gnd cap_cmim w=3u l=3u $ with the three resistors and the drawn load, about 0.4 of the 600 MHz period
+xr1 previous sum gnd rppd w=0.5u l=15u b=3 $ about 32k, well above the tap drivers
+xr2 tap sum gnd rppd w=0.5u l=15u b=3
+xr3 next sum gnd rppd w=0.5u l=15u b=3
+xcsum sum gnd cap_cmim w=3u l=3u $ with the three resistors and the drawn load, about 0.3 of the 600 MHz period
 
 xslice sum sliced restored en vdd gnd ilfd_slicer $ biased from the restored output for the same reason as the duty slicer
 xgn middle sliced gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

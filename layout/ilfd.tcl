@@ -34,7 +34,7 @@ set cf_side 5.8
 set w_sp 3
 set w_sn 2
 set l_slice 0.13
-set w_sf 2
+set w_sf 4
 set w_su 0.5
 set cs_node 3
 set cs_square 8.2
@@ -42,7 +42,7 @@ set cs_sum 8.2
 
 # duty correction
 set ri_w 0.5
-set ri_l 19
+set ri_l 13
 set ci_side 6
 
 # buffers, feedback pair and enable
@@ -67,7 +67,7 @@ set nf_tp 2
 set w_tn 2
 set w_tnoff 0.5
 set rsum_w 0.5
-set rsum_l 20
+set rsum_l 15
 set rsum_bends 3
 set csum_side 3
 set w_drn 2
