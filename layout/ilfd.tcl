@@ -42,7 +42,7 @@ set cs_sum 8.2
 
 # duty correction
 set ri_w 0.5
-set ri_l 13
+set ri_l 9
 set ci_side 6
 
 # buffers, feedback pair and enable
