@@ -6,7 +6,7 @@ The divider is a three-stage single-ended ring on sg13_lv, supplied from vddr. S
 
 Each node carries a fixed cap_cmim and one third of a 5-bit binary cap_cmim bank (t0 LSB to t4 MSB), each bit switched to gnd by an lv NMOS scaled with the bit. The schematic carries 15 fF of estimated wire on each ring node, for about 100 um of metal2 and metal3 from the core to its capacitor column and along it at 0.11 fF/um (the kit's extraction rules for a 0.2 um wire with one neighbour) and 2 fF of via stacks.
 
-Every slicer in the block is one `ilfd_slicer`, an inverter with an AC-coupled input biased through rppd from a full-swing node of the opposite sign. The feedback resistor is split in two with a cap_cmim to ground between the halves, so little of the square wave reaches the input. Each node feeds one `ilfd_node` chain. A slicer on the node (14 fF coupling) slices it near its mean. Its square wave drives an rppd into a cap_cmim, an RC integrator of about 0.75 of the 600 MHz period. A ramp made from a square wave crosses its own mean in the middle of each high and low interval, so a second slicer on the ramp, biased from the first inverter of the true path, gives 50 % duty whatever the duty of the node, with its edges at the node's mean timing. One inverter restores full swing, and a true path of two inverters and a complement path of a pass gate and an inverter follow, with cross-coupled inverters between them. Each chain carries a feedback inverter pair on the node slicer's output, ahead of the duty correction (fbp by one inverter, fbn by a second one from fbp). It drives fbp and fbn on node 3 and is a dummy on nodes 1 and 2.
+Every slicer in the block is one `ilfd_slicer`, an inverter with an AC-coupled input biased through rppd from a full-swing node of the opposite sign. The feedback resistor is split in two with a cap_cmim to ground between the halves, so little of the square wave reaches the input. Each node feeds one `ilfd_node` chain. A slicer on the node (14 fF coupling) slices it near its mean. Its square wave drives an rppd into a cap_cmim, an RC integrator of about half the 600 MHz period with its load. A ramp made from a square wave crosses its own mean in the middle of each high and low interval, so a second slicer on the ramp, biased from the first inverter of the true path, gives 50 % duty whatever the duty of the node, with its edges at the node's mean timing. One inverter restores full swing, and a true path of two inverters and a complement path of a pass gate and an inverter follow, with cross-coupled inverters between them. Each chain carries a feedback inverter pair on the node slicer's output, ahead of the duty correction (fbp by one inverter, fbn by a second one from fbp). It drives fbp and fbn on node 3 and is a dummy on nodes 1 and 2.
 
 Six `ilfd_interpolator` stages give the phases. Each re-drives its own phase as a tap (a NOR with enb) and sums three taps, its own and its two neighbours, through equal rppd into a cap_cmim. After the duty correction the error left is the node-to-node pattern of mean timing, which repeats every third phase, and equal weights on three neighbours cancel it because 1 + 2 cos 120 deg = 0. The weights are resistor ratios, so they do not depend on edge rates. The summing node feeds a slicer, biased from the second of two restoring inverters, and the phase driver.
 
@@ -23,16 +23,16 @@ en low stops the ring with node 1 and node 2 at gnd and node 3 at vddr, holds ev
 | trim bits 0 to 4, each node | cap_cmim 2.42, 3.44, 4.89, 6.93, 9.83 um square (about 9 to 146 fF) | |
 | trim switches | 0.35, 0.6, 1.2, 2.4, 4.8 um | |
 | node slicer coupling | cap_cmim 3 x 3 um | light node load |
-| duty ramp | rppd 0.5 x 38 um (20 kOhm), cap_cmim 6 x 6 um, coupling 8.2 x 8.2 um | 0.75 of the 600 MHz period |
-| interpolator | 3 x rppd 0.5 x 28 um with 3 bends (about 60 kOhm), cap_cmim 4 x 4 um, coupling 8.2 x 8.2 um | about half the 600 MHz period |
-| slicer | 3 / 2 um at 0.26 um, footer 2 um | trip-point mismatch |
+| duty ramp | rppd 0.5 x 9 um (5 kOhm), cap_cmim 6 x 6 um, coupling 8.2 x 8.2 um | ramp large enough for the slicer bias loop |
+| interpolator | 3 x rppd 0.5 x 15 um with 3 bends (about 32 kOhm), cap_cmim 3 x 3 um, coupling 8.2 x 8.2 um | ramp large enough for the slicer bias loop |
+| slicer | 3 / 2 um at 0.13 um, footer 4 um | trip-point mismatch and bias loop speed |
 | slicer feedback | 2 x rppd 0.5 x 60 um with 1 bend (about 62 kOhm each), cap_cmim 5.8 x 5.8 um between them | |
 | tap NOR | 4 / 2 um, enb devices 4 / 0.5 um | well below the 20 kOhm load |
 | phase drivers | 2 / 4 um, 2 fingers | buf_4 input and 50 fF |
 
 ## Results
 
-All figures come from the schematic with estimated wire loads. The injection stands in for the HBT CML oscillator with a differential sine at 2.3 V mean and 0.2 V or 0.3 V amplitude (0.4 V or 0.6 V single-ended swing) through 300 Ohm. vinj comes from 40 uA into a 1 / 0.13 um diode NMOS, and each phase drives an sg13g2_buf_4 input and 50 fF, each feedback output 30 fF.
+All figures come from the schematic with estimated wire loads, with the netlist of commit ace26aa unless a table says otherwise. The slicers, duty ramp and interpolator sizes above are those of commit 21ef50a, and their effect on the drawn ring is given in "ilfd: slicer bias loops on the drawn ring". The injection stands in for the HBT CML oscillator with a differential sine at 2.3 V mean and 0.2 V or 0.3 V amplitude (0.4 V or 0.6 V single-ended swing) through 300 Ohm. vinj comes from 40 uA into a 1 / 0.13 um diode NMOS, and each phase drives an sg13g2_buf_4 input and 50 fF, each feedback output 30 fF.
 
 ### Trim range
 
