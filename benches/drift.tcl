@@ -8,8 +8,8 @@ source [file join $here lib pll.tcl]
 namespace eval drift {
     variable f_vco 1.2e9
     variable window {0.6 1.8}
-    variable lock_start 10e-9
-    variable lock_stop 40e-9
+    variable lock_start 20e-9
+    variable lock_stop 45e-9
 
     # at 16.7 ps the ring deck stalls in cml_div2's HBTs during start-up (125 C)
     variable max_step 12.5p

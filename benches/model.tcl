@@ -433,8 +433,8 @@ if {[catch {
 set lock_points [list [expr {$chain_vctrl - 0.15}] [expr {$chain_vctrl + 0.15}]]
 set chain_stop 15.5e-9
 set chain_step 10e-12
-set lock_stop 17e-9
-set lock_window 11e-9
+set lock_stop 26e-9
+set lock_window 18e-9
 
 proc chain_deck {} {
     global chain_band chain_trim chain_ratio ratio_bits chain_stop chain_step lock_stop vdd vpre lock_points

@@ -4,8 +4,10 @@ package require Tcl 8.6
 namespace eval split {
     variable vctrl_points {0.6 1.2 1.8}
     variable chain_stop 20e-9
-    variable lock_stop 17e-9
-    variable lock_window 11e-9
+    # the drawn ring's feedback tap settles over its first 15 ns or so (slicer self-bias), so
+    # the lock window starts after it
+    variable lock_stop 26e-9
+    variable lock_window 18e-9
     variable ratio 32
 
     # The model's oscillator and ring integrate their phase in whole cycles on a node. The whole
