@@ -13,7 +13,7 @@ xsu out en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 xslice node sliced sliced en vdd gnd ilfd_slicer coupling=3u $ about 14f, light on the ring node, and a small gate swing gives the bias loop more gain
 
 * duty correction
-xri sliced ramp gnd rppd w=0.5u l=9u $ about 5k, with the ramp cap and its load about 0.4 of the 600 MHz period. At 10k and more the ramp was too small for the square slicer on the drawn wiring.
+xri sliced ramp gnd rppd w=0.5u l=9u $ about 5k, with the ramp cap and its load about a quarter of the 600 MHz period. At 10k and more the ramp was too small for the square slicer on the drawn wiring.
 xci ramp gnd cap_cmim w=6u l=6u $ no larger, or the ramp gets too small for its slicer above 600 MHz at slow
 xsquare ramp square x en vdd gnd ilfd_slicer $ biased from the first true-path inverter, so its duty and not its soft output mean is held
 
@@ -50,7 +50,7 @@ xtn2 tap enb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 xr1 previous sum gnd rppd w=0.5u l=15u b=3 $ about 32k, well above the tap drivers
 xr2 tap sum gnd rppd w=0.5u l=15u b=3
 xr3 next sum gnd rppd w=0.5u l=15u b=3
-xcsum sum gnd cap_cmim w=3u l=3u $ with the three resistors and the drawn load, about 0.3 of the 600 MHz period
+xcsum sum gnd cap_cmim w=3u l=3u $ with the three resistors and the drawn load, about a quarter of the 600 MHz period
 
 xslice sum sliced restored en vdd gnd ilfd_slicer $ biased from the restored output for the same reason as the duty slicer
 xgn middle sliced gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -6,7 +6,7 @@ The divider is a three-stage single-ended ring on sg13_lv, supplied from vddr. S
 
 Each node carries a fixed cap_cmim and one third of a 5-bit binary cap_cmim bank (t0 LSB to t4 MSB), each bit switched to gnd by an lv NMOS scaled with the bit. The schematic carries 15 fF of estimated wire on each ring node, for about 100 um of metal2 and metal3 from the core to its capacitor column and along it at 0.11 fF/um (the kit's extraction rules for a 0.2 um wire with one neighbour) and 2 fF of via stacks.
 
-Every slicer in the block is one `ilfd_slicer`, an inverter with an AC-coupled input biased through rppd from a full-swing node of the opposite sign. The feedback resistor is split in two with a cap_cmim to ground between the halves, so little of the square wave reaches the input. Each node feeds one `ilfd_node` chain. A slicer on the node (14 fF coupling) slices it near its mean. Its square wave drives an rppd into a cap_cmim, an RC integrator of about half the 600 MHz period with its load. A ramp made from a square wave crosses its own mean in the middle of each high and low interval, so a second slicer on the ramp, biased from the first inverter of the true path, gives 50 % duty whatever the duty of the node, with its edges at the node's mean timing. One inverter restores full swing, and a true path of two inverters and a complement path of a pass gate and an inverter follow, with cross-coupled inverters between them. Each chain carries a feedback inverter pair on the node slicer's output, ahead of the duty correction (fbp by one inverter, fbn by a second one from fbp). It drives fbp and fbn on node 3 and is a dummy on nodes 1 and 2.
+Every slicer in the block is one `ilfd_slicer`, an inverter with an AC-coupled input biased through rppd from a full-swing node of the opposite sign. The feedback resistor is split in two with a cap_cmim to ground between the halves, so little of the square wave reaches the input. Each node feeds one `ilfd_node` chain. A slicer on the node (14 fF coupling) slices it near its mean. Its square wave drives an rppd into a cap_cmim, an RC integrator of about a quarter of the 600 MHz period with its load. A ramp made from a square wave crosses its own mean in the middle of each high and low interval, so a second slicer on the ramp, biased from the first inverter of the true path, gives 50 % duty whatever the duty of the node, with its edges at the node's mean timing. One inverter restores full swing, and a true path of two inverters and a complement path of a pass gate and an inverter follow, with cross-coupled inverters between them. Each chain carries a feedback inverter pair on the node slicer's output, ahead of the duty correction (fbp by one inverter, fbn by a second one from fbp). It drives fbp and fbn on node 3 and is a dummy on nodes 1 and 2.
 
 Six `ilfd_interpolator` stages give the phases. Each re-drives its own phase as a tap (a NOR with enb) and sums three taps, its own and its two neighbours, through equal rppd into a cap_cmim. After the duty correction the error left is the node-to-node pattern of mean timing, which repeats every third phase, and equal weights on three neighbours cancel it because 1 + 2 cos 120 deg = 0. The weights are resistor ratios, so they do not depend on edge rates. The summing node feeds a slicer, biased from the second of two restoring inverters, and the phase driver.
 

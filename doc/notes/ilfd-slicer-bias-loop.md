@@ -65,4 +65,10 @@ The feedback tap dropped no ring periods in any of these runs.
 
 The extracted ring stays well above the schematic because the interpolator slicer gates pick up about 2.5 fF from the node output that drives their tap and about 1.4 fF from the tap, while the node outputs are up to 19 degrees off their ideal spacing before interpolation. Setting those couplings to zero in the extracted netlist of commit 018951b took the typical figure from 10.8 to 6.2 degrees. A larger coupling capacitor on the interpolator slicers (11 um) gave 9.9 degrees at typical, and with 11 um on the square slicers as well the node chains held every cycle at slow in the edited netlist, but the layout script does not route square slicer coupling capacitors larger than 8.2 um (risers overlap up to 11 um and the gate nets open at 12 um).
 
-The slow corner keeps little margin against the 12 degree limit. The faster ramps weaken the duty correction, which shows in the schematic figures. The locking range, the ten mismatch seeds and the power were not rerun with these sizes.
+With the kit's mismatch, `signoff sim signoff/mekringphase.toml phases --corner tt --samples 10` on the extracted ring of commit 21ef50a gave:
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| worst gap error, degrees | 7.00 | 11.00 | 4.91 | 11.52 | 10.64 | 11.58 | 7.53 | 10.55 | 12.81 | 6.86 |
+
+Sample 9 misses the 12 degree limit, and the slow corner keeps little margin against it. Both come mostly from the coupling onto the interpolator slicer gates described above, which needs a layout change rather than a size change. The faster ramps weaken the duty correction, which shows in the schematic figures. The locking range, the schematic mismatch seeds and the power were not rerun with these sizes.
