@@ -89,10 +89,6 @@ xn2off n2 enb gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 xn3 n3 n2 gnd gnd sg13_lv_nmos w=7.5u l=0.13u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u $ strongly driven, pulls node 3 low against the load
 xrload vddr n3 gnd rppd w=0.75u l=6u $ about 2.1k, where the phase and gain limited edges meet
 
-* ring wire loads
-cw_n1 n1 gnd 15f $ about 100 um of metal2 and metal3 from the core to its capacitor column and along it at 0.11 fF/um (kit extraction rules, 0.2 um wide, one neighbour), and 2 fF of via stacks
-cw_n2 n2 gnd 15f
-cw_n3 n3 gnd 15f
 
 * fixed node capacitance
 xcfix1 n1 gnd cap_cmim w=8.3u l=8.3u $ sets the top of the trim range
@@ -143,25 +139,4 @@ xcorr2 v3 tap2 tap1 tap3 en enb ph2 vdd gnd ilfd_interpolator
 xcorr3 u1 tap3 tap2 tap4 en enb ph3 vdd gnd ilfd_interpolator
 xcorr4 v2 tap4 tap3 tap5 en enb ph4 vdd gnd ilfd_interpolator
 xcorr5 u3 tap5 tap4 tap0 en enb ph5 vdd gnd ilfd_interpolator
-
-* port wire loads
-cw_vddr vddr gnd 20f $ wire load estimate
-cw_vdd vdd gnd 20f $ wire load estimate
-cw_injp injp gnd 15f $ wire load estimate
-cw_injn injn gnd 15f $ wire load estimate
-cw_vinj vinj gnd 10f $ wire load estimate
-cw_t0 t0 gnd 10f $ wire load estimate
-cw_t1 t1 gnd 10f $ wire load estimate
-cw_t2 t2 gnd 10f $ wire load estimate
-cw_t3 t3 gnd 10f $ wire load estimate
-cw_t4 t4 gnd 10f $ wire load estimate
-cw_en en gnd 10f $ wire load estimate
-cw_ph0 ph0 gnd 15f $ wire load estimate
-cw_ph1 ph1 gnd 15f $ wire load estimate
-cw_ph2 ph2 gnd 15f $ wire load estimate
-cw_ph3 ph3 gnd 15f $ wire load estimate
-cw_ph4 ph4 gnd 15f $ wire load estimate
-cw_ph5 ph5 gnd 15f $ wire load estimate
-cw_fbp fbp gnd 15f $ wire load estimate
-cw_fbn fbn gnd 15f $ wire load estimate
 .ends ilfd
