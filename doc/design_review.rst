@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - The six phases are not 60 degrees apart by construction (node levels, injected offset, unequal buffer depth).
      - serious
      - Every node is AC-coupled into a self-biased inverter, true and complement paths have equal depth, the trim bank is spread over the three nodes.
-     - Pending: the phase_spacing row with mismatch (phases bench).
+     - Row ``phase_spacing`` with ten mismatch samples at tt and the own row ``phase_spacing_corners`` at slow and fast (phases bench, extracted ring). The worst sample gives 12.81 degrees, so the row is pending with three attempts recorded (phase spacing attempts).
    * - DR9
      - vddh late after the trim search has started makes every count zero.
      - minor
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - The ilfd bench had no real injection source.
      - minor
      - The ilfd and phases benches inject from the vco cell.
-     - The loop bench injects from the vco cell. Pending: the ilfd and phases benches.
+     - The ilfd bench locks the ring from the vco cell at the band that covers each rate, and the phases bench at 1.2 GHz. The loop bench injects from the vco cell too.
    * - DR16
      - The closed-loop transistor run was estimated at 26 minutes a corner for 3 us.
      - minor
@@ -115,8 +115,8 @@ The plan was reviewed before any circuit was designed, by readers who had only t
    * - T1
      - At 600 MHz the six gaps are 49.5, 82.2, 46.4, 67.2, 61.9 and 52.8 degrees, 22 degrees worst.
      - serious
-     - Keep the ring core and correct the spacing after it by duty-cycle correction per node and interpolation.
-     - Pending: the phases bench and its own row at slow and fast, with the phase correction.
+     - Keep the ring core and correct the spacing after it: per node an RC duty ramp sliced at its mean, then per phase an equal-weight sum of the phase and its two neighbours through rppd, sliced again.
+     - Phases bench at every corner on the extracted ring, its six gaps printed. Schematic 1.5 to 4.8 degrees (ilfd design note); extracted 6.33 at tt, 10.62 at slow and 3.30 at fast, and 12.81 in the worst of ten samples at tt, so ``phase_spacing`` stays pending.
    * - T2
      - The pump delivers 1.9 to 3.7 times its charge near lock, so the crossover lands at 3.2 to 5.9 MHz.
      - serious
@@ -131,7 +131,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - Code 0 runs 6% above 600 MHz at slow and code 31 3% below 450 MHz at fast, with little room for drawn wiring.
      - serious
      - A wider trim span, wire loads matching the planned wiring, and the drawn block's own row.
-     - Pending: the ring bench of the drawn block. The crossings run found code 31 at 457.9 MHz at fast and hot, 1.8% above 450 MHz.
+     - Row ``trim_cover`` of the analog configuration (ring bench, extracted): 29.5% at tt, 6.9% at slow and 10.2% at fast. Row ``ilfd_margin_low`` and ``ilfd_margin_high`` on the extracted ring after the logic's trim search: 7.27% or more. The crossings were not run again on the drawn ring.
    * - T5
      - Bias HBTs rest at 1.55 and 1.56 V against a vce_max of 1.6 V.
      - serious
@@ -171,7 +171,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - The ring draws 0.78 mW at vddr but 1.65 mW from vddh, and its frequency against vddr turns over near 1.05 V.
      - minor
      - Both powers in the datasheet, and vddr clear of the turning point at fast and cold.
-     - ``ilfd_ring_mw`` from the loop bench. Pending: the power from vddh and the turning point, with the divider ring's redesign.
+     - ``ilfd_ring_mw`` from the loop bench (0.77 mW at tt on the extracted ring). The ilfd design note gives 0.671 mA from vddr at tt, 1.68 mW drawn from vddh. The turning point was not measured again after the trim change.
    * - DR17
      - Counting at two vctrl levels could not set the pump code to 10%.
      - serious
@@ -185,8 +185,8 @@ The plan was reviewed before any circuit was designed, by readers who had only t
    * - DR19
      - Two levels of interpolation leave about 9.4 degrees before detuning and mismatch.
      - serious
-     - Duty-cycle correction per node ahead of the interpolators, slow edges, and the interpolators' mismatch in the budget.
-     - Pending: the phases bench with mismatch and the gaps printed at every corner.
+     - Duty-cycle correction per node ahead of the interpolators, weights set by resistor ratios instead of edge rates, and the interpolators' mismatch in the budget.
+     - As T1. The ten samples spread from 7.00 to 12.81 degrees on the extracted ring at tt.
    * - DR20
      - The benches' estimates came to about 225 core-minutes against 180.
      - serious
@@ -264,3 +264,40 @@ The loop bench does not fit its time on the build machine (T6), so the specifica
      - minor
      - Cap the step near divider edges and drive the detector through the counter's fitted output.
      - Partly: the fitted run at run T's 14 ps step moved its curve by under 3 ps at every edge (agreement attempt 3), so the cap stays at 200 ps. Open: the detector is still driven through the bridge and a kit buffer, not the counter's fitted output stage.
+
+The phase correction that closed T1 and DR19 was read once more, by a reader who had only the requirements and the changed plan. The cases below are that reading's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PC1
+     - A summing node with a time constant of 0.35 of the 600 MHz period weighs the three taps unequally and passes 0.27 of the node-to-node timing pattern, about 5.4 degrees at 2.5% detuning and near 14 with the injected offset and mismatch.
+     - serious
+     - A time constant of at least 0.8 of the period. The schematic first took about 0.8, but on the drawn ring the slicers' bias loops then limit-cycled, and the final sizes (32 kOhm and 3 um) sit near a quarter of the period.
+     - Open. The phases bench on the extracted ring (6.33 degrees at tt, 12.81 in the worst sample); the phase spacing attempts list the next steps.
+   * - PC2
+     - With the time constant fixed in seconds it falls to 0.21 of the period at 450 MHz at low R and C, where the interpolator stops averaging.
+     - moderate
+     - A capacitor switched with the ratio, or a time constant long enough at 450 MHz.
+     - Not covered: the phases bench runs at 600 MHz alone, and the design note's spacing at 450 and 525 MHz is schematic, before the final sizes.
+   * - PC3
+     - The resistive interpolation's power is not given; at 5 kOhm the resistors alone would take 1.4 mW.
+     - minor
+     - Resistors of at least 10 kOhm and the power stated.
+     - 32 kOhm in the interpolators. The block drew 1.36 mA from vdd at tt (ilfd design note, schematic, before the final sizes), within the 2 mW of buffers and correction.
+   * - PC4
+     - The plan's device count is short, and the ring-node slicers had no enable.
+     - minor
+     - Recount, and an enable on every slicer.
+     - Every slicer is one ``ilfd_slicer`` with its footer and pull-up on en, and LVS counts the devices. The ilfd design note gives the enable-low currents (0.6 nA from vddr, 5.7 nA from vdd, schematic).
+   * - PC5
+     - The added devices lengthen the closed-loop run by about 2.4 minutes at 1.3 us.
+     - minor
+     - Time the loop bench after the change.
+     - The loop bench prints ``ten_min`` and ``wall_min`` at each corner (23.1 min wall at tt on the extracted ring on a loaded machine, ten_min 10.1).

@@ -25,13 +25,17 @@ mekringphase is an integer-N clock IP for the receive macro of a four-lane seria
 
 ## Results
 
-Figures from the schematic (transistor netlists with estimated wire loads) or from the loop model fitted to them, each from the run named in the last column. Nothing is drawn yet. A figure in bold misses its limit, and every such figure stands in `signoff/pending` with its reason.
+Figures from the schematic (transistor netlists with estimated wire loads), from the extracted layout of the divider ring, which every bench that uses the ring simulates, or from the loop model fitted to them, each from the run named in the last column. A figure in bold misses its limit, and every such figure stands in `signoff/pending` with its reason.
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
 | oscillator, lowest frequency over bands | 0.669 GHz | 0.560 GHz | 0.812 GHz | at most 0.9 GHz | vco bench, `signoff sim` at each corner, schematic |
 | oscillator, highest frequency over bands | 1.694 GHz | 1.359 GHz | 2.112 GHz | at least 1.2 GHz | same |
 | adjacent band overlap, worst pair | 10.4 % | 7.6 % | 13.8 % | at least 5 % | same |
+| divider locking margin after the logic's trim search, worst of 450, 525 and 600 MHz | 9.94 % | 7.27 % | 9.34 % | at least 4 % each side | ilfd bench, `signoff sim`, extracted ring of commit b007352 |
+| six phases at 600 MHz, worst gap error, ten mismatch samples | **12.81 degrees** (7.00 to 12.81) | | | at most 12 degrees | phases bench, extracted ring of commit 21ef50a |
+| six phases at 600 MHz, no mismatch | 6.33 degrees | 10.62 degrees | 3.30 degrees | at most 12 degrees (own row) | same |
+| divider ring trim range beyond both rates | 29.5 % | 6.9 % | 10.2 % | at least 5 % (drawn ring's row) | ring bench, analog configuration, extracted |
 | Kvco / f over the bands | 0.115 to 0.120 /V | 0.090 to 0.097 /V | 0.142 to 0.147 /V | printed | same |
 | closed loop at N = 32 on transistors: worst phase error over ten reference cycles from lock, fb 50 ps late | 35.7 ps | 60.5 ps | 41.6 ps | at most 100 ps | loop bench, run T, schematic |
 | count error over those ten cycles | 0.0037 | 0.0103 | 0.0009 | at most 1 cycle | same |

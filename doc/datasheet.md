@@ -46,8 +46,11 @@ Rows of the specification and the project's own rows. A row with no figure, or w
 | oscillator lowest frequency | at most 0.9 GHz | 0.669 GHz | 0.560 GHz | 0.812 GHz | vco bench, schematic, commit 3af5cdc |
 | oscillator highest frequency | at least 1.2 GHz | 1.694 GHz | 1.359 GHz | 2.112 GHz | same |
 | adjacent band overlap | at least 5 % | 10.4 % | 7.6 % | 13.8 % | same |
-| divider locking margin after trim | at least 4 % each side | not measured | not measured | not measured | ilfd bench not built |
-| phase spacing, mismatch | at most 12 degrees | **22.1 degrees** systematic, no mismatch | not measured | not measured | `benches/ilfd_phase_spacing.sp`, 0.4 V injected, schematic |
+| divider locking margin after trim, below and above 450, 525, 600 MHz | at least 4 % each side | 10.87, 10.41, 9.94 % below; 11.71, 11.53, 11.75 % above | 7.90, 8.66, 7.27 % below; 11.96, 10.42, 9.34 % above | 9.34, 11.49, 11.02 % below; 10.70, 10.72, 10.35 % above | ilfd bench, `signoff sim` at each corner, extracted ring of commit b007352 (each figure is the reach of the vctrl sweep, which stayed locked, so the locking range is wider) |
+| trim codes picked by pll_ctrl's search, 450, 525, 600 MHz | | 16, 10, 6 | 8, 5, 1 | 25, 19, 13 | same |
+| trim range beyond both rates | at least 5 % (drawn ring's own row) | 29.5 % | 6.9 % | 10.2 % | ring bench of the analog configuration, extracted, commit 21ef50a |
+| phase spacing, ten mismatch samples | at most 12 degrees | **7.00 to 12.81 degrees** | | | phases bench, `signoff sim --samples 10` at tt, extracted ring of commit 21ef50a |
+| phase spacing, no mismatch | at most 12 degrees (own row at slow and fast) | 6.33 degrees | 10.62 degrees | 3.30 degrees | phases bench at each corner, same commit |
 | integrated jitter | at most 12 ps (stretch 9 ps) | not estimated | | | noise budget not built |
 | reference spur | at most -35 dBc | not measured | | | spur bench not built |
 | bandwidth, ratios 0, 1, 2 | 1.5 to 2.5 MHz | 1.545, 1.571, 1.551 MHz | 1.574, 1.594, 1.580 MHz | **1.498, 1.496, 1.497 MHz** | model bench, model, commit 7c0f19c (fast outside `signoff sim`) |
@@ -91,14 +94,14 @@ The pump code comes from a table indexed by ratio and band, generated from the v
 
 ## Power by block
 
-Block figures come from each block's own testbench at the typical corner (schematic). The whole-loop figure is from the loop bench at the typical corner.
+Block figures come from each block's own testbench at the typical corner (schematic); the divider ring's from its design decks at commit ace26aa (ilfd design note). The whole-loop figure is from the loop bench at the typical corner.
 
 | block | power | budget |
 |---|---|---|
 | vco | 5.2 mW from vddh, plus 0.25 mW of its reference current | 8 mW |
 | cml_div2 | 2.24 mW (oscillator path), 1.73 mW (ring path) | 4 mW |
-| ilfd ring | 0.78 mW at vddr (1.65 mW drawn from vddh through the vddr follower) | 1.2 mW, stretch 0.8 mW |
-| ilfd buffers | 0.84 mW | 1.5 mW |
+| ilfd ring | 0.74 mW at vddr (0.671 mA), 1.68 mW drawn from vddh through the vddr follower | 1.2 mW, stretch 0.8 mW |
+| ilfd buffers and phase correction | 1.63 mW (1.36 mA from vdd) | 2 mW |
 | charge_pump | 1.37 mW near lock at code 11 | 1.5 mW |
 | bias | 1.56 mW without the ring's current | 1.5 mW |
 | tspc_div | 0.039 mW at 300 MHz | 0.5 mW |
@@ -109,4 +112,4 @@ The bias cell is about 60 uW over its budget (not measured again after its follo
 
 ## Area
 
-No block is drawn yet, so no area is given.
+The divider ring with its trim bank, phase correction and buffers is drawn (`layout/ilfd.tcl`, built by `make layout`): 215.7 by 284.9 um, 61,442 um2, about a third of it empty. Its extracted wiring adds 17.6, 17.7 and 20.0 fF to the three ring nodes (ilfd layout note). The other blocks are not drawn.
