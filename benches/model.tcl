@@ -433,7 +433,7 @@ if {[catch {
 set lock_points [list [expr {$chain_vctrl - 0.15}] [expr {$chain_vctrl + 0.15}]]
 set chain_stop 15.5e-9
 set chain_step 10e-12
-set lock_stop 26e-9
+set lock_stop 40e-9
 set lock_window 18e-9
 
 proc chain_deck {} {

@@ -5,8 +5,9 @@ namespace eval split {
     variable vctrl_points {0.6 1.2 1.8}
     variable chain_stop 20e-9
     # the drawn ring's feedback tap settles over its first 15 ns or so (slicer self-bias), so
-    # the lock window starts after it
-    variable lock_stop 26e-9
+    # the lock window starts after it, and it holds a dozen edges since the tap's edges still
+    # wander by about 10 ps at slow
+    variable lock_stop 40e-9
     variable lock_window 18e-9
     variable ratio 32
 

@@ -112,4 +112,4 @@ The bias cell is about 60 uW over its budget (not measured again after its follo
 
 ## Area
 
-The divider ring with its trim bank, phase correction and buffers is drawn (`layout/ilfd.tcl`, built by `make layout`): 215.7 by 284.9 um, 61,442 um2, about a third of it empty. Its extracted wiring adds 17.6, 17.7 and 20.0 fF to the three ring nodes (ilfd layout note). The other blocks are not drawn.
+The divider ring with its trim bank, phase correction and buffers is drawn (`layout/ilfd.tcl`, built by `make layout`): 62,089 um2 by signoff (ilfd.area_um2 in the CI run of commit e2144a2; 215.7 by 284.9 um at commit 018951b), about a third of it empty. Its extracted wiring adds 17.6, 17.7 and 20.0 fF to the three ring nodes (ilfd layout note). The other blocks are not drawn.
