@@ -140,10 +140,7 @@ proc ilfd::reach {rate side states} {
 if {[file normalize [info script]] eq [file normalize $argv0]} {
     set started [clock milliseconds]
     if {[catch {
-        spice::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT}
-        spice::init $env(SIGNOFF_DIR)
-        pll::require_transistors $env(SIGNOFF_NETLIST)
-        ring::setup $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
+        ring::start
 
         # trim search at each ratio on the free-running ring; the oscillator's model runs wait for
         # the cores that it leaves idle

@@ -42,10 +42,7 @@ proc phases::injection {} {
 if {[file normalize [info script]] eq [file normalize $argv0]} {
     set started [clock milliseconds]
     if {[catch {
-        spice::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT}
-        spice::init $env(SIGNOFF_DIR)
-        pll::require_transistors $env(SIGNOFF_NETLIST)
-        ring::setup $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
+        ring::start
 
         # the oscillator's model runs wait for the cores that the trim search leaves idle
         set ring::spare [ring::oscillator_runs [list [list 0 $phases::v_low] [list 0 $phases::v_high] \

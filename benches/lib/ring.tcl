@@ -4,6 +4,7 @@ set ring_library [file normalize [info script]]
 source [file join [file dirname $ring_library] spice.tcl]
 source [file join [file dirname $ring_library] measure.tcl]
 source [file join [file dirname $ring_library] pll.tcl]
+source [file join [file dirname $ring_library] split.tcl]
 
 namespace eval ring {
     variable library $::ring_library
@@ -31,6 +32,14 @@ namespace eval ring {
 }
 
 # the corner's netlist, and the project's schematics of the cells it lacks where that is allowed
+# a command bench's start: the run folder, the transistor netlist and the corner's decks
+proc ring::start {} {
+    spice::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT}
+    spice::init $::env(SIGNOFF_DIR)
+    pll::require_transistors $::env(SIGNOFF_NETLIST)
+    ring::setup $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)
+}
+
 proc ring::setup {header netlist {borrowed {}}} {
     variable root
     variable includes
@@ -270,9 +279,9 @@ proc ring::counted_frequency {file tap_level start periods} {
     }
     set mean [wave::average $time $core $start $stop]
     set f [measure::frequency $time [lmap value $core {expr {$value - $mean}}] $start $periods]
-    set first [lindex [ring::inside [wave::crossings $time $core $mean rise] $start $stop] 0]
-    set core_edges [llength [ring::inside [wave::crossings $time $core $mean rise] $first $stop]]
-    set tap_edges [llength [ring::inside [wave::crossings $time $tap $tap_level rise] $first $stop]]
+    set first [lindex [split::inside [wave::crossings $time $core $mean rise] $start $stop] 0]
+    set core_edges [llength [split::inside [wave::crossings $time $core $mean rise] $first $stop]]
+    set tap_edges [llength [split::inside [wave::crossings $time $tap $tap_level rise] $first $stop]]
     if {abs($core_edges - $tap_edges) > 1} {
         return [list [expr {$f * $tap_edges / double($core_edges)}] $core_edges $tap_edges]
     }
@@ -443,8 +452,8 @@ proc ring::lock_state {time oscillator ring ring_level start stop} {
     if {$stop > [lindex $time end] || $start < [lindex $time 0]} {
         error "ring: lock window $start to $stop s lies outside the wave"
     }
-    set osc_edges [ring::inside [wave::crossings $time $oscillator 0.0 rise] $start $stop]
-    set ring_edges [ring::inside [wave::crossings $time $ring $ring_level rise] $start $stop]
+    set osc_edges [split::inside [wave::crossings $time $oscillator 0.0 rise] $start $stop]
+    set ring_edges [split::inside [wave::crossings $time $ring $ring_level rise] $start $stop]
     if {[llength $osc_edges] < 2 * $minimum_edges} {
         error "ring: [llength $osc_edges] injection edges in the lock window, [expr {2 * $minimum_edges}] needed"
     }
@@ -475,15 +484,6 @@ proc ring::lock_state {time oscillator ring ring_level start stop} {
     return [dict create locked $locked slip_cycles $spread ratio $ratio f_osc $f_osc f_ring $f_ring]
 }
 
-proc ring::inside {edges start stop} {
-    set result {}
-    foreach edge $edges {
-        if {$edge >= $start && $edge <= $stop} {
-            lappend result $edge
-        }
-    }
-    return $result
-}
 
 # the gaps between the rising edges of ph0 to ph5 and the next ph0, in degrees of the ph0
 # period, averaged over every ph0 cycle of the window that holds all six phases
@@ -493,7 +493,7 @@ proc ring::gaps {edges start stop} {
     }
     set phases {}
     foreach list $edges {
-        lappend phases [ring::inside $list $start $stop]
+        lappend phases [split::inside $list $start $stop]
     }
     set first [lindex $phases 0]
     set sums [lrepeat 6 0.0]
