@@ -14,29 +14,43 @@ namespace eval phases {
     variable window_cycles 8
 }
 
-# band whose middle is nearest the injected rate, and the vctrl that gives it: the model's guess,
-# then a secant through two runs either side of it
+# band whose rate at the middle level is nearest the injected rate, from codes 0 and 31 there
+# with the period linear in the code, and the vctrl that gives the rate: a secant through two
+# runs at that band either side of the middle
 proc phases::injection {} {
     variable rate
     variable v_low
     variable v_high
-    set points [list [list 0 $v_low] [list 0 $v_high] [list 31 $v_low] [list 31 $v_high]]
-    lassign [ring::oscillator_frequencies $points] low0 high0 low31 high31
-    set model [dict create v [list $v_low $v_high] f0 [list $low0 $high0] f31 [list $low31 $high31]]
-    set target [expr {2.0 * $rate}]
     set middle [expr {0.5 * ($v_low + $v_high)}]
+    lassign [ring::oscillator_frequencies [list [list 0 $middle] [list 31 $middle]]] f0 f31
+    set target [expr {2.0 * $rate}]
+    set band [phases::nearest_band $f0 $f31 $target]
+    set pair [list [list $band [expr {$middle - 0.1}]] [list $band [expr {$middle + 0.1}]]]
+    lassign [ring::oscillator_frequencies $pair] f_minus f_plus
+    set vctrl [expr {$middle - 0.1 + 0.2 * ($target - $f_minus) / ($f_plus - $f_minus)}]
+    puts "# band $band: [format %.4f [expr {$f_minus / 1e9}]] GHz at [format %.3f [expr {$middle - 0.1}]] V, [format %.4f [expr {$f_plus / 1e9}]] GHz at [format %.3f [expr {$middle + 0.1}]] V"
+    return [list $band $vctrl]
+}
+
+# the code 0 to 31 whose frequency, with the period linear in the code from f0 to f31, lies
+# nearest the target
+proc phases::nearest_band {f0 f31 target} {
+    foreach name {f0 f31 target} {
+        measure::positive [set $name] $name
+    }
+    if {$f31 <= $f0} {
+        error "phases: code 31 at [format %.4g $f31] Hz is not faster than code 0 at [format %.4g $f0] Hz"
+    }
     set band 0
-    for {set code 1} {$code < 32} {incr code} {
-        if {abs([ring::band_frequency $model $code $middle] - $target) < abs([ring::band_frequency $model $band $middle] - $target)} {
+    set best ""
+    for {set code 0} {$code < 32} {incr code} {
+        set f [expr {1.0 / (1.0 / $f0 + $code * (1.0 / $f31 - 1.0 / $f0) / 31.0)}]
+        if {$best eq "" || abs($f - $target) < $best} {
+            set best [expr {abs($f - $target)}]
             set band $code
         }
     }
-    set guess [ring::band_vctrl $model $band $target]
-    set pair [list [list $band [expr {$guess - 0.1}]] [list $band [expr {$guess + 0.1}]]]
-    lassign [ring::oscillator_frequencies $pair] f_minus f_plus
-    set vctrl [expr {$guess - 0.1 + 0.2 * ($target - $f_minus) / ($f_plus - $f_minus)}]
-    puts "# band $band: [format %.4f [expr {$f_minus / 1e9}]] GHz at [format %.3f [expr {$guess - 0.1}]] V, [format %.4f [expr {$f_plus / 1e9}]] GHz at [format %.3f [expr {$guess + 0.1}]] V"
-    return [list $band $vctrl]
+    return $band
 }
 
 if {[file normalize [info script]] eq [file normalize $argv0]} {
@@ -45,8 +59,8 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
         ring::start
 
         # the oscillator's model runs wait for the cores that the trim search leaves idle
-        set ring::spare [ring::oscillator_runs [list [list 0 $phases::v_low] [list 0 $phases::v_high] \
-            [list 31 $phases::v_low] [list 31 $phases::v_high]]]
+        set middle [expr {0.5 * ($phases::v_low + $phases::v_high)}]
+        set ring::spare [ring::oscillator_runs [list [list 0 $middle] [list 31 $middle]]]
         lassign [ring::trim_search $phases::ratio ring::free_frequencies $env(SIGNOFF_DIR)] searches table
         set search [dict get $searches $phases::ratio]
         set trim [dict get $search code]

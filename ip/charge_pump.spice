@@ -98,7 +98,7 @@ xld vddh gnd dn dnb ld_ob charge_pump_shift
 * pair makes before it breaks.
 xdu_tn dg_1on vddh ld_ob gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ pass gate in place of an inverter
 xdu_tp dg_1on gnd ld_ob vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ pass gate in place of an inverter
-xdu_2n dg_on dg_1on gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ slow fall turns the switch off
+xdu_2n dg_on dg_1on gnd gnd sg13_hv_nmos w=0.6u l=0.45u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 $ weaker: the slower fall holds the dn switch on longer, which cancels most of the up pair's extra charge
 xdu_2p dg_on dg_1on vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ fast rise turns it on
 xdd_1n dg_1off ld_ob gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ light first stage
 xdd_1p dg_1off ld_ob vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ twice the nmos

@@ -4,6 +4,7 @@ set root [file dirname $here]
 set cases [file join $here cases ring]
 source [file join $root benches lib ring.tcl]
 source [file join $root benches ilfd.tcl]
+source [file join $root benches phases.tcl]
 source [file join $root tests harness.tcl]
 
 set pi [expr {acos(-1)}]
@@ -196,5 +197,30 @@ check "a level list becomes a piecewise-linear source, a number stays a number" 
     expr {[ring::source_value {0 1.2 1e-9 1.0}] eq "pwl(0.000000e+00 1.20000 1.000000e-09 1.00000)" && [ring::source_value 1.2] == 1.2}
 }
 fails "an odd level list is refused" {time and value pairs} {ring::source_value {0 1.2 1e-9}}
+
+# oscillator runs: floor period of a band, and the band nearest a rate
+check "the floor period is 2 ns at band 0 and 0.91 ns at band 31, linear between" {
+    expr {abs([ring::floor_period 0] - 2e-9) < 1e-15 && abs([ring::floor_period 31] - 0.91e-9) < 1e-15
+        && abs([ring::floor_period 16] - (2e-9 - 16 * 1.09e-9 / 31)) < 1e-15}
+}
+fails "a band outside 0 to 31 has no floor period" {outside 0 to 31} {ring::floor_period 32}
+check "an oscillator run holds five floor periods after 2 ns" {
+    set ring::includes {}
+    set pll::header header.spice
+    foreach cell {ilfd bias vco cml_div2} {
+        ring::read_ports [file join $root ip $cell.spice]
+    }
+    set runs [ring::oscillator_runs {{0 1.2} {31 1.2}}]
+    expr {[string match "*tran 5p 1.2e-08 0 *" [lindex $runs 0 1]] && [string match "*tran 5p 6.55e-09 0 *" [lindex $runs 1 1]]
+        && [lindex $runs 0 0] eq "osc_0_1.200"}
+}
+check "the band nearest 1.2 GHz between 0.6 and 1.5 GHz is 26, not 25" {
+    expr {[phases::nearest_band 0.6e9 1.5e9 1.2e9] == 26}
+}
+check "a rate beyond either end takes that end" {
+    expr {[phases::nearest_band 0.6e9 1.5e9 0.5e9] == 0 && [phases::nearest_band 0.6e9 1.5e9 1.6e9] == 31}
+}
+fails "codes 0 and 31 swapped are refused" {not faster} {phases::nearest_band 1.5e9 0.6e9 1.2e9}
+fails "a missing frequency is refused" {not a number} {phases::nearest_band "" 1.5e9 1.2e9}
 
 finish

@@ -11,8 +11,12 @@ namespace eval pll {
 
     # the whole deck is numerically fragile: the counter's dynamic nodes have no DC path with the
     # clock high, and the bias core's HBTs stall Newton or the time step at some codes and corners,
-    # so every node gets a shunt to ground and a run that stalls is tried again with the next set
+    # so every node gets a shunt to ground and a run that stalls is tried again with the next set.
+    # KLU comes first: with the shunt every node has a diagonal entry, so it takes the .nodeset
+    # lines, and on the ten-cycle deck at slow it gave the same waves to within 15 nV in 18% less
+    # processor time; the default solver's sets follow it.
     variable solvers {
+        "rshunt=1e8 gmin=1e-10 itl1=500 klu"
         "rshunt=1e8 gmin=1e-10 itl1=500"
         "rshunt=1e8 gmin=1e-10 itl1=500 itl4=100"
         "rshunt=1e8 gmin=1e-10 itl1=500 reltol=5e-4"

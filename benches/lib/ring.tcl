@@ -163,9 +163,11 @@ proc ring::deck {title settings} {
     return [join $lines \n]
 }
 
+# KLU solves these decks about 15% faster than the default solver, with the same waves to within
+# 15 nV (free ring at trim 8, typical corner); the decks hold no .ic or .nodeset, which KLU refuses
 proc ring::transient {text name length probes} {
     variable max_step
-    append text "\n.options noopiter\n.control\ntran 5p [format %.4g $length] 0 $max_step\n"
+    append text "\n.options noopiter klu\n.control\ntran 5p [format %.4g $length] 0 $max_step\n"
     append text "wrdata $name.txt [join $probes]\nrusage all\n.endc\n.end\n"
     return $text
 }
@@ -288,23 +290,37 @@ proc ring::counted_frequency {file tap_level start periods} {
     return [list $f $core_edges $core_edges]
 }
 
-# oscillator runs at {band vctrl} pairs, with the ring at a middle code injected
-proc ring::oscillator_runs {points} {
+# oscillator runs at {band vctrl} pairs, with the ring at a middle code injected; a run holds
+# five periods after 2 ns at the floor period of its band
+proc ring::oscillator_runs {points {scale 1.0}} {
     set runs {}
     foreach point $points {
         lassign $point band vctrl
         set name [ring::oscillator_name $band $vctrl]
+        set length [expr {$scale * (2e-9 + 5.0 * [ring::floor_period $band])}]
         set text [ring::deck "oscillator, band $band" [dict create trim 16 band $band vco_on 1 vctrl $vctrl]]
-        lappend runs [list $name [ring::transient $text $name 13e-9 v(outp)-v(outn)]]
+        lappend runs [list $name [ring::transient $text $name $length v(outp)-v(outn)]]
     }
     return $runs
+}
+
+# a period longer than the oscillator's at any level from 0.5 V up, at every corner: 2 ns at
+# band 0 and 0.91 ns at band 31, linear in the code between, as the period of a binary
+# capacitor bank is; the vco bench's slowest band 0 ran at 0.559 GHz and band 31 at 1.209 GHz,
+# both at slow and 0.5 V (CI run of commit e2144a2)
+proc ring::floor_period {band} {
+    if {![string is integer -strict $band] || $band < 0 || $band > 31} {
+        error "ring: band '$band' outside 0 to 31"
+    }
+    return [expr {2e-9 + $band * (0.91e-9 - 2e-9) / 31.0}]
 }
 
 proc ring::oscillator_name {band vctrl} {
     return osc_${band}_[format %.3f $vctrl]
 }
 
-# oscillator frequency at each {band vctrl} pair, from spare runs already done or run now
+# oscillator frequency at each {band vctrl} pair, from spare runs already done or run now; a run
+# that holds too few periods is run again at twice its length
 proc ring::oscillator_frequencies {points} {
     variable spare
     variable done
@@ -319,7 +335,15 @@ proc ring::oscillator_frequencies {points} {
     set result {}
     foreach point $points {
         lassign $point band vctrl
-        lappend result [ring::wave_frequency [spice::path [ring::oscillator_name $band $vctrl].txt] 0.0 2e-9 4]
+        set file [spice::path [ring::oscillator_name $band $vctrl].txt]
+        if {[catch {ring::wave_frequency $file 0.0 2e-9 4} f]} {
+            if {![string match "*periods*" $f]} {
+                error "ring: oscillator at band $band, $vctrl V: $f"
+            }
+            ring::simulate_all [ring::oscillator_runs [list $point] 2.0]
+            set f [ring::wave_frequency $file 0.0 2e-9 4]
+        }
+        lappend result $f
     }
     return $result
 }

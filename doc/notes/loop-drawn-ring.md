@@ -19,6 +19,6 @@ The free-running frequency and the ring's lock in the loop, model and drift benc
 
 Both runs are `signoff sim signoff/mekringphase.toml loop --corner tt` in a clone of the project.
 
-## Open at slow
+## At slow
 
-In the whole CI run of commit e2144a2 the block decks at slow still saw the tap wander (595.7 MHz against 593.8 MHz injected over 18 to 26 ns), in the loop bench and in the model bench, so both stopped at slow. Commit cbd5021 holds the window to 18 to 40 ns, and the loop bench's fits then pass at slow (`signoff sim signoff/mekringphase.toml loop --corner slow`). In that run, run T on the drawn ring gave lock_error_ps 59.19, count_error 0.0047 and correction_ok 0, with a start error of 36.8 ps where 50 ps was planted (preset offset -13.2 ps) and the oscillator 220 ppm slow at the start, so the row lock_correction misses at slow on the drawn ring. Its cause is not found yet.
+In the whole CI run of commit e2144a2, the block decks at slow still saw the tap wander (595.7 MHz against 593.8 MHz injected over 18 to 26 ns), in the loop bench and in the model bench, so both stopped at slow. Commit cbd5021 holds the window to 18 to 40 ns, and the loop bench's fits then pass at slow (`signoff sim signoff/mekringphase.toml loop --corner slow`). In that run, run T gave correction_ok 0: it settled at the pump's static offset of -59 ps, beyond its 36.8 ps start. The drawn ring did not cause this. The cause and its fix in the pump are in the note on the pump's static offset at slow.
