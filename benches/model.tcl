@@ -146,13 +146,15 @@ proc lane_loads {} {
 
 # The bias core's own operating point guides every deck's, and a deck that stalls is tried again
 # with the loop bench's solver sets and then at its fallback step. Each deck starts again at its
-# own step, because the walk at the fallback step would take five times as long.
+# own step, because the walk at the fallback step would take five times as long. KLU comes with
+# the first set alone: at slow the walk's operating point ran into a NaN in the bias core's HBT
+# with KLU and every set, and converged with the default solver.
 proc finish_deck {lines control} {
     global bias_nodesets
     if {[info exists bias_nodesets] && [llength $bias_nodesets] > 0} {
         lappend lines ".nodeset [join $bias_nodesets { }]"
     }
-    lappend lines ".options method=trap klu" "SOLVER" ".control" {*}$control ".endc" ".end"
+    lappend lines ".options method=trap" "SOLVER" ".control" {*}$control ".endc" ".end"
     return [join $lines \n]
 }
 
