@@ -32,30 +32,30 @@ Figures from the schematic (transistor netlists with estimated wire loads), from
 | oscillator, lowest frequency over bands | 0.669 GHz | 0.560 GHz | 0.812 GHz | at most 0.9 GHz | vco bench, `signoff sim` at each corner, schematic |
 | oscillator, highest frequency over bands | 1.694 GHz | 1.359 GHz | 2.112 GHz | at least 1.2 GHz | same |
 | adjacent band overlap, worst pair | 10.4 % | 7.6 % | 13.8 % | at least 5 % | same |
-| divider locking margin after the logic's trim search, worst of 450, 525 and 600 MHz | 9.94 % | 7.27 % | 9.34 % | at least 4 % each side | ilfd bench, `signoff sim`, extracted ring of commit b007352 |
-| six phases at 600 MHz, worst gap error, ten mismatch samples | **12.81 degrees** (7.00 to 12.81) | | | at most 12 degrees | phases bench, extracted ring of commit 21ef50a |
-| six phases at 600 MHz, no mismatch | 6.33 degrees | 10.62 degrees | 3.30 degrees | at most 12 degrees (own row) | same |
+| divider locking margin after the logic's trim search, worst of 450, 525 and 600 MHz | 9.93 % | 7.27 % | 9.34 % | at least 4 % each side | ilfd bench, whole CI run of commit 8e0f807, extracted ring |
+| six phases at 600 MHz, worst gap error, ten mismatch samples | **12.82 degrees** (4.91 to 12.82) | | | at most 12 degrees | phases bench, same CI run, extracted ring |
+| six phases at 600 MHz, no mismatch | 6.33 degrees | 10.63 degrees | 3.30 degrees | at most 12 degrees (own row) | same (tt by `signoff sim` at commit 18ca121) |
 | divider ring trim range beyond both rates | 29.5 % | 6.9 % | 10.2 % | at least 5 % (drawn ring's row) | ring bench, analog configuration, extracted |
 | Kvco / f over the bands | 0.115 to 0.120 /V | 0.090 to 0.097 /V | 0.142 to 0.147 /V | printed | same |
-| closed loop at N = 32 on transistors: worst phase error over ten reference cycles from lock, fb 50 ps late | 35.7 ps | 60.5 ps | 41.6 ps | at most 100 ps | loop bench, run T, schematic |
-| count error over those ten cycles | 0.0037 | 0.0103 | 0.0009 | at most 1 cycle | same |
+| closed loop at N = 32 on transistors: worst phase error over ten reference cycles from lock, fb 50 ps late | 40.75 ps | 25.0 ps | 48.45 ps | at most 100 ps | loop bench, run T, extracted ring, same CI run |
+| count error over those ten cycles | 0.0034 | 0.0043 | 0.0002 | at most 1 cycle | same |
 | first correction toward zero | 1 | 1 | 1 | 1 (own row) | same |
-| power at 1.2 GHz, lane loads on every phase | 12.57 mW | 11.74 mW | 13.72 mW | at most 24 mW (typical) | same |
-| divider ring power at 600 MHz, at vddr | 0.781 mW | 0.715 mW | 0.900 mW | stretch 0.8 mW (typical) | same |
-| settling from 1.25 ns: worst error over the ten cycles before the last ten of 56 | 86.2 ps | 33.1 ps | 36.3 ps | at most 100 ps (own row) | loop bench, run S: model of the oscillator and dividers fitted to the schematic at the corner, the rest schematic |
-| phase error at the start of the settling run | 1.276 ns | 1.281 ns | 1.268 ns | at least 1 ns | same |
-| model against transistors, ten cycles from the same start | **55.1 %** | **41.6 %** | **59.9 %** | at most 20 % | loop bench, run T (schematic) against the fitted run (model and schematic) |
-| loop bandwidth, ratios 0, 1, 2 | 1.545, 1.571, 1.551 MHz | 1.574, 1.594, 1.580 MHz | **1.498, 1.496, 1.497 MHz** | 1.5 to 2.5 MHz | model bench at commit 7c0f19c, model fitted to the schematic blocks (fast outside `signoff sim`) |
-| phase margin, ratios 0, 1, 2 | 64.1, 64.2, 64.3 deg | 65.1, 65.2, 65.3 deg | 62.1, 62.1, 62.2 deg | at least 55 deg | same |
-| cold start to lock, every ratio and closing case | 30.09 to 33.51 us | 30.31 us | 29.96 us | at most 40 us | same |
-| pump charge near lock over the programmed current | **0.822** | **0.744** | 0.864 | 0.85 to 1.15 (own row) | same |
+| power at 1.2 GHz, lane loads on every phase | 14.3 mW | 13.1 mW | 15.9 mW | at most 24 mW (typical) | same |
+| divider ring power at 600 MHz, at vddr | 0.772 mW | 0.715 mW | 0.889 mW | stretch 0.8 mW (typical) | same |
+| settling from 1.25 ns: worst error over the ten cycles before the last ten of 56 | 47.8 ps | 87.5 ps | 14.2 ps | at most 100 ps (own row) | loop bench, run S: model of the oscillator and dividers fitted at the corner, the rest schematic |
+| phase error at the start of the settling run | 1.275 ns | 1.281 ns | 1.268 ns | at least 1 ns | same |
+| model against transistors, ten cycles from the same start | **59.1 %** | **69.5 %** | **57.3 %** | at most 20 % | loop bench, run T against the fitted run |
+| loop bandwidth, ratios 0, 1, 2 | 1.525, 1.551, 1.531 MHz | 1.592, 1.612, 1.598 MHz | **1.496, 1.495, 1.496 MHz** | 1.5 to 2.5 MHz | model bench, same CI run, model fitted to the blocks with the extracted ring |
+| phase margin, ratios 0, 1, 2 | 64.0, 64.1, 64.2 deg | 65.2, 65.2, 65.3 deg | 61.8, 62.0, 62.1 deg | at least 55 deg | same |
+| cold start to lock, every ratio and closing case | 30.09 us | 30.31 us | 29.96 us | at most 40 us | same |
+| pump charge near lock over the programmed current | **0.815** | **0.756** | 0.862 | 0.85 to 1.15 (own row) | same |
 | bias start-up to ok, either supply order | 0.29 to 0.32 us | 0.51 to 0.56 us | 0.14 us | at most 1 us (own row) | bias start-up bench, schematic |
 | worst HBT Vce in the bias cell, static and during the ramps | 1.03, 1.11 V | 0.99, 1.00 V | 1.02, 1.12 V | 1.5 and 1.6 V (own rows) | same, also at 125 C with 2.625 V |
 | counter, first edge after reset, ratios 6, 7, 8 | 6.0, 7.0, 8.0 periods | same | same | within 0.5 (own rows) | tspc_div_range bench, schematic |
 | logic bench | 0 failures in 22 cases, no unknown output after reset | | | 0, at least 6, 0 | logic bench (Icarus) |
 | vctrl for 1.2 GHz with the band found at the other temperature extreme | 1.476 V (hot), 0.885 V (cold) | | | 0.6 to 1.8 V (own row) | drift bench, typical process, schematic |
 
-The loop figures come from the loop bench at each corner in the whole CI run of commit b3a7fff, which gave the same figures as `signoff sim` at tt and fast. The bench takes the specification's two-run form, since the single transistor run needed 66.5 to 96.8 minutes a corner: a settling run with the oscillator and dividers fitted at the corner (run S), and ten reference cycles with every block on transistors, started in lock (run T), which runs beside run S. It took 10.8, 10.4 and 12.7 minutes at tt, slow and fast in the whole CI run of commit 3185c4d on the build machine, against 30 a corner and the 20 aimed at (loop two-run note). The lock transient of the first single transistor run is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
+The loop and model figures come from the whole CI run of commit 8e0f807 (SIGNOFF OPEN, 37 minutes on 8 cores, 174.9 core-minutes). The loop bench takes the specification's two-run form, since the single transistor run needed 66.5 to 96.8 minutes a corner: a settling run with the oscillator and dividers fitted at the corner (run S), and ten reference cycles with every block on transistors, started in lock (run T), which runs beside run S. In that CI run it took 15.1, 14.2 and 18.1 minutes at tt, slow and fast, against 30 a corner. The lock transient of the first single transistor run is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
 
 Every row of the specification that is not met yet, and every part not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 

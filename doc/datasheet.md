@@ -46,25 +46,25 @@ Rows of the specification and the project's own rows. A row with no figure, or w
 | oscillator lowest frequency | at most 0.9 GHz | 0.669 GHz | 0.560 GHz | 0.812 GHz | vco bench, schematic, commit 3af5cdc |
 | oscillator highest frequency | at least 1.2 GHz | 1.694 GHz | 1.359 GHz | 2.112 GHz | same |
 | adjacent band overlap | at least 5 % | 10.4 % | 7.6 % | 13.8 % | same |
-| divider locking margin after trim, below and above 450, 525, 600 MHz | at least 4 % each side | 10.87, 10.41, 9.94 % below; 11.71, 11.53, 11.75 % above | 7.90, 8.66, 7.27 % below; 11.96, 10.42, 9.34 % above | 9.34, 11.49, 11.02 % below; 10.70, 10.72, 10.35 % above | ilfd bench, `signoff sim` at each corner, extracted ring of commit b007352 (each figure is the reach of the vctrl sweep, which stayed locked, so the locking range is wider) |
+| divider locking margin after trim, below and above 450, 525, 600 MHz | at least 4 % each side | 10.87, 10.41, 9.93 % below; 11.71, 11.54, 11.76 % above | 7.90, 8.66, 7.27 % below; 11.96, 10.42, 9.35 % above | 9.34, 11.50, 11.02 % below; 10.70, 10.72, 10.35 % above | ilfd bench, whole CI run of commit 8e0f807, extracted ring (each figure is the reach of the vctrl sweep, which stayed locked, so the locking range is wider) |
 | trim codes picked by pll_ctrl's search, 450, 525, 600 MHz | | 16, 10, 6 | 8, 5, 1 | 25, 19, 13 | same |
 | trim range beyond both rates | at least 5 % (drawn ring's own row) | 29.5 % | 6.9 % | 10.2 % | ring bench of the analog configuration, extracted, commit 21ef50a |
-| phase spacing, ten mismatch samples | at most 12 degrees | **7.00 to 12.81 degrees** | | | phases bench, `signoff sim --samples 10` at tt, extracted ring of commit 21ef50a |
-| phase spacing, no mismatch | at most 12 degrees (own row at slow and fast) | 6.33 degrees | 10.62 degrees | 3.30 degrees | phases bench at each corner, same commit |
+| phase spacing, ten mismatch samples | at most 12 degrees | **4.91 to 12.82 degrees** | | | phases bench, ten samples at tt in the whole CI run of commit 8e0f807, extracted ring |
+| phase spacing, no mismatch | at most 12 degrees (own row at slow and fast) | 6.33 degrees | 10.63 degrees | 3.30 degrees | phases bench, tt by `signoff sim` at commit 18ca121, slow and fast in the same CI run |
 | integrated jitter | at most 12 ps (stretch 9 ps) | not estimated | | | noise budget not built |
 | reference spur | at most -35 dBc | not measured | | | spur bench not built |
-| bandwidth, ratios 0, 1, 2 | 1.5 to 2.5 MHz | 1.545, 1.571, 1.551 MHz | 1.574, 1.594, 1.580 MHz | **1.498, 1.496, 1.497 MHz** | model bench, model, commit 7c0f19c (fast outside `signoff sim`) |
-| phase margin, ratios 0, 1, 2 | at least 55 degrees | 64.1, 64.2, 64.3 degrees | 65.1, 65.2, 65.3 degrees | 62.1, 62.1, 62.2 degrees | same |
-| cold start to lock, every ratio and closing case | at most 40 us | 30.09 to 33.51 us | 30.31 us | 29.96 us | same |
-| pump charge near lock over the programmed current | 0.85 to 1.15 | **0.822** | **0.744** | 0.864 | same |
-| lock on transistors, worst phase error over ten reference cycles | at most 100 ps | 35.7 ps | 60.5 ps | 41.6 ps | loop bench, run T (every block on transistors, from lock with fb 50 ps late), schematic |
-| count error over those ten cycles | at most 1 cycle | 0.0037 | 0.0103 | 0.0009 | same |
+| bandwidth, ratios 0, 1, 2 | 1.5 to 2.5 MHz | 1.525, 1.551, 1.531 MHz | 1.592, 1.612, 1.598 MHz | **1.496, 1.495, 1.496 MHz** | model bench, model fitted to the blocks with the extracted ring, whole CI run of commit 8e0f807 |
+| phase margin, ratios 0, 1, 2 | at least 55 degrees | 64.0, 64.1, 64.2 degrees | 65.2, 65.2, 65.3 degrees | 61.8, 62.0, 62.1 degrees | same |
+| cold start to lock, every ratio and closing case | at most 40 us | 30.09 us | 30.31 us | 29.96 us | same |
+| pump charge near lock over the programmed current | 0.85 to 1.15 | **0.815** | **0.756** | 0.862 | same |
+| lock on transistors, worst phase error over ten reference cycles | at most 100 ps | 40.75 ps | 25.0 ps | 48.45 ps | loop bench, run T (every block on transistors, the divider ring extracted, from lock with fb 50 ps late), whole CI run of commit 8e0f807 |
+| count error over those ten cycles | at most 1 cycle | 0.0034 | 0.0043 | 0.0002 | same |
 | first correction toward zero, last ten below the start | 1 | 1 | 1 | 1 | same |
-| settling, worst error over the ten cycles before the last ten of 56 | at most 100 ps | 86.2 ps | 33.1 ps | 36.3 ps | loop bench, run S (model of the oscillator and dividers fitted to the schematic at the corner; detector, pump, filter and bias schematic) |
-| start error of the settling run | at least 1 ns | 1.276 ns | 1.281 ns | 1.268 ns | same |
-| model against transistors, largest difference of the phase-error curves | at most 20 % | **55.1 %** | **41.6 %** | **59.9 %** | loop bench, run T (schematic) against the fitted run from its start (model and schematic) |
-| power at 1.2 GHz, lane loads | at most 24 mW | 12.57 mW | 11.74 mW | 13.72 mW | loop bench, run T, schematic |
-| divider ring power at vddr | stretch 0.8 mW | 0.781 mW | 0.715 mW | 0.900 mW | same |
+| settling, worst error over the ten cycles before the last ten of 56 | at most 100 ps | 47.8 ps | 87.5 ps | 14.2 ps | loop bench, run S (model of the oscillator and dividers fitted at the corner with the extracted ring; detector, pump, filter and bias schematic), same run |
+| start error of the settling run | at least 1 ns | 1.275 ns | 1.281 ns | 1.268 ns | same |
+| model against transistors, largest difference of the phase-error curves | at most 20 % | **59.1 %** | **69.5 %** | **57.3 %** | loop bench, run T against the fitted run from its start, same run |
+| power at 1.2 GHz, lane loads | at most 24 mW | 14.3 mW | 13.1 mW | 15.9 mW | loop bench, run T, same run |
+| divider ring power at vddr | stretch 0.8 mW | 0.772 mW | 0.715 mW | 0.889 mW | same |
 | bias start-up to ok, both supply orders | at most 1 us | 0.29 to 0.32 us | 0.51 to 0.56 us | 0.14 us | bias start-up bench, schematic |
 | worst HBT Vce in the bias cell, static | at most 1.5 V | 1.03 V | 0.99 V | 1.02 V | same, also at 125 C with 2.625 V |
 | worst HBT Vce in the bias cell, during the ramps | at most 1.6 V | 1.11 V | 1.00 V | 1.12 V | same |
@@ -74,7 +74,7 @@ Rows of the specification and the project's own rows. A row with no figure, or w
 | logic bench, failures and cases | 0, at least 6 | 0 of 22 | | | logic bench (Icarus) |
 | output bits unknown after reset | 0 | 0 | | | same |
 
-The loop figures are from the two-run loop bench at each corner in the whole CI run of commit b3a7fff, the same as `signoff sim` gave at tt and fast (loop two-run note), which took 9.5, 9.3 and 11.5 minutes at tt, slow and fast on the build machine, and 10.8, 10.4 and 12.7 minutes in the whole CI run of commit 3185c4d. Fitted loop parameters at tt (model bench): pump_unit_a 10.4 uA, pump offset -22 ps, compliance 0.27 to 2.09 V, R1 19.94 kOhm, C1 24.03 pF, C2 0.532 pF with the pump and oscillator inputs, divider delay 665 ps, wide threshold 842 ps, bias ok after 0.60 us.
+The loop and model figures are from the whole CI run of commit 8e0f807, whose loop bench took 15.1, 14.2 and 18.1 minutes at tt, slow and fast, and whose model bench took 8.7, 8.8 and 9.3 minutes, on 8 cores shared with the other benches. Fitted loop parameters at tt (model bench, same run): pump_unit_a 10.2 uA, pump offset +6.4 ps, compliance 0.27 to 2.10 V, R1 19.94 kOhm, C1 24.03 pF, C2 0.532 pF with the pump and oscillator inputs, divider delay 664 ps, wide threshold 842 ps, bias ok after 0.60 us. The pump's dn turn-off driver was weakened in commit 18ca121 to cancel most of its static offset (note on the pump's static offset at slow).
 
 ## Control registers
 
