@@ -127,3 +127,13 @@ build/gds/ilfd.gds: layout/ilfd.tcl tools/extblock.py
 
 doc/plots/ilfd_layout.png: build/gds/ilfd.gds tools/layout_plot.py
 	$(KLAYOUT_PYTHON) tools/layout_plot.py $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@ 1400
+
+.PHONY: lock_sweep
+
+# divider ring locking range against the injected amplitude, schematic, typical corner
+LOCK_SWEEP_CORES ?= 1
+
+lock_sweep: headers
+	mkdir -p build/lock_sweep
+	set -o pipefail; LOCK_SWEEP_CORES=$(LOCK_SWEEP_CORES) tclsh benches/lock_sweep.tcl build/lock_sweep build/dev/tt.header \
+	    | tee build/lock_sweep/lock_sweep.log

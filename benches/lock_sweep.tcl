@@ -1,0 +1,436 @@
+#!/usr/bin/env tclsh
+# divider ring locking range against the injected amplitude, outside sign-off:
+# tclsh benches/lock_sweep.tcl FOLDER HEADER
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib ring.tcl]
+
+namespace eval lock_sweep {
+    variable trim 6
+    variable rate 600e6
+    variable amplitudes {0.05 0.1 0.2 0.3 0.45}
+
+    # oscillator run for its swing and common level near 1.2 GHz
+    variable oscillator_band 23
+    variable oscillator_vctrl 1.2
+    variable source_ohm 300
+    variable points_per_cycle 16
+
+    # each level is held level_ns and judged over its last window_cycles ring cycles; the first
+    # level is longer, since the ring starts from its operating point
+    variable first_ns 14
+    variable level_ns 8
+    variable window_cycles 4
+
+    # grid of a sweep in fractions of the edge expected from the amplitude below; the first
+    # amplitude expects 15 % of the free-running rate at 0.2 V, scaled with the amplitude
+    variable grid {0.6 0.8 0.95 1.1 1.3 1.6}
+    variable first_guess_pct 15.0
+    variable first_guess_amplitude 0.2
+    variable extensions 2
+}
+
+# a sine of constant amplitude whose frequency steps at segment ends without a phase jump;
+# segments are {frequency duration} pairs, and the result is {time value} pairs from t = 0
+proc lock_sweep::sine {segments amplitude mean points} {
+    if {![string is integer -strict $points] || $points < 8} {
+        error "lock_sweep: $points points a cycle, at least 8 needed"
+    }
+    if {[llength $segments] == 0} {
+        error "lock_sweep: no segments"
+    }
+    set amplitude [measure::number $amplitude amplitude]
+    set mean [measure::number $mean "common level"]
+    set pi [expr {acos(-1)}]
+    set time 0.0
+    set phase 0.0
+    set result [list 0.0 $mean]
+    foreach segment $segments {
+        if {[llength $segment] != 2} {
+            error "lock_sweep: segment '$segment' is not a frequency and a duration"
+        }
+        lassign $segment frequency duration
+        set frequency [measure::positive $frequency frequency]
+        set duration [measure::positive $duration duration]
+        set count [expr {max(1, int(ceil($duration * $frequency * $points)))}]
+        set step [expr {$duration / $count}]
+        for {set k 0} {$k < $count} {incr k} {
+            set time [expr {$time + $step}]
+            set phase [expr {$phase + 2.0 * $pi * $frequency * $step}]
+            lappend result $time [expr {$mean + $amplitude * sin($phase)}]
+        }
+    }
+    return $result
+}
+
+# source line with the pairs on continuation lines, and the complement about the same mean
+proc lock_sweep::source_lines {name net pairs mean invert} {
+    set lines [list "$name $net 0 pwl("]
+    set row {}
+    foreach {time value} $pairs {
+        if {$invert} {
+            set value [expr {2.0 * $mean - $value}]
+        }
+        lappend row [format %.6e $time] [format %.5f $value]
+        if {[llength $row] >= 16} {
+            lappend lines "+ [join $row]"
+            set row {}
+        }
+    }
+    if {[llength $row] > 0} {
+        lappend lines "+ [join $row]"
+    }
+    lappend lines "+ )"
+    return [join $lines \n]
+}
+
+# the ring with the bias cell, cml_div2 on the feedback pair and a lane load on every phase, as
+# in the ring benches, with a generator through source_ohm on each injection input in place of
+# the oscillator; cml_div2 keeps its oscillator input on the injection nets
+proc lock_sweep::deck {title trim pairs mean} {
+    variable source_ohm
+    set lines [list $title ".include $pll::header"]
+    foreach file $ring::includes {
+        lappend lines ".include $file"
+    }
+    lappend lines ".include [pll::cells]"
+
+    set common {vddh vddh vdd vdd gnd 0}
+    set ring_nets [dict merge $common {vddr vddr injp injp injn injn vinj vinj en en fbp fbp fbn fbn}]
+    for {set k 0} {$k < 6} {incr k} {
+        dict set ring_nets ph$k ph$k
+    }
+    for {set k 0} {$k < 5} {incr k} {
+        dict set ring_nets t$k t$k
+    }
+    lappend lines [ring::instance xilfd ilfd $ring_nets]
+    lappend lines [ring::instance xbias bias [dict merge $common {en en ivco ivco icml icml icp icp vinj vinj vpre vpre vddr vddr ok ok}]]
+    lappend lines [ring::instance xdiv2 cml_div2 [dict merge $common {fip fbp fin fbn vip injp vin injn sel sel ibias icml out half}]]
+    for {set k 0} {$k < 6} {incr k} {
+        lappend lines "xlane$k lane_out$k ph$k lane 0 sg13g2_buf_4" "clane$k ph$k 0 50f" "clane_out$k lane_out$k 0 20f"
+    }
+
+    # supplies, controls through kit buffers, trim code
+    lappend lines "vsupply vdd 0 {vdd}" "vsupplyh vddh 0 {vddh}" "vlane lane 0 {vdd}" "vdriver drive 0 {vdd}"
+    foreach {name level} [list en "{vdd}" sel 0] {
+        lappend lines "vsource_$name source_$name 0 $level" "xdrive_$name $name source_$name drive 0 sg13g2_buf_1"
+    }
+    lappend lines [pll::bits t $trim 5]
+
+    # injection generator
+    lappend lines [lock_sweep::source_lines vgenerator_p generator_p $pairs $mean 0]
+    lappend lines [lock_sweep::source_lines vgenerator_n generator_n $pairs $mean 1]
+    lappend lines "rgenerator_p generator_p injp $source_ohm" "rgenerator_n generator_n injn $source_ohm"
+
+    # bias loads of the oscillator and pump, the counter's clock input and wire between blocks
+    lappend lines "xvco_diode ivco ivco 0 0 npn13G2 Nx=1" "xpump_diode icp icp 0 0 sg13_hv_nmos w=4u l=1u" "ccounter half 0 5f"
+    foreach {net load} {injp 25f injn 25f fbp 15f fbn 15f half 10f ivco 15f icml 15f icp 15f vinj 10f vpre 15f vddr 20f} {
+        lappend lines "cw_$net $net 0 $load"
+    }
+
+    # a short pull through the injection coupling starts the ring when nothing is injected
+    lappend lines "ikick injp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
+    lappend lines ".options method=trap" "SOLVER"
+    return [join $lines \n]
+}
+
+# swing and common level of each oscillator output, and the frequency, after start
+proc lock_sweep::oscillator_swing {file start} {
+    lassign [wave::read $file 2] time positive negative
+    set stop [lindex $time end]
+    if {$stop <= $start} {
+        error "lock_sweep: $file ends before $start s"
+    }
+    set result [dict create]
+    foreach side {positive negative} values [list $positive $negative] {
+        set inside {}
+        foreach t $time v $values {
+            if {$t >= $start} {
+                lappend inside $v
+            }
+        }
+        set high [tcl::mathfunc::max {*}$inside]
+        set low [tcl::mathfunc::min {*}$inside]
+        dict set result ${side}_amplitude [expr {($high - $low) / 2.0}]
+        dict set result ${side}_mean [wave::average $time $values $start $stop]
+    }
+    set difference [lmap p $positive n $negative {expr {$p - $n}}]
+    dict set result frequency [measure::frequency $time $difference $start 3]
+    return $result
+}
+
+# injected rates of a sweep, twice the ring rate at each offset in percent of the free-running
+# frequency, outward on the given side
+proc lock_sweep::rates {free side offsets} {
+    set sign [dict get {low -1 high 1} $side]
+    set result {}
+    foreach offset $offsets {
+        lappend result [expr {2.0 * $free * (1.0 + $sign * [measure::positive $offset offset] / 100.0)}]
+    }
+    return $result
+}
+
+# offsets of a sweep from the edge expected: the grid's multiples of it, none under 0.5 %
+proc lock_sweep::offsets {expected} {
+    variable grid
+    set result {}
+    foreach factor $grid {
+        set offset [expr {$factor * [measure::positive $expected "expected edge"]}]
+        if {$offset >= 0.5} {
+            lappend result [format %.2f $offset]
+        }
+    }
+    return $result
+}
+
+# segments and level ends of a run: the free-running rate first, then each rate in turn
+proc lock_sweep::schedule {free rates} {
+    variable first_ns
+    variable level_ns
+    set segments [list [list [expr {2.0 * $free}] [expr {$first_ns * 1e-9}]]]
+    foreach rate $rates {
+        lappend segments [list $rate [expr {$level_ns * 1e-9}]]
+    }
+    set ends {}
+    set time 0.0
+    foreach segment $segments {
+        set time [expr {$time + [lindex $segment 1]}]
+        lappend ends $time
+    }
+    return [list $segments $ends]
+}
+
+# lock at the end of every level, at the ring core sliced at its mean over the window
+proc lock_sweep::judge {file segments ends} {
+    variable window_cycles
+    lassign [wave::read $file 2] time injected core
+    set states {}
+    foreach segment $segments end $ends {
+        set ring_rate [expr {[lindex $segment 0] / 2.0}]
+        set stop [expr {$end - 0.1e-9}]
+        set start [expr {$stop - $window_cycles / $ring_rate}]
+        set level [wave::average $time $core $start $stop]
+        lappend states [ring::lock_state $time $injected $core $level $start $stop]
+    }
+    return $states
+}
+
+# the run of locked levels from the first: the last locked rate and the first one that is not,
+# empty when every level locked; a level that locks again after an unlocked one is not counted
+proc lock_sweep::edge {rates states} {
+    if {[llength $rates] == 0 || [llength $rates] != [llength $states]} {
+        error "lock_sweep: [llength $rates] rates against [llength $states] lock states"
+    }
+    set last ""
+    foreach rate $rates state $states {
+        if {![dict exists $state locked]} {
+            error "lock_sweep: a lock state without its verdict"
+        }
+        if {![dict get $state locked]} {
+            return [list $last $rate]
+        }
+        set last $rate
+    }
+    return [list $last ""]
+}
+
+# the narrower side of a locking range, from the offsets of both edges from the centre
+proc lock_sweep::narrower {centre low high} {
+    set below [expr {[measure::positive $centre centre] - [measure::positive $low "lower edge"]}]
+    set above [expr {[measure::positive $high "upper edge"] - $centre}]
+    if {$below < 0 || $above < 0} {
+        error "lock_sweep: edges $low and $high do not hold the centre $centre"
+    }
+    if {$below <= $above} {
+        return [list low $below]
+    }
+    return [list high $above]
+}
+
+proc lock_sweep::percent {frequency} {
+    variable rate
+    return [format %+.2f [expr {100.0 * ($frequency - $rate) / $rate}]]
+}
+
+proc lock_sweep::mhz {frequency} {
+    if {$frequency eq ""} {
+        return "-"
+    }
+    return [format %.1f [expr {$frequency / 1e6}]]
+}
+
+# one run of a sweep: deck, wave and the lock state of every level after the first
+proc lock_sweep::run_text {name free amplitude mean offsets side} {
+    variable trim
+    variable points_per_cycle
+    set rates [lock_sweep::rates $free $side $offsets]
+    lassign [lock_sweep::schedule $free $rates] segments ends
+    set pairs [lock_sweep::sine $segments $amplitude $mean $points_per_cycle]
+    set text [lock_sweep::deck "lock sweep $side, $amplitude V" $trim $pairs $mean]
+    set length [expr {[lindex $ends end] + 0.2e-9}]
+    return [list $rates $segments $ends [ring::transient $text $name $length "v(injp)-v(injn) v(xilfd.n1)"]]
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    set started [clock milliseconds]
+    lassign $argv folder header
+    if {[catch {
+        if {$folder eq "" || $header eq ""} {
+            error "use: tclsh benches/lock_sweep.tcl FOLDER HEADER"
+        }
+        spice::init $folder
+        ring::setup $header [file join $ring::root ip ilfd.spice] {bias vco cml_div2}
+        if {[info exists env(LOCK_SWEEP_CORES)]} {
+            if {![string is integer -strict $env(LOCK_SWEEP_CORES)] || $env(LOCK_SWEEP_CORES) < 1} {
+                error "LOCK_SWEEP_CORES is '$env(LOCK_SWEEP_CORES)', not a count"
+            }
+            set ring::cores $env(LOCK_SWEEP_CORES)
+        }
+        puts "# [clock format [clock seconds] -gmt 1], ngspice processes at once: $ring::cores"
+    } message]} {
+        puts stderr "lock_sweep: $message"
+        exit 1
+    }
+    set failures 0
+
+    # oscillator near 1.2 GHz with the ring injected, and the free-running ring at the oscillator's
+    # common level, one batch
+    if {[catch {
+        set oscillator [ring::deck "oscillator, band $lock_sweep::oscillator_band" [dict create trim $lock_sweep::trim \
+            band $lock_sweep::oscillator_band vco_on 1 vctrl $lock_sweep::oscillator_vctrl]]
+        set runs [list [list oscillator [ring::transient $oscillator oscillator 12e-9 "v(outp) v(outn)"]]]
+        ring::simulate_all $runs
+        set swing [lock_sweep::oscillator_swing [spice::path oscillator.txt] 5e-9]
+        set mean [expr {([dict get $swing positive_mean] + [dict get $swing negative_mean]) / 2.0}]
+        puts "oscillator_ghz = [format %.4f [expr {[dict get $swing frequency] / 1e9}]]"
+        foreach key {positive_amplitude negative_amplitude positive_mean negative_mean} {
+            puts "oscillator_${key}_v = [format %.4f [dict get $swing $key]]"
+        }
+
+        set pairs [lock_sweep::sine [list [list 1.2e9 14e-9]] 0.0 $mean $lock_sweep::points_per_cycle]
+        set text [lock_sweep::deck "free ring, trim $lock_sweep::trim" $lock_sweep::trim $pairs $mean]
+        ring::simulate_all [list [list free [ring::transient $text free 14e-9 "v(xilfd.n1) v(fbp)"]]]
+        lassign [ring::counted_frequency [spice::path free.txt] [expr {0.5 * [pll::parameter vdd]}] 4e-9 3] free core_edges tap_edges
+        puts "free_mhz = [format %.2f [expr {$free / 1e6}]]"
+        puts "free_pct = [lock_sweep::percent $free]"
+    } message]} {
+        puts stderr "lock_sweep: $message"
+        exit 1
+    }
+
+    # amplitudes in rising order, both sides of each in one batch; each side's grid is scaled
+    # from the edge found at the amplitude below, and a sweep still locked at its last level, or
+    # unlocked at its first, is extended outward or inward up to extensions times
+    set expected [dict create]
+    foreach side {low high} {
+        dict set expected $side [expr {$lock_sweep::first_guess_pct * [lindex $lock_sweep::amplitudes 0] / $lock_sweep::first_guess_amplitude}]
+    }
+    set results {}
+    set previous ""
+    foreach amplitude $lock_sweep::amplitudes {
+        if {$previous ne ""} {
+            foreach side {low high} {
+                dict set expected $side [expr {[dict get $expected $side] * $amplitude / $previous}]
+            }
+        }
+        set previous $amplitude
+        set offsets [dict create]
+        foreach side {low high} {
+            dict set offsets $side [lock_sweep::offsets [dict get $expected $side]]
+        }
+        set found [dict create]
+        for {set attempt 0} {$attempt <= $lock_sweep::extensions} {incr attempt} {
+            set runs {}
+            set plans [dict create]
+            foreach side {low high} {
+                if {[dict exists $found $side]} continue
+                set name sweep_${side}_[format %.3f $amplitude]_$attempt
+                if {[catch {lock_sweep::run_text $name $free $amplitude $mean [dict get $offsets $side] $side} plan]} {
+                    puts stderr "lock_sweep: $name: $plan"
+                    dict set found $side [list failed "" ""]
+                    continue
+                }
+                lassign $plan rates segments ends text
+                dict set plans $side [list $name $rates $segments $ends]
+                puts "# $name: offsets [dict get $offsets $side] %"
+                lappend runs [list $name $text]
+            }
+            if {[llength $runs] == 0} break
+            if {[catch {ring::simulate_all $runs} message]} {
+                puts stderr "lock_sweep: $message"
+            }
+            dict for {side plan} $plans {
+                lassign $plan name rates segments ends
+                if {![dict exists $ring::done $name]} {
+                    dict set found $side [list failed "" ""]
+                    puts "# $name did not finish"
+                    continue
+                }
+                if {[catch {lock_sweep::judge [spice::path $name.txt] $segments $ends} states]} {
+                    dict set found $side [list failed "" ""]
+                    puts "# $name: $states"
+                    continue
+                }
+                foreach segment $segments state $states {
+                    puts "# $name: ring [lock_sweep::mhz [expr {[dict get $state f_osc] / 2.0}]] MHz\
+                        ([lock_sweep::mhz [expr {[lindex $segment 0] / 2.0}]] asked), locked [dict get $state locked],\
+                        spread [format %.3f [dict get $state slip_cycles]], ratio [format %.4f [dict get $state ratio]]"
+                }
+                set first [lindex $states 0]
+                if {![dict get $first locked]} {
+                    dict set found $side [list "no lock at the free-running rate" "" ""]
+                    continue
+                }
+                lassign [lock_sweep::edge $rates [lrange $states 1 end]] last next
+                set list [dict get $offsets $side]
+                if {$last eq "" && $attempt < $lock_sweep::extensions} {
+                    dict set offsets $side [lock_sweep::offsets [expr {0.95 * [lindex $list 0] / [lindex $lock_sweep::grid end]}]]
+                    continue
+                }
+                if {$next eq "" && $attempt < $lock_sweep::extensions} {
+                    dict set offsets $side [lock_sweep::offsets [expr {1.1 * [lindex $list end] / [lindex $lock_sweep::grid 0]}]]
+                    continue
+                }
+                set status [expr {$next eq "" ? "open" : ($last eq "" ? "below the first level" : "edge")}]
+                dict set found $side [list $status [expr {$last eq "" ? "" : $last / 2.0}] [expr {$next eq "" ? "" : $next / 2.0}]]
+                if {$last ne ""} {
+                    dict set expected $side [expr {100.0 * abs($last / 2.0 - $free) / $free}]
+                }
+            }
+        }
+        foreach side {low high} {
+            if {![dict exists $found $side]} {
+                dict set found $side [list failed "" ""]
+            }
+            lassign [dict get $found $side] status last next
+            if {$status ne "edge"} {
+                incr failures
+            }
+            puts "lock_${side}_[format %.3f $amplitude] = $status, [lock_sweep::mhz $last] MHz, not [lock_sweep::mhz $next] MHz"
+        }
+        lappend results $amplitude $found
+    }
+
+    # results table
+    set lines [list "| amplitude, each side | lower edge | not locked | upper edge | not locked | lower edge, % of 600 MHz | upper edge, % of 600 MHz | narrower side, % of the free-running rate |" \
+        "|---|---|---|---|---|---|---|---|"]
+    foreach {amplitude found} $results {
+        lassign [dict get $found low] low_status low low_next
+        lassign [dict get $found high] high_status high high_next
+        set narrow "-"
+        if {$low ne "" && $high ne "" && ![catch {lock_sweep::narrower $free $low $high} side]} {
+            set narrow "[lindex $side 0] [format %.2f [expr {100.0 * [lindex $side 1] / $free}]]"
+        }
+        set cells [list "$amplitude V" "[lock_sweep::mhz $low] MHz" "[lock_sweep::mhz $low_next] MHz" \
+            "[lock_sweep::mhz $high] MHz" "[lock_sweep::mhz $high_next] MHz" \
+            [expr {$low eq "" ? $low_status : [lock_sweep::percent $low]}] \
+            [expr {$high eq "" ? $high_status : [lock_sweep::percent $high]}] $narrow]
+        lappend lines "| [join $cells { | }] |"
+    }
+    set channel [open [spice::path lock_sweep.md] w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts [join $lines \n]
+    puts "sweep_failures = $failures"
+    puts "wall_min = [format %.2f [expr {([clock milliseconds] - $started) / 60000.0}]]"
+    exit [expr {$failures > 0}]
+}
