@@ -133,28 +133,33 @@ proc lock_sweep::deck {title trim pairs mean} {
     return [join $lines \n]
 }
 
-# swing and common level of each oscillator output, and the frequency, after start
+# swing and common level of each oscillator output, and the frequency, over the whole periods
+# of the difference after start
 proc lock_sweep::oscillator_swing {file start} {
     lassign [wave::read $file 2] time positive negative
-    set stop [lindex $time end]
-    if {$stop <= $start} {
+    if {[lindex $time end] <= $start} {
         error "lock_sweep: $file ends before $start s"
     }
-    set result [dict create]
+    set difference [lmap p $positive n $negative {expr {$p - $n}}]
+    set edges [split::inside [wave::crossings $time $difference 0.0 rise] $start [lindex $time end]]
+    if {[llength $edges] < 4} {
+        error "lock_sweep: $file holds [llength $edges] rising edges after $start s, 4 needed"
+    }
+    set first [lindex $edges 0]
+    set last [lindex $edges end]
+    set result [dict create frequency [expr {([llength $edges] - 1) / ($last - $first)}]]
     foreach side {positive negative} values [list $positive $negative] {
         set inside {}
         foreach t $time v $values {
-            if {$t >= $start} {
+            if {$t >= $first && $t <= $last} {
                 lappend inside $v
             }
         }
         set high [tcl::mathfunc::max {*}$inside]
         set low [tcl::mathfunc::min {*}$inside]
         dict set result ${side}_amplitude [expr {($high - $low) / 2.0}]
-        dict set result ${side}_mean [wave::average $time $values $start $stop]
+        dict set result ${side}_mean [wave::average $time $values $first $last]
     }
-    set difference [lmap p $positive n $negative {expr {$p - $n}}]
-    dict set result frequency [measure::frequency $time $difference $start 3]
     return $result
 }
 
