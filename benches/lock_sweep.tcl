@@ -22,11 +22,14 @@ namespace eval lock_sweep {
     variable window_cycles 4
 
     # grid of a sweep in fractions of the edge expected from the amplitude below; the first
-    # amplitude expects 15 % of the free-running rate at 0.2 V, scaled with the amplitude
+    # amplitude expects 6 % of the free-running rate at 0.05 V, near both edges of the first run
     variable grid {0.6 0.8 0.95 1.1 1.3 1.6}
-    variable first_guess_pct 15.0
-    variable first_guess_amplitude 0.2
+    variable first_guess_pct 6.0
+    variable first_guess_amplitude 0.05
     variable extensions 2
+
+    # a bracket wider than this, in percent of the free-running rate, is swept once more
+    variable refine_pct 2.5
 }
 
 # a sine of constant amplitude whose frequency steps at segment ends without a phase jump;
@@ -238,6 +241,57 @@ proc lock_sweep::edge {rates states} {
     return [list $last ""]
 }
 
+# what a sweep of one side tells, merged with what earlier sweeps told: the farthest offset
+# locked in the run from the centre and the nearest unlocked one, each as {offset rate}
+proc lock_sweep::merge {known offsets rates states} {
+    if {[llength $offsets] != [llength $rates]} {
+        error "lock_sweep: [llength $offsets] offsets against [llength $rates] rates"
+    }
+    lassign [lock_sweep::edge $rates $states] last next
+    if {$last ne ""} {
+        set offset [lindex $offsets [lsearch -exact $rates $last]]
+        set locked [dict get $known locked]
+        if {$locked eq "" || $offset > [lindex $locked 0]} {
+            dict set known locked [list $offset $last]
+        }
+    }
+    if {$next ne ""} {
+        set offset [lindex $offsets [lsearch -exact $rates $next]]
+        set unlocked [dict get $known unlocked]
+        if {$unlocked eq "" || $offset < [lindex $unlocked 0]} {
+            dict set known unlocked [list $offset $next]
+        }
+    }
+    return $known
+}
+
+# offsets of the next sweep of a side: beyond the farthest locked offset while nothing has
+# unlocked, below the nearest unlocked one while nothing has locked, and once through a bracket
+# wider than refine_pct, from just inside the locked run; none when the edge is known
+proc lock_sweep::next_offsets {known expected} {
+    variable grid
+    variable refine_pct
+    set locked [dict get $known locked]
+    set unlocked [dict get $known unlocked]
+    if {$locked ne "" && $unlocked ne ""} {
+        set low [lindex $locked 0]
+        set width [expr {[lindex $unlocked 0] - $low}]
+        if {[dict get $known refined] || $width <= $refine_pct || $width <= 0} {
+            return {}
+        }
+        return [lmap factor {-0.2 0 0.25 0.5 0.75} {
+            format %.2f [expr {$factor < 0 ? (1.0 + $factor) * $low : $low + $factor * $width}]
+        }]
+    }
+    if {$locked eq "" && $unlocked eq ""} {
+        return [lock_sweep::offsets $expected]
+    }
+    if {$unlocked eq ""} {
+        return [lock_sweep::offsets [expr {1.1 * [lindex $locked 0] / [lindex $grid 0]}]]
+    }
+    return [lock_sweep::offsets [expr {0.95 * [lindex $unlocked 0] / [lindex $grid end]}]]
+}
+
 # the narrower side of a locking range, from the offsets of both edges from the centre
 proc lock_sweep::narrower {centre low high} {
     set below [expr {[measure::positive $centre centre] - [measure::positive $low "lower edge"]}]
@@ -323,8 +377,8 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     }
 
     # amplitudes in rising order, both sides of each in one batch; each side's grid is scaled
-    # from the edge found at the amplitude below, and a sweep still locked at its last level, or
-    # unlocked at its first, is extended outward or inward up to extensions times
+    # from the edge found at the amplitude below, and a side is swept again, up to extensions
+    # times, while its edge is not bracketed or its bracket is wide
     set expected [dict create]
     foreach side {low high} {
         dict set expected $side [expr {$lock_sweep::first_guess_pct * [lindex $lock_sweep::amplitudes 0] / $lock_sweep::first_guess_amplitude}]
@@ -338,25 +392,30 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
             }
         }
         set previous $amplitude
-        set offsets [dict create]
+        set known [dict create]
+        set failed [dict create]
         foreach side {low high} {
-            dict set offsets $side [lock_sweep::offsets [dict get $expected $side]]
+            dict set known $side [dict create locked "" unlocked "" refined 0]
         }
-        set found [dict create]
         for {set attempt 0} {$attempt <= $lock_sweep::extensions} {incr attempt} {
             set runs {}
             set plans [dict create]
             foreach side {low high} {
-                if {[dict exists $found $side]} continue
+                if {[dict exists $failed $side]} continue
+                set offsets [lock_sweep::next_offsets [dict get $known $side] [dict get $expected $side]]
+                if {[llength $offsets] == 0} continue
+                if {[dict get $known $side locked] ne "" && [dict get $known $side unlocked] ne ""} {
+                    dict set known $side refined 1
+                }
                 set name sweep_${side}_[format %.3f $amplitude]_$attempt
-                if {[catch {lock_sweep::run_text $name $free $amplitude $mean [dict get $offsets $side] $side} plan]} {
+                if {[catch {lock_sweep::run_text $name $free $amplitude $mean $offsets $side} plan]} {
                     puts stderr "lock_sweep: $name: $plan"
-                    dict set found $side [list failed "" ""]
+                    dict set failed $side "deck not written"
                     continue
                 }
                 lassign $plan rates segments ends text
-                dict set plans $side [list $name $rates $segments $ends]
-                puts "# $name: offsets [dict get $offsets $side] %"
+                dict set plans $side [list $name $offsets $rates $segments $ends]
+                puts "# $name: offsets $offsets %"
                 lappend runs [list $name $text]
             }
             if {[llength $runs] == 0} break
@@ -364,14 +423,14 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
                 puts stderr "lock_sweep: $message"
             }
             dict for {side plan} $plans {
-                lassign $plan name rates segments ends
+                lassign $plan name offsets rates segments ends
                 if {![dict exists $ring::done $name]} {
-                    dict set found $side [list failed "" ""]
+                    dict set failed $side "run did not finish"
                     puts "# $name did not finish"
                     continue
                 }
                 if {[catch {lock_sweep::judge [spice::path $name.txt] $segments $ends} states]} {
-                    dict set found $side [list failed "" ""]
+                    dict set failed $side "not judged"
                     puts "# $name: $states"
                     continue
                 }
@@ -380,35 +439,36 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
                         ([lock_sweep::mhz [expr {[lindex $segment 0] / 2.0}]] asked), locked [dict get $state locked],\
                         spread [format %.3f [dict get $state slip_cycles]], ratio [format %.4f [dict get $state ratio]]"
                 }
-                set first [lindex $states 0]
-                if {![dict get $first locked]} {
-                    dict set found $side [list "no lock at the free-running rate" "" ""]
+                if {![dict get [lindex $states 0] locked]} {
+                    dict set failed $side "no lock at the free-running rate"
                     continue
                 }
-                lassign [lock_sweep::edge $rates [lrange $states 1 end]] last next
-                set list [dict get $offsets $side]
-                if {$last eq "" && $attempt < $lock_sweep::extensions} {
-                    dict set offsets $side [lock_sweep::offsets [expr {0.95 * [lindex $list 0] / [lindex $lock_sweep::grid end]}]]
-                    continue
-                }
-                if {$next eq "" && $attempt < $lock_sweep::extensions} {
-                    dict set offsets $side [lock_sweep::offsets [expr {1.1 * [lindex $list end] / [lindex $lock_sweep::grid 0]}]]
-                    continue
-                }
-                set status [expr {$next eq "" ? "open" : ($last eq "" ? "below the first level" : "edge")}]
-                dict set found $side [list $status [expr {$last eq "" ? "" : $last / 2.0}] [expr {$next eq "" ? "" : $next / 2.0}]]
-                if {$last ne ""} {
-                    dict set expected $side [expr {100.0 * abs($last / 2.0 - $free) / $free}]
-                }
+                dict set known $side [lock_sweep::merge [dict get $known $side] $offsets $rates [lrange $states 1 end]]
             }
         }
+        set found [dict create]
         foreach side {low high} {
-            if {![dict exists $found $side]} {
-                dict set found $side [list failed "" ""]
+            set locked [dict get $known $side locked]
+            set unlocked [dict get $known $side unlocked]
+            if {[dict exists $failed $side]} {
+                set status [dict get $failed $side]
+            } elseif {$locked ne "" && $unlocked ne ""} {
+                set status [expr {[lindex $unlocked 0] > [lindex $locked 0] ? "edge" : "unlocked inside the locked run"}]
+            } elseif {$locked ne ""} {
+                set status open
+            } elseif {$unlocked ne ""} {
+                set status "below the first level"
+            } else {
+                set status failed
             }
-            lassign [dict get $found $side] status last next
+            set last [expr {$locked eq "" ? "" : [lindex $locked 1] / 2.0}]
+            set next [expr {$unlocked eq "" ? "" : [lindex $unlocked 1] / 2.0}]
+            dict set found $side [list $status $last $next]
             if {$status ne "edge"} {
                 incr failures
+            }
+            if {$locked ne ""} {
+                dict set expected $side [lindex $locked 0]
             }
             puts "lock_${side}_[format %.3f $amplitude] = $status, [lock_sweep::mhz $last] MHz, not [lock_sweep::mhz $next] MHz"
         }

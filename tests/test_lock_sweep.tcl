@@ -79,6 +79,41 @@ check "a sweep unlocked at its first level has no locked rate" {
 fails "rates and states of unequal length are refused" {rates against} {lock_sweep::edge $rates [list {locked 1}]}
 fails "a state without its verdict is refused" {verdict} {lock_sweep::edge {1e9} [list {slip_cycles 0.1}]}
 
+# bracket of a side over several sweeps
+set empty [dict create locked "" unlocked "" refined 0]
+check "a sweep that unlocks brackets the edge between its offsets" {
+    set known [lock_sweep::merge $empty {4 6 8} {1.3e9 1.26e9 1.22e9} [list {locked 1} {locked 0} {locked 0}]]
+    expr {[dict get $known locked] eq {4 1.3e9} && [dict get $known unlocked] eq {6 1.26e9}}
+}
+check "a later sweep keeps the farthest locked and the nearest unlocked offset" {
+    set known [dict create locked {4 1.3e9} unlocked {8 1.22e9} refined 0]
+    set known [lock_sweep::merge $known {5 7 9} {1.28e9 1.24e9 1.2e9} [list {locked 1} {locked 0} {locked 0}]]
+    expr {[dict get $known locked] eq {5 1.28e9} && [dict get $known unlocked] eq {7 1.24e9}}
+}
+check "an earlier nearer unlocked offset is kept against a later farther one" {
+    set known [dict create locked {4 1.3e9} unlocked {6 1.26e9} refined 0]
+    set known [lock_sweep::merge $known {5 7} {1.28e9 1.24e9} [list {locked 1} {locked 0}]]
+    expr {[dict get $known unlocked] eq {6 1.26e9} && [dict get $known locked] eq {5 1.28e9}}
+}
+fails "offsets and rates of unequal length are refused" {offsets against} {lock_sweep::merge $empty {4 6} {1.3e9} [list {locked 1}]}
+check "the first sweep of a side takes the grid around the expected edge" {
+    expr {[lock_sweep::next_offsets $empty 10] eq [lock_sweep::offsets 10]}
+}
+check "a side locked to its last level is swept further out" {
+    set offsets [lock_sweep::next_offsets [dict create locked {6 1.2e9} unlocked "" refined 0] 5]
+    expr {[lindex $offsets 0] > 6 && abs([lindex $offsets 0] - 6.6) < 0.01}
+}
+check "a side unlocked at its first level is swept further in" {
+    set offsets [lock_sweep::next_offsets [dict create locked "" unlocked {6.6 1.2e9} refined 0] 5]
+    expr {[lindex $offsets end] < 6.6 && abs([lindex $offsets end] - 6.27) < 0.01}
+}
+check "a wide bracket is swept once more from inside the locked run, a narrow one not" {
+    set wide [lock_sweep::next_offsets [dict create locked {20 1e9} unlocked {28 1e9} refined 0] 5]
+    set done [lock_sweep::next_offsets [dict create locked {20 1e9} unlocked {28 1e9} refined 1] 5]
+    set narrow [lock_sweep::next_offsets [dict create locked {20 1e9} unlocked {22 1e9} refined 0] 5]
+    expr {$wide eq {16.00 20.00 22.00 24.00 26.00} && $done eq {} && $narrow eq {}}
+}
+
 # narrower side, in both orders
 check "the lower side is the narrower when it is" {
     expr {[lock_sweep::narrower 600e6 540e6 680e6] eq {low 60000000.0}}
