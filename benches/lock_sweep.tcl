@@ -207,17 +207,50 @@ proc lock_sweep::schedule {free rates} {
     return [list $segments $ends]
 }
 
-# lock at the end of every level, at the ring core sliced at its mean over the window
-proc lock_sweep::judge {file segments ends} {
+# the ring core as a two-level wave, switching where it passes fraction of the window's swing
+# above or below the window's mean
+proc lock_sweep::schmitt {time values start stop fraction} {
+    set mean [wave::average $time $values $start $stop]
+    set inside {}
+    foreach t $time v $values {
+        if {$t >= $start && $t <= $stop} {
+            lappend inside $v
+        }
+    }
+    set margin [expr {$fraction * ([tcl::mathfunc::max {*}$inside] - [tcl::mathfunc::min {*}$inside])}]
+    set high [expr {$mean + $margin}]
+    set low [expr {$mean - $margin}]
+    set state [expr {[lindex $values 0] > $mean}]
+    set result {}
+    foreach v $values {
+        if {$v > $high} {
+            set state 1
+        } elseif {$v < $low} {
+            set state 0
+        }
+        lappend result [expr {$state ? 1.0 : -1.0}]
+    }
+    return $result
+}
+
+# lock at the end of every level at the ring core (node 1). Strong injection leaves a step on
+# node 1 near its mean in every injected cycle, so the core is sliced with hysteresis of a
+# fifth of its swing; the verdicts of node 1 sliced at its mean, as the ring benches slice it,
+# and of ph0 at mid-supply are kept beside it as plain_locked and phase_locked.
+proc lock_sweep::judge {file segments ends middle} {
     variable window_cycles
-    lassign [wave::read $file 2] time injected core
+    lassign [wave::read $file 3] time injected core phase
     set states {}
     foreach segment $segments end $ends {
         set ring_rate [expr {[lindex $segment 0] / 2.0}]
         set stop [expr {$end - 0.1e-9}]
         set start [expr {$stop - $window_cycles / $ring_rate}]
+        set sliced [lock_sweep::schmitt $time $core $start $stop 0.2]
+        set state [ring::lock_state $time $injected $sliced 0.0 $start $stop]
         set level [wave::average $time $core $start $stop]
-        lappend states [ring::lock_state $time $injected $core $level $start $stop]
+        dict set state plain_locked [dict get [ring::lock_state $time $injected $core $level $start $stop] locked]
+        dict set state phase_locked [dict get [ring::lock_state $time $injected $phase $middle $start $stop] locked]
+        lappend states $state
     }
     return $states
 }
@@ -326,7 +359,7 @@ proc lock_sweep::run_text {name free amplitude mean offsets side} {
     set pairs [lock_sweep::sine $segments $amplitude $mean $points_per_cycle]
     set text [lock_sweep::deck "lock sweep $side, $amplitude V" $trim $pairs $mean]
     set length [expr {[lindex $ends end] + 0.2e-9}]
-    return [list $rates $segments $ends [ring::transient $text $name $length "v(injp)-v(injn) v(xilfd.n1)"]]
+    return [list $rates $segments $ends [ring::transient $text $name $length "v(injp)-v(injn) v(xilfd.n1) v(ph0)"]]
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
@@ -429,7 +462,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
                     puts "# $name did not finish"
                     continue
                 }
-                if {[catch {lock_sweep::judge [spice::path $name.txt] $segments $ends} states]} {
+                if {[catch {lock_sweep::judge [spice::path $name.txt] $segments $ends [expr {0.5 * [pll::parameter vdd]}]} states]} {
                     dict set failed $side "not judged"
                     puts "# $name: $states"
                     continue
@@ -437,7 +470,8 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
                 foreach segment $segments state $states {
                     puts "# $name: ring [lock_sweep::mhz [expr {[dict get $state f_osc] / 2.0}]] MHz\
                         ([lock_sweep::mhz [expr {[lindex $segment 0] / 2.0}]] asked), locked [dict get $state locked],\
-                        spread [format %.3f [dict get $state slip_cycles]], ratio [format %.4f [dict get $state ratio]]"
+                        spread [format %.3f [dict get $state slip_cycles]], ratio [format %.4f [dict get $state ratio]],\
+                        node 1 at its mean [dict get $state plain_locked], ph0 [dict get $state phase_locked]"
                 }
                 if {![dict get [lindex $states 0] locked]} {
                     dict set failed $side "no lock at the free-running rate"

@@ -123,15 +123,34 @@ check "the upper side is the narrower when it is" {
 }
 fails "edges that do not hold the centre are refused" {do not hold the centre} {lock_sweep::narrower 600e6 620e6 680e6}
 
-# judgement on a wave: the ring follows 2 GHz at half rate, then slips against 2.4 GHz
-check "a ring at half the injected rate locks, and one at 1.05 GHz against 2.4 GHz does not" {
-    set states [lock_sweep::judge [file join $cases locked_then_slipping.txt] {{2e9 6e-9} {2.4e9 6e-9}} {6e-9 12e-9}]
-    lassign $states first second
-    expr {[dict get $first locked] == 1 && [dict get $second locked] == 0
-        && abs([dict get $first f_ring] - 1e9) < 5e6 && abs([dict get $second f_osc] - 2.4e9) < 2e7}
+# judgement on a wave: a clean 1 GHz core under 2 GHz, a 1.2 GHz core under 2.4 GHz that steps
+# to just above its mean once a cycle, and a 1.05 GHz core under 2.4 GHz
+set judged [lock_sweep::judge [file join $cases three_levels.txt] {{2e9 6e-9} {2.4e9 6e-9} {2.4e9 6e-9}} {6e-9 12e-9 18e-9} 0.6]
+check "a clean core at half the injected rate locks at the core, at its mean and at ph0" {
+    set state [lindex $judged 0]
+    expr {[dict get $state locked] && [dict get $state plain_locked] && [dict get $state phase_locked]
+        && abs([dict get $state f_ring] - 1e9) < 5e6}
 }
-fails "a missing wave file is refused" {no data file} {lock_sweep::judge [file join $cases no_such_file.txt] {{2e9 6e-9}} {6e-9}}
-fails "a garbled wave file is refused" {line 4} {lock_sweep::judge [file join $cases garbled.txt] {{2e9 6e-9}} {6e-9}}
+check "a core stepping to its mean locks with hysteresis and not at its mean" {
+    set state [lindex $judged 1]
+    expr {[dict get $state locked] && ![dict get $state plain_locked] && [dict get $state phase_locked]
+        && abs([dict get $state f_ring] - 1.2e9) < 6e6}
+}
+check "a core at 1.05 GHz under 2.4 GHz does not lock anywhere" {
+    set state [lindex $judged 2]
+    expr {![dict get $state locked] && ![dict get $state plain_locked] && ![dict get $state phase_locked]
+        && abs([dict get $state f_osc] - 2.4e9) < 2e7}
+}
+check "the two-level core switches once a cycle where the plain one crosses twice" {
+    lassign [wave::read [file join $cases three_levels.txt] 3] time injected core phase
+    set sliced [lock_sweep::schmitt $time $core 6.2e-9 11.9e-9 0.2]
+    set clean [llength [split::inside [wave::crossings $time $sliced 0.0 rise] 6.2e-9 11.9e-9]]
+    set mean [wave::average $time $core 6.2e-9 11.9e-9]
+    set plain [llength [split::inside [wave::crossings $time $core $mean rise] 6.2e-9 11.9e-9]]
+    expr {abs($clean - 5.7 * 1.2) <= 1 && $plain == 2 * $clean}
+}
+fails "a missing wave file is refused" {no data file} {lock_sweep::judge [file join $cases no_such_file.txt] {{2e9 6e-9}} {6e-9} 0.6}
+fails "a garbled wave file is refused" {line 4} {lock_sweep::judge [file join $cases garbled.txt] {{2e9 6e-9}} {6e-9} 0.6}
 
 # oscillator swing
 check "each output's amplitude and mean, and the frequency, are found" {
