@@ -517,12 +517,14 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
         lassign [dict get $found high] high_status high high_next
         set narrow "-"
         if {$low ne "" && $high ne "" && ![catch {lock_sweep::narrower $free $low $high} side]} {
-            set narrow "[lindex $side 0] [format %.2f [expr {100.0 * [lindex $side 1] / $free}]]"
+            set narrow "[lindex $side 0], [format %.2f [expr {100.0 * [lindex $side 1] / $free}]] %"
         }
         set cells [list "$amplitude V" "[lock_sweep::mhz $low] MHz" "[lock_sweep::mhz $low_next] MHz" \
-            "[lock_sweep::mhz $high] MHz" "[lock_sweep::mhz $high_next] MHz" \
-            [expr {$low eq "" ? $low_status : [lock_sweep::percent $low]}] \
-            [expr {$high eq "" ? $high_status : [lock_sweep::percent $high]}] $narrow]
+            "[lock_sweep::mhz $high] MHz" "[lock_sweep::mhz $high_next] MHz"]
+        foreach edge [list $low $high] status [list $low_status $high_status] {
+            lappend cells [expr {$edge eq "" ? $status : "[lock_sweep::percent $edge] %"}]
+        }
+        lappend cells $narrow
         lappend lines "| [join $cells { | }] |"
     }
     set channel [open [spice::path lock_sweep.md] w]
