@@ -2,7 +2,7 @@
 
 mekringphase is an integer-N charge-pump PLL on IHP SG13G2 that gives six clock phases, 60 degrees apart, at 450 to 600 MHz for the four lanes of a serial receiver. A three-stage differential HBT ring oscillator runs at 0.9 to 1.2 GHz from 2.5 V. Its first feedback divider is a three-stage single-ended CMOS ring on sg13_lv, injection-locked through the gate of its first NMOS. It divides by two, and true and complement buffers on its three nodes give the six phases. An HBT CML divide-by-two and a TSPC counter (6, 7 or 8) close the loop to the 37.5 MHz reference.
 
-Every figure below names its run and its source. Schematic figures are transistor netlists with estimated wire loads, and model figures come from the loop model fitted to block decks of the schematic at the same corner. Nothing is drawn or extracted yet. No corner is signed off: the sign-off verdict is OPEN while the rows in `signoff/pending` stand, and a figure in bold misses its limit.
+Every figure below names its run and its source. Schematic figures are transistor netlists with estimated wire loads. The divider ring is drawn, and every bench that uses it simulates its extracted netlist (capacitance only). Model figures come from the loop model fitted to block decks at the same corner. No corner is signed off: the sign-off verdict is OPEN while the rows in `signoff/pending` stand, and a figure in bold misses its limit.
 
 ## Operating conditions
 
@@ -106,7 +106,7 @@ Block figures come from each block's own testbench at the typical corner (schema
 | bias | 1.56 mW without the ring's current | 1.5 mW |
 | tspc_div | 0.039 mW at 300 MHz | 0.5 mW |
 | pfd | 0.034 mW | 0.3 mW |
-| whole loop, lane loads on every phase | 12.6 mW | 24 mW |
+| whole loop, lane loads on every phase | 14.3 mW (extracted ring, whole CI run of commit 8e0f807) | 24 mW |
 
 The bias cell is about 60 uW over its budget (not measured again after its followers became hv NMOS). The ring's supply is made from vddh by a follower, so the ring costs about twice its own power at vddr. The pump and detector figures come from benches/pump_offset.sp at tt, the counter's from its range bench.
 
