@@ -90,7 +90,7 @@ pll_ctrl runs on the reference clock. Writes take effect on the rising reference
 | 7 | PUMP | 7 override, 3:0 code | 0, 11 | the override replaces the table's code; reads the code in use |
 | 8 | STATUS | 0 locked, 1 loss_of_lock, 2 cal_error, 3 busy, 7:4 state | | read only; writing bit 1 clears loss_of_lock |
 
-The pump code comes from a table indexed by ratio and band, generated from the vco bench at the three corners so that the pump current times Kvco / f stays at 150 uA x 0.11 per volt. At each corner's band the residual is within 2.8 % (codes 10, 13 and 8 at tt, slow and fast). On the logic bench's typical-corner model the cold start locks at 30.1 us at every ratio.
+The pump code comes from a table indexed by ratio and band, generated from the vco bench at the three corners so that the charge the pump delivers near lock times Kvco / f stays at 150 uA x 0.11 per volt (pump table note). At the tt and fast picks the residual is within 4.7 % (codes 13 and 9 or 10). At slow the code reaches 15, the top of its range, and the loop gain stays 11 to 14 % short. On the logic bench's typical-corner model the cold start locks at 30.1 us at every ratio.
 
 ## Power by block
 
