@@ -35,7 +35,7 @@ Run: `make lock_sweep` at commit 7e0db80, in a clone of the project, two ngspice
 | 0.05 V | 647.6 MHz | 639.3 MHz | 739.2 MHz | 747.5 MHz | +7.94 % | +23.20 % |
 | 0.10 V | 620.2 MHz | 606.5 MHz | 794.1 MHz | 798.7 MHz | +3.36 % | +32.35 % |
 | 0.20 V | 565.3 MHz | 559.8 MHz | 869.6 MHz | 877.2 MHz | -5.79 % | +44.93 % |
-| 0.30 V | 482.0 MHz (see below) | 472.4 MHz | 891.7 MHz | 904.8 MHz | -19.67 % | +48.61 % |
+| 0.30 V | 482.0 MHz, path-dependent (under Failures) | 443.5 MHz in the first sweep, 482.0 MHz in the second | 891.7 MHz | 904.8 MHz | -19.67 % | +48.61 % |
 | 0.45 V | 487.3 MHz | 471.4 MHz | 901.6 MHz | 916.4 MHz | -18.79 % | +50.26 % |
 
 The range grows almost in proportion to the amplitude up to 0.2 V (a half-range of 6.6 %, 10.6 % and 18.5 % of the free-running rate on the narrower, lower side). It stops growing near the oscillator's own swing of 0.29 V. At 0.3 V and 0.45 V, from a few percent below the lower edge, node 1 follows the injected rate itself (a ratio of 0.97 to 1.10) instead of slipping at half the rate. Above the upper edge, from 0.2 V on, the core divides by three between 976 and 1169 MHz. On this schematic, 600 MHz lies inside the range from 0.2 V on, since the free-running rate is 693.4 MHz.
