@@ -137,3 +137,9 @@ lock_sweep: headers
 	mkdir -p build/lock_sweep
 	set -o pipefail; LOCK_SWEEP_CORES=$(LOCK_SWEEP_CORES) tclsh benches/lock_sweep.tcl build/lock_sweep build/dev/tt.header \
 	    | tee build/lock_sweep/lock_sweep.log
+
+.PHONY: flow
+
+# the logic through the stock OpenROAD flow, outside sign-off
+flow:
+	tclsh flow/run.tcl build/flow

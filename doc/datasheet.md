@@ -71,6 +71,9 @@ Rows of the specification and the project's own rows. A row with no figure, or w
 | counter ratio at 1 GHz, and first edge after reset | 6, 7, 8 | 6, 7, 8 | 6, 7, 8 | 6, 7, 8 | tspc_div_range bench, schematic |
 | vctrl for 1.2 GHz with the band found at the other temperature extreme | 0.6 to 1.8 V | 1.476 V at 125 C, 0.885 V at -40 C | | | drift bench, typical process, schematic |
 | divider ring still locked after the same change | locked | locked both ways | | | same |
+| logic through the OpenROAD flow, violations after detailed routing | 0 | 0 | | | flow bench, `signoff sim` on commit ad2947a (the flow times its own slow and fast Liberty corners) |
+| logic setup and hold slack, slow and fast, 5 % derate | at least 0 ns | setup 3.262 ns (slow), 4.795 ns (fast); hold 0.356 ns (slow), 0.116 ns (fast) | | | same |
+| derate read back from the flow's timing | at least 5 % | 5 % | | | same |
 | logic bench, failures and cases | 0, at least 6 | 0 of 22 | | | logic bench (Icarus) |
 | output bits unknown after reset | 0 | 0 | | | same |
 
@@ -106,6 +109,7 @@ Block figures come from each block's own testbench at the typical corner (schema
 | bias | 1.56 mW without the ring's current | 1.5 mW |
 | tspc_div | 0.039 mW at 300 MHz | 0.5 mW |
 | pfd | 0.034 mW | 0.3 mW |
+| pll_ctrl, routed | 1.65 mW at slow, 2.52 mW at fast, in lock (OpenSTA's vectorless estimate) | 0.2 mW |
 | whole loop, lane loads on every phase | 14.3 mW (extracted ring, whole CI run of commit 8e0f807) | 24 mW |
 
 The bias cell is about 60 uW over its budget (not measured again after its followers became hv NMOS). The ring's supply is made from vddh by a follower, so the ring costs about twice its own power at vddr. The pump and detector figures come from benches/pump_offset.sp at tt, the counter's from its range bench.
@@ -113,3 +117,5 @@ The bias cell is about 60 uW over its budget (not measured again after its follo
 ## Area
 
 The divider ring with its trim bank, phase correction and buffers is drawn (`layout/ilfd.tcl`, built by `make layout`): 62,089 um2 by signoff (ilfd.area_um2 in the CI run of commit e2144a2; 215.7 by 284.9 um at commit 018951b), about a third of it empty. Its extracted wiring adds 17.6, 17.7 and 20.0 fF to the three ring nodes (ilfd layout note). The other blocks are not drawn.
+
+pll_ctrl is routed by the stock OpenROAD flow (`tclsh flow/run.tcl`, the flow bench): 2,347 cells without fill covering 31,616 um2, in a core of 77,219 um2 and a die of 99,392 um2 (flow bench on commit ad2947a, pll_ctrl flow note).
