@@ -114,6 +114,10 @@ Block figures come from each block's own testbench at the typical corner (schema
 
 The bias cell is about 60 uW over its budget (not measured again after its followers became hv NMOS). The ring's supply is made from vddh by a follower, so the ring costs about twice its own power at vddr. The pump and detector figures come from benches/pump_offset.sp at tt, the counter's from its range bench.
 
+## Divider ring locking range against injection
+
+On the schematic ring at trim code 6, typical corner (`make lock_sweep`, run of commit 7e0db80, locking range results page), the locking range grows about in proportion to the injected amplitude up to 0.2 V a side and then levels off near the oscillator's own swing of 0.29 V. The range runs from 647.6 to 739.2 MHz at 0.05 V, from 565.3 to 869.6 MHz at 0.2 V, and from 487.3 to 901.6 MHz at 0.45 V. The schematic has no wire loads, so it free-runs at 693.4 MHz at this code, and the range is centred there and not at 600 MHz. At 0.3 V the lower edge depends on the path by which it is reached (482.0 or 443.5 MHz), and that sweep is recorded as a failure.
+
 ## Area
 
 The divider ring with its trim bank, phase correction and buffers is drawn (`layout/ilfd.tcl`, built by `make layout`): 62,089 um2 by signoff (ilfd.area_um2 in the CI run of commit e2144a2; 215.7 by 284.9 um at commit 018951b), about a third of it empty. Its extracted wiring adds 17.6, 17.7 and 20.0 fF to the three ring nodes (ilfd layout note). The other blocks are not drawn.
