@@ -116,7 +116,7 @@ The bias cell is about 60 uW over its budget (not measured again after its follo
 
 ## Divider ring locking range against injection
 
-On the schematic ring at trim code 6, typical corner (`make lock_sweep`, run of commit 7e0db80, locking range results page), the locking range grows about in proportion to the injected amplitude up to 0.2 V a side and then levels off near the oscillator's own swing of 0.29 V. The range runs from 647.6 to 739.2 MHz at 0.05 V, from 565.3 to 869.6 MHz at 0.2 V, and from 487.3 to 901.6 MHz at 0.45 V. The schematic has no wire loads, so it free-runs at 693.4 MHz at this code, and the range is centred there and not at 600 MHz. At 0.3 V the lower edge depends on the path by which it is reached (482.0 or 443.5 MHz), and that sweep is recorded as a failure.
+On the schematic ring at trim code 6, typical corner (`make lock_sweep`, run of commit 7e0db80, locking range results page), the locking range grows about in proportion to the injected amplitude up to 0.2 V a side and then levels off near the oscillator's own swing of 0.29 V. The range runs from 647.6 to 739.2 MHz at 0.05 V, from 565.3 to 869.6 MHz at 0.2 V, and from 487.3 to 901.6 MHz at 0.45 V. The schematic has no wire loads, so it free-runs at 693.4 MHz at this code, and the range is centred there and not at 600 MHz. At 0.3 V the lower edge depends on how it is reached: 482.0 MHz held when reached in steps of about 5 %, but slipped after a single 8 % step from 524.3 MHz, and that sweep is recorded as a failure.
 
 ## Area
 
