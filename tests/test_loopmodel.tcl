@@ -193,4 +193,18 @@ fails "cal_error fails" {
     loopmodel::lock_time $changes 0.05e-6
 }
 
+
+# log judgement
+set stepped "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping\nOSDI(debug) Warning: source stepping failed\nNote: Transient op started\n"
+check "stepping warnings pass where the transient operating point finished" {
+    expr {[catch {loopmodel::judge_log slice "${stepped}Note: Transient op finished successfully\n" slice.log}] == 0}
+}
+fails "stepping warnings fail where the transient operating point did not finish" {gmin stepping failed} {
+    loopmodel::judge_log slice $stepped slice.log
+}
+fails "a failure after a finished operating point still fails" {transient op failed} {
+    loopmodel::judge_log slice "${stepped}Note: Transient op finished successfully\ndoAnalyses: transient op failed\n" slice.log
+}
+fails "an error line fails" {Error: no such} {loopmodel::judge_log step "Error: no such thing\n" step.log}
+
 finish

@@ -464,21 +464,7 @@ proc loopmodel::run {folder name text {kit_osdi {}}} {
     set channel [open $log]
     set output [read $channel]
     close $channel
-    foreach pattern {
-        {timestep too small}
-        {transient op failed}
-        {simulation interrupted}
-        {\merror\M}
-        {failed}
-        {no such vector}
-        {is not available}
-        {cannot open}
-        {unknown model}
-    } {
-        if {[regexp -nocase -line -- "^.*$pattern.*\$" $output hit]} {
-            error "loopmodel: $name: [string trim $hit] (see $log)"
-        }
-    }
+    loopmodel::judge_log $name $output $log
     if {$status} {
         error "loopmodel: $name failed: $message (see $log)"
     }
@@ -808,4 +794,27 @@ proc loopmodel::closing {folder params ratio side args} {
     }
     close $channel
     return $lock_us
+}
+
+# a run's log; the operating point's stepping warnings stand only where the transient operating
+# point did not finish after them, since ngspice falls back to it (fast corner, pump code 9)
+proc loopmodel::judge_log {name output log} {
+    if {[regexp -line {^Note: Transient op finished successfully} $output]} {
+        regsub -all -line {^.*(gmin|source) stepping failed.*$} $output "" output
+    }
+    foreach pattern {
+        {timestep too small}
+        {transient op failed}
+        {simulation interrupted}
+        {\merror\M}
+        {failed}
+        {no such vector}
+        {is not available}
+        {cannot open}
+        {unknown model}
+    } {
+        if {[regexp -nocase -line -- "^.*$pattern.*\$" $output hit]} {
+            error "loopmodel: $name: [string trim $hit] (see $log)"
+        }
+    }
 }
