@@ -51,7 +51,7 @@ Rows of the specification and the project's own rows. A row with no figure, or w
 | trim range beyond both rates | at least 5 % (drawn ring's own row) | 29.5 % | 6.9 % | 10.2 % | ring bench of the analog configuration, extracted, commit 21ef50a |
 | phase spacing, ten mismatch samples | at most 12 degrees | **4.91 to 12.82 degrees** | | | phases bench, ten samples at tt in the whole CI run of commit 8e0f807, extracted ring |
 | phase spacing, no mismatch | at most 12 degrees (own row at slow and fast) | 6.33 degrees | 10.63 degrees | 3.30 degrees | phases bench, tt by `signoff sim` at commit 18ca121, slow and fast in the same CI run |
-| integrated jitter | at most 12 ps (stretch 9 ps) | not estimated | | | noise budget not built |
+| integrated jitter at the phases, 10 kHz to 15 MHz | at most 12 ps (stretch 9 ps) | 6.34 ps | | | noise bench, `signoff sim` at tt on commit 56e407a: an estimate from kicked sensitivities of the oscillator and the extracted divider ring, device noise from .noise at bias points over the cycle, pump and filter noise and the fitted loop (noise budget note) |
 | reference spur | at most -35 dBc | -78.2 dBc | -62.1 dBc | -73.9 dBc | spur bench, `signoff sim` at each corner on commit c57aafc with the bench added: detector, pump, filter and bias schematic in lock, the vctrl ripple's harmonics through the oscillator's measured gain (schematic) |
 | bandwidth, ratios 0, 1, 2 | 1.5 to 2.5 MHz | 1.525, 1.551, 1.531 MHz | 1.592, 1.612, 1.598 MHz | **1.496, 1.495, 1.496 MHz** | model bench, model fitted to the blocks with the extracted ring, whole CI run of commit 8e0f807 |
 | phase margin, ratios 0, 1, 2 | at least 55 degrees | 64.0, 64.1, 64.2 degrees | 65.2, 65.2, 65.3 degrees | 61.8, 62.0, 62.1 degrees | same |
