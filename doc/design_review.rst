@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - fb runs at up to 170 MHz in the band search.
      - minor
      - The flow constrains the fb counter at 170 MHz, and tspc_div works to 1 GHz.
-     - Rows ``tspc_div6_1ghz`` to ``tspc_div8_1ghz`` and ``tspc_reset6`` to ``tspc_reset8_1ghz`` at every corner (tspc_div_range bench). Pending: the flow's slack rows.
+     - Rows ``tspc_div6_1ghz`` to ``tspc_div8_1ghz`` and ``tspc_reset6`` to ``tspc_reset8_1ghz`` at every corner (tspc_div_range bench), and the flow bench's slack rows, with the fb clock at 170 MHz: setup 3.262 ns at slow, hold 0.116 ns at fast (`signoff sim` on commit ad2947a).
    * - DR15
      - The ilfd bench had no real injection source.
      - minor
@@ -126,7 +126,7 @@ The plan was reviewed before any circuit was designed, by readers who had only t
      - Kvco / f spans 0.092 to 0.146 per volt, which alone fills the bandwidth window.
      - serious
      - The pump code comes from a table indexed by ratio and band, generated from the vco bench at three corners.
-     - ``rtl/pump_table.svh`` from ``tools/pump_table.tcl`` and its tests, logic bench cases at both ends of the table, and the bandwidth row (met at tt and slow, 0.2% under 1.5 MHz at fast, pending).
+     - ``rtl/pump_table.svh`` from ``tools/pump_table.tcl`` and its tests, logic bench cases at both ends of the table, and the bandwidth row. The table now also makes up for the charge the pump delivers near lock (pump table note). The row is met at every corner: 1.94 to 1.97 MHz at tt, 1.81 to 1.83 at slow and 1.65 to 1.80 at fast (whole CI run of commit 48c242f).
    * - T4
      - Code 0 runs 6% above 600 MHz at slow and code 31 3% below 450 MHz at fast, with little room for drawn wiring.
      - serious
@@ -233,7 +233,7 @@ The loop bench does not fit its time on the build machine (T6), so the specifica
      - Settling below 100 ps only at cycle 34 at slow matches a crossover near 1 MHz, under the bandwidth row's floor.
      - serious
      - Check the loop gain at slow from the oscillator deck, size the settling run from the model, and fail when the window is not reached.
-     - The bandwidth row at slow (pending), and the pump gain row.
+     - The bandwidth row at slow, met at 1.81 to 1.83 MHz with the pump table that makes up for the delivered charge, and the pump gain row (pending).
    * - TS6
      - The two runs, the block decks and a fault aimed at a lock row come to 194 to 218 core-minutes.
      - serious
