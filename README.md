@@ -35,6 +35,8 @@ Figures from the schematic (transistor netlists with estimated wire loads), from
 | divider locking margin after the logic's trim search, worst of 450, 525 and 600 MHz | 9.93 % | 7.27 % | 9.34 % | at least 4 % each side | ilfd bench, whole CI run of commit 8e0f807, extracted ring |
 | six phases at 600 MHz, worst gap error, ten mismatch samples | **12.82 degrees** (4.91 to 12.82) | | | at most 12 degrees | phases bench, same CI run, extracted ring |
 | six phases at 600 MHz, no mismatch | 6.33 degrees | 10.63 degrees | 3.30 degrees | at most 12 degrees (own row) | same (tt by `signoff sim` at commit 18ca121) |
+| integrated jitter at the phases, 10 kHz to 15 MHz | 6.34 ps | | | at most 12 ps (stretch 9 ps) | noise bench at tt, `signoff sim` on commit 56e407a: an estimate from kicked sensitivities and device noise, not a simulation with noise (noise budget note, `doc/plots/phase_noise.png`) |
+| reference spur at the oscillator | -78.2 dBc | -62.1 dBc | -73.9 dBc | at most -35 dBc | spur bench, `signoff sim` at each corner on commit c57aafc with the bench added, schematic |
 | divider ring trim range beyond both rates | 29.5 % | 6.9 % | 10.2 % | at least 5 % (drawn ring's row) | ring bench, analog configuration, extracted |
 | Kvco / f over the bands | 0.115 to 0.120 /V | 0.090 to 0.097 /V | 0.142 to 0.147 /V | printed | same |
 | closed loop at N = 32 on transistors: worst phase error over ten reference cycles from lock, fb 50 ps late | 40.75 ps | 25.0 ps | 48.45 ps | at most 100 ps | loop bench, run T, extracted ring, same CI run |
