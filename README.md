@@ -35,22 +35,22 @@ Figures from the schematic (transistor netlists with estimated wire loads), from
 | divider locking margin after the logic's trim search, worst of 450, 525 and 600 MHz | 9.93 % | 7.27 % | 9.34 % | at least 4 % each side | ilfd bench, whole CI run of commit 8e0f807, extracted ring |
 | six phases at 600 MHz, worst gap error, ten mismatch samples | **12.82 degrees** (4.91 to 12.82) | | | at most 12 degrees | phases bench, same CI run, extracted ring |
 | six phases at 600 MHz, no mismatch | 6.33 degrees | 10.63 degrees | 3.30 degrees | at most 12 degrees (own row) | same (tt by `signoff sim` at commit 18ca121) |
-| integrated jitter at the phases, 10 kHz to 15 MHz | 6.34 ps | | | at most 12 ps (stretch 9 ps) | noise bench at tt, `signoff sim` on commit 56e407a: an estimate from kicked sensitivities and device noise, not a simulation with noise (noise budget note, `doc/plots/phase_noise.png`) |
-| reference spur at the oscillator | -78.2 dBc | -62.1 dBc | -73.9 dBc | at most -35 dBc | spur bench, `signoff sim` at each corner on commit c57aafc with the bench added, schematic |
+| integrated jitter at the phases, 10 kHz to 15 MHz | 5.80 ps | | | at most 12 ps (stretch 9 ps) | noise bench at tt, whole CI run of commit ae3fae0: an estimate from kicked sensitivities and device noise, not a simulation with noise (noise budget note, `doc/plots/phase_noise.png`) |
+| reference spur at the oscillator | -78.2 dBc | -62.1 dBc | -73.9 dBc | at most -35 dBc | spur bench, same CI run, schematic |
 | divider ring trim range beyond both rates | 29.5 % | 6.9 % | 10.2 % | at least 5 % (drawn ring's row) | ring bench, analog configuration, extracted |
 | Kvco / f over the bands | 0.115 to 0.120 /V | 0.090 to 0.097 /V | 0.142 to 0.147 /V | printed | same |
-| closed loop at N = 32 on transistors: worst phase error over ten reference cycles from lock, fb 50 ps late | 40.75 ps | 25.0 ps | 48.45 ps | at most 100 ps | loop bench, run T, extracted ring, same CI run |
-| count error over those ten cycles | 0.0034 | 0.0043 | 0.0002 | at most 1 cycle | same |
+| closed loop at N = 32 on transistors: worst phase error over ten reference cycles from lock, fb 50 ps late | 34.51 ps | 22.8 ps | 46.22 ps | at most 100 ps | loop bench, run T, extracted ring, whole CI run of commit ae3fae0 |
+| count error over those ten cycles | 0.0039 | 0.0043 | 0.0009 | at most 1 cycle | same |
 | first correction toward zero | 1 | 1 | 1 | 1 (own row) | same |
-| power at 1.2 GHz, lane loads on every phase | 14.3 mW | 13.1 mW | 15.9 mW | at most 24 mW (typical) | same |
+| power at 1.2 GHz, lane loads on every phase | 14.4 mW | 13.2 mW | 16.0 mW | at most 24 mW (typical) | same |
 | divider ring power at 600 MHz, at vddr | 0.772 mW | 0.715 mW | 0.889 mW | stretch 0.8 mW (typical) | same |
-| settling from 1.25 ns: worst error over the ten cycles before the last ten of 56 | 47.8 ps | 87.5 ps | 14.2 ps | at most 100 ps (own row) | loop bench, run S: model of the oscillator and dividers fitted at the corner, the rest schematic |
-| phase error at the start of the settling run | 1.275 ns | 1.281 ns | 1.268 ns | at least 1 ns | same |
-| model against transistors, ten cycles from the same start | **59.1 %** | **69.5 %** | **57.3 %** | at most 20 % | loop bench, run T against the fitted run |
-| loop bandwidth, ratios 0, 1, 2 | 1.525, 1.551, 1.531 MHz | 1.592, 1.612, 1.598 MHz | **1.496, 1.495, 1.496 MHz** | 1.5 to 2.5 MHz | model bench, same CI run, model fitted to the blocks with the extracted ring |
-| phase margin, ratios 0, 1, 2 | 64.0, 64.1, 64.2 deg | 65.2, 65.2, 65.3 deg | 61.8, 62.0, 62.1 deg | at least 55 deg | same |
+| settling from 1.25 ns: worst error over the ten cycles before the last ten of 56 | 43.4 ps | 73.3 ps | 11.9 ps | at most 100 ps (own row) | loop bench, run S: model of the oscillator and dividers fitted at the corner, the rest schematic |
+| phase error at the start of the settling run | 1.276 ns | 1.284 ns | 1.268 ns | at least 1 ns | same |
+| model against transistors, ten cycles from the same start | **52.1 %** | **67.0 %** | **57.5 %** | at most 20 % | loop bench, run T against the fitted run |
+| loop bandwidth, ratios 0, 1, 2 | 1.937, 1.971, 1.946 MHz | 1.808, 1.831, 1.814 MHz | 1.805, 1.803, 1.649 MHz | 1.5 to 2.5 MHz | model bench, same CI run, model fitted to the blocks with the extracted ring |
+| phase margin, ratios 0, 1, 2 | 62.9, 62.9, 63.1 deg | 64.3, 64.2, 64.4 deg | 61.8, 61.9, 62.2 deg | at least 55 deg | same |
 | cold start to lock, every ratio and closing case | 30.09 us | 30.31 us | 29.96 us | at most 40 us | same |
-| pump charge near lock over the programmed current | **0.815** | **0.756** | 0.862 | 0.85 to 1.15 (own row) | same |
+| pump charge near lock over the programmed current | **0.826** | **0.756** | 0.863 | 0.85 to 1.15 (own row) | same |
 | bias start-up to ok, either supply order | 0.29 to 0.32 us | 0.51 to 0.56 us | 0.14 us | at most 1 us (own row) | bias start-up bench, schematic |
 | worst HBT Vce in the bias cell, static and during the ramps | 1.03, 1.11 V | 0.99, 1.00 V | 1.02, 1.12 V | 1.5 and 1.6 V (own rows) | same, also at 125 C with 2.625 V |
 | counter, first edge after reset, ratios 6, 7, 8 | 6.0, 7.0, 8.0 periods | same | same | within 0.5 (own rows) | tspc_div_range bench, schematic |
@@ -58,7 +58,7 @@ Figures from the schematic (transistor netlists with estimated wire loads), from
 | logic through the OpenROAD flow: route violations, worst setup and hold slack at the slow and fast Liberty corners, derate read back | 0; 3.262 ns (slow); 0.116 ns (fast); 5 % | | | 0, at least 0 ns, at least 0 ns, at least 5 % | flow bench, `signoff sim` on commit ad2947a |
 | vctrl for 1.2 GHz with the band found at the other temperature extreme | 1.476 V (hot), 0.885 V (cold) | | | 0.6 to 1.8 V (own row) | drift bench, typical process, schematic |
 
-The loop and model figures come from the whole CI run of commit 8e0f807 (SIGNOFF OPEN, 37 minutes on 8 cores, 174.9 core-minutes). The loop bench takes the specification's two-run form, since the single transistor run needed 66.5 to 96.8 minutes a corner: a settling run with the oscillator and dividers fitted at the corner (run S), and ten reference cycles with every block on transistors, started in lock (run T), which runs beside run S. In that CI run it took 15.1, 14.2 and 18.1 minutes at tt, slow and fast, against 30 a corner. The lock transient of the first single transistor run is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
+The loop, model, noise and spur figures come from the whole CI run of commit ae3fae0 (SIGNOFF OPEN, 40 minutes on 8 cores, 186.3 core-minutes, over the 180 budget and listed in `signoff/pending`). The loop bench takes the specification's two-run form, since the single transistor run needed 66.5 to 96.8 minutes a corner: a settling run with the oscillator and dividers fitted at the corner (run S), and ten reference cycles with every block on transistors, started in lock (run T), which runs beside run S. In that CI run it took 15.0, 13.9 and 18.5 minutes at tt, slow and fast, against 30 a corner. The lock transient of the first single transistor run is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
 
 Every row of the specification that is not met yet, and every part not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 

@@ -51,19 +51,19 @@ Rows of the specification and the project's own rows. A row with no figure, or w
 | trim range beyond both rates | at least 5 % (drawn ring's own row) | 29.5 % | 6.9 % | 10.2 % | ring bench of the analog configuration, extracted, commit 21ef50a |
 | phase spacing, ten mismatch samples | at most 12 degrees | **4.91 to 12.82 degrees** | | | phases bench, ten samples at tt in the whole CI run of commit 8e0f807, extracted ring |
 | phase spacing, no mismatch | at most 12 degrees (own row at slow and fast) | 6.33 degrees | 10.63 degrees | 3.30 degrees | phases bench, tt by `signoff sim` at commit 18ca121, slow and fast in the same CI run |
-| integrated jitter at the phases, 10 kHz to 15 MHz | at most 12 ps (stretch 9 ps) | 6.34 ps | | | noise bench, `signoff sim` at tt on commit 56e407a: an estimate from kicked sensitivities of the oscillator and the extracted divider ring, device noise from .noise at bias points over the cycle, pump and filter noise and the fitted loop (noise budget note) |
-| reference spur | at most -35 dBc | -78.2 dBc | -62.1 dBc | -73.9 dBc | spur bench, `signoff sim` at each corner on commit c57aafc with the bench added: detector, pump, filter and bias schematic in lock, the vctrl ripple's harmonics through the oscillator's measured gain (schematic) |
-| bandwidth, ratios 0, 1, 2 | 1.5 to 2.5 MHz | 1.525, 1.551, 1.531 MHz | 1.592, 1.612, 1.598 MHz | **1.496, 1.495, 1.496 MHz** | model bench, model fitted to the blocks with the extracted ring, whole CI run of commit 8e0f807 |
-| phase margin, ratios 0, 1, 2 | at least 55 degrees | 64.0, 64.1, 64.2 degrees | 65.2, 65.2, 65.3 degrees | 61.8, 62.0, 62.1 degrees | same |
+| integrated jitter at the phases, 10 kHz to 15 MHz | at most 12 ps (stretch 9 ps) | 5.80 ps | | | noise bench, whole CI run of commit ae3fae0: an estimate from kicked sensitivities of the oscillator and the extracted divider ring, device noise from .noise at bias points over the cycle, pump and filter noise and the fitted loop; oscillator 95.1 %, pump and filter 2.9 %, divider ring 1.1 %, reference and dividers (assumed floors) 0.5 % each (noise budget note) |
+| reference spur | at most -35 dBc | -78.2 dBc | -62.1 dBc | -73.9 dBc | spur bench, whole CI run of commit ae3fae0: detector, pump, filter and bias schematic in lock, the vctrl ripple's harmonics through the oscillator's measured gain (schematic) |
+| bandwidth, ratios 0, 1, 2 | 1.5 to 2.5 MHz | 1.937, 1.971, 1.946 MHz | 1.808, 1.831, 1.814 MHz | 1.805, 1.803, 1.649 MHz | model bench, model fitted to the blocks with the extracted ring, whole CI run of commit ae3fae0 |
+| phase margin, ratios 0, 1, 2 | at least 55 degrees | 62.9, 62.9, 63.1 degrees | 64.3, 64.2, 64.4 degrees | 61.8, 61.9, 62.2 degrees | same |
 | cold start to lock, every ratio and closing case | at most 40 us | 30.09 us | 30.31 us | 29.96 us | same |
-| pump charge near lock over the programmed current | 0.85 to 1.15 | **0.815** | **0.756** | 0.862 | same |
-| lock on transistors, worst phase error over ten reference cycles | at most 100 ps | 40.75 ps | 25.0 ps | 48.45 ps | loop bench, run T (every block on transistors, the divider ring extracted, from lock with fb 50 ps late), whole CI run of commit 8e0f807 |
-| count error over those ten cycles | at most 1 cycle | 0.0034 | 0.0043 | 0.0002 | same |
+| pump charge near lock over the programmed current | 0.85 to 1.15 | **0.826** | **0.756** | 0.863 | same |
+| lock on transistors, worst phase error over ten reference cycles | at most 100 ps | 34.51 ps | 22.8 ps | 46.22 ps | loop bench, run T (every block on transistors, the divider ring extracted, from lock with fb 50 ps late), whole CI run of commit ae3fae0 |
+| count error over those ten cycles | at most 1 cycle | 0.0039 | 0.0043 | 0.0009 | same |
 | first correction toward zero, last ten below the start | 1 | 1 | 1 | 1 | same |
-| settling, worst error over the ten cycles before the last ten of 56 | at most 100 ps | 47.8 ps | 87.5 ps | 14.2 ps | loop bench, run S (model of the oscillator and dividers fitted at the corner with the extracted ring; detector, pump, filter and bias schematic), same run |
-| start error of the settling run | at least 1 ns | 1.275 ns | 1.281 ns | 1.268 ns | same |
-| model against transistors, largest difference of the phase-error curves | at most 20 % | **59.1 %** | **69.5 %** | **57.3 %** | loop bench, run T against the fitted run from its start, same run |
-| power at 1.2 GHz, lane loads | at most 24 mW | 14.3 mW | 13.1 mW | 15.9 mW | loop bench, run T, same run |
+| settling, worst error over the ten cycles before the last ten of 56 | at most 100 ps | 43.4 ps | 73.3 ps | 11.9 ps | loop bench, run S (model of the oscillator and dividers fitted at the corner with the extracted ring; detector, pump, filter and bias schematic), same run |
+| start error of the settling run | at least 1 ns | 1.276 ns | 1.284 ns | 1.268 ns | same |
+| model against transistors, largest difference of the phase-error curves | at most 20 % | **52.1 %** | **67.0 %** | **57.5 %** | loop bench, run T against the fitted run from its start, same run |
+| power at 1.2 GHz, lane loads | at most 24 mW | 14.4 mW | 13.2 mW | 16.0 mW | loop bench, run T, same run |
 | divider ring power at vddr | stretch 0.8 mW | 0.772 mW | 0.715 mW | 0.889 mW | same |
 | bias start-up to ok, both supply orders | at most 1 us | 0.29 to 0.32 us | 0.51 to 0.56 us | 0.14 us | bias start-up bench, schematic |
 | worst HBT Vce in the bias cell, static | at most 1.5 V | 1.03 V | 0.99 V | 1.02 V | same, also at 125 C with 2.625 V |
@@ -77,7 +77,7 @@ Rows of the specification and the project's own rows. A row with no figure, or w
 | logic bench, failures and cases | 0, at least 6 | 0 of 22 | | | logic bench (Icarus) |
 | output bits unknown after reset | 0 | 0 | | | same |
 
-The loop and model figures are from the whole CI run of commit 8e0f807, whose loop bench took 15.1, 14.2 and 18.1 minutes at tt, slow and fast, and whose model bench took 8.7, 8.8 and 9.3 minutes, on 8 cores shared with the other benches. Fitted loop parameters at tt (model bench, same run): pump_unit_a 10.2 uA, pump offset +6.4 ps, compliance 0.27 to 2.10 V, R1 19.94 kOhm, C1 24.03 pF, C2 0.532 pF with the pump and oscillator inputs, divider delay 664 ps, wide threshold 842 ps, bias ok after 0.60 us. The pump's dn turn-off driver was weakened in commit 18ca121 to cancel most of its static offset (note on the pump's static offset at slow).
+The loop, model, noise and spur figures are from the whole CI run of commit ae3fae0, whose loop bench took 15.0, 13.9 and 18.5 minutes at tt, slow and fast, whose model bench took 7.8 to 8.5 minutes a corner, and whose noise bench took 5.2 minutes, on 8 cores shared with the other benches. Fitted loop parameters at tt (model bench, same run): pump_unit_a 10.2 uA, pump offset +6.4 ps, compliance 0.27 to 2.10 V, R1 19.94 kOhm, C1 24.03 pF, C2 0.532 pF with the pump and oscillator inputs, divider delay 664 ps, wide threshold 842 ps, bias ok after 0.60 us. The pump's dn turn-off driver was weakened in commit 18ca121 to cancel most of its static offset (note on the pump's static offset at slow).
 
 ## Control registers
 
