@@ -46,6 +46,16 @@ WHITE_AT = 300e6
 VCO_LOAD = "75f"
 
 
+def instance_names(fields):
+    """Nodes of a subcircuit instance line, then its cell, before any parameter."""
+    names = []
+    for field in fields[1:]:
+        if "=" in field:
+            break
+        names.append(field)
+    return names
+
+
 class Bench:
     def __init__(self):
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "PDK_ROOT"):
@@ -93,12 +103,7 @@ class Bench:
                 continue
             kind = fields[0][0].lower()
             if kind == "x":
-                names = []
-                for field in fields[1:]:
-                    if "=" in field:
-                        break
-                    names.append(field)
-                nodes.update(names[:-1])
+                nodes.update(instance_names(fields)[:-1])
             elif kind in "rc":
                 nodes.update(fields[1:3])
         ports = set(self.ports[cell])
@@ -117,11 +122,7 @@ class Bench:
             if kind == "v" and fields[2] == "0":
                 driven.add(fields[1])
             if kind == "x":
-                names = []
-                for field in fields[1:]:
-                    if "=" in field:
-                        break
-                    names.append(field)
+                names = instance_names(fields)
                 cell = names.pop()
                 nodes.update(names)
                 if cell.lower() in self.ports:
