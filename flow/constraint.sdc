@@ -9,8 +9,14 @@ create_clock -name fb -period $feedback_period [get_ports fb]
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
-# fb reaches the reference domain only as a Gray count through two flip-flops
-set_clock_groups -asynchronous -group ref -group fb
+# fb reaches the reference domain only as a Gray count through two flip-flops. The count's bits
+# must all land within one fb period, so that a sample never sees two of them change.
+set_max_delay $feedback_period -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref]
+set_false_path -hold -from [get_clocks fb] -to [get_clocks ref]
+
+# rst_n rises while fb is still: the OFF state that it forces turns every oscillator off through
+# en and vco_en, and a reset lasts at least one reference cycle
+set_false_path -from [get_ports rst_n] -to [get_clocks fb]
 
 # on-chip variation
 set_timing_derate -early 0.95

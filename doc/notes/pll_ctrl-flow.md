@@ -1,6 +1,6 @@
 # pll_ctrl: routed logic
 
-pll_ctrl is taken through the stock OpenROAD flow on sg13g2_stdcell by `tclsh flow/run.tcl`, which is also the sign-off bench `flow`. The reference clock `clk` is constrained at 37.5 MHz and the fb counter's clock at 170 MHz, the rate that fb reaches in the band search at ratio 0 and the fast corner. The two clocks are asynchronous, because fb reaches the reference domain only as a Gray count through two flip-flops. Timing is repaired and reported at the kit's slow and fast Liberty corners with a 5% derate on every cell and net delay, early and late, on OpenRCX parasitics of the routed layout.
+pll_ctrl is taken through the stock OpenROAD flow on sg13g2_stdcell by `tclsh flow/run.tcl`, which is also the sign-off bench `flow`. The reference clock `clk` is constrained at 37.5 MHz and the fb counter's clock at 170 MHz, the rate that fb reaches in the band search at ratio 0 and the fast corner. fb reaches the reference domain only as a Gray count through two flip-flops, so the paths from fb to ref are bound by a maximum delay of one fb period (5.882 ns) without clock latency, and carry no hold check. The reset reaches the fb counter as a false path, because the OFF state that rst_n forces turns every oscillator off through en and vco_en, so fb is still when a reset of at least one reference cycle ends. Timing is repaired and reported at the kit's slow and fast Liberty corners with a 5% derate on every cell and net delay, early and late, on OpenRCX parasitics of the routed layout.
 
 ## Processor time
 
@@ -26,6 +26,8 @@ Flow bench on commit ad2947a, routed and extracted:
 | hold slack | 0.356 ns | 0.116 ns |
 | power, fb at 170 MHz | 1.85 mW | 2.84 mW |
 | power, fb at the reference rate (lock) | 1.65 mW | 2.52 mW |
+
+The Gray crossing's worst path (fb_binary[9] to gray_meta[9], the count's top bit, which synthesis shares with the binary count) has 5.317 ns of slack against its 5.882 ns bound at slow and 5.658 ns at fast (flow bench under `signoff sim` with the crossing constrained, commit after c339ddc). The other figures of that run are those of the table.
 
 Detailed routing ends with no violation. The standard cells cover 31,616 um² (2,347 cells without fill), in a core of 77,219 um² and a die of 99,392 um².
 
