@@ -63,6 +63,100 @@ if {[catch {spice::init $env(SIGNOFF_DIR)} message]} {
     fail $message
 }
 
+# side-by-side runs
+# Each child tclsh runs one deck through pll::simulate, at most two at once, and its follow-up
+# script runs here when it ends. After a failure no job starts, the running ones are waited for,
+# and the first failure fails the bench.
+set lanes 2
+set job_queue {}
+set job_running [dict create]
+set job_failures {}
+
+proc queue_job {label name script {then ""} {first 0}} {
+    global job_queue
+    set job [list $label $name $script $then]
+    if {$first} {
+        set job_queue [linsert $job_queue 0 $job]
+    } else {
+        lappend job_queue $job
+    }
+}
+
+proc queue_deck {label name text {then ""} {first 0}} {
+    queue_job $label $name [list pll::simulate $name $text] "set deck_seconds($name) \$job_result($name)\n$then" $first
+}
+
+proc child_script {script} {
+    global here
+    set lines {}
+    foreach library {spice.tcl pll.tcl loopmodel.tcl} {
+        lappend lines [list source [file join $here lib $library]]
+    }
+    lappend lines [list set spice::folder $spice::folder]
+    lappend lines "if {\[catch [list $script] result\]} {" {    puts $result} {    exit 1} "}" {puts "job_result $result"}
+    return [join $lines \n]
+}
+
+proc start_jobs {} {
+    global job_queue job_running job_failures lanes
+    while {[llength $job_queue] > 0 && [dict size $job_running] < $lanes && [llength $job_failures] == 0} {
+        set job_queue [lassign $job_queue job]
+        lassign $job label name script then
+        if {[catch {open |[list [info nameofexecutable] << [child_script $script] 2>@1] r} channel]} {
+            lappend job_failures "$label: $name: $channel"
+            return
+        }
+        fconfigure $channel -blocking 0
+        dict set job_running $channel [list $label $name $then ""]
+        fileevent $channel readable [list job_read $channel]
+    }
+}
+
+proc job_read {channel} {
+    global job_running job_failures job_result
+    lassign [dict get $job_running $channel] label name then text
+    append text [read $channel]
+    if {![eof $channel]} {
+        dict set job_running $channel [list $label $name $then $text]
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    dict unset job_running $channel
+    set lines [split [string trimright $text \n] \n]
+    if {$status || ![regexp {^job_result (.*)$} [lindex $lines end] -> result]} {
+        set reason [string trim $text]
+        if {$reason eq ""} {
+            set reason $message
+        }
+        lappend job_failures "$label: $reason"
+    } else {
+        foreach line [lrange $lines 0 end-1] {
+            puts $line
+        }
+        set job_result($name) $result
+        if {[catch {uplevel #0 $then} message]} {
+            lappend job_failures "$label: $message"
+        }
+    }
+    set ::job_event $name
+}
+
+proc run_jobs {} {
+    global job_queue job_running job_failures
+    start_jobs
+    while {[dict size $job_running] > 0} {
+        vwait ::job_event
+        start_jobs
+    }
+    if {[llength $job_failures] > 0} {
+        set first [lindex $job_failures 0]
+        set job_failures {}
+        set job_queue {}
+        error $first
+    }
+}
+
 # one cell instance; every port of the cell must be named, and names the cell lacks are dropped
 proc place {instance cell connections} {
     global cell_ports
@@ -311,12 +405,6 @@ if {[catch {
 }
 
 set coarse_bands {0 31}
-if {[catch {
-    run_deck vco_coarse [vco_deck "oscillator, coarse bands" $coarse_bands]
-    vco_read $coarse_bands
-} message]} {
-    fail "oscillator bands: $message"
-}
 
 # the band the search picks at vpre, from the interpolated table, then measured exactly
 proc vco_curve {tables band} {
@@ -343,29 +431,26 @@ proc pick_bands {tables vpre} {
 
 # The period is close to linear in code, so bands 0 and 31 place the picks within a band. The
 # picks are then measured, and a pick that moves to a band not yet measured is measured too.
-if {[catch {
-    set measured_bands $coarse_bands
+# Each round queues the next at the head of the queue, since the chain waits for the picks.
+proc vco_round {round} {
+    global measured_bands vco_tables_light picks vpre
     set vco_tables_light [vco_tables]
-    for {set round 1} {$round <= 2} {incr round} {
-        set picks [pick_bands $vco_tables_light $vpre]
-        set fine_bands {}
-        foreach band [lsort -integer -unique [dict values $picks]] {
-            if {$band ni $measured_bands} {
-                lappend fine_bands $band
-                vco_set_stop $band [lindex $vco_tables_light 0 $band]
-            }
-        }
-        if {[llength $fine_bands] == 0} {
-            break
-        }
-        run_deck vco_picked$round [vco_deck "oscillator, picked bands" $fine_bands]
-        vco_read $fine_bands
-        lappend measured_bands {*}$fine_bands
-        set vco_tables_light [vco_tables]
-    }
     set picks [pick_bands $vco_tables_light $vpre]
-} message]} {
-    fail "picked bands: $message"
+    if {$round > 2} {
+        return
+    }
+    set fine_bands {}
+    foreach band [lsort -integer -unique [dict values $picks]] {
+        if {$band ni $measured_bands} {
+            lappend fine_bands $band
+            vco_set_stop $band [lindex $vco_tables_light 0 $band]
+        }
+    }
+    if {[llength $fine_bands] == 0} {
+        return
+    }
+    queue_deck "picked bands" vco_picked$round [vco_deck "oscillator, picked bands" $fine_bands] \
+        [list vco_read $fine_bands]\n[list lappend measured_bands {*}$fine_bands]\n[list vco_round [expr {$round + 1}]] 1
 }
 
 # divider ring, free running with the injection at its dc bias, one run a trim code
@@ -373,8 +458,7 @@ if {[catch {
 # so each code starts from its own operating point. The ring there takes up to 10 ns to start.
 set trim_codes {0 6 12 18 24 31}
 set ring_settle 11e-9
-# At 16 ps the bias cell's HBTs stalled the time step at tt with every solver set, and the
-# fallback step reaches only a deck's first run, so the ring stays at 10 ps.
+# at 16 ps the bias cell's HBTs stalled the time step at tt with every solver set
 set ring_step 10e-12
 proc ring_stop {code} {
     # period with its loads at the slow corner, about 1.8 ns at code 0 and 3.7 ns at code 31
@@ -382,11 +466,11 @@ proc ring_stop {code} {
     return [expr {11.5e-9 + 2.8 * $slow_period}]
 }
 
-proc ring_deck {} {
-    global vdd trim_codes ring_step
-    set lines [deck_head "divider ring, free running"]
+proc ring_deck {code} {
+    global vdd ring_step
+    set lines [deck_head "divider ring, free running, trim $code"]
     lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {vddr vinj icml}]
-    lappend lines {*}[logic ring_en "pwl(0 0 0.2n 0 0.25n $vdd)"] {*}[bits t 0 5]
+    lappend lines {*}[logic ring_en "pwl(0 0 0.2n 0 0.25n $vdd)"] {*}[bits t $code 5]
     # oscillator off: its outputs rest near vddh behind the load resistors
     lappend lines "vosc osc_rest 0 {vddh}" "rosc_p osc_rest outp 300" "rosc_n osc_rest outn 300"
     lappend lines [place xilfd ilfd [dict create vddr vddr vdd vdd gnd 0 injp outp injn outn vinj vinj \
@@ -395,21 +479,49 @@ proc ring_deck {} {
     lappend lines [place xdiv2 cml_div2 [dict create vddh vddh vdd vdd gnd 0 fip fbp fin fbn vip outp vin outn \
         sel sel ibias icml out half]]
     lappend lines "chalf half 0 20f" {*}[lane_loads]
-    set control {}
-    foreach code $trim_codes {
-        lappend control {*}[alter_bits t $code 5] [transient $ring_step [ring_stop $code]] \
-            "wrdata ring_$code.txt v(fbp)" "destroy all"
+    return [finish_deck $lines [list [transient $ring_step [ring_stop $code]] "wrdata ring_$code.txt v(fbp)"]]
+}
+
+proc ring_read {code} {
+    global ring_measured half_vdd ring_settle
+    lassign [read_columns ring_$code.txt 1] time values
+    dict set ring_measured $code [window_frequency $time $values $half_vdd $ring_settle [ring_stop $code] 2]
+}
+
+# bias start: ok after en rises with the supplies up
+proc ok_deck {} {
+    global vdd
+    set lines [deck_head "bias start"]
+    lappend lines {*}[logic en "pwl(0 0 20n 0 20.1n $vdd)"] [bias_instance] {*}[bias_loads {}] "cload_ok ok 0 10f"
+    return [finish_deck $lines [list [transient 1e-9 2e-6] "wrdata bias_ok.txt v(en) v(ok)"]]
+}
+
+proc ok_read {} {
+    global half_vdd ok_time
+    lassign [read_columns bias_ok.txt 2] time en ok
+    set en_rise [lindex [edges $time $en $half_vdd rise] 0]
+    set ok_rise [lindex [edges $time $ok $half_vdd rise] 0]
+    if {$en_rise eq "" || $ok_rise eq ""} {
+        error "ok never rises within 2 us of en"
     }
-    return [finish_deck $lines $control]
+    set ok_time [expr {$ok_rise - $en_rise}]
+}
+
+# oscillator bands, then the picked bands, beside the ring's trim codes and the bias start;
+# the longest trim codes go first
+set measured_bands $coarse_bands
+set ring_measured {}
+queue_deck "oscillator bands" vco_coarse [vco_deck "oscillator, coarse bands" $coarse_bands] \
+    "vco_read \$coarse_bands\nvco_round 1"
+foreach code [lsort -integer -decreasing $trim_codes] {
+    queue_deck "divider ring" ring_[format %02d $code] [ring_deck $code] [list ring_read $code]
+}
+queue_deck "bias start" bias_ok [ok_deck] ok_read
+if {[catch run_jobs message]} {
+    fail $message
 }
 
 if {[catch {
-    run_deck ring_free [ring_deck]
-    set ring_measured {}
-    foreach code $trim_codes {
-        lassign [read_columns ring_$code.txt 1] time values
-        dict set ring_measured $code [window_frequency $time $values $half_vdd $ring_settle [ring_stop $code] 2]
-    }
     set ring_f [fit::fill $ring_measured 32]
     set trims {}
     foreach {ratio n} $ratios {
@@ -438,12 +550,21 @@ set chain_step 10e-12
 set lock_stop 40e-9
 set lock_window 18e-9
 
-proc chain_deck {} {
+# one deck a run, so that the three run side by side: sel high at vpre for the delays, then
+# sel low at each lock point
+proc chain_deck {part} {
     global chain_band chain_trim chain_ratio ratio_bits chain_stop chain_step lock_stop vdd vpre lock_points
-    set lines [deck_head "oscillator, ring and dividers"]
+    if {$part eq "direct"} {
+        set vctrl $vpre
+        set sel {vdd}
+    } else {
+        set vctrl [lindex $lock_points [lsearch {low high} $part]]
+        set sel 0
+    }
+    set lines [deck_head "oscillator, ring and dividers, $part"]
     lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {ivco icml vddr vinj}]
-    lappend lines "vvctrl vctrl_source 0 $vpre" "rvctrl vctrl_source vctrl 1k"
-    lappend lines {*}[bits b $chain_band 5] {*}[bits t $chain_trim 5] {*}[logic vco_en {vdd}] {*}[logic sel {vdd}]
+    lappend lines "vvctrl vctrl_source 0 $vctrl" "rvctrl vctrl_source vctrl 1k"
+    lappend lines {*}[bits b $chain_band 5] {*}[bits t $chain_trim 5] {*}[logic vco_en {vdd}] {*}[logic sel $sel]
     lassign [dict get $ratio_bits $chain_ratio] m0 m1
     lappend lines {*}[logic m0 [expr {$m0 ? $vdd : 0}]] {*}[logic m1 [expr {$m1 ? $vdd : 0}]]
     lappend lines {*}[logic low 0]
@@ -460,12 +581,10 @@ proc chain_deck {} {
         lappend lines "cw_$net $net 0 $load"
     }
     lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
-    set control {}
-    lappend control [transient $chain_step $chain_stop] "wrdata chain_direct.txt v(outp)-v(outn) v(half) v(fb)" "destroy all"
-    lappend control "alter vsource_sel dc=0"
-    foreach vctrl $lock_points name {low high} {
-        lappend control "alter vvctrl dc=$vctrl" [transient $chain_step $lock_stop] \
-            "wrdata chain_$name.txt v(outp)-v(outn) v(fbp)" "destroy all"
+    if {$part eq "direct"} {
+        set control [list [transient $chain_step $chain_stop] "wrdata chain_direct.txt v(outp)-v(outn) v(half) v(fb)"]
+    } else {
+        set control [list [transient $chain_step $lock_stop] "wrdata chain_$part.txt v(outp)-v(outn) v(fbp)"]
     }
     return [finish_deck $lines $control]
 }
@@ -494,85 +613,16 @@ proc stage_delay {input_edges output_edges} {
     return [mean $delays]
 }
 
-if {[catch {
-    run_deck chain [chain_deck]
-
-    # delays, sel high
-    lassign [read_columns chain_direct.txt 3] time oscillator half fb
-    set osc_edges [lsort -real [concat [edges $time $oscillator 0.0 rise 5e-9 $chain_stop] \
-        [edges $time $oscillator 0.0 fall 5e-9 $chain_stop]]]
-    set half_edges [edges $time $half $half_vdd rise 5.5e-9 $chain_stop]
-    set fb_edges [edges $time $fb $half_vdd rise 6e-9 $chain_stop]
-    set cml_delay [stage_delay $osc_edges $half_edges]
-    set tspc_delay [stage_delay $half_edges $fb_edges]
-    set div_delay [expr {$cml_delay + $tspc_delay}]
-
-    # ring phase after the oscillator's rising edge, sel low
-    set ring_free [lindex $ring_f $chain_trim]
-    set detunings {}
-    set delays {}
-    set outputs {}
-    set injected {}
-    foreach name {low high} {
-        lassign [read_columns chain_$name.txt 2] time oscillator phase
-        set f_injected [window_frequency $time $oscillator 0.0 $lock_window $lock_stop 6]
-        set f_output [window_frequency $time $phase $half_vdd $lock_window $lock_stop 2]
-        if {abs($f_output / ($f_injected / 2.0) - 1.0) > 2e-3} {
-            error "the ring runs at [format %.4g $f_output] Hz against [format %.4g [expr {$f_injected / 2.0}]] Hz, not locked"
-        }
-        set rising [edges $time $oscillator 0.0 rise]
-        set taus {}
-        foreach edge [edges $time $phase $half_vdd rise $lock_window $lock_stop] {
-            set before [latest_before $rising $edge]
-            if {$before ne ""} {
-                lappend taus [expr {$edge - $before}]
-            }
-        }
-        # keep the delays on one branch when they straddle an injected period
-        set injected_period [expr {1.0 / $f_injected}]
-        set first [lindex $taus 0]
-        set taus [lmap tau $taus {expr {$tau - $first > $injected_period / 2 ? $tau - $injected_period : ($first - $tau > $injected_period / 2 ? $tau + $injected_period : $tau)}}]
-        lappend delays [mean $taus]
-        lappend detunings [expr {$f_injected / 2.0 - $ring_free}]
-        lappend outputs [expr {$f_injected / 2.0}]
-        lappend injected $f_injected
-    }
-    if {abs([lindex $delays 1] - [lindex $delays 0]) > 0.5 / [lindex $injected 0]} {
-        set delays [list [lindex $delays 0] [expr {[lindex $delays 1] - ([lindex $delays 1] > [lindex $delays 0] ? 1 : -1) / [lindex $injected 1]}]]
-    }
-    # the whole delay counts as the ring's phase, which gives the lower, safer pole
-    set phases [lmap tau $delays f_output $outputs {expr {2.0 * $fit::pi * $f_output * $tau}}]
-    lassign [fit::ring_lock $detunings $phases] ring_pole ring_half_range
-    set ring_lock_rel [expr {$ring_half_range / $ring_free}]
-
-    # the real stages against the estimate, at the same band and vctrl
-    set light [list [fit::polynomial $chain_curve [lindex $lock_points 0]] [fit::polynomial $chain_curve [lindex $lock_points 1]]]
-    set load_factor [mean [list [expr {[lindex $injected 0] / [lindex $light 0]}] [expr {[lindex $injected 1] / [lindex $light 1]}]]]
-} message]} {
-    fail "oscillator, ring and dividers: $message"
-}
-
-# the fitted oscillator with the real load, and the bands and vctrl where each ratio locks
-set vco_tables_fit [lmap table $vco_tables_light {lmap f $table {expr {$f * $load_factor}}}]
-lassign $vco_tables_fit vco_f06 vco_f12 vco_f18
-if {[catch {
-    set picks [pick_bands $vco_tables_fit $vpre]
-    foreach {ratio n} $ratios {
-        set band [dict get $picks $ratio]
-        set curve [vco_curve $vco_tables_fit $band]
-        set lock_vctrl($ratio) [fit::solve $curve [expr {$n * $f_ref}] 0.3 2.1 1.2]
-        set kvco($ratio) [fit::slope $curve $lock_vctrl($ratio)]
-        measure::positive $kvco($ratio) "oscillator gain at ratio $ratio"
-        set pump_codes($ratio) [fit::pump_code $pump_table $ratio $band]
-    }
-} message]} {
-    fail "lock points: $message"
-}
-
 # detector, pump and filter: fb walks through offsets around the reference, one offset a cycle
 set walk_offsets {0 0 -0.1 0.1 -0.3 0.3 -0.45 0.45 -0.6 0.6 -0.9 0.9}
 set walk_first 20e-9
-set walk_code $pump_codes($chain_ratio)
+# The walk, the ac and the ramp run beside the chain at the pump code of the band picked before
+# the chain gives the load factor. They run again if the fitted band's code differs.
+if {[catch {
+    set walk_code [fit::pump_code $pump_table $chain_ratio $chain_band]
+} message]} {
+    fail "pump code: $message"
+}
 
 proc walk_deck {} {
     global walk_offsets walk_first period vdd walk_code vpre
@@ -626,71 +676,6 @@ proc pulse_width {time values start stop} {
         error "a pulse at $rise s never ends"
     }
     return [expr {$fall - $rise}]
-}
-
-if {[catch {
-    run_deck walk [walk_deck]
-    lassign [read_columns walk.txt 5] time current up dn wide vctrl_wave
-    set programmed [expr {($walk_code + 1) * 12.5e-6}]
-    set offsets {}
-    set charges {}
-    set k 0
-    foreach offset $walk_offsets {
-        set edge [expr {$walk_first + $k * $period}]
-        set t0 [expr {$edge - 0.4 * $period}]
-        set t1 [expr {$edge + 0.6 * $period}]
-        if {$k >= 1} {
-            set charge [expr {[wave::average $time $current $t0 $t1] * $period}]
-            lappend offsets [expr {$offset * 1e-9}]
-            lappend charges $charge
-            set charge_at($k) $charge
-            set up_width($k) [pulse_width $time $up [expr {$edge - 2e-9}] [expr {$edge + 4e-9}]]
-            set dn_width($k) [pulse_width $time $dn [expr {$edge - 2e-9}] [expr {$edge + 4e-9}]]
-            set wide_next($k) [expr {[wave::at $time $wide [expr {$edge + 0.55 * $period}]] > $half_vdd}]
-        }
-        incr k
-    }
-    set pump [fit::pump $offsets $charges $programmed]
-    set pump_up [dict get $pump up]
-    set pump_dn [dict get $pump dn]
-    set pump_offset [dict get $pump offset]
-    set pump_gain [fit::worst_gain [list $pump_up $pump_dn]]
-    set pump_gain_mean [expr {($pump_up + $pump_dn) / 2.0}]
-    set pfd_reset [mean [list $up_width(1) $dn_width(1)]]
-    measure::positive $pfd_reset "pulse width at zero offset"
-
-    # wide threshold on each side, midway between the last short and the first long pulse
-    set wide_limits {}
-    if {[has_port pfd wide]} {
-        foreach sign {1 -1} {
-            set short 0.0
-            set long ""
-            set k 0
-            foreach offset $walk_offsets {
-                if {$k >= 1 && $sign * $offset > 0} {
-                    set size [expr {abs($offset) * 1e-9}]
-                    if {$wide_next($k)} {
-                        if {$long eq "" || $size < $long} {
-                            set long $size
-                        }
-                    } elseif {$size > $short} {
-                        set short $size
-                    }
-                }
-                incr k
-            }
-            if {$long eq ""} {
-                error "wide never rises for offsets up to [lindex $walk_offsets end] ns of sign $sign"
-            }
-            if {$long < $short} {
-                error "wide rises at [format %.2g $long] s but not at [format %.2g $short] s of sign $sign"
-            }
-            # the model samples up or dn that long after its own edge, so the reset pulse counts too
-            lappend wide_limits [expr {($short + $long) / 2.0 + $pfd_reset}]
-        }
-    }
-} message]} {
-    fail "detector and pump: $message"
 }
 
 # small signal on vctrl: filter, idle pump and oscillator, then the pump in preset
@@ -779,9 +764,166 @@ proc compliance {levels currents direction} {
     error "the current holds 90% over the whole sweep"
 }
 
+# the chain's three runs beside the walk, the ac and the ramp, the longest first
+queue_deck "oscillator, ring and dividers" chain_low [chain_deck low]
+queue_deck "oscillator, ring and dividers" chain_high [chain_deck high]
+queue_deck "detector and pump" walk [walk_deck]
+queue_deck "oscillator, ring and dividers" chain_direct [chain_deck direct]
+queue_deck "pump compliance and vctrl loads" ramp [ramp_deck]
+queue_deck "pump compliance and vctrl loads" ac [ac_deck]
+if {[catch run_jobs message]} {
+    fail $message
+}
+
 if {[catch {
-    run_deck ac [ac_deck]
-    run_deck ramp [ramp_deck]
+    # delays, sel high
+    lassign [read_columns chain_direct.txt 3] time oscillator half fb
+    set osc_edges [lsort -real [concat [edges $time $oscillator 0.0 rise 5e-9 $chain_stop] \
+        [edges $time $oscillator 0.0 fall 5e-9 $chain_stop]]]
+    set half_edges [edges $time $half $half_vdd rise 5.5e-9 $chain_stop]
+    set fb_edges [edges $time $fb $half_vdd rise 6e-9 $chain_stop]
+    set cml_delay [stage_delay $osc_edges $half_edges]
+    set tspc_delay [stage_delay $half_edges $fb_edges]
+    set div_delay [expr {$cml_delay + $tspc_delay}]
+
+    # ring phase after the oscillator's rising edge, sel low
+    set ring_free [lindex $ring_f $chain_trim]
+    set detunings {}
+    set delays {}
+    set outputs {}
+    set injected {}
+    foreach name {low high} {
+        lassign [read_columns chain_$name.txt 2] time oscillator phase
+        set f_injected [window_frequency $time $oscillator 0.0 $lock_window $lock_stop 6]
+        set f_output [window_frequency $time $phase $half_vdd $lock_window $lock_stop 2]
+        if {abs($f_output / ($f_injected / 2.0) - 1.0) > 2e-3} {
+            error "the ring runs at [format %.4g $f_output] Hz against [format %.4g [expr {$f_injected / 2.0}]] Hz, not locked"
+        }
+        set rising [edges $time $oscillator 0.0 rise]
+        set taus {}
+        foreach edge [edges $time $phase $half_vdd rise $lock_window $lock_stop] {
+            set before [latest_before $rising $edge]
+            if {$before ne ""} {
+                lappend taus [expr {$edge - $before}]
+            }
+        }
+        # keep the delays on one branch when they straddle an injected period
+        set injected_period [expr {1.0 / $f_injected}]
+        set first [lindex $taus 0]
+        set taus [lmap tau $taus {expr {$tau - $first > $injected_period / 2 ? $tau - $injected_period : ($first - $tau > $injected_period / 2 ? $tau + $injected_period : $tau)}}]
+        lappend delays [mean $taus]
+        lappend detunings [expr {$f_injected / 2.0 - $ring_free}]
+        lappend outputs [expr {$f_injected / 2.0}]
+        lappend injected $f_injected
+    }
+    if {abs([lindex $delays 1] - [lindex $delays 0]) > 0.5 / [lindex $injected 0]} {
+        set delays [list [lindex $delays 0] [expr {[lindex $delays 1] - ([lindex $delays 1] > [lindex $delays 0] ? 1 : -1) / [lindex $injected 1]}]]
+    }
+    # the whole delay counts as the ring's phase, which gives the lower, safer pole
+    set phases [lmap tau $delays f_output $outputs {expr {2.0 * $fit::pi * $f_output * $tau}}]
+    lassign [fit::ring_lock $detunings $phases] ring_pole ring_half_range
+    set ring_lock_rel [expr {$ring_half_range / $ring_free}]
+
+    # the real stages against the estimate, at the same band and vctrl
+    set light [list [fit::polynomial $chain_curve [lindex $lock_points 0]] [fit::polynomial $chain_curve [lindex $lock_points 1]]]
+    set load_factor [mean [list [expr {[lindex $injected 0] / [lindex $light 0]}] [expr {[lindex $injected 1] / [lindex $light 1]}]]]
+} message]} {
+    fail "oscillator, ring and dividers: $message"
+}
+
+# the fitted oscillator with the real load, and the bands and vctrl where each ratio locks
+set vco_tables_fit [lmap table $vco_tables_light {lmap f $table {expr {$f * $load_factor}}}]
+lassign $vco_tables_fit vco_f06 vco_f12 vco_f18
+if {[catch {
+    set picks [pick_bands $vco_tables_fit $vpre]
+    foreach {ratio n} $ratios {
+        set band [dict get $picks $ratio]
+        set curve [vco_curve $vco_tables_fit $band]
+        set lock_vctrl($ratio) [fit::solve $curve [expr {$n * $f_ref}] 0.3 2.1 1.2]
+        set kvco($ratio) [fit::slope $curve $lock_vctrl($ratio)]
+        measure::positive $kvco($ratio) "oscillator gain at ratio $ratio"
+        set pump_codes($ratio) [fit::pump_code $pump_table $ratio $band]
+    }
+} message]} {
+    fail "lock points: $message"
+}
+
+if {$pump_codes($chain_ratio) != $walk_code} {
+    puts stderr "model: the fitted band at ratio $chain_ratio takes pump code $pump_codes($chain_ratio), not $walk_code, so the walk, the ac and the ramp run again"
+    set walk_code $pump_codes($chain_ratio)
+    queue_deck "detector and pump" walk [walk_deck]
+    queue_deck "pump compliance and vctrl loads" ramp [ramp_deck]
+    queue_deck "pump compliance and vctrl loads" ac [ac_deck]
+    if {[catch run_jobs message]} {
+        fail $message
+    }
+}
+
+if {[catch {
+    lassign [read_columns walk.txt 5] time current up dn wide vctrl_wave
+    set programmed [expr {($walk_code + 1) * 12.5e-6}]
+    set offsets {}
+    set charges {}
+    set k 0
+    foreach offset $walk_offsets {
+        set edge [expr {$walk_first + $k * $period}]
+        set t0 [expr {$edge - 0.4 * $period}]
+        set t1 [expr {$edge + 0.6 * $period}]
+        if {$k >= 1} {
+            set charge [expr {[wave::average $time $current $t0 $t1] * $period}]
+            lappend offsets [expr {$offset * 1e-9}]
+            lappend charges $charge
+            set charge_at($k) $charge
+            set up_width($k) [pulse_width $time $up [expr {$edge - 2e-9}] [expr {$edge + 4e-9}]]
+            set dn_width($k) [pulse_width $time $dn [expr {$edge - 2e-9}] [expr {$edge + 4e-9}]]
+            set wide_next($k) [expr {[wave::at $time $wide [expr {$edge + 0.55 * $period}]] > $half_vdd}]
+        }
+        incr k
+    }
+    set pump [fit::pump $offsets $charges $programmed]
+    set pump_up [dict get $pump up]
+    set pump_dn [dict get $pump dn]
+    set pump_offset [dict get $pump offset]
+    set pump_gain [fit::worst_gain [list $pump_up $pump_dn]]
+    set pump_gain_mean [expr {($pump_up + $pump_dn) / 2.0}]
+    set pfd_reset [mean [list $up_width(1) $dn_width(1)]]
+    measure::positive $pfd_reset "pulse width at zero offset"
+
+    # wide threshold on each side, midway between the last short and the first long pulse
+    set wide_limits {}
+    if {[has_port pfd wide]} {
+        foreach sign {1 -1} {
+            set short 0.0
+            set long ""
+            set k 0
+            foreach offset $walk_offsets {
+                if {$k >= 1 && $sign * $offset > 0} {
+                    set size [expr {abs($offset) * 1e-9}]
+                    if {$wide_next($k)} {
+                        if {$long eq "" || $size < $long} {
+                            set long $size
+                        }
+                    } elseif {$size > $short} {
+                        set short $size
+                    }
+                }
+                incr k
+            }
+            if {$long eq ""} {
+                error "wide never rises for offsets up to [lindex $walk_offsets end] ns of sign $sign"
+            }
+            if {$long < $short} {
+                error "wide rises at [format %.2g $long] s but not at [format %.2g $short] s of sign $sign"
+            }
+            # the model samples up or dn that long after its own edge, so the reset pulse counts too
+            lappend wide_limits [expr {($short + $long) / 2.0 + $pfd_reset}]
+        }
+    }
+} message]} {
+    fail "detector and pump: $message"
+}
+
+if {[catch {
     # the meter sits between the ramp and the pump, so the up current flows out of it negative
     foreach side {up dn} sign {-1 1} {
         lassign [read_columns pump_$side.txt 2] ramp_time ramp current
@@ -827,27 +969,6 @@ if {[catch {
     set filter_c2 [expr {$filter_c2_cell + $pump_c + $vco_c + $wire_c}]
 } message]} {
     fail "pump compliance and vctrl loads: $message"
-}
-
-# bias start: ok after en rises with the supplies up
-proc ok_deck {} {
-    global vdd
-    set lines [deck_head "bias start"]
-    lappend lines {*}[logic en "pwl(0 0 20n 0 20.1n $vdd)"] [bias_instance] {*}[bias_loads {}] "cload_ok ok 0 10f"
-    return [finish_deck $lines [list [transient 1e-9 2e-6] "wrdata bias_ok.txt v(en) v(ok)"]]
-}
-
-if {[catch {
-    run_deck bias_ok [ok_deck]
-    lassign [read_columns bias_ok.txt 2] time en ok
-    set en_rise [lindex [edges $time $en $half_vdd rise] 0]
-    set ok_rise [lindex [edges $time $ok $half_vdd rise] 0]
-    if {$en_rise eq "" || $ok_rise eq ""} {
-        error "ok never rises within 2 us of en"
-    }
-    set ok_time [expr {$ok_rise - $en_rise}]
-} message]} {
-    fail "bias start: $message"
 }
 
 # fitted parameters
@@ -938,17 +1059,26 @@ puts "block_minutes = [format %.2f [expr {([clock milliseconds] - $started) / 60
 # pulse is the longest, from the worst closing error of either sign
 # A start that fails leaves every cold_lock_us unprinted, so that the row fails as a missing
 # figure while the rows already printed are still judged.
+# Every start runs in a process of its own, two at once, the closing errors first since they
+# take two runs each.
 set cold_lines {}
 if {[catch {
     if {![dict exists $parameters pfd_wide_s]} {
         error "no cold start without the detector's wide threshold"
     }
+    foreach side {late early} {
+        queue_job "closing $side" closing_$side [list loopmodel::closing [spice::path closing_$side] $parameters 0 $side]
+    }
+    foreach ratio {0 2 1} {
+        queue_job "cold start at ratio $ratio" cold_$ratio [list loopmodel::cold_start [spice::path cold_$ratio] $parameters $ratio]
+    }
+    run_jobs
     foreach {ratio n} $ratios {
-        set lock_us [loopmodel::cold_start [spice::path cold_$ratio] $parameters $ratio]
+        set lock_us $job_result(cold_$ratio)
         lappend cold_lines "ratio${n}_cold_lock_us = [format %.3f $lock_us]" "cold_lock_us = [format %.3f $lock_us]"
     }
     foreach side {early late} {
-        set lock_us [loopmodel::closing [spice::path closing_$side] $parameters 0 $side]
+        set lock_us $job_result(closing_$side)
         lappend cold_lines "ratio24_closing_${side}_lock_us = [format %.3f $lock_us]" "cold_lock_us = [format %.3f $lock_us]"
     }
 } message]} {

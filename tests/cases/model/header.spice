@@ -1,0 +1,3 @@
+* lane test header
+.param vdd=1.2
+.param vddh=2.5
