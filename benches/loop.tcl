@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 # closed loop at N = 32 in the two runs: settling with the oscillator and dividers behavioural
 # and fitted here (run S), and ten reference cycles on transistors alone, started in lock (run T).
-# Run T runs in a second ngspice process beside run S, so the bench's wall time is the fits, run T
-# and the fitted run from run T's start.
+# The trim search, two of the chain deck's runs and run T run in processes of their own beside
+# this one, at most three ngspice runs at once, so the bench's wall time is the trim search, one
+# chain run, run T and the fitted run from run T's start.
 set script [file normalize [info script]]
 set here [file dirname $script]
 source [file join $here lib measure.tcl]
@@ -15,6 +16,7 @@ source [file join $here lib split.tcl]
 set started [clock milliseconds]
 
 proc fail {message} {
+    split::stop_parts
     puts stderr "loop: $message"
     exit 1
 }
@@ -23,41 +25,76 @@ proc minutes_since {start} {
     return [format %.1f [expr {([clock milliseconds] - $start) / 60000.0}]]
 }
 
+proc start_part {name kind arguments} {
+    global env script
+    if {[catch {split::start_part $script $env(SIGNOFF_DIR) $name $kind $arguments} message]} {
+        fail "$name: $message"
+    }
+}
+
+# a part's own lines (a solver set tried again, a step fallen back) are passed on
+proc finish_part {name needed} {
+    if {[catch {split::finish_part $name $needed} finished]} {
+        fail $finished
+    }
+    puts -nonewline [dict get $finished output]
+    set result [dict get $finished result]
+    set spice::seconds [expr {$spice::seconds + [dict get $result ngspice_seconds]}]
+    return $result
+}
+
 if {[catch {spice::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT}} message]} {
     fail $message
 }
 if {[info exists env(MODEL_OSDI)] || [info exists env(MODEL_PARAMETERS)]} {
     fail "the sign-off loop takes no model or parameters from outside the bench"
 }
-set ten_only [expr {[lindex $argv 0] eq "ten"}]
+set part [expr {[lindex $argv 0] eq "part" ? [lindex $argv 1] : ""}]
 if {[catch {
     pll::require_transistors $env(SIGNOFF_NETLIST)
-    spice::init [expr {$ten_only ? [file join $env(SIGNOFF_DIR) ten] : $env(SIGNOFF_DIR)}]
+    spice::init [expr {$part ne "" ? [file join $env(SIGNOFF_DIR) $part] : $env(SIGNOFF_DIR)}]
     set root [file dirname $here]
     pll::setup $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root ip pll_top.spice]
 } message]} {
     fail $message
 }
 
-# run T alone, in a process and folder of its own that runs beside run S:
-# tclsh benches/loop.tcl ten BAND TRIM PUMP PRESET_V PLANT_S; its figures go to ten/ten_result.tcl
-if {$ten_only} {
-    if {[llength $argv] != 6} {
-        fail "run T takes band, trim and pump codes, the preset vctrl and the planted error"
+# one part alone: tclsh benches/loop.tcl part NAME takes NAME/request.tcl and writes NAME/result.tcl
+if {$part ne ""} {
+    if {[llength $argv] != 2} {
+        fail "a part takes its name alone"
     }
-    lassign [lrange $argv 1 end] band trim pump preset plant
     if {[catch {
-        pll::bias_nodesets
-        set ten [split::ten_cycles $band $trim $pump $preset $plant]
-        dict set ten ngspice_seconds $spice::seconds
-        set channel [open [spice::path ten_result.tcl] w]
-        puts $channel $ten
+        set channel [open [spice::path request.tcl]]
+        set request [read $channel]
+        close $channel
+        set pll::nodesets [dict get $request nodesets]
+        set arguments [dict get $request arguments]
+        switch -- [dict get $request kind] {
+            trim {
+                lassign [pll::search [list pll::frequency trim] {*}$arguments] code measured
+                set result [dict create code $code measured $measured]
+            }
+            chain {
+                set result [dict create wave [split::chain_run {*}$arguments]]
+            }
+            ten {
+                set result [split::ten_cycles {*}$arguments]
+            }
+            default {
+                error "unknown kind [dict get $request kind]"
+            }
+        }
+        dict set result ngspice_seconds $spice::seconds
+        set channel [open [spice::path result.tcl] w]
+        puts $channel $result
         close $channel
     } message]} {
-        fail "run T: $message"
+        fail "$part: $message"
     }
     exit 0
 }
+
 set f_ref $pll::f_ref
 set ratio 32
 set target [expr {$ratio * $f_ref}]
@@ -65,27 +102,39 @@ set start_error 1.25e-9
 set cycles 56
 set plant 50e-12
 
-# preset codes by short block decks
+# preset codes by short block decks, the trim search beside the band search and the oscillator
 if {[catch {
     pll::bias_nodesets
+    start_part trim trim [list [expr {$target / 2.0}]]
     lassign [pll::search [list pll::frequency band] $target] band bands
-    lassign [pll::search [list pll::frequency trim] [expr {$target / 2.0}]] trim trims
     set pump [pll::pump_code [file join $root rtl pump_table.svh] 2 $band]
+    set oscillator [split::oscillator $band]
 } message]} {
     fail "codes: $message"
 }
+set trim_search [finish_part trim {code measured}]
+set trim [dict get $trim_search code]
+set trims [dict get $trim_search measured]
 puts "band_code = $band"
 puts "trim_code = $trim"
 puts "pump_code = $pump"
 
-# the oscillator and dividers fitted at the codes found
+# the oscillator and dividers fitted at the codes found, the chain's lock runs side by side
 if {[catch {
-    set oscillator [split::oscillator $band]
     set ring_free [dict get $trims $trim]
     set curve [fit::quadratic {0.6 1.2 1.8} [lmap level {0.6 1.2 1.8} {dict get $oscillator $level}]]
     set lock_vctrl [fit::solve $curve $target 0.3 2.1 1.2]
     set levels [list [expr {$lock_vctrl - 0.15}] [expr {$lock_vctrl + 0.15}]]
-    set chain [split::chain $band $trim $levels $ring_free]
+    foreach name {low high} level $levels {
+        start_part chain_$name chain [list $band $trim $name $level]
+    }
+    set direct [split::chain_run $band $trim direct [lindex $levels 0]]
+} message]} {
+    fail "fits: $message"
+}
+set lock_files [lmap name {low high} {dict get [finish_part chain_$name wave] wave}]
+if {[catch {
+    set chain [split::chain $direct $lock_files $levels $ring_free]
 
     # the oscillator deck's 45 fF loads stand in for the ring and cml_div2, which the chain deck holds
     set load_factor [split::load_factor $curve [dict get $chain levels] [dict get $chain injected]]
@@ -108,18 +157,13 @@ puts "fit_div_delay_ps = [format %.1f [expr {[dict get $chain div_delay_s] * 1e1
 puts "preset_vctrl_v = [format %.5f $preset]"
 puts "fits_min = [minutes_since $started]"
 
-# run T from the preset with fb 50 ps late, in a second process while run S runs here
-if {[catch {
-    set child [open |[list [info nameofexecutable] $script ten $band $trim $pump $preset $plant 2>@1] r]
-} message]} {
-    fail "run T: $message"
-}
+# run T from the preset with fb 50 ps late, in a process of its own while run S runs here
+start_part ten ten [list $band $trim $pump $preset $plant]
 
 # run S from 1.25 ns
 if {[catch {
     set settled [split::settle [spice::path settle] $params $band $trim $pump $start_error $cycles [dict get $oscillator input_c]]
 } message]} {
-    catch {exec kill {*}[pid $child]}
     fail "run S: $message"
 }
 puts "start_error_ps = [format %.4g [dict get $settled start_error_ps]]"
@@ -128,52 +172,55 @@ puts "settle_last_error_ps = [format %.4g [dict get $settled last_error_ps]]"
 puts "settle_vctrl_v = [format %.4f [dict get $settled vctrl_v]]"
 puts "settle_min = [format %.1f [expr {[dict get $settled seconds] / 60.0}]]"
 
-# run T's own lines (a solver set tried again, a step fallen back), then its figures
-set ten_output [read $child]
-if {[catch {close $child} message]} {
-    puts stderr $ten_output
-    fail "run T: $message"
+# the fitted run from run T's start, while run T goes on: the same phase error at the first
+# enabled reference edge, and vctrl where the model's oscillator runs at the rate that run T's
+# oscillator had before it
+set ten_folder [file join $env(SIGNOFF_DIR) ten]
+if {[catch {split::wait_for_file ten [file join $ten_folder ten_head_done.txt]} message]} {
+    fail $message
 }
-puts -nonewline $ten_output
+set edges 11
 if {[catch {
-    set channel [open [file join $env(SIGNOFF_DIR) ten ten_result.tcl]]
-    set ten [read $channel]
-    close $channel
-    foreach name {lock_error_ps count_error correction_ok power_mw ilfd_ring_mw start_error_ps buffer_ps
-            start_frequency_hz reference errors seconds ngspice_seconds} {
-        if {![dict exists $ten $name]} {
-            error "no $name"
-        }
-    }
+    set ref_at [split::read_value [file join $ten_folder ten_start.txt] ten_ref_at]
+    set fb_edge [split::read_value [file join $ten_folder ten_start.txt] ten_fb_edge]
+    set head [split::ten_start [file join $ten_folder ten_head.txt] [pll::parameter vdd] [expr {$ref_at - 1e-9}] \
+        [list $fb_edge [expr {$ref_at - 3e-9}]]]
+    set ten_start [expr {[dict get $head start_error_ps] * 1e-12}]
+    set same_vctrl [split::model_level $oscillator [dict get $head start_frequency_hz]]
+    set modelled [split::same_start [spice::path same_start] $params $band $trim $pump $ten_start \
+        $edges [dict get $oscillator input_c] $same_vctrl]
 } message]} {
-    fail "run T's figures: $message"
+    fail "fitted run from run T's start: $message"
 }
-set spice::seconds [expr {$spice::seconds + [dict get $ten ngspice_seconds]}]
+
+# run T's figures, whose start must be the one the fitted run took
+set ten [finish_part ten {lock_error_ps count_error correction_ok power_mw ilfd_ring_mw start_error_ps buffer_ps
+    start_frequency_hz reference errors seconds}]
+if {[llength [dict get $ten reference]] != $edges
+        || abs([dict get $ten start_error_ps] - [dict get $head start_error_ps]) > 1e-6
+        || abs([dict get $ten start_frequency_hz] - [dict get $head start_frequency_hz]) > 1e-3} {
+    fail "run T gives [llength [dict get $ten reference]] reference edges, a start of [dict get $ten start_error_ps] ps\
+        and [dict get $ten start_frequency_hz] Hz, against $edges edges, [dict get $head start_error_ps] ps and\
+        [dict get $head start_frequency_hz] Hz from its head wave"
+}
 foreach name {lock_error_ps count_error correction_ok power_mw ilfd_ring_mw} {
     puts "$name = [format %.4g [dict get $ten $name]]"
 }
-set ten_start [expr {[dict get $ten start_error_ps] * 1e-12}]
 puts "ten_start_error_ps = [format %.4g [dict get $ten start_error_ps]]"
 puts "ten_preset_offset_ps = [format %.4g [expr {[dict get $ten start_error_ps] - $plant * 1e12}]]"
 puts "ten_buffer_ps = [format %.4g [dict get $ten buffer_ps]]"
 puts "ten_min = [format %.1f [expr {[dict get $ten seconds] / 60.0}]]"
-
 puts "ten_start_frequency_ppm = [format %.4g [expr {([dict get $ten start_frequency_hz] / $target - 1.0) * 1e6}]]"
 
-# the fitted run from run T's start: the same phase error at the first enabled reference edge,
-# and vctrl where the model's oscillator runs at the rate that run T's oscillator had before it
 if {[catch {
-    set same_vctrl [split::model_level $oscillator [dict get $ten start_frequency_hz]]
     set measured {}
     set first [lindex [dict get $ten reference] 0]
     foreach edge [dict get $ten reference] error [dict get $ten errors] {
         lappend measured [list [expr {$edge - $first}] $error]
     }
-    set modelled [split::same_start [spice::path same_start] $params $band $trim $pump $ten_start \
-        [llength $measured] [dict get $oscillator input_c] $same_vctrl]
     set step_error [pll::step_error $measured $modelled $ten_start]
 } message]} {
-    fail "fitted run from run T's start: $message"
+    fail "agreement: $message"
 }
 puts "same_start_vctrl_v = [format %.5f $same_vctrl]"
 puts "step_error_pct = [format %.4g $step_error]"

@@ -357,5 +357,181 @@ fails "a fitted run one edge short is refused" {10 reference edges against 11} {
 rename loopmodel::step {}
 rename loopmodel::real_step loopmodel::step
 
+# chain decks: one run each
+check "the direct run holds sel high and stops at 15.5 ns" {
+    set deck [split::chain_deck 23 7 direct 1.04]
+    expr {[regexp -line {^vsource_sel source_sel 0 1.2$} $deck] && [regexp -line {^vvctrl vctrl_source 0 1.04$} $deck]
+        && [regexp -line {^tran 5p 15.5e-9 0 10p$} $deck]
+        && [regexp -line {^wrdata chain_direct.txt v\(outp\)-v\(outn\) v\(half\) v\(fb\)$} $deck]
+        && [llength [regexp -all -inline -line {^tran } $deck]] == 1}
+}
+check "a lock run holds sel low at its own level for 40 ns" {
+    set deck [split::chain_deck 23 7 high 1.34]
+    expr {[regexp -line {^vsource_sel source_sel 0 0$} $deck] && [regexp -line {^vvctrl vctrl_source 0 1.34$} $deck]
+        && [regexp -line {^tran 5p 40e-9 0 10p$} $deck] && [regexp -line {^wrdata chain_high.txt v\(outp\)-v\(outn\) v\(fbp\)$} $deck]
+        && ![regexp {alter } $deck]}
+}
+fails "an unknown chain run fails" {unknown chain run} {
+    split::chain_deck 23 7 middle 1.2
+}
+
+# chain figures from waves with known edges: rising crossings of a 1.2 V square at edge + k period
+proc train {t edge period} {
+    set x [expr {fmod($t - $edge + 1000 * $period, $period)}]
+    set ramp 20e-12
+    if {$x < $ramp} {
+        return [expr {0.6 + 0.6 * $x / $ramp}]
+    } elseif {$x > $period - $ramp} {
+        return [expr {0.6 - 0.6 * ($period - $x) / $ramp}]
+    } elseif {abs($x - $period / 2.0) < $ramp} {
+        return [expr {0.6 - 0.6 * ($x - $period / 2.0) / $ramp}]
+    }
+    return [expr {$x < $period / 2.0 ? 1.2 : 0.0}]
+}
+
+# oscillator at 1.2 GHz, half 150 ps after every second rising edge, fb 250 ps after every eighth half edge
+proc direct_wave {file} {
+    set period [expr {1.0 / 1.2e9}]
+    set channel [open $file w]
+    for {set k 0} {$k <= 3200} {incr k} {
+        set t [expr {$k * 5e-12}]
+        set osc [expr {sin(2.0 * acos(-1) * ($t - 0.1e-9) / $period)}]
+        set half [train $t [expr {0.1e-9 + 150e-12}] [expr {2.0 * $period}]]
+        set fb [train $t [expr {0.1e-9 + 150e-12 + 250e-12 + 8 * $period}] [expr {16.0 * $period}]]
+        puts $channel [join [list $t $osc $t $half $t $fb]]
+    }
+    close $channel
+}
+
+# injected oscillator and the ring's tap a given delay after every second rising edge
+proc lock_wave {file f_injected delay {ring_ratio 0.5}} {
+    set channel [open $file w]
+    for {set k 0} {$k <= 8000} {incr k} {
+        set t [expr {$k * 5e-12}]
+        set osc [expr {sin(2.0 * acos(-1) * $f_injected * $t)}]
+        puts $channel [join [list $t $osc $t [train $t $delay [expr {1.0 / ($ring_ratio * $f_injected)}]]]]
+    }
+    close $channel
+}
+direct_wave [file join $folder chain_direct.txt]
+lock_wave [file join $folder chain_low.txt] 1.18e9 560e-12
+lock_wave [file join $folder chain_high.txt] 1.22e9 520e-12
+lock_wave [file join $folder chain_loose.txt] 1.22e9 520e-12 0.505
+set lock_files [list [file join $folder chain_low.txt] [file join $folder chain_high.txt]]
+check "divider delay of 150 ps and 250 ps gives 400 ps" {
+    set chain [split::chain [file join $folder chain_direct.txt] $lock_files {1.0 1.3} 0.6e9]
+    near [dict get $chain div_delay_s] 400e-12 0.05e-12
+}
+check "the injected rates stay with their levels" {
+    set chain [split::chain [file join $folder chain_direct.txt] $lock_files {1.0 1.3} 0.6e9]
+    expr {[dict get $chain levels] eq {1.0 1.3} && [near [lindex [dict get $chain injected] 0] 1.18e9 1e3]
+        && [near [lindex [dict get $chain injected] 1] 1.22e9 1e3] && [dict get $chain ring_lock_rel] > 0}
+}
+fails "a ring 1% off half the injected rate is not locked" {not locked} {
+    split::chain [file join $folder chain_direct.txt] [list [file join $folder chain_low.txt] [file join $folder chain_loose.txt]] \
+        {1.0 1.3} 0.6e9
+}
+fails "one lock run is too few" {two lock runs needed} {
+    split::chain [file join $folder chain_direct.txt] [lrange $lock_files 0 0] {1.0} 0.6e9
+}
+fails "a missing direct wave fails" {no data file} {
+    split::chain [file join $folder none.txt] $lock_files {1.0 1.3} 0.6e9
+}
+
+# run T's head: the start that the fitted run takes before run T has ended
+set head [open [file join $folder ten_head.txt] w]
+set whole [open [file join $folder ten.txt]]
+while {[gets $whole line] >= 0} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[lindex $fields 0] > 30e-9} break
+    puts $head [join [lrange $fields 0 5]]
+}
+close $whole
+close $head
+check "run T's head gives the start error and rate of the whole wave" {
+    set start [split::ten_start [file join $folder ten_head.txt] 1.2 0.0 {5e-9 25e-9}]
+    set whole [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32 0.0 {5e-9 25e-9}]
+    expr {[near [dict get $start start_error_ps] 80 0.1] && [dict get $start start_error_ps] == [dict get $whole start_error_ps]
+        && [near [dict get $start start_frequency_hz] 1.2e9 2e3]
+        && [dict get $start start_frequency_hz] == [dict get $whole start_frequency_hz]}
+}
+check "run T's head from a later start takes the later edge" {
+    near [dict get [split::ten_start [file join $folder ten_head.txt] 1.2 20e-9 {5e-9 25e-9}] start_error_ps] 74 0.1
+}
+fails "run T's head without a free window fails" {start and an end} {
+    split::ten_start [file join $folder ten_head.txt] 1.2 0.0 {5e-9}
+}
+fails "a missing head wave fails" {no data file} {
+    split::ten_start [file join $folder none.txt] 1.2 0.0 {5e-9 25e-9}
+}
+fails "a garbled head wave fails" {fields} {
+    split::ten_start [file join $cases ten_short_line.txt] 1.2 0.0 {5e-9 25e-9}
+}
+check "run T writes its head and then the mark, before it runs on to its end" {
+    set deck [split::ten_deck 23 7 13 1.19202 50e-12]
+    set head [string first "wrdata ten_head.txt v(ref) v(fb) v(outp)-v(outn)\n" $deck]
+    set mark [string first "print ten_head_end > ten_head_done.txt\n" $deck]
+    set end [string first "stop when time > \$&ten_end\n" $deck]
+    set whole [string first "wrdata ten.txt " $deck]
+    expr {$head > [string first "stop when time > \$&ten_head_end\n" $deck] && $mark > $head && $end > $mark && $whole > $end
+        && [regexp -line {^let ten_head_end = ten_ref_at \+ 2n$} $deck]}
+}
+
+# parts in processes of their own, with a stub in place of the bench script
+set stub [file join $cases part_stub.tcl]
+set ::env(SIGNOFF_DIR) [file join $folder parts]
+set pll::nodesets [dict create 1 {v(xbias.n1)=0.5}]
+check "a part gives its result and the lines it printed" {
+    split::start_part $stub $::env(SIGNOFF_DIR) first ok {42}
+    set finished [split::finish_part first value]
+    expr {[dict get $finished result value] == 42 && [dict get $finished output] eq "stub_attempt = 2\n"}
+}
+check "a part takes the bias nodesets along" {
+    set channel [open [file join $::env(SIGNOFF_DIR) first request.tcl]]
+    set request [read $channel]
+    close $channel
+    expr {[dict get $request nodesets] eq [dict create 1 {v(xbias.n1)=0.5}]}
+}
+fails "a part that fails is an error with its own message" {part second failed .*stub_attempt = 3.*the deck stalls with every solver set} {
+    split::start_part $stub $::env(SIGNOFF_DIR) second fail {}
+    split::finish_part second value
+}
+fails "a part that writes no result fails" {wrote no result} {
+    split::start_part $stub $::env(SIGNOFF_DIR) third silent {}
+    split::finish_part third value
+}
+fails "a garbled result fails" {no dictionary} {
+    split::start_part $stub $::env(SIGNOFF_DIR) fourth garbled {}
+    split::finish_part fourth value
+}
+fails "a result without a needed key fails" {gives no count} {
+    split::start_part $stub $::env(SIGNOFF_DIR) fifth ok {42}
+    split::finish_part fifth count
+}
+check "waiting for a part's file returns once it is there, and the part ends after" {
+    split::start_part $stub $::env(SIGNOFF_DIR) sixth head {}
+    split::wait_for_file sixth [file join $::env(SIGNOFF_DIR) sixth head.txt]
+    set early [file exists [file join $::env(SIGNOFF_DIR) sixth result.tcl]]
+    expr {!$early && [dict get [split::finish_part sixth value] result value] == 7}
+}
+fails "a part that fails while it is waited for gives its own message" {part seventh failed .*the deck stalls} {
+    split::start_part $stub $::env(SIGNOFF_DIR) seventh fail {}
+    split::wait_for_file seventh [file join $::env(SIGNOFF_DIR) seventh head.txt]
+}
+fails "a part that ends without the file waited for fails" {ended without writing} {
+    split::start_part $stub $::env(SIGNOFF_DIR) eighth ok {1}
+    split::wait_for_file eighth [file join $::env(SIGNOFF_DIR) eighth head.txt]
+}
+check "stopping the parts ends one still running" {
+    split::start_part $stub $::env(SIGNOFF_DIR) ninth sleep {}
+    set process [pid [dict get $split::parts ninth channel]]
+    split::stop_parts
+    after 200
+    expr {[catch {exec kill -0 $process}] && [dict size $split::parts] == 0}
+}
+fails "finishing a part never started fails" {no part tenth} {
+    split::finish_part tenth value
+}
+
 finish
 

@@ -3,7 +3,7 @@
 package require Tcl 8.6
 namespace eval split {
     variable vctrl_points {0.6 1.2 1.8}
-    variable chain_stop 20e-9
+    variable chain_stop 15.5e-9
     # the drawn ring's feedback tap settles over its first 15 ns or so (slicer self-bias), so
     # the lock window starts after it, and it holds a dozen edges since the tap's edges still
     # wander by about 10 ps at slow
@@ -15,6 +15,9 @@ namespace eval split {
     # deck's 1e8 Ohm shunts pull that node to ground and slow the oscillator by 10 kHz a cycle,
     # and without shunts the bias cell has no operating point, so run S takes 1e12 Ohm (1 Hz a cycle).
     variable options "rshunt=1e12 gmin=1e-10 itl1=500"
+
+    # parts of a bench that run in processes of their own: name to channel, folder and output
+    variable parts [dict create]
 }
 
 proc split::mean {values what} {
@@ -175,21 +178,32 @@ proc split::read_value {file name} {
     return [measure::number $value $name]
 }
 
-# oscillator into the ring, cml_div2 and tspc_div at ratio 2: delays with sel high, then the
-# ring's phase in lock at two forced vctrl levels with sel low
-proc split::chain_deck {band trim levels} {
+# oscillator into the ring, cml_div2 and tspc_div at ratio 2 at a forced vctrl: the delays
+# with sel high (run direct), or the ring's phase in lock with sel low (runs low and high)
+proc split::chain_deck {band trim run level} {
     variable chain_stop
     variable lock_stop
     set vdd [pll::parameter vdd]
+    if {$run eq "direct"} {
+        set sel $vdd
+        set stop $chain_stop
+        set probes "v(outp)-v(outn) v(half) v(fb)"
+    } elseif {$run in {low high}} {
+        set sel 0
+        set stop $lock_stop
+        set probes "v(outp)-v(outn) v(fbp)"
+    } else {
+        error "split: unknown chain run $run"
+    }
     set lines [list "oscillator, ring and dividers" ".include $pll::header" ".include $pll::netlist" ".include [pll::cells]"]
     lappend lines "vsupply vdd 0 {vdd}" "vsupplyh vddh 0 {vddh}" "vdriver drive 0 {vdd}" "vlane lane 0 {vdd}"
-    foreach {net level} [list en $vdd sel $vdd low 0] {
-        lappend lines "vsource_$net source_$net 0 $level" "xdrive_$net $net source_$net drive 0 sg13g2_buf_1"
+    foreach {net source} [list en $vdd sel $sel low 0] {
+        lappend lines "vsource_$net source_$net 0 $source" "xdrive_$net $net source_$net drive 0 sg13g2_buf_1"
     }
     lappend lines "xbias vddh vdd 0 en ivco icml icp vinj vpre vddr ok bias"
     lappend lines "xpump_diode icp icp 0 0 sg13_hv_nmos w=4u l=1u"
     lappend lines [pll::bits b $band 5] [pll::bits t $trim 5] "vm0 m0 0 0" "vm1 m1 0 {vdd}"
-    lappend lines "vvctrl vctrl_source 0 [lindex $levels 0]" "rvctrl vctrl_source vctrl 1k"
+    lappend lines "vvctrl vctrl_source 0 $level" "rvctrl vctrl_source vctrl 1k"
     lappend lines "xvco vddh vdd 0 vctrl b0 b1 b2 b3 b4 en ivco outp outn vco"
     lappend lines "xilfd vddr vdd 0 outp outn vinj t0 t1 t2 t3 t4 en ph0 ph1 ph2 ph3 ph4 ph5 fbp fbn ilfd"
     lappend lines "xdiv2 vddh vdd 0 fbp fbn outp outn sel icml half cml_div2"
@@ -204,24 +218,29 @@ proc split::chain_deck {band trim levels} {
     lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
     lappend lines [pll::nodeset_line 1] ".options method=trap" "SOLVER" ".control"
     lappend lines "save v(outp) v(outn) v(half) v(fb) v(fbp)"
-    lappend lines "tran 5p $chain_stop 0 10p" "wrdata chain_direct.txt v(outp)-v(outn) v(half) v(fb)" "destroy all"
-    lappend lines "alter vsource_sel dc=0"
-    foreach level $levels name {low high} {
-        lappend lines "alter vvctrl dc=$level" "tran 5p $lock_stop 0 10p" "wrdata chain_$name.txt v(outp)-v(outn) v(fbp)" "destroy all"
-    }
+    lappend lines "tran 5p $stop 0 10p" "wrdata chain_$run.txt $probes"
     lappend lines "rusage all" ".endc" ".end"
     return [join $lines \n]
 }
 
-# divider delay and the ring's relative locking half-range
-proc split::chain {band trim levels ring_free} {
+# one run of the chain, in the present spice folder
+proc split::chain_run {band trim run level} {
+    pll::simulate chain_$run [split::chain_deck $band $trim $run $level]
+    return [spice::path chain_$run.txt]
+}
+
+# divider delay from the direct run's wave, the ring's relative locking half-range from the two
+# lock runs' waves at the levels given
+proc split::chain {direct lock_files levels ring_free} {
     variable chain_stop
     variable lock_stop
     variable lock_window
+    if {[llength $lock_files] != 2 || [llength $levels] != 2} {
+        error "split: two lock runs needed, not [llength $lock_files] at [llength $levels] levels"
+    }
     set half [expr {0.5 * [pll::parameter vdd]}]
-    pll::simulate chain [split::chain_deck $band $trim $levels]
 
-    lassign [wave::read [spice::path chain_direct.txt] 3] time oscillator divided fb
+    lassign [wave::read $direct 3] time oscillator divided fb
     set oscillator_edges [split::inside [lsort -real [concat [wave::crossings $time $oscillator 0.0 rise] \
         [wave::crossings $time $oscillator 0.0 fall]]] 5e-9 $chain_stop]
     set half_edges [split::inside [wave::crossings $time $divided $half rise] 5.5e-9 $chain_stop]
@@ -232,10 +251,13 @@ proc split::chain {band trim levels ring_free} {
     set phases {}
     set delays {}
     set injected {}
-    foreach name {low high} {
-        lassign [wave::read [spice::path chain_$name.txt] 2] time oscillator phase
+    foreach file $lock_files name {low high} {
+        lassign [wave::read $file 2] time oscillator phase
         set rising [wave::crossings $time $oscillator 0.0 rise]
         set window [split::inside $rising $lock_window $lock_stop]
+        if {[llength $window] < 2} {
+            error "split: the oscillator gives [llength $window] edges in the lock window at vctrl $name"
+        }
         set f_injected [expr {([llength $window] - 1) / ([lindex $window end] - [lindex $window 0])}]
         set ring_edges [split::inside [wave::crossings $time $phase $half rise] $lock_window $lock_stop]
         if {[llength $ring_edges] < 3} {
@@ -375,8 +397,11 @@ proc split::preset_level {curve levels injected target} {
 # run T: the whole deck with vctrl and the filter's C1 node preset and pre low. The reference
 # runs from 5 ns with the detector off, which gives its buffer's delay; the run stops after the
 # first fb edge, moves the reference so that its buffered edge leads the next fb edge by the
-# planted error, enables the detector 3 ns before it, and resumes for 10.25 reference cycles.
+# planted error, enables the detector 3 ns before it, and resumes for ten reference cycles and
+# 2 ns, so that the fb edge nearest the last reference edge is in the wave.
 # The counter's output can be high at the start, so the first stop waits for it to be low.
+# 2 ns after the first enabled reference edge the wave so far goes to ten_head.txt, and
+# ten_head_done.txt follows it, so the fitted run from the same start need not wait for the end.
 proc split::ten_deck {band trim pump vctrl plant} {
     set period [expr {1.0 / $pll::f_ref}]
     set vdd [pll::parameter vdd]
@@ -397,10 +422,13 @@ proc split::ten_deck {band trim pump vctrl plant} {
     lappend lines "let ten_buffer = ten_ref_edge - 5.05n"
     lappend lines "let ten_ref_at = ten_fb_edge + [format %.9e $period] - [format %.6e $plant] - ten_buffer - 50p"
     lappend lines "let ten_enable_at = ten_ref_at - 3n"
-    lappend lines "let ten_end = ten_ref_at + [format %.9e [expr {10.25 * $period}]]"
+    lappend lines "let ten_end = ten_ref_at + [format %.9e [expr {10.0 * $period + 2e-9}]]"
     lappend lines "print ten_fb_edge ten_ref_edge ten_buffer ten_ref_at > ten_start.txt"
     lappend lines "alter @vrefsource\[pulse\] = \[ 0 $vdd \$&ten_ref_at 100p 100p [format %.9e [expr {$period / 2.0}]] [format %.9e $period] \]"
     lappend lines "alter @vsource_pfd_en\[pulse\] = \[ 0 $vdd \$&ten_enable_at 100p 100p 1 2 \]"
+    lappend lines "let ten_head_end = ten_ref_at + 2n"
+    lappend lines "delete all" "stop when time > \$&ten_head_end" "resume"
+    lappend lines "wrdata ten_head.txt v(ref) v(fb) v(outp)-v(outn)" "print ten_head_end > ten_head_done.txt"
     lappend lines "delete all"
     lappend lines "stop when time > \$&ten_end"
     lappend lines "resume"
@@ -422,6 +450,21 @@ proc split::ten_cycles {band trim pump vctrl plant} {
     dict set figures buffer_ps [expr {[split::read_value [spice::path ten_start.txt] ten_buffer] * 1e12}]
     dict set figures seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     return $figures
+}
+
+# run T's start from its head wave (ref, fb, oscillator): the error at the first reference
+# edge from start on, and the oscillator's rate in the free window, as split::ten_figures
+# takes them from the whole wave
+proc split::ten_start {file vdd start free} {
+    if {[llength $free] != 2} {
+        error "split: the free window needs a start and an end, not '$free'"
+    }
+    lassign [wave::read $file 3] time ref fb osc
+    set half [expr {0.5 * $vdd}]
+    lassign [split::errors [wave::crossings $time $ref $half rise] [wave::crossings $time $fb $half rise] $start] \
+        reference errors
+    return [dict create start_error_ps [expr {[lindex $errors 0] * 1e12}] \
+        start_frequency_hz [split::rate [wave::crossings $time $osc 0.0 rise] {*}$free]]
 }
 
 # mean frequency of the edges between two times; at least ten periods are needed
@@ -473,6 +516,83 @@ proc split::ten_figures {file vdd vddh ratio {start 0.0} {free {}}} {
         dict set figures start_frequency_hz [split::rate $osc_edges {*}$free]
     }
     return $figures
+}
+
+# a part of a bench in a process and folder of its own: the bench script is run as
+# "script part NAME" and takes NAME/request.tcl (kind, arguments and the bias nodesets)
+proc split::start_part {script base name kind arguments} {
+    variable parts
+    set folder [file join $base $name]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder request.tcl] w]
+    puts $channel [dict create kind $kind arguments $arguments nodesets $pll::nodesets]
+    close $channel
+    set channel [open |[list [info nameofexecutable] $script part $name 2>@1] r]
+    dict set parts $name [dict create channel $channel folder $folder output ""]
+}
+
+# the result of a part once it has ended, with the keys needed; the lines it printed come
+# back as output. A part that fails is an error that holds everything it printed.
+proc split::finish_part {name needed} {
+    variable parts
+    if {![dict exists $parts $name]} {
+        error "split: no part $name is running"
+    }
+    set channel [dict get $parts $name channel]
+    set folder [dict get $parts $name folder]
+    fconfigure $channel -blocking 1
+    set output "[dict get $parts $name output][read $channel]"
+    set failed [catch {close $channel} message]
+    dict unset parts $name
+    if {$failed} {
+        error "split: part $name failed ($message): [string trim $output]"
+    }
+    set file [file join $folder result.tcl]
+    if {![file readable $file]} {
+        error "split: part $name wrote no result"
+    }
+    set channel [open $file]
+    set result [read $channel]
+    close $channel
+    if {[catch {dict size $result}]} {
+        error "split: part $name gives no dictionary"
+    }
+    foreach key [concat $needed ngspice_seconds] {
+        if {![dict exists $result $key]} {
+            error "split: part $name gives no $key"
+        }
+    }
+    return [dict create result $result output $output]
+}
+
+# wait while a part runs until it has written a file; a part that ends first is finished,
+# so that its failure is the error
+proc split::wait_for_file {name file} {
+    variable parts
+    set channel [dict get $parts $name channel]
+    fconfigure $channel -blocking 0
+    while {![file exists $file]} {
+        dict set parts $name output "[dict get $parts $name output][read $channel]"
+        if {[eof $channel]} {
+            split::finish_part $name {}
+            error "split: part $name ended without writing $file"
+        }
+        after 500
+    }
+}
+
+# stop every part still running, with the simulator each may have started
+proc split::stop_parts {} {
+    variable parts
+    dict for {name part} $parts {
+        foreach process [pid [dict get $part channel]] {
+            catch {exec pkill -P $process}
+            catch {exec kill $process}
+        }
+        catch {close [dict get $part channel]}
+    }
+    set parts [dict create]
 }
 
 package provide split 1.0
