@@ -58,4 +58,13 @@ The ring's free-running frequency is not settled within its window at any corner
 
 The closing runs repeat a run of the cold start. `loopmodel::closing` starts with a cold start at ratio 0 (closing_free), whose deck is the same as cold_0's, and it runs once for each side. Taking that run from cold_0 would save about 20 s of processor time and 10 s of wall time a corner, but needs a change in `benches/lib/loopmodel.tcl`, which the loop bench shares.
 
-The chain decks spend a third of their operating point in Newton's method before it gives up. With the first solver set of `pll::solvers` (itl1=500), the operating point of chain_low at tt takes 9.2 s, and with itl1=50 it takes 5.6 s. Both end in dynamic gmin stepping, and the two operating points agree in every printed digit (4462 values). The solver sets are the loop bench's, so this too needs a library change, and it was tried on that one deck only.
+The decks spend a large part of each operating point in Newton's method before it gives up. The first solver set of `pll::solvers` allows 500 iterations (itl1=500), and every operating point below then ends in dynamic gmin stepping. With itl1=50 the operating points agree with those at 500 in every printed digit.
+
+| deck at tt | operating point, itl1=500 | itl1=50 | operating points a bench run |
+|---|---|---|---|
+| chain_low | 9.2 s | 5.6 s | 3 (the chain decks) |
+| ring_00 | 4.1 s | 2.3 s | 6 (the trim codes) |
+| vco_coarse | 1.3 s | 0.7 s | 15 (the oscillator runs) |
+| walk | 3.7 s | 3.3 s | 1 |
+
+The times include reading the deck. Together that is about 30 s of processor time a corner. The solver sets are the loop bench's, so this too needs a library change.
