@@ -15,7 +15,10 @@ namespace eval ilfd {
     # levels of a sweep in percent of the rate, the first on the near side so that the rate
     # itself lies inside the locked run
     variable offsets {1.5 4 8 12}
-    variable first_ns 18
+
+    # Every sweep was locked over the 3.5 ring cycles before 10 ns at slow and before 12 ns at tt,
+    # so the first level ends 2 ns later.
+    variable first_ns 14
     variable level_cycles 6
     variable window_cycles 3.5
     variable ramp 0.3e-9
@@ -32,11 +35,11 @@ proc ilfd::points {} {
     return $points
 }
 
-# oscillator frequencies at codes 0 and 31 at each model level
+# oscillator frequencies at codes 0 and 31 at each model level, on the oscillator deck
 proc ilfd::model {} {
     variable levels
     set points [ilfd::points]
-    set frequencies [ring::oscillator_frequencies $points]
+    set frequencies [ring::oscillator_frequencies $points alone]
     foreach point $points f $frequencies {
         puts "# oscillator band [lindex $point 0] at [lindex $point 1] V: [format %.4f [expr {$f / 1e9}]] GHz"
     }
@@ -144,7 +147,7 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
 
         # trim search at each ratio on the free-running ring; the oscillator's model runs wait for
         # the cores that it leaves idle
-        set ring::spare [ring::oscillator_runs [ilfd::points]]
+        set ring::spare [ring::oscillator_runs [ilfd::points] 1.0 alone]
         lassign [ring::trim_search [dict keys $ilfd::rates] ring::free_frequencies $env(SIGNOFF_DIR)] searches table
         foreach code [lsort -integer [dict keys $table]] {
             puts "free_mhz_code$code = [format %.2f [expr {[dict get $table $code] / 1e6}]]"

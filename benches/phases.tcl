@@ -14,22 +14,58 @@ namespace eval phases {
     variable window_cycles 8
 }
 
-# band whose rate at the middle level is nearest the injected rate, from codes 0 and 31 there
-# with the period linear in the code, and the vctrl that gives the rate: a secant through two
-# runs at that band either side of the middle
-proc phases::injection {} {
+# band nearest the injected rate at the middle level, from codes 0 and 31 there with the period
+# linear in the code, and a first vctrl for the rate from two runs at that band either side of the
+# middle; every run is on the oscillator deck, its frequencies times scale
+proc phases::plan {scale} {
     variable rate
     variable v_low
     variable v_high
     set middle [expr {0.5 * ($v_low + $v_high)}]
-    lassign [ring::oscillator_frequencies [list [list 0 $middle] [list 31 $middle]]] f0 f31
     set target [expr {2.0 * $rate}]
-    set band [phases::nearest_band $f0 $f31 $target]
+    lassign [ring::oscillator_frequencies [list [list 0 $middle] [list 31 $middle]] alone] f0 f31
+    set band [phases::nearest_band [expr {$scale * $f0}] [expr {$scale * $f31}] $target]
     set pair [list [list $band [expr {$middle - 0.1}]] [list $band [expr {$middle + 0.1}]]]
-    lassign [ring::oscillator_frequencies $pair] f_minus f_plus
-    set vctrl [expr {$middle - 0.1 + 0.2 * ($target - $f_minus) / ($f_plus - $f_minus)}]
-    puts "# band $band: [format %.4f [expr {$f_minus / 1e9}]] GHz at [format %.3f [expr {$middle - 0.1}]] V, [format %.4f [expr {$f_plus / 1e9}]] GHz at [format %.3f [expr {$middle + 0.1}]] V"
-    return [list $band $vctrl]
+    lassign [ring::oscillator_frequencies $pair alone] f_minus f_plus
+    set low [expr {$middle - 0.1}]
+    lassign [phases::secant $low [expr {$scale * $f_minus}] [expr {$middle + 0.1}] [expr {$scale * $f_plus}] $target] guess slope
+    set guess [format %.4f $guess]
+    puts "# band $band alone: [format %.4f [expr {$f_minus / 1e9}]] GHz at [format %.3f $low] V, [format %.4f [expr {$f_plus / 1e9}]] GHz at [format %.3f [expr {$middle + 0.1}]] V, scale [format %.5f $scale]"
+    set predicted [expr {$scale * $f_minus + $slope * ($guess - $low)}]
+    return [dict create band $band guess $guess slope $slope scale $scale predicted $predicted]
+}
+
+# vctrl where the line through two points reaches the target, and the line's slope
+proc phases::secant {v0 f0 v1 f1 target} {
+    foreach name {f0 f1 target} {
+        measure::positive [set $name] $name
+    }
+    if {$f1 <= $f0} {
+        error "phases: [format %.4g $f1] Hz at $v1 V is not above [format %.4g $f0] Hz at $v0 V"
+    }
+    set slope [expr {($f1 - $f0) / ($v1 - $v0)}]
+    return [list [expr {$v0 + ($target - $f0) / $slope}] $slope]
+}
+
+# band and vctrl on the whole deck. In a mismatch sample the oscillator deck draws other values
+# for the oscillator's devices than the lock deck, whose ring comes first, so one whole-deck run at
+# the plan's vctrl scales the plan, and a band that the scale moves is planned again.
+proc phases::injection {plan} {
+    variable rate
+    set target [expr {2.0 * $rate}]
+    for {set attempt 0} {$attempt < 3} {incr attempt} {
+        dict with plan {}
+        lassign [ring::oscillator_frequencies [list [list $band $guess]]] f_whole
+        puts "# band $band whole: [format %.4f [expr {$f_whole / 1e9}]] GHz at $guess V"
+        set scale [expr {$scale * $f_whole / $predicted}]
+        set next [phases::plan $scale]
+        if {[dict get $next band] == $band} {
+            set vctrl [expr {$guess + ($target - $f_whole) / [dict get $next slope]}]
+            return [list $band $vctrl]
+        }
+        set plan $next
+    }
+    error "phases: the band still moves after $attempt whole-deck runs"
 }
 
 # the code 0 to 31 whose frequency, with the period linear in the code from f0 to f31, lies
@@ -58,9 +94,9 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
     if {[catch {
         ring::start
 
-        # the oscillator's model runs wait for the cores that the trim search leaves idle
-        set middle [expr {0.5 * ($phases::v_low + $phases::v_high)}]
-        set ring::spare [ring::oscillator_runs [list [list 0 $middle] [list 31 $middle]]]
+        # the whole deck's oscillator run waits for a core that the trim search leaves idle
+        set plan [phases::plan 1.0]
+        set ring::spare [ring::oscillator_runs [list [list [dict get $plan band] [dict get $plan guess]]]]
         lassign [ring::trim_search $phases::ratio ring::free_frequencies $env(SIGNOFF_DIR)] searches table
         set search [dict get $searches $phases::ratio]
         set trim [dict get $search code]
@@ -69,7 +105,7 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
             puts "# trim code $code: fbp has [lindex $counts 1] rising edges where the ring core has [lindex $counts 0]"
         }
 
-        lassign [phases::injection] band vctrl
+        lassign [phases::injection $plan] band vctrl
         set name lock
         set length [expr {$phases::settle_ns * 1e-9 + $phases::window_cycles / $phases::rate + 0.2e-9}]
         set text [ring::deck "six phases at 600 MHz" [dict create trim $trim band $band vco_on 1 vctrl $vctrl]]

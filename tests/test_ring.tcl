@@ -136,7 +136,7 @@ check "a high sweep starts below the rate and rises" {
 }
 check "each level of a schedule ends its own cycles after the last" {
     lassign [ilfd::schedule 500e6 {2.0 1.5 1.0}] ends wave
-    expr {abs([lindex $ends 0] - 18e-9) < 1e-15 && abs([lindex $ends 2] - 42e-9) < 1e-15
+    expr {abs([lindex $ends 0] - 14e-9) < 1e-15 && abs([lindex $ends 2] - 38e-9) < 1e-15
         && [lindex $wave 1] == 2.0 && [lindex $wave end] == 1.0 && [llength $wave] == 10}
 }
 proc states {rate locks frequencies} {
@@ -212,8 +212,20 @@ check "an oscillator run holds five floor periods after 2 ns" {
     }
     set runs [ring::oscillator_runs {{0 1.2} {31 1.2}}]
     expr {[string match "*tran 5p 1.2e-08 0 *" [lindex $runs 0 1]] && [string match "*tran 5p 6.55e-09 0 *" [lindex $runs 1 1]]
-        && [lindex $runs 0 0] eq "osc_0_1.200"}
+        && [lindex $runs 0 0] eq "osc_0_1.2000"}
 }
+check "an oscillator deck holds the bias and oscillator cells alone, with the stand-in loads" {
+    set text [lindex [ring::oscillator_runs {{23 1.15}} 1.0 alone] 0 1]
+    expr {[lindex [ring::oscillator_runs {{23 1.15}} 1.0 alone] 0 0] eq "vco_23_1.1500"
+        && [regexp -line {^xvco .* vco$} $text] && [regexp -line {^xbias .* bias$} $text]
+        && ![regexp -line {^xilfd } $text] && ![regexp -line {^xdiv2 } $text]
+        && [regexp -line "^cring_p outp 0 $ring::stand_in$" $text] && [regexp -line {^vb0 b0 0 \{vdd\}$} $text]
+        && [regexp -line {^vcontrol control 0 1.15$} $text] && [string match "*tran 5p 7.956e-09 0 *" $text]}
+}
+check "the whole deck's run and the oscillator deck's run at one point have their own names" {
+    expr {[ring::oscillator_name 5 1.2] ne [ring::oscillator_name 5 1.2 alone]}
+}
+fails "an unknown oscillator deck is refused" {unknown oscillator deck} {ring::oscillator_runs {{0 1.2}} 1.0 bare}
 check "the band nearest 1.2 GHz between 0.6 and 1.5 GHz is 26, not 25" {
     expr {[phases::nearest_band 0.6e9 1.5e9 1.2e9] == 26}
 }
@@ -222,5 +234,53 @@ check "a rate beyond either end takes that end" {
 }
 fails "codes 0 and 31 swapped are refused" {not faster} {phases::nearest_band 1.5e9 0.6e9 1.2e9}
 fails "a missing frequency is refused" {not a number} {phases::nearest_band "" 1.5e9 1.2e9}
+
+# vctrl for 1.2 GHz: a secant on the oscillator deck, scaled by one whole-deck run
+check "a secant through 1.1 GHz at 1.0 V and 1.3 GHz at 1.4 V reaches 1.2 GHz at 1.2 V" {
+    lassign [phases::secant 1.0 1.1e9 1.4 1.3e9 1.2e9] vctrl slope
+    expr {abs($vctrl - 1.2) < 1e-12 && abs($slope - 0.5e9) < 1e-3}
+}
+check "a secant extends beyond its two points" {
+    expr {abs([lindex [phases::secant 1.1 1.15e9 1.3 1.18e9 1.2e9] 0] - (1.1 + 0.2 * 5.0 / 3.0)) < 1e-12}
+}
+fails "a pair that falls with vctrl is refused" {not above} {phases::secant 1.1 1.19e9 1.3 1.18e9 1.2e9}
+fails "a garbled frequency is refused" {not a number} {phases::secant 1.1 nan 1.3 1.18e9 1.2e9}
+
+# oscillator decks from a band model: the oscillator deck runs at alone times the model, the whole
+# deck at whole times the model
+proc model_frequencies {alone whole points {kind whole}} {
+    set model [dict create v {1.0 1.4} f0 {0.60e9 0.64e9} f31 {1.50e9 1.60e9}]
+    lappend ::asked $kind
+    return [lmap point $points {
+        expr {($kind eq "alone" ? $alone : $whole) * [ring::band_frequency $model [lindex $point 0] [lindex $point 1]]}
+    }]
+}
+rename ring::oscillator_frequencies saved_oscillator_frequencies
+proc injection_for {alone whole} {
+    set model [dict create v {1.0 1.4} f0 {0.60e9 0.64e9} f31 {1.50e9 1.60e9}]
+    interp alias {} ring::oscillator_frequencies {} model_frequencies $alone $whole
+    set ::asked {}
+    set plan [phases::plan 1.0]
+    lassign [phases::injection $plan] band vctrl
+    return [list $band $vctrl [expr {$whole * [ring::band_frequency $model $band $vctrl]}] [dict get $plan guess]]
+}
+check "a whole deck 0.7% fast of the oscillator deck still gets 1.2 GHz, with one whole-deck run" {
+    lassign [injection_for 1.0 1.007] band vctrl f
+    expr {abs($f / 1.2e9 - 1.0) < 1e-9 && [llength [lsearch -all $::asked whole]] == 1}
+}
+check "a whole deck equal to the oscillator deck keeps the oscillator deck's secant" {
+    lassign [injection_for 1.0 1.0] band vctrl f guess
+    expr {abs($vctrl - $guess) < 1e-4 && abs($f / 1.2e9 - 1.0) < 1e-9}
+}
+check "a scale that moves the nearest band takes the band of the whole deck" {
+    lassign [injection_for 1.0 0.96] band_slow vctrl_slow f_slow
+    set runs $::asked
+    lassign [injection_for 1.0 1.0] band vctrl f
+    set expected [phases::nearest_band [expr {0.96 * 0.62e9}] [expr {0.96 * 1.55e9}] 1.2e9]
+    expr {$band_slow == $expected && $band_slow != $band && abs($f_slow / 1.2e9 - 1.0) < 1e-9
+        && [llength [lsearch -all $runs whole]] == 2}
+}
+interp alias {} ring::oscillator_frequencies {}
+rename saved_oscillator_frequencies ring::oscillator_frequencies
 
 finish

@@ -29,6 +29,12 @@ namespace eval ring {
 
     # trim codes whose feedback tap missed edges against the ring core, with both counts
     variable dropped [dict create]
+
+    # The oscillator deck puts 36 fF on each output for the ring's injection input and cml_div2's
+    # input. With it, codes 0 and 31 at 0.5, 1.1 and 2.3 V ran within 0.05% of the whole deck at
+    # every corner, while 20 fF ran up to 0.3% slow.
+    variable stand_in 36f
+    variable ring_current 0.66m
 }
 
 # the corner's netlist, and the project's schematics of the cells it lacks where that is allowed
@@ -163,6 +169,40 @@ proc ring::deck {title settings} {
     return [join $lines \n]
 }
 
+# the bias and oscillator cells alone, with loads for the cells left out: the ring's injection
+# input and cml_div2's input on each output, the ring's current from vddr and cml_div2's mirror on
+# icml. An iteration costs about a quarter of one of the ring decks.
+proc ring::oscillator_deck {title band vctrl} {
+    variable includes
+    variable stand_in
+    variable ring_current
+    set lines [list $title ".include $pll::header"]
+    foreach file $includes {
+        lappend lines ".include $file"
+    }
+    lappend lines ".include [pll::cells]"
+    set common {vddh vddh vdd vdd gnd 0}
+    lappend lines [ring::instance xbias bias [dict merge $common {en en ivco ivco icml icml icp icp vinj vinj vpre vpre vddr vddr ok ok}]]
+    lappend lines [ring::instance xvco vco [dict merge $common {vctrl vctrl en vco_en ibias ivco outp outp outn outn b0 b0 b1 b1 b2 b2 b3 b3 b4 b4}]]
+
+    lappend lines "vsupply vdd 0 {vdd}" "vsupplyh vddh 0 {vddh}" "vdriver drive 0 {vdd}"
+    foreach name {en vco_en} {
+        lappend lines "vsource_$name source_$name 0 {vdd}" "xdrive_$name $name source_$name drive 0 sg13g2_buf_1"
+    }
+    lappend lines [pll::bits b $band 5]
+    lappend lines "vcontrol control 0 [ring::source_value $vctrl]" "rcontrol control vctrl 1k"
+
+    # cells left out
+    lappend lines "cring_p outp 0 $stand_in" "cring_n outn 0 $stand_in" "iring vddr 0 $ring_current"
+    lappend lines "xcml_diode icml icml 0 0 sg13_hv_nmos w=20u l=1u" "xpump_diode icp icp 0 0 sg13_hv_nmos w=4u l=1u"
+    foreach {net load} {outp 25f outn 25f vctrl 20f ivco 15f icml 15f icp 15f vinj 10f vpre 15f vddr 20f} {
+        lappend lines "cw_$net $net 0 $load"
+    }
+    lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
+    lappend lines ".options method=trap" "SOLVER"
+    return [join $lines \n]
+}
+
 # KLU solves these decks about 15% faster than the default solver, with the same waves to within
 # 15 nV (free ring at trim 8, typical corner); the decks hold no .ic or .nodeset, which KLU refuses
 proc ring::transient {text name length probes} {
@@ -290,15 +330,20 @@ proc ring::counted_frequency {file tap_level start periods} {
     return [list $f $core_edges $core_edges]
 }
 
-# oscillator runs at {band vctrl} pairs, with the ring at a middle code injected; a run holds
-# five periods after 2 ns at the floor period of its band
-proc ring::oscillator_runs {points {scale 1.0}} {
+# oscillator runs at {band vctrl} pairs, on the whole deck with the ring at a middle code
+# injected, or on the oscillator deck alone; a run holds five periods after 2 ns at the floor
+# period of its band
+proc ring::oscillator_runs {points {scale 1.0} {kind whole}} {
     set runs {}
     foreach point $points {
         lassign $point band vctrl
-        set name [ring::oscillator_name $band $vctrl]
+        set name [ring::oscillator_name $band $vctrl $kind]
         set length [expr {$scale * (2e-9 + 5.0 * [ring::floor_period $band])}]
-        set text [ring::deck "oscillator, band $band" [dict create trim 16 band $band vco_on 1 vctrl $vctrl]]
+        if {$kind eq "whole"} {
+            set text [ring::deck "oscillator, band $band" [dict create trim 16 band $band vco_on 1 vctrl $vctrl]]
+        } else {
+            set text [ring::oscillator_deck "oscillator alone, band $band" $band $vctrl]
+        }
         lappend runs [list $name [ring::transient $text $name $length v(outp)-v(outn)]]
     }
     return $runs
@@ -315,17 +360,20 @@ proc ring::floor_period {band} {
     return [expr {2e-9 + $band * (0.91e-9 - 2e-9) / 31.0}]
 }
 
-proc ring::oscillator_name {band vctrl} {
-    return osc_${band}_[format %.3f $vctrl]
+proc ring::oscillator_name {band vctrl {kind whole}} {
+    if {![dict exists {whole osc alone vco} $kind]} {
+        error "ring: unknown oscillator deck '$kind'"
+    }
+    return [dict get {whole osc alone vco} $kind]_${band}_[format %.4f $vctrl]
 }
 
 # oscillator frequency at each {band vctrl} pair, from spare runs already done or run now; a run
 # that holds too few periods is run again at twice its length
-proc ring::oscillator_frequencies {points} {
+proc ring::oscillator_frequencies {points {kind whole}} {
     variable spare
     variable done
     set runs {}
-    foreach run [ring::oscillator_runs $points] {
+    foreach run [ring::oscillator_runs $points 1.0 $kind] {
         set name [lindex $run 0]
         if {[dict exists $done $name]} continue
         set spare [lsearch -all -inline -not -index 0 $spare $name]
@@ -335,12 +383,12 @@ proc ring::oscillator_frequencies {points} {
     set result {}
     foreach point $points {
         lassign $point band vctrl
-        set file [spice::path [ring::oscillator_name $band $vctrl].txt]
+        set file [spice::path [ring::oscillator_name $band $vctrl $kind].txt]
         if {[catch {ring::wave_frequency $file 0.0 2e-9 4} f]} {
             if {![string match "*periods*" $f]} {
                 error "ring: oscillator at band $band, $vctrl V: $f"
             }
-            ring::simulate_all [ring::oscillator_runs [list $point] 2.0]
+            ring::simulate_all [ring::oscillator_runs [list $point] 2.0 $kind]
             set f [ring::wave_frequency $file 0.0 2e-9 4]
         }
         lappend result $f

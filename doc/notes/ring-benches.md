@@ -4,9 +4,9 @@ Three command benches measure the divider ring. ilfd gives the locking margin at
 
 ## Decks
 
-Every deck holds the ring, the bias cell, the oscillator, cml_div2 and a lane load on every phase (sg13g2_buf_4 input and 50 fF), in that order. cml_div2 takes fbp and fbn with sel low, and 5 fF stands for the counter's clock input. The oscillator is disabled for a free-running run and enabled for an injected one, and vctrl comes from a source through 1 kOhm so that a step settles within a ring cycle. The ring bench takes the bias cell, the oscillator and cml_div2 from the project's schematics, because the analog configuration's netlist holds the extracted ring alone, so vinj and vddr are those of the bias cell at the corner with the ring's own current.
+Every deck that holds the ring also holds the bias cell, the oscillator, cml_div2 and a lane load on every phase (sg13g2_buf_4 input and 50 fF), in that order. cml_div2 takes fbp and fbn with sel low, and 5 fF stands for the counter's clock input. The oscillator is disabled for a free-running run and enabled for an injected one, and vctrl comes from a source through 1 kOhm so that a step settles within a ring cycle. The ring bench takes the bias cell, the oscillator and cml_div2 from the project's schematics, because the analog configuration's netlist holds the extracted ring alone, so vinj and vddr are those of the bias cell at the corner with the ring's own current.
 
-The kit draws each device's mismatch in the order the instances are expanded. Moving one lane buffer ahead of the ring moved a sample's free-running frequency by 1.4%, and one after it by 0.001% (its load). The ring therefore comes first and every deck of a bench holds the same instances, so a sample is the same circuit in each of its runs.
+The kit draws each device's mismatch in the order the instances are expanded. Moving one lane buffer ahead of the ring moved a sample's free-running frequency by 1.4%, and one after it by 0.001% (its load). The ring therefore comes first and every ring deck of a bench holds the same instances, so a sample is the same circuit in each of its runs. The oscillator deck of the ilfd and phases benches holds the bias cell and the oscillator alone, with stand-in loads (see the note on the ring benches' run time), so in a mismatch sample its oscillator is not the one of the ring decks.
 
 ## Trim search
 
@@ -16,13 +16,13 @@ The free-running period is taken at the ring core (node 1, sliced at its own mea
 
 ## Locking range
 
-For each rate the ilfd bench runs two vctrl sweeps with the oscillator injecting the ring at the trim code found. Below the rate the band is the slowest that reaches the first level at 2.3 V, and above it the fastest that reaches it at 0.5 V, so each sweep has the whole vctrl range to run over. The levels lie 1.5% on the near side of the rate and 4, 8 and 12% beyond it on the far side, as far as vctrl reaches, and a sweep whose next level lies beyond its vctrl range ends at the end of that range. At slow one band covers about 10% over 0.5 to 2.3 V, so there the reach and not the ring sets the margins. Band and vctrl come from a model of the oscillator measured at codes 0 and 31 and at 0.5, 1.1 and 2.3 V, and the injected frequency at each level is measured in the sweep itself. The first level is held 18 ns and each later one six ring cycles.
+For each rate the ilfd bench runs two vctrl sweeps with the oscillator injecting the ring at the trim code found. Below the rate the band is the slowest that reaches the first level at 2.3 V, and above it the fastest that reaches it at 0.5 V, so each sweep has the whole vctrl range to run over. The levels lie 1.5% on the near side of the rate and 4, 8 and 12% beyond it on the far side, as far as vctrl reaches, and a sweep whose next level lies beyond its vctrl range ends at the end of that range. At slow one band covers about 10% over 0.5 to 2.3 V, so there the reach and not the ring sets the margins. Band and vctrl come from a model of the oscillator measured on the oscillator deck at codes 0 and 31 and at 0.5, 1.1 and 2.3 V, and the injected frequency at each level is measured in the sweep itself. The first level is held 14 ns and each later one six ring cycles.
 
 A level is locked when, over its last 3.5 ring cycles, the ring core runs at half the injected rate within 3% and its phase against half the injection spreads less than 0.05 ring cycles. The margin is the distance from the rate to the last level of the locked run that starts at the first level. A sweep that is still locked at its last level prints `lock_*_open = 1`, and its margin is then the reach of the sweep, so the edge lies further out.
 
 ## Phases
 
-The phases bench runs the trim search at ratio code 2, takes the band whose middle lies nearest 1.2 GHz and a vctrl from two runs either side of the model's guess, and injects the ring for 30 ns plus eight ring cycles. The gaps are taken between the rising mid-supply crossings of ph0 to ph5 and the next ph0, averaged over the last eight cycles. In one mismatch sample the gaps still moved 1.1 degrees between 20 and 44 ns, and by 30 ns they are within about half a degree of their final values.
+The phases bench runs the trim search at ratio code 2, takes the band whose middle lies nearest 1.2 GHz and a vctrl from two runs either side of the middle on the oscillator deck, corrects both with one run of the ring deck at that vctrl, and injects the ring for 30 ns plus eight ring cycles. The gaps are taken between the rising mid-supply crossings of ph0 to ph5 and the next ph0, averaged over the last eight cycles. In one mismatch sample the gaps still moved 1.1 degrees between 20 and 44 ns, and by 30 ns they are within about half a degree of their final values.
 
 The phase_spacing row runs ten mismatch samples at the typical corner. signoff gives each sample a header with the kit's mismatch sections and `.option seed=N`, and runs no unperturbed typical run for that row. The row phase_spacing_corners holds the same figure at slow and fast without mismatch.
 
