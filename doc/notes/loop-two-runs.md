@@ -23,7 +23,7 @@ pre holds vctrl at the bias cell's vpre until 3 ns before the first reference ed
 
 ## Run T, ten cycles on transistors
 
-Run T is the whole deck (`pll::deck`, every block on transistors, 14 ps steps) with pre low and an initial condition of the preset on vctrl and on the filter's C1 node. It is one ngspice run: it stops at the first fb edge after 12 ns, moves the reference so that its buffered edge leads the next fb edge by 50 ps, enables the detector 3 ns before that edge, and resumes for 10.25 reference cycles. A run with no fb edge quits before it writes its wave file, and the bench then fails. Run T runs in a second process beside run S.
+Run T is the whole deck (`pll::deck`, every block on transistors, 14 ps steps) with pre low and an initial condition of the preset on vctrl and on the filter's C1 node. It is one ngspice run: it stops at the first fb edge after 12 ns, moves the reference so that its buffered edge leads the next fb edge by 50 ps, enables the detector 3 ns before that edge, and resumes for ten reference cycles and 2 ns. A run with no fb edge quits before it writes its wave file, and the bench then fails. Run T runs in a process of its own beside run S, and the fitted run below starts from its head wave while it goes on (loop bench wall time).
 
 | figure | row | meaning |
 |---|---|---|
