@@ -75,16 +75,16 @@ The fitted run moves by up to 0.6 ps at slow, so step_error_pct rises from 67.0 
 
 ## Times
 
-Processor time is the bench's user and system time under `/usr/bin/time`, wall time that of `signoff sim`, on this machine with other jobs beside it. The load was 3 to 5 on 8 cores in every run but the slow run before, which ran at a load near 1 and took 342 s for run T against 405 to 449 s for the same deck at the higher load, so the time points are the fairer measure.
+Processor time is the bench's user and system time under `/usr/bin/time`, wall time that of `signoff sim`, on this machine with other jobs beside it. The first runs now were made at a load of 3 to 5 on 8 cores. The slow run before ran at a load near 1, so slow was run again now at a load of 1 to 2 (second value).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | wall, CI run of commit ae3fae0 | 15.0 min | 13.9 min | 18.5 min |
 | wall before, this machine | 15.9 min | 10.0 min | not run |
-| wall now | 11.1 min | 9.6 min | 12.0 min |
+| wall now | 11.1 min | 9.6, 8.2 min | 12.0 min |
 | fits_min, CI run before and now | 5.0, 3.0 | 4.2, 2.0 | 6.9, 3.1 |
 | processor time before, this machine | 1123 s | 733 s | not run |
-| processor time now | 1050 s | 899 s | 1176 s |
+| processor time now | 1050 s | 899, 791 s | 1176 s |
 | run T time points, before and now | 23390, 23061 | 23655, 23326 | 24328, 23978 |
 
-The bench now reaches run T 2 to 4 minutes sooner, and that is most of the wall time saved. Processor time falls by the 4.5 ns taken off the direct run and the 4.7 ns taken off run T (1.4 % of its time points), 73 s at tt in all, which is within the scatter of runs on a shared machine. The parts take the bias nodesets with their request, so no part runs the bias operating points again. The chain's three decks took 181 s of analysis time at tt against 207 s for the single deck in the run before on this machine.
+The bench now reaches run T 2 to 4 minutes sooner, and that is most of the wall time saved. The direct run is 4.5 ns shorter and run T has 1.4 % fewer time points, but processor time did not fall with them. In the two slow runs at a low load it rose from 733 to 791 s. Run T took 384 s against 342 s with fewer time points, and the chain's three decks 139 s against 134 s for the single deck, because up to three ngspice processes now share the machine's memory bandwidth where there were two. The parts take the bias nodesets with their request, so no part runs the bias operating points again.
