@@ -73,9 +73,14 @@ lassign [run_bench vco] status output journal
 check "a failed oscillator deck fails the bench after the ring decks beside it" {
     expr {$status && [regexp {model: oscillator bands: spice: vco_coarse: Error: planted failure in vco_coarse} $output]}
 }
+# the oscillator deck and the first trim code start together, in either order
 check "every trim code ran, longest first, while the oscillator deck ran" {
     set names [named $journal start]
-    expr {[lrange $names 0 7] eq {bias_op vco_coarse ring_31 ring_24 ring_18 ring_12 ring_06 ring_00}}
+    set rings [lsearch -all -inline -glob $names ring_*]
+    set events [lmap {event name time} $journal {list $event $name}]
+    expr {[lindex $names 0] eq "bias_op" && "vco_coarse" in [lrange $names 1 2]
+        && $rings eq {ring_31 ring_24 ring_18 ring_12 ring_06 ring_00}
+        && [lsearch $events {start ring_24}] < [lsearch $events {end vco_coarse}]}
 }
 check "never more than two decks at once" {
     expr {[most_at_once $journal] == 2}
