@@ -49,19 +49,35 @@ proc phases::secant {v0 f0 v1 f1 target} {
 
 # band and vctrl on the whole deck. In a mismatch sample the oscillator deck draws other values
 # for the oscillator's devices than the lock deck, whose ring comes first, so one whole-deck run at
-# the plan's vctrl scales the plan, and a band that the scale moves is planned again.
+# the plan's vctrl scales the plan, and a band that the scale moves is planned again. Each band's
+# scale differs a little, so a plan can move back to a band already run: of the bands run, the one
+# whose vctrl for the rate lies nearest the middle level is taken.
 proc phases::injection {plan} {
     variable rate
+    variable v_low
+    variable v_high
     set target [expr {2.0 * $rate}]
+    set middle [expr {0.5 * ($v_low + $v_high)}]
+    set levels [dict create]
     for {set attempt 0} {$attempt < 3} {incr attempt} {
         dict with plan {}
         lassign [ring::oscillator_frequencies [list [list $band $guess]]] f_whole
         puts "# band $band whole: [format %.4f [expr {$f_whole / 1e9}]] GHz at $guess V"
+        dict set levels $band [expr {$guess + ($target - $f_whole) / $slope}]
         set scale [expr {$scale * $f_whole / $predicted}]
         set next [phases::plan $scale]
         if {[dict get $next band] == $band} {
             set vctrl [expr {$guess + ($target - $f_whole) / [dict get $next slope]}]
             return [list $band $vctrl]
+        }
+        if {[dict exists $levels [dict get $next band]]} {
+            set best ""
+            dict for {code level} $levels {
+                if {$best eq "" || abs($level - $middle) < abs([dict get $levels $best] - $middle)} {
+                    set best $code
+                }
+            }
+            return [list $best [dict get $levels $best]]
         }
         set plan $next
     }

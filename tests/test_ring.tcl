@@ -280,6 +280,38 @@ check "a scale that moves the nearest band takes the band of the whole deck" {
     expr {$band_slow == $expected && $band_slow != $band && abs($f_slow / 1.2e9 - 1.0) < 1e-9
         && [llength [lsearch -all $runs whole]] == 2}
 }
+
+# the whole deck's own factor at each band; 25 sends the plan to 24 and 24 sends it back
+proc banded_frequencies {factors points {kind whole}} {
+    set model [dict create v {1.0 1.4} f0 {0.60e9 0.64e9} f31 {1.50e9 1.60e9}]
+    lappend ::asked $kind
+    return [lmap point $points {
+        set factor [expr {$kind eq "alone" || ![dict exists $factors [lindex $point 0]] ? 1.0 : [dict get $factors [lindex $point 0]]}]
+        expr {$factor * [ring::band_frequency $model [lindex $point 0] [lindex $point 1]]}
+    }]
+}
+proc banded_injection {factors} {
+    interp alias {} ring::oscillator_frequencies {} banded_frequencies $factors
+    set ::asked {}
+    return [phases::injection [phases::plan 1.0]]
+}
+set model [dict create v {1.0 1.4} f0 {0.60e9 0.64e9} f31 {1.50e9 1.60e9}]
+check "a plan that moves back to a band already run takes the run band whose vctrl lies nearest the middle" {
+    set factors {25 1.02 24 1.015}
+    lassign [banded_injection $factors] band vctrl
+    set runs [llength [lsearch -all $::asked whole]]
+    set f [expr {[dict get $factors $band] * [ring::band_frequency $model $band $vctrl]}]
+    set other [expr {$band == 25 ? 24 : 25}]
+    set other_level [expr {1.2 + (1.2e9 - [dict get $factors $other] * [ring::band_frequency $model $other 1.2]) \
+        / ([dict get $factors $other] * ([ring::band_frequency $model $other 1.3] - [ring::band_frequency $model $other 1.1]) / 0.2)}]
+    expr {$band in {24 25} && $runs == 2 && abs($f / 1.2e9 - 1.0) < 1e-3 && abs($vctrl - 1.2) < abs($other_level - 1.2)}
+}
+check "the factors given in the other order give the same choice" {
+    lassign [banded_injection {25 1.02 24 1.015}] first
+    lassign [banded_injection {24 1.015 25 1.02}] second
+    expr {$first == $second}
+}
+
 interp alias {} ring::oscillator_frequencies {}
 rename saved_oscillator_frequencies ring::oscillator_frequencies
 
