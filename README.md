@@ -55,10 +55,10 @@ Figures from the schematic (transistor netlists with estimated wire loads), from
 | worst HBT Vce in the bias cell, static and during the ramps | 1.03, 1.11 V | 0.99, 1.00 V | 1.02, 1.12 V | 1.5 and 1.6 V (own rows) | same, also at 125 C with 2.625 V |
 | counter, first edge after reset, ratios 6, 7, 8 | 6.0, 7.0, 8.0 periods | same | same | within 0.5 (own rows) | tspc_div_range bench, schematic |
 | logic bench | 0 failures in 22 cases, no unknown output after reset | | | 0, at least 6, 0 | logic bench (Icarus) |
-| logic through the OpenROAD flow: route violations, worst setup and hold slack at the slow and fast Liberty corners, derate read back | 0; 3.262 ns (slow); 0.116 ns (fast); 5 % | | | 0, at least 0 ns, at least 0 ns, at least 5 % | flow bench, `signoff sim` on commit ad2947a |
+| logic through the OpenROAD flow: route violations, worst setup and hold slack at the slow and fast Liberty corners, derate read back | 0; 3.262 ns (slow); 0.116 ns (fast); 5 % | | | 0, at least 0 ns, at least 0 ns, at least 5 % | flow bench, `signoff sim` on commit ad2947a, and with the Gray crossing bound by one fb period after commit c339ddc (same slacks; the crossing has 5.317 ns of slack at slow) |
 | vctrl for 1.2 GHz with the band found at the other temperature extreme | 1.476 V (hot), 0.885 V (cold) | | | 0.6 to 1.8 V (own row) | drift bench, typical process, schematic |
 
-The loop, model, noise and spur figures come from the whole CI run of commit ae3fae0 (SIGNOFF OPEN, 40 minutes on 8 cores, 186.3 core-minutes, over the 180 budget and listed in `signoff/pending`). The loop bench takes the specification's two-run form, since the single transistor run needed 66.5 to 96.8 minutes a corner: a settling run with the oscillator and dividers fitted at the corner (run S), and ten reference cycles with every block on transistors, started in lock (run T), which runs beside run S. In that CI run it took 15.0, 13.9 and 18.5 minutes at tt, slow and fast, against 30 a corner. The lock transient of the first single transistor run is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
+The loop, model, noise and spur figures come from the whole CI run of commit ae3fae0. The last whole CI run, of commit fab9a72, gave SIGNOFF OPEN in 26.1 minutes on 8 cores and 149.8 core-minutes of processor time, against 30 minutes and 180 core-minutes. Its figures are those of the table within 0.2 ps and 0.1 points, except the agreement at slow (68.8 %) and the worst phase spacing samples, which are the same. The loop bench takes the specification's two-run form, since the single transistor run needed 66.5 to 96.8 minutes a corner: a settling run with the oscillator and dividers fitted at the corner (run S), and ten reference cycles with every block on transistors, started in lock (run T), which runs beside run S. In the CI run of commit fab9a72 it took 11.4, 10.1 and 12.7 minutes at tt, slow and fast, against 30 a corner, with its fits, run T, run S and the fitted run in processes of their own. The lock transient of the first single transistor run is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
 
 Every row of the specification that is not met yet, and every part not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
