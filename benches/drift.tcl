@@ -19,11 +19,6 @@ namespace eval drift {
     variable measured [dict create]
 }
 
-# These decks go straight to gmin stepping with every solver set, as they did when each deck set
-# noopiter itself. The option now comes with the sets, so that a deck of a circuit already run
-# at this temperature can start from its operating point.
-set pll::solvers [lmap solver $pll::solvers {expr {[string match *noopiter* $solver] ? $solver : "$solver noopiter"}}]
-
 # vctrl at which the oscillator reaches the target, from {vctrl frequency} points: linear between
 # the neighbours that bracket it, or from the two nearest points beyond the measured range
 proc drift::interpolate {points target} {
@@ -228,7 +223,7 @@ proc drift::run_length {start periods length floor} {
 proc drift::measured_run {name text probe level step start periods length floor} {
     set short [drift::run_length $start $periods $length $floor]
     foreach stop [lsort -unique -real [list $short $length]] {
-        set deck "$text\n.control\ntran 5p [format %.4g $stop] 0 $step\nwrdata $name.txt $probe\nrusage all\n.endc\n.end\n"
+        set deck "$text\n.options noopiter\n.control\ntran 5p [format %.4g $stop] 0 $step\nwrdata $name.txt $probe\nrusage all\n.endc\n.end\n"
         pll::simulate $name $deck
         lassign [measure::read_wave [spice::path $name.txt]] time values
         set values [lmap value $values {expr {$value - $level}}]
@@ -400,7 +395,7 @@ proc drift::ring {band trim vctrl label} {
     variable max_step
     set name ring_$label
     set text [drift::ring_deck $band $trim $vctrl]
-    append text "\n.control\ntran 5p [format %.4g $lock_stop] 0 $max_step\nwrdata $name.txt v(outp)-v(outn) v(fbp)\nrusage all\n.endc\n.end\n"
+    append text "\n.options noopiter\n.control\ntran 5p [format %.4g $lock_stop] 0 $max_step\nwrdata $name.txt v(outp)-v(outn) v(fbp)\nrusage all\n.endc\n.end\n"
     pll::simulate $name $text
     lassign [wave::read [spice::path $name.txt] 2] time oscillator ring
     return [drift::lock_state $time $oscillator $ring [expr {0.5 * [pll::parameter vdd]}] $lock_start $lock_stop]

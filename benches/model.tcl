@@ -248,7 +248,7 @@ proc finish_deck {lines control} {
     if {[info exists bias_nodesets] && [llength $bias_nodesets] > 0} {
         lappend lines ".nodeset [join $bias_nodesets { }]"
     }
-    lappend lines ".options method=trap" "SOLVER" ".control" {*}$control "rusage all" ".endc" ".end"
+    lappend lines ".options method=trap" "SOLVER" ".control" {*}$control ".endc" ".end"
     return [join $lines \n]
 }
 

@@ -45,9 +45,8 @@ set first_edge 1.5e-9
 
 # The loop decks' 1e8 Ohm shunts drew about 45 nA from the pump output at tt, which the pump then
 # replaced at every reference edge, a ripple of the deck and not of the loop. The detector, pump,
-# filter and bias find their operating point with 1e12 Ohm. As in the loop decks, the first set
-# goes straight to gmin stepping.
-set spur_solvers {"rshunt=1e12 gmin=1e-10 noopiter klu" "rshunt=1e12 gmin=1e-10 itl1=500" "rshunt=1e12 gmin=1e-10 itl1=500 reltol=5e-4"}
+# filter and bias find their operating point with 1e12 Ohm.
+set spur_solvers [lmap extra {klu "" reltol=5e-4} {string trim "rshunt=1e12 gmin=1e-10 itl1=500 $extra"}]
 
 # codes and lock vctrl as the loop bench takes them, without the divider ring's load
 if {[catch {

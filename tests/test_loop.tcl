@@ -82,78 +82,7 @@ fails "a garbled step response is refused" {holds} {
     pll::step_error $measured [lreplace $measured 3 3 {1e-7 x}] 2.5e-9
 }
 
-# circuits that share an operating point
-set trim_deck "trim code 7\n.include header.spice\nvsupply vdd 0 {vdd}\nvt0 t0 0 {vdd}\nvt1 t1 0 0
-xilfd vddr vdd 0 inj inj vinj t0 t1 ilfd\ncload_p fbp 0 50f\nikick inj 0 pulse(0 0.5m 0 20p 20p 100p 1)
-.nodeset v(xbias.a)=0.7\n.options method=trap\nSOLVER\n.control\nsave v(fbp)\ntran 5p 30n 0 16.7p
-wrdata trim_7.txt v(fbp)\n.endc\n.end"
-set other_codes [string map {"vt0 t0 0 {vdd}" "vt0 t0 0 0" "vt1 t1 0 0" "vt1 t1 0 {vdd}" "trim code 7" "trim code 24"
-    "tran 5p 30n" "tran 5p 40n" "pulse(0 0.5m" "pulse(0 0.7m" "v(xbias.a)=0.7" "v(xbias.a)=0.8"} $trim_deck]
-check "decks that differ in title, codes, source levels, nodesets and analysis share a circuit" {
-    expr {[pll::circuit $trim_deck] eq [pll::circuit $other_codes]}
-}
-check "a changed load, a moved source or another header is another circuit" {
-    set circuit [pll::circuit $trim_deck]
-    expr {[pll::circuit [string map {50f 45f} $trim_deck]] ne $circuit
-        && [pll::circuit [string map {"vt1 t1 0" "vt1 t0 0"} $trim_deck]] ne $circuit
-        && [pll::circuit [string map {header.spice header_slow.spice} $trim_deck]] ne $circuit}
-}
-check "a deck's own options belong to its circuit" {
-    expr {[pll::circuit [string map {method=trap method=gear} $trim_deck]] ne [pll::circuit $trim_deck]}
-}
-check "sources to ground and .ic nodes are the deck's own, other nodes are not" {
-    set fixed [pll::fixed_nodes "title\nvsupply vdd 0 1.2\nvflip 0 neg 1\nvfloat a b 0\nr1 vdd x 1k\n.ic v(vctrl)=1.1 v(xfilter.c1_top)=1.1"]
-    expr {[lsort $fixed] eq [lsort {vdd neg vctrl xfilter.c1_top}]}
-}
-check "a written point gives every node voltage and its time" {
-    lassign [pll::read_point [file join $cases point_good.txt]] time point
-    expr {$time == 5e-13 && [dict size $point] == 5 && [dict get $point xilfd.xring.n1] == -3.5e-07
-        && [dict get $point fbp] == 0.61234}
-}
-fails "a point with a voltage that is not a number is refused" {holds '\.ic v\(fbp\) = nan'} {
-    pll::read_point [file join $cases point_nan.txt]
-}
-fails "a point without its time is refused" {gives no simulation time} {
-    pll::read_point [file join $cases point_untimed.txt]
-}
-fails "a missing point file is refused" {no operating point file} {
-    pll::read_point [file join $cases no_such_point.txt]
-}
-check "the capture stops after the last transient's first step and writes the nodes" {
-    set deck "t\nr1 a 0 1k\n.control\ntran 1p 1n\nalter r1 2k\ntran 5p 30n 0 16.7p\nwrdata x.txt v(a)\n.endc\n.end"
-    set lines [split [pll::capture $deck trim_7] \n]
-    set at [lsearch -exact $lines "tran 5p 30n 0 16.7p"]
-    expr {[lindex $lines $at-1] eq "stop after 2" && [lindex $lines $at+1] eq "wrnodev trim_7.point"
-        && [lindex $lines $at+2] eq "resume" && [lsearch -all $lines "stop after 2"] == $at-1}
-}
-check "a deck with an analysis after its last transient, or without one, is left alone" {
-    set after "t\nr1 a 0 1k\n.control\ntran 1p 1n\nac lin 2 1meg 2meg\n.endc\n.end"
-    set none "t\nr1 a 0 1k\n.control\nop\nprint all\n.endc\n.end"
-    expr {[pll::capture $after x] eq $after && [pll::capture $none x] eq $none}
-}
-check "a transient whose first step is 100 ps is left alone, one of 5 ps is not" {
-    set long "t\nr1 a 0 1k\n.control\ntran 1000p 2000000p 0 1000p\n.endc\n.end"
-    set edge "t\nr1 a 0 1k\n.control\ntran 50p 2u\n.endc\n.end"
-    expr {[pll::capture $long x] eq $long && [pll::capture $edge x] ne $edge}
-}
-check "SPICE numbers with scale factors" {
-    set pairs {16.7p 16.7e-12 30n 30e-9 1meg 1e6 2.5e-9 2.5e-9 5ps 5e-12 3m 3e-3}
-    expr {[llength [lmap {text value} $pairs {if {abs([pll::spice_number $text] / $value - 1.0) < 1e-12} continue; set text}]] == 0}
-}
-fails "a garbled number is refused" {'1x5p' is not a number} {pll::spice_number 1x5p}
-check "a deck from a point keeps no nodeset of its own and none on a node that it holds" {
-    lassign [pll::read_point [file join $cases point_good.txt]] time point
-    set deck [pll::warm_deck $trim_deck $point "rshunt=1e8 gmin=1e-10 noopiter klu"]
-    expr {![string match "*v(xbias.a)=0.7\n*" $deck] && [string match "*v(xbias.a)=0.728499 *" $deck]
-        && ![string match "*v(vdd)=*" $deck] && [string match "*v(xilfd.xring.n1)=-3.5e-07*" $deck]
-        && [string match "*\n.options rshunt=1e8 gmin=1e-10 klu itl1=50\n*" $deck] && [string match "*\n.control\noptran 1 0 0 0 0 0\n*" $deck]
-        && ![string match "*SOLVER*" $deck] && ![string match "*noopiter*" $deck]}
-}
-
 # solver retries, with ngspice stood in for by a stub
-set spice::folder [file join $root build tests loop_points]
-file delete -force $spice::folder
-file mkdir $spice::folder
 rename spice::run spice::real_run
 proc spice::run {name deck} {
     lappend ::decks $deck
@@ -174,7 +103,7 @@ check "a stalled run is tried at 10 ps, then with the next solver set" {
         && [string match "*tran 5p 90n 0 10p*" [lindex $decks 1]] && !$pll::stepped_down}
 }
 check "the first attempt takes KLU and the next set the default solver" {
-    expr {[string match "*\n.options rshunt=1e8 gmin=1e-10 noopiter klu\n*" [lindex $decks 0]]
+    expr {[string match "*\n.options rshunt=1e8 gmin=1e-10 itl1=500 klu\n*" [lindex $decks 0]]
         && ![string match "*klu*" [lindex $decks 2]]}
 }
 set decks {}
@@ -196,88 +125,7 @@ fails "an error other than a stall is not tried again" {unknown subckt} {pll::si
 check "and stops at the first attempt" {
     expr {[llength $decks] == 1}
 }
-
-# stored points, with a stub that writes the point of a capture and fails a start from one on request
-proc spice::run {name deck} {
-    lappend ::decks $deck
-    if {[string match "*wrnodev $name.point*" $deck]} {
-        file copy -force [file join $::cases point_good.txt] [spice::path $name.point]
-    }
-    if {[string match "*optran 1 0 0 0 0 0*" $deck] && $::warm_fails} {
-        error "spice: $name: Transient op failed"
-    }
-    return 3.0
-}
-set pll::stepped_down 0
-set warm_fails 0
-set decks {}
-check "the first deck of a circuit runs on the first set and keeps its point" {
-    pll::simulate trim_7 $trim_deck
-    expr {[llength $decks] == 1 && [string match "*noopiter*" [lindex $decks 0]]
-        && [dict size [pll::stored_point [pll::circuit $trim_deck]]] == 5}
-}
-check "the next deck of the circuit starts from that point, once" {
-    set decks {}
-    pll::simulate trim_24 $other_codes
-    set deck [lindex $decks 0]
-    expr {[llength $decks] == 1 && [string match "*v(fbp)=0.61234*" $deck] && [string match "*optran 1 0 0 0 0 0*" $deck]
-        && ![string match "*wrnodev*" $deck] && [string match "*vt1 t1 0 {vdd}*" $deck]}
-}
-check "a deck of another circuit does not take it" {
-    set decks {}
-    pll::simulate trim_load [string map {50f 45f} $trim_deck]
-    expr {[llength $decks] == 1 && ![string match "*optran 1 0 0 0 0 0*" [lindex $decks 0]]}
-}
-check "a start from the point that fails runs again on the solver sets" {
-    set decks {}
-    set warm_fails 1
-    pll::simulate trim_25 $other_codes
-    set warm_fails 0
-    expr {[llength $decks] == 2 && [string match "*optran 1 0 0 0 0 0*" [lindex $decks 0]]
-        && [string match "*noopiter klu*" [lindex $decks 1]] && [string match "*v(xbias.a)=0.8*" [lindex $decks 1]]}
-}
-check "after that failure the circuit runs on the solver sets alone and keeps no new point" {
-    set decks {}
-    pll::simulate trim_27 $other_codes
-    expr {[llength $decks] == 1 && ![string match "*optran 1 0 0 0 0 0*" [lindex $decks 0]]
-        && [dict size [pll::stored_point [pll::circuit $trim_deck]]] == 0}
-}
-file delete -force [spice::path points]
-pll::simulate trim_7 $trim_deck
-check "a deck that sets noopiter itself is neither started from a point nor captured" {
-    set decks {}
-    pll::simulate trim_26 [string map {".options method=trap" ".options method=trap\n.options noopiter klu"} $other_codes]
-    expr {[llength $decks] == 1 && ![string match "*optran 1 0 0 0 0 0*" [lindex $decks 0]]
-        && ![string match "*wrnodev*" [lindex $decks 0]]}
-}
-check "two circuits of one checksum do not share a point" {
-    set path [pll::point_path [pll::circuit $trim_deck]]
-    set channel [open $path.circuit w]
-    puts -nonewline $channel "another circuit"
-    close $channel
-    expr {[dict size [pll::stored_point [pll::circuit $trim_deck]]] == 0}
-}
-check "a point taken later than the first step is not kept" {
-    set decks {}
-    rename spice::run spice::stub_run
-    proc spice::run {name deck} {
-        lappend ::decks $deck
-        file copy -force [file join $::cases point_late.txt] [spice::path $name.point]
-        return 3.0
-    }
-    file delete -force [spice::path points]
-    pll::simulate trim_8 $trim_deck
-    rename spice::run {}
-    rename spice::stub_run spice::run
-    expr {[dict size [pll::stored_point [pll::circuit $trim_deck]]] == 0}
-}
 rename spice::run {}
 rename spice::real_run spice::run
-check "a bench's folder starts without stored points" {
-    set saved $spice::folder
-    file mkdir [file join $saved points]
-    spice::init $saved
-    expr {![file exists [file join $saved points]]}
-}
 
 finish

@@ -15,11 +15,8 @@ namespace eval pll {
     # KLU comes first: with the shunt every node has a diagonal entry, so it takes the .nodeset
     # lines, and on the ten-cycle deck at slow it gave the same waves to within 15 nV in 18% less
     # processor time; the default solver's sets follow it.
-    # The first set skips Newton's direct run: from the bias nodesets alone it never converged in
-    # 500 iterations on any of these decks, and dynamic gmin stepping starts again from zero
-    # node voltages whatever that run ended at.
     variable solvers {
-        "rshunt=1e8 gmin=1e-10 noopiter klu"
+        "rshunt=1e8 gmin=1e-10 itl1=500 klu"
         "rshunt=1e8 gmin=1e-10 itl1=500"
         "rshunt=1e8 gmin=1e-10 itl1=500 itl4=100"
         "rshunt=1e8 gmin=1e-10 itl1=500 reltol=5e-4"
@@ -33,14 +30,6 @@ namespace eval pll {
     # and later decks start there
     variable fallback_step 10p
     variable stepped_down 0
-
-    # A deck whose circuit already has an operating point in its folder gets a nodeset on every
-    # node from it and runs Newton's direct iteration alone, with the first set's other options.
-    # Gmin stepping, source stepping and the transient operating point are off (optran 1 0 0 0 0 0),
-    # so that a start that does not converge fails at once and the deck runs again on the sets
-    # above. At slow (125 C) direct iteration did not converge on these decks even from a deck's
-    # own operating point, so after one such failure a circuit runs on the sets alone.
-    variable warm_options "itl1=50"
 }
 
 proc pll::setup {header_file netlist_file top_file} {
@@ -309,230 +298,13 @@ proc pll::frequency {kind code} {
     return [measure::frequency $time $values 6e-9]
 }
 
-# the lines that make a deck's circuit: no title, analysis, nodeset or .ic, and independent
-# sources by name and nodes alone, so that decks differing in codes and source levels match
-proc pll::circuit {text} {
-    set text [regsub -all {\n\+} $text " "]
-    set lines {}
-    set control 0
-    foreach line [lrange [split $text \n] 1 end] {
-        set line [string trim $line]
-        set word [string tolower [lindex [split $line] 0]]
-        if {$word eq ".control"} {
-            set control 1
-        } elseif {$word eq ".endc"} {
-            set control 0
-        } elseif {$control || $line eq "" || $line eq "SOLVER" || [string index $line 0] eq "*"
-                || $word in {.nodeset .ic .end}} {
-            continue
-        } elseif {[string index $word 0] in {v i}} {
-            lappend lines [join [lrange [regexp -all -inline {\S+} $line] 0 2]]
-        } else {
-            lappend lines $line
-        }
-    }
-    return [join $lines \n]
-}
-
-# nodes that a deck fixes itself: a voltage source to ground, or an .ic
-proc pll::fixed_nodes {text} {
-    set nodes {}
-    foreach line [split [string tolower [regsub -all {\n\+} $text " "]] \n] {
-        if {[regexp {^\s*v\S*\s+(\S+)\s+(\S+)} $line -> plus minus]} {
-            if {$minus in {0 gnd}} {
-                lappend nodes $plus
-            } elseif {$plus in {0 gnd}} {
-                lappend nodes $minus
-            }
-        } elseif {[regexp {^\s*\.ic\s} $line]} {
-            foreach {-> node} [regexp -all -inline {v\(\s*([^)\s]+)\s*\)} $line] {
-                lappend nodes $node
-            }
-        }
-    }
-    return $nodes
-}
-
-# node voltages that wrnodev wrote as .ic lines, with the time they were taken at
-proc pll::read_point {file} {
-    if {![file readable $file]} {
-        error "pll: no operating point file $file"
-    }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^\* Recorded at simulation time: (\S+)$} $text -> time] || ![string is double -strict $time]} {
-        error "pll: $file gives no simulation time"
-    }
-    set point [dict create]
-    foreach line [split $text \n] {
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {![regexp {^\.ic v\((\S+)\) = ([-+0-9.eE]+)$} $line -> node value] || ![string is double -strict $value]} {
-            error "pll: $file holds '$line'"
-        }
-        dict set point [string tolower $node] $value
-    }
-    if {[dict size $point] == 0} {
-        error "pll: $file holds no node voltage"
-    }
-    return [list $time $point]
-}
-
-proc pll::point_path {circuit} {
-    return [spice::path [file join points [format %08x [zlib crc32 $circuit]]]]
-}
-
-# the stored operating point of a circuit, as node to voltage, or an empty dict; the circuit
-# itself is stored beside it, so that two circuits of one checksum never share one
-proc pll::stored_point {circuit} {
-    set path [pll::point_path $circuit]
-    if {[file exists $path.refused] || ![file readable $path.circuit] || ![file readable $path.point]} {
-        return {}
-    }
-    set channel [open $path.circuit]
-    set stored [read $channel]
-    close $channel
-    if {$stored ne $circuit} {
-        return {}
-    }
-    set channel [open $path.point]
-    set point [read $channel]
-    close $channel
-    return $point
-}
-
-# a point is kept if it was taken at the first time step, within 10 ps of the operating point;
-# two decks of one circuit that end together both write it, each through a file of its own
-proc pll::keep_point {circuit file} {
-    lassign [pll::read_point $file] time point
-    if {$time < 0.0 || $time > 10e-12} {
-        error "pll: $file was taken at [format %.3g $time] s, not at the first time step"
-    }
-    set path [pll::point_path $circuit]
-    if {[file exists $path.refused]} {
-        return
-    }
-    file mkdir [file dirname $path]
-    set unique $path.[pid].[clock microseconds]
-    foreach {ending content} [list circuit $circuit point $point] {
-        set channel [open $unique.$ending w]
-        puts -nonewline $channel $content
-        close $channel
-    }
-    file rename -force $unique.point $path.point
-    file rename -force $unique.circuit $path.circuit
-}
-
-# a number as SPICE writes it, with a scale factor and any unit after it
-proc pll::spice_number {text} {
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*$} $text -> value scale]} {
-        error "pll: '$text' is not a number"
-    }
-    set factors {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
-    set scale [string tolower $scale]
-    return [expr {$value * ($scale eq "" ? 1.0 : [dict get $factors $scale])}]
-}
-
-# a circuit whose deck failed from its stored point takes no stored point for the rest of the run
-proc pll::refuse_point {circuit} {
-    set path [pll::point_path $circuit]
-    file mkdir [file dirname $path]
-    close [open $path.refused w]
-}
-
-# The last transient pauses after its first time step, a tenth of its step or less, and writes
-# every node voltage, which is its operating point but for that step of the sources. A later
-# analysis would pause at its own second point as well, so a deck with one after its last
-# transient is left alone, and so is a transient whose first step exceeds 10 ps.
-proc pll::capture {text name} {
-    set lines [split $text \n]
-    set last -1
-    set control 0
-    set index 0
-    foreach line $lines {
-        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
-        if {$word eq ".control"} {
-            set control 1
-        } elseif {$word eq ".endc"} {
-            set control 0
-        } elseif {$control && $word eq "tran"} {
-            set last $index
-        } elseif {$control && $last >= 0 && $word in {op ac dc noise tf pz sens disto pss sp}} {
-            return $text
-        }
-        incr index
-    }
-    if {$last < 0} {
-        return $text
-    }
-    set tran [lindex $lines $last]
-    lassign [regexp -all -inline {\S+} $tran] -> step stop
-    if {[catch {expr {min([pll::spice_number $stop] / 200.0, [pll::spice_number $step]) / 10.0}} first]
-            || $first > 10e-12} {
-        return $text
-    }
-    set lines [lreplace $lines $last $last "stop after 2" $tran "wrnodev $name.point" "resume"]
-    return [join $lines \n]
-}
-
-# a deck started from a stored point: its own nodesets give way to one on every node that no
-# source or .ic of the deck holds, and it takes the first solver set with direct iteration alone
-proc pll::warm_deck {text point solver} {
-    variable warm_options
-    set fixed [pll::fixed_nodes $text]
-    set entries {}
-    dict for {node value} $point {
-        if {$node ni $fixed && [regexp {^[a-z0-9_.]+$} $node]} {
-            lappend entries "v($node)=$value"
-        }
-    }
-    set nodesets {}
-    for {set k 0} {$k < [llength $entries]} {incr k 10} {
-        lappend nodesets ".nodeset [join [lrange $entries $k [expr {$k + 9}]] { }]"
-    }
-    set options [string trim "[regsub -all {\s*\m(noopiter|itl1=\S+)} $solver {}] $warm_options"]
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.nodeset\s} $line]} {
-            continue
-        }
-        if {$line eq "SOLVER"} {
-            lappend lines {*}$nodesets ".options $options"
-        } elseif {[string tolower [string trim $line]] eq ".control"} {
-            lappend lines $line "optran 1 0 0 0 0 0"
-        } else {
-            lappend lines $line
-        }
-    }
-    return [join $lines \n]
-}
-
-# Run a deck, trying the solver sets in turn while the operating point or the time step stalls;
-# a set that stalls at the time step is tried again at the fallback step, which then stays.
-# A deck whose circuit has a stored point starts from it first, and a deck that goes through
-# without one stores its own. A deck that sets noopiter itself is left on the solver sets.
+# run a deck, trying the solver sets in turn while the operating point or the time step stalls;
+# a set that stalls at the time step is tried again at the fallback step, which then stays
 proc pll::simulate {name text} {
     variable solvers
     variable fallback_step
     variable stepped_down
     set slower [regsub -line {^(tran \S+ \S+ \S+) \S+$} $text "\\1 $fallback_step"]
-    set circuit ""
-    if {![regexp -nocase {\mnoopiter\M} $text]} {
-        set circuit [pll::circuit $text]
-        set point [pll::stored_point $circuit]
-        if {[dict size $point] > 0} {
-            set deck [expr {$stepped_down ? $slower : $text}]
-            if {![catch {spice::run $name [pll::warm_deck $deck $point [lindex $solvers 0]]} result]} {
-                return $result
-            }
-            puts "# $name: no operating point from the stored one, run again on the solver sets"
-            pll::refuse_point $circuit
-        }
-        set text [pll::capture $text $name]
-        set slower [pll::capture $slower $name]
-    }
     set attempts {}
     foreach solver $solvers {
         if {!$stepped_down} {
@@ -547,7 +319,6 @@ proc pll::simulate {name text} {
         lassign $entry solver deck fallback
         incr attempt
         set deck [string map [list "\nSOLVER\n" "\n.options $solver\n"] $deck]
-        file delete [spice::path $name.point]
         if {![catch {spice::run $name $deck} result]} {
             if {$attempt > 1} {
                 puts "${name}_attempt = $attempt"
@@ -555,10 +326,6 @@ proc pll::simulate {name text} {
             if {$fallback} {
                 set stepped_down 1
                 puts "${name}_step_ps = [string trimright $fallback_step p]"
-            }
-            if {$circuit ne "" && [file exists [spice::path $name.point]]
-                    && [catch {pll::keep_point $circuit [spice::path $name.point]} message]} {
-                puts "# $name: its operating point is not kept: $message"
             }
             return $result
         }

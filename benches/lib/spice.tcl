@@ -10,9 +10,6 @@ proc spice::init {folder_name {extra_osdi {}}} {
     variable folder
     set folder $folder_name
     file mkdir $folder
-
-    # operating points that later decks of a bench start from never outlive its run
-    file delete -force [file join $folder points]
     if {![info exists ::env(PDK_ROOT)]} {
         error "spice: PDK_ROOT is not set"
     }
