@@ -41,7 +41,7 @@ Every figure below names its run and its source. Schematic figures are transisto
 
 Rows of the specification and the project's own rows. A row with no figure, or with a figure in bold, stands in `signoff/pending` with its reason.
 
-The whole CI run of commit fab9a72 (26.1 minutes on 8 cores, 149.8 core-minutes) gave every figure below again within 0.2 ps and 0.1 points, except the model's agreement at slow, 68.8 % in place of 67.0 %. Its ilfd margins were 9.92/11.56 % (tt), 7.26/9.42 % (slow) and 9.29/10.26 % (fast) at their worst, after the oscillator model moved to its own deck and the sweeps' first level to 14 ns.
+The whole CI run of commit fab9a72 (26.1 minutes on 8 cores, 149.8 core-minutes) gave every figure below again within 0.2 ps and 0.1 points, except the model's agreement at slow, 68.8 % in place of 67.0 %. Its ilfd margins on the extracted ring were 9.92/11.56 % (tt), 7.26/9.42 % (slow) and 9.29/10.26 % (fast) at their worst, after the oscillator model moved to its own deck and the sweeps' first level to 14 ns.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|

@@ -68,3 +68,7 @@ The decks spend a large part of each operating point in Newton's method before i
 | walk | 3.7 s | 3.3 s | 1 |
 
 The times include reading the deck. Together that is about 30 s of processor time a corner. The solver sets are the loop bench's, so this too needs a library change.
+
+## Lane test order
+
+In the whole CI run of commit 793d6a9 the lane test failed on a clean clone. It expected the oscillator deck to start before the first trim code, but the two start together and ngspice's stand-in logged ring_31 3 ms first. The test now accepts either order of those two starts. It still requires the trim codes to start longest first, and the second trim code to start while the oscillator deck runs. The bench was not changed (commit c540cf8).
