@@ -48,8 +48,12 @@ unit: $(TRIM)
 	@for test in tests/test_*.tcl; do echo "== $$test"; tclsh $$test || exit 1; done
 	@for test in tests/test_*.sh; do echo "== $$test"; bash $$test || exit 1; done
 
+# one bench a core, each running one ngspice at a time
+CORES := $(shell nproc)
+
 test: model $(TRIM) unit
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@test -n "$(CORES)" || { echo "make: nproc gives no core count"; exit 1; }
+	@status=0; for config in $(CONFIGS); do signoff run -j $(CORES) $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 swap: model headers

@@ -440,8 +440,10 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
         drift::direction 125 -40 $hot
     } message]} {
         puts stderr "drift: $message"
+        spice::report_processor_time
         exit 1
     }
     puts "ngspice_min = [format %.1f [expr {$spice::seconds / 60.0}]]"
     puts "wall_min = [format %.1f [expr {([clock milliseconds] - $started) / 60000.0}]]"
+    spice::report_processor_time
 }

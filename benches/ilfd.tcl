@@ -198,8 +198,10 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
         }
     } message]} {
         puts stderr "ilfd: $message"
+        spice::report_processor_time
         exit 1
     }
     puts [join $figures \n]
     puts "wall_min = [format %.2f [expr {([clock milliseconds] - $started) / 60000.0}]]"
+    spice::report_processor_time
 }

@@ -1,9 +1,8 @@
 #!/usr/bin/env tclsh
 # closed loop at N = 32 in the two runs: settling with the oscillator and dividers behavioural
 # and fitted here (run S), and ten reference cycles on transistors alone, started in lock (run T).
-# The trim search, two of the chain deck's runs and run T run in processes of their own beside
-# this one, at most three ngspice runs at once, so the bench's wall time is the trim search, one
-# chain run, run T and the fitted run from run T's start.
+# The trim search, two of the chain deck's runs and run T run in processes of their own, one
+# after the other, or beside this one with three spice::lanes or more.
 set script [file normalize [info script]]
 set here [file dirname $script]
 source [file join $here lib measure.tcl]
@@ -18,6 +17,7 @@ set started [clock milliseconds]
 proc fail {message} {
     split::stop_parts
     puts stderr "loop: $message"
+    catch {spice::report_processor_time}
     exit 1
 }
 
@@ -226,3 +226,4 @@ puts "same_start_vctrl_v = [format %.5f $same_vctrl]"
 puts "step_error_pct = [format %.4g $step_error]"
 puts "ngspice_min = [format %.1f [expr {$spice::seconds / 60.0}]]"
 puts "wall_min = [minutes_since $started]"
+spice::report_processor_time

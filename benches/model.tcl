@@ -9,6 +9,7 @@ source [file join $here lib loopmodel.tcl]
 
 proc fail {message} {
     puts stderr "model: $message"
+    catch {spice::report_processor_time}
     exit 1
 }
 
@@ -63,11 +64,13 @@ if {[catch {spice::init $env(SIGNOFF_DIR)} message]} {
     fail $message
 }
 
-# side-by-side runs
-# Each child tclsh runs one deck through pll::simulate, at most two at once, and its follow-up
-# script runs here when it ends. After a failure no job starts, the running ones are waited for,
-# and the first failure fails the bench.
-set lanes 2
+# runs in child processes
+# Each child tclsh runs one deck through pll::simulate, up to spice::lanes at once, and its
+# follow-up script runs here when it ends. After a failure no job starts, the running ones are
+# waited for, and the first failure fails the bench.
+if {[catch {spice::lanes} lanes]} {
+    fail $lanes
+}
 set job_queue {}
 set job_running [dict create]
 set job_failures {}
@@ -1096,3 +1099,4 @@ foreach name [lsort [array names deck_seconds]] {
 puts $channel [format "%-12s %7.1f s" total [expr {([clock milliseconds] - $started) / 1000.0}]]
 close $channel
 puts "bench_minutes = [format %.2f [expr {([clock milliseconds] - $started) / 60000.0}]]"
+spice::report_processor_time

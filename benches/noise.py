@@ -739,6 +739,14 @@ def main():
     print(f"spice_cpu_s = {bench.seconds:.1f}")
     print(f"wall_min = {(time.time() - started) / 60:.2f}")
     print(f"jitter_ps = {overall * 1e12:.4f}")
+    report_processor_time()
+
+
+def report_processor_time():
+    """This process's processor time with that of the ngspice runs it waited for."""
+    used = os.times()
+    total = used.user + used.system + used.children_user + used.children_system
+    print(f"processor_min = {total / 60:.2f}")
 
 
 if __name__ == "__main__":
@@ -746,4 +754,5 @@ if __name__ == "__main__":
         main()
     except pn.NoiseError as problem:
         print(f"noise: {problem}", file=sys.stderr)
+        report_processor_time()
         sys.exit(1)

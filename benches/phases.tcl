@@ -139,6 +139,7 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
         set gaps [ring::gaps $edges $start $stop]
     } message]} {
         puts stderr "phases: $message"
+        spice::report_processor_time
         exit 1
     }
     puts "tap_dropped_codes = [dict size $ring::dropped]"
@@ -156,7 +157,9 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
     puts "wall_min = [format %.2f [expr {([clock milliseconds] - $started) / 60000.0}]]"
     if {![dict get $state locked]} {
         puts stderr "phases: the ring is not locked at 600 MHz, so the phases have no spacing"
+        spice::report_processor_time
         exit 1
     }
     puts "spacing_error_deg = [format %.2f [ring::spacing_error $gaps]]"
+    spice::report_processor_time
 }

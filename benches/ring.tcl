@@ -31,3 +31,4 @@ puts "f_code0_mhz = [format %.2f [expr {$fast / 1e6}]]"
 puts "f_code31_mhz = [format %.2f [expr {$slow / 1e6}]]"
 puts "cover_margin_pct = [format %.2f $margin]"
 puts "wall_min = [format %.2f [expr {([clock milliseconds] - $started) / 60000.0}]]"
+spice::report_processor_time

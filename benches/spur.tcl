@@ -12,6 +12,7 @@ source [file join $here lib spur.tcl]
 
 proc fail {message} {
     puts stderr "spur: $message"
+    catch {spice::report_processor_time}
     exit 1
 }
 
@@ -170,3 +171,4 @@ foreach amplitude $amplitudes level $levels {
 puts "worst_harmonic = $harmonic"
 puts "ref_spur_dbc = [format %.2f $worst]"
 puts "ngspice_min = [format %.2f [expr {$spice::seconds / 60.0}]]"
+spice::report_processor_time

@@ -340,3 +340,4 @@ foreach gain $gains {
     puts "kvco_rel = [format %.4f $gain]"
 }
 puts "vbc_forward_v = [format %.3f $vbc_forward]"
+spice::report_processor_time

@@ -52,3 +52,6 @@ foreach corner $corners {
     puts "setup_slack_${corner}_ns = [dict get $slacks $corner setup]"
     puts "hold_slack_${corner}_ns = [dict get $slacks $corner hold]"
 }
+
+source [file join $here .. benches lib spice.tcl]
+spice::report_processor_time

@@ -5,9 +5,9 @@ source [file join $here harness.tcl]
 set cases [file join $here cases model]
 
 # the model bench on empty cells with a stand-in ngspice, up to its first side-by-side stage
-proc run_bench {fail} {
+proc run_bench {fail {lanes 2}} {
     global env root cases
-    set folder [file join $root build tests model_lanes_$fail]
+    set folder [file join $root build tests model_lanes_${fail}_$lanes]
     file delete -force $folder
     file attributes [file join $cases bin ngspice] -permissions 0755
     set path $env(PATH)
@@ -16,9 +16,10 @@ proc run_bench {fail} {
     set env(SIGNOFF_NETLIST) [file join $cases cells.spice]
     set env(SIGNOFF_DIR) $folder
     set env(FAKE_FAIL) $fail
+    set env(SPICE_LANES) $lanes
     set status [catch {exec tclsh [file join $root benches model.tcl] 2>@1} output]
     set env(PATH) $path
-    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST) env(SIGNOFF_DIR) env(FAKE_FAIL)
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST) env(SIGNOFF_DIR) env(FAKE_FAIL) env(SPICE_LANES)
     set journal {}
     set channel [open [file join $folder journal.txt]]
     foreach line [split [string trim [read $channel]] \n] {
@@ -87,6 +88,13 @@ check "never more than two decks at once" {
 }
 check "the bench stops before the chain" {
     expr {[lsearch -glob [named $journal start] chain_*] < 0}
+}
+
+# one lane, as signoff runs it
+lassign [run_bench vco 1] status output journal
+check "with one lane the oscillator deck fails the bench and runs alone" {
+    expr {$status && [regexp {model: oscillator bands: spice: vco_coarse: Error: planted failure in vco_coarse} $output]
+        && [most_at_once $journal] == 1 && [named $journal start] eq {bias_op vco_coarse}}
 }
 
 finish

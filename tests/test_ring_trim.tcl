@@ -56,10 +56,19 @@ check "the search driver measures every code visited, each once, and finds the s
     expr {[dict get $results 2 code] == 12 && [dict get $results 0 code] == 19 && [llength $missing] == 0
         && [llength $::asked] == [llength [lsort -unique $::asked]] && [dict size $measured] < 16}
 }
-check "with one ratio the idle core measures the next code ahead, in fewer rounds than codes" {
+set ring::cores 2
+check "with two cores and one ratio the idle core measures the next code ahead, in fewer rounds than codes" {
     set ::calls 0
     lassign [ring::trim_search 2 [list from_table $geometric] $folder] results measured
     expr {[dict get $results 2 code] == 12 && $::calls < [llength [lsort -unique [dict get $results 2 visited]]]}
+}
+set ring::cores 1
+check "with one core the search measures exactly the codes it visits, one round each" {
+    set ::calls 0
+    set ::asked {}
+    lassign [ring::trim_search 2 [list from_table $geometric] $folder] results measured
+    set visited [lsort -unique [dict get $results 2 visited]]
+    expr {[dict get $results 2 code] == 12 && $::calls == [llength $visited] && [lsort -unique $::asked] eq $visited}
 }
 check "an estimate takes the period linear in the code, or 3% a code from one point" {
     set table [dict create 8 [expr {1.0 / 1.6e-9}] 16 [expr {1.0 / 2.4e-9}]]

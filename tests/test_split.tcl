@@ -5,6 +5,7 @@ source [file join $root benches lib measure.tcl]
 source [file join $root benches lib fit.tcl]
 source [file join $root benches lib pll.tcl]
 source [file join $root benches lib loopmodel.tcl]
+source [file join $root benches lib spice.tcl]
 source [file join $root benches lib split.tcl]
 source [file join $here harness.tcl]
 set cases [file join $here cases split]
@@ -479,6 +480,7 @@ check "run T writes its head and then the mark, before it runs on to its end" {
 
 # parts in processes of their own, with a stub in place of the bench script
 set stub [file join $cases part_stub.tcl]
+set env(SPICE_LANES) 3
 set ::env(SIGNOFF_DIR) [file join $folder parts]
 set pll::nodesets [dict create 1 {v(xbias.n1)=0.5}]
 check "a part gives its result and the lines it printed" {
@@ -532,6 +534,24 @@ check "stopping the parts ends one still running" {
 fails "finishing a part never started fails" {no part tenth} {
     split::finish_part tenth value
 }
+
+# one lane: a part has ended when it is started
+set env(SPICE_LANES) 1
+check "with one lane a part has written its result when start_part returns" {
+    split::start_part $stub $::env(SIGNOFF_DIR) eleventh head {}
+    set written [file exists [file join $::env(SIGNOFF_DIR) eleventh result.tcl]]
+    split::wait_for_file eleventh [file join $::env(SIGNOFF_DIR) eleventh head.txt]
+    expr {$written && [dict get [split::finish_part eleventh value] result value] == 7}
+}
+fails "with one lane a failed part still fails when it is finished" {part twelfth failed .*the deck stalls} {
+    split::start_part $stub $::env(SIGNOFF_DIR) twelfth fail {}
+    split::finish_part twelfth value
+}
+set env(SPICE_LANES) 0
+fails "a lane count below one fails" {not a count} {
+    split::start_part $stub $::env(SIGNOFF_DIR) thirteenth ok {1}
+}
+unset env(SPICE_LANES)
 
 finish
 

@@ -21,7 +21,7 @@ namespace eval ring {
     variable slip_limit 0.05
     variable ratio_tolerance 0.03
     variable minimum_edges 3
-    variable cores 2
+    variable cores [spice::lanes]
 
     # runs that may wait, taken into a batch that leaves a core idle; names of runs done
     variable spare {}

@@ -95,6 +95,44 @@ proc spice::require {names} {
     }
 }
 
+# ngspice runs a bench may have going at once. signoff runs as many benches as the machine has
+# cores, so a bench runs one deck at a time unless SPICE_LANES allows more for a run by hand.
+proc spice::lanes {} {
+    if {![info exists ::env(SPICE_LANES)]} {
+        return 1
+    }
+    set lanes $::env(SPICE_LANES)
+    if {![string is integer -strict $lanes] || $lanes < 1} {
+        error "spice: SPICE_LANES is '$lanes', not a count"
+    }
+    return $lanes
+}
+
+# this process's processor time with that of every child it has waited for, in minutes
+proc spice::processor_minutes {} {
+    set channel [open /proc/self/stat]
+    set stat [read $channel]
+    close $channel
+    if {![regexp {\)\s+(.*)$} $stat -> fields]} {
+        error "spice: /proc/self/stat is garbled"
+    }
+    set ticks [lrange $fields 11 14]
+    if {[llength $ticks] != 4} {
+        error "spice: /proc/self/stat is short"
+    }
+    foreach count $ticks {
+        if {![string is integer -strict $count]} {
+            error "spice: /proc/self/stat holds '$count' where a tick count belongs"
+        }
+    }
+    # utime, stime, cutime and cstime, in the 100 ticks a second of Linux's user interface
+    return [expr {[tcl::mathop::+ {*}$ticks] / 6000.0}]
+}
+
+proc spice::report_processor_time {} {
+    puts "processor_min = [format %.2f [spice::processor_minutes]]"
+}
+
 proc spice::path {name} {
     variable folder
     return [file join $folder $name]

@@ -519,7 +519,9 @@ proc split::ten_figures {file vdd vddh ratio {start 0.0} {free {}}} {
 }
 
 # a part of a bench in a process and folder of its own: the bench script is run as
-# "script part NAME" and takes NAME/request.tcl (kind, arguments and the bias nodesets)
+# "script part NAME" and takes NAME/request.tcl (kind, arguments and the bias nodesets). With
+# fewer than three spice::lanes the part runs to its end here, so that the bench never has more
+# than one ngspice run going.
 proc split::start_part {script base name kind arguments} {
     variable parts
     set folder [file join $base $name]
@@ -528,8 +530,12 @@ proc split::start_part {script base name kind arguments} {
     set channel [open [file join $folder request.tcl] w]
     puts $channel [dict create kind $kind arguments $arguments nodesets $pll::nodesets]
     close $channel
+    set lanes [spice::lanes]
     set channel [open |[list [info nameofexecutable] $script part $name 2>@1] r]
     dict set parts $name [dict create channel $channel folder $folder output ""]
+    if {$lanes < 3} {
+        dict set parts $name output [read $channel]
+    }
 }
 
 # the result of a part once it has ended, with the keys needed; the lines it printed come

@@ -137,8 +137,11 @@ proc logic::main {arguments} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] lib spice.tcl]
     if {[catch {logic::main $argv} message]} {
         puts stderr "logic: $message"
+        spice::report_processor_time
         exit 1
     }
+    spice::report_processor_time
 }
