@@ -7,13 +7,13 @@ source [file join $here lib ring.tcl]
 set rate_low 450e6
 set rate_high 600e6
 
-# The analog configuration's netlist holds the extracted ring alone. The bias cell, the disabled
-# oscillator and cml_div2 come from the project's schematics, so that vinj and vddr are the bias
-# cell's at the corner, with the ring's own current through the vddr follower.
+# The analog configuration's netlist holds the extracted ring alone. The bias cell and cml_div2
+# come from the project's schematics, so that vinj and vddr are the bias cell's at the corner, with
+# the ring's own current through the vddr follower.
 if {[catch {
     spice::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT}
     spice::init $env(SIGNOFF_DIR)
-    ring::setup $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) {bias vco cml_div2}
+    ring::setup $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) {bias cml_div2} {ilfd bias cml_div2}
     set started [clock milliseconds]
     set measured [ring::free_frequencies {0 31}]
     set fast [dict get $measured 0]

@@ -222,6 +222,49 @@ check "an oscillator deck holds the bias and oscillator cells alone, with the st
         && [regexp -line "^cring_p outp 0 $ring::stand_in$" $text] && [regexp -line {^vb0 b0 0 \{vdd\}$} $text]
         && [regexp -line {^vcontrol control 0 1.15$} $text] && [string match "*tran 5p 7.956e-09 0 *" $text]}
 }
+# free deck: no oscillator, the ring and the bias cell first as in the whole deck
+proc instances {text} {
+    return [lsearch -all -inline -regexp [split $text \n] {^x}]
+}
+proc device {file name} {
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^$name \(\[^\$\]*\)" $text -> line]} {
+        error "no $name in $file"
+    }
+    return [string trim $line]
+}
+check "a free deck places the ring and the bias cell first, with the whole deck's lines" {
+    set free [instances [ring::free_deck "free" 7]]
+    set whole [instances [ring::deck "whole" {trim 7 band 23 vco_on 1 vctrl 1.2}]]
+    expr {[lrange $free 0 1] eq [lrange $whole 0 1] && [string match "xilfd *" [lindex $free 0]]
+        && [string match "xbias *" [lindex $free 1]] && [string match "xvco *" [lindex $whole 2]]}
+}
+check "a free deck holds no oscillator and no band or vctrl source, and keeps cml_div2 and the lanes" {
+    set text [ring::free_deck "free" 7]
+    expr {![regexp -line {^xvco } $text] && ![regexp -line {^vb\d } $text] && ![regexp -line {^vcontrol } $text]
+        && ![regexp {vco_en} $text] && [regexp -line {^xdiv2 .* cml_div2$} $text]
+        && [llength [regexp -all -inline -line {^xlane\d .* sg13g2_buf_4$} $text]] == 6}
+}
+check "a free deck drives trim 22 as t1, t2 and t4 high" {
+    set text [ring::free_deck "free" 22]
+    expr {[regexp -line {^vt0 t0 0 0$} $text] && [regexp -line {^vt1 t1 0 \{vdd\}$} $text]
+        && [regexp -line {^vt2 t2 0 \{vdd\}$} $text] && [regexp -line {^vt3 t3 0 0$} $text]
+        && [regexp -line {^vt4 t4 0 \{vdd\}$} $text]}
+}
+check "the resting oscillator's loads are the oscillator's own, one on each output" {
+    set vco [file join $root ip vco.spice]
+    set text [ring::free_deck "free" 7]
+    set load [lrange [device $vco xrop] 3 end]
+    set pair [lrange [device $vco xqo1] 4 end]
+    set switch [lrange [device $vco xmoff] 4 end]
+    expr {[regexp -line "^xrest_p vddh outp 0 [join $load]$" $text] && [regexp -line "^xrest_n vddh outn 0 [join $load]$" $text]
+        && [lrange [device $vco xron] 3 end] eq $load && $load eq {rppd w=2u l=4.36u}
+        && [regexp -line "^xrest_pair_p outp vddh vddh 0 [join $pair]$" $text]
+        && [regexp -line "^xrest_pair_n outn vddh vddh 0 [join $pair]$" $text]
+        && [regexp -line "^xrest_mirror ivco vddh 0 0 [join $switch]$" $text]}
+}
 check "the whole deck's run and the oscillator deck's run at one point have their own names" {
     expr {[ring::oscillator_name 5 1.2] ne [ring::oscillator_name 5 1.2 alone]}
 }
@@ -314,5 +357,21 @@ check "the factors given in the other order give the same choice" {
 
 interp alias {} ring::oscillator_frequencies {}
 rename saved_oscillator_frequencies ring::oscillator_frequencies
+
+# cells a bench takes from the netlist or borrows from the schematics
+set folder [file join $root build tests ring]
+file mkdir $folder
+set header [file join $folder header.spice]
+set channel [open $header w]
+puts $channel "* test corner\n.param vdd=1.2\n.param vddh=2.5"
+close $channel
+check "the ring bench's setup borrows cml_div2 and needs no oscillator" {
+    ring::setup $header [file join $cases reordered.spice] {cml_div2} {ilfd bias cml_div2}
+    expr {$ring::includes eq [list [file join $cases reordered.spice] [file join $root ip cml_div2.spice]]
+        && [dict exists $ring::ports cml_div2] && ![dict exists $ring::ports vco]}
+}
+fails "a cell that is neither in the netlist nor borrowed is refused" {holds no .subckt vco} {
+    ring::setup $header [file join $cases reordered.spice] {cml_div2}
+}
 
 finish

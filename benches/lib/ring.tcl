@@ -35,6 +35,19 @@ namespace eval ring {
     # every corner, while 20 fF ran up to 0.3% slow.
     variable stand_in 36f
     variable ring_current 0.66m
+
+    # the disabled oscillator on the free decks: its 0.6 kOhm loads and the collectors of its output
+    # pair on outp and outn, with its own wire, and its mirror switch on ivco, whose gate the enable's
+    # level shifter holds at vddh
+    variable resting {
+        "xrest_p vddh outp 0 rppd w=2u l=4.36u"
+        "xrest_n vddh outn 0 rppd w=2u l=4.36u"
+        "xrest_pair_p outp vddh vddh 0 npn13G2 Nx=2"
+        "xrest_pair_n outn vddh vddh 0 npn13G2 Nx=2"
+        "cw_rest_p outp 0 15f"
+        "cw_rest_n outn 0 15f"
+        "xrest_mirror ivco vddh 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+    }
 }
 
 # the corner's netlist, and the project's schematics of the cells it lacks where that is allowed
@@ -46,7 +59,7 @@ proc ring::start {} {
     ring::setup $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)
 }
 
-proc ring::setup {header netlist {borrowed {}}} {
+proc ring::setup {header netlist {borrowed {}} {cells {ilfd bias vco cml_div2}}} {
     variable root
     variable includes
     variable ports
@@ -54,7 +67,7 @@ proc ring::setup {header netlist {borrowed {}}} {
     set includes [list $netlist]
     set ports [dict create]
     ring::read_ports $netlist
-    foreach cell {ilfd bias vco cml_div2} {
+    foreach cell $cells {
         if {[dict exists $ports $cell]} continue
         if {$cell ni $borrowed} {
             error "ring: the netlist holds no .subckt $cell"
@@ -116,20 +129,21 @@ proc ring::source_value {levels} {
     return "pwl([join $points])"
 }
 
-# the ring with the bias cell, the oscillator (off for a free-running run), cml_div2 on the
-# feedback pair and a lane load on every phase; settings: trim, band, vco_on, vctrl
-proc ring::deck {title settings} {
+# title, the corner's header, the netlists and the kit's standard cells
+proc ring::head {title} {
     variable includes
-    dict with settings {}
     set lines [list $title ".include $pll::header"]
     foreach file $includes {
         lappend lines ".include $file"
     }
     lappend lines ".include [pll::cells]"
+    return $lines
+}
 
-    # The kit draws each device's mismatch in the order the instances are expanded, so the ring
-    # comes first and every deck holds the same instances: a sample is then the same circuit in
-    # each run of a bench.
+# The kit draws each device's mismatch in the order the instances are expanded, so every ring deck
+# places the ring first and the bias cell next: a sample then has the same ring and bias cell in
+# each run of a bench.
+proc ring::ring_cells {} {
     set common {vddh vddh vdd vdd gnd 0}
     set ring_nets [dict merge $common {vddr vddr injp outp injn outn vinj vinj en en fbp fbp fbn fbn}]
     for {set k 0} {$k < 6} {incr k} {
@@ -138,19 +152,38 @@ proc ring::deck {title settings} {
     for {set k 0} {$k < 5} {incr k} {
         dict set ring_nets t$k t$k
     }
-    lappend lines [ring::instance xilfd ilfd $ring_nets]
-    lappend lines [ring::instance xbias bias [dict merge $common {en en ivco ivco icml icml icp icp vinj vinj vpre vpre vddr vddr ok ok}]]
-    lappend lines [ring::instance xvco vco [dict merge $common {vctrl vctrl en vco_en ibias ivco outp outp outn outn b0 b0 b1 b1 b2 b2 b3 b3 b4 b4}]]
-    lappend lines [ring::instance xdiv2 cml_div2 [dict merge $common {fip fbp fin fbn vip outp vin outn sel sel ibias icml out half}]]
+    return [list [ring::instance xilfd ilfd $ring_nets] \
+        [ring::instance xbias bias [dict merge $common {en en ivco ivco icml icml icp icp vinj vinj vpre vpre vddr vddr ok ok}]]]
+}
+
+# cml_div2 on the feedback pair and a lane load on every phase
+proc ring::next_stages {} {
+    set nets {vddh vddh vdd vdd gnd 0 fip fbp fin fbn vip outp vin outn sel sel ibias icml out half}
+    set lines [list [ring::instance xdiv2 cml_div2 $nets]]
     for {set k 0} {$k < 6} {incr k} {
         lappend lines "xlane$k lane_out$k ph$k lane 0 sg13g2_buf_4" "clane$k ph$k 0 50f" "clane_out$k lane_out$k 0 20f"
     }
+    return $lines
+}
 
-    # supplies, controls through kit buffers, codes
-    lappend lines "vsupply vdd 0 {vdd}" "vsupplyh vddh 0 {vddh}" "vlane lane 0 {vdd}" "vdriver drive 0 {vdd}"
-    foreach {name level} [list en "{vdd}" vco_en [expr {$vco_on ? "{vdd}" : 0}] sel 0] {
+# supplies, and controls through kit buffers
+proc ring::controls {levels} {
+    set lines [list "vsupply vdd 0 {vdd}" "vsupplyh vddh 0 {vddh}" "vlane lane 0 {vdd}" "vdriver drive 0 {vdd}"]
+    foreach {name level} $levels {
         lappend lines "vsource_$name source_$name 0 $level" "xdrive_$name $name source_$name drive 0 sg13g2_buf_1"
     }
+    return $lines
+}
+
+# the ring with the bias cell, the oscillator, cml_div2 on the feedback pair and a lane load on
+# every phase; settings: trim, band, vco_on, vctrl
+proc ring::deck {title settings} {
+    dict with settings {}
+    set lines [ring::head $title]
+    lappend lines {*}[ring::ring_cells]
+    lappend lines [ring::instance xvco vco {vddh vddh vdd vdd gnd 0 vctrl vctrl en vco_en ibias ivco outp outp outn outn b0 b0 b1 b1 b2 b2 b3 b3 b4 b4}]
+    lappend lines {*}[ring::next_stages]
+    lappend lines {*}[ring::controls [list en "{vdd}" vco_en [expr {$vco_on ? "{vdd}" : 0}] sel 0]]
     lappend lines [pll::bits t $trim 5] [pll::bits b $band 5]
 
     # vctrl from a low impedance, so that a step settles within a ring cycle
@@ -169,18 +202,37 @@ proc ring::deck {title settings} {
     return [join $lines \n]
 }
 
+# the free-running ring without the oscillator. What the disabled oscillator puts on the nets it
+# shares with the ring stays: its output loads to vddh on outp and outn, and on ivco the switch
+# that holds its mirror input low.
+proc ring::free_deck {title trim} {
+    variable resting
+    set lines [ring::head $title]
+    lappend lines {*}[ring::ring_cells]
+    lappend lines {*}$resting
+    lappend lines {*}[ring::next_stages]
+    lappend lines {*}[ring::controls [list en "{vdd}" sel 0]]
+    lappend lines [pll::bits t $trim 5]
+
+    # pump bias, the counter's clock input and wire between blocks
+    lappend lines "xpump_diode icp icp 0 0 sg13_hv_nmos w=4u l=1u" "ccounter half 0 5f"
+    foreach {net load} {outp 25f outn 25f fbp 15f fbn 15f half 10f ivco 15f icml 15f icp 15f vinj 10f vpre 15f vddr 20f} {
+        lappend lines "cw_$net $net 0 $load"
+    }
+
+    # a short pull starts the ring through the injection coupling
+    lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
+    lappend lines ".options method=trap" "SOLVER"
+    return [join $lines \n]
+}
+
 # the bias and oscillator cells alone, with loads for the cells left out: the ring's injection
 # input and cml_div2's input on each output, the ring's current from vddr and cml_div2's mirror on
 # icml. An iteration costs about a quarter of one of the ring decks.
 proc ring::oscillator_deck {title band vctrl} {
-    variable includes
     variable stand_in
     variable ring_current
-    set lines [list $title ".include $pll::header"]
-    foreach file $includes {
-        lappend lines ".include $file"
-    }
-    lappend lines ".include [pll::cells]"
+    set lines [ring::head $title]
     set common {vddh vddh vdd vdd gnd 0}
     lappend lines [ring::instance xbias bias [dict merge $common {en en ivco ivco icml icml icp icp vinj vinj vpre vpre vddr vddr ok ok}]]
     lappend lines [ring::instance xvco vco [dict merge $common {vctrl vctrl en vco_en ibias ivco outp outp outn outn b0 b0 b1 b1 b2 b2 b3 b3 b4 b4}]]
@@ -281,7 +333,7 @@ proc ring::free_frequencies {codes {table {}}} {
         set runs {}
         foreach code $todo {
             set name free_$code
-            set text [ring::deck "free ring, trim $code" [dict create trim $code band 16 vco_on 0 vctrl 1.2]]
+            set text [ring::free_deck "free ring, trim $code" $code]
             lappend runs [list $name [ring::transient $text $name [dict get $lengths $code] "v(xilfd.n1) v(fbp)"]]
         }
         ring::simulate_all $runs

@@ -4,9 +4,9 @@ Three command benches measure the divider ring. ilfd gives the locking margin at
 
 ## Decks
 
-Every deck that holds the ring also holds the bias cell, the oscillator, cml_div2 and a lane load on every phase (sg13g2_buf_4 input and 50 fF), in that order. cml_div2 takes fbp and fbn with sel low, and 5 fF stands for the counter's clock input. The oscillator is disabled for a free-running run and enabled for an injected one, and vctrl comes from a source through 1 kOhm so that a step settles within a ring cycle. The ring bench takes the bias cell, the oscillator and cml_div2 from the project's schematics, because the analog configuration's netlist holds the extracted ring alone, so vinj and vddr are those of the bias cell at the corner with the ring's own current.
+Every deck that holds the ring places the ring first and the bias cell next, then cml_div2 and a lane load on every phase (sg13g2_buf_4 input and 50 fF). cml_div2 takes fbp and fbn with sel low, and 5 fF stands for the counter's clock input. An injected run places the oscillator, enabled, between the bias cell and cml_div2, and vctrl comes from a source through 1 kOhm so that a step settles within a ring cycle. A free-running run leaves the oscillator out and keeps what its disabled state puts on the ring's nets: the 0.6 kOhm rppd loads and the output pair's collectors on outp and outn, and on ivco the switch that holds the oscillator's mirror input low. The ring bench takes the bias cell and cml_div2 from the project's schematics, because the analog configuration's netlist holds the extracted ring alone, so vinj and vddr are those of the bias cell at the corner with the ring's own current.
 
-The kit draws each device's mismatch in the order the instances are expanded. Moving one lane buffer ahead of the ring moved a sample's free-running frequency by 1.4%, and one after it by 0.001% (its load). The ring therefore comes first and every ring deck of a bench holds the same instances, so a sample is the same circuit in each of its runs. The oscillator deck of the ilfd and phases benches holds the bias cell and the oscillator alone, with stand-in loads (see the note on the ring benches' run time), so in a mismatch sample its oscillator is not the one of the ring decks.
+The kit draws each device's mismatch in the order the instances are expanded. Moving one lane buffer ahead of the ring moved a sample's free-running frequency by 1.4%, and one after it by 0.001% (its load). The ring and the bias cell therefore come first in every ring deck, so a sample has the same ring and bias cell in each of its runs. cml_div2 and the lane buffers of a free-running run draw other values than those of an injected run, because the oscillator comes before them there. The oscillator deck of the ilfd and phases benches holds the bias cell and the oscillator alone, with stand-in loads (see the note on the ring benches' run time), so in a mismatch sample its oscillator is not the one of the ring decks.
 
 ## Trim search
 
@@ -22,7 +22,7 @@ A level is locked when, over its last 3.5 ring cycles, the ring core runs at hal
 
 ## Phases
 
-The phases bench runs the trim search at ratio code 2, takes the band whose middle lies nearest 1.2 GHz and a vctrl from two runs either side of the middle on the oscillator deck, corrects both with one run of the ring deck at that vctrl, and injects the ring for 30 ns plus eight ring cycles. The gaps are taken between the rising mid-supply crossings of ph0 to ph5 and the next ph0, averaged over the last eight cycles. In one mismatch sample the gaps still moved 1.1 degrees between 20 and 44 ns, and by 30 ns they are within about half a degree of their final values.
+The phases bench runs the trim search at ratio code 2, takes the band whose middle lies nearest 1.2 GHz and a vctrl from two runs either side of the middle on the oscillator deck, corrects both with one run of the ring deck at that vctrl, and injects the ring for 30 ns plus eight ring cycles. A band that the correction moves is planned and run again, and when the plan comes back to a band already run, the bench takes the run band whose vctrl for 1.2 GHz lies nearest the middle (see the note on the phases band choice). The gaps are taken between the rising mid-supply crossings of ph0 to ph5 and the next ph0, averaged over the last eight cycles. In one mismatch sample the gaps still moved 1.1 degrees between 20 and 44 ns, and by 30 ns they are within about half a degree of their final values.
 
 The phase_spacing row runs ten mismatch samples at the typical corner. signoff gives each sample a header with the kit's mismatch sections and `.option seed=N`, and runs no unperturbed typical run for that row. The row phase_spacing_corners holds the same figure at slow and fast without mismatch.
 
