@@ -660,7 +660,8 @@ proc walk_deck {} {
     lappend lines ".probe i(xfilter,1)"
     # the preset buffer holds vctrl at vpre, and without this guess its operating point failed at slow
     lappend lines ".nodeset v(vctrl)=[format %.4f $vpre]"
-    set stop [expr {$walk_first + ([llength $walk_offsets] + 0.5) * $period}]
+    # the last offset's charge is averaged up to 0.6 of a period after its edge
+    set stop [expr {$walk_first + ([llength $walk_offsets] - 0.3) * $period}]
     set control [list [transient 20e-12 $stop 50e-12] \
         "wrdata walk.txt xfilter:vctrl#branch v(up) v(dn) v(wide) v(vctrl)"]
     return [finish_deck $lines $control]
@@ -1064,16 +1065,19 @@ puts "block_minutes = [format %.2f [expr {([clock milliseconds] - $started) / 60
 # figure while the rows already printed are still judged.
 # Every start runs in a process of its own, two at once, the closing errors first since they
 # take two runs each.
+# The runs end 45 us after reset release in place of 60: a lock at the row's 40 us limit is still
+# seen held through a whole 128-cycle lock window (3.4 us), and no start locked later than 30.4 us.
+set cold_run_time 45e-6
 set cold_lines {}
 if {[catch {
     if {![dict exists $parameters pfd_wide_s]} {
         error "no cold start without the detector's wide threshold"
     }
     foreach side {late early} {
-        queue_job "closing $side" closing_$side [list loopmodel::closing [spice::path closing_$side] $parameters 0 $side]
+        queue_job "closing $side" closing_$side [list loopmodel::closing [spice::path closing_$side] $parameters 0 $side run_time $cold_run_time]
     }
     foreach ratio {0 2 1} {
-        queue_job "cold start at ratio $ratio" cold_$ratio [list loopmodel::cold_start [spice::path cold_$ratio] $parameters $ratio]
+        queue_job "cold start at ratio $ratio" cold_$ratio [list loopmodel::cold_start [spice::path cold_$ratio] $parameters $ratio run_time $cold_run_time]
     }
     run_jobs
     foreach {ratio n} $ratios {
