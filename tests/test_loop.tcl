@@ -102,9 +102,9 @@ check "a stalled run is tried at 10 ps, then with the next solver set" {
     expr {[pll::simulate slice $slice_deck] == 1.0 && [llength $decks] == 5
         && [string match "*tran 5p 90n 0 10p*" [lindex $decks 1]] && !$pll::stepped_down}
 }
-check "the first attempt takes KLU and the next set the default solver" {
-    expr {[string match "*\n.options rshunt=1e8 gmin=1e-10 itl1=500 klu\n*" [lindex $decks 0]]
-        && ![string match "*klu*" [lindex $decks 2]]}
+check "the first attempt takes KLU and gmin stepping at once, the next set the default solver and Newton first" {
+    expr {[string match "*\n.options rshunt=1e8 gmin=1e-10 itl1=500 noopiter klu\n*" [lindex $decks 0]]
+        && ![string match "*klu*" [lindex $decks 2]] && ![string match "*noopiter*" [lindex $decks 2]]}
 }
 set decks {}
 set stall_until fallback

@@ -15,8 +15,11 @@ namespace eval pll {
     # KLU comes first: with the shunt every node has a diagonal entry, so it takes the .nodeset
     # lines, and on the ten-cycle deck at slow it gave the same waves to within 15 nV in 18% less
     # processor time; the default solver's sets follow it.
+    # The first set skips Newton's direct run (noopiter): from the bias nodesets alone it did not
+    # converge in 500 iterations on any loop, spur or drift deck, and dynamic gmin stepping sets
+    # every node and state to zero before its first step, so it takes the same path without it.
     variable solvers {
-        "rshunt=1e8 gmin=1e-10 itl1=500 klu"
+        "rshunt=1e8 gmin=1e-10 itl1=500 noopiter klu"
         "rshunt=1e8 gmin=1e-10 itl1=500"
         "rshunt=1e8 gmin=1e-10 itl1=500 itl4=100"
         "rshunt=1e8 gmin=1e-10 itl1=500 reltol=5e-4"
