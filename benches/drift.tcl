@@ -271,7 +271,9 @@ proc drift::walk {measure target start rising} {
 
 # the calibration's codes at ratio 2: band at vpre nearest the oscillator target, trim nearest half
 # of it. With the other extreme's codes given, the search walks from them, which takes two to four
-# runs where the full search takes six or seven.
+# runs where the full search takes six or seven. Without them the trim search starts at the
+# typical corner's code. The band search keeps its probes from both ends, because a band run's
+# length comes from the lower codes already run, and another order would change the run itself.
 proc drift::codes {temperature {from {}}} {
     variable f_vco
     drift::enter $temperature
@@ -280,9 +282,12 @@ proc drift::codes {temperature {from {}}} {
     set result [dict create]
     foreach kind {band trim} {
         set target [dict get $targets $kind]
-        if {[dict size $from] == 0} {
+        if {[dict size $from] == 0 && $kind eq "band"} {
             lassign [pll::search [list drift::frequency $kind] $target] code points
             set rising [expr {[dict get $points 31] > [dict get $points 0]}]
+        } elseif {[dict size $from] == 0} {
+            lassign [pll::code_search [list drift::frequency $kind] $kind $target] code points
+            set rising [dict get $pll::rising_codes $kind]
         } else {
             set rising [dict get $from ${kind}_rising]
             lassign [drift::walk [list drift::frequency $kind] $target [dict get $from $kind] $rising] code points

@@ -72,7 +72,7 @@ if {$part ne ""} {
         set arguments [dict get $request arguments]
         switch -- [dict get $request kind] {
             trim {
-                lassign [pll::search [list pll::frequency trim] {*}$arguments] code measured
+                lassign [pll::code_search [list pll::frequency trim] trim {*}$arguments] code measured
                 set result [dict create code $code measured $measured]
             }
             chain {
@@ -106,7 +106,7 @@ set plant 50e-12
 if {[catch {
     pll::bias_nodesets
     start_part trim trim [list [expr {$target / 2.0}]]
-    lassign [pll::search [list pll::frequency band] $target] band bands
+    lassign [pll::code_search [list pll::frequency band] band $target] band bands
     set pump [pll::pump_code [file join $root rtl pump_table.svh] 2 $band]
     set oscillator [split::oscillator $band]
 } message]} {

@@ -52,7 +52,7 @@ set spur_solvers [lmap extra {klu "" reltol=5e-4} {string trim "rshunt=1e12 gmin
 # codes and lock vctrl as the loop bench takes them, without the divider ring's load
 if {[catch {
     pll::bias_nodesets
-    lassign [pll::search [list pll::frequency band] $target] band bands
+    lassign [pll::code_search [list pll::frequency band] band $target] band bands
     set pump [pll::pump_code [file join $root rtl pump_table.svh] 2 $band]
     set oscillator [split::oscillator $band]
     set curve [fit::quadratic {0.6 1.2 1.8} [lmap level {0.6 1.2 1.8} {dict get $oscillator $level}]]

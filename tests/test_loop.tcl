@@ -128,4 +128,87 @@ check "and stops at the first attempt" {
 rename spice::run {}
 rename spice::real_run spice::run
 
+# code search from a start, against the search from both ends
+proc rising_table {code} {
+    return [expr {0.7e9 * pow(1.03, $code)}]
+}
+proc falling_table {code} {
+    return [expr {0.8e9 * pow(0.97, $code)}]
+}
+proc curved_table {code} {
+    return [expr {0.6e9 + 0.9e9 * pow($code / 31.0, 3)}]
+}
+proc kinked_table {code} {
+    return [expr {$code < 20 ? 0.9e9 + 1e6 * $code : 0.919e9 + 40e6 * ($code - 19)}]
+}
+proc even_table {code} {
+    return [expr {1e9 + 10e6 * $code}]
+}
+proc counted {function code} {
+    incr ::runs
+    return [$function $code]
+}
+foreach {function up targets} {
+    rising_table 1 {1.2e9 0.9e9 1.05e9 0.7213e9 5e9 1e8}
+    falling_table 0 {0.6e9 0.525e9 0.45e9 0.3e9 0.9e9 1e8}
+    curved_table 1 {0.62e9 0.75e9 0.93e9 1.2e9 1.45e9}
+    kinked_table 1 {0.9e9 0.9105e9 0.93e9 1.3e9}
+    even_table 1 {1.125e9 1.005e9 1.305e9}
+} {
+    foreach target $targets {
+        check "$function: every start gives the code of the full search at $target" {
+            set expected [lindex [pll::search $function $target] 0]
+            set agree 1
+            for {set start 0} {$start < 32} {incr start} {
+                if {[lindex [pll::search_from $function $target $start $up] 0] != $expected} {
+                    set agree 0
+                }
+            }
+            set agree
+        }
+    }
+}
+check "a tie between two codes goes to the lower one from either side" {
+    expr {[lindex [pll::search_from even_table 1.125e9 20 1] 0] == 12
+        && [lindex [pll::search_from even_table 1.125e9 3 1] 0] == 12}
+}
+check "a start at the answer takes two runs, and a start eight codes off at most five" {
+    set ::runs 0
+    lassign [pll::search_from {counted rising_table} [rising_table 23.2] 23 1] best measured
+    set near [expr {$best == 23 && $::runs == 2 && [dict size $measured] == 2}]
+    set worst 0
+    foreach start {15 31} {
+        set ::runs 0
+        lassign [pll::search_from {counted falling_table} [falling_table 23.4] $start 0] best
+        set worst [expr {max($worst, $::runs)}]
+    }
+    expr {$near && $best == 23 && $worst <= 5}
+}
+check "a target beyond the top code ends at code 31 after checking the direction" {
+    set ::runs 0
+    lassign [pll::search_from {counted rising_table} 5e9 31 1] best measured
+    expr {$best == 31 && $::runs == 2 && [dict exists $measured 30]}
+}
+fails "a rising table searched as falling is refused" {not falling} {
+    pll::search_from rising_table 1.2e9 31 0
+}
+fails "a falling table searched as rising is refused" {not rising} {
+    pll::search_from falling_table 0.6e9 3 1
+}
+proc bumped_table {code} {
+    return [expr {$code == 9 ? 0.95e9 : 0.7e9 * pow(1.03, $code)}]
+}
+fails "a table that is not monotonic is refused" {not rising: code 9} {
+    pll::search_from bumped_table [rising_table 10.4] 8 1
+}
+proc broken_table {code} {
+    return [expr {$code == 24 ? "nan" : 0.7e9 * pow(1.03, $code)}]
+}
+fails "a measurement that is not a number stops the search" {frequency of code 24} {
+    pll::search_from broken_table [rising_table 23.6] 23 1
+}
+fails "a start outside the codes is refused" {start code '32'} {pll::search_from rising_table 1e9 32 1}
+fails "a direction other than 0 or 1 is refused" {rising must be 0 or 1} {pll::search_from rising_table 1e9 3 up}
+fails "a target that is not positive is refused" {target} {pll::search_from rising_table 0 3 1}
+
 finish

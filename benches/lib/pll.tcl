@@ -33,6 +33,11 @@ namespace eval pll {
     # and later decks start there
     variable fallback_step 10p
     variable stepped_down 0
+
+    # code searches start at the typical corner's codes at ratio 2; the oscillator's frequency
+    # rises with its band code and the divider ring's falls with its trim code
+    variable start_codes {band 23 trim 7}
+    variable rising_codes {band 1 trim 0}
 }
 
 proc pll::setup {header_file netlist_file top_file} {
@@ -383,6 +388,106 @@ proc pll::search {measure target} {
         set $side $probe
     }
     return [list [pll::nearer $measured $low $high $target] $measured]
+}
+
+# The same nearest code from a start code near the answer, for a table that rises or falls with
+# the code as given: one step toward the target, then secant steps in log frequency from the two
+# nearest codes until the target is bracketed, then the probes of pll::search inside the bracket.
+# From the typical corner's codes this takes two to four runs where pll::search takes four to
+# seven. A table that turns out not to be monotonic is refused, since the answer would then
+# depend on the start.
+proc pll::search_from {measure target start rising} {
+    measure::positive $target target
+    if {![string is integer -strict $start] || $start < 0 || $start > 31} {
+        error "pll: start code '$start' is not within 0 to 31"
+    }
+    if {$rising ni {0 1}} {
+        error "pll: rising must be 0 or 1, not '$rising'"
+    }
+    set measured [dict create]
+    set low -1
+    set high 32
+    set probe $start
+    set last ""
+    set streak 0
+    set inside 0
+    set bisect 0
+    while {1} {
+        dict set measured $probe [measure::positive [{*}$measure $probe] "frequency of code $probe"]
+        set codes [lsort -integer [dict keys $measured]]
+        foreach a [lrange $codes 0 end-1] b [lrange $codes 1 end] {
+            set f_a [dict get $measured $a]
+            set f_b [dict get $measured $b]
+            if {$f_a == $f_b || ($f_b > $f_a) != $rising} {
+                error "pll: the code table is not [expr {$rising ? "rising" : "falling"}]: code $a gives $f_a Hz, code $b $f_b Hz"
+            }
+        }
+        if {([dict get $measured $probe] < $target) == $rising} {
+            set side low
+            set low [expr {max($low, $probe)}]
+        } else {
+            set side high
+            set high [expr {min($high, $probe)}]
+        }
+        if {$inside} {
+            set streak [expr {$bisect ? 0 : ($side eq $last ? $streak + 1 : 1)}]
+            set last $side
+        }
+
+        # a target beyond an end code, once a second code has shown the table's direction
+        if {($low < 0 && $high == 0) || ($high > 31 && $low == 31)} {
+            if {[llength $codes] > 1} {
+                return [list [expr {$high == 0 ? 0 : 31}] $measured]
+            }
+            set probe [expr {$probe == 0 ? 1 : 30}]
+            continue
+        }
+        if {$high - $low == 1} {
+            break
+        }
+
+        # inside a bracket as pll::search probes it
+        set inside [expr {$low >= 0 && $high <= 31}]
+        if {$inside} {
+            set bisect [expr {$streak >= 2}]
+            if {$bisect} {
+                set probe [expr {($low + $high) / 2}]
+            } else {
+                set f_low [dict get $measured $low]
+                set f_high [dict get $measured $high]
+                set fraction [expr {log($target / $f_low) / log($f_high / $f_low)}]
+                set probe [expr {min(max($low + round($fraction * ($high - $low)), $low + 1), $high - 1)}]
+            }
+            continue
+        }
+
+        # every code so far on one side: a step, then secant steps toward the target
+        set up [expr {$low >= 0}]
+        set near [expr {$up ? $low : $high}]
+        set others [lsearch -all -inline -not -exact $codes $near]
+        if {[llength $others] == 0} {
+            set probe [expr {$up ? $near + 1 : $near - 1}]
+            continue
+        }
+        set other [expr {$up ? [lindex $others end] : [lindex $others 0]}]
+        set slope [expr {log([dict get $measured $near] / [dict get $measured $other]) / ($near - $other)}]
+        set estimate [expr {$near + log($target / [dict get $measured $near]) / $slope}]
+        if {$up} {
+            set probe [expr {min(max(round($estimate), $near + 1), 31)}]
+        } else {
+            set probe [expr {max(min(round($estimate), $near - 1), 0)}]
+        }
+    }
+    return [list [pll::nearer $measured $low $high $target] $measured]
+}
+
+proc pll::code_search {measure kind target} {
+    variable start_codes
+    variable rising_codes
+    if {![dict exists $start_codes $kind]} {
+        error "pll: unknown code kind $kind"
+    }
+    return [pll::search_from $measure $target [dict get $start_codes $kind] [dict get $rising_codes $kind]]
 }
 
 # of two measured codes, the one whose frequency lies nearer the target (the lower on a tie)
