@@ -619,6 +619,8 @@ proc stage_delay {input_edges output_edges} {
 # detector, pump and filter: fb walks through offsets around the reference, one offset a cycle
 set walk_offsets {0 0 -0.1 0.1 -0.3 0.3 -0.45 0.45 -0.6 0.6 -0.9 0.9}
 set walk_first 20e-9
+# each offset's charge is averaged from 0.4 of a period before its edge to this share after it
+set walk_charge_end 0.6
 # The walk, the ac and the ramp run beside the chain at the pump code of the band picked before
 # the chain gives the load factor. They run again if the fitted band's code differs.
 if {[catch {
@@ -628,7 +630,7 @@ if {[catch {
 }
 
 proc walk_deck {} {
-    global walk_offsets walk_first period vdd walk_code vpre
+    global walk_offsets walk_first walk_charge_end period vdd walk_code vpre
     set lines [deck_head "detector, pump and filter"]
     lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {icp}]
     lappend lines {*}[bits c $walk_code 4]
@@ -660,8 +662,7 @@ proc walk_deck {} {
     lappend lines ".probe i(xfilter,1)"
     # the preset buffer holds vctrl at vpre, and without this guess its operating point failed at slow
     lappend lines ".nodeset v(vctrl)=[format %.4f $vpre]"
-    # the last offset's charge is averaged up to 0.6 of a period after its edge
-    set stop [expr {$walk_first + ([llength $walk_offsets] - 0.3) * $period}]
+    set stop [expr {$walk_first + ([llength $walk_offsets] - 1 + $walk_charge_end + 0.1) * $period}]
     set control [list [transient 20e-12 $stop 50e-12] \
         "wrdata walk.txt xfilter:vctrl#branch v(up) v(dn) v(wide) v(vctrl)"]
     return [finish_deck $lines $control]
@@ -872,7 +873,7 @@ if {[catch {
     foreach offset $walk_offsets {
         set edge [expr {$walk_first + $k * $period}]
         set t0 [expr {$edge - 0.4 * $period}]
-        set t1 [expr {$edge + 0.6 * $period}]
+        set t1 [expr {$edge + $walk_charge_end * $period}]
         if {$k >= 1} {
             set charge [expr {[wave::average $time $current $t0 $t1] * $period}]
             lappend offsets [expr {$offset * 1e-9}]
