@@ -180,6 +180,22 @@ fails "too few periods after the start are refused" {whole periods} {ring::wave_
 fails "a garbled wave is refused" {holds 'nan'} {ring::wave_frequency [file join $cases fbp_garbled.txt] 0.6 1e-9 4}
 fails "a missing wave is refused" {no data file} {ring::wave_frequency [file join $cases no_such_wave.txt] 0.6 1e-9 4}
 
+# free-run lengths
+check "without an estimate code 16 runs 13 ns and code 31 runs 26 ns" {
+    expr {[ring::free_length {} 16] == 13e-9 && [ring::free_length {} 0] == 13e-9 && [ring::free_length {} 31] == 26e-9}
+}
+check "an estimate of 600 MHz gives 4 ns and five of its periods" {
+    expr {abs([ring::free_length {8 600e6} 8] / 12.3333e-9 - 1.0) < 1e-4}
+}
+check "a code between two measured ones takes its period from both" {
+    expr {abs([ring::free_length {8 600e6 12 500e6} 10] / 13.1667e-9 - 1.0) < 1e-4
+        && [ring::free_length {8 600e6 12 500e6} 10] > [ring::free_length {8 600e6 12 500e6} 9]}
+}
+check "a length stays within 9 and 20 ns" {
+    expr {[ring::free_length {8 2e9} 8] == 9e-9 && [ring::free_length {8 100e6} 8] == 20e-9}
+}
+fails "a garbled table is refused" {non-numeric} {ring::free_length {8 fast} 9}
+
 # deck pieces
 check "instances follow the cell's own port order, continuation lines included" {
     ring::read_ports [file join $cases reordered.spice]

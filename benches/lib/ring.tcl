@@ -322,12 +322,7 @@ proc ring::free_frequencies {codes {table {}}} {
     set todo $codes
     set lengths [dict create]
     foreach code $codes {
-        set guess [ring::estimate $table $code]
-        set length 13e-9
-        if {$guess ne ""} {
-            set length [expr {min(max(4e-9 + 4.5 / (0.9 * $guess), 9e-9), 20e-9)}]
-        }
-        dict set lengths $code $length
+        dict set lengths $code [ring::free_length $table $code]
     }
     foreach round {first second} {
         set runs {}
@@ -357,6 +352,17 @@ proc ring::free_frequencies {codes {table {}}} {
         set todo $short
     }
     return $result
+}
+
+# length of a free run from the code's estimate. Without one, codes above 16 get 26 ns at once:
+# code 31 held fewer than three periods after 4 ns in 13 ns at every corner and was run again at
+# 26 ns, while code 16, where every trim search starts, fits in 13 ns at tt and fast.
+proc ring::free_length {table code} {
+    set guess [ring::estimate $table $code]
+    if {$guess eq ""} {
+        return [expr {$code > 16 ? 26e-9 : 13e-9}]
+    }
+    return [expr {min(max(4e-9 + 4.5 / (0.9 * $guess), 9e-9), 20e-9)}]
 }
 
 # frequency of the ring core from node 1, sliced at its own mean, after start, and the rising

@@ -12,7 +12,7 @@ The kit draws each device's mismatch in the order the instances are expanded. Mo
 
 `benches/trim/trim_search.cpp` runs pll_ctrl under Verilator (`make trim`) from reset at one ratio code. Its fb is the ring's frequency for the code that the logic drives, divided by 2 M, from a table of measured frequencies. When the search drives a code that the table lacks, the harness stops and names it. The bench measures that code and runs the harness again from reset, which gives the same windows because the search is deterministic. A core left idle in a round measures the code that the harness would ask for next if the needed code ran at its estimated frequency. The harness ends when the search leaves its state, and prints the code, the codes visited and whether the search raised cal_error.
 
-The free-running period is taken at the ring core (node 1, sliced at its own mean) over three periods after 4 ns, and the rising edges of fbp, the tap that cml_div2 and the counter divide, are counted against those of node 1 in the same window. Where fbp misses more than one edge, the frequency is scaled to fbp's count, since that is what the logic counts, and the bench names the code. fbp itself is not timed, because the slicer and duty correction ahead of it move its edges from cycle to cycle. On the extracted ring at slow and trim code 0 (layout of commit 8252056) node 1 ran at 1.556 to 1.567 ns a period from 5 ns on, while fbp's periods wandered between 1.49 and 1.64 ns with a period of about ten ring cycles, and ph0 rose only every 11 to 13 ns.
+The free-running period is taken at the ring core (node 1, sliced at its own mean) as the mean of every whole period from 4 ns to the end of the run, at least three, and the rising edges of fbp, the tap that cml_div2 and the counter divide, are counted against those of node 1 in the same window. Where fbp misses more than one edge, the frequency is scaled to fbp's count, since that is what the logic counts, and the bench names the code. A run lasts 4 ns and five periods of the code's estimate from the codes measured so far, within 9 to 20 ns. A code without an estimate runs 13 ns, or 26 ns above code 16, and a run that holds fewer than three periods after 4 ns is run again at twice its length. fbp itself is not timed, because the slicer and duty correction ahead of it move its edges from cycle to cycle. On the extracted ring at slow and trim code 0 (layout of commit 8252056) node 1 ran at 1.556 to 1.567 ns a period from 5 ns on, while fbp's periods wandered between 1.49 and 1.64 ns with a period of about ten ring cycles, and ph0 rose only every 11 to 13 ns.
 
 ## Locking range
 
