@@ -210,5 +210,13 @@ fails "a measurement that is not a number stops the search" {frequency of code 2
 fails "a start outside the codes is refused" {start code '32'} {pll::search_from rising_table 1e9 32 1}
 fails "a direction other than 0 or 1 is refused" {rising must be 0 or 1} {pll::search_from rising_table 1e9 3 up}
 fails "a target that is not positive is refused" {target} {pll::search_from rising_table 0 3 1}
+check "the trim search starts at code 7 on a falling table" {
+    set ::runs 0
+    lassign [pll::code_search {counted falling_table} trim [falling_table 6.6]] best measured
+    expr {$best == 7 && $::runs == 2 && [lsort -integer [dict keys $measured]] eq {6 7}}
+}
+fails "a code kind other than band or trim is refused" {unknown code kind pump} {
+    pll::code_search rising_table pump 1e9
+}
 
 finish
