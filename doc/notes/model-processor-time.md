@@ -69,4 +69,4 @@ Every printed figure (186 lines at each corner) is the same in the runs before a
 
 The closings repeat a run of the cold start. `loopmodel::closing` begins with a free run whose deck is cold_0's, once for each side, so taking it from cold_0 would save two of the seven model runs (about 10 s a corner now).
 
-The operating points hold about a sixth of the bench's time at tt (about 70 s, from the single decks measured above). The first solver set of the loop bench's library now goes straight to gmin stepping, which changes the path of every deck's operating point. The runs above predate that change.
+The operating points hold about a sixth of the bench's time at tt (about 70 s, from the single decks measured above). The first solver set of the loop bench's library now goes straight to gmin stepping, which changes the path of every deck's operating point. The runs above predate that change. With it (`signoff sim` at commit eca9f95) every printed figure was again the same at tt, slow and fast, and the bench took 358 s, 422 s and 497 s. These runs came later on the same loaded machine, so they do not resolve that change's effect on this bench.
