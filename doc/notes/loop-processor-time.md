@@ -6,7 +6,7 @@ The loop, spur and drift benches spend most of their processor time in transient
 
 Every deck that goes through `pll::simulate` starts on the first solver set. That set now carries `noopiter`, so ngspice goes straight to dynamic gmin stepping. Newton's direct run from the bias nodesets converged on none of the loop, spur and drift decks of the CI run of commit da5ec0d. It ended after its 500 iterations, or on the band and oscillator decks at slow after about 12, and every deck log then shows gmin stepping. Dynamic gmin stepping sets every node voltage and state to zero before its first step, so it reaches the same point whatever the direct run ended at. The later solver sets still try Newton first. The drift decks and the ring decks (`ring::transient`) set `noopiter` in their own text already and run as before.
 
-The model bench's bias start deck at tt is the one deck whose direct run converged (in 45 iterations). It now takes gmin stepping, and its wave moves by at most 0.15 uV on ok. Its figure and every other figure of the model bench at tt are unchanged.
+The model bench's bias start deck at tt is the one deck whose direct run converged (in 45 iterations). It now takes gmin stepping, and its wave moves by at most 0.15 uV on ok. Its figure and every other figure of the model bench at tt are unchanged, and every other wave of that bench is the same file as in a run of the same commit with the earlier solver set.
 
 | deck, tt | operating-point iterations before | now |
 |---|---|---|
@@ -91,7 +91,7 @@ Every figure below is from `signoff sim signoff/mekringphase.toml BENCH --corner
 
 ## Times
 
-Processor time is the bench's own and its children's (`processor_min`), in seconds. The CI run ran up to eight benches side by side, while the runs now ran two at a time beside other jobs (load 2 to 5 on 8 cores), so a pair of numbers also holds a difference of load. The same deck's transient took up to 1.9 times longer in the CI run (run S at tt, 228.5 against 119.0 s) and up to 7% less (run T at fast, 507.9 against 545.2 s).
+Processor time is the bench's own and its children's (`processor_min`), in seconds. The CI run ran up to eight benches side by side, and the runs on this machine ran two of them at a time beside other jobs (load 2 to 5 on 8 cores), so each pair of numbers also holds a difference of load.
 
 | bench, corner | CI run of da5ec0d | now, commit d53687f |
 |---|---|---|
@@ -102,6 +102,17 @@ Processor time is the bench's own and its children's (`processor_min`), in secon
 | spur, slow | 141 | 140 |
 | spur, fast | 184 | 144 |
 | drift | 238 | 218 |
-| model, tt | 429 | 365 |
+| model, tt (commit eca9f95 now) | 429 | 365 |
 
-The savings that do not depend on load are the decks and iterations above. At tt a band deck takes about 3.5 s, a trim deck about 11 s and an operating-point iteration on the whole deck about 4 ms on this machine. The direct run's 500 iterations cost more than that, since the operating-point time of the loop decks at tt fell from 118.9 to 28.8 s (summed over the deck logs).
+The benches before this change were also run on this machine, on a copy of the same tree with the earlier `benches/lib/pll.tcl`, `benches/loop.tcl`, `benches/spur.tcl` and `benches/drift.tcl` (commit f6141a1), at tt and fast. They gave the same figures and waves as the runs now. The model bench is that of commit eca9f95 in both. The saving itself is the operating-point time of the decks that both runs have and the time of the decks that only the run before has, summed over the deck logs (ngspice's analysis and elapsed times). The transients of the decks that both runs have show how far the load differed.
+
+| bench, corner | processor time before, now | operating points of common decks | decks no longer run | transients of common decks |
+|---|---|---|---|---|
+| loop, tt | 965, 781 | 50.2, 28.8 | 69.8 | 829.6, 738.9 |
+| loop, fast | 1453, 1132 | 157.9, 100.3 | 95.7 (35.9 for the decks new to the search) | 1178.3, 979.3 |
+| spur, tt | 141, 139 | 4.0, 1.5 | 17.3 | 103.4, 118.2 |
+| spur, fast | 257, 144 | 7.7, 1.3 | 32.7 (4.6 for band 23, new) | 181.5, 121.8 |
+| drift | 302, 218 | 21.1, 17.2 | 37.1 | 206.9, 171.1 |
+| model, tt | 547, 365 | | | |
+
+The saving a corner is therefore about 90 s on the loop bench at tt and 120 s at fast, 20 to 35 s on the spur bench and 40 s on the drift bench, and whatever the load did to the rest. Run T will run twice once both plant signs are judged, and each of its runs saves 500 operating-point iterations (8.8 against 4.4 s at tt on this machine).
