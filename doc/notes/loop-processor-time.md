@@ -20,7 +20,7 @@ The model bench's bias start deck at tt is the one deck whose direct run converg
 
 At slow and fast the savings are the same 500 a deck, except on the band and oscillator decks at slow, where the direct run had stopped early.
 
-A deck whose circuit already had an operating point in the bench run could also start from that point with direct iteration alone (commit 818c5d6, reverted). That part is not taken. In its own runs at tt it moved settle_error_ps from 43.48 to 43.51, settle_last_error_ps from 27.07 to 26.94, step_error_pct from 51.97 to 52.15 and the spur bench's kvco_mhz_per_v from 140.00 to 139.99, because a start within the convergence tolerance moves the phase of a frequency window. At slow (125 C) direct iteration did not converge from any kept point, so every family there paid a failed start and saved nothing.
+A deck whose circuit already had an operating point in the bench run could also start from that point with direct iteration alone (commit 818c5d6, reverted). That part is not taken. In the runs recorded with that commit (tt, this machine) it moved settle_error_ps from 43.48 to 43.51, settle_last_error_ps from 27.07 to 26.94, step_error_pct from 51.97 to 52.15 and the spur bench's kvco_mhz_per_v from 140.00 to 139.99, because a start within the convergence tolerance moves the phase of a frequency window. At slow (125 C) direct iteration did not converge from any kept point, so every family there paid a failed start and saved nothing.
 
 ## Code searches
 
@@ -36,7 +36,7 @@ The drift bench's band search at -40 C keeps its probes from both ends. A drift 
 
 ## Windows and steps kept
 
-No window or step of these benches was cut, because every candidate moved a printed figure. The band decks could end at 10 ns in place of 14 ns at tt and fast with the same codes, but band 0 at slow gives only three whole periods after 4 ns in 10 ns (the CI run's band waves, cut at 10 ns and measured from 4 ns). The trim deck's free-ring frequency at the chosen code is fit_ring_free_ghz, and through the ring's detuning it sets fit_ring_lock_rel and run S, which moved by 0.03 ps for a 0.35 ppm change of that frequency. The chain's lock runs, the oscillator deck and run T keep their windows for the reasons in the note on the loop bench's wall time.
+No window or step of these benches was cut, because every candidate either failed at a corner or moved a printed figure. The band decks could end at 10 ns in place of 14 ns at tt and fast with the same codes, but band 0 at slow gives only three whole periods after 4 ns in 10 ns (the CI run's band waves, cut at 10 ns and measured from 4 ns). The trim deck's free-ring frequency at the chosen code is fit_ring_free_ghz, and through the ring's detuning it sets fit_ring_lock_rel and run S, which moved by 0.03 ps for a 0.35 ppm change of that frequency. The chain's lock runs, the oscillator deck and run T keep their windows for the reasons given in "loop: wall and processor time of the two-run bench" (section Windows kept).
 
 ## Results
 
