@@ -48,12 +48,17 @@ unit: $(TRIM)
 	@for test in tests/test_*.tcl; do echo "== $$test"; tclsh $$test || exit 1; done
 	@for test in tests/test_*.sh; do echo "== $$test"; bash $$test || exit 1; done
 
-# one bench a core, each running one ngspice at a time
+# A quarter of the cores are extra lanes, which a bench's parts take while one is free; signoff
+# runs as many benches as the other cores, each with one ngspice at a time besides its lanes.
 CORES := $(shell nproc)
+LANES := $(shell n=$$(nproc) && echo $$((n / 4)))
+BENCHES := $(shell n=$$(nproc) && echo $$((n - n / 4)))
+POOL := $(abspath build/lanes)
 
 test: model $(TRIM) unit
-	@test -n "$(CORES)" || { echo "make: nproc gives no core count"; exit 1; }
-	@status=0; for config in $(CONFIGS); do signoff run -j $(CORES) $$config || status=1; done; \
+	@test -n "$(CORES)" -a "$(BENCHES)" -ge 1 || { echo "make: nproc gives no core count"; exit 1; }
+	@rm -rf $(POOL) && mkdir -p $(POOL) && echo $(LANES) > $(POOL)/count
+	@status=0; for config in $(CONFIGS); do SPICE_POOL=$(POOL) signoff run -j $(BENCHES) $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 swap: model headers

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # closed loop at N = 32 in the two runs: settling with the oscillator and dividers behavioural
 # and fitted here (run S), and ten reference cycles on transistors alone, started in lock (run T).
-# The trim search, two of the chain deck's runs and run T run in processes of their own, one
-# after the other, or beside this one with three spice::lanes or more.
+# The trim search, two of the chain deck's runs and run T run in processes of their own, beside
+# this one on the sign-off run's extra lanes while they are free, and otherwise one after the other.
 set script [file normalize [info script]]
 set here [file dirname $script]
 source [file join $here lib measure.tcl]

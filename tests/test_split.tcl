@@ -547,6 +547,60 @@ fails "with one lane a failed part still fails when it is finished" {part twelft
     split::start_part $stub $::env(SIGNOFF_DIR) twelfth fail {}
     split::finish_part twelfth value
 }
+# an extra lane from the sign-off run's pool
+set pool [file join $::env(SIGNOFF_DIR) pool]
+file mkdir $pool
+set channel [open [file join $pool count] w]
+puts $channel 1
+close $channel
+set env(SPICE_POOL) $pool
+check "a part takes the free extra lane and runs beside the bench, and a second one then runs to its end" {
+    split::start_part $stub $::env(SIGNOFF_DIR) fourteenth head {}
+    set beside [expr {![file exists [file join $::env(SIGNOFF_DIR) fourteenth result.tcl]]}]
+    set taken [file exists [file join $pool lane.0]]
+    split::start_part $stub $::env(SIGNOFF_DIR) fifteenth ok {3}
+    set ended [file exists [file join $::env(SIGNOFF_DIR) fifteenth result.tcl]]
+    set second [dict get [split::finish_part fifteenth value] result value]
+    set first [dict get [split::finish_part fourteenth value] result value]
+    expr {$beside && $taken && $ended && $second == 3 && $first == 7 && ![file exists [file join $pool lane.0]]}
+}
+check "stopping the parts gives their lanes back" {
+    split::start_part $stub $::env(SIGNOFF_DIR) sixteenth sleep {}
+    set taken [file exists [file join $pool lane.0]]
+    split::stop_parts
+    expr {$taken && ![file exists [file join $pool lane.0]]}
+}
+check "a lane held by a process that has died is taken again" {
+    set channel [open [file join $pool lane.0] w]
+    puts $channel 2147483646
+    close $channel
+    set lane [spice::take_lane]
+    set channel [open $lane]
+    set holder [string trim [read $channel]]
+    close $channel
+    spice::give_lane $lane
+    expr {$lane eq [file join $pool lane.0] && $holder == [pid]}
+}
+check "a lane held by a live process is not taken" {
+    set channel [open [file join $pool lane.0] w]
+    puts $channel [pid]
+    close $channel
+    set lane [spice::take_lane]
+    file delete [file join $pool lane.0]
+    expr {$lane eq ""}
+}
+set channel [open [file join $pool count] w]
+puts $channel "two"
+close $channel
+fails "a garbled lane count fails" {not a count} {
+    split::start_part $stub $::env(SIGNOFF_DIR) seventeenth ok {1}
+}
+file delete [file join $pool count]
+fails "a pool without a count fails" {has no count} {
+    split::start_part $stub $::env(SIGNOFF_DIR) eighteenth ok {1}
+}
+unset env(SPICE_POOL)
+
 set env(SPICE_LANES) 0
 fails "a lane count below one fails" {not a count} {
     split::start_part $stub $::env(SIGNOFF_DIR) thirteenth ok {1}

@@ -108,6 +108,49 @@ proc spice::lanes {} {
     return $lanes
 }
 
+# Extra lanes shared by every bench of a sign-off run: SPICE_POOL names a folder whose file
+# count holds how many, and a lane is taken by creating lane.K there with the taker's process id.
+# make test starts signoff with that many fewer benches than cores, so a bench that takes one
+# still leaves no more ngspice runs than cores. A lane whose process has died is free again.
+proc spice::take_lane {} {
+    if {![info exists ::env(SPICE_POOL)]} {
+        return ""
+    }
+    set pool $::env(SPICE_POOL)
+    set file [file join $pool count]
+    if {![file readable $file]} {
+        error "spice: the lane pool $pool has no count"
+    }
+    set channel [open $file]
+    set count [string trim [read $channel]]
+    close $channel
+    if {![string is integer -strict $count] || $count < 0} {
+        error "spice: the lane pool's count is '$count', not a count"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        set lane [file join $pool lane.$k]
+        for {set try 0} {$try < 2} {incr try} {
+            if {![catch {open $lane {WRONLY CREAT EXCL}} channel]} {
+                puts $channel [pid]
+                close $channel
+                return $lane
+            }
+            if {[catch {open $lane} channel]} break
+            set holder [string trim [read $channel]]
+            close $channel
+            if {$holder eq "" || ([string is integer -strict $holder] && [file exists /proc/$holder])} break
+            file delete $lane
+        }
+    }
+    return ""
+}
+
+proc spice::give_lane {lane} {
+    if {$lane ne ""} {
+        file delete $lane
+    }
+}
+
 # this process's processor time with that of every child it has waited for, in minutes
 proc spice::processor_minutes {} {
     set channel [open /proc/self/stat]

@@ -519,9 +519,10 @@ proc split::ten_figures {file vdd vddh ratio {start 0.0} {free {}}} {
 }
 
 # a part of a bench in a process and folder of its own: the bench script is run as
-# "script part NAME" and takes NAME/request.tcl (kind, arguments and the bias nodesets). With
-# fewer than three spice::lanes the part runs to its end here, so that the bench never has more
-# than one ngspice run going.
+# "script part NAME" and takes NAME/request.tcl (kind, arguments and the bias nodesets). The part
+# runs beside the bench with three spice::lanes or more, or on an extra lane of the sign-off run
+# while it has one free; otherwise it runs to its end here, so that the bench never has more
+# ngspice runs going than lanes.
 proc split::start_part {script base name kind arguments} {
     variable parts
     set folder [file join $base $name]
@@ -530,10 +531,13 @@ proc split::start_part {script base name kind arguments} {
     set channel [open [file join $folder request.tcl] w]
     puts $channel [dict create kind $kind arguments $arguments nodesets $pll::nodesets]
     close $channel
-    set lanes [spice::lanes]
+    set lane ""
+    if {[spice::lanes] < 3} {
+        set lane [spice::take_lane]
+    }
     set channel [open |[list [info nameofexecutable] $script part $name 2>@1] r]
-    dict set parts $name [dict create channel $channel folder $folder output ""]
-    if {$lanes < 3} {
+    dict set parts $name [dict create channel $channel folder $folder output "" lane $lane]
+    if {[spice::lanes] < 3 && $lane eq ""} {
         dict set parts $name output [read $channel]
     }
 }
@@ -550,6 +554,7 @@ proc split::finish_part {name needed} {
     fconfigure $channel -blocking 1
     set output "[dict get $parts $name output][read $channel]"
     set failed [catch {close $channel} message]
+    spice::give_lane [dict get $parts $name lane]
     dict unset parts $name
     if {$failed} {
         error "split: part $name failed ($message): [string trim $output]"
@@ -597,6 +602,7 @@ proc split::stop_parts {} {
             catch {exec kill $process}
         }
         catch {close [dict get $part channel]}
+        spice::give_lane [dict get $part lane]
     }
     set parts [dict create]
 }

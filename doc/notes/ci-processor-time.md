@@ -1,6 +1,6 @@
 # CI: processes, time limits and processor time
 
-`make test` runs `signoff run -j N` on each configuration, with N the machine's core count from `nproc`. signoff then runs at most N benches at once, and every bench runs one ngspice process at a time (`spice::lanes` in benches/lib/spice.tcl). The loop bench's parts, the model bench's decks and the ring benches' batches still run in processes of their own, one after the other. A run by hand may allow more with `SPICE_LANES`, which CI never sets. The flow bench runs OpenROAD with `NUM_CORES=1`. No more simulator processes than cores are therefore running at any time.
+`make test` takes the machine's core count C from `nproc` and keeps C/4 of the cores (rounded down) as extra lanes. It runs `signoff run -j` with the other cores on each configuration, so signoff runs at most C - C/4 benches at once. Every bench runs one ngspice process at a time of its own (`spice::lanes` in benches/lib/spice.tcl). The loop bench's parts (the trim search, the chain's two lock runs and run T) also take an extra lane while one is free and then run beside the bench, and otherwise run one after the other. A lane is a file that the bench creates in the run's pool folder (`SPICE_POOL`, build/lanes) with its process id, and it is free again when the part ends or the bench is stopped, or once that process has died. The model bench's decks and the ring benches' batches run one after the other. A run by hand may allow more with `SPICE_LANES`, which CI never sets. The flow bench runs OpenROAD with `NUM_CORES=1`. No more simulator processes than cores are therefore running at any time: on 8 cores six benches and two lanes, on 2 cores two benches and none.
 
 Every command bench prints `processor_min`, its own processor time with that of every child process it has waited for, read from `/proc/self/stat` (Tcl) or `os.times()` (noise bench). `.ci/run` prints the processor time of the whole run.
 
@@ -34,6 +34,6 @@ The cuts of this run are in the notes on the processor time of the ring benches,
 
 The totals did not fall with them, because the machine itself ran slower in the second run. Decks that are the same in both runs, with the same time points and iterations, took longer: run T at fast 668 s against 524 s of ngspice time (23978 time points in both), and the flow bench, which is unchanged, 4.9 against 3.9 minutes. The same deck ran up to 1.9 times longer from one run to another in the bench runs of the notes above. A processor-time figure is therefore good to about 25% from run to run on this machine, and the two runs compare only where the work itself differs, as in the ilfd, phases and ring benches, whose free-running runs were cut most.
 
-The wall time rose from 28 to 39 minutes. signoff starts the benches in the order of the rows of the locked limits file, so the loop bench, the longest, starts after the vco, ilfd, phases, noise, spur and model benches. Its three corners then run alone for the last ten minutes, one ngspice process each, where they used to run their parts side by side.
+The wall time rose from 28 to 39 minutes. signoff starts the benches in the order of the rows of the locked limits file, so the loop bench, the longest, starts after the vco, ilfd, phases, noise, spur and model benches. Its three corners then ran alone for the last ten minutes, one ngspice process each, where they used to run their parts side by side. The extra lanes were added after that run for this tail, so that the loop bench's parts run side by side again once the other benches leave cores free.
 
 The processor time of the whole run is still far above the 100 core-minutes that a 2-core machine 2.3 times slower needs to stay inside CI's 120 minutes. The attempts and the largest consumers are recorded in the attempts on CI processor time, and the item stands in the pending list as `ci_time`.
