@@ -241,13 +241,7 @@ proc drift::measured_run {name text probe level step start periods length floor}
 # with the code; the bracket and the choice between its two codes are those of pll::search, so a
 # monotonic table gives the same code
 proc drift::walk {measure target start rising} {
-    measure::positive $target target
-    if {![string is integer -strict $start] || $start < 0 || $start > 31} {
-        error "drift: start code '$start' is not within 0 to 31"
-    }
-    if {$rising ni {0 1}} {
-        error "drift: rising must be 0 or 1, not '$rising'"
-    }
+    pll::check_start $target $start $rising
     set measured [dict create]
     set code $start
     set f [measure::positive [{*}$measure $code] "frequency of code $code"]

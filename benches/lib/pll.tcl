@@ -390,13 +390,8 @@ proc pll::search {measure target} {
     return [list [pll::nearer $measured $low $high $target] $measured]
 }
 
-# The same nearest code from a start code near the answer, for a table that rises or falls with
-# the code as given: one step toward the target, then secant steps in log frequency from the two
-# nearest codes until the target is bracketed, then the probes of pll::search inside the bracket.
-# From the typical corner's codes this takes two to four runs where pll::search takes four to
-# seven. A table that turns out not to be monotonic is refused, since the answer would then
-# depend on the start.
-proc pll::search_from {measure target start rising} {
+# a code search's target, start code and direction
+proc pll::check_start {target start rising} {
     measure::positive $target target
     if {![string is integer -strict $start] || $start < 0 || $start > 31} {
         error "pll: start code '$start' is not within 0 to 31"
@@ -404,6 +399,16 @@ proc pll::search_from {measure target start rising} {
     if {$rising ni {0 1}} {
         error "pll: rising must be 0 or 1, not '$rising'"
     }
+}
+
+# The same nearest code from a start code near the answer, for a table that rises or falls with
+# the code as given: one step toward the target, then secant steps in log frequency from the two
+# nearest codes until the target is bracketed, then the probes of pll::search inside the bracket.
+# From the typical corner's codes this takes two to four runs where pll::search takes four to
+# seven. A table that turns out not to be monotonic is refused, since the answer would then
+# depend on the start.
+proc pll::search_from {measure target start rising} {
+    pll::check_start $target $start $rising
     set measured [dict create]
     set low -1
     set high 32
