@@ -58,7 +58,7 @@ Figures from the schematic (transistor netlists with estimated wire loads), from
 | logic through the OpenROAD flow: route violations, worst setup and hold slack at the slow and fast Liberty corners, derate read back | 0; 3.262 ns (slow); 0.116 ns (fast); 5 % | | | 0, at least 0 ns, at least 0 ns, at least 5 % | flow bench, `signoff sim` on commit ad2947a, and with the Gray crossing bound by one fb period after commit c339ddc (same slacks; the crossing has 5.317 ns of slack at slow) |
 | vctrl for 1.2 GHz with the band found at the other temperature extreme | 1.476 V (hot), 0.885 V (cold) | | | 0.6 to 1.8 V (own row) | drift bench, typical process, schematic |
 
-The loop, model, noise and spur figures come from the whole CI run of commit ae3fae0. The whole CI run of commit 1c4f7ad gave SIGNOFF OPEN in 39 minutes on 8 cores and 176.9 core-minutes of processor time, with every figure of the table again, against the 100 core-minutes that a 2-core machine needs (pending as `ci_time`, note on CI processor time). The loop bench takes the specification's two-run form, since the single transistor run needed 66.5 to 96.8 minutes a corner: a settling run with the oscillator and dividers fitted at the corner (run S), and ten reference cycles with every block on transistors, started in lock (run T). In the CI run of commit 1c4f7ad it took 17.4, 18.2 and 22.8 minutes at tt, slow and fast, against its limit of 70, with one ngspice process at a time. The lock transient of the first single transistor run is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
+The loop, model, noise and spur figures come from the whole CI run of commit ae3fae0. The whole CI run of commit 7e65906 gave SIGNOFF OPEN in 39 minutes on 8 cores and 151.1 core-minutes of processor time, with every figure of the table again, against the 100 core-minutes that a 2-core machine needs (pending as `ci_time`, note on CI processor time). The loop bench takes the specification's two-run form, since the single transistor run needed 66.5 to 96.8 minutes a corner: a settling run with the oscillator and dividers fitted at the corner (run S), and ten reference cycles with every block on transistors, started in lock (run T). In the CI run of commit 7e65906 it took 8.7, 10.3 and 19.3 minutes at tt, slow and fast, against its limit of 70, with its parts beside it on the run's extra lanes while they were free. The lock transient of the first single transistor run is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
 
 Every row of the specification that is not met yet, and every part not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
