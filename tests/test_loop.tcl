@@ -129,24 +129,9 @@ rename spice::run {}
 rename spice::real_run spice::run
 
 # code search from a start, against the search from both ends
-proc rising_table {code} {
-    return [expr {0.7e9 * pow(1.03, $code)}]
-}
-proc falling_table {code} {
-    return [expr {0.8e9 * pow(0.97, $code)}]
-}
-proc curved_table {code} {
-    return [expr {0.6e9 + 0.9e9 * pow($code / 31.0, 3)}]
-}
-proc kinked_table {code} {
-    return [expr {$code < 20 ? 0.9e9 + 1e6 * $code : 0.919e9 + 40e6 * ($code - 19)}]
-}
+source [file join [file dirname [file normalize [info script]]] code_tables.tcl]
 proc even_table {code} {
     return [expr {1e9 + 10e6 * $code}]
-}
-proc counted {function code} {
-    incr ::runs
-    return [$function $code]
 }
 foreach {function up targets} {
     rising_table 1 {1.2e9 0.9e9 1.05e9 0.7213e9 5e9 1e8}
