@@ -95,8 +95,9 @@ proc spice::require {names} {
     }
 }
 
-# ngspice runs a bench may have going at once. signoff runs as many benches as the machine has
-# cores, so a bench runs one deck at a time unless SPICE_LANES allows more for a run by hand.
+# ngspice runs a bench may have going at once of its own. make test runs signoff with one bench
+# for each core that is not an extra lane, so a bench runs one deck at a time unless SPICE_LANES
+# allows more for a run by hand.
 proc spice::lanes {} {
     if {![info exists ::env(SPICE_LANES)]} {
         return 1
