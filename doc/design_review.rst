@@ -301,3 +301,128 @@ The phase correction that closed T1 and DR19 was read once more, by a reader who
      - minor
      - Time the loop bench after the change.
      - The loop bench prints ``ten_min`` and ``wall_min`` at each corner (23.1 min wall at tt on the extracted ring on a loaded machine, ten_min 10.1).
+
+Review of the built loop
+------------------------
+
+The landed loop was read once more as at a design review (B1 to B16), and the plan changed after it was read again (C1 to C6). Most fixes belong to parts not built yet, which stand in ``signoff/pending``, those without a row of their own under ``review_built_loop``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The agreement curves are read at different nodes: the fitted run plants and reads on the event nodes ahead of the kit buffers, run T at the detector's inputs, 21.5 ps apart at tt.
+     - serious
+     - Plant and read every phase error at the detector's inputs, with equal buffer loads on ref and fb.
+     - Pending (``agreement`` in ``signoff/pending``, and ``review_built_loop``): a unit case with a curve read at the wrong node that must fail the agreement.
+   * - B2
+     - The fitted run does not start from run T's state: vctrl sags 2.3 mV before the detector's enable, the oscillator rate drifts, and the filter shunts differ.
+     - serious
+     - Start the fitted run from run T's vctrl, C1 voltage and shunts, with the oscillator's frequency offset fitted from run T's pre-roll.
+     - Pending (``agreement``, ``review_built_loop``): the loop bench's fitted run from run T's state.
+   * - B3
+     - A 50 ps step over ten cycles tests the static offset more than the loop gain.
+     - serious
+     - Run T plants plus and minus 100 ps side by side, and the agreement is taken on the half-difference of the two curves.
+     - Pending (``agreement``, ``review_built_loop``): step_error_pct on the half-difference.
+   * - B4
+     - The lock figures would pass a loop that does not lock: count_error counts between fb edges and lock_error_ps is the residual at the first edge.
+     - serious
+     - Count oscillator cycles between reference edges and judge the ten edges after the planted one.
+     - Pending (``review_built_loop``): a recorded run T wave with the detector held off that must fail ``lock_count`` and ``lock_correction``.
+   * - B5
+     - The model's pump gain is fitted 0.08 to 1.05 ns from lock, where the locked loop never works, so the model's bandwidth differs from the locked loop's.
+     - serious
+     - Fit the small-signal pump gain within 0.1 ns of the zero-charge point and use it in L(s); keep the large-signal curve for acquisition.
+     - Pending (``pump_gain``, ``review_built_loop``): the model bench's near-lock fit and a ``pump_gain_lock`` row.
+   * - B6
+     - The pump's switch nodes follow vctrl and lose about 20% of the charge.
+     - serious
+     - Cascodes between the arrays and the steering switches, switch gates at bias levels, and an idle buffer that sinks the largest code.
+     - Pending (``pump_gain``, ``review_built_loop``): ``pump_gain_lock`` and ``pump_mismatch`` at every corner.
+   * - B7
+     - The static offset is trimmed by a weakened driver and moves -44 to -51 ps/V.
+     - serious
+     - Cancel the switch charge by structure and hold up and down equal with a replica.
+     - Pending (``review_built_loop``): a ``pump_offset`` row over vctrl 0.7 to 1.7 V.
+   * - B8
+     - The phase spacing error is systematic, from the interpolator slicers, which add 4 to 16 degrees.
+     - serious
+     - Slice each sum differentially against its complement, with no AC-coupled bias loop.
+     - Pending (``phase_spacing`` in ``signoff/pending``): the phases bench with mismatch and ``phase_spacing_corners``.
+   * - B9
+     - The phases bench reads its window while the chain still settles.
+     - serious
+     - Settle until the gaps move less than 0.3 degrees over four cycles, then print the worst cycle.
+     - Pending (``phase_spacing``, ``review_built_loop``): a unit case on a recorded settling wave.
+   * - B10
+     - The drawn ring covers 62,089 um2 for 2,091 um2 of MIM, with 1,245 fF of wire on its full-swing nets.
+     - serious
+     - A compact, symmetric layout with fixed placement, aimed at 10,000 um2.
+     - Pending (``review_built_loop``): the drawn area printed by the ring bench under an own row.
+   * - B11
+     - The analog controls are decoded from a binary state and can glitch when the counter is released.
+     - serious
+     - Every analog control straight from a flip-flop.
+     - Pending (``review_built_loop``): a count of such outputs not driven by a flip-flop on the synthesised netlist, held at 0.
+   * - B12
+     - The logic draws at least 0.95 mW from its clocks alone, against 0.2 mW.
+     - serious
+     - Clock gating, loss of lock judged by wide alone once locked, a shorter counter and a tree of small buffers.
+     - Pending (``logic_power`` in ``signoff/pending``).
+   * - B13
+     - Closing at pump code 1 rings, and the logic bench's model does not match the cells at closing.
+     - serious
+     - Close at a damping code or step after a fixed dwell, and give the models the cells' first-edge rule and wide threshold.
+     - Pending (``closing`` in ``signoff/pending``).
+   * - B14
+     - The locking margins judge node 1 only, over 3.5 cycles of a 10 ns level, so a slow beat reads as locked.
+     - serious
+     - Judge fbp and ph0 too, over at least 20 ns a level.
+     - Pending (``review_built_loop``): the ilfd bench's lock judgement.
+   * - B15
+     - The noise budget's oscillator sensitivity has 7 points a cycle a stage and drops the sign of slow noise.
+     - minor
+     - 48 or more kicks a cycle with the stages' symmetry, the sign kept, and convergence shown by doubling.
+     - Pending (``review_built_loop``): the noise bench and a recorded doubling target.
+   * - B16
+     - The stage 3 load is not shown where the two edges of the locking range meet, and trim_cover reads the period while it still grows.
+     - minor
+     - The load sweep on the extracted ring at the 600 MHz code, each failure classed, and the free period read after it settles.
+     - Pending (``review_built_loop``, ``model_ring_window``): ``make lock_sweep`` on the extracted ring and the ring bench.
+   * - C1
+     - Plants of 100 ps sit on the lock rows' limit, so a loop with its detector off is judged by its drift.
+     - serious
+     - An own row holds the half-difference at the last edge to at most 30% of the plant.
+     - Pending (``review_built_loop``): that row and the detector-off unit case.
+   * - C2
+     - The agreement row passes a transistor loop gain from 0.65 to 1.48 times the model's.
+     - serious
+     - An own row holds run T's first correction within 10% of the model's.
+     - Pending (``review_built_loop``): that row at every corner.
+   * - C3
+     - The closing drives vctrl outside its window at slow whatever the code.
+     - serious
+     - Fit the large-signal pump curve over 0.4 to 2.0 V and print vctrl's extremes in each cold start.
+     - Pending (``closing``, ``review_built_loop``): the model bench's cold starts.
+   * - C4
+     - The CI budget is nearly spent, and the new runs are not costed.
+     - serious
+     - Each bench keeps a processor-time budget from recorded CI times, benches run within a process cap read from nproc, and the whole run is held to 100 core-minutes.
+     - Every bench prints ``processor_min`` and ``.ci/run`` the whole run's time (note on CI processor time). The 100 core-minutes are not met: ``ci_time`` in ``signoff/pending`` (151.1 in the CI run of commit 7e65906, CI processor time attempts).
+   * - C5
+     - A tailed slicer pair has no common-mode range at 1.14 V.
+     - serious
+     - A tail-less pseudo-differential slicer or complementary inputs, with a common-mode sweep recorded at -40 and 125 C.
+     - Pending (``phase_spacing``, ``review_built_loop``).
+   * - C6
+     - A gap's mismatch is that of two slicers.
+     - minor
+     - Size each slicer for 0.7 degrees sigma.
+     - Pending (``phase_spacing``): the phases row with mismatch.
