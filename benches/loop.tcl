@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 # closed loop at N = 32 in the two runs: settling with the oscillator and dividers behavioural
-# and fitted here (run S), and ten reference cycles on transistors alone, started in lock (run T).
-# The trim search, two of the chain deck's runs and run T run in processes of their own, beside
-# this one on the sign-off run's extra lanes while they are free, and otherwise one after the other.
+# and fitted here (run S), and ten reference cycles on transistors alone, started in lock with
+# planted errors of both signs (run T). The trim search, two of the chain deck's runs and both
+# signs of run T run in processes of their own, beside this one on the sign-off run's extra lanes
+# while they are free, and otherwise one after the other.
 set script [file normalize [info script]]
 set here [file dirname $script]
 source [file join $here lib measure.tcl]
@@ -100,7 +101,7 @@ set ratio 32
 set target [expr {$ratio * $f_ref}]
 set start_error 1.25e-9
 set cycles 56
-set plant 50e-12
+set plant 100e-12
 
 # preset codes by short block decks, the trim search beside the band search and the oscillator
 if {[catch {
@@ -157,8 +158,11 @@ puts "fit_div_delay_ps = [format %.1f [expr {[dict get $chain div_delay_s] * 1e1
 puts "preset_vctrl_v = [format %.5f $preset]"
 puts "fits_min = [minutes_since $started]"
 
-# run T from the preset with fb 50 ps late, in a process of its own while run S runs here
-start_part ten ten [list $band $trim $pump $preset $plant]
+# run T from the preset with fb planted 100 ps late and 100 ps early, each in a process of
+# its own while run S runs here
+foreach sign {plus minus} value [list $plant [expr {-$plant}]] {
+    start_part ten_$sign ten [list $band $trim $pump $preset $value]
+}
 
 # run S from 1.25 ns
 if {[catch {
@@ -172,58 +176,76 @@ puts "settle_last_error_ps = [format %.4g [dict get $settled last_error_ps]]"
 puts "settle_vctrl_v = [format %.4f [dict get $settled vctrl_v]]"
 puts "settle_min = [format %.1f [expr {[dict get $settled seconds] / 60.0}]]"
 
-# the fitted run from run T's start, while run T goes on: the same phase error at the first
-# enabled reference edge, and vctrl where the model's oscillator runs at the rate that run T's
-# oscillator had before it
-set ten_folder [file join $env(SIGNOFF_DIR) ten]
-if {[catch {split::wait_for_file ten [file join $ten_folder ten_head_done.txt]} message]} {
-    fail $message
-}
+# the fitted runs from each run T's state at its detector's enable, while run T goes on
+set model_curve [fit::quadratic {0.6 1.2 1.8} [lmap level {0.6 1.2 1.8} {dict get $oscillator $level}]]
 set edges 11
-if {[catch {
-    set ref_at [split::read_value [file join $ten_folder ten_start.txt] ten_ref_at]
-    set fb_edge [split::read_value [file join $ten_folder ten_start.txt] ten_fb_edge]
-    set head [split::ten_start [file join $ten_folder ten_head.txt] [pll::parameter vdd] [expr {$ref_at - 1e-9}] \
-        [list $fb_edge [expr {$ref_at - 3e-9}]]]
-    set ten_start [expr {[dict get $head start_error_ps] * 1e-12}]
-    set same_vctrl [split::model_level $oscillator [dict get $head start_frequency_hz]]
-    set modelled [split::same_start [spice::path same_start] $params $band $trim $pump $ten_start \
-        $edges [dict get $oscillator input_c] $same_vctrl]
-} message]} {
-    fail "fitted run from run T's start: $message"
-}
-
-# run T's figures, whose start must be the one the fitted run took
-set ten [finish_part ten {lock_error_ps count_error correction_ok power_mw ilfd_ring_mw start_error_ps buffer_ps
-    start_frequency_hz reference errors seconds}]
-if {[llength [dict get $ten reference]] != $edges
-        || abs([dict get $ten start_error_ps] - [dict get $head start_error_ps]) > 1e-6
-        || abs([dict get $ten start_frequency_hz] - [dict get $head start_frequency_hz]) > 1e-3} {
-    fail "run T gives [llength [dict get $ten reference]] reference edges, a start of [dict get $ten start_error_ps] ps\
-        and [dict get $ten start_frequency_hz] Hz, against $edges edges, [dict get $head start_error_ps] ps and\
-        [dict get $head start_frequency_hz] Hz from its head wave"
-}
-foreach name {lock_error_ps count_error correction_ok power_mw ilfd_ring_mw} {
-    puts "$name = [format %.4g [dict get $ten $name]]"
-}
-puts "ten_start_error_ps = [format %.4g [dict get $ten start_error_ps]]"
-puts "ten_preset_offset_ps = [format %.4g [expr {[dict get $ten start_error_ps] - $plant * 1e12}]]"
-puts "ten_buffer_ps = [format %.4g [dict get $ten buffer_ps]]"
-puts "ten_min = [format %.1f [expr {[dict get $ten seconds] / 60.0}]]"
-puts "ten_start_frequency_ppm = [format %.4g [expr {([dict get $ten start_frequency_hz] / $target - 1.0) * 1e6}]]"
-
-if {[catch {
-    set measured {}
-    set first [lindex [dict get $ten reference] 0]
-    foreach edge [dict get $ten reference] error [dict get $ten errors] {
-        lappend measured [list [expr {$edge - $first}] $error]
+foreach sign {plus minus} {
+    set folder [file join $env(SIGNOFF_DIR) ten_$sign]
+    if {[catch {split::wait_for_file ten_$sign [file join $folder ten_head_done.txt]} message]} {
+        fail $message
     }
-    set step_error [pll::step_error $measured $modelled $ten_start]
-} message]} {
-    fail "agreement: $message"
+    if {[catch {
+        set times [file join $folder ten_start.txt]
+        set ref_at [split::read_value $times ten_ref_at]
+        set free [list [split::read_value $times ten_fb_edge] [expr {$ref_at - 3e-9}]]
+        dict set heads $sign [split::ten_start [file join $folder ten_head.txt] [pll::parameter vdd] [expr {$ref_at - 1e-9}] \
+            $free [split::read_value $times ten_enable_at] $model_curve]
+        dict set fitted $sign [split::fitted_run [spice::path fitted_$sign] $params $band $trim $pump [dict get $heads $sign] \
+            $edges [dict get $oscillator input_c]]
+    } message]} {
+        fail "fitted run from run T's $sign start: $message"
+    }
 }
-puts "same_start_vctrl_v = [format %.5f $same_vctrl]"
-puts "step_error_pct = [format %.4g $step_error]"
+
+# run T's figures, whose starts must be the ones the fitted runs took
+foreach sign {plus minus} {
+    set run [finish_part ten_$sign {reference errors cycles vctrl start_error_ps count_error power_mw ilfd_ring_mw
+        buffer_ps start_frequency_hz seconds}]
+    set head [dict get $heads $sign]
+    if {[llength [dict get $run reference]] != $edges
+            || abs([dict get $run start_error_ps] - [dict get $head start_error_ps]) > 1e-6
+            || abs([dict get $run start_frequency_hz] - [dict get $head start_frequency_hz]) > 1e-3} {
+        fail "run T $sign gives [llength [dict get $run reference]] reference edges, a start of [dict get $run start_error_ps] ps\
+            and [dict get $run start_frequency_hz] Hz, against $edges edges, [dict get $head start_error_ps] ps and\
+            [dict get $head start_frequency_hz] Hz from its head wave"
+    }
+    dict set ten $sign $run
+}
+
+if {[catch {
+    set lock [split::lock_figures [dict get $ten plus] [dict get $ten minus] $ratio]
+    set measured [split::halves [dict get $ten plus] [dict get $ten minus] $plant]
+    set modelled [split::halves [dict get $fitted plus] [dict get $fitted minus] $plant]
+    set agreement [split::agreement $measured $modelled $plant]
+} message]} {
+    fail "figures: $message"
+}
+foreach name {lock_error_ps count_error correction_ok} {
+    puts "$name = [format %.4g [dict get $lock $name]]"
+}
+foreach name {power_mw ilfd_ring_mw} {
+    puts "$name = [format %.4g [expr {0.5 * ([dict get $ten plus $name] + [dict get $ten minus $name])}]]"
+}
+puts "end_error_pct = [format %.4g [dict get $measured end_error_pct]]"
+puts "correction_gap_pct = [format %.4g [dict get $agreement correction_gap_pct]]"
+puts "step_error_pct = [format %.4g [dict get $agreement step_error_pct]]"
+foreach {run halves} [list ten $measured fitted $modelled] {
+    puts "${run}_first_correction_pct = [format %.4g [dict get $halves first_correction_pct]]"
+    puts "${run}_offset_ps = [format %.4g [dict get $halves offset_ps]]"
+    puts "${run}_rate_ppm = [format %.4g [dict get $halves rate_ppm]]"
+    puts "${run}_half_difference_ps = [join [lmap value [dict get $halves difference] {format %.2f [expr {$value * 1e12}]}] {, }]"
+}
+foreach sign {plus minus} {
+    set run [dict get $ten $sign]
+    set head [dict get $heads $sign]
+    puts "ten_${sign}_start_error_ps = [format %.4g [dict get $run start_error_ps]]"
+    puts "ten_${sign}_start_frequency_ppm = [format %.4g [expr {([dict get $run start_frequency_hz] / $target - 1.0) * 1e6}]]"
+    puts "ten_${sign}_enable_vctrl_v = [format %.5f [dict get $head vctrl]]"
+    puts "ten_${sign}_enable_c1_v = [format %.5f [dict get $head c1]]"
+    puts "fitted_${sign}_f_offset_ppm = [format %.4g [expr {[dict get $head f_offset] / $target * 1e6}]]"
+    puts "ten_${sign}_min = [format %.1f [expr {[dict get $run seconds] / 60.0}]]"
+}
+puts "ten_buffer_ps = [format %.4g [dict get $ten plus buffer_ps]]"
 puts "ngspice_min = [format %.1f [expr {$spice::seconds / 60.0}]]"
 puts "wall_min = [minutes_since $started]"
 spice::report_processor_time

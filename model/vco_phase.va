@@ -20,6 +20,9 @@ module vco_phase(vctrl, b0, b1, b2, b3, b4, en, emit, phi, half, freq, outp, out
     parameter real f18_16 = 1.28e9, f18_17 = 1.28e9, f18_18 = 1.28e9, f18_19 = 1.28e9, f18_20 = 1.28e9, f18_21 = 1.28e9, f18_22 = 1.28e9, f18_23 = 1.28e9;
     parameter real f18_24 = 1.28e9, f18_25 = 1.28e9, f18_26 = 1.28e9, f18_27 = 1.28e9, f18_28 = 1.28e9, f18_29 = 1.28e9, f18_30 = 1.28e9, f18_31 = 1.28e9;
 
+    // offset added at every band and vctrl, in Hz
+    parameter real f_offset = 0.0;
+
     parameter real fmin = 1e6;
     parameter real vlogic = 1.2;
     parameter real edge_step = 1e-12;
@@ -77,6 +80,7 @@ module vco_phase(vctrl, b0, b1, b2, b3, b4, en, emit, phi, half, freq, outp, out
             f = low + (x + 1.0) * (-0.5 * high + 2.0 * mid - 1.5 * low);
         else
             f = mid + 0.5 * x * (high - low) + 0.5 * x * x * (high - 2.0 * mid + low);
+        f = f + f_offset;
         if (f < fmin)
             f = fmin;
         if (V(en) < vlogic / 2)

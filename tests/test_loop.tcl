@@ -51,37 +51,6 @@ fails "a band the table lacks is refused" {no pump code for ratio 2 band 25} {pl
 fails "a table without entries is refused" {no pump code entries} {pll::pump_code [file join $cases pump_table_empty.svh] 2 20}
 fails "a missing table is refused" {missing pump table} {pll::pump_code [file join $cases no_such_table.svh] 2 20}
 
-# model against transistors
-set measured {}
-set offset {}
-set time_shifted {}
-for {set k 0} {$k < 40} {incr k} {
-    set t [expr {$k / 37.5e6}]
-    set error [expr {2.5e-9 * exp(-$k / 8.0) * cos($k / 5.0)}]
-    lappend measured [list $t $error]
-    lappend offset [list $t [expr {$error + 0.25e-9}]]
-}
-set one_late $measured
-lset one_late 17 1 [expr {[lindex $measured 17 1] - 0.5e-9}]
-check "equal step responses differ by 0%" {
-    expr {[pll::step_error $measured $measured 2.5e-9] == 0.0}
-}
-check "a constant offset of 10% of the start gives 10%" {
-    expr {abs([pll::step_error $measured $offset 2.5e-9] - 10.0) < 1e-9
-        && abs([pll::step_error $offset $measured -2.5e-9] - 10.0) < 1e-9}
-}
-check "one edge 0.5 ns apart in 2.5 ns gives 20%, in either order" {
-    expr {abs([pll::step_error $measured $one_late 2.5e-9] - 20.0) < 1e-9
-        && abs([pll::step_error $one_late $measured 2.5e-9] - 20.0) < 1e-9}
-}
-fails "step responses of unequal length are refused" {unequal length, 40 against 39} {
-    pll::step_error $measured [lrange $measured 0 end-1] 2.5e-9
-}
-fails "a zero start error is refused" {nonzero number} {pll::step_error $measured $measured 0}
-fails "a garbled step response is refused" {holds} {
-    pll::step_error $measured [lreplace $measured 3 3 {1e-7 x}] 2.5e-9
-}
-
 # solver retries, with ngspice stood in for by a stub
 rename spice::run spice::real_run
 proc spice::run {name deck} {

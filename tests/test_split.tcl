@@ -101,29 +101,6 @@ fails "no feedback edge fails" {no feedback} {
     split::errors $reference {} 0
 }
 
-# correction sign of run T
-check "fb late by 200 ps, shrinking, is a correction of the right sign" {
-    split::correction {200e-12 150e-12 100e-12 60e-12 30e-12 10e-12 5e-12 2e-12 1e-12 0 1e-12}
-}
-check "fb early by 200 ps, shrinking, is right as well" {
-    split::correction {-200e-12 -150e-12 -100e-12 -60e-12 -30e-12 -10e-12 -5e-12 -2e-12 -1e-12 0 -1e-12}
-}
-check "an error that grows is the wrong sign" {
-    expr {![split::correction {200e-12 250e-12 100e-12 60e-12 30e-12 10e-12 5e-12 2e-12 1e-12 0 1e-12}]}
-}
-check "an error thrown past zero to a larger size is not a correction" {
-    expr {![split::correction {200e-12 -250e-12 -100e-12 -60e-12 -30e-12 -10e-12 -5e-12 -2e-12 -1e-12 0 -1e-12}]}
-}
-check "an error that ends above its start is not a correction" {
-    expr {![split::correction {200e-12 150e-12 100e-12 60e-12 30e-12 10e-12 5e-12 2e-12 1e-12 0 210e-12}]}
-}
-fails "a zero start error fails" {zero start} {
-    split::correction {0 0 0 0 0 0 0 0 0 0 0}
-}
-fails "ten edges are too few" {11 needed} {
-    split::correction {200e-12 150e-12 100e-12 60e-12 30e-12 10e-12 5e-12 2e-12 1e-12 0}
-}
-
 # run T figures from a wave file: ref at 37.5 MHz with 100 ps edges, fb 80 ps late and 6 ps
 # less each cycle down to 20 ps, the
 # oscillator at a given rate, 1 mA from vdd, 2 mA from vddh, 0.5 mA at 1.0 V into the ring
@@ -151,30 +128,35 @@ proc ten_wave {file f_osc} {
 }
 ten_wave [file join $folder ten.txt] 1.2e9
 ten_wave [file join $folder ten_fast.txt] 1.212e9
-check "run T: 80 ps at the first of 13 edges, and 62 ps at the first of the last ten" {
+check "run T: 80 ps at the first of 13 edges, then 6 ps less at each of the ten after it" {
+    set errors [dict get [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32] errors]
+    expr {[llength $errors] == 11 && [near [lindex $errors 0] 80e-12 0.1e-12] && [near [lindex $errors 1] 74e-12 0.1e-12]
+        && [near [lindex $errors 10] 20e-12 0.1e-12] && [near [dict get [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32] start_error_ps] 80 0.1]}
+}
+check "run T: counted between reference edges, 1.2 GHz gives exactly 320 cycles, 32 a cycle" {
     set figures [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32]
-    expr {[near [dict get $figures lock_error_ps] 62 0.1] && [near [dict get $figures start_error_ps] 80 0.1]}
+    expr {[dict get $figures count_error] < 1e-4 && [near [lindex [dict get $figures cycles] 1] 32 1e-4]
+        && [lindex [dict get $figures cycles] 0] == 0.0}
 }
-check "run T: counted between fb edges, 68 ps then 20 ps late, 1.2 GHz gives 320 less 0.0576 cycles" {
-    near [dict get [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32] count_error] 0.0576 1e-3
-}
-check "run T: 1% fast gives a count error of 3.1418" {
-    near [dict get [split::ten_figures [file join $folder ten_fast.txt] 1.2 2.5 32] count_error] 3.1418 1e-3
+check "run T: 1% fast gives a count error of 3.2, not the 3.14 of the fb edges" {
+    near [dict get [split::ten_figures [file join $folder ten_fast.txt] 1.2 2.5 32] count_error] 3.2 1e-3
 }
 check "run T: reference edges before the start are left out" {
     set figures [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32 20e-9]
-    expr {[llength [dict get $figures reference]] == 12 && [near [dict get $figures start_error_ps] 74 0.1]}
+    expr {[llength [dict get $figures reference]] == 11 && [near [dict get $figures start_error_ps] 74 0.1]}
+}
+fails "run T: fewer than eleven edges from the start fail" {3 reference edges in run T, 11 needed} {
+    split::ten_figures [file join $folder ten.txt] 1.2 2.5 32 260e-9
 }
 check "run T: power 1.2 x 1 + 2.5 x 2 mW, ring 0.5 mW" {
     set figures [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32]
-    expr {[near [dict get $figures power_mw] 6.2 1e-6] && [near [dict get $figures ilfd_ring_mw] 0.5 1e-6]
-        && [dict get $figures correction_ok] == 1}
+    expr {[near [dict get $figures power_mw] 6.2 1e-6] && [near [dict get $figures ilfd_ring_mw] 0.5 1e-6]}
 }
 
-# the same wave with 5 mA from vdd and 3 mA into the ring outside the last ten reference cycles
+# the same wave with 5 mA from vdd and 3 mA into the ring outside the ten judged reference cycles
 set plain [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32]
-set window_start [lindex [dict get $plain reference] end-10]
-set window_end [lindex [dict get $plain reference] end]
+set window_start [lindex [dict get $plain reference] 0]
+set window_end [lindex [dict get $plain reference] 10]
 set input [open [file join $folder ten.txt]]
 set output [open [file join $folder ten_edges.txt] w]
 while {[gets $input line] >= 0} {
@@ -202,7 +184,7 @@ fails "run T: a garbled value fails" {holds} {
     split::ten_figures [file join $cases ten_garbled.txt] 1.2 2.5 32
 }
 
-# the oscillator's rate before the detector is enabled, and the model's vctrl for it
+# the oscillator's rate before the detector is enabled
 check "run T: the oscillator runs at 1.2 GHz between 20 and 50 ns" {
     near [dict get [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32 0.0 {20e-9 50e-9}] start_frequency_hz] 1.2e9 2e3
 }
@@ -223,18 +205,6 @@ check "eleven edges 1 ns apart give 1 GHz" {
 }
 fails "a garbled edge gives no rate" {not a number} {
     split::rate {0 1e-9 x 3e-9} 0 4e-9
-}
-check "the model oscillator, straight at 1.1, 1.2 and 1.3 GHz, runs at 1.25 GHz at 1.5 V" {
-    near [split::model_level {0.6 1.1e9 1.2 1.2e9 1.8 1.3e9} 1.25e9] 1.5 1e-9
-}
-check "a falling table gives 0.9 V for the same rate" {
-    near [split::model_level {0.6 1.3e9 1.2 1.2e9 1.8 1.1e9} 1.25e9] 0.9 1e-9
-}
-fails "a rate beyond the fitted range fails" {not reached} {
-    split::model_level {0.6 1.1e9 1.2 1.2e9 1.8 1.3e9} 1.5e9
-}
-fails "a garbled rate fails" {not a number} {
-    split::model_level {0.6 1.1e9 1.2 1.2e9 1.8 1.3e9} fast
 }
 
 # values that ngspice prints
@@ -314,18 +284,37 @@ fails "a cold deck with transistor cells fails" {preset decks only} {
     loopmodel::deck $model [dict merge $setup {mode cold}]
 }
 fails "transistor cells without a vctrl load fail" {need vctrl_load} {
-    loopmodel::deck $model [dict set setup cells [dict remove $cells vctrl_load]]
+    loopmodel::deck $model [dict replace $setup cells [dict remove $cells vctrl_load]]
 }
 fails "the hybrid deck still needs the divider delay" {div_delay_s is missing} {
     loopmodel::deck [dict remove $model div_delay_s] $setup
 }
-check "a start from a given vctrl holds pre low and sets vctrl and C1 there" {
-    set deck [loopmodel::deck $model [dict merge $setup [list cells $cells vctrl_start 1.18308]]]
+set state [dict create vctrl 1.18308 r1_mid 1.18411 c1 1.18502 f_offset -1.38e5]
+check "a start from a given state holds pre low and sets vctrl, r1_mid and C1 there, each its own" {
+    set deck [loopmodel::deck $model [dict merge $setup [list start $state]]]
     expr {[regexp -line {^vsource_pre source_pre 0 0$} $deck]
-        && [regexp -line {^\.ic v\(vctrl\)=1\.183080+e\+00 v\(xfilter\.c1_top\)=1\.183080+e\+00$} $deck]}
+        && [regexp -line {^\.ic v\(vctrl\)=1\.183080+e\+00 v\(xfilter\.r1_mid\)=1\.184110+e\+00 v\(xfilter\.c1_top\)=1\.185020+e\+00$} $deck]}
 }
-fails "a start from a given vctrl without transistor cells fails" {needs the transistor cells} {
-    loopmodel::step [file join $folder step] $model 23 8 5 2 50e-12 300e-9 "" 1.18
+check "a start from a given state gives the oscillator its offset and the filter the whole deck's shunts" {
+    set deck [loopmodel::deck $model [dict merge $setup [list start $state]]]
+    expr {[regexp {\+[^\n]* f_offset=-1\.380000+e\+05} $deck] && [regexp -line {^rshunt_vctrl vctrl 0 1e8$} $deck]
+        && [regexp -line {^rshunt_xfilter_r1_mid xfilter\.r1_mid 0 1e8$} $deck]
+        && [regexp -line {^rshunt_xfilter_c1_top xfilter\.c1_top 0 1e8$} $deck]}
+}
+check "without a start state the oscillator keeps no offset and the filter no extra shunt" {
+    set deck [loopmodel::deck $model $setup]
+    expr {![regexp {f_offset} $deck] && ![regexp -line {^rshunt_} $deck]}
+}
+check "the hybrid deck writes the filter's inner nodes beside the detector's inputs" {
+    set deck [loopmodel::deck $model $setup]
+    expr {[regexp -line {^wrdata pfd_inputs\.txt v\(ref\) v\(fb\) v\(vctrl\)$} $deck]
+        && [regexp -line {^wrdata filter_state\.txt v\(xfilter\.r1_mid\) v\(xfilter\.c1_top\)$} $deck]}
+}
+fails "a start from a given state without transistor cells fails" {needs the transistor cells} {
+    loopmodel::step [file join $folder step] $model 23 8 5 2 50e-12 300e-9 "" $state
+}
+fails "a start state without an offset fails" {no number for f_offset} {
+    loopmodel::step [file join $folder step] $model 23 8 5 2 50e-12 300e-9 $cells [dict remove $state f_offset]
 }
 
 # the fitted run from run T's start, with the loop model stood in for by a stub
@@ -335,25 +324,30 @@ puts $channel ".param vdd = 1.2"
 close $channel
 set ::env(PDK_ROOT) [file join $folder pdk]
 rename loopmodel::step loopmodel::real_step
-proc loopmodel::step {folder params band trim pump ratio start_error run_time cells vctrl_start} {
-    set ::model_call [list $band $trim $pump $ratio $start_error $run_time [dict get $cells vctrl_load] $vctrl_start]
+proc loopmodel::step {folder params band trim pump ratio start_error run_time cells start} {
+    set ::model_call [list $band $trim $pump $ratio $start_error $run_time [dict get $cells vctrl_load] $start]
     set curve {}
     for {set k 0} {$k / 37.5e6 <= $run_time} {incr k} {
         lappend curve [list [expr {$k / 37.5e6}] [expr {55e-12 * exp(-$k / 3.0)}]]
     }
     return $curve
 }
-check "the fitted run takes run T's codes, ratio, start, vctrl and eleven edges" {
-    set curve [split::same_start [file join $folder same] $model 23 8 10 55.4e-12 11 117.5e-15 1.18308]
-    lassign $model_call band trim pump ratio start run_time load vctrl
-    expr {[llength $curve] == 11 && $band == 23 && $trim == 8 && $pump == 10 && $ratio == 2
-        && $start == 55.4e-12 && abs($run_time - 10.25 / 37.5e6) < 1e-15 && $load == 117.5e-15 && $vctrl == 1.18308}
+set head [dict merge $state {start_error_ps 55.4 start_frequency_hz 1.1999e9}]
+check "the fitted run takes run T's codes, ratio, start error, filter state, offset and eleven edges" {
+    set curve [split::fitted_run [file join $folder same] $model 23 8 10 $head 11 117.5e-15]
+    lassign $model_call band trim pump ratio start run_time load given
+    expr {[llength [dict get $curve errors]] == 11 && [near [lindex [dict get $curve errors] 3] [expr {55e-12 * exp(-1.0)}] 1e-18]
+        && [near [lindex [dict get $curve reference] 1] [expr {1.0 / 37.5e6}] 1e-15]
+        && $band == 23 && $trim == 8 && $pump == 10 && $ratio == 2
+        && [near $start 55.4e-12 1e-20] && abs($run_time - 10.25 / 37.5e6) < 1e-15 && $load == 117.5e-15
+        && [dict get $given vctrl] == 1.18308 && [dict get $given r1_mid] == 1.18411 && [dict get $given c1] == 1.18502
+        && [dict get $given f_offset] == -1.38e5 && ![dict exists $given start_error_ps]}
 }
-proc loopmodel::step {folder params band trim pump ratio start_error run_time cells vctrl_start} {
+proc loopmodel::step {folder params band trim pump ratio start_error run_time cells start} {
     return [lrepeat 10 {0.0 0.0}]
 }
 fails "a fitted run one edge short is refused" {10 reference edges against 11} {
-    split::same_start [file join $folder same] $model 23 8 10 55.4e-12 11 117.5e-15 1.18308
+    split::fitted_run [file join $folder same] $model 23 8 10 $head 11 117.5e-15
 }
 rename loopmodel::step {}
 rename loopmodel::real_step loopmodel::step
@@ -439,43 +433,262 @@ fails "a missing direct wave fails" {no data file} {
     split::chain [file join $folder none.txt] $lock_files {1.0 1.3} 0.6e9
 }
 
-# run T's head: the start that the fitted run takes before run T has ended
+# run T's head: the start that the fitted run takes before run T has ended, with r1_mid rising
+# and C1 falling so that the columns can't be swapped
 set head [open [file join $folder ten_head.txt] w]
 set whole [open [file join $folder ten.txt]]
 while {[gets $whole line] >= 0} {
     set fields [regexp -all -inline {\S+} $line]
-    if {[lindex $fields 0] > 30e-9} break
-    puts $head [join [lrange $fields 0 5]]
+    set t [lindex $fields 0]
+    if {$t > 30e-9} break
+    puts $head [join [concat [lrange $fields 0 7] $t [expr {1.2 + $t * 1e6}] $t [expr {1.2 - $t * 1e6}]]]
 }
 close $whole
 close $head
+set flat {1.19e9 0.0 0.0}
 check "run T's head gives the start error and rate of the whole wave" {
-    set start [split::ten_start [file join $folder ten_head.txt] 1.2 0.0 {5e-9 25e-9}]
+    set start [split::ten_start [file join $folder ten_head.txt] 1.2 0.0 {5e-9 25e-9} 20e-9 $flat]
     set whole [split::ten_figures [file join $folder ten.txt] 1.2 2.5 32 0.0 {5e-9 25e-9}]
     expr {[near [dict get $start start_error_ps] 80 0.1] && [dict get $start start_error_ps] == [dict get $whole start_error_ps]
         && [near [dict get $start start_frequency_hz] 1.2e9 2e3]
         && [dict get $start start_frequency_hz] == [dict get $whole start_frequency_hz]}
 }
+check "run T's head gives vctrl, r1_mid and C1 at the enable, each from its own column" {
+    set start [split::ten_start [file join $folder ten_head.txt] 1.2 0.0 {5e-9 25e-9} 20e-9 $flat]
+    expr {[near [dict get $start vctrl] 1.21 1e-9] && [near [dict get $start r1_mid] 1.22 1e-9] && [near [dict get $start c1] 1.18 1e-9]}
+}
+check "run T's head gives the oscillator 10 MHz above a model that runs at 1.19 GHz" {
+    near [dict get [split::ten_start [file join $folder ten_head.txt] 1.2 0.0 {5e-9 25e-9} 20e-9 $flat] f_offset] 10e6 2e3
+}
 check "run T's head from a later start takes the later edge" {
-    near [dict get [split::ten_start [file join $folder ten_head.txt] 1.2 20e-9 {5e-9 25e-9}] start_error_ps] 74 0.1
+    near [dict get [split::ten_start [file join $folder ten_head.txt] 1.2 20e-9 {5e-9 25e-9} 20e-9 $flat] start_error_ps] 74 0.1
 }
 fails "run T's head without a free window fails" {start and an end} {
-    split::ten_start [file join $folder ten_head.txt] 1.2 0.0 {5e-9}
+    split::ten_start [file join $folder ten_head.txt] 1.2 0.0 {5e-9} 20e-9 $flat
+}
+fails "an enable after the head's end fails" {outside the waveform} {
+    split::ten_start [file join $folder ten_head.txt] 1.2 0.0 {5e-9 25e-9} 40e-9 $flat
 }
 fails "a missing head wave fails" {no data file} {
-    split::ten_start [file join $folder none.txt] 1.2 0.0 {5e-9 25e-9}
+    split::ten_start [file join $folder none.txt] 1.2 0.0 {5e-9 25e-9} 20e-9 $flat
 }
 fails "a garbled head wave fails" {fields} {
-    split::ten_start [file join $cases ten_short_line.txt] 1.2 0.0 {5e-9 25e-9}
+    split::ten_start [file join $cases ten_short_line.txt] 1.2 0.0 {5e-9 25e-9} 20e-9 $flat
 }
-check "run T writes its head and then the mark, before it runs on to its end" {
-    set deck [split::ten_deck 23 7 13 1.19202 50e-12]
-    set head [string first "wrdata ten_head.txt v(ref) v(fb) v(outp)-v(outn)\n" $deck]
+check "run T writes its head with the filter's inner nodes and then the mark, before it runs on to its end" {
+    set deck [split::ten_deck 23 7 13 1.19202 100e-12]
+    set head [string first "wrdata ten_head.txt v(ref) v(fb) v(outp)-v(outn) v(vctrl) v(xfilter.r1_mid) v(xfilter.c1_top)\n" $deck]
     set mark [string first "print ten_head_end > ten_head_done.txt\n" $deck]
     set end [string first "stop when time > \$&ten_end\n" $deck]
     set whole [string first "wrdata ten.txt " $deck]
     expr {$head > [string first "stop when time > \$&ten_head_end\n" $deck] && $mark > $head && $end > $mark && $whole > $end
         && [regexp -line {^let ten_head_end = ten_ref_at \+ 2n$} $deck]}
+}
+check "run T places the reference 100 ps earlier for fb late, and later for fb early" {
+    set late [split::ten_deck 23 7 13 1.19202 100e-12]
+    set early [split::ten_deck 23 7 13 1.19202 -100e-12]
+    expr {[regexp -line {^let ten_ref_at = ten_fb_edge \+ 2\.666666667e-08 - \(1\.000000e-10\) - ten_buffer - 50p$} $late]
+        && [regexp -line {^let ten_ref_at = ten_fb_edge \+ 2\.666666667e-08 - \(-1\.000000e-10\) - ten_buffer - 50p$} $early]}
+}
+check "run T with the detector off moves the reference and never enables the detector" {
+    set on [split::ten_deck 23 7 13 1.19202 100e-12]
+    set off [split::ten_deck 23 7 13 1.19202 100e-12 off]
+    expr {[regexp {alter @vsource_pfd_en} $on] && ![regexp {alter @vsource_pfd_en} $off] && [regexp {alter @vrefsource} $off]}
+}
+fails "a detector neither on nor off fails" {on or off} {
+    split::ten_deck 23 7 13 1.19202 100e-12 held
+}
+
+# the model's rate from the head's vctrl: a straight curve of 100 MHz/V around 1.2 GHz, vctrl
+# sagging from 1.21 to 1.19 V over 40 ns, and an oscillator that follows it 150 kHz fast. The
+# sag's mean is the window's middle, while vctrl at the window's end would read 1 MHz low.
+set slope_curve [list [expr {1.2e9 - 1.2 * 100e6}] 100e6 0.0]
+set time {}
+set levels {}
+set edges {}
+set phase 0.0
+for {set k 0} {$k <= 4000} {incr k} {
+    set t [expr {$k * 10e-12}]
+    lappend time $t
+    lappend levels [expr {1.21 - 0.02 * $t / 40e-9}]
+}
+proc sag_phase {t} {
+    # integral of 1.2 GHz + 100 MHz/V x (1.21 - 0.02 t / 40 ns - 1.2) + 150 kHz
+    expr {(1.2e9 + 1e6 + 150e3) * $t - 100e6 * 0.02 / 40e-9 * $t * $t / 2.0}
+}
+for {set n 1} {[set t [expr {$n / 1.2e9}]] < 40e-9} {incr n} {
+    # rising edge n by Newton's method on the phase
+    for {set i 0} {$i < 5} {incr i} {
+        set f [expr {1.2e9 + 1e6 + 150e3 - 100e6 * 0.02 / 40e-9 * $t}]
+        set t [expr {$t - ([sag_phase $t] - $n) / $f}]
+    }
+    lappend edges $t
+}
+check "a sagging vctrl is not taken for an offset: 150 kHz" {
+    near [split::rate_offset $time $levels $edges {0 40e-9} $slope_curve] 150e3 2e3
+}
+check "the offset follows the oscillator: 1.2 MHz more when it runs 0.1% faster" {
+    set fast [lmap edge $edges {expr {$edge / 1.001}}]
+    near [expr {[split::rate_offset $time $levels $fast {0 40e-9} $slope_curve] - [split::rate_offset $time $levels $edges {0 40e-9} $slope_curve]}] 1.2e6 5e3
+}
+fails "a garbled vctrl gives no offset" {vctrl is not a number} {
+    split::rate_offset $time [lreplace $levels 5 5 nan] $edges {0 40e-9} $slope_curve
+}
+fails "a window with too few periods gives no offset" {10 needed} {
+    split::rate_offset $time $levels $edges {0 5e-9} $slope_curve
+}
+
+# the two signs of run T and of the fitted runs: plus starts at 100 ps and minus at -100 ps
+# about a 5 ps offset that drifts 2 ps a reference cycle, and both decay as 0.7^k
+set period [expr {1.0 / 37.5e6}]
+proc pair {plant offset drift cycles} {
+    global period
+    set plus [dict create]
+    set minus [dict create]
+    for {set k 0} {$k <= 10} {incr k} {
+        set common [expr {$offset + $drift * $k}]
+        set own [expr {$plant * 0.7 ** $k}]
+        dict lappend plus reference [expr {1e-6 + $k * $period}]
+        dict lappend minus reference [expr {1e-6 + $k * $period + 2 * $plant}]
+        dict lappend plus errors [expr {$common + $own}]
+        dict lappend minus errors [expr {$common - $own}]
+        dict lappend plus cycles [expr {$k * $cycles}]
+        dict lappend minus cycles [expr {$k * $cycles}]
+    }
+    return [list $plus $minus]
+}
+lassign [pair 100e-12 5e-12 2e-12 32] plus minus
+check "halves: the half-difference is the plant's own decay and the half-sum the offset and drift" {
+    set halves [split::halves $plus $minus 100e-12]
+    expr {[near [lindex [dict get $halves difference] 3] 34.3e-12 1e-16] && [near [lindex [dict get $halves sum] 3] 11e-12 1e-16]
+        && [near [dict get $halves end_error_pct] [expr {100 * 0.7 ** 10}] 1e-9]
+        && [near [dict get $halves first_correction_pct] 30 1e-9] && [near [dict get $halves offset_ps] 25 1e-9]}
+}
+check "halves: 2 ps later a reference cycle is an oscillator 75 ppm slow" {
+    near [dict get [split::halves $plus $minus 100e-12] rate_ppm] -75 1e-6
+}
+check "halves: the last edge's share is of the plant, twice as large for a 50 ps plant" {
+    near [dict get [split::halves $plus $minus 50e-12] end_error_pct] [expr {200 * 0.7 ** 10}] 1e-9
+}
+fails "halves: the signs swapped are refused" {not late and early} {
+    split::halves $minus $plus 100e-12
+}
+fails "halves: a garbled error is refused" {not a number} {
+    split::halves [dict replace $plus errors [lreplace [dict get $plus errors] 4 4 x]] $minus 100e-12
+}
+fails "halves: ten edges are too few" {11 each needed} {
+    split::halves [dict replace $plus errors [lrange [dict get $plus errors] 0 9]] $minus 100e-12
+}
+fails "halves: a zero plant is refused" {must be positive} {
+    split::halves $plus $minus 0
+}
+
+check "lock figures: a live loop corrects, worst 77 ps at edge 1, count exact" {
+    set lock [split::lock_figures $plus $minus 32]
+    expr {[dict get $lock correction_ok] == 1 && [near [dict get $lock lock_error_ps] 77 1e-6]
+        && [dict get $lock count_error] < 1e-9}
+}
+check "lock figures: the worst error and count are taken from either sign, in both orders" {
+    set big [dict replace $plus errors [lreplace [dict get $plus errors] 6 6 -90e-12]]
+    set long [dict replace $minus cycles [lreplace [dict get $minus cycles] 10 10 321.5]]
+    set one [split::lock_figures $big $minus 32]
+    set other [split::lock_figures $plus [dict replace $minus errors [lreplace [dict get $minus errors] 6 6 90e-12]] 32]
+    set count_plus [split::lock_figures [dict replace $plus cycles [lreplace [dict get $plus cycles] 10 10 321.5]] $minus 32]
+    set count_minus [split::lock_figures $plus $long 32]
+    expr {[near [dict get $one lock_error_ps] 90 1e-6] && [near [dict get $other lock_error_ps] 90 1e-6]
+        && [near [dict get $count_plus count_error] 1.5 1e-9] && [near [dict get $count_minus count_error] 1.5 1e-9]}
+}
+check "lock figures: the count is against ten times N" {
+    lassign [pair 100e-12 5e-12 2e-12 24] short_plus short_minus
+    expr {[dict get [split::lock_figures $short_plus $short_minus 32] count_error] == 80.0
+        && [dict get [split::lock_figures $short_plus $short_minus 24] count_error] < 1e-9}
+}
+check "lock figures: a dead loop with no drift shows no correction" {
+    lassign [pair 0.0 0.0 0.0 32] dead_plus dead_minus
+    set dead_plus [dict replace $dead_plus errors [lrepeat 11 100e-12]]
+    set dead_minus [dict replace $dead_minus errors [lrepeat 11 -100e-12]]
+    expr {[dict get [split::lock_figures $dead_plus $dead_minus 32] correction_ok] == 0}
+}
+check "lock figures: a dead loop whose drift pulls one sign in 12 ps a cycle shows none either" {
+    set drift_plus [dict create reference [dict get $plus reference] cycles [dict get $plus cycles] \
+        errors [lmap k {0 1 2 3 4 5 6 7 8 9 10} {expr {100e-12 - 12e-12 * $k}}]]
+    set drift_minus [dict create reference [dict get $minus reference] cycles [dict get $minus cycles] \
+        errors [lmap k {0 1 2 3 4 5 6 7 8 9 10} {expr {-100e-12 - 12e-12 * $k}}]]
+    expr {[dict get [split::lock_figures $drift_plus $drift_minus 32] correction_ok] == 0}
+}
+check "lock figures: a first correction of 5% is too small, of 16% enough" {
+    set small [dict get $plus errors]
+    lset small 1 100e-12
+    set enough [dict get $plus errors]
+    lset enough 1 88e-12
+    expr {[dict get [split::lock_figures [dict replace $plus errors $small] $minus 32] correction_ok] == 0
+        && [dict get [split::lock_figures [dict replace $plus errors $enough] $minus 32] correction_ok] == 1}
+}
+check "lock figures: an error thrown past zero to a larger size is not a correction" {
+    set thrown [dict get $minus errors]
+    lset thrown 1 110e-12
+    expr {[dict get [split::lock_figures $plus [dict replace $minus errors $thrown] 32] correction_ok] == 0}
+}
+fails "lock figures: the signs swapped are refused" {not late and early} {
+    split::lock_figures $minus $plus 32
+}
+fails "lock figures: a garbled count is refused" {oscillator count is not a number} {
+    split::lock_figures [dict replace $plus cycles [lreplace [dict get $plus cycles] 10 10 abc]] $minus 32
+}
+fails "lock figures: a run without counts is refused" {0 oscillator counts} {
+    split::lock_figures [dict replace $plus cycles {}] $minus 32
+}
+
+# agreement of the half-differences
+set measured [split::halves $plus $minus 100e-12]
+lassign [pair 100e-12 -20e-12 0.0 32] model_plus model_minus
+set modelled [split::halves $model_plus $model_minus 100e-12]
+check "agreement: another offset and drift in the fitted runs leave the half-differences equal" {
+    set agreement [split::agreement $measured $modelled 100e-12]
+    expr {[dict get $agreement step_error_pct] < 1e-9 && [dict get $agreement correction_gap_pct] < 1e-9}
+}
+check "agreement: 25 ps apart at one edge is 25% of a 100 ps plant, in either order, and 50% of 50 ps" {
+    set moved [dict get $modelled difference]
+    lset moved 7 [expr {[lindex $moved 7] + 25e-12}]
+    set other [dict replace $modelled difference $moved]
+    expr {[near [dict get [split::agreement $measured $other 100e-12] step_error_pct] 25 1e-6]
+        && [near [dict get [split::agreement $other $measured 100e-12] step_error_pct] 25 1e-6]
+        && [near [dict get [split::agreement $measured $other 50e-12] step_error_pct] 50 1e-6]}
+}
+check "agreement: a first correction of 33% against the model's 30% is 10% apart, 30 against 33 is 9.1%" {
+    set high [dict replace $measured first_correction_pct 33.0]
+    expr {[near [dict get [split::agreement $high $modelled 100e-12] correction_gap_pct] 10 1e-9]
+        && [near [dict get [split::agreement $modelled $high 100e-12] correction_gap_pct] [expr {300.0 / 33}] 1e-9]}
+}
+check "agreement: a fitted curve read ahead of the detector's fb buffer (110 ps) misses the row" {
+    set early [dict replace $model_minus errors [lmap error [dict get $model_minus errors] {expr {$error - 110e-12}}]]
+    expr {[dict get [split::agreement $measured [split::halves $model_plus $early 100e-12] 100e-12] step_error_pct] > 20}
+}
+fails "agreement: a model with no first correction is refused" {none to compare with} {
+    split::agreement $measured [dict replace $modelled first_correction_pct 0.0] 100e-12
+}
+fails "agreement: curves of unequal length are refused" {11 and 10 edges} {
+    split::agreement $measured [dict replace $modelled difference [lrange [dict get $modelled difference] 0 9]] 100e-12
+}
+
+# run T's phase file
+check "a run T phase file reads back as written" {
+    split::write_ten_curve [file join $folder ten.phase.csv] [dict replace $plus vctrl [lrepeat 11 1.19]]
+    set curve [split::read_ten_curve [file join $folder ten.phase.csv]]
+    expr {[near [lindex [dict get $curve errors] 2] 58e-12 1e-17] && [near [lindex [dict get $curve cycles] 10] 320 1e-5]
+        && [near [lindex [dict get $curve reference] 1] [expr {1e-6 + $period}] 1e-13] && [lindex [dict get $curve vctrl] 0] == 1.19}
+}
+fails "a phase file without its heading is refused" {no run T phase file heading} {
+    split::read_ten_curve [file join $cases ten_no_heading.csv]
+}
+fails "a garbled phase file is refused" {not a number} {
+    split::read_ten_curve [file join $cases ten_garbled.csv]
+}
+fails "a phase file with a short line is refused" {holds} {
+    split::read_ten_curve [file join $cases ten_short.csv]
+}
+fails "a missing phase file is refused" {no phase file} {
+    split::read_ten_curve [file join $cases none.csv]
 }
 
 # parts in processes of their own, with a stub in place of the bench script

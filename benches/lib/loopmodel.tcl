@@ -177,6 +177,9 @@ proc loopmodel::deck {params setup} {
         }
     }
     lappend values vlogic $vdd
+    if {[dict exists $setup start]} {
+        lappend values f_offset [$n [dict get $setup start f_offset]]
+    }
     lappend lines "** oscillator"
     lappend lines "nvco vctrl b0 b1 b2 b3 b4 vco_on osc_emit vco_phi osc_half vco_freq vco_outp vco_outn oscillator"
     lappend lines [loopmodel::model_line oscillator vco_phase $values]
@@ -342,11 +345,12 @@ proc loopmodel::deck {params setup} {
             set ic ".ic v(vctrl)=$vpre v(filter_mid)=$vpre"
         } else {
             # pre holds vctrl at the bias cell's own vpre, so the operating point starts the run
-            # there, unless the run starts in lock from a given vctrl with pre low
+            # there, unless the run starts in lock from a given filter state with pre low
             set ic ".options [dict get $cells options]\n[dict get $cells nodeset]"
-            if {[dict exists $setup vctrl_start]} {
-                set level [$n [dict get $setup vctrl_start]]
-                append ic "\n.ic v(vctrl)=$level v(xfilter.c1_top)=$level"
+            if {[dict exists $setup start]} {
+                set start [dict get $setup start]
+                append ic "\n.ic v(vctrl)=[$n [dict get $start vctrl]] v(xfilter.r1_mid)=[$n [dict get $start r1_mid]]"
+                append ic " v(xfilter.c1_top)=[$n [dict get $start c1]]"
             }
         }
     }
@@ -362,6 +366,7 @@ proc loopmodel::deck {params setup} {
     lappend lines "eprint [join $events] > events.txt"
     if {$cells ne ""} {
         lappend lines "wrdata pfd_inputs.txt v(ref) v(fb) v(vctrl)"
+        lappend lines "wrdata filter_state.txt v(xfilter.r1_mid) v(xfilter.c1_top)"
     }
     if {$mode eq "cold"} {
         lappend lines "eprint div_rst_d div2_d > divider.txt"
@@ -407,7 +412,7 @@ proc loopmodel::cell_lines {setup cells} {
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines "vc$bit c$bit 0 [expr {$pump >> $bit & 1 ? {{vdd}} : 0}]"
     }
-    if {[dict exists $setup vctrl_start]} {
+    if {[dict exists $setup start]} {
         lappend lines "vsource_pre source_pre 0 0"
     } else {
         lappend lines "vsource_pre source_pre 0 pwl(0 {vdd} $release {vdd} $after 0)"
@@ -418,6 +423,13 @@ proc loopmodel::cell_lines {setup cells} {
     lappend lines "** loop_filter"
     lappend lines "xfilter vctrl 0 loop_filter"
     lappend lines "cvctrl_load vctrl 0 [format %.6e [dict get $cells vctrl_load]]"
+
+    # the whole deck's 1e8 Ohm shunts on the filter nodes, which the run's own 1e12 Ohm leaves out
+    if {[dict exists $setup start]} {
+        foreach node {vctrl xfilter.r1_mid xfilter.c1_top} {
+            lappend lines "rshunt_[string map {. _} $node] $node 0 1e8"
+        }
+    }
 
     lappend lines "** wire loads"
     foreach {net load} {fb 15f up 8f upb 8f dn 8f dnb 8f vctrl 20f ivco 15f icml 15f icp 15f vinj 10f vpre 15f vddr 20f} {
@@ -453,7 +465,7 @@ proc loopmodel::run {folder name text {kit_osdi {}}} {
         puts $channel $content
         close $channel
     }
-    foreach stale {events.txt vctrl.txt divider.txt pfd_inputs.txt} {
+    foreach stale {events.txt vctrl.txt divider.txt pfd_inputs.txt filter_state.txt} {
         file delete [file join $folder $stale]
     }
     lassign [spice::launch $folder $name] status message seconds
@@ -654,8 +666,12 @@ proc loopmodel::check_code {name value limit} {
 
 # closed loop from preset codes with vctrl at vpre: pre falls and the detector is enabled
 # 3 ns before a reference edge that leads a fb edge by start_error; returns pairs of
-# reference edge time (from that edge) and phase error, both in seconds
-proc loopmodel::step {folder params band trim pump ratio start_error run_time {cells ""} {vctrl_start ""}} {
+# reference edge time (from that edge) and phase error, both in seconds.
+# With transistor cells the error is planted and read at the detector's inputs. A start state
+# (vctrl, r1_mid, c1 and the oscillator's f_offset) then replaces the preset: the filter's
+# initial condition is corrected by what the slice drifts before the enable, and the slice runs
+# again until the filter holds that state at the enable.
+proc loopmodel::step {folder params band trim pump ratio start_error run_time {cells ""} {start ""}} {
     loopmodel::check_code band $band 31
     loopmodel::check_code trim $trim 31
     loopmodel::check_code pump $pump 15
@@ -669,35 +685,94 @@ proc loopmodel::step {folder params band trim pump ratio start_error run_time {c
         dict set codes cells $cells
         set kit_osdi [dict get $cells osdi]
     }
-    if {$vctrl_start ne ""} {
+    if {$start ne ""} {
         if {$cells eq ""} {
-            error "loopmodel: a start from a given vctrl needs the transistor cells"
+            error "loopmodel: a start from a given state needs the transistor cells"
         }
-        dict set codes vctrl_start $vctrl_start
+        foreach key {vctrl r1_mid c1 f_offset} {
+            if {![dict exists $start $key] || ![string is double -strict [dict get $start $key]]} {
+                error "loopmodel: the start state gives no number for $key"
+            }
+        }
+        dict set codes start $start
     }
 
     # fb edges with the detector off
     set slice [dict merge $codes {run_time 200e-9 ref_start 0 release 1}]
-    loopmodel::run $folder slice [loopmodel::deck $params $slice] $kit_osdi
-    set feedback [loopmodel::rising [loopmodel::read_events [file join $folder events.txt]] fb_d]
-    set index [lsearch -real -sorted -bisect $feedback [expr {100e-9 + abs($start_error)}]]
-    set fb_edge [lindex $feedback [expr {$index + 1}]]
-    if {$fb_edge eq ""} {
-        error "loopmodel: no fb edge after 100 ns in the slice"
-    }
+    set after [expr {100e-9 + abs($start_error)}]
+    for {set attempt 1} {1} {incr attempt} {
+        loopmodel::run $folder slice [loopmodel::deck $params $slice] $kit_osdi
+        set changes [loopmodel::read_events [file join $folder events.txt]]
+        if {$cells eq ""} {
+            set feedback [loopmodel::rising $changes fb_d]
+            set delay 0.0
+        } else {
+            set half [expr {0.5 * [dict get $cells vdd]}]
+            lassign [wave::read [file join $folder pfd_inputs.txt] 3] time ref fb
+            set feedback [wave::crossings $time $fb $half rise]
+            set buffered [wave::crossings $time $ref $half rise]
+            set delays {}
+            foreach edge [loopmodel::rising $changes ref_d] {
+                set index [lsearch -real -sorted -bisect $buffered $edge]
+                set next [lindex $buffered [expr {$index + 1}]]
+                if {$edge > 20e-9 && $next ne ""} {
+                    lappend delays [expr {$next - $edge}]
+                }
+            }
+            if {[llength $delays] == 0} {
+                error "loopmodel: no reference edge reaches the detector in the slice"
+            }
+            set delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+        }
+        set index [lsearch -real -sorted -bisect $feedback $after]
+        set fb_edge [lindex $feedback [expr {$index + 1}]]
+        if {$fb_edge eq ""} {
+            error "loopmodel: no fb edge after 100 ns in the slice"
+        }
+        set ref_start [expr {$fb_edge - $start_error - $delay}]
+        if {$start eq ""} break
 
-    set ref_start [expr {$fb_edge - $start_error}]
-    set closed [dict merge $codes [dict create run_time [expr {$ref_start + $run_time}] \
-        ref_start $ref_start release [expr {$ref_start - 3e-9}]]]
-    set seconds [loopmodel::run $folder step [loopmodel::deck $params $closed] $kit_osdi]
-    set changes [loopmodel::read_events [file join $folder events.txt]]
-    set reference {}
-    foreach edge [loopmodel::rising $changes ref_d] {
-        if {$edge > $ref_start - 0.5e-9} {
-            lappend reference $edge
+        # filter state at the enable against the start state
+        set enable [expr {$ref_start - 3e-9}]
+        lassign [wave::read [file join $folder filter_state.txt] 2] time r1_mid c1
+        lassign [wave::read [file join $folder pfd_inputs.txt] 3] vtime ref fb vctrl
+        set state [dict create vctrl [wave::at $vtime $vctrl $enable] r1_mid [wave::at $time $r1_mid $enable] c1 [wave::at $time $c1 $enable]]
+        set miss 0.0
+        foreach key {vctrl r1_mid c1} {
+            set miss [expr {max($miss, abs([dict get $start $key] - [dict get $state $key]))}]
+        }
+        if {$miss < 20e-6} break
+        if {$attempt == 4} {
+            error "loopmodel: the filter misses its start state by [format %.3g [expr {$miss * 1e3}]] mV after $attempt slices"
+        }
+        foreach key {vctrl r1_mid c1} {
+            dict set slice start $key [expr {[dict get $slice start $key] + [dict get $start $key] - [dict get $state $key]}]
         }
     }
-    set errors [wave::phase_errors $reference [loopmodel::rising $changes fb_d]]
+
+    set closed [dict merge $slice [dict create run_time [expr {$ref_start + $run_time}] \
+        ref_start $ref_start release [expr {$ref_start - 3e-9}]]]
+    set seconds [loopmodel::run $folder step [loopmodel::deck $params $closed] $kit_osdi]
+    if {$cells eq ""} {
+        set changes [loopmodel::read_events [file join $folder events.txt]]
+        set reference {}
+        foreach edge [loopmodel::rising $changes ref_d] {
+            if {$edge > $ref_start - 0.5e-9} {
+                lappend reference $edge
+            }
+        }
+        set feedback [loopmodel::rising $changes fb_d]
+    } else {
+        lassign [wave::read [file join $folder pfd_inputs.txt] 3] time ref fb
+        set reference {}
+        foreach edge [wave::crossings $time $ref $half rise] {
+            if {$edge > $ref_start - 3e-9} {
+                lappend reference $edge
+            }
+        }
+        set feedback [wave::crossings $time $fb $half rise]
+    }
+    set errors [wave::phase_errors $reference $feedback]
     set result {}
     set channel [open [file join $folder step.phase.csv] w]
     puts $channel "ref_edge_ns,phase_error_ps"
@@ -709,6 +784,7 @@ proc loopmodel::step {folder params band trim pump ratio start_error run_time {c
     close $channel
     set channel [open [file join $folder step.summary] w]
     puts $channel "ngspice_s = $seconds"
+    puts $channel "slices = $attempt"
     close $channel
     return $result
 }

@@ -611,29 +611,6 @@ proc pll::phase_curve {name} {
     return $curve
 }
 
-# largest difference of two phase step responses, edge by edge, in percent of the start error
-proc pll::step_error {measured modelled start_error} {
-    if {[llength $measured] != [llength $modelled]} {
-        error "pll: step responses of unequal length, [llength $measured] against [llength $modelled] edges"
-    }
-    if {[llength $measured] == 0} {
-        error "pll: empty step responses"
-    }
-    if {![string is double -strict $start_error] || $start_error == 0} {
-        error "pll: start error must be a nonzero number, not '$start_error'"
-    }
-    set worst 0.0
-    foreach a $measured b $modelled {
-        set x [lindex $a 1]
-        set y [lindex $b 1]
-        if {[llength $a] != 2 || [llength $b] != 2 || ![string is double -strict $x] || ![string is double -strict $y]} {
-            error "pll: a step response holds '$a' against '$b'"
-        }
-        set worst [expr {max($worst, abs($x - $y))}]
-    }
-    return [expr {100.0 * $worst / abs($start_error)}]
-}
-
 # the closed loop at N = 32 from preset codes and a start error, as the swap study runs it;
 # the pump code comes from the table, or is given
 proc pll::loop {options} {

@@ -113,20 +113,6 @@ proc split::settling {errors} {
         last_error_ps [expr {[wave::worst [lrange $errors end-9 end]] * 1e12}]]
 }
 
-# run T: the error must move toward zero at the first correction and end below its start
-proc split::correction {errors} {
-    if {[llength $errors] < 11} {
-        error "split: [llength $errors] reference edges, 11 needed"
-    }
-    lassign $errors start next
-    if {$start == 0.0} {
-        error "split: a zero start error shows no correction"
-    }
-    set toward [expr {($next - $start) * $start < 0.0 && abs($next) < abs($start)}]
-    set ends [expr {[wave::worst [lrange $errors end-9 end]] < abs($start)}]
-    return [expr {$toward && $ends}]
-}
-
 # oscillator, both bias outputs it needs, at a forced vctrl through 1 kOhm with the loads of the band deck
 proc split::oscillator_deck {band} {
     variable vctrl_points
@@ -298,15 +284,20 @@ proc split::cells {vctrl_load} {
         options $split::options osdi [lmap model {mosvar psp103 psp103_nqs r3_cmc} {file join $osdi $model.osdi}]]
 }
 
-# the fitted run from run T's preset vctrl and start error, over the same number of reference edges
-proc split::same_start {folder params band trim pump start_error edges vctrl_load preset} {
+# a fitted run from run T's state at its detector's enable (split::ten_start), over the same
+# number of reference edges
+proc split::fitted_run {folder params band trim pump head edges vctrl_load} {
     set run_time [expr {($edges - 0.75) / [dict get $params f_ref]}]
-    set curve [loopmodel::step $folder $params $band $trim $pump 2 $start_error $run_time \
-        [split::cells $vctrl_load] $preset]
+    set start [dict create]
+    foreach key {vctrl r1_mid c1 f_offset} {
+        dict set start $key [dict get $head $key]
+    }
+    set curve [loopmodel::step $folder $params $band $trim $pump 2 [expr {[dict get $head start_error_ps] * 1e-12}] \
+        $run_time [split::cells $vctrl_load] $start]
     if {[llength $curve] != $edges} {
         error "split: the fitted run gives [llength $curve] reference edges against $edges"
     }
-    return $curve
+    return [dict create reference [lmap pair $curve {lindex $pair 0}] errors [lmap pair $curve {lindex $pair 1}]]
 }
 
 # run S
@@ -402,7 +393,11 @@ proc split::preset_level {curve levels injected target} {
 # The counter's output can be high at the start, so the first stop waits for it to be low.
 # 2 ns after the first enabled reference edge the wave so far goes to ten_head.txt, and
 # ten_head_done.txt follows it, so the fitted run from the same start need not wait for the end.
-proc split::ten_deck {band trim pump vctrl plant} {
+# With the detector off the reference moves all the same and the detector is never enabled.
+proc split::ten_deck {band trim pump vctrl plant {detector on}} {
+    if {$detector ni {on off}} {
+        error "split: the detector is on or off, not '$detector'"
+    }
     set period [expr {1.0 / $pll::f_ref}]
     set vdd [pll::parameter vdd]
     set half [expr {0.5 * $vdd}]
@@ -411,7 +406,7 @@ proc split::ten_deck {band trim pump vctrl plant} {
     set level [format %.6f $vctrl]
     append text "\n.ic v(vctrl)=$level v(xfilter.c1_top)=$level"
     set lines [list ".control"]
-    lappend lines "save v(ref) v(fb) v(outp) v(outn) v(vctrl) vsupply#branch vsupplyh#branch xilfd:vddr#branch v(vddr)"
+    lappend lines "save v(ref) v(fb) v(outp) v(outn) v(vctrl) v(xfilter.r1_mid) v(xfilter.c1_top) vsupply#branch vsupplyh#branch xilfd:vddr#branch v(vddr)"
     lappend lines "stop when time > 12n when v(fb) < [format %.4f [expr {0.1 * $vdd}]]"
     lappend lines "tran 5p 400n 0 $pll::max_step"
     lappend lines "delete all" "stop when v(fb) > [format %.4f [expr {0.9 * $vdd}]]" "resume"
@@ -420,15 +415,18 @@ proc split::ten_deck {band trim pump vctrl plant} {
     lappend lines "if ten_fb_edge < 0" "quit" "end"
     lappend lines "meas tran ten_ref_edge when v(ref)=$half rise=1"
     lappend lines "let ten_buffer = ten_ref_edge - 5.05n"
-    lappend lines "let ten_ref_at = ten_fb_edge + [format %.9e $period] - [format %.6e $plant] - ten_buffer - 50p"
+    lappend lines "let ten_ref_at = ten_fb_edge + [format %.9e $period] - ([format %.6e $plant]) - ten_buffer - 50p"
     lappend lines "let ten_enable_at = ten_ref_at - 3n"
     lappend lines "let ten_end = ten_ref_at + [format %.9e [expr {10.0 * $period + 2e-9}]]"
-    lappend lines "print ten_fb_edge ten_ref_edge ten_buffer ten_ref_at > ten_start.txt"
+    lappend lines "print ten_fb_edge ten_ref_edge ten_buffer ten_ref_at ten_enable_at > ten_start.txt"
     lappend lines "alter @vrefsource\[pulse\] = \[ 0 $vdd \$&ten_ref_at 100p 100p [format %.9e [expr {$period / 2.0}]] [format %.9e $period] \]"
-    lappend lines "alter @vsource_pfd_en\[pulse\] = \[ 0 $vdd \$&ten_enable_at 100p 100p 1 2 \]"
+    if {$detector eq "on"} {
+        lappend lines "alter @vsource_pfd_en\[pulse\] = \[ 0 $vdd \$&ten_enable_at 100p 100p 1 2 \]"
+    }
     lappend lines "let ten_head_end = ten_ref_at + 2n"
     lappend lines "delete all" "stop when time > \$&ten_head_end" "resume"
-    lappend lines "wrdata ten_head.txt v(ref) v(fb) v(outp)-v(outn)" "print ten_head_end > ten_head_done.txt"
+    lappend lines "wrdata ten_head.txt v(ref) v(fb) v(outp)-v(outn) v(vctrl) v(xfilter.r1_mid) v(xfilter.c1_top)"
+    lappend lines "print ten_head_end > ten_head_done.txt"
     lappend lines "delete all"
     lappend lines "stop when time > \$&ten_end"
     lappend lines "resume"
@@ -437,34 +435,38 @@ proc split::ten_deck {band trim pump vctrl plant} {
     return "$text\n[join $lines \n]\n"
 }
 
-proc split::ten_cycles {band trim pump vctrl plant} {
+proc split::ten_cycles {band trim pump vctrl plant {detector on}} {
     variable ratio
     set started [clock milliseconds]
-    pll::simulate ten [split::ten_deck $band $trim $pump $vctrl $plant]
+    pll::simulate ten [split::ten_deck $band $trim $pump $vctrl $plant $detector]
     set ref_at [split::read_value [spice::path ten_start.txt] ten_ref_at]
     set fb_edge [split::read_value [spice::path ten_start.txt] ten_fb_edge]
     # the oscillator's own rate at the start, from the slice's fb edge until the detector is enabled
     set figures [split::ten_figures [spice::path ten.txt] [pll::parameter vdd] [pll::parameter vddh] $ratio \
         [expr {$ref_at - 1e-9}] [list $fb_edge [expr {$ref_at - 3e-9}]]]
-    split::write_curve [spice::path ten.phase.csv] [dict get $figures reference] [dict get $figures errors]
+    split::write_ten_curve [spice::path ten.phase.csv] $figures
     dict set figures buffer_ps [expr {[split::read_value [spice::path ten_start.txt] ten_buffer] * 1e12}]
     dict set figures seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     return $figures
 }
 
-# run T's start from its head wave (ref, fb, oscillator): the error at the first reference
-# edge from start on, and the oscillator's rate in the free window, as split::ten_figures
-# takes them from the whole wave
-proc split::ten_start {file vdd start free} {
+# run T's start from its head wave (ref, fb, oscillator, vctrl, r1_mid, c1): the error at the
+# first reference edge from start on and the oscillator's rate in the free window, as
+# split::ten_figures takes them from the whole wave, the rate's offset from the model's curve at
+# the same vctrl, and the filter's state at the detector's enable
+proc split::ten_start {file vdd start free enable curve} {
     if {[llength $free] != 2} {
         error "split: the free window needs a start and an end, not '$free'"
     }
-    lassign [wave::read $file 3] time ref fb osc
+    lassign [wave::read $file 6] time ref fb osc vctrl r1_mid c1
     set half [expr {0.5 * $vdd}]
     lassign [split::errors [wave::crossings $time $ref $half rise] [wave::crossings $time $fb $half rise] $start] \
         reference errors
+    set osc_edges [wave::crossings $time $osc 0.0 rise]
     return [dict create start_error_ps [expr {[lindex $errors 0] * 1e12}] \
-        start_frequency_hz [split::rate [wave::crossings $time $osc 0.0 rise] {*}$free]]
+        start_frequency_hz [split::rate $osc_edges {*}$free] \
+        f_offset [split::rate_offset $time $vctrl $osc_edges $free $curve] \
+        vctrl [wave::at $time $vctrl $enable] r1_mid [wave::at $time $r1_mid $enable] c1 [wave::at $time $c1 $enable]]
 }
 
 # mean frequency of the edges between two times; at least ten periods are needed
@@ -476,39 +478,45 @@ proc split::rate {edges from to} {
     return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
 }
 
-# vctrl at which the model's oscillator (a quadratic through its three fitted points, as in the
-# Verilog-A oscillator) runs at f
-proc split::model_level {oscillator f} {
-    set curve [fit::quadratic {0.6 1.2 1.8} [lmap level {0.6 1.2 1.8} {dict get $oscillator $level}]]
-    return [fit::solve $curve [measure::positive $f "oscillator frequency"] 0.6 1.8 1.2]
+# the oscillator's rate in the free window less the model's curve (a quadratic in vctrl, as in
+# the Verilog-A oscillator) averaged over the same periods, so that a sagging vctrl is not
+# taken for an offset
+proc split::rate_offset {time vctrl osc_edges free curve} {
+    set rate [split::rate $osc_edges {*}$free]
+    set edges [split::inside $osc_edges {*}$free]
+    set modelled [lmap level $vctrl {fit::polynomial $curve [measure::number $level vctrl]}]
+    return [expr {$rate - [wave::average $time $modelled [lindex $edges 0] [lindex $edges end]]}]
 }
 
-# figures of run T from its wave file (ref, fb, oscillator, vctrl, both supply currents, ring
-# current and supply) for the reference edges from start on; the oscillator is counted between
-# the fb edges nearest the window's reference edges, since the phase moves inside the window.
+# figures of one run T from its wave file (ref, fb, oscillator, vctrl, both supply currents, ring
+# current and supply): the planted reference edge from start on and the ten after it with their
+# errors, vctrl, and the oscillator's cycles since the planted edge, and power over the ten cycles.
 # With a window {from to} for free, the oscillator's rate there is start_frequency_hz.
 proc split::ten_figures {file vdd vddh ratio {start 0.0} {free {}}} {
     lassign [wave::read $file 8] time ref fb osc vctrl i_vdd i_vddh i_ring v_ring
     set half [expr {0.5 * $vdd}]
-    set fb_edges [wave::crossings $time $fb $half rise]
-    lassign [split::errors [wave::crossings $time $ref $half rise] $fb_edges $start] reference errors
-    set correction [split::correction $errors]
-    set t0 [lindex $reference end-10]
+    lassign [split::errors [wave::crossings $time $ref $half rise] [wave::crossings $time $fb $half rise] $start] \
+        reference errors
+    if {[llength $reference] < 11} {
+        error "split: [llength $reference] reference edges in run T, 11 needed"
+    }
+    set reference [lrange $reference 0 10]
+    set errors [lrange $errors 0 10]
+    set t0 [lindex $reference 0]
     set t1 [lindex $reference end]
-    set first [expr {$t0 + [lindex $errors end-10]}]
-    set last [expr {$t1 + [lindex $errors end]}]
     set osc_edges [wave::crossings $time $osc 0.0 rise]
-    set cycles [wave::cycles $osc_edges $first $last]
+    set cycles [list 0.0]
+    foreach edge [lrange $reference 1 end] {
+        lappend cycles [wave::cycles $osc_edges $t0 $edge]
+    }
     set power [expr {-($vdd * [wave::average $time $i_vdd $t0 $t1] + $vddh * [wave::average $time $i_vddh $t0 $t1])}]
     set products [lmap i $i_ring v $v_ring {expr {$i * $v}}]
-    set figures [dict create \
-        lock_error_ps [expr {[wave::worst [lrange $errors end-9 end]] * 1e12}] \
-        count_error [expr {abs($cycles - 10 * $ratio)}] \
+    set figures [dict create reference $reference errors $errors cycles $cycles \
+        vctrl [lmap edge $reference {wave::at $time $vctrl $edge}] \
         start_error_ps [expr {[lindex $errors 0] * 1e12}] \
-        correction_ok $correction \
+        count_error [expr {abs([lindex $cycles end] - 10 * $ratio)}] \
         power_mw [expr {$power * 1e3}] \
-        ilfd_ring_mw [expr {[wave::average $time $products $t0 $t1] * 1e3}] \
-        reference $reference errors $errors]
+        ilfd_ring_mw [expr {[wave::average $time $products $t0 $t1] * 1e3}]]
     if {[llength $free] > 0} {
         if {[llength $free] != 2} {
             error "split: the free window needs a start and an end, not '$free'"
@@ -516,6 +524,145 @@ proc split::ten_figures {file vdd vddh ratio {start 0.0} {free {}}} {
         dict set figures start_frequency_hz [split::rate $osc_edges {*}$free]
     }
     return $figures
+}
+
+# phase file of run T: every judged reference edge with its error, vctrl and the oscillator's
+# cycles since the planted edge
+proc split::write_ten_curve {file figures} {
+    set channel [open $file w]
+    puts $channel "ref_edge_ns,phase_error_ps,vctrl_v,oscillator_cycles"
+    foreach edge [dict get $figures reference] error [dict get $figures errors] \
+            level [dict get $figures vctrl] cycles [dict get $figures cycles] {
+        puts $channel [format %.4f,%.2f,%.5f,%.5f [expr {$edge * 1e9}] [expr {$error * 1e12}] $level $cycles]
+    }
+    close $channel
+}
+
+proc split::read_ten_curve {file} {
+    if {![file readable $file]} {
+        error "split: no phase file $file"
+    }
+    set channel [open $file]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "ref_edge_ns,phase_error_ps,vctrl_v,oscillator_cycles"} {
+        error "split: $file has no run T phase file heading"
+    }
+    set curve [dict create reference {} errors {} vctrl {} cycles {}]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 4} {
+            error "split: $file holds '$line'"
+        }
+        lassign $fields edge error level cycles
+        foreach value $fields {
+            measure::number $value "a value of $file"
+        }
+        dict lappend curve reference [expr {$edge * 1e-9}]
+        dict lappend curve errors [expr {$error * 1e-12}]
+        dict lappend curve vctrl $level
+        dict lappend curve cycles $cycles
+    }
+    return $curve
+}
+
+# the plus run's curve starts with fb late and the minus run's with fb early, over equal edges
+proc split::signs {plus minus} {
+    set plus_errors [dict get $plus errors]
+    set minus_errors [dict get $minus errors]
+    if {[llength $plus_errors] != [llength $minus_errors] || [llength $plus_errors] < 11} {
+        error "split: [llength $plus_errors] and [llength $minus_errors] reference edges in the two signs, 11 each needed"
+    }
+    foreach error [concat $plus_errors $minus_errors] {
+        measure::number $error "a phase error"
+    }
+    if {[lindex $plus_errors 0] <= 0.0 || [lindex $minus_errors 0] >= 0.0} {
+        error "split: the plus run starts at [format %.4g [expr {[lindex $plus_errors 0] * 1e12}]] ps and the minus run at\
+            [format %.4g [expr {[lindex $minus_errors 0] * 1e12}]] ps, not late and early"
+    }
+}
+
+# half-difference and half-sum of the two signs, edge by edge: the difference is the loop's
+# response to the plant with offset and drift cancelled, the sum holds them. The half-difference
+# at the last edge and the first correction, 1 - hd(1) / hd(0), are in percent of the plant and
+# of hd(0); the half-sum gives the offset at the last edge and its drift over the ten edges after
+# the planted one (oscillator slow: negative).
+proc split::halves {plus minus plant} {
+    measure::positive $plant "plant"
+    split::signs $plus $minus
+    set difference {}
+    set sum {}
+    foreach a [lrange [dict get $plus errors] 0 10] b [lrange [dict get $minus errors] 0 10] {
+        lappend difference [expr {0.5 * ($a - $b)}]
+        lappend sum [expr {0.5 * ($a + $b)}]
+    }
+    set times [lrange [dict get $plus reference] 1 10]
+    foreach time $times {
+        measure::number $time "a reference edge"
+    }
+    set values [lrange $sum 1 10]
+    set mean_t [expr {[tcl::mathop::+ {*}$times] / 10.0}]
+    set mean_v [expr {[tcl::mathop::+ {*}$values] / 10.0}]
+    set products 0.0
+    set squares 0.0
+    foreach t $times v $values {
+        set products [expr {$products + ($t - $mean_t) * ($v - $mean_v)}]
+        set squares [expr {$squares + ($t - $mean_t) ** 2}]
+    }
+    if {$squares <= 0.0} {
+        error "split: the reference edges do not advance"
+    }
+    return [dict create difference $difference sum $sum \
+        end_error_pct [expr {100.0 * abs([lindex $difference 10]) / $plant}] \
+        first_correction_pct [expr {100.0 * (1.0 - [lindex $difference 1] / [lindex $difference 0])}] \
+        offset_ps [expr {[lindex $sum 10] * 1e12}] \
+        rate_ppm [expr {-1e6 * $products / $squares}]]
+}
+
+# lock figures of the two signs of run T: the worst error and oscillator count over the ten
+# edges after the planted one, and whether each sign's first correction moves its error toward
+# zero by a tenth of it at least without passing it, and the ten stay below the start. The tenth
+# keeps a dead loop out, whose errors move by drift and edge interpolation alone.
+proc split::lock_figures {plus minus ratio} {
+    split::signs $plus $minus
+    set lock 0.0
+    set count 0.0
+    set correction 1
+    foreach run [list $plus $minus] {
+        set errors [lrange [dict get $run errors] 0 10]
+        set cycles [dict get $run cycles]
+        if {[llength $cycles] < 11} {
+            error "split: [llength $cycles] oscillator counts in run T, 11 needed"
+        }
+        set lock [expr {max($lock, [wave::worst [lrange $errors 1 end]])}]
+        set count [expr {max($count, abs([measure::number [lindex $cycles 10] "an oscillator count"] - 10 * $ratio))}]
+        lassign $errors start next
+        set toward [expr {($next - $start) * $start < 0.0 && abs($next - $start) >= 0.1 * abs($start) && abs($next) < abs($start)}]
+        set ends [expr {[wave::worst [lrange $errors 1 end]] < abs($start)}]
+        set correction [expr {$correction && $toward && $ends}]
+    }
+    return [dict create lock_error_ps [expr {$lock * 1e12}] count_error $count correction_ok $correction]
+}
+
+# run T's halves against the fitted runs': the largest difference of the half-differences as a
+# share of the plant, and the gap between the first corrections relative to the model's
+proc split::agreement {measured modelled plant} {
+    measure::positive $plant "plant"
+    set worst 0.0
+    set a [dict get $measured difference]
+    set b [dict get $modelled difference]
+    if {[llength $a] != [llength $b]} {
+        error "split: half-differences of [llength $a] and [llength $b] edges"
+    }
+    foreach x $a y $b {
+        set worst [expr {max($worst, abs($x - $y))}]
+    }
+    set model [dict get $modelled first_correction_pct]
+    if {$model <= 0.0} {
+        error "split: the fitted runs give a first correction of [format %.4g $model]%, none to compare with"
+    }
+    return [dict create step_error_pct [expr {100.0 * $worst / $plant}] \
+        correction_gap_pct [expr {100.0 * abs([dict get $measured first_correction_pct] - $model) / $model}]]
 }
 
 # a part of a bench in a process and folder of its own: the bench script is run as
