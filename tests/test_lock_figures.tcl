@@ -4,6 +4,8 @@ set root [file dirname $here]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib spice.tcl]
 source [file join $root benches lib pll.tcl]
+source [file join $root benches lib wave.tcl]
+source [file join $root benches lib split.tcl]
 source [file join $here harness.tcl]
 
 set folder [file join $root build tests lock_figures]
@@ -106,6 +108,10 @@ proc write_run {name lates} {
     close $channel
 }
 
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
 proc ps {values} {
     return [lmap value $values {expr {$value * 1e-12}}]
 }
@@ -170,5 +176,47 @@ fails "a garbled run file is refused" {line 3 holds} {pll::lock_figures garbled 
 
 file delete [spice::path missing.txt]
 fails "a missing run file is refused" {no data file} {pll::lock_figures missing 32}
+
+# run T with the detector held off: the recorded runs drift with the oscillator, and the still
+# case is the same pair with that drift taken out (tests/cases/loop/ten_dead_level.tcl)
+set cases [file join $here cases loop]
+set live_model [dict create difference [lmap k {0 1 2 3 4 5 6 7 8 9 10} {expr {100e-12 * 0.697 ** $k}}] first_correction_pct 30.3]
+foreach kind {dead still} {
+    set plus [split::read_ten_curve [file join $cases ten_${kind}_plus.phase.csv]]
+    set minus [split::read_ten_curve [file join $cases ten_${kind}_minus.phase.csv]]
+    check "$kind detector: the half-difference at the last edge misses 30% of the plant" {
+        expr {[dict get [split::halves $plus $minus 100e-12] end_error_pct] > 30}
+    }
+    check "$kind detector: no first correction, so lock_correction fails" {
+        expr {[dict get [split::lock_figures $plus $minus 32] correction_ok] == 0}
+    }
+    check "$kind detector: its first correction misses the model's by more than 10%" {
+        expr {[dict get [split::agreement [split::halves $plus $minus 100e-12] $live_model 100e-12] correction_gap_pct] > 10}
+    }
+    check "$kind detector: the agreement row misses as well" {
+        expr {[dict get [split::agreement [split::halves $plus $minus 100e-12] $live_model 100e-12] step_error_pct] > 20}
+    }
+    # an oscillator at its own rate counts ten times N whether the loop is closed or not
+    check "$kind detector: the count over ten reference cycles stays within a cycle of 320" {
+        expr {[dict get [split::lock_figures $plus $minus 32] count_error] < 1}
+    }
+}
+
+# a dead loop 0.5% fast whose fb edge is every 32nd oscillator edge: 320 cycles between fb
+# edges, 321.6 between reference edges
+set channel [open [spice::path drifting.txt] w]
+set f_osc [expr {1.2e9 * 1.005}]
+for {set n 0} {$n <= 16000} {incr n} {
+    set t [expr {$n * 20e-12}]
+    set ref [square $t $first_edge]
+    set cycles [expr {$f_osc * $t}]
+    set fb [expr {fmod($cycles, 32.0) < 16.0 ? 1.2 : 0.0}]
+    set osc [expr {sin(2.0 * acos(-1) * $cycles)}]
+    puts $channel [join [lmap value [list $ref $fb $osc 1.2 -5e-3 -4e-3 0.6e-3 1.1] {format "%.12e %.12e" $t $value}] " "]
+}
+close $channel
+check "a dead loop 0.5% fast counts 321.6 cycles between reference edges and fails lock_count" {
+    near [dict get [split::ten_figures [spice::path drifting.txt] 1.2 2.5 32] count_error] 1.6 0.01
+}
 
 finish

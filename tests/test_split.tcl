@@ -326,6 +326,10 @@ set ::env(PDK_ROOT) [file join $folder pdk]
 rename loopmodel::step loopmodel::real_step
 proc loopmodel::step {folder params band trim pump ratio start_error run_time cells start} {
     set ::model_call [list $band $trim $pump $ratio $start_error $run_time [dict get $cells vctrl_load] $start]
+    file mkdir $folder
+    set channel [open [file join $folder step.summary] w]
+    puts $channel "ngspice_s = 30.0\nslices = 2\nvctrl_miss_mv = -0.125"
+    close $channel
     set curve {}
     for {set k 0} {$k / 37.5e6 <= $run_time} {incr k} {
         lappend curve [list [expr {$k / 37.5e6}] [expr {55e-12 * exp(-$k / 3.0)}]]
@@ -341,12 +345,20 @@ check "the fitted run takes run T's codes, ratio, start error, filter state, off
         && $band == 23 && $trim == 8 && $pump == 10 && $ratio == 2
         && [near $start 55.4e-12 1e-20] && abs($run_time - 10.25 / 37.5e6) < 1e-15 && $load == 117.5e-15
         && [dict get $given vctrl] == 1.18308 && [dict get $given r1_mid] == 1.18411 && [dict get $given c1] == 1.18502
-        && [dict get $given f_offset] == -1.38e5 && ![dict exists $given start_error_ps]}
+        && [dict get $given f_offset] == -1.38e5 && ![dict exists $given start_error_ps]
+        && [dict get $curve vctrl_miss_mv] == -0.125}
 }
 proc loopmodel::step {folder params band trim pump ratio start_error run_time cells start} {
     return [lrepeat 10 {0.0 0.0}]
 }
 fails "a fitted run one edge short is refused" {10 reference edges against 11} {
+    split::fitted_run [file join $folder same] $model 23 8 10 $head 11 117.5e-15
+}
+proc loopmodel::step {folder params band trim pump ratio start_error run_time cells start} {
+    file delete [file join $folder step.summary]
+    return [lrepeat 11 {0.0 0.0}]
+}
+fails "a fitted run that leaves no summary is refused" {no file} {
     split::fitted_run [file join $folder same] $model 23 8 10 $head 11 117.5e-15
 }
 rename loopmodel::step {}

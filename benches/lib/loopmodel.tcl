@@ -732,21 +732,19 @@ proc loopmodel::step {folder params band trim pump ratio start_error run_time {c
         set ref_start [expr {$fb_edge - $start_error - $delay}]
         if {$start eq ""} break
 
-        # filter state at the enable against the start state
+        # C1's voltage at the enable against the start state. vctrl and r1_mid settle onto C1 through
+        # R1 within about 10 ns, whatever their initial condition, so they follow C1's correction.
         set enable [expr {$ref_start - 3e-9}]
         lassign [wave::read [file join $folder filter_state.txt] 2] time r1_mid c1
         lassign [wave::read [file join $folder pfd_inputs.txt] 3] vtime ref fb vctrl
-        set state [dict create vctrl [wave::at $vtime $vctrl $enable] r1_mid [wave::at $time $r1_mid $enable] c1 [wave::at $time $c1 $enable]]
-        set miss 0.0
-        foreach key {vctrl r1_mid c1} {
-            set miss [expr {max($miss, abs([dict get $start $key] - [dict get $state $key]))}]
-        }
-        if {$miss < 20e-6} break
+        set miss [expr {[dict get $start c1] - [wave::at $time $c1 $enable]}]
+        set vctrl_miss [expr {[dict get $start vctrl] - [wave::at $vtime $vctrl $enable]}]
+        if {abs($miss) < 20e-6} break
         if {$attempt == 4} {
-            error "loopmodel: the filter misses its start state by [format %.3g [expr {$miss * 1e3}]] mV after $attempt slices"
+            error "loopmodel: C1 misses its start state by [format %.3g [expr {$miss * 1e3}]] mV after $attempt slices"
         }
         foreach key {vctrl r1_mid c1} {
-            dict set slice start $key [expr {[dict get $slice start $key] + [dict get $start $key] - [dict get $state $key]}]
+            dict set slice start $key [expr {[dict get $slice start $key] + $miss}]
         }
     }
 
@@ -784,7 +782,10 @@ proc loopmodel::step {folder params band trim pump ratio start_error run_time {c
     close $channel
     set channel [open [file join $folder step.summary] w]
     puts $channel "ngspice_s = $seconds"
-    puts $channel "slices = $attempt"
+    if {$start ne ""} {
+        puts $channel "slices = $attempt"
+        puts $channel "vctrl_miss_mv = [expr {$vctrl_miss * 1e3}]"
+    }
     close $channel
     return $result
 }
