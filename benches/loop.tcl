@@ -243,6 +243,7 @@ foreach sign {plus minus} {
     puts "ten_${sign}_enable_vctrl_v = [format %.5f [dict get $head vctrl]]"
     puts "ten_${sign}_enable_c1_v = [format %.5f [dict get $head c1]]"
     puts "fitted_${sign}_vctrl_miss_mv = [format %.4f [dict get $fitted $sign vctrl_miss_mv]]"
+    puts "fitted_${sign}_leak_na = [format %.1f [dict get $fitted $sign leak_na]]"
     puts "fitted_${sign}_f_offset_ppm = [format %.4g [expr {[dict get $head f_offset] / $target * 1e6}]]"
     puts "ten_${sign}_min = [format %.1f [expr {[dict get $run seconds] / 60.0}]]"
 }

@@ -301,9 +301,12 @@ check "a start from a given state gives the oscillator its offset and the filter
         && [regexp -line {^rshunt_xfilter_r1_mid xfilter\.r1_mid 0 1e8$} $deck]
         && [regexp -line {^rshunt_xfilter_c1_top xfilter\.c1_top 0 1e8$} $deck]}
 }
-check "without a start state the oscillator keeps no offset and the filter no extra shunt" {
+check "without a start state the oscillator keeps no offset and the filter no extra shunt or current" {
     set deck [loopmodel::deck $model $setup]
-    expr {![regexp {f_offset} $deck] && ![regexp -line {^rshunt_} $deck]}
+    expr {![regexp {f_offset} $deck] && ![regexp -line {^rshunt_} $deck] && ![regexp -line {^ileak } $deck]}
+}
+check "a start state's current is drawn from vctrl" {
+    regexp -line {^ileak vctrl 0 8\.040000e-08$} [loopmodel::deck $model [dict merge $setup [list start [dict merge $state {leak 80.4e-9}]]]]
 }
 check "the hybrid deck writes the filter's inner nodes beside the detector's inputs" {
     set deck [loopmodel::deck $model $setup]
@@ -328,7 +331,7 @@ proc loopmodel::step {folder params band trim pump ratio start_error run_time ce
     set ::model_call [list $band $trim $pump $ratio $start_error $run_time [dict get $cells vctrl_load] $start]
     file mkdir $folder
     set channel [open [file join $folder step.summary] w]
-    puts $channel "ngspice_s = 30.0\nslices = 2\nvctrl_miss_mv = -0.125"
+    puts $channel "ngspice_s = 30.0\nslices = 3\nvctrl_miss_mv = -0.125\nleak_na = 80.4"
     close $channel
     set curve {}
     for {set k 0} {$k / 37.5e6 <= $run_time} {incr k} {
@@ -346,7 +349,7 @@ check "the fitted run takes run T's codes, ratio, start error, filter state, off
         && [near $start 55.4e-12 1e-20] && abs($run_time - 10.25 / 37.5e6) < 1e-15 && $load == 117.5e-15
         && [dict get $given vctrl] == 1.18308 && [dict get $given r1_mid] == 1.18411 && [dict get $given c1] == 1.18502
         && [dict get $given f_offset] == -1.38e5 && ![dict exists $given start_error_ps]
-        && [dict get $curve vctrl_miss_mv] == -0.125}
+        && [dict get $curve vctrl_miss_mv] == -0.125 && [dict get $curve leak_na] == 80.4}
 }
 proc loopmodel::step {folder params band trim pump ratio start_error run_time cells start} {
     return [lrepeat 10 {0.0 0.0}]

@@ -424,11 +424,13 @@ proc loopmodel::cell_lines {setup cells} {
     lappend lines "xfilter vctrl 0 loop_filter"
     lappend lines "cvctrl_load vctrl 0 [format %.6e [dict get $cells vctrl_load]]"
 
-    # the whole deck's 1e8 Ohm shunts on the filter nodes, which the run's own 1e12 Ohm leaves out
+    # the whole deck's 1e8 Ohm shunts on the filter nodes, which the run's own 1e12 Ohm leaves out,
+    # and the current that the transistor loop draws from vctrl beyond this deck's
     if {[dict exists $setup start]} {
         foreach node {vctrl xfilter.r1_mid xfilter.c1_top} {
             lappend lines "rshunt_[string map {. _} $node] $node 0 1e8"
         }
+        lappend lines "ileak vctrl 0 [format %.6e [dict get [dict merge {leak 0.0} [dict get $setup start]] leak]]"
     }
 
     lappend lines "** wire loads"
@@ -694,12 +696,12 @@ proc loopmodel::step {folder params band trim pump ratio start_error run_time {c
                 error "loopmodel: the start state gives no number for $key"
             }
         }
-        dict set codes start $start
+        dict set codes start [dict merge {leak 0.0} $start]
     }
 
     # fb edges with the detector off
-    set slice [dict merge $codes {run_time 200e-9 ref_start 0 release 1}]
     set after [expr {100e-9 + abs($start_error)}]
+    set slice [dict merge $codes [dict create run_time [expr {$after + 40e-9}] ref_start 0 release 1]]
     for {set attempt 1} {1} {incr attempt} {
         loopmodel::run $folder slice [loopmodel::deck $params $slice] $kit_osdi
         set changes [loopmodel::read_events [file join $folder events.txt]]
@@ -733,19 +735,23 @@ proc loopmodel::step {folder params band trim pump ratio start_error run_time {c
         if {$start eq ""} break
 
         # C1's voltage at the enable against the start state. vctrl and r1_mid settle onto C1 through
-        # R1 within about 10 ns, whatever their initial condition, so they follow C1's correction.
+        # R1 within about 10 ns, whatever their initial condition, so they follow C1's correction,
+        # and vctrl's drop below C1 is set by a current drawn from vctrl. The step takes R1 as
+        # 20 kOhm, which sets only how fast that current converges.
         set enable [expr {$ref_start - 3e-9}]
         lassign [wave::read [file join $folder filter_state.txt] 2] time r1_mid c1
         lassign [wave::read [file join $folder pfd_inputs.txt] 3] vtime ref fb vctrl
         set miss [expr {[dict get $start c1] - [wave::at $time $c1 $enable]}]
         set vctrl_miss [expr {[dict get $start vctrl] - [wave::at $vtime $vctrl $enable]}]
-        if {abs($miss) < 20e-6} break
-        if {$attempt == 4} {
-            error "loopmodel: C1 misses its start state by [format %.3g [expr {$miss * 1e3}]] mV after $attempt slices"
+        if {abs($miss) < 20e-6 && abs($vctrl_miss) < 50e-6} break
+        if {$attempt == 5} {
+            error "loopmodel: C1 and vctrl miss their start state by [format %.3g [expr {$miss * 1e3}]] and\
+                [format %.3g [expr {$vctrl_miss * 1e3}]] mV after $attempt slices"
         }
         foreach key {vctrl r1_mid c1} {
             dict set slice start $key [expr {[dict get $slice start $key] + $miss}]
         }
+        dict set slice start leak [expr {[dict get $slice start leak] - ($vctrl_miss - $miss) / 20e3}]
     }
 
     set closed [dict merge $slice [dict create run_time [expr {$ref_start + $run_time}] \
@@ -785,6 +791,7 @@ proc loopmodel::step {folder params band trim pump ratio start_error run_time {c
     if {$start ne ""} {
         puts $channel "slices = $attempt"
         puts $channel "vctrl_miss_mv = [expr {$vctrl_miss * 1e3}]"
+        puts $channel "leak_na = [expr {[dict get $slice start leak] * 1e9}]"
     }
     close $channel
     return $result

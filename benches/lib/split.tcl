@@ -285,7 +285,8 @@ proc split::cells {vctrl_load} {
 }
 
 # a fitted run from run T's state at its detector's enable (split::ten_start), over the same
-# number of reference edges, with how far its vctrl starts from run T's
+# number of reference edges, with how far its vctrl starts from run T's and the current drawn
+# from vctrl that holds it there
 proc split::fitted_run {folder params band trim pump head edges vctrl_load} {
     set run_time [expr {($edges - 0.75) / [dict get $params f_ref]}]
     set start [dict create]
@@ -298,7 +299,8 @@ proc split::fitted_run {folder params band trim pump head edges vctrl_load} {
         error "split: the fitted run gives [llength $curve] reference edges against $edges"
     }
     return [dict create reference [lmap pair $curve {lindex $pair 0}] errors [lmap pair $curve {lindex $pair 1}] \
-        vctrl_miss_mv [split::read_value [file join $folder step.summary] vctrl_miss_mv]]
+        vctrl_miss_mv [split::read_value [file join $folder step.summary] vctrl_miss_mv] \
+        leak_na [split::read_value [file join $folder step.summary] leak_na]]
 }
 
 # run S

@@ -19,59 +19,85 @@ The oscillator deck carries 45 fF on each output in place of the ring's injectio
 
 The loop model's preset deck (`loopmodel::step` with transistor cells) places the pfd, charge_pump, loop_filter and bias cells of the netlist in place of the behavioural detector, pump and filter. The oscillator and the divider ring are the model's Verilog-A blocks, and cml_div2 and tspc_div are its XSPICE gates and counter. ref and fb leave the event domain through a dac bridge at the corner's vdd and reach the detector through 200 Ohm and an sg13g2_buf_2 each. The bias outputs of the behavioural blocks are loaded with stand-ins, and vctrl carries the oscillator's measured input capacitance. The run takes 1e12 Ohm shunts, since the whole deck's 1e8 Ohm leaked the model's phase node and slowed the oscillator by about 10 kHz a cycle.
 
-pre holds vctrl at the bias cell's vpre until 3 ns before the first reference edge, which is placed 1.25 ns ahead of a fb edge. The run lasts 56.25 reference cycles; 50 left the typical corner above 100 ps in the window before the last ten. `settle_error_ps` (row `lock_settle`) is the worst error over the ten cycles before the last ten, and `start_error_ps` (row `lock_start`) the error at the first edge.
+pre holds vctrl at the bias cell's vpre until 3 ns before the first reference edge, which is placed 1.25 ns ahead of a fb edge at the detector's inputs. A slice with the detector off gives the fb edge at the detector and the reference path's delay (bridge, 200 Ohm and buffer), and the reference source is placed by both. The run lasts 56.25 reference cycles; 50 left the typical corner above 100 ps in the window before the last ten. `settle_error_ps` (row `lock_settle`) is the worst error over the ten cycles before the last ten, and `start_error_ps` (row `lock_start`) the error at the first edge.
 
 ## Run T, ten cycles on transistors
 
-Run T is the whole deck (`pll::deck`, every block on transistors, 14 ps steps) with pre low and an initial condition of the preset on vctrl and on the filter's C1 node. It is one ngspice run: it stops at the first fb edge after 12 ns, moves the reference so that its buffered edge leads the next fb edge by 50 ps, enables the detector 3 ns before that edge, and resumes for ten reference cycles and 2 ns. A run with no fb edge quits before it writes its wave file, and the bench then fails. Run T runs in a process of its own beside run S, and the fitted run below starts from its head wave while it goes on (loop bench wall time).
+Run T is the whole deck (`pll::deck`, every block on transistors, 14 ps steps) with pre low and an initial condition of the preset on vctrl and on the filter's C1 node. It is one ngspice run: it stops at the first fb edge after 12 ns, moves the reference so that its buffered edge leads the next fb edge by the plant, enables the detector 3 ns before that edge, and resumes for ten reference cycles and 2 ns. A run with no fb edge quits before it writes its wave file, and the bench then fails. Both ends of the plant are read at the detector's inputs (ref after its kit buffer, fb at the counter's output).
+
+Run T runs twice from the same preset, with fb planted 100 ps late (`ten_plus`) and 100 ps early (`ten_minus`), each in a process of its own beside run S. The fitted runs below start from each one's head wave while it goes on (loop bench wall time). The lock rows judge the planted reference edge and the ten after it.
 
 | figure | row | meaning |
 |---|---|---|
-| lock_error_ps | lock, lock_typical | worst phase error over the last ten reference cycles |
-| count_error | lock_count | oscillator cycles between the fb edges nearest the window's first and last reference edges, against 320 |
-| correction_ok | lock_correction | 1 when the second error lies closer to zero than the start on its own side and the worst of the last ten lies below the start |
-| power_mw, ilfd_ring_mw | power, ilfd_power | mean supply power and divider ring power over the last ten cycles |
-| ten_start_error_ps, ten_preset_offset_ps | | error at the first enabled edge, and that error less the planted 50 ps |
-| ten_start_frequency_ppm | | the oscillator's rate from the first fb edge until the detector is enabled, against 1.2 GHz |
+| lock_error_ps | lock, lock_typical | worst phase error over the ten edges after the planted one, either sign |
+| count_error | lock_count | oscillator cycles between the planted reference edge and the tenth after it, against 320, the worse sign |
+| correction_ok | lock_correction | 1 when each sign's first correction moves its error toward zero by at least a tenth of it without passing zero, and the ten edges after it stay below the start |
+| end_error_pct | lock_end | half-difference of the two signs at the last edge, share of the 100 ps plant |
+| power_mw, ilfd_ring_mw | power, ilfd_power | mean supply power and divider ring power over the ten cycles, mean of the two signs |
+| ten_plus_start_error_ps, ten_minus_start_error_ps | | error at the planted edge |
+| ten_plus_start_frequency_ppm, ten_minus_start_frequency_ppm | | the oscillator's rate from the first fb edge until the detector is enabled, against 1.2 GHz |
+| ten_plus_enable_vctrl_v, ten_plus_enable_c1_v (and minus) | | vctrl and C1's voltage at the detector's enable |
+
+The reasons for the two signs and for each figure's form are given in "loop: lock figures that passed a loop with its detector off".
 
 ## Agreement
 
-The fitted run of run S's form starts from run T's phase error, with vctrl where the model's oscillator runs at run T's rate before the detector is enabled, and runs over the same reference edges. `step_error_pct` (row `agreement`) is the largest difference of the two curves as a share of the start error. It misses its 20% at every corner tried; the attempts are recorded under the agreement attempts.
+A fitted run of run S's form runs from each run T's state at its detector's enable, over the same eleven reference edges, and plants run T's own start error at the detector's inputs.
+
+- C1's initial condition is corrected by what the fitted run's slice drifts before the enable, and the slice is run again until C1 is within 20 uV of run T's at the enable. vctrl and r1_mid settle onto C1 through R1 within about 10 ns whatever their initial condition, so they follow C1's correction. How far vctrl then lies from run T's is printed (`fitted_plus_vctrl_miss_mv`).
+- The filter nodes carry the 1e8 Ohm shunts of the whole deck, beside the run's own 1e12 Ohm.
+- The Verilog-A oscillator takes a frequency offset (`f_offset`, 0 in the model bench) equal to run T's rate in its free window less the model's curve averaged over the same periods of run T's vctrl, so that its sag is not taken for an offset (`fitted_plus_f_offset_ppm`).
+
+The half-difference of the two signs, hd(k) = (e+(k) - e-(k)) / 2, is the loop's response to the plant with the static offset and any drift cancelled, and the half-sum holds them. `step_error_pct` (row `agreement`) is the largest difference between run T's half-difference and the fitted runs', as a share of the plant. `correction_gap_pct` (row `lock_first_correction`) compares the first correction, 1 - hd(1) / hd(0), of run T with the fitted runs', relative to the fitted runs'. The half-sums are printed as the offset at the last edge (`ten_offset_ps`, `fitted_offset_ps`) and their slope over the ten edges as a rate (`ten_rate_ppm`, `fitted_rate_ppm`, oscillator slow negative).
 
 ## Results
 
-All from `signoff sim signoff/mekringphase.toml loop --corner CORNER` on the tree committed with this note (tt and fast) and on the same bench before the start rate was matched (slow); the slow corner's ten_start_frequency_ppm and step_error_pct are from the whole CI run of commit 3185c4d, which gave the same figures at tt and fast. Run T figures are from the schematic; run S figures from the model fitted to the schematic blocks with the detector, pump, filter and bias on transistors.
+All from `signoff sim signoff/mekringphase.toml loop --corner tt` with `SPICE_LANES=3` on commit 6fda071, this machine shared with other simulations. Run T figures are from the schematic with the extracted divider ring of the sign-off configuration. The fitted runs and run S are the model fitted to the same blocks, with the detector, pump, filter and bias on transistors.
 
-| figure | tt | slow | fast | run |
-|---|---|---|---|---|
-| band, trim, pump code | 23, 8, 10 | 29, 2, 13 | 15, 16, 8 | block decks |
-| load factor | 1.00313 | 1.00453 | 1.00248 | chain deck |
-| divider delay | 664.7 ps | 899.0 ps | 484.7 ps | chain deck |
-| preset vctrl | 1.18467 V | 1.24447 V | 1.24684 V | oscillator and chain decks |
-| start_error_ps | 1276 | 1281 | 1268 | S |
-| settle_error_ps | 86.2 | 33.1 | 36.3 | S |
-| lock_error_ps | 35.7 | 60.5 | 41.6 | T |
-| count_error | 0.0037 | 0.0103 | 0.0009 | T |
-| correction_ok | 1 | 1 | 1 | T |
-| ten_start_error_ps | 55.4 | 64.7 | 53.2 | T |
-| ten_start_frequency_ppm | -89.9 | -244.5 | -121.6 | T |
-| power_mw | 12.57 | 11.74 | 13.72 | T |
-| ilfd_ring_mw | 0.781 | 0.715 | 0.900 | T |
-| step_error_pct | 55.1 | 41.6 | 59.9 | T and the fitted run |
+| figure | tt | run |
+|---|---|---|
+| band, trim, pump code | 23, 7, 13 | block decks |
+| preset_vctrl_v | 1.19202 | oscillator and chain decks |
+| start_error_ps | 1251 | S |
+| settle_error_ps | 43.14 | S |
+| lock_error_ps | 68.81 | T |
+| count_error | 0.1455 | T |
+| correction_ok | 1 | T |
+| end_error_pct | 9.669 | T |
+| power_mw | 14.40 | T |
+| ilfd_ring_mw | 0.7721 | T |
+| ten_plus_start_error_ps, ten_minus_start_error_ps | 104.8, -95.19 | T |
+| ten_plus_start_frequency_ppm | -74.43 | T |
+| ten_plus_enable_vctrl_v, ten_plus_enable_c1_v | 1.18977, 1.19168 | T |
+| fitted_plus_f_offset_ppm | 105.5 | T's free window and the fitted curve |
+| fitted_plus_vctrl_miss_mv | -1.569 | fitted |
+| ten_first_correction_pct, fitted_first_correction_pct | 32.43, 37.34 | T, fitted |
+| correction_gap_pct | 13.17 | T and fitted |
+| step_error_pct | 4.195 | T and fitted |
+| ten_offset_ps, fitted_offset_ps | -3.586, -14.28 | T, fitted |
+| ten_rate_ppm, fitted_rate_ppm | 7.478, 23.62 | T, fitted |
+
+| edge | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| run T, hd (ps) | 99.99 | 67.57 | 34.25 | 11.31 | -0.77 | -6.74 | -9.32 | -10.26 | -10.37 | -10.10 | -9.67 |
+| fitted, hd (ps) | 101.15 | 63.37 | 32.03 | 14.46 | 2.91 | -5.28 | -8.24 | -8.97 | -10.41 | -10.28 | -9.41 |
+
+The half-differences agree within 4.2 ps at every edge, and `lock_first_correction` misses its 10% by the first edge alone, where the fitted runs correct 37.8 ps of their 101.2 ps and run T 32.4 ps of its 100.0 ps. The vctrl that run T's filter holds at the enable lies 1.9 mV below C1, against 0.34 mV in the fitted runs, so the fitted runs start with vctrl 1.57 mV higher than run T's. That is about 190 nA drawn from the filter in run T beyond what the fitted deck draws, which also pulls run T's held loop down by 0.21 mV a cycle with its detector off.
 
 ## Times
 
-One corner a run, two or three runs sharing this 8-core machine, each ngspice on one thread.
+Wall and processor minutes of the bench at tt on this machine, with other simulations beside it and `SPICE_LANES=3`.
 
-| part | tt | slow | fast |
-|---|---|---|---|
-| codes and fits | 2.6 min | 2.4 min | 3.2 min |
-| run S | 2.4 min | 2.4 min | 2.5 min |
-| run T (beside run S) | 6.1 min | 6.0 min | 7.5 min |
-| ngspice, both processes | 8.7 min | 8.4 min | 10.7 min |
-| whole bench, wall | 9.5 min | 9.3 min | 11.5 min |
+| | commit 60261d6 (one run T, 50 ps) | commit 6fda071 (two run T, fitted runs from their state) |
+|---|---|---|
+| codes and fits, wall | 1.7 min | 1.8 min |
+| run S | 2.9 min | 3.0 min |
+| run T | 8.1 min | 8.8 and 9.3 min, side by side |
+| ngspice, every process | 12.0 min | 21.9 min |
+| processor, bench and its parts | 15.69 min | 27.33 min |
+| whole bench, wall | 9.9 min | 11.1 min |
 
-In the whole CI run of commit 3185c4d, with every bench of the sign-off sharing the machine, the bench took 10.8, 10.4 and 12.7 minutes wall (fits 3.0, 2.7 and 4.3, run S 3.2, 3.4 and 2.7, run T 7.0, 6.9 and 7.6 minutes) at tt, slow and fast.
+The old fitted run from run T's start (about 0.5 processor minutes) is gone. Each fitted run now takes two slices and its closed run, about 80 s a sign, and the slices were then cut from 200 ns to 40 ns past the fb edge that they look for. The second run T is the rest of the rise, and no window of it can be cut without losing one of the eleven judged edges or the free window that the rate offset is fitted in.
 
 At typical the whole deck stalled at 16.7, 20 and 25 ps steps in the bias core's xq1 (a NaN self-heating temperature at a start-up edge), and ran at 14 and 12.5 ps, so every corner runs at 14 ps.
 
