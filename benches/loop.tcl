@@ -152,6 +152,7 @@ foreach level {0.6 1.2 1.8} {
 }
 puts "fit_vco_input_ff = [format %.1f [expr {[dict get $oscillator input_c] * 1e15}]]"
 puts "fit_vco_load_factor = [format %.5f $load_factor]"
+puts "fit_vco_lag_ns = [format %.3f [expr {[dict get $oscillator lag] * 1e9}]]"
 puts "fit_ring_free_ghz = [format %.4f [expr {$ring_free / 1e9}]]"
 puts "fit_ring_lock_rel = [format %.4f [dict get $chain ring_lock_rel]]"
 puts "fit_div_delay_ps = [format %.1f [expr {[dict get $chain div_delay_s] * 1e12}]]"

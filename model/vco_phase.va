@@ -23,6 +23,9 @@ module vco_phase(vctrl, b0, b1, b2, b3, b4, en, emit, phi, half, freq, outp, out
     // offset added at every band and vctrl, in Hz
     parameter real f_offset = 0.0;
 
+    // time constant of the frequency's lag behind vctrl
+    parameter real tau = 0.0;
+
     parameter real fmin = 1e6;
     parameter real vlogic = 1.2;
     parameter real edge_step = 1e-12;
@@ -30,8 +33,10 @@ module vco_phase(vctrl, b0, b1, b2, b3, b4, en, emit, phi, half, freq, outp, out
     parameter real swing = 0.5;
     parameter real sharpness = 8.0;
 
+    electrical lag;
+
     integer code;
-    real low, mid, high, x, f, turns, rest;
+    real low, mid, high, x, f, turns, rest, control;
 
     analog begin
         code = (V(b0) > vlogic / 2) + 2 * (V(b1) > vlogic / 2) + 4 * (V(b2) > vlogic / 2)
@@ -72,8 +77,11 @@ module vco_phase(vctrl, b0, b1, b2, b3, b4, en, emit, phi, half, freq, outp, out
             default: begin low = f06_0; mid = f12_0; high = f18_0; end
         endcase
 
+        I(lag) <+ V(lag) - V(vctrl) + ddt(tau * V(lag));
+        control = (tau > 0.0) ? V(lag) : V(vctrl);
+
         // quadratic through the three points, straight beyond them
-        x = (V(vctrl) - 1.2) / 0.6;
+        x = (control - 1.2) / 0.6;
         if (x > 1.0)
             f = high + (x - 1.0) * (1.5 * high - 2.0 * mid + 0.5 * low);
         else if (x < -1.0)

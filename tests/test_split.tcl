@@ -207,6 +207,70 @@ fails "a garbled edge gives no rate" {not a number} {
     split::rate {0 1e-9 x 3e-9} 0 4e-9
 }
 
+# the oscillator's lag behind a vctrl step at 16 ns: 1.2 GHz before it and an exponential
+# approach to 1.2084 GHz after it, edges found by Newton's method on the phase
+proc step_edges {tau rise} {
+    set f0 1.2e9
+    set f1 [expr {1.2e9 + $rise}]
+    set edges {}
+    set t 0.0
+    for {set n 1} {$n < 50} {incr n} {
+        for {set i 0} {$i < 30} {incr i} {
+            if {$t <= 16e-9} {
+                set cycles [expr {$f0 * $t}]
+                set f $f0
+            } else {
+                set x [expr {$t - 16e-9}]
+                set cycles [expr {$f0 * 16e-9 + $f1 * $x - ($f1 - $f0) * $tau * (1.0 - exp(-$x / $tau))}]
+                set f [expr {$f1 - ($f1 - $f0) * exp(-$x / $tau)}]
+            }
+            set t [expr {$t - ($cycles - $n) / $f}]
+        }
+        lappend edges $t
+    }
+    return $edges
+}
+check "lag: a 3 ns approach reads 3 ns, less the drive's 0.1 ns" {
+    near [split::lag [step_edges 3e-9 8.4e6] 6e-9 16e-9 22e-9 8.4e6 0.1e-9] 2.9e-9 0.03e-9
+}
+check "lag: a 6 ns approach reads twice as long" {
+    near [split::lag [step_edges 6e-9 8.4e6] 6e-9 16e-9 22e-9 8.4e6 0.0] 6e-9 0.03e-9
+}
+check "lag: a step down reads the same lag" {
+    near [split::lag [step_edges 3e-9 -8.4e6] 6e-9 16e-9 22e-9 -8.4e6 0.0] 3e-9 0.03e-9
+}
+check "lag: an oscillator that ends 10% above the model's gain reads a shorter lag" {
+    expr {[split::lag [step_edges 3e-9 9.24e6] 6e-9 16e-9 22e-9 8.4e6 0.0] < 2.5e-9}
+}
+check "lag: an oscillator that leads the model reads none" {
+    expr {[split::lag [step_edges 0.5e-9 12e6] 6e-9 16e-9 22e-9 8.4e6 0.0] == 0.0}
+}
+fails "lag: a step of the wrong sign is refused" {no lag fits} {
+    split::lag [step_edges 3e-9 -8.4e6] 6e-9 16e-9 22e-9 8.4e6 0.0
+}
+fails "lag: no step is refused" {too small to time} {
+    split::lag [step_edges 3e-9 0.0] 6e-9 16e-9 22e-9 0.0 0.0
+}
+fails "lag: a garbled edge is refused" {not a number} {
+    split::lag [lreplace [step_edges 3e-9 8.4e6] 20 20 x] 6e-9 16e-9 22e-9 8.4e6 0.0
+}
+fails "lag: too few edges before the step are refused" {10 needed} {
+    split::lag [step_edges 3e-9 8.4e6] 12e-9 16e-9 24e-9 8.4e6 0.0
+}
+fails "lag: edges that end inside the window are refused" {end before the window} {
+    split::lag [lrange [step_edges 3e-9 8.4e6] 0 30] 6e-9 16e-9 22e-9 8.4e6 0.0
+}
+check "the oscillator deck steps vctrl by 60 mV at 16 ns in a fourth run alone" {
+    set deck [split::oscillator_deck 23]
+    set step [string first "alter @vstep\[pulse\] = \[ 0 0.06 16n 20p 20p 1 2 \]" $deck]
+    expr {$step > [string first "wrdata oscillator_1.8.txt" $deck] && [regexp -line {^vstep vctrl_source vctrl_base pulse\(0 0 16n } $deck]
+        && [regexp -line {^tran 5p 40n 0 10p$} $deck] && [regexp -line {^wrdata oscillator_step.txt v\(outp\)-v\(outn\)$} $deck]}
+}
+check "the lag goes to the model's oscillator" {
+    set params [split::parameters 37.5e6 23 8 {0.6 1.1e9 1.2 1.2e9 1.8 1.3e9 lag 6.1e-9} 0.6e9 {div_delay_s 6e-10 ring_lock_rel 0.3}]
+    expr {[dict get $params vco_tau] == 6.1e-9}
+}
+
 # values that ngspice prints
 check "input capacitance read as printed" {
     near [split::read_value [file join $cases input_good.txt] input_c] 1.17e-13 1e-18

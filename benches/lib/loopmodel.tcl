@@ -180,6 +180,9 @@ proc loopmodel::deck {params setup} {
     if {[dict exists $setup start]} {
         lappend values f_offset [$n [dict get $setup start f_offset]]
     }
+    if {[dict exists $params vco_tau]} {
+        lappend values tau [$n [dict get $params vco_tau]]
+    }
     lappend lines "** oscillator"
     lappend lines "nvco vctrl b0 b1 b2 b3 b4 vco_on osc_emit vco_phi osc_half vco_freq vco_outp vco_outn oscillator"
     lappend lines [loopmodel::model_line oscillator vco_phase $values]

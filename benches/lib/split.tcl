@@ -123,7 +123,8 @@ proc split::oscillator_deck {band} {
     lappend lines "cw_ivco ivco 0 15f" "cw_vpre vpre 0 15f" "cw_vddr vddr 0 20f"
     lappend lines "xcml_diode icml icml 0 0 sg13_hv_nmos w=20u l=1u" "xpump_diode icp icp 0 0 sg13_hv_nmos w=4u l=1u"
     lappend lines "iring vddr 0 0.66m" [pll::bits b $band 5]
-    lappend lines "vvctrl vctrl_source 0 dc 1.2 ac 1" "rvctrl vctrl_source vctrl 1k"
+    lappend lines "vvctrl vctrl_base 0 dc 1.2 ac 1" "vstep vctrl_source vctrl_base pulse(0 0 16n 20p 20p 1 2)"
+    lappend lines "rvctrl vctrl_source vctrl 1k"
     lappend lines "xvco vddh vdd 0 vctrl b0 b1 b2 b3 b4 en ivco outp outn vco"
     lappend lines "cload_p outp 0 45f" "cload_n outn 0 45f"
     lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
@@ -133,8 +134,59 @@ proc split::oscillator_deck {band} {
     foreach level $vctrl_points {
         lappend lines "alter vvctrl dc=$level" "tran 5p 14n 0 10p" "wrdata oscillator_$level.txt v(outp)-v(outn)" "destroy all"
     }
+    lappend lines "alter vvctrl dc=1.2" "alter @vstep\[pulse\] = \[ 0 0.06 16n 20p 20p 1 2 \]"
+    lappend lines "tran 5p 40n 0 10p" "wrdata oscillator_step.txt v(outp)-v(outn)" "destroy all"
     lappend lines "rusage all" ".endc" ".end"
     return [join $lines \n]
+}
+
+# time constant of the frequency's lag behind a step of vctrl at step_at: the first-order lag that
+# gives a model of the static gain given (Hz for the step) the same phase that the oscillator
+# gains over the window after the step. The rate before the step comes from start on, and the
+# drive's own RC is taken off.
+proc split::lag {edges start step_at window gain drive_rc} {
+    set edges [split::sorted $edges "oscillator edges"]
+    measure::number $gain "gain"
+    if {abs($gain) < 1e3} {
+        error "split: a step that moves the model by [format %.3g $gain] Hz is too small to time"
+    }
+    set before [split::rate $edges $start $step_at]
+    set end [expr {$step_at + [measure::positive $window "window"]}]
+    if {[lindex $edges end] < $end} {
+        error "split: the oscillator's edges end before the window does"
+    }
+    set gained [expr {([split::cycles_at $edges $end] - [split::cycles_at $edges $step_at]) - $before * $window}]
+
+    # tau (1 - exp(-window / tau)) = window - gained / gain, which grows with tau
+    set target [expr {$window - $gained / $gain}]
+    if {$target <= 0.0} {
+        return 0.0
+    }
+    if {$target >= $window} {
+        error "split: the oscillator gains [format %.3g $gained] cycles against [format %.3g [expr {$gain * $window}]], no lag fits"
+    }
+    set low 0.0
+    set high [expr {100.0 * $window}]
+    for {set k 0} {$k < 80} {incr k} {
+        set tau [expr {0.5 * ($low + $high)}]
+        if {$tau * (1.0 - exp(-$window / $tau)) < $target} {
+            set low $tau
+        } else {
+            set high $tau
+        }
+    }
+    return [expr {max(0.0, 0.5 * ($low + $high) - [measure::number $drive_rc "drive time constant"])}]
+}
+
+# cycles since the first edge at time t, interpolated between edges
+proc split::cycles_at {edges t} {
+    set index [lsearch -real -sorted -bisect $edges $t]
+    if {$index < 0 || $index >= [llength $edges] - 1} {
+        error "split: [format %.4g $t] s lies outside the oscillator's edges"
+    }
+    set a [lindex $edges $index]
+    set b [lindex $edges [expr {$index + 1}]]
+    return [expr {$index + ($t - $a) / ($b - $a)}]
 }
 
 # frequencies at 0.6, 1.2 and 1.8 V and the input capacitance at vctrl
@@ -147,6 +199,10 @@ proc split::oscillator {band} {
         dict set result $level [measure::frequency $time $values 6e-9]
     }
     dict set result input_c [split::read_value [spice::path oscillator_input.txt] input_c]
+    lassign [measure::read_wave [spice::path oscillator_step.txt]] time values
+    set curve [fit::quadratic $vctrl_points [lmap level $vctrl_points {dict get $result $level}]]
+    dict set result lag [split::lag [wave::crossings $time $values 0.0 rise] 6e-9 16e-9 22e-9 \
+        [expr {[fit::polynomial $curve 1.26] - [fit::polynomial $curve 1.2]}] [expr {1e3 * [dict get $result input_c]}]]
     return $result
 }
 
@@ -271,6 +327,9 @@ proc split::parameters {f_ref band trim oscillator ring_free chain} {
         dict set params $key [lrepeat 32 [measure::positive [dict get $oscillator $level] "oscillator at $level V"]]
     }
     dict set params ring_f [lrepeat 32 [measure::positive $ring_free "free ring"]]
+    if {[dict exists $oscillator lag]} {
+        dict set params vco_tau [measure::number [dict get $oscillator lag] "oscillator lag"]
+    }
     dict set params div_delay_s [dict get $chain div_delay_s]
     dict set params ring_lock_rel [dict get $chain ring_lock_rel]
     return $params
