@@ -109,7 +109,7 @@ if {[catch {
     start_part trim trim [list [expr {$target / 2.0}]]
     lassign [pll::code_search [list pll::frequency band] band $target] band bands
     set pump [pll::pump_code [file join $root rtl pump_table.svh] 2 $band]
-    set oscillator [split::oscillator $band]
+    set oscillator [split::oscillator $band 1]
 } message]} {
     fail "codes: $message"
 }

@@ -260,8 +260,12 @@ fails "lag: too few edges before the step are refused" {10 needed} {
 fails "lag: edges that end inside the window are refused" {end before the window} {
     split::lag [lrange [step_edges 3e-9 8.4e6] 0 30] 6e-9 16e-9 22e-9 8.4e6 0.0
 }
-check "the oscillator deck steps vctrl by 60 mV at 16 ns in a fourth run alone" {
+check "the oscillator deck without the step is the deck of the three levels alone" {
     set deck [split::oscillator_deck 23]
+    expr {[regexp -line {^vvctrl vctrl_source 0 dc 1.2 ac 1$} $deck] && ![regexp {vstep} $deck] && ![regexp {oscillator_step} $deck]}
+}
+check "the oscillator deck steps vctrl by 60 mV at 16 ns in a fourth run alone" {
+    set deck [split::oscillator_deck 23 1]
     set step [string first "alter @vstep\[pulse\] = \[ 0 0.06 16n 20p 20p 1 2 \]" $deck]
     expr {$step > [string first "wrdata oscillator_1.8.txt" $deck] && [regexp -line {^vstep vctrl_source vctrl_base pulse\(0 0 16n } $deck]
         && [regexp -line {^tran 5p 40n 0 10p$} $deck] && [regexp -line {^wrdata oscillator_step.txt v\(outp\)-v\(outn\)$} $deck]}

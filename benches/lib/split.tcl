@@ -114,7 +114,7 @@ proc split::settling {errors} {
 }
 
 # oscillator, both bias outputs it needs, at a forced vctrl through 1 kOhm with the loads of the band deck
-proc split::oscillator_deck {band} {
+proc split::oscillator_deck {band {step 0}} {
     variable vctrl_points
     set lines [list "oscillator at band $band" ".include $pll::header" ".include $pll::netlist" ".include [pll::cells]"]
     lappend lines "vsupply vdd 0 {vdd}" "vsupplyh vddh 0 {vddh}" "vdriver drive 0 {vdd}"
@@ -123,7 +123,11 @@ proc split::oscillator_deck {band} {
     lappend lines "cw_ivco ivco 0 15f" "cw_vpre vpre 0 15f" "cw_vddr vddr 0 20f"
     lappend lines "xcml_diode icml icml 0 0 sg13_hv_nmos w=20u l=1u" "xpump_diode icp icp 0 0 sg13_hv_nmos w=4u l=1u"
     lappend lines "iring vddr 0 0.66m" [pll::bits b $band 5]
-    lappend lines "vvctrl vctrl_base 0 dc 1.2 ac 1" "vstep vctrl_source vctrl_base pulse(0 0 16n 20p 20p 1 2)"
+    if {$step} {
+        lappend lines "vvctrl vctrl_base 0 dc 1.2 ac 1" "vstep vctrl_source vctrl_base pulse(0 0 16n 20p 20p 1 2)"
+    } else {
+        lappend lines "vvctrl vctrl_source 0 dc 1.2 ac 1"
+    }
     lappend lines "rvctrl vctrl_source vctrl 1k"
     lappend lines "xvco vddh vdd 0 vctrl b0 b1 b2 b3 b4 en ivco outp outn vco"
     lappend lines "cload_p outp 0 45f" "cload_n outn 0 45f"
@@ -134,8 +138,10 @@ proc split::oscillator_deck {band} {
     foreach level $vctrl_points {
         lappend lines "alter vvctrl dc=$level" "tran 5p 14n 0 10p" "wrdata oscillator_$level.txt v(outp)-v(outn)" "destroy all"
     }
-    lappend lines "alter vvctrl dc=1.2" "alter @vstep\[pulse\] = \[ 0 0.06 16n 20p 20p 1 2 \]"
-    lappend lines "tran 5p 40n 0 10p" "wrdata oscillator_step.txt v(outp)-v(outn)" "destroy all"
+    if {$step} {
+        lappend lines "alter vvctrl dc=1.2" "alter @vstep\[pulse\] = \[ 0 0.06 16n 20p 20p 1 2 \]"
+        lappend lines "tran 5p 40n 0 10p" "wrdata oscillator_step.txt v(outp)-v(outn)" "destroy all"
+    }
     lappend lines "rusage all" ".endc" ".end"
     return [join $lines \n]
 }
@@ -190,15 +196,18 @@ proc split::cycles_at {edges t} {
 }
 
 # frequencies at 0.6, 1.2 and 1.8 V and the input capacitance at vctrl
-proc split::oscillator {band} {
+proc split::oscillator {band {step 0}} {
     variable vctrl_points
-    pll::simulate oscillator [split::oscillator_deck $band]
+    pll::simulate oscillator [split::oscillator_deck $band $step]
     set result [dict create]
     foreach level $vctrl_points {
         lassign [measure::read_wave [spice::path oscillator_$level.txt]] time values
         dict set result $level [measure::frequency $time $values 6e-9]
     }
     dict set result input_c [split::read_value [spice::path oscillator_input.txt] input_c]
+    if {!$step} {
+        return $result
+    }
     lassign [measure::read_wave [spice::path oscillator_step.txt]] time values
     set curve [fit::quadratic $vctrl_points [lmap level $vctrl_points {dict get $result $level}]]
     dict set result lag [split::lag [wave::crossings $time $values 0.0 rise] 6e-9 16e-9 22e-9 \
