@@ -9,6 +9,18 @@ The row `agreement` holds `step_error_pct` to at most 20%. The loop bench makes 
 | 3 | as 2, with the fitted run's analog step capped at run T's 14 ps in place of 200 ps, so that the bridges from the model's oscillator and dividers sample their edges as finely as run T's transistors (design review TS11); not kept, since it took the fitted run from 31 s to 131 s for under 3 points | 52.3 at tt | same bench at tt on a copy with `split::cells` given 14 ps for the fitted run, after commit 3185c4d |
 | 4 | plants of +100 and -100 ps, planted and read at the detector's inputs in every run; each fitted run from its run T's C1 voltage at the enable, the filter's 1e8 Ohm shunts, and an oscillator offset fitted from run T's free window (105.5 ppm at tt); the figure on the half-difference | 4.195 at tt | loop bench at tt, commit 6fda071 |
 
+The own row `lock_first_correction` compares the first correction of the half-difference, 1 - hd(1) / hd(0), of run T with the fitted runs', to at most 10% of the fitted runs'. It was added with attempt 4 and missed at tt there. The attempts on it ran the fitted runs alone again at tt, from the files of the loop bench run of attempt 4 (run T's heads and phase files, the fits as that run printed them), with the project's procedures (`split::ten_start`, `split::fitted_run`, `split::halves`, `split::agreement`) called from a script outside the project.
+
+| attempt | what was tried | correction_gap_pct | step_error_pct | run |
+|---|---|---|---|---|
+| 4 | as above | 13.17 | 4.195 | loop bench at tt, commit 6fda071 |
+| 5 | the fitted runs' step capped at 14 ps, slices included | 12.00 | 4.250 | fitted runs alone at tt, commit 6fda071 with the slices cut to 40 ns past their fb edge |
+| 6 | the fitted runs draw from vctrl the current that holds run T's vctrl below C1 at the enable (80.4 nA) | 12.47 | 4.289 | fitted runs alone at tt, the tree of commit cc35663 |
+| 7 | as 6, with the model's oscillator lagging vctrl by 3 ns | 9.00 | 3.022 | fitted runs alone at tt, the model of commit 1fcd5d1 with `tau` given by hand |
+| 8 | as 6, with `tau` set to the 6.78 ns that the oscillator deck gives at tt | 3.75 | 3.189 | fitted runs alone at tt, commit 1fcd5d1 |
+
+The cause of attempts 4 to 6 and the fix of attempt 8 are in "loop: the model's oscillator answered vctrl at once".
+
 ## What the curves show (typical corner, attempt 4)
 
 | reference edge | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
@@ -18,7 +30,7 @@ The row `agreement` holds `step_error_pct` to at most 20%. The loop bench makes 
 | run T, half-sum, ps | 4.81 | | | | | | | | | | -3.59 |
 | fitted runs, half-sum, ps | 4.05 | | | | | | | | | | -14.28 |
 
-The half-differences differ by at most 4.2 ps (edge 1). The half-sums, which hold the static offset and the drift, still end 10.7 ps apart, as the single curves of attempts 1 to 3 did, and the half-difference takes them out. Run T's filter draws about 190 nA more than the fitted deck's (loop two-run note, Results), which a loop holds with fb late by about that current over the pump's, times the reference period.
+The half-differences differ by at most 4.2 ps (edge 1). The half-sums, which hold the static offset and the drift, still end 10.7 ps apart, as the single curves of attempts 1 to 3 did, and the half-difference takes them out. Run T's filter loses about 150 to 190 nA more than the fitted deck's ("loop: the fitted runs could not take run T's vctrl from initial conditions"), which a loop holds with fb late by about that current over the pump's, times the reference period.
 
 ## What the curves show (typical corner, attempt 2)
 
@@ -38,4 +50,5 @@ With the step capped (attempt 3) the fitted curve moved by under 3 ps at every e
 ## Not tried yet
 
 - The fitted run with the detector driven from the counter's fitted output stage instead of a kit buffer (the rest of TS11).
-- The oscillator's input capacitance from a transient with the oscillator running, in place of the ac figure at its operating point (117.5 fF at tt); the first correction moves vctrl 27% more in the fitted run, which points at the charge that the pump's pulse leaves on vctrl.
+- The oscillator's input capacitance from a transient with the oscillator running, in place of the ac figure at its operating point (117.5 fF at tt).
+- A lag with two time constants. On the oscillator deck the frequency was still rising 23 ns after a vctrl step, and the single lag is fitted to the phase over 22 ns.

@@ -25,7 +25,7 @@ pre holds vctrl at the bias cell's vpre until 3 ns before the first reference ed
 
 Run T is the whole deck (`pll::deck`, every block on transistors, 14 ps steps) with pre low and an initial condition of the preset on vctrl and on the filter's C1 node. It is one ngspice run: it stops at the first fb edge after 12 ns, moves the reference so that its buffered edge leads the next fb edge by the plant, enables the detector 3 ns before that edge, and resumes for ten reference cycles and 2 ns. A run with no fb edge quits before it writes its wave file, and the bench then fails. Both ends of the plant are read at the detector's inputs (ref after its kit buffer, fb at the counter's output).
 
-Run T runs twice from the same preset, with fb planted 100 ps late (`ten_plus`) and 100 ps early (`ten_minus`), each in a process of its own beside run S. The fitted runs below start from each one's head wave while it goes on (loop bench wall time). The lock rows judge the planted reference edge and the ten after it.
+Run T runs twice from the same preset, with fb planted 100 ps late (`ten_plus`) and 100 ps early (`ten_minus`), each in a process of its own beside run S. The fitted runs below start from each one's head wave while it goes on ("loop: wall and processor time of the two-run bench"). The lock rows judge the planted reference edge and the ten after it.
 
 | figure | row | meaning |
 |---|---|---|
@@ -44,9 +44,10 @@ The reasons for the two signs and for each figure's form are given in "loop: loc
 
 A fitted run of run S's form runs from each run T's state at its detector's enable, over the same eleven reference edges, and plants run T's own start error at the detector's inputs.
 
-- C1's initial condition is corrected by what the fitted run's slice drifts before the enable, and the slice is run again until C1 is within 20 uV of run T's at the enable. vctrl and r1_mid settle onto C1 through R1 within about 10 ns whatever their initial condition, so they follow C1's correction. How far vctrl then lies from run T's is printed (`fitted_plus_vctrl_miss_mv`).
+- C1's initial condition and a current drawn from vctrl are fitted by the fitted run's slices, run with the detector off, until C1 is within 20 uV and vctrl within 50 uV of run T's at the enable (`fitted_plus_vctrl_miss_mv`, `fitted_plus_leak_na`). vctrl settles onto C1 through R1 within about 10 ns whatever its initial condition, and its drop below C1 is set by the current that the filter loses ("loop: the fitted runs could not take run T's vctrl from initial conditions").
 - The filter nodes carry the 1e8 Ohm shunts of the whole deck, beside the run's own 1e12 Ohm.
 - The Verilog-A oscillator takes a frequency offset (`f_offset`, 0 in the model bench) equal to run T's rate in its free window less the model's curve averaged over the same periods of run T's vctrl, so that its sag is not taken for an offset (`fitted_plus_f_offset_ppm`).
+- The oscillator's frequency lags vctrl by a first-order `tau` (0 in the model bench), fitted on the oscillator deck from a 60 mV step of vctrl (`fit_vco_lag_ns`, "loop: the model's oscillator answered vctrl at once").
 
 The half-difference of the two signs, hd(k) = (e+(k) - e-(k)) / 2, is the loop's response to the plant with the static offset and any drift cancelled, and the half-sum holds them. `step_error_pct` (row `agreement`) is the largest difference between run T's half-difference and the fitted runs', as a share of the plant. `correction_gap_pct` (row `lock_first_correction`) compares the first correction, 1 - hd(1) / hd(0), of run T with the fitted runs', relative to the fitted runs'. The half-sums are printed as the offset at the last edge (`ten_offset_ps`, `fitted_offset_ps`) and their slope over the ten edges as a rate (`ten_rate_ppm`, `fitted_rate_ppm`, oscillator slow negative).
 
