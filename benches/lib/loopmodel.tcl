@@ -673,9 +673,9 @@ proc loopmodel::check_code {name value limit} {
 # 3 ns before a reference edge that leads a fb edge by start_error; returns pairs of
 # reference edge time (from that edge) and phase error, both in seconds.
 # With transistor cells the error is planted and read at the detector's inputs. A start state
-# (vctrl, r1_mid, c1 and the oscillator's f_offset) then replaces the preset: the filter's
-# initial condition is corrected by what the slice drifts before the enable, and the slice runs
-# again until the filter holds that state at the enable.
+# (vctrl, r1_mid, c1 and the oscillator's f_offset) then replaces the preset: the filter's initial
+# condition and a current drawn from vctrl are corrected by what the slice misses at the enable,
+# and the slice runs again until the filter holds that state there.
 proc loopmodel::step {folder params band trim pump ratio start_error run_time {cells ""} {start ""}} {
     loopmodel::check_code band $band 31
     loopmodel::check_code trim $trim 31

@@ -8,13 +8,13 @@ The loop bench is the longest bench of the sign-off, and run T (ten reference cy
 |---|---|---|
 | codes | bias operating points, band search, oscillator deck | trim search (`trim/`) |
 | chain | direct run (sel high) | lock runs at the two vctrl levels (`chain_low/`, `chain_high/`) |
-| runs | run S, then the fitted run from run T's start | run T (`ten/`) |
+| runs | run S, then the fitted runs from each run T's state | run T at both signs (`ten_plus/`, `ten_minus/`) |
 
 A part is the bench script run as `tclsh benches/loop.tcl part NAME`. It takes its kind, its arguments and the bias nodesets from `NAME/request.tcl` and writes its figures to `NAME/result.tcl`. The lines it prints (a solver set tried again, a step fallen back) are passed on to the bench's log when it ends. A part that exits with an error stops the bench with everything that the part printed, and a result file that is missing, garbled or short of a figure fails the bench as well. When the bench fails, it first stops every part still running together with its ngspice (`split::start_part`, `split::finish_part`, `split::wait_for_file` and `split::stop_parts`, tested in tests/test_split.tcl with a stub script).
 
 The chain deck was one ngspice run of three transients. Each transient is now a deck of its own with sel and vctrl set in its sources, in place of `alter` between the runs. The circuit and the operating point are the same.
 
-Run T writes its wave up to 2 ns after the first enabled reference edge to `ten_head.txt`, and then `ten_head_done.txt`. The fitted run from run T's start takes its start error and the oscillator's rate before the detector is enabled from that head wave, so it runs while run T goes on. When run T ends, the bench fails unless its whole wave gives the same start error, the same rate and eleven reference edges.
+Each run T writes its wave up to 2 ns after the first enabled reference edge to `ten_head.txt`, and then `ten_head_done.txt`. The fitted run of that sign takes its start error, the oscillator's rate before the detector is enabled and the filter's state at the enable from that head wave, so it runs while run T goes on. When a run T ends, the bench fails unless its whole wave gives the same start error, the same rate and eleven reference edges.
 
 ## Windows cut
 
