@@ -8,6 +8,7 @@ The row `agreement` holds `step_error_pct` to at most 20%. The loop bench makes 
 | 2 | the fitted run starts where the model's oscillator runs at the rate that run T's oscillator had before its detector was enabled (-89.9 ppm at tt, -121.6 ppm at fast), with run T's start error | 55.1 at tt, 41.6 at slow, 59.9 at fast | same bench with `split::free_frequency` and `split::model_level`, at tt and fast, and the whole CI run of commit 3185c4d at all three |
 | 3 | as 2, with the fitted run's analog step capped at run T's 14 ps in place of 200 ps, so that the bridges from the model's oscillator and dividers sample their edges as finely as run T's transistors (design review TS11); not kept, since it took the fitted run from 31 s to 131 s for under 3 points | 52.3 at tt | same bench at tt on a copy with `split::cells` given 14 ps for the fitted run, after commit 3185c4d |
 | 4 | plants of +100 and -100 ps, planted and read at the detector's inputs in every run; each fitted run from its run T's C1 voltage at the enable, the filter's 1e8 Ohm shunts, and an oscillator offset fitted from run T's free window (105.5 ppm at tt); the figure on the half-difference | 4.195 at tt | loop bench at tt, commit 6fda071 |
+| 5 to 9 | as 4, with the changes below for the first correction | 2.819 at tt, 4.049 at slow, 2.126 at fast (attempt 9) | as below |
 
 The own row `lock_first_correction` compares the first correction of the half-difference, 1 - hd(1) / hd(0), of run T with the fitted runs', to at most 10% of the fitted runs'. It was added with attempt 4 and missed at tt there. The attempts on it ran the fitted runs alone again at tt, from the files of the loop bench run of attempt 4 (run T's heads and phase files, the fits as that run printed them), with the project's procedures (`split::ten_start`, `split::fitted_run`, `split::halves`, `split::agreement`) called from a script outside the project.
 
@@ -18,8 +19,9 @@ The own row `lock_first_correction` compares the first correction of the half-di
 | 6 | the fitted runs draw from vctrl the current that holds run T's vctrl below C1 at the enable (80.4 nA) | 12.47 | 4.289 | fitted runs alone at tt, the tree of commit cc35663 |
 | 7 | as 6, with the model's oscillator lagging vctrl by 3 ns | 9.00 | 3.022 | fitted runs alone at tt, the model of commit 1fcd5d1 with `tau` given by hand |
 | 8 | as 6, with `tau` set to the 6.78 ns that the oscillator deck gives at tt | 3.75 | 3.189 | fitted runs alone at tt, commit 1fcd5d1 |
+| 9 | the loop bench with 6 and the lag fitted in the bench (6.78, 8.33 and 5.75 ns) | 2.501 at tt, 3.454 at slow, 0.737 at fast | 2.819 at tt, 4.049 at slow, 2.126 at fast | loop bench at tt, slow and fast, commit 1fcd5d1 |
 
-The cause of attempts 4 to 6 and the fix of attempt 8 are in "loop: the model's oscillator answered vctrl at once".
+Both rows are met at every corner since attempt 9. The cause of attempts 4 to 6 and the fix of attempts 8 and 9 are in "loop: the model's oscillator answered vctrl at once".
 
 ## What the curves show (typical corner, attempt 4)
 
@@ -30,7 +32,7 @@ The cause of attempts 4 to 6 and the fix of attempt 8 are in "loop: the model's 
 | run T, half-sum, ps | 4.81 | | | | | | | | | | -3.59 |
 | fitted runs, half-sum, ps | 4.05 | | | | | | | | | | -14.28 |
 
-The half-differences differ by at most 4.2 ps (edge 1). The half-sums, which hold the static offset and the drift, still end 10.7 ps apart, as the single curves of attempts 1 to 3 did, and the half-difference takes them out. Run T's filter loses about 150 to 190 nA more than the fitted deck's ("loop: the fitted runs could not take run T's vctrl from initial conditions"), which a loop holds with fb late by about that current over the pump's, times the reference period.
+The half-differences differ by at most 4.2 ps (edge 1). The half-sums, which hold the static offset and the drift, still end 10.7 ps apart, as the single curves of attempts 1 to 3 did, and the half-difference takes them out. Run T's filter loses about 80 nA more than the fitted deck's ("loop: the fitted runs could not take run T's vctrl from initial conditions"), which a loop holds with fb late by about that current over the pump's, times the reference period.
 
 ## What the curves show (typical corner, attempt 2)
 

@@ -53,52 +53,60 @@ The half-difference of the two signs, hd(k) = (e+(k) - e-(k)) / 2, is the loop's
 
 ## Results
 
-All from `signoff sim signoff/mekringphase.toml loop --corner tt` with `SPICE_LANES=3` on commit 6fda071, this machine shared with other simulations. Run T figures are from the schematic with the extracted divider ring of the sign-off configuration. The fitted runs and run S are the model fitted to the same blocks, with the detector, pump, filter and bias on transistors.
+All from `signoff sim signoff/mekringphase.toml loop --corner CORNER` on commit 1fcd5d1 (the later commits change no deck of this bench), one ngspice process a bench, the three corners side by side on this machine with other simulations beside them. Run T figures are from the schematic with the extracted divider ring of the sign-off configuration. Run S and the fitted runs are the model fitted to the same blocks, with the detector, pump, filter and bias on transistors. Every row of the bench is met at every corner (the rows held at tt alone are met there).
 
-| figure | tt | run |
-|---|---|---|
-| band, trim, pump code | 23, 7, 13 | block decks |
-| preset_vctrl_v | 1.19202 | oscillator and chain decks |
-| start_error_ps | 1251 | S |
-| settle_error_ps | 43.14 | S |
-| lock_error_ps | 68.81 | T |
-| count_error | 0.1455 | T |
-| correction_ok | 1 | T |
-| end_error_pct | 9.669 | T |
-| power_mw | 14.40 | T |
-| ilfd_ring_mw | 0.7721 | T |
-| ten_plus_start_error_ps, ten_minus_start_error_ps | 104.8, -95.19 | T |
-| ten_plus_start_frequency_ppm | -74.43 | T |
-| ten_plus_enable_vctrl_v, ten_plus_enable_c1_v | 1.18977, 1.19168 | T |
-| fitted_plus_f_offset_ppm | 105.5 | T's free window and the fitted curve |
-| fitted_plus_vctrl_miss_mv | -1.569 | fitted |
-| ten_first_correction_pct, fitted_first_correction_pct | 32.43, 37.34 | T, fitted |
-| correction_gap_pct | 13.17 | T and fitted |
-| step_error_pct | 4.195 | T and fitted |
-| ten_offset_ps, fitted_offset_ps | -3.586, -14.28 | T, fitted |
-| ten_rate_ppm, fitted_rate_ppm | 7.478, 23.62 | T, fitted |
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| band, trim, pump code | 23, 7, 13 | 29, 1, 15 | 15, 13, 9 | block decks |
+| fit_vco_lag_ns | 6.781 | 8.327 | 5.747 | oscillator deck |
+| preset_vctrl_v | 1.19202 | 1.25696 | 1.25172 | oscillator and chain decks |
+| start_error_ps | 1251 | 1249 | 1251 | S |
+| settle_error_ps | 42.83 | 73.09 | 14.18 | S |
+| lock_error_ps | 68.81 | 81.27 | 82.05 | T |
+| count_error | 0.1455 | 0.1402 | 0.17 | T |
+| correction_ok | 1 | 1 | 1 | T |
+| end_error_pct | 9.669 | 7.904 | 14.46 | T |
+| power_mw | 14.4 | 13.16 | 15.98 | T |
+| ilfd_ring_mw | 0.7721 | 0.7151 | 0.8891 | T |
+| ten_plus_start_error_ps, ten_minus_start_error_ps | 104.8, -95.19 | 86.58, -113.3 | 104.6, -94.97 | T |
+| ten_plus_start_frequency_ppm | -74.43 | -220.2 | -170.1 | T |
+| ten_plus_enable_vctrl_v, ten_plus_enable_c1_v | 1.18977, 1.19168 | 1.25435, 1.25661 | 1.24952, 1.25132 | T |
+| fitted_plus_f_offset_ppm | 105.5 | -78.6 | 88.54 | T's free window and the fitted curve |
+| fitted_plus_leak_na, fitted_minus_leak_na | 80.4, 81.3 | 85.0, 84.5 | 84.8, 85.4 | fitted slices |
+| ten_first_correction_pct, fitted_first_correction_pct | 32.43, 31.63 | 29.91, 30.98 | 28.24, 28.03 | T, fitted |
+| correction_gap_pct | 2.501 | 3.454 | 0.7373 | T and fitted |
+| step_error_pct | 2.819 | 4.049 | 2.126 | T and fitted |
+| ten_offset_ps, fitted_offset_ps | -3.586, -2.122 | -17.71, -6.384 | 32.5, 30.51 | T, fitted |
+| ten_rate_ppm, fitted_rate_ppm | 7.478, 10.41 | 27.06, -15.95 | -90.78, -73.63 | T, fitted |
+
+The half-differences, run T against the fitted runs:
 
 | edge | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| run T, hd (ps) | 99.99 | 67.57 | 34.25 | 11.31 | -0.77 | -6.74 | -9.32 | -10.26 | -10.37 | -10.10 | -9.67 |
-| fitted, hd (ps) | 101.15 | 63.37 | 32.03 | 14.46 | 2.91 | -5.28 | -8.24 | -8.97 | -10.41 | -10.28 | -9.41 |
+| tt, run T, hd (ps) | 99.99 | 67.57 | 34.25 | 11.31 | -0.77 | -6.74 | -9.32 | -10.26 | -10.37 | -10.10 | -9.67 |
+| tt, fitted, hd (ps) | 99.65 | 68.12 | 34.14 | 14.13 | 0.59 | -5.85 | -9.97 | -10.69 | -10.25 | -9.83 | -9.97 |
+| slow, run T, hd (ps) | 99.95 | 70.06 | 34.34 | 10.18 | -2.80 | -8.25 | -9.78 | -9.69 | -9.10 | -8.46 | -7.90 |
+| slow, fitted, hd (ps) | 99.00 | 68.33 | 37.03 | 14.23 | -1.92 | -8.36 | -10.62 | -10.04 | -9.87 | -7.40 | -7.38 |
+| fast, run T, hd (ps) | 99.79 | 71.61 | 44.82 | 25.76 | 11.10 | 1.08 | -6.19 | -10.31 | -13.16 | -13.91 | -14.46 |
+| fast, fitted, hd (ps) | 100.04 | 72.00 | 45.48 | 23.64 | 9.51 | 0.14 | -5.97 | -10.31 | -12.59 | -13.49 | -14.15 |
 
-The half-differences agree within 4.2 ps at every edge, and `lock_first_correction` misses its 10% by the first edge alone, where the fitted runs correct 37.8 ps of their 101.2 ps and run T 32.4 ps of its 100.0 ps. The vctrl that run T's filter holds at the enable lies 1.9 mV below C1, against 0.34 mV in the fitted runs, so the fitted runs start with vctrl 1.57 mV higher than run T's. That is about 190 nA drawn from the filter in run T beyond what the fitted deck draws, which also pulls run T's held loop down by 0.21 mV a cycle with its detector off.
+At tt the bench before the oscillator's lag (commit 6fda071) gave the same run T figures, and fitted runs with a first correction of 37.34% against run T's 32.43% (`correction_gap_pct` 13.17, `step_error_pct` 4.195) and half-sums that ended at -14.28 ps against -3.59 ps ("loop: the model's oscillator answered vctrl at once", "loop: the fitted runs could not take run T's vctrl from initial conditions").
 
 ## Times
 
-Wall and processor minutes of the bench at tt on this machine, with other simulations beside it and `SPICE_LANES=3`.
+Wall and processor minutes of the same runs. With one ngspice process a bench the parts run one after the other, so the wall time is the sum of the parts.
 
-| | commit 60261d6 (one run T, 50 ps) | commit 6fda071 (two run T, fitted runs from their state) |
-|---|---|---|
-| codes and fits, wall | 1.7 min | 1.8 min |
-| run S | 2.9 min | 3.0 min |
-| run T | 8.1 min | 8.8 and 9.3 min, side by side |
-| ngspice, every process | 12.0 min | 21.9 min |
-| processor, bench and its parts | 15.69 min | 27.33 min |
-| whole bench, wall | 9.9 min | 11.1 min |
+| | tt | slow | fast |
+|---|---|---|---|
+| codes and fits, wall | 3.8 min | 4.3 min | 5.4 min |
+| run S | 2.7 min | 2.7 min | 2.4 min |
+| run T, plus | 7.9 min | 8.0 min | 9.8 min |
+| run T, minus | 8.4 min | 8.4 min | 10.2 min |
+| ngspice, every process | 20.1 min | 20.7 min | 25.4 min |
+| processor, bench and its parts | 25.36 min | 26.25 min | 30.87 min |
+| whole bench, wall | 25.5 min | 26.4 min | 31.0 min |
 
-The old fitted run from run T's start (about 0.5 processor minutes) is gone. Each fitted run now takes two slices and its closed run, about 80 s a sign, and the slices were then cut from 200 ns to 40 ns past the fb edge that they look for. The second run T is the rest of the rise, and no window of it can be cut without losing one of the eleven judged edges or the free window that the rate offset is fitted in.
+At tt the bench before this change (commit 60261d6, one run T with a 50 ps plant and one fitted run) took 15.69 processor minutes, 12.0 of them in ngspice, and 9.9 minutes wall with `SPICE_LANES=3`. Commit 6fda071 took 27.33 processor minutes and 11.1 minutes wall the same way. The second run T is most of the rise, about 8 to 10 minutes a corner. Each fitted run takes three slices of about 150 ns and its closed run, about 75 s a sign against about 30 s for the old single fitted run, and the slices were cut from 200 ns to 40 ns past the fb edge that they look for. No window of run T can be cut without losing one of the eleven judged edges or the free window that the rate offset is fitted in, and run S holds rows of its own.
 
 At typical the whole deck stalled at 16.7, 20 and 25 ps steps in the bias core's xq1 (a NaN self-heating temperature at a start-up edge), and ran at 14 and 12.5 ps, so every corner runs at 14 ps.
 
@@ -113,4 +121,5 @@ Run T pauses itself with ngspice's `stop when`, and ngspice then logs "condition
 ## Open
 
 - The fitted run drives the detector through bridges and a kit buffer, with a 200 ps step cap (design review TS11).
-- `step_error_pct` misses its row (agreement attempts).
+- Where the 80 to 85 nA that run T's filter loses beyond the fitted deck's goes is not known ("loop: the fitted runs could not take run T's vctrl from initial conditions").
+- The bench's processor time rose by about 10 minutes a corner with the second run T.
