@@ -146,10 +146,10 @@ proc split::oscillator_deck {band {step 0}} {
     return [join $lines \n]
 }
 
-# time constant of the frequency's lag behind a step of vctrl at step_at: the first-order lag that
-# gives a model of the static gain given (Hz for the step) the same phase that the oscillator
-# gains over the window after the step. The rate before the step comes from start on, and the
-# drive's own RC is taken off.
+# lag of the oscillator's frequency behind a step of vctrl at step_at: the first-order time
+# constant with which the fitted static gain (gain, Hz for the step) gains the same phase over
+# the window after the step as the edges do. The rate before the step comes from start on, and
+# the drive's RC is taken off.
 proc split::lag {edges start step_at window gain drive_rc} {
     set edges [split::sorted $edges "oscillator edges"]
     measure::number $gain "gain"
