@@ -24,3 +24,6 @@ Fitted runs only, run again at tt from the files of the loop bench run of commit
 | tau 6.78 ns, as fitted | 31.25% | 3.75 | 3.189 | -1.60 ps |
 
 Run T's first correction is 32.42% and its half-sum ends at -3.59 ps. With the lag fitted in the bench (6.78, 8.33 and 5.75 ns at tt, slow and fast) `correction_gap_pct` is 2.50, 3.45 and 0.74 and `step_error_pct` 2.82, 4.05 and 2.13, loop bench on commit 1fcd5d1 ("loop: the closed loop in two runs", Results). Run S takes the same lag, which moved `settle_error_ps` at tt from 43.14 to 42.83 ps.
+
+The frequency offset of the fitted runs is still fitted against the static curve over run T's free window, where vctrl sags by about 10 uV/ns. Fitted against vctrl lagged by the same `tau`, it would be 17, 19 and 15 ppm lower at tt, slow and fast (run T's head waves of the runs above). That moves the half-sums and not the half-difference that the rows judge, and it was not run.
+
