@@ -10,7 +10,7 @@ The band and trim codes come from block-deck searches (`pll::search` on `pll::fr
 |---|---|---|
 | band search | vco, bias | band code |
 | trim search | ilfd, bias, injection held at its bias | trim code, the ring's free-running frequency at that code |
-| oscillator | vco, bias, vctrl forced through 1 kOhm | frequency at 0.6, 1.2 and 1.8 V at the band found, input capacitance at vctrl (ac, 1 MHz) |
+| oscillator | vco, bias, vctrl forced through 1 kOhm | frequency at 0.6, 1.2 and 1.8 V at the band found, input capacitance at vctrl (ac, 1 MHz), and the frequency's lag behind a 60 mV step of vctrl at 1.2 V |
 | chain | vco, bias, ilfd, cml_div2, tspc_div, pfd | divider delay with sel high, the ring's phase and the oscillator's frequency in lock at vctrl 0.15 V either side of the fitted lock point with sel low, and from them the locking half-range and the load factor |
 
 The oscillator deck carries 45 fF on each output in place of the ring's injection input and cml_div2. With the real stages of the chain deck the oscillator runs 0.25 to 0.45% faster, and the three fitted frequencies are scaled by that ratio (`fit_vco_load_factor`). The preset vctrl of run T is where the loaded oscillator runs at 1.2 GHz, with the load ratio taken as linear in vctrl between the chain deck's two levels (`preset_vctrl_v`).
