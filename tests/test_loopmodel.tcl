@@ -193,6 +193,105 @@ fails "cal_error fails" {
     loopmodel::lock_time $changes 0.05e-6
 }
 
+# the fitted runs' start and plant with ngspice stood in for: C1 drifts 0.15 mV below its
+# initial condition by the enable, vctrl sits 0.34 mV below C1 and 20 kOhm times the current
+# drawn from vctrl lower, ref reaches the detector 97 ps after its event edge, and fb reaches
+# it at 10.3 ns and every reference period after, whatever the loop does
+set period [expr {1.0 / 37.5e6}]
+proc edge_level {t edges} {
+    foreach edge $edges {
+        set x [expr {$t - $edge}]
+        if {$x >= -50e-12 && $x <= 50e-12} {
+            return [expr {0.6 + 0.6 * $x / 50e-12}]
+        }
+        if {$x > 50e-12 && $x < $::period / 2} {
+            return 1.2
+        }
+    }
+    return 0.0
+}
+proc stub_spice {folder name} {
+    global period
+    file mkdir $folder
+    set setup $::last_setup
+    lappend ::stub_runs $name
+    set start [dict get $setup start]
+    set c1 [expr {[dict get $start c1] - 0.15e-3}]
+    set vctrl [expr {$c1 - 0.34e-3 - 20e3 * [dict get $start leak]}]
+    set ref_events {}
+    set ref_edges {}
+    set fb_edges {}
+    set first [expr {[dict get $setup ref_start] - $period * floor([dict get $setup ref_start] / $period)}]
+    for {set k 0} {$first + $k * $period < [dict get $setup run_time]} {incr k} {
+        lappend ref_events [expr {$first + $k * $period}]
+        lappend ref_edges [expr {$first + $k * $period + 97e-12}]
+        lappend fb_edges [expr {10.3e-9 + $k * $period}]
+    }
+    set channel [open [file join $folder events.txt] w]
+    puts $channel "\n**** Results Data ****\n\nTime or Step\nref_d\n\n"
+    puts $channel "0.000000000e+00    0s"
+    foreach edge $ref_events {
+        puts $channel [format "%.9e    1s" $edge]
+        puts $channel [format "%.9e    0s" [expr {$edge + $period / 2}]]
+    }
+    puts $channel "\n**** Messages ****"
+    close $channel
+    set inputs [open [file join $folder pfd_inputs.txt] w]
+    set state [open [file join $folder filter_state.txt] w]
+    for {set n 0} {$n * 10e-12 <= [dict get $setup run_time]} {incr n} {
+        set t [expr {$n * 10e-12}]
+        puts $inputs [format "%.6e %.6e %.6e %.6e %.6e %.6e" $t [edge_level $t $ref_edges] $t [edge_level $t $fb_edges] $t $vctrl]
+        puts $state [format "%.6e %.6e %.6e %.6e" $t [expr {0.5 * ($c1 + $vctrl)}] $t $c1]
+    }
+    close $inputs
+    close $state
+    return 1.0
+}
+rename loopmodel::deck loopmodel::real_deck
+proc loopmodel::deck {params setup} {
+    set ::last_setup $setup
+    return [loopmodel::real_deck $params $setup]
+}
+rename loopmodel::run loopmodel::real_run
+proc loopmodel::run {folder name text {kit_osdi {}}} {
+    return [stub_spice $folder $name]
+}
+set cells [dict create header h.lib netlist n.spice stdcells s.spice vdd 1.2 vctrl_load 117e-15 max_step 200e-12 \
+    nodeset "* no nodesets" options "rshunt=1e12" osdi {}]
+set hybrid [dict create f_ref 37.5e6 ring_lock_rel 0.2753 div_delay_s 664e-12 vco_f06 [lrepeat 32 1.12e9] \
+    vco_f12 [lrepeat 32 1.2e9] vco_f18 [lrepeat 32 1.29e9] ring_f [lrepeat 32 0.6e9]]
+set target [dict create vctrl 1.18977 r1_mid 1.1907 c1 1.19168 f_offset 1.266e5]
+set stub_runs {}
+set curve {}
+check "start: C1 is moved by its drift and the current by vctrl's drop, 78.5 nA, in two slices" {
+    set curve [loopmodel::step [file join $folder stub] $hybrid 23 7 13 2 104.8e-12 [expr {10.25 * $period}] $cells $target]
+    set final [dict get $last_setup start]
+    expr {$stub_runs eq {slice slice step} && abs([dict get $final c1] - 1.19183) < 1e-8
+        && abs([dict get $final leak] - 78.5e-9) < 1e-12 && [dict get $final f_offset] == 1.266e5}
+}
+check "start: the closed run holds the last slice's initial condition and current" {
+    set deck [loopmodel::real_deck $hybrid $last_setup]
+    expr {[regexp -line {^ileak vctrl 0 7\.850000e-08$} $deck] && [regexp {v\(xfilter\.c1_top\)=1\.19183} $deck]}
+}
+check "plant: the reference reaches the detector 104.8 ps ahead of fb, its path's 97 ps taken into account" {
+    expr {[llength $curve] == 11 && abs([lindex $curve 0 1] - 104.8e-12) < 0.05e-12
+        && abs([lindex $curve 10 1] - 104.8e-12) < 0.05e-12 && abs([lindex $curve 1 0] - $period) < 1e-13}
+}
+check "plant: fb early by 95.19 ps is planted as well" {
+    set early [loopmodel::step [file join $folder stub] $hybrid 23 7 13 2 -95.19e-12 [expr {10.25 * $period}] $cells $target]
+    expr {abs([lindex $early 0 1] + 95.19e-12) < 0.05e-12}
+}
+proc loopmodel::run {folder name text {kit_osdi {}}} {
+    dict set ::last_setup start c1 1.0
+    return [stub_spice $folder $name]
+}
+fails "start: a filter that does not follow its initial condition fails after five slices" {miss their start state .* after 5 slices} {
+    loopmodel::step [file join $folder stub] $hybrid 23 7 13 2 104.8e-12 [expr {10.25 * $period}] $cells $target
+}
+rename loopmodel::run {}
+rename loopmodel::real_run loopmodel::run
+rename loopmodel::deck {}
+rename loopmodel::real_deck loopmodel::deck
 
 # log judgement
 set stepped "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping\nOSDI(debug) Warning: source stepping failed\nNote: Transient op started\n"
