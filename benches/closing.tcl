@@ -15,9 +15,13 @@ namespace eval closing {
     # (xbias.xq1 at 20.4 ns, xvco.xqo1 at 9.4 ns, typical corner, band 12, trim 19), so the whole
     # deck runs at 10 ps, 111 steps a cycle at 0.9 GHz
     variable max_step 10p
-    variable soft_code 1
-    variable switch_cycle 16
-    variable run_cycles 60
+    variable soft_code 4
+
+    # the logic takes the table's code once wide has been low for 8 cycles, which a linear loop
+    # at code 4 puts near cycle 49 at tt from +4.72 ns, so the fixed step comes a little after it
+    # and the run reports the cycle that the logic would have taken from its own wide samples
+    variable switch_cycle 56
+    variable run_cycles 72
     variable wide_needed 8
     variable settle_window 100e-12
     variable vctrl_window {0.6 1.8}

@@ -47,6 +47,7 @@ module pll_ctrl (
     localparam int RING_MOVES = 4;
     localparam int CLOSE_HOLD = 2;
     localparam int SOFT_LOW_CYCLES = 8;
+    localparam logic [3:0] SOFT_PUMP = 4'd4;
     localparam int LOCK_WINDOW = 128;
     localparam int LOCK_WIDE_LOW = 64;
     localparam int LOSS_WIDE_HIGH = 16;
@@ -616,8 +617,10 @@ module pll_ctrl (
             band_in_use = band_found;
         end
 
+        // code 4 damps the loop (about 0.73) and lifts vctrl by about 0.5 V on a first pulse of
+        // 5.4 ns, where code 1 rang for 70 to 100 cycles before wide stayed low
         if (state == SOFT_CLOSE) begin
-            pump_in_use = 4'd1;
+            pump_in_use = SOFT_PUMP;
         end else if (pump_override || !pump_chosen) begin
             pump_in_use = pump_register;
         end else begin

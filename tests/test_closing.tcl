@@ -48,19 +48,20 @@ check "pfd_en rises half a reference period after the release" {
     lassign [first_change [dict get $schedule pfd_en]] time from to
     expr {[near $time [expr {100e-9 + 0.5 * $period + 200e-12}] 1e-13] && $from eq "0" && $to eq "{vdd}"}
 }
-check "pump code 1 steps to 10 on the sixteenth edge, bit by bit" {
+check "pump code 4 steps to 10 on the sixteenth edge, bit by bit" {
     set switch [expr {100e-9 + 16 * $period + 200e-12}]
-    lassign [first_change [dict get $schedule c0]] t0 from0 to0
     lassign [first_change [dict get $schedule c1]] t1 from1 to1
+    lassign [first_change [dict get $schedule c2]] t2 from2 to2
     lassign [first_change [dict get $schedule c3]] t3 from3 to3
-    expr {[near $t0 $switch 1e-13] && $from0 eq "{vdd}" && $to0 eq "0"
-        && [near $t1 $switch 1e-13] && $from1 eq "0" && $to1 eq "{vdd}"
+    expr {[near $t1 $switch 1e-13] && $from1 eq "0" && $to1 eq "{vdd}"
+        && [near $t2 $switch 1e-13] && $from2 eq "{vdd}" && $to2 eq "0"
         && [near $t3 $switch 1e-13] && $from3 eq "0" && $to3 eq "{vdd}"
-        && [dict get $schedule c2] eq "0"}
+        && [dict get $schedule c0] eq "0"}
 }
-check "the slice keeps the detector off and code 1" {
+check "the slice keeps the detector off and code 4" {
     set slice [closing::schedule 100e-9 0 "" 10]
-    expr {[dict get $slice pfd_en] eq "0" && [dict get $slice c0] eq "{vdd}" && [dict get $slice c1] eq "0"}
+    expr {[dict get $slice pfd_en] eq "0" && [dict get $slice c2] eq "{vdd}"
+        && [dict get $slice c0] eq "0" && [dict get $slice c1] eq "0" && [dict get $slice c3] eq "0"}
 }
 
 # release placement

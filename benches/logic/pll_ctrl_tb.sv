@@ -271,7 +271,7 @@ module pll_ctrl_tb;
         check(trim_expected(ratio_code, offset, trim), $sformatf("trim %0d is the nearest code", trim));
         check(band_expected(ratio_code, band), $sformatf("band %0d is the nearest code", band));
         check(pump == table_code(2'(ratio_code), band), $sformatf("pump %0d from the table", pump));
-        check(pump_at_close == 4'd1, "closing at pump code 1");
+        check(pump_at_close == 4'd4, "closing at pump code 4");
         wait_cycles(300);
         check(locked === 1'b1 && lock_rises == 1, "lock held");
         check(loss_of_lock === 1'b0 && busy === 1'b0, "no loss of lock, not busy");
