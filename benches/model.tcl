@@ -617,7 +617,9 @@ proc stage_delay {input_edges output_edges} {
 }
 
 # detector, pump and filter: fb walks through offsets around the reference, one offset a cycle
-set walk_offsets {0 0 -0.1 0.1 -0.3 0.3 -0.45 0.45 -0.6 0.6 -0.9 0.9}
+# The offsets of 50 and 100 ps place three or more within 0.1 ns of the zero-charge point at
+# every corner, and those of 0.4 and 0.5 ns resolve the wide threshold to 50 ps.
+set walk_offsets {0 0 -0.05 0.05 -0.1 0.1 -0.3 0.3 -0.4 0.4 -0.5 0.5 -0.6 0.6 -0.9 0.9}
 set walk_first 20e-9
 # each offset's charge is averaged from 0.4 of a period before its edge to this share after it
 set walk_charge_end 0.6
@@ -890,7 +892,9 @@ if {[catch {
     set pump_dn [dict get $pump dn]
     set pump_offset [dict get $pump offset]
     set pump_gain [fit::worst_gain [list $pump_up $pump_dn]]
-    set pump_gain_mean [expr {($pump_up + $pump_dn) / 2.0}]
+    set pump_gain_large [expr {($pump_up + $pump_dn) / 2.0}]
+    set pump_small [fit::pump_small $offsets $charges $programmed]
+    set pump_gain_small [dict get $pump_small gain]
     set pfd_reset [mean [list $up_width(1) $dn_width(1)]]
     measure::positive $pfd_reset "pulse width at zero offset"
 
@@ -944,6 +948,14 @@ if {[catch {
     set pump_vhigh [compliance $levels(up) $currents(up) up]
     set pump_vlow [compliance $levels(dn) $currents(dn) down]
 
+    # large-signal curve, a little wider than the 0.4 to 2.0 V that closing reaches at slow
+    set pump_curve_v {}
+    for {set k 3} {$k <= 22} {incr k} {
+        lappend pump_curve_v [expr {$k / 10.0}]
+    }
+    set pump_curve_up [fit::pump_curve $levels(up) $currents(up) $pump_curve_v]
+    set pump_curve_dn [fit::pump_curve $levels(dn) $currents(dn) $pump_curve_v]
+
     set rows [ac_rows]
     set admittances {}
     foreach index {0 2 4} {
@@ -976,11 +988,13 @@ if {[catch {
     fail "pump compliance and vctrl loads: $message"
 }
 
-# fitted parameters
-set unit_current [expr {12.5e-6 * $pump_gain_mean}]
+# fitted parameters: the behavioural pump takes the large-signal fit, L(s) the small-signal one
+set unit_current [expr {12.5e-6 * $pump_gain_large}]
+set unit_current_small [expr {12.5e-6 * $pump_gain_small}]
 set parameters [dict create \
     f_ref $f_ref vco_f06 $vco_f06 vco_f12 $vco_f12 vco_f18 $vco_f18 ring_f $ring_f ring_lock_rel $ring_lock_rel \
     pump_unit_a $unit_current pump_offset_s $pump_offset pump_vlow $pump_vlow pump_vhigh $pump_vhigh \
+    pump_curve_v $pump_curve_v pump_curve_up $pump_curve_up pump_curve_dn $pump_curve_dn \
     vpre $vpre pre_r $pre_r pfd_reset_s $pfd_reset filter_r1 $filter_r1 filter_c1 $filter_c1 filter_c2 $filter_c2 \
     div_delay_s $div_delay ok_s $ok_time]
 if {[llength $wide_limits] == 2} {
@@ -988,9 +1002,13 @@ if {[llength $wide_limits] == 2} {
 }
 
 set printed {
+    fit_pump_gain_small $pump_gain_small ratio
+    fit_pump_offset_small_s [dict get $pump_small offset] s
+    fit_pump_gain_large $pump_gain_large ratio
     fit_pump_gain_up $pump_up ratio
     fit_pump_gain_dn $pump_dn ratio
     fit_pump_unit_a $unit_current A
+    fit_pump_unit_small_a $unit_current_small A
     fit_pump_offset_s $pump_offset s
     fit_pump_vlow $pump_vlow V
     fit_pump_vhigh $pump_vhigh V
@@ -1030,6 +1048,11 @@ for {set code 0} {$code < 32} {incr code} {
 for {set code 0} {$code < 32} {incr code} {
     puts [format "fit_ring_trim%02d_hz = %.5g" $code [lindex $ring_f $code]]
 }
+foreach level $pump_curve_v up $pump_curve_up dn $pump_curve_dn {
+    set tag [format %02d [expr {round($level * 10)}]]
+    puts "fit_pump_up_v$tag = [format %.4f $up]"
+    puts "fit_pump_dn_v$tag = [format %.4f $dn]"
+}
 puts "pump_gain = [format %.4f $pump_gain]"
 
 # open loop at each ratio
@@ -1041,7 +1064,7 @@ if {[catch {
     foreach {ratio n} $ratios {
         set band [dict get $picks $ratio]
         set trim [dict get $trims $ratio]
-        set icp [expr {($pump_codes($ratio) + 1) * $unit_current}]
+        set icp [expr {($pump_codes($ratio) + 1) * $unit_current_small}]
         set f_output [expr {$n * $f_ref / 2.0}]
         set loop [dict create icp $icp kvco $kvco($ratio) n $n r1 $filter_r1 c1 $filter_c1 c2 $filter_c2 \
             period $period pole [expr {$ring_lock_rel * $f_output}]]
@@ -1069,6 +1092,22 @@ puts "block_minutes = [format %.2f [expr {([clock milliseconds] - $started) / 60
 # The runs end 45 us after reset release in place of 60: a lock at the row's 40 us limit is still
 # seen held through a whole 128-cycle lock window (3.4 us), and no start locked later than 30.4 us.
 set cold_run_time 45e-6
+
+# first phase error and vctrl's extremes from the detector's enable on, from a run's summary
+proc closing_figures {prefix file} {
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach {key name} {closing_error_ps first_error_ps vctrl_low vctrl_low_v vctrl_high vctrl_high_v} {
+        if {![regexp -line "^$key = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            error "no $key in $file"
+        }
+        lappend lines "${prefix}_$name = $value"
+    }
+    return $lines
+}
+
 set cold_lines {}
 if {[catch {
     if {![dict exists $parameters pfd_wide_s]} {
@@ -1084,10 +1123,12 @@ if {[catch {
     foreach {ratio n} $ratios {
         set lock_us $job_result(cold_$ratio)
         lappend cold_lines "ratio${n}_cold_lock_us = [format %.3f $lock_us]" "cold_lock_us = [format %.3f $lock_us]"
+        lappend cold_lines {*}[closing_figures ratio${n}_cold [file join [spice::path cold_$ratio] cold.summary]]
     }
     foreach side {early late} {
         set lock_us $job_result(closing_$side)
         lappend cold_lines "ratio24_closing_${side}_lock_us = [format %.3f $lock_us]" "cold_lock_us = [format %.3f $lock_us]"
+        lappend cold_lines {*}[closing_figures ratio24_closing_$side [file join [spice::path closing_$side] closing.summary]]
     }
 } message]} {
     puts stderr "model: cold start: $message"

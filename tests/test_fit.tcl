@@ -132,6 +132,62 @@ check "the worst gain is the one further from one, in either order" {
     expr {[fit::worst_gain {1.1 0.8}] == 0.8 && [fit::worst_gain {0.8 1.1}] == 0.8 && [fit::worst_gain {0.95 1.12}] == 1.12}
 }
 
+# small-signal pump: 1.05 of 150 uA within 0.15 ns of a static offset of -20 ps, 0.8 beyond
+proc kinked {offset {gain 1.05}} {
+    set relative [expr {$offset + 20e-12}]
+    set knee [expr {$relative < 0 ? -0.15e-9 : 0.15e-9}]
+    if {abs($relative) <= 0.15e-9} {
+        return [expr {150e-6 * $gain * $relative}]
+    }
+    return [expr {150e-6 * ($gain * $knee + 0.8 * ($relative - $knee))}]
+}
+set walk [lmap o {0 -0.05 0.05 -0.1 0.1 -0.3 0.3 -0.45 0.45 -0.6 0.6 -0.9 0.9} {expr {$o * 1e-9}}]
+set small [fit::pump_small $walk [lmap o $walk {kinked $o}] 150e-6]
+check "the small-signal fit finds 1.05 near lock and the zero-charge point at -20 ps" {
+    expr {[near [dict get $small gain] 1.05 1e-9] && [near [dict get $small offset] -20e-12 1e-15]
+        && [dict get $small points] == 4}
+}
+check "the large-signal fit of the same pump reads below 0.9 on both sides" {
+    set large [fit::pump $walk [lmap o $walk {kinked $o}] 150e-6]
+    expr {[dict get $large up] < 0.9 && [dict get $large dn] < 0.9}
+}
+check "a pump that delivers twice the charge near lock reads 2.1" {
+    near [dict get [fit::pump_small $walk [lmap o $walk {kinked $o 2.1}] 150e-6] gain] 2.1 1e-9
+}
+fails "a small-signal fit with the charge's sign swapped fails" {swapped edge or sign} {
+    fit::pump_small $walk [lmap o $walk {expr {-[kinked $o]}}] 150e-6
+}
+fails "a walk without offsets near lock has too few points within 0.1 ns" {fewer than three} {
+    set coarse [lmap o {0 -0.3 0.3 -0.6 0.6} {expr {$o * 1e-9}}]
+    fit::pump_small [linsert $coarse 1 -0.1e-9] [linsert [lmap o $coarse {kinked $o}] 1 [kinked -0.1e-9]] 150e-6
+}
+fails "a small-signal fit with a garbled charge fails" {fit::pump_small {0 -5e-11 5e-11 1e-10} {0 -1e-14 x 1e-14} 150e-6}
+fails "a small-signal fit with a charge missing fails" {fit::pump_small $walk [lrange [lmap o $walk {kinked $o}] 0 end-1] 150e-6}
+
+# pump against vctrl: 100 uA flat to 1.8 V, then falling to zero at 2.3 V
+set levels {}
+set falling {}
+for {set k 20} {$k <= 230} {incr k} {
+    set v [expr {$k / 100.0}]
+    lappend levels $v
+    lappend falling [expr {$v <= 1.8 ? 100e-6 : 100e-6 * (2.3 - $v) / 0.5}]
+}
+check "the curve is 1 at 1.2 V, 0.6 at 2.0 V and 0.2 at 2.2 V" {
+    lassign [fit::pump_curve $levels $falling {0.4 1.2 2.0 2.2}] a b c d
+    expr {[near $a 1.0 1e-9] && [near $b 1.0 1e-9] && [near $c 0.6 1e-9] && [near $d 0.2 1e-9]}
+}
+check "a curve falling at the other end mirrors it" {
+    set mirrored [lreverse $falling]
+    lassign [fit::pump_curve $levels $mirrored {0.3 0.5 2.0}] a b c
+    expr {[near $a 0.2 1e-9] && [near $b 0.6 1e-9] && [near $c 1.0 1e-9]}
+}
+fails "a curve whose current at 1.2 V is negative fails" {not a delivered current} {
+    fit::pump_curve $levels [lmap i $falling {expr {-$i}}] {0.4 2.0}
+}
+fails "a point outside the ramp fails" {outside} {fit::pump_curve $levels $falling {0.1 2.0}}
+fails "levels that do not rise fail" {do not rise} {fit::pump_curve [lreverse $levels] $falling {0.4 2.0}}
+fails "a garbled current fails" {fit::pump_curve {0.4 1.2 2.0} {1e-4 nan 1e-4} {1.0}}
+
 # ring: phase against detuning with a 80 MHz slope
 check "a slope of 80 MHz per radian is the ring's pole" {
     lassign [fit::ring_lock {-12e6 12e6} {-0.15 0.15}] pole half

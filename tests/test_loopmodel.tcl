@@ -11,7 +11,8 @@ file delete -force $folder
 # (locks), code 1 80 MHz fast and code 2 80 MHz slow (both slip), code 3 40 MHz slow
 set params [dict create f_ref 37.5e6 ring_lock_rel 0.05 pump_unit_a 12.5e-6 pump_offset_s 0 \
     pump_vlow 0.3 pump_vhigh 2.1 vpre 1.2 pre_r 5e3 pfd_reset_s 200e-12 pfd_wide_s 1e-9 \
-    filter_r1 1e3 filter_c1 24e-12 filter_c2 0.05e-12 div_delay_s 300e-12 ok_s 0.3e-6]
+    filter_r1 1e3 filter_c1 24e-12 filter_c2 0.05e-12 div_delay_s 300e-12 ok_s 0.3e-6 \
+    pump_curve_v {0.3 0.4 2.0 2.1 2.2} pump_curve_up {1 1 1 0 0} pump_curve_dn {0 1 1 1 1}]
 dict set params vco_f06 [lrepeat 32 1.12e9]
 dict set params vco_f12 [lrepeat 32 1.2e9]
 dict set params vco_f18 [lrepeat 32 1.28e9]
@@ -67,7 +68,7 @@ foreach {ratio count} {0 6 1 7 2 8} {
 check "sel high takes the oscillator into cml_div2" {
     near [fb_rate selector {sel 1}] [expr {1.2e9 / 16}] 1e-5
 }
-check "after release the counter's first rising output comes a full count later" {
+check "the counter misses the first edge after release, so its first rising output comes on edge M + 1" {
     set table [loopmodel::counter_states]
     set ok 1
     foreach {inputs count} {{0 0} 6 {0 1} 7 {1 0} 8} {
@@ -82,7 +83,7 @@ check "after release the counter's first rising output comes a full count later"
             }
             set level $new
         }
-        set ok [expr {$ok && $first == $count}]
+        set ok [expr {$ok && $first == $count + 1}]
     }
     set ok
 }
@@ -117,6 +118,31 @@ check "a 20 ns first pulse at full current stops at the pump's compliance of 2.1
     loopmodel::step [file join $folder compliance] $strong 0 0 15 2 20e-9 30e-9
     set high [lindex [loopmodel::vctrl_range [file join $folder compliance vctrl.txt] 0] 1]
     expr {$high > 2.0 && $high < 2.11}
+}
+
+check "an up current at half its share from 1.2 V on gives half the rise" {
+    set halved [dict merge $params {pump_curve_v {0.3 1.19 1.2 2.2} pump_curve_up {1 1 0.5 0.5} pump_curve_dn {1 1 1 1}}]
+    set pairs [loopmodel::step [file join $folder halved] $halved 0 0 10 2 2e-9 20e-9]
+    lassign [measure_vctrl [file join $folder halved vctrl.txt]] first last
+    near [expr {$last - 1.2}] [expr {0.5 * 11 * 12.5e-6 * 2e-9 / 24.05e-12}] 0.05
+}
+check "both currents at a fifth of their share leave a fifth of the fall" {
+    set weak [dict merge $params {pump_curve_up {0.2 0.2 0.2 0.2 0.2} pump_curve_dn {0.2 0.2 0.2 0.2 0.2}}]
+    set pairs [loopmodel::step [file join $folder weak] $weak 0 0 10 2 -2e-9 20e-9]
+    lassign [measure_vctrl [file join $folder weak vctrl.txt]] first last
+    near [expr {$last - 1.2}] [expr {-0.2 * 11 * 12.5e-6 * 2e-9 / 24.05e-12}] 0.05
+}
+fails "a pump curve short of 2.0 V fails" {not 0.4 to 2.0 V} {
+    loopmodel::pump_curves [dict merge $params {pump_curve_v {0.3 0.4 1.8 1.9 1.95}}]
+}
+fails "a pump curve with a missing share fails" {entries for} {
+    loopmodel::pump_curves [dict merge $params {pump_curve_up {1 1 1 0}}]
+}
+fails "a garbled pump curve fails" {not a level or share} {
+    loopmodel::pump_curves [dict merge $params {pump_curve_dn {0 1 x 1 1}}]
+}
+fails "a pump curve without its levels fails" {pump_curve_v is missing} {
+    loopmodel::pump_curves [dict remove $params pump_curve_v]
 }
 
 # parameters

@@ -284,24 +284,7 @@ proc fit::pump {offsets charges current {inner 0.08e-9} {outer 1.05e-9}} {
     if {[llength [lsort -unique -real $near_x]] < 2} {
         error "fit: no offsets on both sides of zero near lock"
     }
-    lassign [fit::line $near_x $near_y] slope
-    if {$slope <= 0} {
-        error "fit: the charge falls as fb lags, a swapped edge or sign"
-    }
-
-    # static offset where the charge changes sign between neighbouring offsets
-    set points [lsort -real -index 0 [lmap x $near_x y $near_y {list $x $y}]]
-    set static ""
-    foreach left [lrange $points 0 end-1] right [lrange $points 1 end] {
-        lassign $left x0 y0
-        lassign $right x1 y1
-        if {$y0 <= 0 && $y1 > 0 && $x1 > $x0} {
-            set static [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}]
-        }
-    }
-    if {$static eq ""} {
-        error "fit: the charge does not change sign near lock"
-    }
+    set static [fit::zero_charge $near_x $near_y]
     set result [dict create offset $static]
     foreach sign {1 -1} name {up dn} {
         set xs {}
@@ -320,6 +303,109 @@ proc fit::pump {offsets charges current {inner 0.08e-9} {outer 1.05e-9}} {
         dict set result $name [expr {$slope / $current}]
     }
     return $result
+}
+
+# static offset, where the charge changes sign between neighbouring offsets
+proc fit::zero_charge {offsets charges} {
+    lassign [fit::line $offsets $charges] slope
+    if {$slope <= 0} {
+        error "fit: the charge falls as fb lags, a swapped edge or sign"
+    }
+    set points [lsort -real -index 0 [lmap x $offsets y $charges {list $x $y}]]
+    set static ""
+    foreach left [lrange $points 0 end-1] right [lrange $points 1 end] {
+        lassign $left x0 y0
+        lassign $right x1 y1
+        if {$y0 <= 0 && $y1 > 0 && $x1 > $x0} {
+            set static [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}]
+        }
+    }
+    if {$static eq ""} {
+        error "fit: the charge does not change sign near lock"
+    }
+    return $static
+}
+
+# small-signal gain: one line through the charges within window of the zero-charge point,
+# where the locked loop works, over the programmed current
+proc fit::pump_small {offsets charges current {window 0.1e-9}} {
+    fit::numbers $offsets offset
+    fit::numbers $charges charge
+    measure::positive $current current
+    measure::positive $window window
+    if {[llength $offsets] != [llength $charges]} {
+        error "fit: [llength $offsets] offsets against [llength $charges] charges"
+    }
+    set near_x {}
+    set near_y {}
+    foreach x $offsets y $charges {
+        if {abs($x) <= $window + 0.05e-9} {
+            lappend near_x $x
+            lappend near_y $y
+        }
+    }
+    if {[llength [lsort -unique -real $near_x]] < 2} {
+        error "fit: no offsets on both sides of zero near lock"
+    }
+    set static [fit::zero_charge $near_x $near_y]
+    set xs {}
+    set ys {}
+    set below 0
+    set above 0
+    foreach x $offsets y $charges {
+        if {abs($x - $static) <= $window} {
+            lappend xs $x
+            lappend ys $y
+            if {$x < $static} {
+                incr below
+            } else {
+                incr above
+            }
+        }
+    }
+    if {[llength [lsort -unique -real $xs]] < 3 || $below == 0 || $above == 0} {
+        error "fit: fewer than three offsets within [expr {$window * 1e12}] ps of the zero-charge point, or one side missing"
+    }
+    lassign [fit::line $xs $ys] slope
+    if {$slope <= 0} {
+        error "fit: the charge falls as fb lags near lock, a swapped edge or sign"
+    }
+    return [dict create offset $static gain [expr {$slope / $current}] points [llength $xs]]
+}
+
+# current against vctrl relative to its value at 1.2 V, at each of points; levels rise
+proc fit::pump_curve {levels currents points} {
+    fit::numbers $levels level
+    fit::numbers $currents current
+    fit::numbers $points point
+    if {[llength $levels] != [llength $currents] || [llength $levels] < 2} {
+        error "fit: [llength $levels] levels against [llength $currents] currents"
+    }
+    foreach left [lrange $levels 0 end-1] right [lrange $levels 1 end] {
+        if {$right <= $left} {
+            error "fit: the vctrl levels do not rise"
+        }
+    }
+    set reference [fit::interpolate $levels $currents 1.2]
+    if {$reference <= 0} {
+        error "fit: the current at 1.2 V is $reference, not a delivered current"
+    }
+    return [lmap point $points {expr {[fit::interpolate $levels $currents $point] / $reference}}]
+}
+
+proc fit::interpolate {xs ys x} {
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "fit: $x lies outside [lindex $xs 0] to [lindex $xs end]"
+    }
+    set index [lsearch -real -sorted -bisect $xs $x]
+    if {$index == [llength $xs] - 1} {
+        return [lindex $ys end]
+    }
+    set x0 [lindex $xs $index]
+    set x1 [lindex $xs $index+1]
+    set y0 [lindex $ys $index]
+    set y1 [lindex $ys $index+1]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
 }
 
 # of two gains, the one further from unity

@@ -87,8 +87,9 @@ proc loopmodel::model_line {name type values} {
     return [join $lines \n]
 }
 
-# counter by 6, 7 or 8 with its reset: after release the first rising output edge comes
-# exactly one full count later, so the reset state leads into the low half of the cycle
+# counter by 6, 7 or 8 with its reset. The cell samples rst on its own clock, so the first
+# clock edge after release is not counted and the first rising output comes on edge M + 1;
+# the reset state leads through one more low state into the low half of the cycle.
 proc loopmodel::counter_states {} {
     set lines {}
     set next [dict create]
@@ -100,9 +101,10 @@ proc loopmodel::counter_states {} {
             dict set outputs [expr {$base + $s}] [expr {$s < $high ? 1 : 0}]
             dict set next [expr {$base + $s}] $m1$m0 [expr {$base + ($s + 1) % $count}]
         }
-        # reset state, then high - 1 counting states, then the cycle's first low state
+        # reset state, the missed edge's state and high - 1 counting states, then the cycle's
+        # first low state
         set chain [list 0]
-        for {set j 1} {$j < $high} {incr j} {
+        for {set j 1} {$j <= $high} {incr j} {
             lappend chain [expr {$base + 50 + $j}]
             dict set outputs [expr {$base + 50 + $j}] 0
         }
@@ -249,14 +251,13 @@ proc loopmodel::deck {params setup} {
         set dn_share [expr {$offset < 0.0 ? $weaker : 1.0}]
         lappend lines "apump \[up_d dn_d pre_d c0_d c1_d c2_d c3_d\] \[up_a dn_a pre_a c0 c1 c2 c3\] to_analog"
         set unit [$n [dict get $params pump_unit_a]]
-        set vlow [$n [dict get $params pump_vlow]]
-        set vhigh [$n [dict get $params pump_vhigh]]
         set vpre [$n [dict get $params vpre]]
         set pre_r [$n [dict get $params pre_r]]
         set code "(1 + u(v(c0)-$half) + 2*u(v(c1)-$half) + 4*u(v(c2)-$half) + 8*u(v(c3)-$half))"
+        lassign [loopmodel::pump_curves $params] up_curve dn_curve
         lappend lines "bpump 0 vctrl i=$unit*$code*("
-        lappend lines "+ [$n $up_share]*v(up_a)/$vdd*max(0, min(1, ($vhigh-v(vctrl))/0.05))"
-        lappend lines "+ - [$n $dn_share]*v(dn_a)/$vdd*max(0, min(1, (v(vctrl)-$vlow)/0.05)))"
+        lappend lines "+ [$n $up_share]*v(up_a)/$vdd*$up_curve"
+        lappend lines "+ - [$n $dn_share]*v(dn_a)/$vdd*$dn_curve)"
         lappend lines "+ + v(pre_a)/$vdd*($vpre-v(vctrl))/$pre_r"
 
         lappend lines "** loop_filter"
@@ -372,6 +373,44 @@ proc loopmodel::deck {params setup} {
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]
+}
+
+# the pump's up and dn current against vctrl, relative to 1.2 V, as B-source expressions; pwl
+# extrapolates its end segments, so vctrl is held inside the fitted span
+proc loopmodel::pump_curves {params} {
+    foreach key {pump_curve_v pump_curve_up pump_curve_dn} {
+        if {![dict exists $params $key]} {
+            error "loopmodel: parameter $key is missing"
+        }
+        foreach value [dict get $params $key] {
+            if {![string is double -strict $value] || $value < 0.0} {
+                error "loopmodel: $key holds '$value', not a level or share of current"
+            }
+        }
+    }
+    set levels [dict get $params pump_curve_v]
+    if {[llength $levels] < 2} {
+        error "loopmodel: the pump curve needs two vctrl levels"
+    }
+    foreach left [lrange $levels 0 end-1] right [lrange $levels 1 end] {
+        if {$right <= $left} {
+            error "loopmodel: the pump curve's vctrl levels do not rise"
+        }
+    }
+    if {[lindex $levels 0] > 0.4 || [lindex $levels end] < 2.0} {
+        error "loopmodel: the pump curve spans [lindex $levels 0] to [lindex $levels end] V, not 0.4 to 2.0 V"
+    }
+    set clamped "min(max(v(vctrl), [lindex $levels 0]), [lindex $levels end])"
+    set result {}
+    foreach side {up dn} {
+        set shares [dict get $params pump_curve_$side]
+        if {[llength $shares] != [llength $levels]} {
+            error "loopmodel: pump_curve_$side has [llength $shares] entries for [llength $levels] levels"
+        }
+        set pairs [lmap level $levels share $shares {format "%s, %.5f" $level $share}]
+        lappend result "pwl($clamped, [join $pairs {, }])"
+    }
+    return $result
 }
 
 # the pfd, charge_pump, loop_filter and bias cells from the schematic netlist in place of the
