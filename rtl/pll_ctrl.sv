@@ -231,6 +231,8 @@ module pll_ctrl (
     logic ring_direct_done;
     logic [9:0] direct_count;
     logic [2:0] ring_moves;
+    logic ring_faster;
+    logic ring_margin;
     logic soft_done;
     logic [6:0] lock_timer;
     logic [9:0] lock_start;
@@ -347,6 +349,8 @@ module pll_ctrl (
             ring_direct_done <= 1'b0;
             direct_count <= '0;
             ring_moves <= '0;
+            ring_faster <= 1'b0;
+            ring_margin <= 1'b0;
             soft_done <= 1'b0;
             lock_timer <= '0;
             lock_start <= '0;
@@ -464,6 +468,7 @@ module pll_ctrl (
                         measuring <= 1'b0;
                         ring_direct_done <= 1'b0;
                         ring_moves <= '0;
+                        ring_margin <= 1'b0;
                     end
 
                     // direct count with sel high, then the ring path with sel low
@@ -484,7 +489,14 @@ module pll_ctrl (
                         end else if (timer == 11'(RING_WINDOW - 1)) begin
                             measuring <= 1'b0;
                             timer <= '0;
-                            if (magnitude(ring_error) <= 12'sd1) begin
+                            // A ring that had to move locks near the edge of its range, where the
+                            // closing's first pulses lift vctrl far enough to slip it, so it takes
+                            // one more code the same way and is checked again.
+                            if (magnitude(ring_error) <= 12'sd1 && ring_moves != 3'd0 && !ring_margin
+                                    && (ring_faster ? trim_found != 5'd0 : trim_found != 5'd31)) begin
+                                ring_margin <= 1'b1;
+                                trim_found <= ring_faster ? trim_found - 5'd1 : trim_found + 5'd1;
+                            end else if (magnitude(ring_error) <= 12'sd1) begin
                                 state <= CLOSE;
                                 div_hold <= 1'b1;
                             end else if (trim_override || ring_moves == 3'(RING_MOVES)
@@ -496,6 +508,7 @@ module pll_ctrl (
                             end else begin
                                 // a slow ring counts low, so it moves to a lower, faster code
                                 ring_moves <= ring_moves + 3'd1;
+                                ring_faster <= ring_error < 0;
                                 trim_found <= ring_error < 0 ? trim_found - 5'd1 : trim_found + 5'd1;
                             end
                         end

@@ -29,7 +29,11 @@ module loop_model (
     localparam real VPRE = 1.2;
     localparam real PUMP_LOW = 0.4;
     localparam real PUMP_HIGH = 2.0;
-    localparam real WIDE_THRESHOLD = 1.0;
+
+    // detector's wide threshold in phase offset and the dividers' delay from their first counted
+    // edge to fb, schematic at tt (phase detector wide note, loop closing note)
+    localparam real WIDE_THRESHOLD = 0.45;
+    localparam real DIVIDER_DELAY = 0.35;
 
     // divider ring: 1 / (a + b code) through the schematic's 794 MHz at code 0 and 339 MHz at
     // code 31 (ilfd trim codes testbench, typical), locking half-range 10 %
@@ -291,10 +295,12 @@ module loop_model (
         ok = en && (now - en_time >= ok_delay);
         wide = pfd_en && (now < wide_until);
 
-        // tspc_div held: the first edge comes a full count after release, plus part of a
-        // cml_div2 period
+        // tspc_div held. The cell misses the first cml_div2 edge after release, which comes
+        // close_phase of a period later, so fb's first rise that the detector sees comes M periods
+        // after that edge plus the dividers' delay. The phase also crosses zero close_phase after
+        // release, a rise that falls before the detector is enabled and so stands for that edge.
         if (div_rst) begin
-            fb_phase = -close_phase / (6.0 + m);
+            fb_phase = -close_phase / (6.0 + m) - DIVIDER_DELAY * feedback_ghz();
             fb = 1'b0;
         end else begin
             frequency = feedback_ghz();

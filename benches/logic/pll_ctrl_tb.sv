@@ -91,6 +91,7 @@ module pll_ctrl_tb;
     logic [3:0] pump_at_close;
     logic [4:0] trim_before_ring;
     logic [4:0] trim_at_close;
+    real first_error;
 
     always @(posedge clk) begin
         cycle <= cycle + 1;
@@ -107,6 +108,12 @@ module pll_ctrl_tb;
         if (close_cycle < 0) close_cycle = cycle;
         pump_at_close = pump;
         trim_at_close = trim;
+    end
+
+    // the first detector edge comes on the next reference edge, its error once fb follows
+    always @(posedge pfd_en) begin
+        repeat (2) @(posedge clk);
+        first_error = model.phase_error;
     end
     always @(posedge clk) begin
         if (dut.state == 4'd3 && trim_start_cycle < 0) trim_start_cycle = cycle;
@@ -366,6 +373,27 @@ module pll_ctrl_tb;
         check(locked === 1'b1 && cal_error === 1'b0, "locked after the ring check");
         check(trim_at_close < trim_before_ring && trim_before_ring - trim_at_close <= 4,
               $sformatf("trim moved from %0d to %0d", trim_before_ring, trim_at_close));
+        end_case();
+
+        // widest first error at ratio 0: rst falls just after a cml_div2 edge, the counter misses
+        // the next one, and fb trails the first detector edge by about 4.7 ns, as on the cells
+        begin_case("closing_widest_error");
+        model.close_phase = 0.98;
+        release_reset();
+        write_register(RATIO, 8'd0);
+        cycle = 0;
+        lock_cycle = -1;
+        close_cycle = -1;
+        wait_lock_or_error(2000);
+        check(locked === 1'b1 && cal_error === 1'b0, "locked");
+        check(first_error > 4.5 && first_error < 4.9, $sformatf("first error %.3f ns", first_error));
+        check(pump_at_close == 4'd4, "closing at pump code 4");
+        check(close_cycle >= 0 && lock_cycle - close_cycle <= 258,
+              $sformatf("lock %0d cycles after closing", lock_cycle - close_cycle));
+        wait_cycles(300);
+        check(locked === 1'b1 && lock_rises == 1 && $abs(model.phase_error) < 0.1, "lock held");
+        $display("  %s: first error %.3f ns, lock %0d cycles after closing, vctrl %.3f V",
+                 case_name, first_error, lock_cycle - close_cycle, model.vctrl);
         end_case();
 
         begin_case("ring_check_fails");
