@@ -12,9 +12,9 @@ Every deck includes the corner header and the schematic netlist that sign-off ha
 | vco_coarse, vco_picked1 | vco, bias | bands 0 and 31, then the band each ratio picks, at vctrl 0.6, 1.2 and 1.8 V through 1 kOhm | vco_f06, vco_f12, vco_f18 |
 | ring_free | ilfd, bias, cml_div2 | trim codes 0, 6, 12, 18, 24 and 31, one run each, injection at its dc bias, lane loads on the phases | ring_f |
 | chain | vco, bias, ilfd, cml_div2, tspc_div, pfd | ratio 2 at its band and trim: sel high for 15.5 ns for the delays, then sel low for 17 ns with vctrl 0.15 V either side of the lock point | div_delay_s, ring_lock_rel, the oscillator's load factor |
-| walk | pfd, charge_pump, loop_filter, bias | ref and fb through sg13g2_buf_2 with 200 Ohm, fb offset by 0, -0.1, +0.1, -0.3, +0.3, -0.45, +0.45, -0.6, +0.6, -0.9 and +0.9 ns in successive cycles | pump_unit_a, pump_offset_s, pfd_reset_s, pfd_wide_s |
+| walk | pfd, charge_pump, loop_filter, bias | ref and fb through sg13g2_buf_2 with 200 Ohm, fb offset by 0, -0.05, +0.05, -0.1, +0.1, -0.3, +0.3, -0.4, +0.4, -0.5, +0.5, -0.6, +0.6, -0.9 and +0.9 ns in successive cycles | pump_unit_a, the small-signal gain, pump_offset_s, pfd_reset_s, pfd_wide_s |
 | ac | loop_filter, charge_pump, vco, bias | ac at 10 kHz to 100 MHz on each vctrl input, the pump idle and then in preset | filter_r1, filter_c1, filter_c2, pre_r |
-| ramp | charge_pump, bias | vctrl ramped from 0.2 to 2.3 V in 400 ns, once with up held and once with dn held | pump_vlow, pump_vhigh |
+| ramp | charge_pump, bias | vctrl ramped from 0.2 to 2.3 V in 400 ns, once with up held and once with dn held | pump_curve_up, pump_curve_dn, pump_vlow, pump_vhigh |
 | bias_ok | bias | en raised with the supplies up | ok_s |
 
 Each trim code of the ring gets its own run from its own operating point. With the codes stepped inside one run, the time step stalled at a code change at the slow corner (in the bias cell's or cml_div2's HBTs, whichever was present), with every solver set and without KLU. The ring can take 10 ns to start at the slow corner, so every code runs 11 ns before its frequency is taken. Every deck holds one bias cell, and every stop time is a whole number of steps. A deck that stalls is run again with the loop bench's solver sets and then at its 10 ps fallback step (the note on the model bench's convergence has the causes).
@@ -29,9 +29,9 @@ The oscillator decks load each output with 75 fF in place of the ring's injectio
 
 Bands that were not measured are filled between measured ones at each vctrl, and so are trim codes. The period is interpolated linearly in code, because each bank adds capacitance, and so delay, in proportion to its code. At tt, bands 0 and 31 alone place every band's frequency within 0.6% (a quarter of a band step), so the bands each ratio picks from them are measured next, and the picks are made again. A band picked only then is measured as well. Between 0.6 and 1.8 V the oscillator follows the quadratic through the three points of its band. The band search is taken as the band whose frequency at vpre lies nearest N times 37.5 MHz, and the trim search as the code whose free-running frequency lies nearest half of that, with a zero trim offset. The lock point is where the band's quadratic reaches the target, and Kvco is its slope there.
 
-The pump's charge in each reference cycle is the integral of the current into the filter cell over one period around the reference edge. The static offset is where that charge changes sign between the offsets nearest zero (fb after ref counts positive). On each side, a straight line through the charges at 0.1 to 1.05 ns from the static offset gives the delivered current (the walk ends at 0.9 ns, since larger offsets fall outside the line), and the pump gain is that current over the programmed (code + 1) x 12.5 uA. The row `pump_gain` takes the side further from unity, and `pump_unit_a` is 12.5 uA times the mean of both sides. The detector's reset delay is the mean width of up and dn at zero offset. The wide threshold on each side lies midway between the largest offset that left wide low in the next reference period and the smallest that set it.
+The pump's charge in each reference cycle is the integral of the current into the filter cell over one period around the reference edge. The static offset is where that charge changes sign between the offsets nearest zero (fb after ref counts positive). On each side, a straight line through the charges at 0.1 to 1.05 ns from the static offset gives the delivered current (the walk ends at 0.9 ns, since larger offsets fall outside the line), and the pump gain is that current over the programmed (code + 1) x 12.5 uA. The row `pump_gain` takes the side further from unity, and `pump_unit_a`, the large-signal unit current of the behavioural pump, is 12.5 uA times the mean of both sides (fit_pump_gain_large). The small-signal gain (fit_pump_gain_small), which L(s) uses, is the slope of one straight line through every charge whose offset lies within 0.1 ns of the static offset, over the programmed current. It needs three such offsets with at least one on each side, which the offsets of 50 and 100 ps give at every corner. The detector's reset delay is the mean width of up and dn at zero offset. The wide threshold on each side lies midway between the largest offset that left wide low in the next reference period and the smallest that set it.
 
-R1, C1 and C2 come from the filter cell's admittance at 10 kHz, 1 MHz and 100 MHz. The three frequencies are solved together, since each part shows at every frequency. The loop's shunt capacitance adds the pump's and the oscillator's input capacitance at vctrl (1 MHz) and the top level's 20 fF wire estimate. Compliance is the vctrl at which the up or dn current first falls to 90% of its value at 1.2 V. pre_r is the preset buffer's output resistance at 10 kHz.
+R1, C1 and C2 come from the filter cell's admittance at 10 kHz, 1 MHz and 100 MHz. The three frequencies are solved together, since each part shows at every frequency. The loop's shunt capacitance adds the pump's and the oscillator's input capacitance at vctrl (1 MHz) and the top level's 20 fF wire estimate. Compliance is the vctrl at which the up or dn current first falls to 90% of its value at 1.2 V. The large-signal curve is each current's share of its value at 1.2 V, read from the same ramps every 0.1 V from 0.3 to 2.2 V, so that it spans the 0.4 to 2.0 V that the closing reaches at slow (fit_pump_up_v04 to fit_pump_dn_v22). The behavioural pump multiplies its unit current by that share, interpolated in vctrl. pre_r is the preset buffer's output resistance at 10 kHz.
 
 The ring's phase in lock is measured as the delay from the oscillator's rising edge to the next rising edge of ph0, taken as a phase at half the injected rate. Its slope against the detuning from the free-running frequency is the pole of the ring's phase tracking, and Adler's half-range follows as the root sum of squares of the pole and the mean detuning. The whole delay, buffers included, is counted as phase, which gives the lower of the possible poles and so the larger lag. The large-signal locking range is the ilfd bench's figure and is not measured here.
 

@@ -9,9 +9,9 @@ The loop model is an ngspice deck that `benches/lib/loopmodel.tcl` writes from a
 | vco | `model/vco_phase.va`: phase integrator, phase in cycles on a node. f(vctrl, band) is the quadratic through the band's three points at 0.6, 1.2 and 1.8 V and a straight line beyond them. b0 to b4 and en are logic inputs, and the phase stands still while en is low. | vco_f06, vco_f12, vco_f18 |
 | ilfd | `model/ilfd_adler.va`: d phi / dt = f_free - f_lock sin(2 pi (phi - phi_vco / 2)), phase in cycles, with f_free from the trim inputs and f_lock = ring_lock_rel f_free while the oscillator runs (0 while it is off) | ring_f, ring_lock_rel |
 | cml_div2 | toggle in the phase domain (below), selector as XSPICE gates | |
-| tspc_div | XSPICE d_state counter by 6, 7 or 8 from m1 m0, held in reset by div_rst, first rising output a full count after release | div_delay_s (clock to output) |
+| tspc_div | XSPICE d_state counter by 6, 7 or 8 from m1 m0, held in reset by div_rst. As in the cell, the first cml_div2 edge after release is not counted, so the first rising output comes on edge M + 1. | div_delay_s (clock to output) |
 | pfd | two XSPICE d_dff, reset through an AND of up and dn with a delay of pfd_reset_s and held clear while pfd_en is low. wide is up sampled pfd_wide_s after ref, or dn sampled pfd_wide_s after fb. | pfd_reset_s, pfd_wide_s |
-| charge_pump | B source of (code + 1) x pump_unit_a, tapered to zero over the last 50 mV before pump_vlow and pump_vhigh. The static offset is a current mismatch over the reset pulse (model event stall note). While pre is high, (vpre - vctrl) / pre_r flows into vctrl. | pump_unit_a, pump_offset_s, pump_vlow, pump_vhigh, vpre, pre_r |
+| charge_pump | B source of (code + 1) x pump_unit_a, the large-signal fit, times the up or dn current's share of its value at 1.2 V, interpolated in vctrl from the fitted curve and held at its end values outside it. The static offset is a current mismatch over the reset pulse (model event stall note). While pre is high, (vpre - vctrl) / pre_r flows into vctrl. | pump_unit_a, pump_curve_v, pump_curve_up, pump_curve_dn, pump_offset_s, vpre, pre_r |
 | loop_filter | R1 in series with C1, C2 in shunt | filter_r1, filter_c1, filter_c2 |
 | bias | ok follows en after ok_s | ok_s |
 | pll_ctrl | `rtl/pll_ctrl_cosim.sv` through d_cosim, built by `make model`, outputs 200 ps after the clock edge | |
@@ -58,14 +58,14 @@ Locked comes at the end of a 128-cycle window, so the time to lock moves in step
 
 ### Closing at ratio 0
 
-Closing leaves cml_div2's first edge anywhere within one cml_div2 period (4.42 ns here) after tspc_div's release. Because tspc_div's first output comes on the M-th edge, the first detector edges can only range from -3.97 ns to +0.25 ns with this band residual, not the 5.4 ns either way that the design review's DR18 allows for. The two ends of that range are the closing cases.
+Closing leaves cml_div2's first edge anywhere within one cml_div2 period (4.42 ns here) after tspc_div's release. The figures below come from the counter's earlier rule, whose first output came on the M-th edge, so the first detector edges ranged from -3.97 ns to +0.25 ns with this band residual. The counter now misses the first edge as the cell does, which moves the range one cml_div2 period later. On the model bench's fits at tt the two ends are +0.84 ns and +5.01 ns, against +4.72 ns for the late end on the cells (loop closing note).
 
 | side | closing error | settled after closing | vctrl after closing | time to lock | ngspice (second run) |
 |---|---|---|---|---|---|
 | early | -3972 ps | 1.35 us | 1.040 to 1.200 V | 27.88 us | 18.2 s |
 | late | +247 ps | 0.79 us | 1.017 to 1.205 V | 27.88 us | 19.6 s |
 
-The two closing errors are 4.22 ns apart, one cml_div2 period less the two 100 ps margins, as the phase advance intends. vctrl stays well inside the pump's compliance in both cases, because the loop closes at pump code 1.
+The two closing errors are 4.22 ns apart, one cml_div2 period less the two 100 ps margins, as the phase advance intends. vctrl stayed well inside the pump's compliance in both cases, with the loop closing at pump code 1 as it then did.
 
 ### Step response
 
