@@ -1095,17 +1095,9 @@ set cold_run_time 45e-6
 
 # first phase error and vctrl's extremes from the detector's enable on, from a run's summary
 proc closing_figures {prefix file} {
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    set lines {}
-    foreach {key name} {closing_error_ps first_error_ps vctrl_low vctrl_low_v vctrl_high vctrl_high_v} {
-        if {![regexp -line "^$key = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
-            error "no $key in $file"
-        }
-        lappend lines "${prefix}_$name = $value"
-    }
-    return $lines
+    set figures [loopmodel::summary $file {closing_error_ps vctrl_low vctrl_high}]
+    return [list "${prefix}_first_error_ps = [dict get $figures closing_error_ps]" \
+        "${prefix}_vctrl_low_v = [dict get $figures vctrl_low]" "${prefix}_vctrl_high_v = [dict get $figures vctrl_high]"]
 }
 
 set cold_lines {}

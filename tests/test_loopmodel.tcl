@@ -220,6 +220,23 @@ fails "cal_error fails" {
 }
 
 
+# run summaries
+set summaries [file join $here cases model_summary]
+check "a summary gives the closing error and vctrl's extremes" {
+    set figures [loopmodel::summary [file join $summaries closing.summary] {closing_error_ps vctrl_low vctrl_high}]
+    expr {[dict get $figures closing_error_ps] == 5005.0 && [dict get $figures vctrl_low] == 1.084
+        && [dict get $figures vctrl_high] == 1.538}
+}
+fails "a summary without a figure asked for fails" {no number for vctrl_peak} {
+    loopmodel::summary [file join $summaries closing.summary] {vctrl_peak}
+}
+fails "a garbled figure in a summary fails" {no number for vctrl_low} {
+    loopmodel::summary [file join $summaries garbled.summary] {closing_error_ps vctrl_low}
+}
+fails "a missing summary fails" {no summary} {
+    loopmodel::summary [file join $summaries cold.summary] {lock_us}
+}
+
 # log judgement
 set stepped "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping\nOSDI(debug) Warning: source stepping failed\nNote: Transient op started\n"
 check "stepping warnings pass where the transient operating point finished" {

@@ -685,6 +685,24 @@ proc loopmodel::cold_start {folder params ratio args} {
     return $lock_us
 }
 
+# figures of a run's summary file, as a dict of the keys asked for; each must be a number
+proc loopmodel::summary {file keys} {
+    if {![file exists $file]} {
+        error "loopmodel: no summary $file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set result [dict create]
+    foreach key $keys {
+        if {![regexp -line "^$key = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            error "loopmodel: no number for $key in $file"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
 proc loopmodel::check_code {name value limit} {
     if {![string is integer -strict $value] || $value < 0 || $value > $limit} {
         error "loopmodel: $name $value is not a code from 0 to $limit"
