@@ -27,6 +27,8 @@ Logic bench (`make logic`), Icarus, commit 94e9eb2.
 
 In closing_widest_error the first error is +4.772 ns, and locked rises 256 cycles after the detector's enable. The reset test still reads no unknown output bit. The logic fault (tests/faults/logic_farther_code.patch) still applies, and on a patched copy the bench reports 15 failures.
 
+The changed logic went through the flow (`make flow`, commit 95d1696, same RTL as 94e9eb2) with no route violation, 3.32 ns of setup slack at slow and 0.12 ns of hold slack at fast, with the 5% derate, in 4.1 processor minutes.
+
 ## Open
 
-The margin rests on the trim step (3.5 to 4.7%) against a half-range of at least 10%. The cold starts of the model bench did not move the ring, so the extra code was not exercised there, and the flow was not run on the changed logic.
+The margin rests on the trim step (3.5 to 4.7%) against a half-range of at least 10%. The cold starts of the model bench did not move the ring, so the extra code was not exercised there.
