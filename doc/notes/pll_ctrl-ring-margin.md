@@ -16,7 +16,7 @@ The logic bench's loop model now also has the detector's wide threshold of 0.45 
 
 ## Results
 
-Logic bench (`make logic`), Icarus, commit 94e9eb2.
+Logic bench (`make logic`), Icarus, commit 94e9eb2. The first row is the bench and logic of commit 60261d6. The second and third rows ran the same bench with SOFT_PUMP and the loop model's threshold and delay set as shown, on copies outside the tree.
 
 | soft close code | ring check | ring_off_centre | failures, cases |
 |---|---|---|---|
