@@ -29,11 +29,11 @@ Model bench, `signoff sim signoff/mekringphase.toml model --corner C`, fits from
 | phase_margin_deg | 60.783, 60.713, 61.003 | 61.082, 60.982, 61.202 | 61.271, 61.436, 61.954 |
 | pump_gain | 0.8256 | 0.7594 | 0.8700 |
 | cold_lock_us, every start | 30.094 | 30.307 | 29.961 |
-| processor minutes (user and system) | 7.42 | 7.46 | 8.25 |
+| processor minutes (user and system) | 7.42, and 6.57 at 95d1696 | 7.46 | 8.25 |
 
 With the near-lock gain every corner and ratio lies inside 1.5 to 2.5 MHz, but tt and slow come within 0.1 MHz of the top, because the table's boost now counts twice. The same fits with the codes of the table before the boost (10, 13 and 8 at tt, slow and fast, pump table delivered charge note), computed with fit::crossover outside the bench, give 1.877 to 1.910 MHz at tt, 2.070 to 2.096 MHz at slow and 1.677 to 1.679 MHz at fast, with 61.9 to 63.3 degrees. A table that corrects the oscillator's gain alone is expected to land near those figures.
 
-The fast run took 44.5 s for the walk of 16 offsets, and the bench 8.25 processor minutes, against 414 s and 490 s in the runs of the model processor time note. These runs shared the machine with two transistor closing runs and other work (load 3 to 5 on 8 cores), so the comparison is loose. The walk's four extra cycles cost about 12 s a corner at this load.
+The fast run took 44.5 s for the walk of 16 offsets, and the bench 8.25 processor minutes, against 414 s and 490 s in the runs of the model processor time note. These runs shared the machine with two transistor closing runs and other work (load 3 to 5 on 8 cores), so the comparison is loose. The bench at commit 95d1696, which reads the run summaries through loopmodel::summary, gave every printed figure at tt again digit for digit, in 6.57 processor minutes with a walk of 41.6 s. The walk's four extra cycles cost about 12 s a corner at this load.
 
 ## Open
 
