@@ -47,6 +47,7 @@ module pll_ctrl (
     localparam int RING_MOVES = 4;
     localparam int CLOSE_HOLD = 2;
     localparam int SOFT_LOW_CYCLES = 8;
+    localparam logic [3:0] SOFT_PUMP = 4'd4;
     localparam int LOCK_WINDOW = 128;
     localparam int LOCK_WIDE_LOW = 64;
     localparam int LOSS_WIDE_HIGH = 16;
@@ -230,6 +231,8 @@ module pll_ctrl (
     logic ring_direct_done;
     logic [9:0] direct_count;
     logic [2:0] ring_moves;
+    logic ring_faster;
+    logic ring_margin;
     logic soft_done;
     logic [6:0] lock_timer;
     logic [9:0] lock_start;
@@ -346,6 +349,8 @@ module pll_ctrl (
             ring_direct_done <= 1'b0;
             direct_count <= '0;
             ring_moves <= '0;
+            ring_faster <= 1'b0;
+            ring_margin <= 1'b0;
             soft_done <= 1'b0;
             lock_timer <= '0;
             lock_start <= '0;
@@ -463,6 +468,7 @@ module pll_ctrl (
                         measuring <= 1'b0;
                         ring_direct_done <= 1'b0;
                         ring_moves <= '0;
+                        ring_margin <= 1'b0;
                     end
 
                     // direct count with sel high, then the ring path with sel low
@@ -483,7 +489,14 @@ module pll_ctrl (
                         end else if (timer == 11'(RING_WINDOW - 1)) begin
                             measuring <= 1'b0;
                             timer <= '0;
-                            if (magnitude(ring_error) <= 12'sd1) begin
+                            // A ring that had to move locks near the edge of its range, where the
+                            // closing's first pulses lift vctrl far enough to slip it, so it takes
+                            // one more code the same way and is checked again.
+                            if (magnitude(ring_error) <= 12'sd1 && ring_moves != 3'd0 && !ring_margin
+                                    && (ring_faster ? trim_found != 5'd0 : trim_found != 5'd31)) begin
+                                ring_margin <= 1'b1;
+                                trim_found <= ring_faster ? trim_found - 5'd1 : trim_found + 5'd1;
+                            end else if (magnitude(ring_error) <= 12'sd1) begin
                                 state <= CLOSE;
                                 div_hold <= 1'b1;
                             end else if (trim_override || ring_moves == 3'(RING_MOVES)
@@ -495,6 +508,7 @@ module pll_ctrl (
                             end else begin
                                 // a slow ring counts low, so it moves to a lower, faster code
                                 ring_moves <= ring_moves + 3'd1;
+                                ring_faster <= ring_error < 0;
                                 trim_found <= ring_error < 0 ? trim_found - 5'd1 : trim_found + 5'd1;
                             end
                         end
@@ -616,8 +630,10 @@ module pll_ctrl (
             band_in_use = band_found;
         end
 
+        // code 4 damps the loop (about 0.73) and lifts vctrl by about 0.5 V on a first pulse of
+        // 5.4 ns, where code 1 rang for 70 to 100 cycles before wide stayed low
         if (state == SOFT_CLOSE) begin
-            pump_in_use = 4'd1;
+            pump_in_use = SOFT_PUMP;
         end else if (pump_override || !pump_chosen) begin
             pump_in_use = pump_register;
         end else begin
