@@ -137,38 +137,46 @@ proc spur_deck {title band pump vctrl offsets stop} {
 # fb held at each offset for two cycles, and the second one measured, because the charge left on
 # C2 flows on to C1 over the next cycle. The offset and ripple at zero charge are interpolated
 # between the two cycles that bracket it, which saves a second run at the offset found.
+set stop [expr {$first_edge + ([llength $walk] - 1) * $period + $period}]
+set pll::solvers $spur_solvers
 if {[catch {
-    set stop [expr {$first_edge + ([llength $walk] - 1) * $period + $period}]
-    set pll::solvers $spur_solvers
     pll::simulate walk [spur_deck walk $band $pump $lock_vctrl $walk $stop]
     set cycles [spur::cycles [spice::path walk.txt] $vdd $period $harmonics $lead]
-    if {[llength $cycles] != [llength $walk]} {
-        error "the run gives [llength $cycles] whole cycles against [llength $walk]"
-    }
-    set measured [lmap k {1 3 5} {lindex $cycles $k}]
-    set offsets [lmap k {1 3 5} {lindex $walk $k}]
-    set charges [lmap cycle $measured {dict get $cycle charge}]
-    set zero [spur::zero_offset $offsets $charges]
-    set phasors [spur::at_zero $offsets $charges [lmap cycle $measured {dict get $cycle phasors}]]
-    set amplitudes [spur::magnitudes $phasors]
-    set levels [spur::levels $kvco $amplitudes $f_ref]
-    lassign [spur::worst $levels] worst harmonic
+    set result [spur::walk $walk $cycles $kvco $f_ref]
 } message]} {
     fail "ripple: $message"
 }
-foreach name {lag zero lead} cycle $measured {
+foreach name {lag zero lead} cycle [dict get $result measured] {
     puts "walk_${name}_fc = [format %.3f [expr {[dict get $cycle charge] * 1e15}]]"
     puts "walk_${name}_ripple_pp_mv = [format %.3f [expr {[dict get $cycle peak_to_peak] * 1e3}]]"
     puts "walk_${name}_ripple_h1_uv = [format %.3f [expr {[lindex [spur::magnitudes [dict get $cycle phasors]] 0] * 1e6}]]"
 }
-puts "lock_offset_ps = [format %.2f [expr {$zero * 1e12}]]"
+puts "lock_offset_ps = [format %.2f [expr {[dict get $result zero] * 1e12}]]"
 set n 0
-foreach amplitude $amplitudes level $levels {
+foreach amplitude [dict get $result amplitudes] level [dict get $result levels] {
     incr n
     puts "ripple_h${n}_uv = [format %.3f [expr {$amplitude * 1e6}]]"
     puts "spur_h${n}_dbc = [format %.2f $level]"
 }
-puts "worst_harmonic = $harmonic"
-puts "ref_spur_dbc = [format %.2f $worst]"
+puts "worst_harmonic = [dict get $result harmonic]"
+puts "ref_spur_dbc = [format %.2f [dict get $result worst]]"
+
+# The same walk with vctrl preset at each end of the window, band and code held, and the
+# oscillator's gain there taken from the slope of its fitted curve. The oscillator then runs off
+# its lock frequency, which the ripple does not see.
+foreach {end level} {low 0.6 high 1.8} {
+    if {[catch {
+        set gain [measure::positive [fit::slope $curve $level] "oscillator gain at $level V"]
+        pll::simulate walk_$end [spur_deck walk_$end $band $pump $level $walk $stop]
+        set cycles [spur::cycles [spice::path walk_$end.txt] $vdd $period $harmonics $lead]
+        set result [spur::walk $walk $cycles $gain $f_ref]
+    } message]} {
+        fail "ripple at $level V: $message"
+    }
+    puts "kvco_${end}_mhz_per_v = [format %.2f [expr {$gain / 1e6}]]"
+    puts "lock_offset_${end}_ps = [format %.2f [expr {[dict get $result zero] * 1e12}]]"
+    puts "worst_harmonic_$end = [dict get $result harmonic]"
+    puts "ref_spur_${end}_dbc = [format %.2f [dict get $result worst]]"
+}
 puts "ngspice_min = [format %.2f [expr {$spice::seconds / 60.0}]]"
 spice::report_processor_time

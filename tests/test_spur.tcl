@@ -116,6 +116,25 @@ fails "a garbled charge is refused" {not a number} {
     spur::zero_offset {0 100e-12 -100e-12} {-1.1e-15 nan -14.5e-15}
 }
 
+# a whole walk: lag, zero and lead cycles held two each, the zero-charge cycle between
+proc walk_cycle {charge real} {
+    return [dict create charge $charge phasors [list [list $real 0.0]] peak_to_peak 0.0]
+}
+set walk_cycles [list [walk_cycle 0 0] [walk_cycle 13.6e-15 4e-3] [walk_cycle 0 0] [walk_cycle -1.1e-15 1e-3] \
+    [walk_cycle 0 0] [walk_cycle -14.5e-15 9e-3]]
+set walked [spur::walk {100e-12 100e-12 0 0 -100e-12 -100e-12} $walk_cycles $kvco $f_ref]
+check "a walk reads its second cycles: zero at +7.48 ps and the ripple there" {
+    expr {[near [dict get $walked zero] 7.483e-12 0.001e-12]
+        && [near [lindex [dict get $walked amplitudes] 0] [expr {1e-3 + 0.07483 * 3e-3}] 1e-9]
+        && [dict get $walked harmonic] == 1}
+}
+check "a walk's worst level is that of its ripple at zero charge" {
+    near [dict get $walked worst] [lindex [spur::levels $kvco [dict get $walked amplitudes] $f_ref] 0] 1e-9
+}
+fails "a walk with a cycle missing is refused" {whole cycles against} {
+    spur::walk {100e-12 100e-12 0 0 -100e-12 -100e-12} [lrange $walk_cycles 0 4] $kvco $f_ref
+}
+
 # missing and garbled input
 fails "a missing wave fails" {no data file} {ripple no_such_wave.txt 4}
 fails "a garbled sample fails" {holds 'nan'} {ripple garbled.txt 4}

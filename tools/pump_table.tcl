@@ -7,10 +7,6 @@ namespace eval pump {
     variable unit_current 12.5e-6
     variable nominal_current 150e-6
     variable nominal_gain 0.11
-
-    # charge the pump delivers near lock over its programmed current (the model bench's pump fit
-    # in the whole CI run of commit 8e0f807), which the code makes up for
-    variable delivered {tt 0.815 slow 0.756 fast 0.862}
 }
 
 # one band table of the vco bench: code f0.6 f1.1 f1.3 f1.8 kvco overlap
@@ -85,6 +81,8 @@ proc pump::pick {table target_ghz} {
     return $best
 }
 
+# The code follows the oscillator's gain alone. Icp comes from a voltage over rppd and so tracks
+# R1, and a correction for the pump's own charge would undo that tracking.
 proc pump::code_for {gain} {
     variable unit_current
     variable nominal_current
@@ -119,7 +117,6 @@ proc pump::build {tables} {
     variable corners
     variable ratios
     variable codes
-    variable delivered
     set result [dict create]
     foreach {ratio target} $ratios {
         set points {}
@@ -127,12 +124,8 @@ proc pump::build {tables} {
             set table [dict get $tables $corner]
             set band [pump::pick $table $target]
             set gain [lindex $table $band 2]
-            set share [dict get $delivered $corner]
-            if {![string is double -strict $share] || $share <= 0.0} {
-                error "delivered share at $corner is not a positive number: '$share'"
-            }
             dict set result pick $ratio $corner [list $band $gain]
-            lappend points [list $band [expr {$gain * $share}]]
+            lappend points [list $band $gain]
         }
 
         # a slower corner needs a faster, higher band, so the picks must fall from slow to fast
@@ -197,9 +190,8 @@ proc pump::main {arguments} {
         foreach corner $corners {
             lassign [dict get $result pick $ratio $corner] band gain
             set code [dict get $result code $ratio $band]
-            set share [dict get $pump::delivered $corner]
-            puts [format "ratio %d %s: band %d, kvco %.4f /V, delivered %.3f, pump code %d, residual %+.1f %%" \
-                $ratio $corner $band $gain $share $code [expr {100.0 * [pump::residual $code [expr {$gain * $share}]]}]]
+            puts [format "ratio %d %s: band %d, kvco %.4f /V, pump code %d, residual %+.1f %%" \
+                $ratio $corner $band $gain $code [expr {100.0 * [pump::residual $code $gain]}]]
         }
     }
 }

@@ -171,4 +171,25 @@ proc spur::cycles {file vdd period count lead} {
     return $result
 }
 
+# the walk's measured cycles (every second one) at zero charge: offset, ripple amplitudes,
+# sideband levels and the worst of them, with its harmonic
+proc spur::walk {walk cycles kvco f_ref} {
+    if {[llength $cycles] != [llength $walk]} {
+        error "spur: the run gives [llength $cycles] whole cycles against [llength $walk]"
+    }
+    set measured {}
+    set offsets {}
+    for {set k 1} {$k < [llength $walk]} {incr k 2} {
+        lappend measured [lindex $cycles $k]
+        lappend offsets [lindex $walk $k]
+    }
+    set charges [lmap cycle $measured {dict get $cycle charge}]
+    set zero [spur::zero_offset $offsets $charges]
+    set phasors [spur::at_zero $offsets $charges [lmap cycle $measured {dict get $cycle phasors}]]
+    set amplitudes [spur::magnitudes $phasors]
+    set levels [spur::levels $kvco $amplitudes $f_ref]
+    lassign [spur::worst $levels] worst harmonic
+    return [dict create measured $measured zero $zero amplitudes $amplitudes levels $levels worst $worst harmonic $harmonic]
+}
+
 package provide spur 1.0
