@@ -33,7 +33,7 @@ set first_edge 1.5e-9
 set lead 1e-9
 set levels {0.6 1.2 1.8}
 set offsets [list 0 1e-10 -1e-10 1e-9 -1e-9]
-set settle 1
+set settle 2
 set hold 1
 
 # a fixed 10 ps step, because adaptive steps near lock moved the charge of a cycle by up to 5 fC

@@ -36,10 +36,10 @@ xp2 b2 inn tp tp sg13_hv_pmos w=20u l=1u as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4
 * folded cascode
 xt1 a1 vgp vddh vddh sg13_hv_pmos w=48u l=4u ng=4 as=1.272e-11 ad=9.12e-12 ps=7.412e-05 pd=4.952e-05 $ above the full tail current
 xt2 a2 vgp vddh vddh sg13_hv_pmos w=48u l=4u ng=4 as=1.272e-11 ad=9.12e-12 ps=7.412e-05 pd=4.952e-05 $ above the full tail current
-xc1 o1 vcp a1 vddh sg13_hv_pmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05
-xc2 out vcp a2 vddh sg13_hv_pmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05
-xd1 o1 vcn b1 gnd sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05
-xd2 out vcn b2 gnd sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05
+xc1 o1 vcp a1 vddh sg13_hv_pmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ cascode
+xc2 out vcp a2 vddh sg13_hv_pmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ cascode
+xd1 o1 vcn b1 gnd sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ cascode
+xd2 out vcn b2 gnd sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ cascode
 xm1 b1 o1 gnd gnd sg13_hv_nmos w=8u l=2u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ long for matching
 xm2 b2 o1 gnd gnd sg13_hv_nmos w=8u l=2u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ long for matching
 .ends
@@ -77,66 +77,66 @@ xbl_cvcn vcn gnd cap_cmim w=18u l=18u $ 0.5 pF
 
 * code gates
 * The code bits gate the unit sources and sinks, so no series switch takes headroom.
-xgn_p0 gn0 c0_o iref gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xgn_o0 gn0 c0_ob gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xgu_p0 gu0 c0_ob vgu vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-xgu_o0 gu0 c0_o vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xgn_p1 gn1 c1_o iref gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xgn_o1 gn1 c1_ob gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xgu_p1 gu1 c1_ob vgu vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-xgu_o1 gu1 c1_o vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xgn_p2 gn2 c2_o iref gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xgn_o2 gn2 c2_ob gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xgu_p2 gu2 c2_ob vgu vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-xgu_o2 gu2 c2_o vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xgn_p3 gn3 c3_o iref gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xgn_o3 gn3 c3_ob gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xgu_p3 gu3 c3_ob vgu vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-xgu_o3 gu3 c3_o vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xgn_p0 gn0 c0_o iref gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ pass for the unit gate, no current
+xgn_o0 gn0 c0_ob gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ holds an unused gate at ground
+xgu_p0 gu0 c0_ob vgu vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ pass for the unit gate, no current
+xgu_o0 gu0 c0_o vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ holds an unused gate at vddh
+xgn_p1 gn1 c1_o iref gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
+xgn_o1 gn1 c1_ob gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
+xgu_p1 gu1 c1_ob vgu vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ as for bit 0
+xgu_o1 gu1 c1_o vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
+xgn_p2 gn2 c2_o iref gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
+xgn_o2 gn2 c2_ob gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
+xgu_p2 gu2 c2_ob vgu vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ as for bit 0
+xgu_o2 gu2 c2_o vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
+xgn_p3 gn3 c3_o iref gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
+xgn_o3 gn3 c3_ob gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
+xgu_p3 gu3 c3_ob vgu vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ as for bit 0
+xgu_o3 gu3 c3_o vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
 
 * dn sinks and their cascodes
 xdn_sa nda iref gnd gnd sg13_hv_nmos w=24u l=2u ng=2 as=8.16e-12 ad=4.56e-12 ps=4.936e-05 pd=2.476e-05 $ one unit, always on
 xdn_ca pd vcn nda gnd sg13_hv_nmos w=8u l=0.5u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ cascode, one unit
-xdn_s0 nd0 gn0 gnd gnd sg13_hv_nmos w=24u l=2u ng=2 as=8.16e-12 ad=4.56e-12 ps=4.936e-05 pd=2.476e-05
-xdn_c0 pd vcn nd0 gnd sg13_hv_nmos w=8u l=0.5u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
-xdn_s1 nd1 gn1 gnd gnd sg13_hv_nmos w=48u l=2u ng=4 as=1.272e-11 ad=9.12e-12 ps=7.412e-05 pd=4.952e-05
-xdn_c1 pd vcn nd1 gnd sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05
-xdn_s2 nd2 gn2 gnd gnd sg13_hv_nmos w=96u l=2u ng=8 as=2.184e-11 ad=1.824e-11 ps=0.0001236 pd=9.904e-05
-xdn_c2 pd vcn nd2 gnd sg13_hv_nmos w=32u l=0.5u ng=4 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05
-xdn_s3 nd3 gn3 gnd gnd sg13_hv_nmos w=192u l=2u ng=16 as=4.008e-11 ad=3.648e-11 ps=0.0002227 pd=0.0001981
-xdn_c3 pd vcn nd3 gnd sg13_hv_nmos w=64u l=0.5u ng=8 as=1.456e-11 ad=1.216e-11 ps=8.364e-05 pd=6.704e-05
+xdn_s0 nd0 gn0 gnd gnd sg13_hv_nmos w=24u l=2u ng=2 as=8.16e-12 ad=4.56e-12 ps=4.936e-05 pd=2.476e-05 $ one unit
+xdn_c0 pd vcn nd0 gnd sg13_hv_nmos w=8u l=0.5u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ cascode, one unit
+xdn_s1 nd1 gn1 gnd gnd sg13_hv_nmos w=48u l=2u ng=4 as=1.272e-11 ad=9.12e-12 ps=7.412e-05 pd=4.952e-05 $ two units
+xdn_c1 pd vcn nd1 gnd sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ two units
+xdn_s2 nd2 gn2 gnd gnd sg13_hv_nmos w=96u l=2u ng=8 as=2.184e-11 ad=1.824e-11 ps=0.0001236 pd=9.904e-05 $ four units
+xdn_c2 pd vcn nd2 gnd sg13_hv_nmos w=32u l=0.5u ng=4 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05 $ four units
+xdn_s3 nd3 gn3 gnd gnd sg13_hv_nmos w=192u l=2u ng=16 as=4.008e-11 ad=3.648e-11 ps=0.0002227 pd=0.0001981 $ eight units
+xdn_c3 pd vcn nd3 gnd sg13_hv_nmos w=64u l=0.5u ng=8 as=1.456e-11 ad=1.216e-11 ps=8.364e-05 pd=6.704e-05 $ eight units
 
 * up sources and their cascodes
 xup_sa nua vgu vddh vddh sg13_hv_pmos w=40u l=2u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ one unit, always on
 xup_ca pu vcu nua nua sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05 $ cascode, well on its source
-xup_s0 nu0 gu0 vddh vddh sg13_hv_pmos w=40u l=2u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05
-xup_c0 pu vcu nu0 nu0 sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05
-xup_s1 nu1 gu1 vddh vddh sg13_hv_pmos w=80u l=2u ng=8 as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05
-xup_c1 pu vcu nu1 nu1 sg13_hv_pmos w=40u l=0.5u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05
-xup_s2 nu2 gu2 vddh vddh sg13_hv_pmos w=160u l=2u ng=16 as=3.34e-11 ad=3.04e-11 ps=0.0001867 pd=0.0001661
-xup_c2 pu vcu nu2 nu2 sg13_hv_pmos w=80u l=0.5u ng=8 as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05
-xup_s3 nu3 gu3 vddh vddh sg13_hv_pmos w=320u l=2u ng=32 as=6.38e-11 ad=6.08e-11 ps=0.0003528 pd=0.0003322
-xup_c3 pu vcu nu3 nu3 sg13_hv_pmos w=160u l=0.5u ng=16 as=3.34e-11 ad=3.04e-11 ps=0.0001867 pd=0.0001661
+xup_s0 nu0 gu0 vddh vddh sg13_hv_pmos w=40u l=2u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ one unit
+xup_c0 pu vcu nu0 nu0 sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05 $ cascode, one unit
+xup_s1 nu1 gu1 vddh vddh sg13_hv_pmos w=80u l=2u ng=8 as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05 $ two units
+xup_c1 pu vcu nu1 nu1 sg13_hv_pmos w=40u l=0.5u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ two units
+xup_s2 nu2 gu2 vddh vddh sg13_hv_pmos w=160u l=2u ng=16 as=3.34e-11 ad=3.04e-11 ps=0.0001867 pd=0.0001661 $ four units
+xup_c2 pu vcu nu2 nu2 sg13_hv_pmos w=80u l=0.5u ng=8 as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05 $ four units
+xup_s3 nu3 gu3 vddh vddh sg13_hv_pmos w=320u l=2u ng=32 as=6.38e-11 ad=6.08e-11 ps=0.0003528 pd=0.0003322 $ eight units
+xup_c3 pu vcu nu3 nu3 sg13_hv_pmos w=160u l=0.5u ng=16 as=3.34e-11 ad=3.04e-11 ps=0.0001867 pd=0.0001661 $ eight units
 
 * steering pairs
 * The on gates sit at vsu and vsn, so each switch is saturated and holds pu and pd still while
 * vctrl moves. The nmos pair is wider so that its channel charge is near that of the pmos pair.
 xst_uon vctrl ug_on pu pu sg13_hv_pmos w=64u l=0.45u ng=4 as=1.696e-11 ad=1.216e-11 ps=9.812e-05 pd=6.552e-05 $ saturated at 200 uA up to vctrl 1.8 V, slow
 xst_uoff idle ug_off pu pu sg13_hv_pmos w=64u l=0.45u ng=4 as=1.696e-11 ad=1.216e-11 ps=9.812e-05 pd=6.552e-05 $ same as the vctrl side
-xst_don vctrl dg_on pd gnd sg13_hv_nmos w=96u l=0.45u ng=8 as=2.184e-11 ad=1.824e-11 ps=0.0001236 pd=9.904e-05
+xst_don vctrl dg_on pd gnd sg13_hv_nmos w=96u l=0.45u ng=8 as=2.184e-11 ad=1.824e-11 ps=0.0001236 pd=9.904e-05 $ saturated at 200 uA down to vctrl 0.6 V
 xst_doff idle dg_off pd gnd sg13_hv_nmos w=96u l=0.45u ng=8 as=2.184e-11 ad=1.824e-11 ps=0.0001236 pd=9.904e-05 $ same as the vctrl side
 
 * replica
 * One unit of each array behind a sixteenth of each switch, both on, meets at rep. Any
 * difference of its up and dn currents flows through rr to idle, which the buffer holds at
 * vctrl, and the amplifier moves vgu until it is gone.
-xrp_s nur vgu vddh vddh sg13_hv_pmos w=40u l=2u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05
-xrp_c pur vcu nur nur sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05
-xrp_w rep vsu pur pur sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-xrn_w rep vsn pdr gnd sg13_hv_nmos w=6u l=0.45u as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05
-xrn_c pdr vcn ndr gnd sg13_hv_nmos w=8u l=0.5u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
-xrn_s ndr iref gnd gnd sg13_hv_nmos w=24u l=2u ng=2 as=8.16e-12 ad=4.56e-12 ps=4.936e-05 pd=2.476e-05
-xrr rep idle gnd rppd w=0.5u l=76.9u $ 40 kOhm, low enough to keep rep a fast pole in the loop
+xrp_s nur vgu vddh vddh sg13_hv_pmos w=40u l=2u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ one up unit
+xrp_c pur vcu nur nur sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05 $ as the up cascodes
+xrp_w rep vsu pur pur sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ a sixteenth of the up switch
+xrn_w rep vsn pdr gnd sg13_hv_nmos w=6u l=0.45u as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 $ a sixteenth of the dn switch
+xrn_c pdr vcn ndr gnd sg13_hv_nmos w=8u l=0.5u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ as the dn cascodes
+xrn_s ndr iref gnd gnd sg13_hv_nmos w=24u l=2u ng=2 as=8.16e-12 ad=4.56e-12 ps=4.936e-05 pd=2.476e-05 $ one dn unit
+xrr rep idle gnd rppd w=0.5u l=153.8u $ 80 kOhm, low enough to keep rep a fast pole in the loop
 xra vddh gnd rep idle vgu iref vgp vop von charge_pump_ota
 xrc vgu vddh cap_cmim w=52u l=52u $ 4 pF sets the replica loop's dominant pole
 
@@ -151,48 +151,48 @@ xvd_p vdl vdd vddh vddh sg13_hv_pmos w=0.3u l=10u as=1.02e-13 ad=1.02e-13 ps=1.2
 * and vhu, so the two gates cross while both switches still conduct.
 xlu vddh gnd up upb lu_ob charge_pump_shift
 xub_1n ua lu_ob gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ light load on the shifter
-xub_1p ua lu_ob vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xub_2n ub ua gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-xub_2p ub ua vddh vddh sg13_hv_pmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
-xuu_1n ug_1on ub gnd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
-xuu_1p ug_1on ub vddh vddh sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05
-xuu_2n ug_on ug_1on vsu gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05
-xuu_2p ug_on ug_1on vhu vhu sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ as strong as the nmos with vhu of drive
+xub_1p ua lu_ob vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ twice the nmos
+xub_2n ub ua gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ drives two stages of 24u
+xub_2p ub ua vddh vddh sg13_hv_pmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ twice the nmos
+xuu_1n ug_1on ub gnd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ drives the 48u of the last stage
+xuu_1p ug_1on ub vddh vddh sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ twice the nmos
+xuu_2n ug_on ug_1on vsu gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ equal rise and fall with vsu and vhu as rails
+xuu_2p ug_on ug_1on vhu vhu sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ as strong as the nmos
 xud_tn ug_1off vddh ub gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ pass gate in place of an inverter
-xud_tp ug_1off gnd ub vddh sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05
-xud_2n ug_off ug_1off vsu gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05
-xud_2p ug_off ug_1off vhu vhu sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05
+xud_tp ug_1off gnd ub vddh sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ pass gate in place of an inverter
+xud_2n ug_off ug_1off vsu gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ same as the vctrl side
+xud_2p ug_off ug_1off vhu vhu sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ same as the vctrl side
 
 * dn level shifter and switch drivers
-* As on the up side, with last stages between vln and vsn.
+* As on the up side, with the pass gate on the vctrl side and last stages between vln and vsn.
 xld vddh gnd dn dnb ld_ob charge_pump_shift
 xdb_1n da ld_ob gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ light load on the shifter
-xdb_1p da ld_ob vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xdb_2n db da gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-xdb_2p db da vddh vddh sg13_hv_pmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xdb_1p da ld_ob vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ twice the nmos
+xdb_2n db da gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ drives two stages of 24u
+xdb_2p db da vddh vddh sg13_hv_pmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ twice the nmos
 xdu_tn dg_1on vddh db gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ pass gate in place of an inverter
-xdu_tp dg_1on gnd db vddh sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05
-xdu_2n dg_on dg_1on vln gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05
-xdu_2p dg_on dg_1on vsn vsn sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05 $ as strong as the nmos with vsn of drive
-xdd_1n dg_1off db gnd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
-xdd_1p dg_1off db vddh vddh sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05
-xdd_2n dg_off dg_1off vln gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05
-xdd_2p dg_off dg_1off vsn vsn sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05
+xdu_tp dg_1on gnd db vddh sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ pass gate in place of an inverter
+xdu_2n dg_on dg_1on vln gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ equal rise and fall with vln and vsn as rails
+xdu_2p dg_on dg_1on vsn vsn sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05 $ twice the nmos, with only vsn of drive
+xdd_1n dg_1off db gnd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ drives the 48u of the last stage
+xdd_1p dg_1off db vddh vddh sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ twice the nmos
+xdd_2n dg_off dg_1off vln gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ same as the vctrl side
+xdd_2p dg_off dg_1off vsn vsn sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05 $ same as the vctrl side
 
 * code and preset level shifters
 xc0 vddh vdd gnd c0 vdl c0_o c0_ob charge_pump_level
-xc1 vddh vdd gnd c1 vdl c1_o c1_ob charge_pump_level
-xc2 vddh vdd gnd c2 vdl c2_o c2_ob charge_pump_level
+xc1 vddh vdd gnd c1 vdl c1_o c1_ob charge_pump_level $ cascode
+xc2 vddh vdd gnd c2 vdl c2_o c2_ob charge_pump_level $ cascode
 xc3 vddh vdd gnd c3 vdl c3_o c3_ob charge_pump_level
 xpr vddh vdd gnd pre vdl pre_o pre_ob charge_pump_level
 
 * buffer input select and preset switch
 xmx_vn bin pre_ob vctrl gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ small, only gate current flows
-xmx_vp bin pre_o vctrl vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-xmx_pn bin pre_o vpre gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xmx_pp bin pre_ob vpre vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmx_vp bin pre_o vctrl vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ small, only gate current flows
+xmx_pn bin pre_o vpre gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ small, only gate current flows
+xmx_pp bin pre_ob vpre vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ small, only gate current flows
 xps_n vctrl pre_o idle gnd sg13_hv_nmos w=10u l=0.45u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ well below r1 in series with c1
-xps_p vctrl pre_ob idle vddh sg13_hv_pmos w=20u l=0.45u as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05
+xps_p vctrl pre_ob idle vddh sg13_hv_pmos w=20u l=0.45u as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05 $ well below r1 in series with c1
 
 * amplifier bias
 xob_n vop iref gnd gnd sg13_hv_nmos w=12u l=2u as=4.08e-12 ad=4.08e-12 ps=2.468e-05 pd=2.468e-05 $ half unit
