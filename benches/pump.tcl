@@ -155,6 +155,16 @@ proc match_deck {title} {
     return [join $lines \n]
 }
 
+# The loop decks' 1e8 Ohm shunts would draw about 0.3 fC a cycle from the pump's output, so
+# every solver set here keeps 1e12 Ohm. Newton's direct run is skipped as in the loop decks: at
+# slow and vctrl 1.2 V only gmin stepping with KLU found the transient operating point.
+set pll::solvers {
+    "rshunt=1e12 gmin=1e-10 itl1=500 noopiter klu"
+    "rshunt=1e12 gmin=1e-10 itl1=500 klu"
+    "rshunt=1e12 gmin=1e-10 itl1=500"
+    "rshunt=1e12 gmin=1e-10 itl1=500 reltol=5e-4"
+}
+
 if {[catch {pll::bias_nodesets} message]} {
     fail "bias operating point: $message"
 }
