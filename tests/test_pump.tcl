@@ -66,6 +66,9 @@ check "a stronger dn side shows in the lead gain alone" {
     set result [pump_bench::gains $charges $current]
     expr {[near [dict get $result lock_lead] 1.2 1e-9] && [near [dict get $result lock_lag] 1.0 1e-9]}
 }
+check "a zero-charge point 150 ps late lies between 0.1 and 1 ns and is found there" {
+    near [dict get [pump_bench::gains [linear 150e-12 1.0 1.0 $current] $current] zero] 150e-12 1e-16
+}
 fails "lead and lag swapped are refused" {swapped edge or sign} {
     set charges [linear 0 1.0 1.0 $current]
     set swapped [dict create]
@@ -74,8 +77,13 @@ fails "lead and lag swapped are refused" {swapped edge or sign} {
     }
     pump_bench::gains $swapped $current
 }
-fails "a zero-charge point beyond the near offsets is refused" {does not cross zero} {
-    pump_bench::gains [linear 150e-12 1.0 1.0 $current] $current
+fails "a zero-charge point beyond the measured offsets is refused" {does not cross zero} {
+    pump_bench::gains [linear 1.5e-9 1.0 1.0 $current] $current
+}
+fails "charge that falls between 0.1 and 1 ns of lag is refused" {does not rise} {
+    set charges [linear 0 1.0 1.0 $current]
+    dict set charges 1e-9 [expr {0.5 * $current * 1e-10}]
+    pump_bench::gains $charges $current
 }
 fails "a missing offset is refused" {no charge at offset} {
     set charges [linear 0 1.0 1.0 $current]

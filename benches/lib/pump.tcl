@@ -69,32 +69,33 @@ proc pump_bench::sort_charges {cycles charges} {
     return $result
 }
 
-# offset of zero charge between the two near-lock offsets that bracket it; the charge must rise
-# as fb lags
+# offset of zero charge, between the two measured offsets that bracket it; near lock the charge
+# must rise as fb lags
 proc pump_bench::zero {by_offset} {
     variable near
-    set charges {}
     foreach offset $near {
         if {![dict exists $by_offset $offset]} {
             error "pump: no charge at offset [format %g $offset]"
         }
-        lappend charges [pump_bench::number [dict get $by_offset $offset] "charge at [format %g $offset]"]
     }
-    foreach low [lrange $charges 0 end-1] high [lrange $charges 1 end] {
-        if {$high <= $low} {
-            error "pump: the charge does not rise as fb lags, a swapped edge or sign"
+    set offsets [lsort -real [dict keys $by_offset]]
+    set charges [lmap offset $offsets {pump_bench::number [dict get $by_offset $offset] "charge at [format %g $offset]"}]
+    foreach x0 [lrange $offsets 0 end-1] x1 [lrange $offsets 1 end] q0 [lrange $charges 0 end-1] q1 [lrange $charges 1 end] {
+        if {$q1 <= $q0} {
+            error "pump: the charge does not rise as fb lags from [format %g $x0] to [format %g $x1] s, a swapped edge or sign"
         }
     }
-    foreach x0 [lrange $near 0 end-1] x1 [lrange $near 1 end] q0 [lrange $charges 0 end-1] q1 [lrange $charges 1 end] {
+    foreach x0 [lrange $offsets 0 end-1] x1 [lrange $offsets 1 end] q0 [lrange $charges 0 end-1] q1 [lrange $charges 1 end] {
         if {$q0 <= 0.0 && $q1 >= 0.0} {
             return [expr {$x0 - $q0 * ($x1 - $x0) / ($q1 - $q0)}]
         }
     }
-    error "pump: the charge does not cross zero within [format %g [lindex $near end]] s of lock"
+    error "pump: the charge does not cross zero between [format %g [lindex $offsets 0]] and [format %g [lindex $offsets end]] s"
 }
 
-# charge over programmed current times the offset from zero charge, at the near-lock offsets
-# either side (lock) and at 1 ns either side (wide)
+# Near lock, the charge per offset either side of the cycle at zero offset over the programmed
+# current (lock_lead, lock_lag). At 1 ns either side, the charge over the programmed current times
+# the offset from zero charge (wide_lead, wide_lag).
 proc pump_bench::gains {by_offset current} {
     variable near
     variable wide
@@ -102,14 +103,19 @@ proc pump_bench::gains {by_offset current} {
     if {$current <= 0} {
         error "pump: programmed current must be positive"
     }
-    set zero [pump_bench::zero $by_offset]
-    set result [dict create zero $zero]
-    foreach {name offset} [list lock_lead [lindex $near 0] lock_lag [lindex $near end] wide_lead -$wide wide_lag $wide] {
+    foreach offset [list {*}$near -$wide $wide] {
         if {![dict exists $by_offset $offset]} {
             error "pump: no charge at offset [format %g $offset]"
         }
-        set charge [pump_bench::number [dict get $by_offset $offset] "charge at [format %g $offset]"]
-        dict set result $name [expr {$charge / ($current * ($offset - $zero))}]
+    }
+    set zero [pump_bench::zero $by_offset]
+    lassign $near before centre after
+    set charge [lmap offset $near {dict get $by_offset $offset}]
+    set result [dict create zero $zero]
+    dict set result lock_lead [expr {([lindex $charge 1] - [lindex $charge 0]) / ($current * ($centre - $before))}]
+    dict set result lock_lag [expr {([lindex $charge 2] - [lindex $charge 1]) / ($current * ($after - $centre))}]
+    foreach {name offset} [list wide_lead -$wide wide_lag $wide] {
+        dict set result $name [expr {[dict get $by_offset $offset] / ($current * ($offset - $zero))}]
     }
     return $result
 }
