@@ -39,7 +39,10 @@ set harmonics 8
 # gain either side of the lock vctrl, fb offsets held two cycles each, and the measured period
 # from 1 ns before its reference edge
 set gain_step 0.05
-set walk_offset 50e-12
+
+# The walk spans 150 ps either side, because the cascoded pump's static offset lies near +100 ps
+# at tt and fast and a walk of 50 ps did not reach its zero-charge point.
+set walk_offset 150e-12
 set walk [list $walk_offset $walk_offset 0 0 -$walk_offset -$walk_offset]
 set lead 1e-9
 set first_edge 1.5e-9

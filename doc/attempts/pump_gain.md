@@ -1,5 +1,11 @@
 # Pump gain near lock
 
+The pump bench (benches/pump.tcl) judges four rows at every corner, at vctrl 0.6, 1.2 and 1.8 V and at the pump code that the table gives at that corner: `pump_gain` (charge at 1 ns of lead and of lag over the programmed current times the offset from zero charge, 0.85 to 1.15), `pump_gain_lock` (charge per offset from the cycle at zero offset to 0.1 ns either side, 0.9 to 1.1), `pump_mismatch` (up against dn current over 0.6 to 1.8 V, at most 2%) and `pump_offset` (static offset, at most 10 ps). The programmed current is (code + 1) times half the bias cell's icp, measured in each run. After three attempts on the cascoded pump, `pump_mismatch` is met at every corner and the other three rows are missed. The best figures are those of attempt 7 below.
+
+## First pump
+
+Until the cascoded pump, the row was judged on the model bench's pump deck (the worst of fb leading and lagging, 0.1 to 1.05 ns from the static offset), and the best figure was 0.822 at the typical corner (model bench, schematic, `signoff sim signoff/mekringphase.toml model --corner tt` at commit ba36934).
+
 The row `pump_gain` holds the charge that the pump delivers near lock, per second of pulse-width difference, to within 15% of the programmed current. It is judged on the model bench's pump deck (the worst of fb leading and lagging, 0.1 to 1.05 ns from the static offset). The best figure so far is 0.822 at the typical corner (model bench, schematic, `signoff sim signoff/mekringphase.toml model --corner tt` at commit ba36934), so the row is unmet. The gain sets the loop's crossover directly, and at 0.82 the bandwidth still lands at 1.55 MHz, just inside its row.
 
 The charge that goes missing was traced on the schematic (tt, code 11): during a lone pulse vctrl moves by about 0.3 V/ns, the nodes between the current arrays and the steering switches (pu, pd) follow it, and their 100 to 200 fF is charged from the pulse and later returned to the idle node.
@@ -31,3 +37,45 @@ benches/pump_offset.sp at tt gave -81, -81 and -90 ps at vctrl 0.7, 1.2 and 1.7 
 At fast the transient operating point of benches/pump_gain.sp failed (timestep too small at node iref) for versions a, b and d, so this attempt has no slope at fast. Without the two 1 pF capacitors an operating point was found, but that pump delivered almost no charge (slopes between -0.08 and 0.32 at fast and at slow), so it was dropped. Codes 8, 10, 13 and 15 were not run. The change was not kept.
 
 What remains of this approach is the operating point at fast with the gate levels in place, the lag slope at slow, which sits close to the lower limit at code 11, and the static offset that the later dn turn-on adds. The shifter's stretch must be removed together with the loss, since the centre slope at slow follows it once the loss is gone.
+
+## Cascoded pump
+
+The pump was redrawn around the review of the built loop. Each unit source and sink has its own cascode, and the code bits gate the unit gates rather than switching in series. The steering switches have their on gates at bias levels (vsu, vsn), so that each conducting switch is saturated and holds pu and pd still while vctrl moves. A replica of one unit of each array meets at a node that an 80 kOhm rppd ties to idle, and an amplifier moves the up gate voltage until no current flows there. The idle buffer's load sources 20 units. The detector's reset pulse was doubled (Detector: reset pulse on the flat part of the pump's width curve). All figures are schematic.
+
+| attempt | what was tried | figures | run |
+|---|---|---|---|
+| 5 | cascoded arrays, saturated switches with gates between a bias level and the rail and skewed last stages, replica amplifier with 40 kOhm | dead zone at slow: charge slope near lock 0.06 at code 11 and 0.05 at code 15, lead and lag slopes 1.59 and 1.81 at code 11, offset -119 ps; at slow and code 11 the cycle at zero offset gave +14.6 fC and 1 ns of lag 187 fC | benches/pump_gain.sp (codes 11 and 15 only) and a two-cycle scratch deck through tools/deck.tcl at slow, working tree before commit 2a47496 |
+| 6 | shifters buffered by two light inverters, last stages between two bias levels (Charge pump: switch drivers of the cascoded pump), reference cascoded (Charge pump: reference without a cascode), reset pulse doubled | tt: pump_gain 0.759, pump_gain_lock 0.823, mismatch 2.36%, offset 86.3 ps; fast: 0.788, 0.864, 2.34%, 93.0 ps; slow: no figure (the charge near lock was not monotonic at 0.6 V after one settling cycle) | `signoff sim signoff/mekringphase.toml pump --corner C` at commit 2a47496, solver sets with 1e8 Ohm shunts |
+| 7 | replica resistor 80 kOhm in place of 40 kOhm, two settling cycles, 1e12 Ohm shunts in every solver set | see the table below | same command at commit fabd44d |
+
+Attempt 7 at each level (pump code 10 at tt, 13 at slow, 8 at fast; icp 25.0, 22.7 and 27.7 uA):
+
+| corner | vctrl | lock lead / lag | 1 ns lead / lag | offset |
+|---|---|---|---|---|
+| tt | 0.6 V | 0.864 / 0.802 | 0.764 / 0.817 | 105.6 ps |
+| tt | 1.2 V | 1.013 / 1.020 | 0.974 / 0.962 | 91.1 ps |
+| tt | 1.8 V | 0.988 / 0.844 | 0.842 / 0.798 | 81.5 ps |
+| slow | 0.6 V | 0.634 / 0.944 | 0.690 / 0.804 | 109.8 ps |
+| slow | 1.2 V | 0.875 / 1.030 | 0.897 / 0.938 | 71.7 ps |
+| slow | 1.8 V | 0.105 / 1.209 | 0.414 / 0.675 | -398.5 ps |
+| fast | 0.6 V | 0.869 / 0.863 | 0.801 / 0.858 | 99.7 ps |
+| fast | 1.2 V | 1.292 / 0.848 | 0.979 / 0.972 | 91.5 ps |
+| fast | 1.8 V | 0.795 / 1.160 | 0.972 / 0.912 | 86.2 ps |
+
+| corner | pump_gain | pump_gain_lock | pump_mismatch | pump_offset | processor time |
+|---|---|---|---|---|---|
+| tt | 0.764 | 0.802 | 0.349% | 105.6 ps | 4.58 min |
+| slow | 0.414 | 0.105 | 0.244% | 398.5 ps | 4.50 min |
+| fast | 0.801 | 1.292 | 0.434% | 99.7 ps | 5.25 min |
+
+At 1.2 V the gains at tt are within 3% of the programmed current on both sides and at both distances, which shows that pu and pd no longer follow vctrl there. At the ends of the window the pulse itself takes vctrl out of the range where the switches stay saturated: 1 ns at 150 uA moves vctrl by about 0.3 V through C2, so a dn pulse from 0.6 V and an up pulse from 1.8 V end near 0.3 V and 2.1 V. At slow and 1.8 V the dn side delivers almost nothing (the cycle with 1 ns of lead gave -39.6 fC against +21.3 fC at zero offset). The cause was not found in the time given.
+
+The offset of 72 to 110 ps is dn charge in excess at every corner and level. With zero-volt sources in series with the two vctrl-side switches (tt, code 11, vctrl 1.2 V, the working tree of attempt 6 with an ideal 25 uA reference), the cycle at zero offset took 150.9 fC through the up switch and 164.3 fC through the dn switch. Changing the dn switch from 96 to 48 um, the dn drivers' last nmos from 16 to 24 um, or both, moved the offset at tt and 1.2 V only from 86 to 82, 78 and 73 ps (scratch staircase through tools/deck.tcl). The excess is therefore not the switches' channel charge, and its source was not found.
+
+A lower vsn and a higher vsu (diodes 2 and 5.4 um wide in place of 1 and 3 um), meant to keep the switches saturated further into the ends of the window, improved the DC match at 0.6 V (0.78% with 40 kOhm, 0.40% with 80 kOhm, tt) but stopped the transient steering at tt (charge at zero offset +60 fC), because the swing left between the gate levels no longer steers the pair fully. It was not kept.
+
+## Cascoded pump, not tried yet
+
+- The source of the 13 fC of excess dn charge a cycle, by probing pd, the dn switch gate and the idle node through one pulse.
+- Gate levels that follow the corner and the supply (for example vsn from a replica of the dn switch at the bottom of the window), so that the switches stay saturated for the whole vctrl excursion of a 1 ns pulse.
+- The dn side at slow and 1.8 V.
