@@ -76,7 +76,7 @@ A lower vsn and a higher vsu (diodes 2 and 5.4 um wide in place of 1 and 3 um), 
 
 ## Rows on a wrong circuit
 
-A copy of the pump at commit ecf39a8 with the always-on dn sink two units wide (tests/cases/pump_bench/dn_unit_doubled.patch, a deliberate test bug) gave at tt a mismatch of 7.39% against 0.349% on the design, an offset of 194.3 ps against 105.6 ps, pump_gain 0.807 and pump_gain_lock 0.806 (`signoff sim signoff/mekringphase.toml pump --corner tt` in an export of that commit with the patch applied, 4.6 processor minutes). The gain rows and the offset row also fail on the design itself, as the tables above show.
+A copy of the pump at commit fabd44d with the always-on dn sink two units wide (tests/cases/pump_bench/dn_unit_doubled.patch, a deliberate test bug) gave at tt a mismatch of 7.39% against 0.349% on the design, an offset of 194.3 ps against 105.6 ps, pump_gain 0.807 and pump_gain_lock 0.806 (`signoff sim signoff/mekringphase.toml pump --corner tt` in an export of that commit with the patch applied, 4.6 processor minutes). The gain rows and the offset row also fail on the design itself, as the tables above show.
 
 ## Cascoded pump, not tried yet
 
