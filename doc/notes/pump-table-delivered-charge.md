@@ -23,3 +23,15 @@ tools/pump_table.tcl divides the target by the delivered share at each corner's 
 | `signoff sim ... loop --corner slow`, new table | slow | — | — | 15 | 73.3 | 22.8 | 1 |
 
 Both runs used a clone of commit 01aeaee with the new table, and the extracted divider ring. The model bench at fast took 8.3 minutes of processor time and the loop bench at slow 15.8. The other corners of the new table are judged in the next whole CI run.
+
+## Boost dropped
+
+The boost was taken out again. Icp comes from a voltage over rppd and so tracks R1, and a code that also made up for the pump's own charge undid that tracking and hid a loss that moves with vctrl. The pump's charge is now judged by its own rows on the pump bench, and tools/pump_table.tcl sets the code from the oscillator's gain alone. `make rtl/pump_table.svh` on the same band tables gives:
+
+| ratio | tt: band, code | slow: band, code | fast: band, code | residual of the loop gain |
+|---|---|---|---|---|
+| 0 | 12, 10 | 19, 13 | 1, 8 | -0.5, +2.7, -1.7 % |
+| 1 | 18, 10 | 25, 13 | 9, 8 | -0.5, +1.1, -1.8 % |
+| 2 | 23, 10 | 29, 13 | 15, 8 | -1.3, -0.9, -0.5 % |
+
+Every pick now lies inside 0 to 15, where slow was clamped at 15 with the boost. The loop's bandwidth with this table was not run here.
