@@ -78,8 +78,12 @@ A lower vsn and a higher vsu (diodes 2 and 5.4 um wide in place of 1 and 3 um), 
 
 A copy of the pump at commit fabd44d with the always-on dn sink two units wide (tests/cases/pump_bench/dn_unit_doubled.patch, a deliberate test bug) gave at tt a mismatch of 7.39% against 0.349% on the design, an offset of 194.3 ps against 105.6 ps, pump_gain 0.807 and pump_gain_lock 0.806 (`signoff sim signoff/mekringphase.toml pump --corner tt` in an export of that commit with the patch applied, 4.6 processor minutes). The gain rows and the offset row also fail on the design itself, as the tables above show.
 
+## Where the offset comes from
+
+A probe after the attempts (zero-volt sources in series with all four steering switches, tt, code 11, vctrl 1.2 V, ideal 25 uA reference, the netlist of commit e6ca62c, scratch deck through tools/deck.tcl) found the mechanism. In the cycle at zero offset the dn switch takes 147 to 163 uA while both pulses are on, as it should, but when the drivers take the pulse away the last stages' inputs swing the full 2.4 V and kick the switch gates through the last stages' gate-drain overlap before the stages pull them back. dg_on rises from its level of 1.34 V (vsn) to 1.65 V, pd follows it from 0.51 to 0.77 V, and the charge that pd takes on flows in from vctrl: the dn switch carries 185 to 235 uA for about 0.4 ns. ug_on is kicked down from 1.10 to 0.79 V at the same time, but for a shorter time (a 334 uA peak for about 0.1 ns). The dn side thus takes some 13 fC more than the up side each cycle, which the loop can only cancel with about 90 ps of offset.
+
 ## Cascoded pump, not tried yet
 
-- The source of the 13 fC of excess dn charge a cycle, by probing pd, the dn switch gate and the idle node through one pulse.
+- A neutralising capacitance from each last stage's opposite input to its output (about the stage's gate-drain overlap, some 15 fF), or last stages whose inputs swing no further than their outputs, so that the switch gates are not kicked past their bias levels when a pulse ends.
 - Gate levels that follow the corner and the supply (for example vsn from a replica of the dn switch at the bottom of the window), so that the switches stay saturated for the whole vctrl excursion of a 1 ns pulse.
 - The dn side at slow and 1.8 V.
