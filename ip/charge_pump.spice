@@ -136,7 +136,7 @@ xrp_w rep vsu pur pur sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e
 xrn_w rep vsn pdr gnd sg13_hv_nmos w=6u l=0.45u as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 $ a sixteenth of the dn switch
 xrn_c pdr vcn ndr gnd sg13_hv_nmos w=8u l=0.5u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ as the dn cascodes
 xrn_s ndr iref gnd gnd sg13_hv_nmos w=24u l=2u ng=2 as=8.16e-12 ad=4.56e-12 ps=4.936e-05 pd=2.476e-05 $ one dn unit
-xrr rep idle gnd rppd w=0.5u l=153.8u $ 80 kOhm, low enough to keep rep a fast pole in the loop
+xrr rep idle gnd rppd w=0.5u l=153.8u $ 80 kOhm, so a millivolt of amplifier offset moves up by 0.1 %
 xra vddh gnd rep idle vgu iref vgp vop von charge_pump_ota
 xrc vgu vddh cap_cmim w=52u l=52u $ 4 pF sets the replica loop's dominant pole
 

@@ -68,6 +68,8 @@ Attempt 7 at each level (pump code 10 at tt, 13 at slow, 8 at fast; icp 25.0, 22
 | slow | 0.414 | 0.105 | 0.244% | 398.5 ps | 4.50 min |
 | fast | 0.801 | 1.292 | 0.434% | 99.7 ps | 5.25 min |
 
+The pump draws 1.92 mW at tt, 1.81 mW at slow and 2.05 mW at fast at code 10 with both pairs steered to idle, and 2.08 mW at tt at code 15, including its 25 uA reference (operating point of the cell with an ideal reference at vctrl 1.2 V, scratch deck through tools/deck.tcl at commit a9021a6), against a budget of 1.5 mW. The idle buffer's 250 uA load takes 0.63 mW of it.
+
 At 1.2 V the gains at tt are within 3% of the programmed current on both sides and at both distances, which shows that pu and pd no longer follow vctrl there. At the ends of the window the pulse itself takes vctrl out of the range where the switches stay saturated: 1 ns at 150 uA moves vctrl by about 0.3 V through C2, so a dn pulse from 0.6 V and an up pulse from 1.8 V end near 0.3 V and 2.1 V. At slow and 1.8 V the dn side delivers almost nothing (the cycle with 1 ns of lead gave -39.6 fC against +21.3 fC at zero offset). The cause was not found in the time given.
 
 The offset of 72 to 110 ps is dn charge in excess at every corner and level. With zero-volt sources in series with the two vctrl-side switches (tt, code 11, vctrl 1.2 V, the working tree of attempt 6 with an ideal 25 uA reference), the cycle at zero offset took 150.9 fC through the up switch and 164.3 fC through the dn switch. Changing the dn switch from 96 to 48 um, the dn drivers' last nmos from 16 to 24 um, or both, moved the offset at tt and 1.2 V only from 86 to 82, 78 and 73 ps (scratch staircase through tools/deck.tcl). The excess is therefore not the switches' channel charge, and its source was not found.
