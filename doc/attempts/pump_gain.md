@@ -38,6 +38,30 @@ At fast the transient operating point of benches/pump_gain.sp failed (timestep t
 
 What remains of this approach is the operating point at fast with the gate levels in place, the lag slope at slow, which sits close to the lower limit at code 11, and the static offset that the later dn turn-on adds. The shifter's stretch must be removed together with the loss, since the centre slope at slow follows it once the loss is gone.
 
+## Landed pump on the pump bench
+
+The pump of main (ip/charge_pump.spice and ip/pfd.spice of commit 60261d6) was run on the pump bench for a baseline. The cells were copied into an export of commit dd12cf9 together with its build/gds and build/model, and `signoff sim signoff/mekringphase.toml pump --corner C` was run there at each corner (schematic). The bench takes the same codes as for the cascoded pump, because the pump table of commit dd12cf9 was kept.
+
+| corner | vctrl | lock lead / lag | 1 ns lead / lag | offset |
+|---|---|---|---|---|
+| tt | 0.6 V | 0.807 / 0.825 | 0.679 / 0.712 | 40.9 ps |
+| tt | 1.2 V | 0.944 / 1.020 | 0.847 / 0.866 | 2.2 ps |
+| tt | 1.8 V | 0.835 / 0.919 | 0.779 / 0.773 | -15.4 ps |
+| slow | 0.6 V | 0.907 / 1.015 | 0.696 / 0.801 | 32.0 ps |
+| slow | 1.2 V | 1.096 / 1.169 | 0.895 / 0.926 | -6.8 ps |
+| slow | 1.8 V | 0.729 / 0.822 | 0.614 / 0.520 | -56.4 ps |
+| fast | 0.6 V | 0.762 / 0.658 | 0.638 / 0.625 | 67.7 ps |
+| fast | 1.2 V | 0.892 / 0.924 | 0.826 / 0.820 | 23.4 ps |
+| fast | 1.8 V | 0.812 / 0.875 | 0.785 / 0.780 | -10.0 ps |
+
+| corner | pump_gain | pump_gain_lock | pump_mismatch | pump_offset | processor time |
+|---|---|---|---|---|---|
+| tt | 0.679 | 0.807 | 1.456% | 40.9 ps | 3.50 min |
+| slow | 0.520 | 0.729 | 1.908% | 56.4 ps | 3.55 min |
+| fast | 0.625 | 0.658 | 1.809% | 67.7 ps | 3.20 min |
+
+The landed pump misses the gain rows and the offset row at every corner on this bench, and it meets the mismatch row with little margin. Against attempt 7 of the cascoded pump, the landed pump is closer to the limits in pump_gain at slow, in pump_gain_lock at tt (0.807 against 0.802) and at slow, and in pump_offset at every corner. The cascoded pump is closer in pump_gain at tt and fast, in pump_gain_lock at fast, and in pump_mismatch at every corner.
+
 ## Cascoded pump
 
 The pump was redrawn around the review of the built loop. Each unit source and sink has its own cascode, and the code bits gate the unit gates rather than switching in series. The steering switches have their on gates at bias levels (vsu, vsn), so that each conducting switch is saturated and holds pu and pd still while vctrl moves. A replica of one unit of each array meets at a node that an 80 kOhm rppd ties to idle, and an amplifier moves the up gate voltage until no current flows there. The idle buffer's load sources 20 units. The detector's reset pulse was doubled (Detector: reset pulse on the flat part of the pump's width curve). All figures are schematic.
