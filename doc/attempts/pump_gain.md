@@ -1,6 +1,6 @@
 # Pump gain near lock
 
-The pump bench (benches/pump.tcl) judges four rows at every corner, at vctrl 0.6, 1.2 and 1.8 V and at the pump code that the table gives at that corner: `pump_gain` (charge at 1 ns of lead and of lag over the programmed current times the offset from zero charge, 0.85 to 1.15), `pump_gain_lock` (charge per offset from the cycle at zero offset to 0.1 ns either side, 0.9 to 1.1), `pump_mismatch` (up against dn current over 0.6 to 1.8 V, at most 2%) and `pump_offset` (static offset, at most 10 ps). The programmed current is (code + 1) times half the bias cell's icp, measured in each run. After three attempts on the cascoded pump, `pump_mismatch` is met at every corner and the other three rows are missed. The best figures are those of attempt 7 below.
+The pump bench (benches/pump.tcl) judges four rows at every corner, at vctrl 0.6, 1.2 and 1.8 V and at the pump code that the table gives at that corner: `pump_gain` (charge at 1 ns of lead and of lag over the programmed current times the offset from zero charge, 0.85 to 1.15), `pump_gain_lock` (charge per offset from the cycle at zero offset to 0.1 ns either side, 0.9 to 1.1), `pump_mismatch` (up against dn current over 0.6 to 1.8 V, at most 2%) and `pump_offset` (static offset, at most 10 ps). The programmed current is (code + 1) times half the bias cell's icp, measured in each run. After six attempts on the cascoded pump (5 to 10), `pump_mismatch` is met at every corner and the other three rows are missed. The cell is that of attempt 7, and the landed pump of main misses the same three rows on this bench.
 
 ## First pump
 
@@ -108,8 +108,59 @@ A copy of the pump at commit fabd44d with the always-on dn sink two units wide (
 
 A probe after the attempts (zero-volt sources in series with all four steering switches, tt, code 11, vctrl 1.2 V, ideal 25 uA reference, the netlist of commit e6ca62c, scratch deck through tools/deck.tcl) found the mechanism. In the cycle at zero offset the dn switch takes 147 to 163 uA while both pulses are on, as it should, but when the drivers take the pulse away the last stages' inputs swing the full 2.4 V and kick the switch gates through the last stages' gate-drain overlap before the stages pull them back. dg_on rises from its level of 1.34 V (vsn) to 1.65 V, pd follows it from 0.51 to 0.77 V, and the charge that pd takes on flows in from vctrl: the dn switch carries 185 to 235 uA for about 0.4 ns. ug_on is kicked down from 1.10 to 0.79 V at the same time, but for a shorter time (a 334 uA peak for about 0.1 ns). The dn side thus takes some 13 fC more than the up side each cycle, which the loop can only cancel with about 90 ps of offset.
 
+## Cascoded pump, attempts 8 to 10
+
+Each attempt was first screened on a scratch staircase: the pump bench's staircase deck at one level and one code (same detector, bias cell, filter, sources, 10 ps step and solver set), fb at zero offset for three to eight cycles, with the charge of every cycle printed (schematic, ngspice at the corner, cells copied from commit dd12cf9 and changed, not committed). Those charges are given below as "charge at zero offset", the last cycle's value unless a sequence is given. The cell of attempt 7 gave -12.8 fC at tt and 1.2 V (code 10), -12.3 fC at slow (code 13) and -10.9 fC at fast (code 8).
+
+| attempt | what was tried | figures | run |
+|---|---|---|---|
+| 8 | neutralising cap_cmim from each last stage's opposite input to the switch gate (ug_1off to ug_on, ug_1on to ug_off, dg_1off to dg_on, dg_1on to dg_off); kept as one 2 by 2 um cap_cmim (about 6 fF) from dg_1off to dg_on | see the first table below; pump bench: tt 0.776 / 0.830 / 0.349% / 96.2 ps, fast 0.832 / 1.297 / 0.434% / 71.2 ps, slow no figure (the charge fell as fb lagged at 1.8 V); spur bench at slow no figure | `signoff sim signoff/mekringphase.toml pump --corner C` and `signoff sim signoff/mekringphase.toml spur --corner slow` in an export of commit dd12cf9 with the changed cell |
+| 9 | gate levels made stiff, the legs of vsu, vsn, vhu and vln four times their units (8, 8, 4 and 4) with the diodes widened to match, without the capacitor of attempt 8 (Charge pump: drift of the switch gate levels) | pump bench: tt 0.733 / 0.764 / 0.353% / 112.7 ps, slow 0.549 / 0.662 / 0.244% / 149.4 ps, fast 0.761 / 1.283 / 0.450% / 102.5 ps; 2.46 mW at tt; spur bench at slow no figure (the charge at 0.6 V did not cross zero within the 150 ps walk) | same commands |
+| 10 | gate level legs twice their units (4, 4, 2 and 2), diodes widened to match | pump bench: tt 0.744 / 0.773 / 0.353% / 111.6 ps, slow 0.536 / 0.644 / 0.244% / 140.1 ps, fast 0.771 / 1.284 / 0.445% / 101.0 ps; 2.06 mW at tt | `signoff sim signoff/mekringphase.toml pump --corner C` in an export of commit dd12cf9 with the changed cell |
+
+The figures of the pump bench are given as pump_gain / pump_gain_lock / pump_mismatch / pump_offset.
+
+Attempt 8 at tt, 1.2 V, code 10 (scratch staircase):
+
+| capacitors | size | charge at zero offset |
+|---|---|---|
+| all four | 3 um | +6.0 fC |
+| all four | 4.5 um | +4.3 fC |
+| all four | 6 um | -6.6 fC |
+| dn pair only | 4.5 um | -2.7 fC |
+| dn pair only | 5.5 um | -8.5 fC |
+| up pair only | 4.5 um | -5.5 fC |
+| dg_1off to dg_on only | 4.5 um | +19.0 fC |
+| dg_1off to dg_on only | 2.6 um | +4.5 fC |
+
+The charge does not follow the capacitance monotonically, and it moves with the corner. The dn pair at 4.5 um gave -2.7 fC at tt, +11.8 fC at slow and -8.9 fC at fast, and the single capacitor at 2.6 um gave +4.5, +9.7 and +2.8 fC. On the pump bench the 2 um capacitor brought the offset at 1.2 V from 91.1 to 11.8 ps at tt, from 71.7 to -16.2 ps at slow and from 91.5 to 6.0 ps at fast. At 0.6 V it moved the offset only from 105.6 to 96.2 ps at tt and from 99.7 to 71.2 ps at fast, because the dn switch is in triode there and the gate kick no longer reaches pd. At 1.8 V and tt it overshot to -21.7 ps. At slow and 1.8 V the bench stopped, and a scratch staircase showed the charge rising cycle after cycle, which led to the drift described in the note. The capacitor's effect depends on vctrl as much as on the corner, so it cannot hold the offset within 10 ps over the window, and it was not kept.
+
+Attempts 9 and 10 removed the drift. At slow and 1.8 V the charge at zero offset settled at +1.5 fC (attempt 9) and +5.9 fC (attempt 10) without the capacitor, and at +17.2 fC with the capacitor and four times the units, so the two were not combined. The bench then finds figures at slow, but the gain at the ends of the window and the offset at 0.6 V got worse at tt, and neither attempt was kept. A probe with zero-volt sources in series with the vctrl-side switches (tt, 0.6 V, code 10, scratch staircase, fourth cycle) found 138.8 fC through the up switch and 151.3 fC through the dn switch. The dn switch conducted about 0.1 ns longer than the up switch at the end of the pulse (6.8 fC), and it leaked 2.7 fC between pulses while its gate settled to vln. pd sat at 0.52 V against a vctrl of 0.58 V, so the dn switch works in triode at the bottom of the window. A lower vsn would take pd further into the dn cascodes' headroom, and a 1 ns dn pulse takes vctrl some 0.3 V lower still. The switches therefore cannot stay saturated over a 1 ns pulse at 0.6 V (and at 1.8 V at slow, where vddh is 2.375 V) with the array, the cascode and the switch in series, so gate levels that follow the corner were not built.
+
+## Pump power
+
+The pump draws 1.86 mW at tt, 1.73 mW at slow and 1.98 mW at fast at code 10, and 2.02 mW at tt at code 15, with both pairs steered to idle and its 25 uA reference (operating point of the cell alone at vctrl 1.2 V with an ideal reference, scratch deck, schematic, cell of commit dd12cf9). From the unit counts at tt and code 10, the idle buffer's load takes about 0.63 mW, the two amplifiers about 0.4 mW, the array current that idles through the buffer about 0.34 mW, the six gate and cascode levels about 0.25 mW, and the reference and its copies the rest. An idle buffer load of 17 units in place of 20 drew 1.92 mW at code 15 (0.10 mW less), but at code 10 the operating point settled in a state that drew 6.8 mW, so it was not kept. The budget of 1.5 mW cannot be met while the buffer sinks a fixed load larger than the largest code's current. A buffer with a push-pull output, whose standing current is set apart from its load, is what remains, and it was not tried.
+
+## Cascoded pump against the landed pump
+
+The cascoded pump was to replace the landed one only if, at every corner, it was at least as good on each pump row, kept ref_spur met with a figure at every corner, and had a static offset within about 30 ps. That does not hold for any attempt. The landed pump keeps a smaller offset at every corner, and the cascoded pump has no spur figure at slow in any version.
+
+| pump | corner | pump_gain | pump_gain_lock | pump_mismatch | pump_offset | ref_spur at slow |
+|---|---|---|---|---|---|---|
+| landed (main) | tt | 0.679 | 0.807 | 1.456% | 40.9 ps | |
+| landed (main) | slow | 0.520 | 0.729 | 1.908% | 56.4 ps | |
+| landed (main) | fast | 0.625 | 0.658 | 1.809% | 67.7 ps | |
+| cascoded, attempt 7 | tt | 0.764 | 0.802 | 0.349% | 105.6 ps | |
+| cascoded, attempt 7 | slow | 0.414 | 0.105 | 0.244% | 398.5 ps | no figure |
+| cascoded, attempt 7 | fast | 0.801 | 1.292 | 0.434% | 99.7 ps | |
+| cascoded, attempt 9 | tt | 0.733 | 0.764 | 0.353% | 112.7 ps | |
+| cascoded, attempt 9 | slow | 0.549 | 0.662 | 0.244% | 149.4 ps | no figure |
+| cascoded, attempt 9 | fast | 0.761 | 1.283 | 0.450% | 102.5 ps | |
+
+All figures are schematic, from `signoff sim signoff/mekringphase.toml pump --corner C` (landed pump in an export of commit dd12cf9 with main's two cells, cascoded pump at commit fabd44d and in exports of commit dd12cf9 with the changed cell). The landed pump's spur figure at slow on this branch's spur bench was not run.
+
 ## Cascoded pump, not tried yet
 
-- A neutralising capacitance from each last stage's opposite input to its output (about the stage's gate-drain overlap, some 15 fF), or last stages whose inputs swing no further than their outputs, so that the switch gates are not kicked past their bias levels when a pulse ends.
-- Gate levels that follow the corner and the supply (for example vsn from a replica of the dn switch at the bottom of the window), so that the switches stay saturated for the whole vctrl excursion of a 1 ns pulse.
-- The dn side at slow and 1.8 V.
+- Last stages whose inputs swing no further than their outputs, so that the switch gates are not kicked past their levels when a pulse ends. The neutralising capacitor of attempt 8 took the kick out at 1.2 V only.
+- A follower on each gate level rail, in place of the wider diode legs of attempts 9 and 10.
+- An idle buffer with a push-pull output, to bring the power towards 1.5 mW.
