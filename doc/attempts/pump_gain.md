@@ -114,8 +114,8 @@ Each attempt was first screened on a scratch staircase: the pump bench's stairca
 
 | attempt | what was tried | figures | run |
 |---|---|---|---|
-| 8 | neutralising cap_cmim from each last stage's opposite input to the switch gate (ug_1off to ug_on, ug_1on to ug_off, dg_1off to dg_on, dg_1on to dg_off); kept as one 2 by 2 um cap_cmim (about 6 fF) from dg_1off to dg_on | see the first table below; pump bench: tt 0.776 / 0.830 / 0.349% / 96.2 ps, fast 0.832 / 1.297 / 0.434% / 71.2 ps, slow no figure (the charge fell as fb lagged at 1.8 V); spur bench at slow no figure | `signoff sim signoff/mekringphase.toml pump --corner C` and `signoff sim signoff/mekringphase.toml spur --corner slow` in an export of commit dd12cf9 with the changed cell |
-| 9 | gate levels made stiff, the legs of vsu, vsn, vhu and vln four times their units (8, 8, 4 and 4) with the diodes widened to match, without the capacitor of attempt 8 (Charge pump: drift of the switch gate levels) | pump bench: tt 0.733 / 0.764 / 0.353% / 112.7 ps, slow 0.549 / 0.662 / 0.244% / 149.4 ps, fast 0.761 / 1.283 / 0.450% / 102.5 ps; 2.46 mW at tt; spur bench at slow no figure (the charge at 0.6 V did not cross zero within the 150 ps walk) | same commands |
+| 8 | neutralising cap_cmim from each last stage's opposite input to the switch gate (ug_1off to ug_on, ug_1on to ug_off, dg_1off to dg_on, dg_1on to dg_off); kept as one 2 by 2 um cap_cmim (about 6 fF) from dg_1off to dg_on | see the first table below; pump bench: tt 0.776 / 0.830 / 0.349% / 96.2 ps, fast 0.832 / 1.297 / 0.434% / 71.2 ps, slow no figure (the charge fell as fb lagged at 1.8 V); spur bench at slow no figure (-49.1 dBc at the lock point, then the walk at 0.6 V stopped because the charge did not rise as fb lagged) | `signoff sim signoff/mekringphase.toml pump --corner C` and `signoff sim signoff/mekringphase.toml spur --corner slow` in an export of commit dd12cf9 with the changed cell |
+| 9 | gate levels made stiff, the legs of vsu, vsn, vhu and vln four times their units (8, 8, 4 and 4) with the diodes widened to match, without the capacitor of attempt 8 (Charge pump: drift of the switch gate levels) | pump bench: tt 0.733 / 0.764 / 0.353% / 112.7 ps, slow 0.549 / 0.662 / 0.244% / 149.4 ps, fast 0.761 / 1.283 / 0.450% / 102.5 ps; 2.46 mW at tt; spur bench at slow no figure (-44.2 dBc at the lock point, then the charge at 0.6 V did not cross zero within the 150 ps walk) | same commands |
 | 10 | gate level legs twice their units (4, 4, 2 and 2), diodes widened to match | pump bench: tt 0.744 / 0.773 / 0.353% / 111.6 ps, slow 0.536 / 0.644 / 0.244% / 140.1 ps, fast 0.771 / 1.284 / 0.445% / 101.0 ps; 2.06 mW at tt | `signoff sim signoff/mekringphase.toml pump --corner C` in an export of commit dd12cf9 with the changed cell |
 
 The figures of the pump bench are given as pump_gain / pump_gain_lock / pump_mismatch / pump_offset.
@@ -148,7 +148,7 @@ The cascoded pump was to replace the landed one only if, at every corner, it was
 | pump | corner | pump_gain | pump_gain_lock | pump_mismatch | pump_offset | ref_spur at slow |
 |---|---|---|---|---|---|---|
 | landed (main) | tt | 0.679 | 0.807 | 1.456% | 40.9 ps | |
-| landed (main) | slow | 0.520 | 0.729 | 1.908% | 56.4 ps | |
+| landed (main) | slow | 0.520 | 0.729 | 1.908% | 56.4 ps | -63.76 dBc |
 | landed (main) | fast | 0.625 | 0.658 | 1.809% | 67.7 ps | |
 | cascoded, attempt 7 | tt | 0.764 | 0.802 | 0.349% | 105.6 ps | |
 | cascoded, attempt 7 | slow | 0.414 | 0.105 | 0.244% | 398.5 ps | no figure |
@@ -157,7 +157,7 @@ The cascoded pump was to replace the landed one only if, at every corner, it was
 | cascoded, attempt 9 | slow | 0.549 | 0.662 | 0.244% | 149.4 ps | no figure |
 | cascoded, attempt 9 | fast | 0.761 | 1.283 | 0.450% | 102.5 ps | |
 
-All figures are schematic, from `signoff sim signoff/mekringphase.toml pump --corner C` (landed pump in an export of commit dd12cf9 with main's two cells, cascoded pump at commit fabd44d and in exports of commit dd12cf9 with the changed cell). The landed pump's spur figure at slow on this branch's spur bench was not run.
+All figures are schematic, from `signoff sim signoff/mekringphase.toml pump --corner C` (landed pump in an export of commit dd12cf9 with main's two cells, cascoded pump at commit fabd44d and in exports of commit dd12cf9 with the changed cell). The landed pump's spur figures at slow come from `signoff sim signoff/mekringphase.toml spur --corner slow` in the same export (-63.76 dBc at the lock point, -60.37 dBc at 0.6 V and -51.78 dBc at 1.8 V, zero-charge points -12.0, 29.5 and -45.3 ps, 5.45 processor minutes).
 
 ## Cascoded pump, not tried yet
 
