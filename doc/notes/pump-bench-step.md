@@ -13,4 +13,4 @@ The pump bench runs its staircases with a fixed step, because adaptive steps nea
 | fast | 10 ps | 0.801 | 1.292 | 0.434% | 99.7 ps | 99.7, 91.5, 86.2 ps | 5.25 min |
 | fast | 20 ps | 0.802 | 1.285 | 0.434% | 97.6 ps | 97.6, 91.2, 86.0 ps | 3.25 min |
 
-Every gain at every level moved by at most 0.008 and every offset by at most 2.1 ps, which is a fifth of the offset row's 10 ps. The match sweep is a DC sweep and does not depend on the step. At fast the match sweep needed the third solver set in this run, which accounts for most of that corner's extra time.
+Every gain at every level moved by at most 0.008 and every offset by at most 2.1 ps, which is a fifth of the offset row's 10 ps. The match sweep is a DC sweep and does not depend on the step. At fast the staircases still took 47, 56 and 57 s with the 20 ps step, and the match sweep needed its third solver set.
