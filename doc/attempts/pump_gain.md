@@ -139,7 +139,7 @@ Attempts 9 and 10 removed the drift. At slow and 1.8 V the charge at zero offset
 
 ## Pump power
 
-The pump draws 1.86 mW at tt, 1.73 mW at slow and 1.98 mW at fast at code 10, and 2.02 mW at tt at code 15, with both pairs steered to idle and its 25 uA reference (operating point of the cell alone at vctrl 1.2 V with an ideal reference, scratch deck, schematic, cell of commit dd12cf9). From the unit counts at tt and code 10, the idle buffer's load takes about 0.63 mW, the two amplifiers about 0.4 mW, the array current that idles through the buffer about 0.34 mW, the six gate and cascode levels about 0.25 mW, and the reference and its copies the rest. An idle buffer load of 17 units in place of 20 drew 1.92 mW at code 15 (0.10 mW less), but at code 10 the operating point settled in a state that drew 6.8 mW, so it was not kept. The budget of 1.5 mW cannot be met while the buffer sinks a fixed load larger than the largest code's current. A buffer with a push-pull output, whose standing current is set apart from its load, is what remains, and it was not tried.
+The pump draws 1.86 mW at tt, 1.73 mW at slow and 1.98 mW at fast at code 10, and 2.02 mW at tt at code 15, with both pairs steered to idle and its 25 uA reference (operating point of the cell alone at vctrl 1.2 V with an ideal reference, scratch deck, schematic, cell of commit dd12cf9). In this deck the ideal reference draws its 25 uA from vddh, so it is counted once. The 1.92 mW given above for attempt 7 is 0.06 mW higher, about the reference's own 62 uW, and that deck was not kept. From the unit counts at tt and code 10, the idle buffer's load takes about 0.63 mW, the two amplifiers about 0.4 mW, the array current that idles through the buffer about 0.34 mW, the six gate and cascode levels about 0.25 mW, and the reference and its copies the rest. An idle buffer load of 17 units in place of 20 drew 1.92 mW at code 15 (0.10 mW less), but at code 10 the operating point settled in a state that drew 6.8 mW, so it was not kept. The budget of 1.5 mW cannot be met while the buffer sinks a fixed load larger than the largest code's current. A buffer with a push-pull output, whose standing current is set apart from its load, is what remains, and it was not tried.
 
 ## Cascoded pump against the landed pump
 
