@@ -108,7 +108,7 @@ A copy of the pump at commit fabd44d with the always-on dn sink two units wide (
 
 A probe after the attempts (zero-volt sources in series with all four steering switches, tt, code 11, vctrl 1.2 V, ideal 25 uA reference, the netlist of commit e6ca62c, scratch deck through tools/deck.tcl) found the mechanism. In the cycle at zero offset the dn switch takes 147 to 163 uA while both pulses are on, as it should, but when the drivers take the pulse away the last stages' inputs swing the full 2.4 V and kick the switch gates through the last stages' gate-drain overlap before the stages pull them back. dg_on rises from its level of 1.34 V (vsn) to 1.65 V, pd follows it from 0.51 to 0.77 V, and the charge that pd takes on flows in from vctrl: the dn switch carries 185 to 235 uA for about 0.4 ns. ug_on is kicked down from 1.10 to 0.79 V at the same time, but for a shorter time (a 334 uA peak for about 0.1 ns). The dn side thus takes some 13 fC more than the up side each cycle, which the loop can only cancel with about 90 ps of offset.
 
-## Cascoded pump, attempts 8 to 10
+## Cascoded pump, attempts 8 to 11
 
 Each attempt was first screened on a scratch staircase: the pump bench's staircase deck at one level and one code (same detector, bias cell, filter, sources, 10 ps step and solver set), fb at zero offset for three to eight cycles, with the charge of every cycle printed (schematic, ngspice at the corner, cells copied from commit dd12cf9 and changed, not committed). Those charges are given below as "charge at zero offset", the last cycle's value unless a sequence is given. The cell of attempt 7 gave -12.8 fC at tt and 1.2 V (code 10), -12.3 fC at slow (code 13) and -10.9 fC at fast (code 8).
 
@@ -117,6 +117,7 @@ Each attempt was first screened on a scratch staircase: the pump bench's stairca
 | 8 | neutralising cap_cmim from each last stage's opposite input to the switch gate (ug_1off to ug_on, ug_1on to ug_off, dg_1off to dg_on, dg_1on to dg_off); kept as one 2 by 2 um cap_cmim (about 6 fF) from dg_1off to dg_on | see the first table below; pump bench: tt 0.776 / 0.830 / 0.349% / 96.2 ps, fast 0.832 / 1.297 / 0.434% / 71.2 ps, slow no figure (the charge fell as fb lagged at 1.8 V); spur bench at slow no figure (-49.1 dBc at the lock point, then the walk at 0.6 V stopped because the charge did not rise as fb lagged) | `signoff sim signoff/mekringphase.toml pump --corner C` and `signoff sim signoff/mekringphase.toml spur --corner slow` in an export of commit dd12cf9 with the changed cell |
 | 9 | gate levels made stiff, the legs of vsu, vsn, vhu and vln four times their units (8, 8, 4 and 4) with the diodes widened to match, without the capacitor of attempt 8 (Charge pump: drift of the switch gate levels) | pump bench: tt 0.733 / 0.764 / 0.353% / 112.7 ps, slow 0.549 / 0.662 / 0.244% / 149.4 ps, fast 0.761 / 1.283 / 0.450% / 102.5 ps; 2.46 mW at tt; spur bench at slow no figure (-44.2 dBc at the lock point, then the charge at 0.6 V did not cross zero within the 150 ps walk) | same commands |
 | 10 | gate level legs twice their units (4, 4, 2 and 2), diodes widened to match | pump bench: tt 0.744 / 0.773 / 0.353% / 111.6 ps, slow 0.536 / 0.644 / 0.244% / 140.1 ps, fast 0.771 / 1.284 / 0.445% / 101.0 ps; 2.06 mW at tt | `signoff sim signoff/mekringphase.toml pump --corner C` in an export of commit dd12cf9 with the changed cell |
+| 11 | cap_cmim of about 10 and 20 fF from the up shifter's output (lu_ob) to ground, meant to lengthen the up pulse by slowing its driven end more than its start | charge at zero offset at tt, 1.2 V, code 10: -12.7 and -13.1 fC against -12.8 fC, so no effect; not kept | scratch staircase at tt |
 
 The figures of the pump bench are given as pump_gain / pump_gain_lock / pump_mismatch / pump_offset.
 
