@@ -1,6 +1,6 @@
 # Pump gain near lock
 
-The pump bench (benches/pump.tcl) judges four rows at every corner, at vctrl 0.6, 1.2 and 1.8 V and at the pump code that the table gives at that corner: `pump_gain` (charge at 1 ns of lead and of lag over the programmed current times the offset from zero charge, 0.85 to 1.15), `pump_gain_lock` (charge per offset from the cycle at zero offset to 0.1 ns either side, 0.9 to 1.1), `pump_mismatch` (up against dn current over 0.6 to 1.8 V, at most 2%) and `pump_offset` (static offset, at most 10 ps). The programmed current is (code + 1) times half the bias cell's icp, measured in each run. After six attempts on the cascoded pump (5 to 10), `pump_mismatch` is met at every corner and the other three rows are missed. The cell is that of attempt 7, and the landed pump of main misses the same three rows on this bench.
+The pump bench (benches/pump.tcl) judges four rows at every corner, at vctrl 0.6, 1.2 and 1.8 V and at the pump code that the table gives at that corner: `pump_gain` (charge at 1 ns of lead and of lag over the programmed current times the offset from zero charge, 0.85 to 1.15), `pump_gain_lock` (charge per offset from the cycle at zero offset to 0.1 ns either side, 0.9 to 1.1), `pump_mismatch` (up against dn current over 0.6 to 1.8 V, at most 2%) and `pump_offset` (static offset, at most 10 ps). The programmed current is (code + 1) times half the bias cell's icp, measured in each run. After seven attempts on the cascoded pump (5 to 11), `pump_mismatch` is met at every corner and the other three rows are missed. The cell is that of attempt 7, and the landed pump of main misses the same three rows on this bench.
 
 ## First pump
 
