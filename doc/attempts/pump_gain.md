@@ -116,7 +116,7 @@ Each attempt was first screened on a scratch staircase: the pump bench's stairca
 |---|---|---|---|
 | 8 | neutralising cap_cmim from each last stage's opposite input to the switch gate (ug_1off to ug_on, ug_1on to ug_off, dg_1off to dg_on, dg_1on to dg_off); kept as one 2 by 2 um cap_cmim (about 6 fF) from dg_1off to dg_on | see the first table below; pump bench: tt 0.776 / 0.830 / 0.349% / 96.2 ps, fast 0.832 / 1.297 / 0.434% / 71.2 ps, slow no figure (the charge fell as fb lagged at 1.8 V); spur bench at slow no figure (-49.1 dBc at the lock point, then the walk at 0.6 V stopped because the charge did not rise as fb lagged) | `signoff sim signoff/mekringphase.toml pump --corner C` and `signoff sim signoff/mekringphase.toml spur --corner slow` in an export of commit dd12cf9 with the changed cell |
 | 9 | gate levels made stiff, the legs of vsu, vsn, vhu and vln four times their units (8, 8, 4 and 4) with the diodes widened to match, without the capacitor of attempt 8 (Charge pump: drift of the switch gate levels) | pump bench: tt 0.733 / 0.764 / 0.353% / 112.7 ps, slow 0.549 / 0.662 / 0.244% / 149.4 ps, fast 0.761 / 1.283 / 0.450% / 102.5 ps; 2.46 mW at tt; spur bench at slow no figure (-44.2 dBc at the lock point, then the charge at 0.6 V did not cross zero within the 150 ps walk) | same commands |
-| 10 | gate level legs twice their units (4, 4, 2 and 2), diodes widened to match | pump bench: tt 0.744 / 0.773 / 0.353% / 111.6 ps, slow 0.536 / 0.644 / 0.244% / 140.1 ps, fast 0.771 / 1.284 / 0.445% / 101.0 ps; 2.06 mW at tt | `signoff sim signoff/mekringphase.toml pump --corner C` in an export of commit dd12cf9 with the changed cell |
+| 10 | gate level legs twice their units (4, 4, 2 and 2), diodes widened to match | pump bench: tt 0.744 / 0.773 / 0.353% / 111.6 ps, slow 0.536 / 0.644 / 0.244% / 140.1 ps, fast 0.771 / 1.284 / 0.445% / 101.0 ps; 2.06 mW at tt; spur bench at slow no figure (-45.1 dBc at the lock point, then the charge at 0.6 V did not cross zero within the 150 ps walk) | same commands |
 | 11 | cap_cmim of about 10 and 20 fF from the up shifter's output (lu_ob) to ground, meant to lengthen the up pulse by slowing its driven end more than its start | charge at zero offset at tt, 1.2 V, code 10: -12.7 and -13.1 fC against -12.8 fC, so no effect; not kept | scratch staircase at tt |
 
 The figures of the pump bench are given as pump_gain / pump_gain_lock / pump_mismatch / pump_offset.
@@ -134,9 +134,9 @@ Attempt 8 at tt, 1.2 V, code 10 (scratch staircase):
 | dg_1off to dg_on only | 4.5 um | +19.0 fC |
 | dg_1off to dg_on only | 2.6 um | +4.5 fC |
 
-The charge does not follow the capacitance monotonically, and it moves with the corner. The dn pair at 4.5 um gave -2.7 fC at tt, +11.8 fC at slow and -8.9 fC at fast, and the single capacitor at 2.6 um gave +4.5, +9.7 and +2.8 fC. On the pump bench the 2 um capacitor brought the offset at 1.2 V from 91.1 to 11.8 ps at tt, from 71.7 to -16.2 ps at slow and from 91.5 to 6.0 ps at fast. At 0.6 V it moved the offset only from 105.6 to 96.2 ps at tt and from 99.7 to 71.2 ps at fast, because the dn switch is in triode there and the gate kick no longer reaches pd. At 1.8 V and tt it overshot to -21.7 ps. At slow and 1.8 V the bench stopped, and a scratch staircase showed the charge rising cycle after cycle, which led to the drift described in the note. The capacitor's effect depends on vctrl as much as on the corner, so it cannot hold the offset within 10 ps over the window, and it was not kept.
+The charge does not follow the capacitance monotonically, and it moves with the corner. The dn pair at 4.5 um gave -2.7 fC at tt, +11.8 fC at slow and -8.9 fC at fast, and the single capacitor at 2.6 um gave +4.5, +9.7 and +2.8 fC. On the pump bench the 2 um capacitor brought the offset at 1.2 V from 91.1 to 11.8 ps at tt, from 71.7 to -16.2 ps at slow and from 91.5 to 6.0 ps at fast. At 0.6 V it moved the offset only from 105.6 to 96.2 ps at tt and from 99.7 to 71.2 ps at fast, probably because the dn switch is in triode there (see the probe below), so the kick on its gate no longer moves pd. At 1.8 V and tt it overshot to -21.7 ps. At slow and 1.8 V the bench stopped, and a scratch staircase showed the charge rising cycle after cycle, which led to the drift described in the note. The capacitor's effect depends on vctrl as much as on the corner, so it cannot hold the offset within 10 ps over the window, and it was not kept.
 
-Attempts 9 and 10 removed the drift. At slow and 1.8 V the charge at zero offset settled at +1.5 fC (attempt 9) and +5.9 fC (attempt 10) without the capacitor, and at +17.2 fC with the capacitor and four times the units, so the two were not combined. The bench then finds figures at slow, but the gain at the ends of the window and the offset at 0.6 V got worse at tt, and neither attempt was kept. A probe with zero-volt sources in series with the vctrl-side switches (tt, 0.6 V, code 10, scratch staircase, fourth cycle) found 138.8 fC through the up switch and 151.3 fC through the dn switch. The dn switch conducted about 0.1 ns longer than the up switch at the end of the pulse (6.8 fC), and it leaked 2.7 fC between pulses while its gate settled to vln. pd sat at 0.52 V against a vctrl of 0.58 V, so the dn switch works in triode at the bottom of the window. A lower vsn would take pd further into the dn cascodes' headroom, and a 1 ns dn pulse takes vctrl some 0.3 V lower still. The switches therefore cannot stay saturated over a 1 ns pulse at 0.6 V (and at 1.8 V at slow, where vddh is 2.375 V) with the array, the cascode and the switch in series, so gate levels that follow the corner were not built.
+Attempts 9 and 10 removed the drift. At slow and 1.8 V the charge at zero offset settled at +1.5 fC (attempt 9) and +5.9 fC (attempt 10) without the capacitor, and at +17.2 fC with the capacitor and four times the units, so the two were not combined. The bench then finds figures at slow, but the gain at the ends of the window and the offset at 0.6 V got worse at tt, and neither attempt was kept. A probe with zero-volt sources in series with the vctrl-side switches (tt, 0.6 V, code 10, scratch staircase, fourth cycle) found 138.8 fC through the up switch and 151.3 fC through the dn switch. The dn switch conducted about 0.1 ns longer than the up switch at the end of the pulse (6.8 fC), and it leaked 2.7 fC between pulses while its gate settled to vln. pd sat at 0.52 V against a vctrl of 0.58 V, so the dn switch works in triode at the bottom of the window. A lower vsn would take pd further into the dn cascodes' headroom, and a 1 ns dn pulse takes vctrl some 0.3 V lower still. The switches therefore cannot stay saturated over a 1 ns pulse at 0.6 V (and at 1.8 V at slow, where vddh is 2.375 V) with the array, the cascode and the switch in series, so gate levels that follow the corner were not built. The cascodes' source nodes were not probed.
 
 ## Pump power
 
@@ -144,21 +144,30 @@ The pump draws 1.86 mW at tt, 1.73 mW at slow and 1.98 mW at fast at code 10, an
 
 ## Cascoded pump against the landed pump
 
-The cascoded pump was to replace the landed one only if, at every corner, it was at least as good on each pump row, kept ref_spur met with a figure at every corner, and had a static offset within about 30 ps. That does not hold for any attempt. The landed pump keeps a smaller offset at every corner, and the cascoded pump has no spur figure at slow in any version.
+The cascoded pump was to replace the landed one only if, at every corner, it was at least as good on each pump row, kept ref_spur met with a figure at every corner, and had a static offset within about 30 ps. That does not hold for any attempt. The landed pump keeps a smaller offset at every corner and meets ref_spur with a figure at every corner on this branch's spur bench, while the cascoded pump has no spur figure at slow in any version and an offset of 96 ps or more at tt. The cascoded pump is closer to the window in pump_gain at tt and fast (and at slow in attempts 9 and 10), in pump_gain_lock at fast and in pump_mismatch everywhere. The landed pump is closer in pump_gain_lock at tt and slow.
 
-| pump | corner | pump_gain | pump_gain_lock | pump_mismatch | pump_offset | ref_spur at slow |
+| pump | corner | pump_gain | pump_gain_lock | pump_mismatch | pump_offset | ref_spur |
 |---|---|---|---|---|---|---|
-| landed (main) | tt | 0.679 | 0.807 | 1.456% | 40.9 ps | |
+| landed (main) | tt | 0.679 | 0.807 | 1.456% | 40.9 ps | -82.56 dBc |
 | landed (main) | slow | 0.520 | 0.729 | 1.908% | 56.4 ps | -63.76 dBc |
-| landed (main) | fast | 0.625 | 0.658 | 1.809% | 67.7 ps | |
-| cascoded, attempt 7 | tt | 0.764 | 0.802 | 0.349% | 105.6 ps | |
+| landed (main) | fast | 0.625 | 0.658 | 1.809% | 67.7 ps | -72.01 dBc |
+| cascoded, attempt 7 | tt | 0.764 | 0.802 | 0.349% | 105.6 ps | -47.76 dBc |
 | cascoded, attempt 7 | slow | 0.414 | 0.105 | 0.244% | 398.5 ps | no figure |
-| cascoded, attempt 7 | fast | 0.801 | 1.292 | 0.434% | 99.7 ps | |
+| cascoded, attempt 7 | fast | 0.801 | 1.292 | 0.434% | 99.7 ps | -46.78 dBc |
 | cascoded, attempt 9 | tt | 0.733 | 0.764 | 0.353% | 112.7 ps | |
 | cascoded, attempt 9 | slow | 0.549 | 0.662 | 0.244% | 149.4 ps | no figure |
 | cascoded, attempt 9 | fast | 0.761 | 1.283 | 0.450% | 102.5 ps | |
+| cascoded, attempt 10 | tt | 0.744 | 0.773 | 0.353% | 111.6 ps | |
+| cascoded, attempt 10 | slow | 0.536 | 0.644 | 0.244% | 140.1 ps | no figure |
+| cascoded, attempt 10 | fast | 0.771 | 1.284 | 0.445% | 101.0 ps | |
 
-All figures are schematic, from `signoff sim signoff/mekringphase.toml pump --corner C` (landed pump in an export of commit dd12cf9 with main's two cells, cascoded pump at commit fabd44d and in exports of commit dd12cf9 with the changed cell). The landed pump's spur figures at slow come from `signoff sim signoff/mekringphase.toml spur --corner slow` in the same export (-63.76 dBc at the lock point, -60.37 dBc at 0.6 V and -51.78 dBc at 1.8 V, zero-charge points -12.0, 29.5 and -45.3 ps, 5.45 processor minutes).
+All figures are schematic, from `signoff sim signoff/mekringphase.toml pump --corner C` (landed pump in an export of commit dd12cf9 with main's two cells, cascoded pump at commit fabd44d and in exports of commit dd12cf9 with the changed cell). The landed pump's spur figures come from `signoff sim signoff/mekringphase.toml spur --corner C` in the same export, those of attempt 7 at tt and fast from the spur note (Reference spur at the ends of the vctrl window), and attempts 9 and 10 were run at slow alone. An empty cell was not run.
+
+| landed pump, spur bench | ref_spur_dbc (lock) | ref_spur_low_dbc (0.6 V) | ref_spur_high_dbc (1.8 V) | zero-charge points | processor time |
+|---|---|---|---|---|---|
+| tt | -82.56 | -60.72 | -57.36 | 0.8, 39.6, -13.7 ps | 5.20 min |
+| slow | -63.76 | -60.37 | -51.78 | -12.0, 29.5, -45.3 ps | 5.45 min |
+| fast | -72.01 | -60.82 | -60.39 | 19.4, 66.7, -8.2 ps | 6.80 min |
 
 ## Cascoded pump, not tried yet
 
