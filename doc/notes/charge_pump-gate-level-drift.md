@@ -8,7 +8,7 @@ At slow and vctrl 1.8 V the cascoded pump gave a gain near lock of 0.105 on the 
 
 The last stages of the switch drivers take their rails from the gate levels, so every pulse moves charge from vsn to vln and from vhu to vsu. Those levels come from diodes fed with one or two units, and this mean current pulls them away from their DC values over many cycles. In the same run vsn fell from 1.54 to 1.39 V, vsu rose from 0.91 to 1.01 V, vhu fell from 1.57 to 1.53 V and vln rose from 0.69 to 0.72 V, and none of them had settled after 214 ns. vhu is the off level of the up pair. The likely path is that, with vhu lower, the vctrl-side up switch no longer turns fully off at the top of the window, and its leakage between pulses grows as vctrl rises, so the loop pushes vctrl further up. That leakage was not probed.
 
-Two scratch runs confirmed this. With the four rails of the last stages taken from ideal unity-gain copies of the four levels (a diagnosis only), the charge at zero offset settled within two cycles at -1.9 fC. With only vsu and vsn made four times stiffer, vhu still fell to 1.52 V and the charge still rose, to +20.8 fC in the sixth cycle.
+Two scratch runs showed that the drift is the cause. With the four rails of the last stages taken from ideal unity-gain copies of the four levels (a diagnosis only), the charge at zero offset settled within two cycles at -1.9 fC. With only vsu and vsn made four times stiffer, vhu still fell to 1.52 V and the charge still rose, to +20.8 fC in the sixth cycle.
 
 ## Fix
 
