@@ -22,167 +22,93 @@ xd out outb vddh vddh sg13_hv_pmos w=0.5u l=0.9u as=1.7e-13 ad=1.7e-13 ps=1.68e-
 xk out clr gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ clears the latch while vdd is low
 .ends
 
-.subckt charge_pump_ota vddh gnd inp inn out iref vgp vcp vcn
-
-* input pairs
-* Both pairs are needed because the hv thresholds leave neither one working over the whole window.
-xtn tn iref gnd gnd sg13_hv_nmos w=48u l=2u ng=4 as=1.272e-11 ad=9.12e-12 ps=7.412e-05 pd=4.952e-05 $ two units
-xn1 a1 inp tn gnd sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ moderate inversion
-xn2 a2 inn tn gnd sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ moderate inversion
-xtp tp vgp vddh vddh sg13_hv_pmos w=40u l=4u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ two units
-xp1 b1 inp tp tp sg13_hv_pmos w=20u l=1u as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05 $ well tied to source to reach 1.8 V
-xp2 b2 inn tp tp sg13_hv_pmos w=20u l=1u as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05 $ well tied to source to reach 1.8 V
-
-* folded cascode
-xt1 a1 vgp vddh vddh sg13_hv_pmos w=48u l=4u ng=4 as=1.272e-11 ad=9.12e-12 ps=7.412e-05 pd=4.952e-05 $ above the full tail current
-xt2 a2 vgp vddh vddh sg13_hv_pmos w=48u l=4u ng=4 as=1.272e-11 ad=9.12e-12 ps=7.412e-05 pd=4.952e-05 $ above the full tail current
-xc1 o1 vcp a1 vddh sg13_hv_pmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ cascode
-xc2 out vcp a2 vddh sg13_hv_pmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ cascode
-xd1 o1 vcn b1 gnd sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ cascode
-xd2 out vcn b2 gnd sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ cascode
-xm1 b1 o1 gnd gnd sg13_hv_nmos w=8u l=2u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ long for matching
-xm2 b2 o1 gnd gnd sg13_hv_nmos w=8u l=2u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ long for matching
-.ends
-
 .subckt charge_pump vddh vdd gnd up upb dn dnb iref c0 c1 c2 c3 pre vpre vctrl
 
-* references
-* The nmos unit is 24u/2u and the pmos unit of the up array 40u/2u, wide enough that each
-* keeps its current with 0.15 V across it, so the cascodes fit under vctrl 1.8 V at slow.
-xrf_n nrf iref gnd gnd sg13_hv_nmos w=48u l=2u ng=4 as=1.272e-11 ad=9.12e-12 ps=7.412e-05 pd=4.952e-05 $ two units for the 25 uA reference
-xrf_c iref vcn nrf gnd sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ cascode as in the arrays, so the unit drains sit where theirs do
-xrf_p nrp iref gnd gnd sg13_hv_nmos w=48u l=2u ng=4 as=1.272e-11 ad=9.12e-12 ps=7.412e-05 pd=4.952e-05 $ two units
-xrf_q vgp vcn nrp gnd sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ cascode
-xrf_d vgp vgp vddh vddh sg13_hv_pmos w=40u l=4u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ fixed pmos reference for tails and bias
+* reference sink
+* Every pump source and sink is a copy of one 12.5 uA unit (nmos 8u/4u, pmos 20u/4u in two
+* fingers) behind its own copy of the series switch, so the code switches do not skew the ratio.
+xbn_sw bn_s vddh gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 $ always on, two unit switches
+xbn_dio iref iref bn_s gnd sg13_hv_nmos w=16u l=4u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ two units for the 25 uA reference, long channel for output resistance
 
-* cascode and switch gate levels
-xbl_1 vcu iref gnd gnd sg13_hv_nmos w=24u l=2u ng=2 as=8.16e-12 ad=4.56e-12 ps=4.936e-05 pd=2.476e-05 $ one unit
-xbl_cu vcu vcu vddh vddh sg13_hv_pmos w=2.5u l=0.5u as=8.5e-13 ad=8.5e-13 ps=5.68e-06 pd=5.68e-06 $ an eighth of the cascode density
-xbl_2 vsu iref gnd gnd sg13_hv_nmos w=48u l=2u ng=4 as=1.272e-11 ad=9.12e-12 ps=7.412e-05 pd=4.952e-05 $ two units
-xbl_su vsu vsu vddh vddh sg13_hv_pmos w=3u l=1u as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ weak diode puts the switch gate about 1.35 V below vddh
-xbl_3 vcn vgp vddh vddh sg13_hv_pmos w=20u l=4u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05 $ one unit
-xbl_cn vcn vcn gnd gnd sg13_hv_nmos w=1u l=0.5u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ an eighth of the cascode density
-xbl_4 vsn vgp vddh vddh sg13_hv_pmos w=40u l=4u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ two units
-xbl_sn vsn vsn gnd gnd sg13_hv_nmos w=1u l=1.4u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ weak diode, switch saturated down to vctrl 0.55 V
-xbl_cvsu vsu vddh cap_cmim w=52u l=52u $ 4 pF takes the gate charge that the pair does not cancel
-xbl_cvsn vsn gnd cap_cmim w=52u l=52u $ 4 pF, as vsu
-xbl_5 vhu iref gnd gnd sg13_hv_nmos w=24u l=2u ng=2 as=8.16e-12 ad=4.56e-12 ps=4.936e-05 pd=2.476e-05 $ one unit
-xbl_hu vhu vhu vddh vddh sg13_hv_pmos w=40u l=2u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ an up unit, so vhu sits near vgu, some 0.4 V past the switch threshold
-xbl_6 vln vgp vddh vddh sg13_hv_pmos w=20u l=4u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05 $ one unit
-xbl_ln vln vln gnd gnd sg13_hv_nmos w=24u l=2u ng=2 as=8.16e-12 ad=4.56e-12 ps=4.936e-05 pd=2.476e-05 $ a dn unit, some 0.3 V below the switch threshold
-xbl_cvhu vhu vddh cap_cmim w=36u l=36u $ 2 pF
-xbl_cvln vln gnd cap_cmim w=36u l=36u $ 2 pF
-xbl_cvcu vcu vddh cap_cmim w=18u l=18u $ 0.5 pF
-xbl_cvcn vcn gnd cap_cmim w=18u l=18u $ 0.5 pF
+* pmos reference
+xbp_nsw bp_n vddh gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 $ always on, two unit switches
+xbp_n vgp iref bp_n gnd sg13_hv_nmos w=16u l=4u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ two units, its drain sits mid window
+xbp_sw bp_s gnd vddh vddh sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 $ always on, two unit switches
+xbp_dio vgp vgp bp_s vddh sg13_hv_pmos w=40u l=4u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ two unit sources as the diode
 
-* code gates
-* The code bits gate the unit sources and sinks, so no series switch takes headroom.
-xgn_p0 gn0 c0_o iref gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ pass for the unit gate, no current
-xgn_o0 gn0 c0_ob gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ holds an unused gate at ground
-xgu_p0 gu0 c0_ob vgu vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ pass for the unit gate, no current
-xgu_o0 gu0 c0_o vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ holds an unused gate at vddh
-xgn_p1 gn1 c1_o iref gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
-xgn_o1 gn1 c1_ob gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
-xgu_p1 gu1 c1_ob vgu vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ as for bit 0
-xgu_o1 gu1 c1_o vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
-xgn_p2 gn2 c2_o iref gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
-xgn_o2 gn2 c2_ob gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
-xgu_p2 gu2 c2_ob vgu vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ as for bit 0
-xgu_o2 gu2 c2_o vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
-xgn_p3 gn3 c3_o iref gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
-xgn_o3 gn3 c3_ob gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
-xgu_p3 gu3 c3_ob vgu vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ as for bit 0
-xgu_o3 gu3 c3_o vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ as for bit 0
+* up sources, unit and code bits
+xup_swa up_sa gnd vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ always on, unit switch
+xup_srca pu vgp up_sa vddh sg13_hv_pmos w=20u l=4u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05 $ one unit, 12.5 uA
+xup_sw0 up_s0 c0_ob vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ one unit switch
+xup_src0 pu vgp up_s0 vddh sg13_hv_pmos w=20u l=4u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05 $ one unit, 12.5 uA
+xup_sw1 up_s1 c1_ob vddh vddh sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 $ two unit switches
+xup_src1 pu vgp up_s1 vddh sg13_hv_pmos w=40u l=4u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ two units, 25 uA
+xup_sw2 up_s2 c2_ob vddh vddh sg13_hv_pmos w=16u l=0.45u ng=4 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 $ four unit switches
+xup_src2 pu vgp up_s2 vddh sg13_hv_pmos w=80u l=4u ng=8 as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05 $ four units, 50 uA
+xup_sw3 up_s3 c3_ob vddh vddh sg13_hv_pmos w=32u l=0.45u ng=8 as=7.28e-12 ad=6.08e-12 ps=4.364e-05 pd=3.504e-05 $ eight unit switches
+xup_src3 pu vgp up_s3 vddh sg13_hv_pmos w=160u l=4u ng=16 as=3.34e-11 ad=3.04e-11 ps=0.0001867 pd=0.0001661 $ eight units, 100 uA
 
-* dn sinks and their cascodes
-xdn_sa nda iref gnd gnd sg13_hv_nmos w=24u l=2u ng=2 as=8.16e-12 ad=4.56e-12 ps=4.936e-05 pd=2.476e-05 $ one unit, always on
-xdn_ca pd vcn nda gnd sg13_hv_nmos w=8u l=0.5u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ cascode, one unit
-xdn_s0 nd0 gn0 gnd gnd sg13_hv_nmos w=24u l=2u ng=2 as=8.16e-12 ad=4.56e-12 ps=4.936e-05 pd=2.476e-05 $ one unit
-xdn_c0 pd vcn nd0 gnd sg13_hv_nmos w=8u l=0.5u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ cascode, one unit
-xdn_s1 nd1 gn1 gnd gnd sg13_hv_nmos w=48u l=2u ng=4 as=1.272e-11 ad=9.12e-12 ps=7.412e-05 pd=4.952e-05 $ two units
-xdn_c1 pd vcn nd1 gnd sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ two units
-xdn_s2 nd2 gn2 gnd gnd sg13_hv_nmos w=96u l=2u ng=8 as=2.184e-11 ad=1.824e-11 ps=0.0001236 pd=9.904e-05 $ four units
-xdn_c2 pd vcn nd2 gnd sg13_hv_nmos w=32u l=0.5u ng=4 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05 $ four units
-xdn_s3 nd3 gn3 gnd gnd sg13_hv_nmos w=192u l=2u ng=16 as=4.008e-11 ad=3.648e-11 ps=0.0002227 pd=0.0001981 $ eight units
-xdn_c3 pd vcn nd3 gnd sg13_hv_nmos w=64u l=0.5u ng=8 as=1.456e-11 ad=1.216e-11 ps=8.364e-05 pd=6.704e-05 $ eight units
-
-* up sources and their cascodes
-xup_sa nua vgu vddh vddh sg13_hv_pmos w=40u l=2u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ one unit, always on
-xup_ca pu vcu nua nua sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05 $ cascode, well on its source
-xup_s0 nu0 gu0 vddh vddh sg13_hv_pmos w=40u l=2u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ one unit
-xup_c0 pu vcu nu0 nu0 sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05 $ cascode, one unit
-xup_s1 nu1 gu1 vddh vddh sg13_hv_pmos w=80u l=2u ng=8 as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05 $ two units
-xup_c1 pu vcu nu1 nu1 sg13_hv_pmos w=40u l=0.5u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ two units
-xup_s2 nu2 gu2 vddh vddh sg13_hv_pmos w=160u l=2u ng=16 as=3.34e-11 ad=3.04e-11 ps=0.0001867 pd=0.0001661 $ four units
-xup_c2 pu vcu nu2 nu2 sg13_hv_pmos w=80u l=0.5u ng=8 as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05 $ four units
-xup_s3 nu3 gu3 vddh vddh sg13_hv_pmos w=320u l=2u ng=32 as=6.38e-11 ad=6.08e-11 ps=0.0003528 pd=0.0003322 $ eight units
-xup_c3 pu vcu nu3 nu3 sg13_hv_pmos w=160u l=0.5u ng=16 as=3.34e-11 ad=3.04e-11 ps=0.0001867 pd=0.0001661 $ eight units
+* dn sinks, unit and code bits
+xdn_swa dn_sa vddh gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ always on, unit switch
+xdn_snka pd iref dn_sa gnd sg13_hv_nmos w=8u l=4u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ one unit, 12.5 uA
+xdn_sw0 dn_s0 c0_o gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ one unit switch
+xdn_snk0 pd iref dn_s0 gnd sg13_hv_nmos w=8u l=4u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ one unit, 12.5 uA
+xdn_sw1 dn_s1 c1_o gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 $ two unit switches
+xdn_snk1 pd iref dn_s1 gnd sg13_hv_nmos w=16u l=4u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ two units, 25 uA
+xdn_sw2 dn_s2 c2_o gnd gnd sg13_hv_nmos w=8u l=0.45u ng=4 as=2.12e-12 ad=1.52e-12 ps=1.412e-05 pd=9.52e-06 $ four unit switches
+xdn_snk2 pd iref dn_s2 gnd sg13_hv_nmos w=32u l=4u ng=4 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05 $ four units, 50 uA
+xdn_sw3 dn_s3 c3_o gnd gnd sg13_hv_nmos w=16u l=0.45u ng=8 as=3.64e-12 ad=3.04e-12 ps=2.364e-05 pd=1.904e-05 $ eight unit switches
+xdn_snk3 pd iref dn_s3 gnd sg13_hv_nmos w=64u l=4u ng=8 as=1.456e-11 ad=1.216e-11 ps=8.364e-05 pd=6.704e-05 $ eight units, 100 uA
 
 * steering pairs
-* The on gates sit at vsu and vsn, so each switch is saturated and holds pu and pd still while
-* vctrl moves. The nmos pair is wider so that its channel charge is near that of the pmos pair.
-xst_uon vctrl ug_on pu pu sg13_hv_pmos w=64u l=0.45u ng=4 as=1.696e-11 ad=1.216e-11 ps=9.812e-05 pd=6.552e-05 $ saturated at 200 uA up to vctrl 1.8 V, slow
-xst_uoff idle ug_off pu pu sg13_hv_pmos w=64u l=0.45u ng=4 as=1.696e-11 ad=1.216e-11 ps=9.812e-05 pd=6.552e-05 $ same as the vctrl side
-xst_don vctrl dg_on pd gnd sg13_hv_nmos w=96u l=0.45u ng=8 as=2.184e-11 ad=1.824e-11 ps=0.0001236 pd=9.904e-05 $ saturated at 200 uA down to vctrl 0.6 V
-xst_doff idle dg_off pd gnd sg13_hv_nmos w=96u l=0.45u ng=8 as=2.184e-11 ad=1.824e-11 ps=0.0001236 pd=9.904e-05 $ same as the vctrl side
-
-* replica
-* One unit of each array behind a sixteenth of each switch, both on, meets at rep. Any
-* difference of its up and dn currents flows through rr to idle, which the buffer holds at
-* vctrl, and the amplifier moves vgu until it is gone.
-xrp_s nur vgu vddh vddh sg13_hv_pmos w=40u l=2u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ one up unit
-xrp_c pur vcu nur nur sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05 $ as the up cascodes
-xrp_w rep vsu pur pur sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ a sixteenth of the up switch
-xrn_w rep vsn pdr gnd sg13_hv_nmos w=6u l=0.45u as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 $ a sixteenth of the dn switch
-xrn_c pdr vcn ndr gnd sg13_hv_nmos w=8u l=0.5u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ as the dn cascodes
-xrn_s ndr iref gnd gnd sg13_hv_nmos w=24u l=2u ng=2 as=8.16e-12 ad=4.56e-12 ps=4.936e-05 pd=2.476e-05 $ one dn unit
-xrr rep idle gnd rppd w=0.5u l=153.8u $ 80 kOhm, so a millivolt of amplifier offset moves up by 0.1 %
-xra vddh gnd rep idle vgu iref vgp vop von charge_pump_ota
-xrc vgu vddh cap_cmim w=52u l=52u $ 4 pF sets the replica loop's dominant pole
+* The switch sources follow vctrl during a pulse and that charge returns to the idle node,
+* so the pmos pair is kept as small as the headroom allows. The nmos pair is wider so that
+* the channel charge each vctrl-side switch releases at turn-off nearly cancels.
+xst_uon vctrl ug_on pu vddh sg13_hv_pmos w=10u l=0.45u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ smallest that keeps headroom at vctrl 1.8 V, slow
+xst_uoff idle ug_off pu vddh sg13_hv_pmos w=10u l=0.45u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ same as the vctrl side
+xst_don vctrl dg_on pd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ channel charge near that of the pmos switch
+xst_doff idle dg_off pd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ same as the vctrl side
 
 * vdd detector for the code and preset shifters
 * Their latches hold either state with vdd low, so a detector on vddh clears them then.
 xvd_n vdl vdd gnd gnd sg13_hv_nmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ wins over the long pmos at vdd 1.14 V
 xvd_p vdl vdd vddh vddh sg13_hv_pmos w=0.3u l=10u as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 $ long channel, a few uA with vdd high
 
-* up level shifter and switch drivers
-* Two light inverters buffer the shifter. Both gates then follow ub, one through an inverter and
-* the other through a pass gate, so both see two stages. The last stages swing only between vsu
-* and vhu, so the two gates cross while both switches still conduct.
+* up level shifter
 xlu vddh gnd up upb lu_ob charge_pump_shift
-xub_1n ua lu_ob gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ light load on the shifter
-xub_1p ua lu_ob vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ twice the nmos
-xub_2n ub ua gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ drives two stages of 24u
-xub_2p ub ua vddh vddh sg13_hv_pmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ twice the nmos
-xuu_1n ug_1on ub gnd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ drives the 48u of the last stage
-xuu_1p ug_1on ub vddh vddh sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ twice the nmos
-xuu_2n ug_on ug_1on vsu gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ equal rise and fall with vsu and vhu as rails
-xuu_2p ug_on ug_1on vhu vhu sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ as strong as the nmos
-xud_tn ug_1off vddh ub gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ pass gate in place of an inverter
-xud_tp ug_1off gnd ub vddh sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ pass gate in place of an inverter
-xud_2n ug_off ug_1off vsu gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ same as the vctrl side
-xud_2p ug_off ug_1off vhu vhu sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ same as the vctrl side
 
-* dn level shifter and switch drivers
-* As on the up side, with the pass gate on the vctrl side and last stages between vln and vsn.
+* up switch drivers
+* Both gates follow lu_ob, one through two inverters and the other through a pass gate and
+* an inverter. The last stages fall fast and rise slowly, so the pmos pair makes before it breaks.
+xuu_1n ug_1on lu_ob gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ light first stage
+xuu_1p ug_1on lu_ob vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ twice the nmos
+xuu_2n ug_on ug_1on gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ fast fall turns the switch on
+xuu_2p ug_on ug_1on vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ slow rise turns it off
+xud_tn ug_1off vddh lu_ob gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ pass gate in place of an inverter
+xud_tp ug_1off gnd lu_ob vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ pass gate in place of an inverter
+xud_2n ug_off ug_1off gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ same skew as the vctrl side
+xud_2p ug_off ug_1off vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ same skew as the vctrl side
+
+* dn level shifter
 xld vddh gnd dn dnb ld_ob charge_pump_shift
-xdb_1n da ld_ob gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ light load on the shifter
-xdb_1p da ld_ob vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ twice the nmos
-xdb_2n db da gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ drives two stages of 24u
-xdb_2p db da vddh vddh sg13_hv_pmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ twice the nmos
-xdu_tn dg_1on vddh db gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ pass gate in place of an inverter
-xdu_tp dg_1on gnd db vddh sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ pass gate in place of an inverter
-xdu_2n dg_on dg_1on vln gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ equal rise and fall with vln and vsn as rails
-xdu_2p dg_on dg_1on vsn vsn sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05 $ twice the nmos, with only vsn of drive
-xdd_1n dg_1off db gnd gnd sg13_hv_nmos w=8u l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ drives the 48u of the last stage
-xdd_1p dg_1off db vddh vddh sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ twice the nmos
-xdd_2n dg_off dg_1off vln gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ same as the vctrl side
-xdd_2p dg_off dg_1off vsn vsn sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05 $ same as the vctrl side
+
+* dn switch drivers
+* Both gates follow ld_ob as in the up path. A pass gate stands in for one inverter so that
+* either polarity has two stages, and the last stages rise fast and fall slowly, so the nmos
+* pair makes before it breaks.
+xdu_tn dg_1on vddh ld_ob gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ pass gate in place of an inverter
+xdu_tp dg_1on gnd ld_ob vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ pass gate in place of an inverter
+xdu_2n dg_on dg_1on gnd gnd sg13_hv_nmos w=0.6u l=0.45u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 $ weaker: the slower fall holds the dn switch on longer, which cancels most of the up pair's extra charge
+xdu_2p dg_on dg_1on vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ fast rise turns it on
+xdd_1n dg_1off ld_ob gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ light first stage
+xdd_1p dg_1off ld_ob vddh vddh sg13_hv_pmos w=2u l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ twice the nmos
+xdd_2n dg_off dg_1off gnd gnd sg13_hv_nmos w=1u l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ same skew as the vctrl side
+xdd_2p dg_off dg_1off vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ same skew as the vctrl side
 
 * code and preset level shifters
 xc0 vddh vdd gnd c0 vdl c0_o c0_ob charge_pump_level
-xc1 vddh vdd gnd c1 vdl c1_o c1_ob charge_pump_level $ cascode
-xc2 vddh vdd gnd c2 vdl c2_o c2_ob charge_pump_level $ cascode
+xc1 vddh vdd gnd c1 vdl c1_o c1_ob charge_pump_level
+xc2 vddh vdd gnd c2 vdl c2_o c2_ob charge_pump_level
 xc3 vddh vdd gnd c3 vdl c3_o c3_ob charge_pump_level
 xpr vddh vdd gnd pre vdl pre_o pre_ob charge_pump_level
 
@@ -194,18 +120,36 @@ xmx_pp bin pre_ob vpre vddh sg13_hv_pmos w=4u l=0.45u as=1.36e-12 ad=1.36e-12 ps
 xps_n vctrl pre_o idle gnd sg13_hv_nmos w=10u l=0.45u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ well below r1 in series with c1
 xps_p vctrl pre_ob idle vddh sg13_hv_pmos w=20u l=0.45u as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05 $ well below r1 in series with c1
 
-* amplifier bias
-xob_n vop iref gnd gnd sg13_hv_nmos w=12u l=2u as=4.08e-12 ad=4.08e-12 ps=2.468e-05 pd=2.468e-05 $ half unit
-xob_p vop vop vddh vddh sg13_hv_pmos w=1u l=2u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ narrow diode sets the cascode headroom
-xon_p von vgp vddh vddh sg13_hv_pmos w=10u l=4u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ half unit
-xon_n von von gnd gnd sg13_hv_nmos w=1u l=2u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ narrow diode sets the cascode headroom
+* buffer bias
+xbc_n vcp iref gnd gnd sg13_hv_nmos w=8u l=4u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ half unit
+xbc_p vcp vcp vddh vddh sg13_hv_pmos w=1u l=2u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ narrow diode sets the cascode headroom
+xbd_p vcn vgp vddh vddh sg13_hv_pmos w=20u l=4u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05 $ half unit
+xbd_n vcn vcn gnd gnd sg13_hv_nmos w=1u l=2u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ narrow diode sets the cascode headroom
 
-* idle buffer
-* The load sources 20 units, more than the dn current of code 15 while up is on alone.
-xbf vddh gnd idle bin bf_o iref vgp vop von charge_pump_ota
-xbf_on idle bf_o gnd gnd sg13_hv_nmos w=40u l=0.5u ng=2 as=1.36e-11 ad=7.6e-12 ps=8.136e-05 pd=4.076e-05 $ sinks the up current while dn is on alone
-xbf_op idle vgp vddh vddh sg13_hv_pmos w=400u l=4u ng=40 as=7.9e-11 ad=7.6e-11 ps=0.0004358 pd=0.0004152 $ twenty units, 250 uA
-xbf_rz bf_o bf_z gnd rppd w=1u l=1.8u $ zero nulling, about 1/gm of the output stage
+* buffer input pairs
+* Both pairs are needed because the hv thresholds leave neither one working over the whole window.
+xbf_tn bf_tn iref gnd gnd sg13_hv_nmos w=16u l=4u ng=2 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 $ unit tail
+xbf_n1 bf_a1 idle bf_tn gnd sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ input pair, moderate inversion
+xbf_n2 bf_a2 bin bf_tn gnd sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ input pair, moderate inversion
+xbf_tp bf_tp vgp vddh vddh sg13_hv_pmos w=40u l=4u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 $ unit tail
+xbf_p1 bf_b1 idle bf_tp bf_tp sg13_hv_pmos w=20u l=1u as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05 $ well tied to source to reach 1.8 V
+xbf_p2 bf_b2 bin bf_tp bf_tp sg13_hv_pmos w=20u l=1u as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05 $ well tied to source to reach 1.8 V
+
+* buffer folded cascode
+xbf_t1 bf_a1 vgp vddh vddh sg13_hv_pmos w=48u l=4u ng=4 as=1.272e-11 ad=9.12e-12 ps=7.412e-05 pd=4.952e-05 $ above the full tail current
+xbf_t2 bf_a2 vgp vddh vddh sg13_hv_pmos w=48u l=4u ng=4 as=1.272e-11 ad=9.12e-12 ps=7.412e-05 pd=4.952e-05 $ above the full tail current
+xbf_c1 bf_o1 vcp bf_a1 vddh sg13_hv_pmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ cascode
+xbf_c2 bf_o2 vcp bf_a2 vddh sg13_hv_pmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ cascode
+xbf_d1 bf_o1 vcn bf_b1 gnd sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ cascode
+xbf_d2 bf_o2 vcn bf_b2 gnd sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 $ cascode
+xbf_b1 bf_b1 bf_o1 gnd gnd sg13_hv_nmos w=8u l=2u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ mirror, long for matching
+xbf_b2 bf_b2 bf_o1 gnd gnd sg13_hv_nmos w=8u l=2u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 $ mirror, long for matching
+
+* buffer output stage
+* The load sources the whole dn current while up is on alone.
+xbf_on idle bf_o2 gnd gnd sg13_hv_nmos w=20u l=0.5u as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05 $ sinks the up current while dn is on alone
+xbf_op idle vgp vddh vddh sg13_hv_pmos w=280u l=4u ng=28 as=5.62e-11 ad=5.32e-11 ps=0.00031124 pd=0.00029064 $ seven units, 175 uA
+xbf_rz bf_o2 bf_z gnd rppd w=1u l=1.8u $ zero nulling, about 1/gm of the output stage
 xbf_cc bf_z idle cap_cmim w=26u l=26u $ 1 pF miller capacitor
 xid_c idle gnd cap_cmim w=36u l=36u $ 2 pF holds the idle node through one pump pulse
 

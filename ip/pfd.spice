@@ -1,8 +1,8 @@
 .subckt pfd_delay vdd gnd in out
 xdn drv in gnd gnd sg13_lv_nmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ drives the rc alone
 xdp drv in vdd vdd sg13_lv_pmos w=2u l=0.13u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ twice the nmos
-xr drv rc gnd rppd w=0.5u l=66u $ 35 kohm, so the sample follows the longer reset pulse
-xc rc gnd cap_cmim w=5.7u l=5.7u $ 50 fF, 1.75 ns with xr
+xr drv rc gnd rppd w=0.5u l=43u $ 23 kohm
+xc rc gnd cap_cmim w=5.7u l=5.7u $ 50 fF, 1.15 ns with xr
 xon out rc gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ minimum, a slow input edge
 xop out rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ twice the nmos
 .ends
@@ -97,21 +97,17 @@ xrs_ap1 rs_and up_q vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps
 xrs_ap2 rs_and dn_q vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ minimum, drives one slow stage
 
 * reset delay
-* Four long-channel inverters stretch the reset pulse to about 0.9 ns at tt and 1.3 ns at slow,
-* so that the pump's shifters and switch drivers pass it on the flat part of their width curve.
-xrs_d1n rs_d1 rs_and gnd gnd sg13_lv_nmos w=0.5u l=0.5u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ long channel for delay
-xrs_d1p rs_d1 rs_and vdd vdd sg13_lv_pmos w=1u l=0.5u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ long channel for delay
-xrs_d2n rs_d2 rs_d1 gnd gnd sg13_lv_nmos w=0.5u l=0.5u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ long channel for delay
-xrs_d2p rs_d2 rs_d1 vdd vdd sg13_lv_pmos w=1u l=0.5u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ long channel for delay
-xrs_d3n rs_d3 rs_d2 gnd gnd sg13_lv_nmos w=0.5u l=0.5u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ long channel for delay
-xrs_d3p rs_d3 rs_d2 vdd vdd sg13_lv_pmos w=1u l=0.5u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ long channel for delay
-xrs_d4n rs_d4 rs_d3 gnd gnd sg13_lv_nmos w=0.5u l=0.5u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ long channel for delay
-xrs_d4p rs_d4 rs_d3 vdd vdd sg13_lv_pmos w=1u l=0.5u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ long channel for delay
+* Two long-channel inverters stretch the reset pulse so that the pump switches settle
+* fully at zero phase error, which removes the dead zone.
+xrs_d1n rs_d1 rs_and gnd gnd sg13_lv_nmos w=0.5u l=0.3u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ long channel for delay
+xrs_d1p rs_d1 rs_and vdd vdd sg13_lv_pmos w=1u l=0.3u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ long channel for delay
+xrs_d2n rs_d2 rs_d1 gnd gnd sg13_lv_nmos w=0.5u l=0.3u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ long channel for delay
+xrs_d2p rs_d2 rs_d1 vdd vdd sg13_lv_pmos w=1u l=0.3u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ long channel for delay
 
 * enable and reset driver
-xrs_en1 rs_en rs_d4 rs_ex gnd sg13_lv_nmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ series pair
+xrs_en1 rs_en rs_d2 rs_ex gnd sg13_lv_nmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ series pair
 xrs_en2 rs_ex en gnd gnd sg13_lv_nmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ series pair
-xrs_ep1 rs_en rs_d4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ matches the series nmos
+xrs_ep1 rs_en rs_d2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ matches the series nmos
 xrs_ep2 rs_en en vdd vdd sg13_lv_pmos w=1u l=0.13u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ matches the series nmos
 xrs_bn rstb rs_en gnd gnd sg13_lv_nmos w=1.5u l=0.13u as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ fans out to twelve gates
 xrs_bp rstb rs_en vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ fans out to twelve gates

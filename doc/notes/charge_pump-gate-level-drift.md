@@ -1,5 +1,7 @@
 # Charge pump: drift of the switch gate levels
 
+The cascoded pump that this note describes was not adopted, because its static offset and its spur at slow came out worse than those of the landed pump (pump gain attempts, attempts 5 to 11). The landed pump stays in the cell.
+
 ## Symptom
 
 At slow and vctrl 1.8 V the cascoded pump gave a gain near lock of 0.105 on the lead side and a static offset of -398.5 ps on the pump bench (commit fabd44d). A scratch staircase with fb at zero offset for eight cycles (code 13, the pump bench's detector, bias cell, filter and solver set, cell of commit dd12cf9) showed that the charge of each cycle never settled. It rose from -2.0 fC in the first cycle to +34.3 fC in the eighth, while vctrl climbed from 1.80 to 1.84 V.

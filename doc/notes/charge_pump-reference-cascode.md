@@ -1,5 +1,7 @@
 # Charge pump: reference without a cascode
 
+The cascoded pump that this note describes was not adopted, because its static offset and its spur at slow came out worse than those of the landed pump (pump gain attempts, attempts 5 to 11). The landed pump stays in the cell.
+
 ## Symptom
 
 The first version of the cascoded pump gave 184 uA at code 15 at tt, 190 uA at slow and 176 uA at fast, against 200 uA, while up and dn matched within 0.4% at vctrl 1.2 V. The figures are from a DC sweep of vctrl from 0.4 to 2.0 V with up or dn steered to vctrl in two copies of the cell, each with an ideal 25 uA reference (scratch deck through tools/deck.tcl, schematic).

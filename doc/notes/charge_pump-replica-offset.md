@@ -1,5 +1,7 @@
 # Charge pump: up and dn match at the bottom of the window
 
+The cascoded pump that this note describes was not adopted, because its static offset and its spur at slow came out worse than those of the landed pump (pump gain attempts, attempts 5 to 11). The landed pump stays in the cell.
+
 ## Symptom
 
 The first pump bench runs on the cascoded pump gave 2.36% of up against dn current at tt and 2.34% at fast, both at vctrl 0.6 V and against at most 2% (`signoff sim signoff/mekringphase.toml pump` at commit 2a47496). At 1.2 and 1.8 V the two currents matched within 0.4%.

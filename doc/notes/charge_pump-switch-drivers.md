@@ -1,5 +1,7 @@
 # Charge pump: switch drivers of the cascoded pump
 
+The cascoded pump that this note describes was not adopted, because its static offset and its spur at slow came out worse than those of the landed pump (pump gain attempts, attempts 5 to 11). The landed pump stays in the cell.
+
 ## Symptom
 
 In the first transient runs of the cascoded pump (slow, code 11, vctrl 1.2 V, fb 1 ns late in the second cycle, scratch deck through tools/deck.tcl, schematic), the cycle at zero offset delivered 14.6 fC instead of about zero and the cycle with 1 ns of lag 187 fC instead of 150 fC. The dn switch never turned on in the short pulses, and after the up pulse pu rose from 1.77 to 2.19 V and took most of the next cycle to come back.

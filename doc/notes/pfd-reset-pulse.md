@@ -1,5 +1,7 @@
 # Detector: reset pulse on the flat part of the pump's width curve
 
+The doubled reset pulse went with the cascoded pump and was not kept with it, so the detector keeps its landed reset pulse (pump gain attempts).
+
 ## Cause
 
 In lock both up and dn are as wide as the detector's reset pulse, 0.33 ns at fast, 0.45 ns at tt and 0.64 ns at slow. The pump's level shifters and switch drivers widen a pulse by an amount that is constant only above some width. With the cascoded pump's drivers a pulse of 1 to 1.5 ns is widened by a fixed amount, but between 0.75 and 1.05 ns the up path at slow adds 0.29 ns per ns of width and the dn path 0.31 ns per ns, and at tt between 0.56 and 0.76 ns the up path adds 0.23 ns per ns. The shifter alone is flat above 0.65 ns at slow (164 ps of widening at 1.05 ns, 154 ps at 0.65 ns, 73 ps at 0.45 ns and 444 ps at 0.3 ns). Near lock such a slope multiplies the pump's gain.
