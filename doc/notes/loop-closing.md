@@ -53,7 +53,7 @@ The code 1 runs are those of commit 356a19e, with band 12 and trim 19. They step
 
 At code 4 the first pulse lifts vctrl by 0.40 V at tt, 0.39 V at slow and 0.46 V at fast. The error falls through zero after cycle 10 at tt and cycle 11 at slow and overshoots to -1.35 ns at tt and -1.59 ns at slow, about 30% of the first error (-0.66 ns at fast, 13%), then decays with about the filter zero's time constant. wide stays low from the sample at edge 43 at tt and 53 at slow, and from edge 34 at fast, so the logic steps at edge 53, 63 and 44, inside the first 128-cycle lock window, and locked can be set at closing plus 256 cycles. No cycle was slipped. vctrl stays inside 0.6 to 1.8 V from the third cycle on.
 
-After the step to the table's code the error rises to +114 ps at tt and +134 ps at slow within five cycles, because the static offset changes with the pump code, and then settles back. At fast the error already sat at +0.10 to +0.12 ns at code 4 before the step and reached +182 ps after it. At slow and fast the runs ended eight and nine cycles after that peak, so the last ten cycles still hold 134 and 106 ps, while the error at the last edge was 33 and 31 ps and falling. The settle figure counts from the detector's enable, as in the model, and includes the 3, 5 and 10 cycles by which the runs held code 4 beyond the logic's step at tt, slow and fast.
+After the step to the table's code the error rises to +114 ps at tt and +134 ps at slow within five cycles, because the static offset changes with the pump code, and then settles back. At fast the error already sat at +0.10 to +0.12 ns at code 4 before the step and reached +182 ps after it. At slow and fast the runs ended eight and thirteen cycles after that peak, so the last ten cycles still hold 134 and 106 ps, while the error at the last edge was 33 and 31 ps and falling. The settle figure counts from the detector's enable, as in the model, and includes the 3, 5 and 10 cycles by which the runs held code 4 beyond the logic's step at tt, slow and fast.
 
 
 ## Comparison with the model
