@@ -248,6 +248,9 @@ foreach sign {plus minus} {
     puts "fitted_${sign}_f_offset_ppm = [format %.4g [expr {[dict get $head f_offset] / $target * 1e6}]]"
     puts "ten_${sign}_min = [format %.1f [expr {[dict get $run seconds] / 60.0}]]"
 }
+set leak [expr {0.5e-9 * ([dict get $fitted plus leak_na] + [dict get $fitted minus leak_na])}]
+puts "fitted_leak_na = [format %.1f [expr {$leak * 1e9}]]"
+puts "fitted_leak_offset_ps = [format %.2f [expr {[split::leak_offset $leak [expr {1.0 / $f_ref}] [expr {($pump + 1) * 12.5e-6}]] * 1e12}]]"
 puts "ten_buffer_ps = [format %.4g [dict get $ten plus buffer_ps]]"
 puts "ngspice_min = [format %.1f [expr {$spice::seconds / 60.0}]]"
 puts "wall_min = [minutes_since $started]"

@@ -6,6 +6,7 @@ source [file join $here lib spice.tcl]
 source [file join $here lib fit.tcl]
 source [file join $here lib pll.tcl]
 source [file join $here lib loopmodel.tcl]
+source [file join $here lib split.tcl]
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -771,11 +772,27 @@ proc compliance {levels currents direction} {
     error "the current holds 90% over the whole sweep"
 }
 
-# the chain's three runs beside the walk, the ac and the ramp, the longest first
+# oscillator lag: vctrl steps at the chain's band, with the loads of the band decks, so that
+# the band decks' curve gives the static gain of the same step
+proc lag_deck {} {
+    global chain_band
+    set lines [deck_head "oscillator lag, band $chain_band"]
+    lappend lines {*}[logic en {vdd}] [bias_instance] {*}[bias_loads {ivco}]
+    lappend lines "vvctrl vctrl_base 0 1.2" "vstep vctrl_source vctrl_base pulse([split::step_pulse])" "rvctrl vctrl_source vctrl 1k"
+    lappend lines {*}[bits b $chain_band 5] {*}[logic vco_en {vdd}]
+    lappend lines [place xvco vco [dict create vddh vddh vdd vdd gnd 0 vctrl vctrl b0 b0 b1 b1 b2 b2 b3 b3 b4 b4 \
+        en vco_en ibias ivco outp outp outn outn]]
+    lappend lines "cload_outp outp 0 75f" "cload_outn outn 0 75f"
+    lappend lines "ikick outp 0 pulse(0 0.5m 0 20p 20p 100p 1)"
+    return [finish_deck $lines [split::step_control lag_step.txt]]
+}
+
+# the chain's three runs beside the walk, the lag, the ac and the ramp, the longest first
 queue_deck "oscillator, ring and dividers" chain_low [chain_deck low]
 queue_deck "oscillator, ring and dividers" chain_high [chain_deck high]
 queue_deck "detector and pump" walk [walk_deck]
 queue_deck "oscillator, ring and dividers" chain_direct [chain_deck direct]
+queue_deck "oscillator lag" lag [lag_deck]
 queue_deck "pump compliance and vctrl loads" ramp [ramp_deck]
 queue_deck "pump compliance and vctrl loads" ac [ac_deck]
 if {[catch run_jobs message]} {
@@ -988,6 +1005,12 @@ if {[catch {
     fail "pump compliance and vctrl loads: $message"
 }
 
+if {[catch {
+    set vco_lag [split::step_lag [spice::path lag_step.txt] $chain_curve $vco_c]
+} message]} {
+    fail "oscillator lag: $message"
+}
+
 # fitted parameters: the behavioural pump takes the large-signal fit, L(s) the small-signal one
 set unit_current [expr {12.5e-6 * $pump_gain_large}]
 set unit_current_small [expr {12.5e-6 * $pump_gain_small}]
@@ -996,7 +1019,7 @@ set parameters [dict create \
     pump_unit_a $unit_current pump_offset_s $pump_offset pump_vlow $pump_vlow pump_vhigh $pump_vhigh \
     pump_curve_v $pump_curve_v pump_curve_up $pump_curve_up pump_curve_dn $pump_curve_dn \
     vpre $vpre pre_r $pre_r pfd_reset_s $pfd_reset filter_r1 $filter_r1 filter_c1 $filter_c1 filter_c2 $filter_c2 \
-    div_delay_s $div_delay ok_s $ok_time]
+    div_delay_s $div_delay ok_s $ok_time vco_tau $vco_lag]
 if {[llength $wide_limits] == 2} {
     dict set parameters pfd_wide_s [mean $wide_limits]
 }
@@ -1028,6 +1051,7 @@ set printed {
     fit_ring_pole_hz $ring_pole Hz
     fit_ring_lock_rel $ring_lock_rel ratio
     fit_vco_load_factor $load_factor ratio
+    fit_vco_lag_ns [expr {$vco_lag * 1e9}] ns
     fit_ok_s $ok_time s
 }
 foreach {name value unit} [subst $printed] {
@@ -1067,7 +1091,7 @@ if {[catch {
         set icp [expr {($pump_codes($ratio) + 1) * $unit_current_small}]
         set f_output [expr {$n * $f_ref / 2.0}]
         set loop [dict create icp $icp kvco $kvco($ratio) n $n r1 $filter_r1 c1 $filter_c1 c2 $filter_c2 \
-            period $period pole [expr {$ring_lock_rel * $f_output}]]
+            period $period pole [expr {$ring_lock_rel * $f_output}] lag $vco_lag]
         lassign [fit::crossover $loop] crossover margin
         puts "ratio${n}_band = $band"
         puts "ratio${n}_trim = $trim"

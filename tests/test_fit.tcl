@@ -81,7 +81,7 @@ fails "the filter needs rising frequencies" {fit::filter {2e6 1e4 5e7} [lmap f {
 
 # open loop: the plan's case at Kvco / f = 0.11 per volt, sampling delay and a 36 MHz ring pole
 set plan [dict create icp 150e-6 kvco [expr {0.11 * 1.2e9}] n 32 r1 20e3 c1 24e-12 c2 0.5e-12 \
-    period [expr {1.0 / 37.5e6}] pole 36e6]
+    period [expr {1.0 / 37.5e6}] pole 36e6 lag 0.0]
 lassign [fit::crossover $plan] plan_crossover plan_margin
 check "the plan's loop crosses at 1.94 MHz" {
     near $plan_crossover 1.94e6 0.01e6
@@ -104,6 +104,33 @@ check "the magnitude at the crossover is one" {
     near [lindex [fit::open_loop $plan $plan_crossover] 0] 1.0 1e-6
 }
 fails "the open loop needs the ring pole" {fit::crossover [dict remove $plan pole]}
+
+# oscillator lag: a pole at 1 / (2 pi lag), 19.1 MHz for the 8.33 ns of the slow corner
+check "a lag of 8.33 ns costs atan(2 MHz / 19.1 MHz), 5.98 degrees, at 2 MHz" {
+    lassign [fit::open_loop $plan 2e6] magnitude phase
+    lassign [fit::open_loop [dict merge $plan {lag 8.33e-9}] 2e6] lagged_magnitude lagged_phase
+    expr {[near [expr {$phase - $lagged_phase}] 5.976 0.005]
+        && [near [expr {$magnitude / $lagged_magnitude}] [expr {hypot(1.0, 0.10468)}] 1e-4]}
+}
+check "twice the lag costs 11.82 degrees at 2 MHz" {
+    set phase [lindex [fit::open_loop $plan 2e6] 1]
+    near [expr {$phase - [lindex [fit::open_loop [dict merge $plan {lag 16.66e-9}] 2e6] 1]}] 11.824 0.005
+}
+check "the margin with the lag is the lagless phase at its own crossover less the pole's" {
+    set lagged [dict merge $plan {lag 8.33e-9}]
+    lassign [fit::crossover $lagged] crossover margin
+    set lagless [lindex [fit::open_loop $plan $crossover] 1]
+    set lost [expr {atan(2.0 * $fit::pi * $crossover * 8.33e-9) * 180.0 / $fit::pi}]
+    expr {[near $margin [expr {180.0 + $lagless - $lost}] 1e-6] && $crossover < $plan_crossover
+        && $plan_margin - $margin > 5.5 && $plan_margin - $margin < 6.0}
+}
+check "a lag of 0 leaves the plan's loop as it was" {
+    lassign [fit::crossover [dict merge $plan {lag 0}]] crossover margin
+    expr {$crossover == $plan_crossover && $margin == $plan_margin}
+}
+fails "the open loop needs the oscillator's lag" {needs lag} {fit::crossover [dict remove $plan lag]}
+fails "the open loop refuses a garbled lag" {not a number} {fit::crossover [dict merge $plan {lag 8ns}]}
+fails "the open loop refuses a negative lag" {must not be negative} {fit::crossover [dict merge $plan {lag -8.33e-9}]}
 fails "the open loop refuses a garbled current" {fit::crossover [dict merge $plan [dict create icp 1.5e-4x]]}
 fails "the open loop refuses a negative gain" {fit::crossover [dict merge $plan [dict create kvco -1.3e8]]}
 fails "a loop that never crosses unity fails" {fit::crossover [dict merge $plan [dict create icp 1e-15]]}

@@ -260,6 +260,46 @@ fails "lag: too few edges before the step are refused" {10 needed} {
 fails "lag: edges that end inside the window are refused" {end before the window} {
     split::lag [lrange [step_edges 3e-9 8.4e6] 0 30] 6e-9 16e-9 22e-9 8.4e6 0.0
 }
+# the same approach written as the step run's wave, at 5 ps a point
+proc step_wave {file tau} {
+    set channel [open $file w]
+    for {set k 0} {$k <= 8000} {incr k} {
+        set t [expr {$k * 5e-12}]
+        if {$t <= 16e-9} {
+            set cycles [expr {1.2e9 * $t}]
+        } else {
+            set x [expr {$t - 16e-9}]
+            set cycles [expr {1.2e9 * 16e-9 + 1.2084e9 * $x - 8.4e6 * $tau * (1.0 - exp(-$x / $tau))}]
+        }
+        puts $channel [format "%.6e %.6e" $t [expr {sin(2.0 * $fit::pi * $cycles)}]]
+    }
+    close $channel
+    return $file
+}
+set step_curve [list [expr {1.2e9 - 1.4e8 * 1.2}] 1.4e8 0.0]
+check "step lag: a 3 ns approach through 1 kOhm into 100 fF reads 2.9 ns" {
+    near [split::step_lag [step_wave [file join $folder step_3ns.txt] 3e-9] $step_curve 100e-15] 2.9e-9 0.03e-9
+}
+check "step lag: a 6 ns approach reads 5.9 ns" {
+    near [split::step_lag [step_wave [file join $folder step_6ns.txt] 6e-9] $step_curve 100e-15] 5.9e-9 0.03e-9
+}
+check "step lag: a curve with twice the gain reads a longer lag" {
+    expr {[split::step_lag [file join $folder step_3ns.txt] [list 9.6e8 2.8e8 0.0] 100e-15] > 6e-9}
+}
+fails "step lag: a missing wave fails" {no data file} {
+    split::step_lag [file join $folder no_step.txt] $step_curve 100e-15
+}
+fails "step lag: a garbled input capacitance fails" {not a number} {
+    split::step_lag [file join $folder step_3ns.txt] $step_curve 1e-13x
+}
+fails "step lag: a negative input capacitance fails" {must be positive} {
+    split::step_lag [file join $folder step_3ns.txt] $step_curve -100e-15
+}
+check "the step's pulse and run are the ones the oscillator deck takes" {
+    expr {[split::step_pulse] eq "0 0.06 16n 20p 20p 1 2"
+        && [split::step_control lag.txt] eq {{tran 5p 40n 0 10p} {wrdata lag.txt v(outp)-v(outn)}}}
+}
+
 check "the oscillator deck without the step is the deck of the three levels alone" {
     set deck [split::oscillator_deck 23]
     expr {[regexp -line {^vvctrl vctrl_source 0 dc 1.2 ac 1$} $deck] && ![regexp {vstep} $deck] && ![regexp {oscillator_step} $deck]}
@@ -274,6 +314,17 @@ check "the lag goes to the model's oscillator" {
     set params [split::parameters 37.5e6 23 8 {0.6 1.1e9 1.2 1.2e9 1.8 1.3e9 lag 6.1e-9} 0.6e9 {div_delay_s 6e-10 ring_lock_rel 0.3}]
     expr {[dict get $params vco_tau] == 6.1e-9}
 }
+
+# the leak's equivalent offset
+check "80.4 nA drawn over 26.67 ns against 150 uA is 14.29 ps with fb late" {
+    near [split::leak_offset 80.4e-9 [expr {1.0 / 37.5e6}] 150e-6] 14.293e-12 0.005e-12
+}
+check "a current fed into vctrl gives fb early, and twice the pump current half the offset" {
+    expr {[near [split::leak_offset -80.4e-9 [expr {1.0 / 37.5e6}] 150e-6] -14.293e-12 0.005e-12]
+        && [near [split::leak_offset 80.4e-9 [expr {1.0 / 37.5e6}] 300e-6] 7.147e-12 0.005e-12]}
+}
+fails "a garbled leak fails" {not a number} {split::leak_offset 80.4nA 2.6667e-8 150e-6}
+fails "no pump current fails" {must be positive} {split::leak_offset 80.4e-9 2.6667e-8 0}
 
 # values that ngspice prints
 check "input capacitance read as printed" {

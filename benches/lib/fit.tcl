@@ -223,14 +223,20 @@ proc fit::series_admittance {r1 c1 w} {
 }
 
 # open loop at one frequency: magnitude and phase in degrees, with the two integrators'
-# -180 degrees counted exactly so that the phase never wraps
+# -180 degrees counted exactly so that the phase never wraps. lag is the oscillator's
+# first-order lag behind vctrl in seconds, and 0 leaves its pole out.
 proc fit::open_loop {parameters f} {
     variable pi
-    foreach name {icp kvco n r1 c1 c2 period pole} {
+    foreach name {icp kvco n r1 c1 c2 period pole lag} {
         if {![dict exists $parameters $name]} {
             error "fit: the open loop needs $name"
         }
+    }
+    foreach name {icp kvco n r1 c1 c2 period pole} {
         measure::positive [dict get $parameters $name] $name
+    }
+    if {[measure::number [dict get $parameters lag] lag] < 0.0} {
+        error "fit: the oscillator's lag must not be negative: [dict get $parameters lag]"
     }
     dict with parameters {}
     set w [expr {2.0 * $pi * $f}]
@@ -239,8 +245,9 @@ proc fit::open_loop {parameters f} {
     set high [expr {$total / ($r1 * $c1 * $c2)}]
     set ring [expr {2.0 * $pi * $pole}]
     set magnitude [expr {$icp * $kvco / $n / ($w * $w * $total)
-        * hypot(1.0, $w / $zero) / hypot(1.0, $w / $high) / hypot(1.0, $w / $ring)}]
-    set phase [expr {-$pi + atan($w / $zero) - atan($w / $high) - $w * $period / 2.0 - atan($w / $ring)}]
+        * hypot(1.0, $w / $zero) / hypot(1.0, $w / $high) / hypot(1.0, $w / $ring) / hypot(1.0, $w * $lag)}]
+    set phase [expr {-$pi + atan($w / $zero) - atan($w / $high) - $w * $period / 2.0 - atan($w / $ring)
+        - atan($w * $lag)}]
     return [list $magnitude [expr {$phase * 180.0 / $pi}]]
 }
 

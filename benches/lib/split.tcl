@@ -139,11 +139,30 @@ proc split::oscillator_deck {band {step 0}} {
         lappend lines "alter vvctrl dc=$level" "tran 5p 14n 0 10p" "wrdata oscillator_$level.txt v(outp)-v(outn)" "destroy all"
     }
     if {$step} {
-        lappend lines "alter vvctrl dc=1.2" "alter @vstep\[pulse\] = \[ 0 0.06 16n 20p 20p 1 2 \]"
-        lappend lines "tran 5p 40n 0 10p" "wrdata oscillator_step.txt v(outp)-v(outn)" "destroy all"
+        lappend lines "alter vvctrl dc=1.2" "alter @vstep\[pulse\] = \[ [split::step_pulse] \]"
+        lappend lines {*}[split::step_control oscillator_step.txt] "destroy all"
     }
     lappend lines "rusage all" ".endc" ".end"
     return [join $lines \n]
+}
+
+# the step that the lag is timed on, 60 mV up from 1.2 V at 16 ns, and its run; the model
+# bench takes the same step
+proc split::step_pulse {} {
+    return "0 0.06 16n 20p 20p 1 2"
+}
+
+proc split::step_control {file} {
+    return [list "tran 5p 40n 0 10p" "wrdata $file v(outp)-v(outn)"]
+}
+
+# lag from the step run's wave, against the static curve (a quadratic in vctrl) of the same
+# oscillator and loads, driven through 1 kOhm into its input capacitance
+proc split::step_lag {file curve input_c} {
+    lassign [measure::read_wave $file] time values
+    return [split::lag [wave::crossings $time $values 0.0 rise] 6e-9 16e-9 22e-9 \
+        [expr {[fit::polynomial $curve 1.26] - [fit::polynomial $curve 1.2]}] \
+        [expr {1e3 * [measure::positive $input_c "oscillator input capacitance"]}]]
 }
 
 # lag of the oscillator's frequency behind a step of vctrl at step_at: the first-order time
@@ -208,10 +227,8 @@ proc split::oscillator {band {step 0}} {
     if {!$step} {
         return $result
     }
-    lassign [measure::read_wave [spice::path oscillator_step.txt]] time values
     set curve [fit::quadratic $vctrl_points [lmap level $vctrl_points {dict get $result $level}]]
-    dict set result lag [split::lag [wave::crossings $time $values 0.0 rise] 6e-9 16e-9 22e-9 \
-        [expr {[fit::polynomial $curve 1.26] - [fit::polynomial $curve 1.2]}] [expr {1e3 * [dict get $result input_c]}]]
+    dict set result lag [split::step_lag [spice::path oscillator_step.txt] $curve [dict get $result input_c]]
     return $result
 }
 
@@ -369,6 +386,13 @@ proc split::fitted_run {folder params band trim pump head edges vctrl_load} {
     return [dict create reference [lmap pair $curve {lindex $pair 0}] errors [lmap pair $curve {lindex $pair 1}] \
         vctrl_miss_mv [split::read_value [file join $folder step.summary] vctrl_miss_mv] \
         leak_na [split::read_value [file join $folder step.summary] leak_na]]
+}
+
+# static phase offset at which the pump's net charge each reference period matches a current
+# drawn from vctrl (positive: drawn, and fb late)
+proc split::leak_offset {leak period current} {
+    measure::number $leak "current drawn from vctrl"
+    return [expr {$leak * [measure::positive $period "reference period"] / [measure::positive $current "pump current"]}]
 }
 
 # run S
