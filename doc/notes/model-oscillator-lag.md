@@ -27,7 +27,7 @@ Model bench, `signoff sim signoff/mekringphase.toml model --corner C --out build
 
 The margin still meets the specification's 55 degrees at every corner, with 1.7 degrees to spare at slow. The cold starts lock at the same time because the lock flag, not the phase error, sets it, while vctrl's extremes during the closings moved by up to 8 mV. The three corners ran side by side on a shared machine, so the bench's processor time varied by more than the lag deck adds (about 0.2 minutes a corner).
 
-The filter fault (`tests/faults/filter_r1_half.patch`) was run on a patched export of commit 74be298 at tt with the same command.
+The filter fault (`tests/faults/filter_r1_half.patch`) still fails its row. On a patched export of commit 74be298 at tt, with the same command, R1 fitted to 10.0 kOhm and the bench gave 1.177 to 1.194 MHz and 49.39 to 49.66 degrees, so `phase_margin_typical` was missed (7.98 processor minutes).
 
 ## Leak in the loop bench
 
