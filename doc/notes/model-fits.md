@@ -23,7 +23,7 @@ Band 0 runs for 10.5 ns, band 31 for 6 ns, and each picked band for 1.5 ns plus 
 
 The oscillator decks run at 12 ps, which keeps 50 steps a cycle up to 1.39 GHz. The ring and the chain stay at 10 ps. At 16 ps the ring ran at slow and fast, within 0.07% of its frequencies at 10 ps, but at tt the bias cell's HBTs stalled its time step with every solver set. The walk keeps its 50 ps limit, because at 100 ps the pump gain moved by 0.4% up and 1.1% down at tt.
 
-The oscillator decks load each output with 75 fF in place of the ring's injection input and cml_div2's follower, because the real stages double the time of each transient. The chain deck runs the picked band of ratio 2 into the real stages, and the ratio of the two frequencies at the same vctrl scales every band (`fit_vco_load_factor`).
+The oscillator decks load each output with 75 fF in place of the ring's injection input and cml_div2's follower, because the real stages double the time of each transient. The chain deck runs the picked band of ratio 2 into the real stages, and the ratio of the two frequencies at the same vctrl scales every band (`fit_vco_load_factor`). One more oscillator deck at that band steps vctrl by 60 mV and gives the oscillator's first-order lag behind vctrl (`fit_vco_lag_ns`), which L(s) and the model's oscillator take (the note on the model oscillator's lag).
 
 ## Fits
 
