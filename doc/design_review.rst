@@ -320,37 +320,37 @@ The landed loop was read once more as at a design review (B1 to B16), and the pl
      - The agreement curves are read at different nodes: the fitted run plants and reads on the event nodes ahead of the kit buffers, run T at the detector's inputs, 21.5 ps apart at tt.
      - serious
      - Plant and read every phase error at the detector's inputs, with equal buffer loads on ref and fb.
-     - Pending (``agreement`` in ``signoff/pending``, and ``review_built_loop``): a unit case with a curve read at the wrong node that must fail the agreement.
+     - Built. Both runs plant and read at the detector's inputs (loop bench). ``agreement`` at every corner, and the unit case in tests/test_split.tcl in which a fitted curve read ahead of the detector's fb buffer (110 ps) fails it.
    * - B2
      - The fitted run does not start from run T's state: vctrl sags 2.3 mV before the detector's enable, the oscillator rate drifts, and the filter shunts differ.
      - serious
      - Start the fitted run from run T's vctrl, C1 voltage and shunts, with the oscillator's frequency offset fitted from run T's pre-roll.
-     - Pending (``agreement``, ``review_built_loop``): the loop bench's fitted run from run T's state.
+     - Built. The fitted runs start from run T's vctrl and C1 with a fitted current drawn from vctrl, and the oscillator's frequency offset and lag are fitted in the bench (fitted start note, oscillator lag note). ``agreement`` and ``lock_first_correction`` at every corner.
    * - B3
      - A 50 ps step over ten cycles tests the static offset more than the loop gain.
      - serious
      - Run T plants plus and minus 100 ps side by side, and the agreement is taken on the half-difference of the two curves.
-     - Pending (``agreement``, ``review_built_loop``): step_error_pct on the half-difference.
+     - Built. ``agreement`` on the half-difference of the two run T signs at every corner, with the half-sums printed as offset and rate.
    * - B4
      - The lock figures would pass a loop that does not lock: count_error counts between fb edges and lock_error_ps is the residual at the first edge.
      - serious
      - Count oscillator cycles between reference edges and judge the ten edges after the planted one.
-     - Pending (``review_built_loop``): a recorded run T wave with the detector held off that must fail ``lock_count`` and ``lock_correction``.
+     - Built. Counts between reference edges, lock rows on the ten edges after the planted one. The recorded detector-off waves (tests/cases/loop) fail ``lock_end``, ``lock_correction``, ``lock_first_correction`` and ``agreement``. ``lock_count`` cannot fail a dead loop at its own rate, which counts 10 N too, so its unit case is a dead loop 0.5% fast (dead detector note).
    * - B5
      - The model's pump gain is fitted 0.08 to 1.05 ns from lock, where the locked loop never works, so the model's bandwidth differs from the locked loop's.
      - serious
      - Fit the small-signal pump gain within 0.1 ns of the zero-charge point and use it in L(s); keep the large-signal curve for acquisition.
-     - Pending (``pump_gain``, ``review_built_loop``): the model bench's near-lock fit and a ``pump_gain_lock`` row.
+     - Model part built: the model bench fits the small-signal gain within 0.1 ns for L(s) and the large-signal curve over 0.3 to 2.2 V, and the pump table corrects the oscillator's gain alone. The pump itself is not linear yet: ``pump_gain`` and ``pump_gain_lock`` (pump bench) stand in ``signoff/pending`` with their figures.
    * - B6
      - The pump's switch nodes follow vctrl and lose about 20% of the charge.
      - serious
      - Cascodes between the arrays and the steering switches, switch gates at bias levels, and an idle buffer that sinks the largest code.
-     - Pending (``pump_gain``, ``review_built_loop``): ``pump_gain_lock`` and ``pump_mismatch`` at every corner.
+     - Pending. A cascoded pump with bias-level switch gates and a replica was built and measured (pump gain attempts 5 to 11) but not adopted, because its offset and slow spur were worse than the landed pump's. ``pump_mismatch`` is met on the landed pump, and a planted copy with one dn unit doubled fails it (tests/cases/pump_bench). ``pump_gain`` and ``pump_gain_lock`` stand in ``signoff/pending``.
    * - B7
      - The static offset is trimmed by a weakened driver and moves -44 to -51 ps/V.
      - serious
      - Cancel the switch charge by structure and hold up and down equal with a replica.
-     - Pending (``review_built_loop``): a ``pump_offset`` row over vctrl 0.7 to 1.7 V.
+     - Pending. ``pump_offset`` (pump bench, vctrl 0.6 to 1.8 V at every corner) stands in ``signoff/pending``: 41 to 68 ps on the landed pump, 96 ps or more on the cascoded one (pump gain attempts).
    * - B8
      - The phase spacing error is systematic, from the interpolator slicers, which add 4 to 16 degrees.
      - serious
@@ -380,7 +380,7 @@ The landed loop was read once more as at a design review (B1 to B16), and the pl
      - Closing at pump code 1 rings, and the logic bench's model does not match the cells at closing.
      - serious
      - Close at a damping code or step after a fixed dwell, and give the models the cells' first-edge rule and wide threshold.
-     - Pending (``closing`` in ``signoff/pending``).
+     - Built. pll_ctrl soft-closes at pump code 4; the logic bench's case ``closing_widest_error`` (+4.77 ns, 0.45 ns threshold) locks within closing plus 256 cycles; the model's counter misses the first cml_div2 edge after release and takes the fitted wide threshold. Transistor closing runs at tt and slow are recorded (loop closing note); fast and the early side are not run, so ``closing`` stays in ``signoff/pending``.
    * - B14
      - The locking margins judge node 1 only, over 3.5 cycles of a 10 ns level, so a slow beat reads as locked.
      - serious
@@ -400,17 +400,17 @@ The landed loop was read once more as at a design review (B1 to B16), and the pl
      - Plants of 100 ps sit on the lock rows' limit, so a loop with its detector off is judged by its drift.
      - serious
      - An own row holds the half-difference at the last edge to at most 30% of the plant.
-     - Pending (``review_built_loop``): that row and the detector-off unit case.
+     - Built. ``lock_end`` at every corner, and the detector-off unit case that fails it.
    * - C2
      - The agreement row passes a transistor loop gain from 0.65 to 1.48 times the model's.
      - serious
      - An own row holds run T's first correction within 10% of the model's.
-     - Pending (``review_built_loop``): that row at every corner.
+     - Built. ``lock_first_correction`` at every corner.
    * - C3
      - The closing drives vctrl outside its window at slow whatever the code.
      - serious
      - Fit the large-signal pump curve over 0.4 to 2.0 V and print vctrl's extremes in each cold start.
-     - Pending (``closing``, ``review_built_loop``): the model bench's cold starts.
+     - Built. The large-signal pump is fitted over 0.3 to 2.2 V, and each cold start and closing of the model bench prints vctrl's extremes.
    * - C4
      - The CI budget is nearly spent, and the new runs are not costed.
      - serious
@@ -426,3 +426,63 @@ The landed loop was read once more as at a design review (B1 to B16), and the pl
      - minor
      - Size each slicer for 0.7 degrees sigma.
      - Pending (``phase_spacing``): the phases row with mismatch.
+
+Review of the changes made while building the loop linear at lock
+-------------------------------------------------------------------
+
+The changes made while the pump, the model and the loop bench were rebuilt (the ring check's extra code, the closing at pump code 4, the pump table on the oscillator gain alone, the two pump fits, the model oscillator's offset and lag, the fitted runs' start state and current, the loop bench's new figures, and the cascoded pump with a doubled reset pulse as proposed) were read by one reader with only the specification and the changed plan. The reader worked the cases by arithmetic and small behavioural scripts of its own, not by circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The doubled reset pulse, with the wide sample 1 ns after the edge, would leave wide high in lock at slow, so the closing would never see 8 wide-low cycles.
+     - serious
+     - Not adopted: the doubled reset pulse went with the cascoded pump, which was not kept. A later change of the reset pulse must make wide independent of it.
+     - The detector keeps its landed reset pulse. The pfd_wide deck would cover a new one.
+   * - E2
+     - The cascoded pump's offset (398 ps at slow) would put the spur near -32 dBc and move run T off the pump's small-signal point.
+     - serious
+     - Not adopted. A pump is adopted only with its offset within its own row.
+     - ``pump_offset`` and ``ref_spur`` (with its figures at both window ends) at every corner.
+   * - E3
+     - The model bench's L(s) leaves out the oscillator's lag that the loop bench measures (5.8 to 8.3 ns, a pole at 19 to 28 MHz), which costs 4 to 6 degrees of phase margin.
+     - serious
+     - The model bench fits the lag from the same vctrl step as the loop bench and takes it as a pole in L(s) and into the model's oscillator.
+     - Built. ``bandwidth``, ``phase_margin`` and ``phase_margin_typical`` at every corner with the lag: 56.7 to 58.7 degrees at the three corners (model oscillator lag note).
+   * - E4
+     - The ring check judges lock at vpre, where the oscillator sits off its lock frequency by the band residual (up to 3.7%), so one extra code can still leave the ring near the edge of its range once the loop has closed.
+     - serious
+     - Check margin rather than lock, for example at k - m and k + m with m covering the band residual and the closing excursion, or take the middle of the two edge codes.
+     - Pending (``ring_check_margin`` in ``signoff/pending``): logic bench cases with the residual at plus and minus 3.7% and the ring at 88 to 99% of its range.
+   * - E5
+     - At trim 0 or 31 the extra code is skipped without a flag, and a move beyond the ends is not defined.
+     - minor
+     - Raise cal_error or a status bit at a trim limit, and keep the chosen code away from the ends.
+     - Pending (``ring_check_margin``): logic bench cases at 30 to 31 and 1 to 0.
+   * - E6
+     - Four ring moves plus the extra code take the cold start to about 41.9 us against 40 us.
+     - minor
+     - Cap the moves or shorten the re-check windows, and put the worst path in the budget.
+     - Pending (``ring_check_margin``): a logic bench case with four moves and a model cold start on that path.
+   * - E7
+     - The agreement rows cannot tell loop gain from oscillator lag: 1.2 times the gain with twice the lag passes both.
+     - minor
+     - An own row on a phase-sensitive figure (hd(3) or hd(4) against the fitted runs), or the lag measured in run T itself.
+     - Pending (``agreement_lag`` in ``signoff/pending``).
+   * - E8
+     - The fitted current that the fitted runs draw from vctrl (about 80 nA) is worth 12 to 19 ps of static offset and no row sees it.
+     - minor
+     - Print it as an equivalent offset and find where run T's filter loses it.
+     - Pending (``loop_filter_leak`` in ``signoff/pending``).
+   * - E9
+     - The lift of vctrl quoted for the ring check's extra code (1.20 to 1.61 V in the logic bench's model) is about twice Icp t / C2 at code 4, and the closing is not run at fast or on the early side.
+     - minor
+     - Derive the lift from the runs, and run the closing at fast and on the early side.
+     - Pending (``closing``): transistor closing runs at tt and slow only (loop closing note).

@@ -10,7 +10,7 @@ Neither the time step nor the start explained it. The fitted runs with their ste
 
 ## Fix
 
-The oscillator model has a first-order lag `tau` on its control, 0 by default so that the model bench is unchanged. The loop bench's oscillator deck adds a fourth transient in which vctrl steps by 60 mV at 16 ns (`split::oscillator_deck`). `split::lag` takes the phase that the transistor oscillator gains over the 22 ns after the step and finds the `tau` with which the fitted static gain (the three-point quadratic from 1.2 to 1.26 V) gains the same, less the 1 kOhm drive's RC. The window is the first correction's time scale, so the slow tail counts only as far as it acts there. At tt `tau` is 6.78 ns (`fit_vco_lag_ns`). A behavioural preset loop of 1.5 us run with the model before and after this change wrote the same vctrl and event files, byte for byte.
+The oscillator model has a first-order lag `tau` on its control, 0 by default. The model bench now fits it too and takes it into its open loop and cold starts (model oscillator lag note). The loop bench's oscillator deck adds a fourth transient in which vctrl steps by 60 mV at 16 ns (`split::oscillator_deck`). `split::lag` takes the phase that the transistor oscillator gains over the 22 ns after the step and finds the `tau` with which the fitted static gain (the three-point quadratic from 1.2 to 1.26 V) gains the same, less the 1 kOhm drive's RC. The window is the first correction's time scale, so the slow tail counts only as far as it acts there. At tt `tau` is 6.78 ns (`fit_vco_lag_ns`). A behavioural preset loop of 1.5 us run with the model before and after this change wrote the same vctrl and event files, byte for byte.
 
 ## Results
 
