@@ -35,30 +35,31 @@ Figures from the schematic (transistor netlists with estimated wire loads), from
 | divider locking margin after the logic's trim search, worst of 450, 525 and 600 MHz | 9.93 % | 7.27 % | 9.34 % | at least 4 % each side | ilfd bench, whole CI run of commit 8e0f807, extracted ring |
 | six phases at 600 MHz, worst gap error, ten mismatch samples | **12.82 degrees** (4.91 to 12.82) | | | at most 12 degrees | phases bench, same CI run, extracted ring |
 | six phases at 600 MHz, no mismatch | 6.33 degrees | 10.63 degrees | 3.30 degrees | at most 12 degrees (own row) | same (tt by `signoff sim` at commit 18ca121) |
-| integrated jitter at the phases, 10 kHz to 15 MHz | 5.80 ps | | | at most 12 ps (stretch 9 ps) | noise bench at tt, whole CI run of commit ae3fae0: an estimate from kicked sensitivities and device noise, not a simulation with noise (noise budget note, `doc/plots/phase_noise.png`) |
-| reference spur at the oscillator | -78.2 dBc | -62.1 dBc | -73.9 dBc | at most -35 dBc | spur bench, same CI run, schematic |
+| integrated jitter at the phases, 10 kHz to 15 MHz | 6.34 ps | | | at most 12 ps (stretch 9 ps) | noise bench at tt, whole CI run of commit e93ce1e: an estimate from kicked sensitivities and device noise, not a simulation with noise (noise budget note; `doc/plots/phase_noise.png` still shows an earlier pump table) |
+| reference spur at the oscillator, in lock and at vctrl 0.6 and 1.8 V | -82.6, -60.7, -57.4 dBc | -63.8, -60.4, -51.8 dBc | -72.0, -60.8, -60.4 dBc | at most -35 dBc (in lock) | spur bench, whole CI run of commit e93ce1e, schematic |
 | divider ring trim range beyond both rates | 29.5 % | 6.9 % | 10.2 % | at least 5 % (drawn ring's row) | ring bench, analog configuration, extracted |
 | Kvco / f over the bands | 0.115 to 0.120 /V | 0.090 to 0.097 /V | 0.142 to 0.147 /V | printed | same |
-| closed loop at N = 32 on transistors: worst phase error over ten reference cycles from lock, fb 50 ps late | 34.51 ps | 22.8 ps | 46.22 ps | at most 100 ps | loop bench, run T, extracted ring, whole CI run of commit ae3fae0 |
-| count error over those ten cycles | 0.0039 | 0.0043 | 0.0009 | at most 1 cycle | same |
-| first correction toward zero | 1 | 1 | 1 | 1 (own row) | same |
-| power at 1.2 GHz, lane loads on every phase | 14.4 mW | 13.2 mW | 16.0 mW | at most 24 mW (typical) | same |
+| closed loop at N = 32 on transistors: worst phase error over the ten reference cycles after plants of 100 ps either way at the detector | 79.6 ps | 84.9 ps | 86.1 ps | at most 100 ps | loop bench, run T, extracted ring, whole CI run of commit e93ce1e |
+| count error over those ten cycles, between reference edges | 0.138 | 0.141 | 0.181 | at most 1 cycle | same |
+| first correction toward zero by a tenth, both signs; half-difference at the last edge; first correction against the fitted runs' | 1; 11.5 %; 3.4 % | 1; 9.3 %; 3.7 % | 1; 14.8 %; 0.9 % | 1, at most 30 %, at most 10 % (own rows) | same |
+| power at 1.2 GHz, lane loads on every phase | 14.3 mW | 13.1 mW | 15.9 mW | at most 24 mW (typical) | same |
 | divider ring power at 600 MHz, at vddr | 0.772 mW | 0.715 mW | 0.889 mW | stretch 0.8 mW (typical) | same |
-| settling from 1.25 ns: worst error over the ten cycles before the last ten of 56 | 43.4 ps | 73.3 ps | 11.9 ps | at most 100 ps (own row) | loop bench, run S: model of the oscillator and dividers fitted at the corner, the rest schematic |
-| phase error at the start of the settling run | 1.276 ns | 1.284 ns | 1.268 ns | at least 1 ns | same |
-| model against transistors, ten cycles from the same start | **52.1 %** | **67.0 %** | **57.5 %** | at most 20 % | loop bench, run T against the fitted run |
-| loop bandwidth, ratios 0, 1, 2 | 1.937, 1.971, 1.946 MHz | 1.808, 1.831, 1.814 MHz | 1.805, 1.803, 1.649 MHz | 1.5 to 2.5 MHz | model bench, same CI run, model fitted to the blocks with the extracted ring |
-| phase margin, ratios 0, 1, 2 | 62.9, 62.9, 63.1 deg | 64.3, 64.2, 64.4 deg | 61.8, 61.9, 62.2 deg | at least 55 deg | same |
+| settling from 1.25 ns: worst error over the ten cycles before the last ten of 56 | 46.4 ps | 83.6 ps | 13.1 ps | at most 100 ps (own row) | loop bench, run S: model of the oscillator and dividers fitted at the corner, the rest schematic |
+| phase error at the start of the settling run | 1.251 ns | 1.251 ns | 1.253 ns | at least 1 ns | same |
+| model against transistors, half-difference of the two run T curves against that of the fitted runs from their state | 4.27 % | 4.12 % | 1.89 % | at most 20 % | loop bench, run T against the fitted runs |
+| loop bandwidth, ratios 0, 1, 2 | 1.954, 1.987, 1.962 MHz | 2.051, 2.078, 2.059 MHz | 1.676, 1.674, 1.675 MHz | 1.5 to 2.5 MHz | model bench, whole CI run of commit e93ce1e, model fitted to the blocks with the extracted ring, pump gain fitted within 0.1 ns of lock, oscillator lag included |
+| phase margin, ratios 0, 1, 2 | 58.1, 58.0, 58.2 deg | 56.9, 56.7, 57.0 deg | 58.4, 58.6, 58.7 deg | at least 55 deg | same |
 | cold start to lock, every ratio and closing case | 30.09 us | 30.31 us | 29.96 us | at most 40 us | same |
-| pump charge near lock over the programmed current | **0.826** | **0.756** | 0.863 | 0.85 to 1.15 (own row) | same |
+| pump charge over the programmed current at 1 ns and within 0.1 ns of lock, worst over vctrl 0.6, 1.2 and 1.8 V | **0.679**, **0.807** | **0.519**, **0.729** | **0.628**, **0.653** | 0.85 to 1.15 and 0.9 to 1.1 (own rows) | pump bench, whole CI run of commit e93ce1e, schematic |
+| pump up against down current over vctrl 0.6 to 1.8 V; static phase offset | 1.46 %; **41.1 ps** | 1.91 %; **56.3 ps** | 1.81 %; **67.9 ps** | at most 2 %; within 10 ps (own rows) | same |
 | bias start-up to ok, either supply order | 0.29 to 0.32 us | 0.51 to 0.56 us | 0.14 us | at most 1 us (own row) | bias start-up bench, schematic |
 | worst HBT Vce in the bias cell, static and during the ramps | 1.03, 1.11 V | 0.99, 1.00 V | 1.02, 1.12 V | 1.5 and 1.6 V (own rows) | same, also at 125 C with 2.625 V |
 | counter, first edge after reset, ratios 6, 7, 8 | 6.0, 7.0, 8.0 periods | same | same | within 0.5 (own rows) | tspc_div_range bench, schematic |
-| logic bench | 0 failures in 22 cases, no unknown output after reset | | | 0, at least 6, 0 | logic bench (Icarus) |
+| logic bench | 0 failures in 23 cases, no unknown output after reset | | | 0, at least 6, 0 | logic bench (Icarus) |
 | logic through the OpenROAD flow: route violations, worst setup and hold slack at the slow and fast Liberty corners, derate read back | 0; 3.262 ns (slow); 0.116 ns (fast); 5 % | | | 0, at least 0 ns, at least 0 ns, at least 5 % | flow bench, `signoff sim` on commit ad2947a, and with the Gray crossing bound by one fb period after commit c339ddc (same slacks; the crossing has 5.317 ns of slack at slow) |
 | vctrl for 1.2 GHz with the band found at the other temperature extreme | 1.476 V (hot), 0.885 V (cold) | | | 0.6 to 1.8 V (own row) | drift bench, typical process, schematic |
 
-The loop, model, noise and spur figures come from the whole CI run of commit ae3fae0. The whole CI run of commit 7e65906 gave SIGNOFF OPEN in 39 minutes on 8 cores and 151.1 core-minutes of processor time, with every figure of the table again, against the 100 core-minutes that a 2-core machine needs (pending as `ci_time`, note on CI processor time). The loop bench takes the specification's two-run form, since the single transistor run needed 66.5 to 96.8 minutes a corner: a settling run with the oscillator and dividers fitted at the corner (run S), and ten reference cycles with every block on transistors, started in lock (run T). In the CI run of commit 7e65906 it took 8.7, 10.3 and 19.3 minutes at tt, slow and fast, against its limit of 70, with its parts beside it on the run's extra lanes while they were free. The lock transient of the first single transistor run is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
+The loop, model, noise, spur and pump figures come from the whole CI run of commit e93ce1e, which gave SIGNOFF PASS for the drawn ring and SIGNOFF OPEN for the rest (46 of 50 rows, the four misses on the pending list, faults 3 of 3) in 51.7 minutes on 8 cores and 215.3 core-minutes of processor time, against the 100 core-minutes that a 2-core machine needs (pending as `ci_time`, note on CI processor time). The loop bench takes the specification's two-run form, since the single transistor run needed 66.5 to 96.8 minutes a corner: a settling run with the oscillator and dividers fitted at the corner (run S), and ten reference cycles with every block on transistors, started in lock with 100 ps planted either way at the detector's inputs (run T, two runs). In the CI run of commit e93ce1e it took 10.6, 20.5 and 24.5 minutes at tt, slow and fast (26.5, 26.1 and 30.1 processor minutes), against its limit of 95, with its parts beside it on the run's extra lanes while they were free. The lock transient of run S at the typical corner in that run is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
 
 Every row of the specification that is not met yet, and every part not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 

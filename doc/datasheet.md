@@ -41,7 +41,7 @@ Every figure below names its run and its source. Schematic figures are transisto
 
 Rows of the specification and the project's own rows. A row with no figure, or with a figure in bold, stands in `signoff/pending` with its reason.
 
-The whole CI run of commit fab9a72 (26.1 minutes on 8 cores, 149.8 core-minutes) gave every figure below again within 0.2 ps and 0.1 points, except the model's agreement at slow, 68.8 % in place of 67.0 %. Its ilfd margins on the extracted ring were 9.92/11.56 % (tt), 7.26/9.42 % (slow) and 9.29/10.26 % (fast) at their worst, after the oscillator model moved to its own deck and the sweeps' first level to 14 ns.
+The whole CI run of commit e93ce1e gave the ilfd margins, the oscillator bands and the rows of the bias cell and counter below again within 0.2 points of the runs named in their rows.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -53,19 +53,26 @@ The whole CI run of commit fab9a72 (26.1 minutes on 8 cores, 149.8 core-minutes)
 | trim range beyond both rates | at least 5 % (drawn ring's own row) | 29.5 % | 6.9 % | 10.2 % | ring bench of the analog configuration, extracted, commit 21ef50a |
 | phase spacing, ten mismatch samples | at most 12 degrees | **4.91 to 12.82 degrees** | | | phases bench, ten samples at tt in the whole CI run of commit 8e0f807, extracted ring |
 | phase spacing, no mismatch | at most 12 degrees (own row at slow and fast) | 6.33 degrees | 10.63 degrees | 3.30 degrees | phases bench, tt by `signoff sim` at commit 18ca121, slow and fast in the same CI run |
-| integrated jitter at the phases, 10 kHz to 15 MHz | at most 12 ps (stretch 9 ps) | 5.80 ps | | | noise bench, whole CI run of commit ae3fae0: an estimate from kicked sensitivities of the oscillator and the extracted divider ring, device noise from .noise at bias points over the cycle, pump and filter noise and the fitted loop; oscillator 95.1 %, pump and filter 2.9 %, divider ring 1.1 %, reference and dividers (assumed floors) 0.5 % each (noise budget note) |
-| reference spur | at most -35 dBc | -78.2 dBc | -62.1 dBc | -73.9 dBc | spur bench, whole CI run of commit ae3fae0: detector, pump, filter and bias schematic in lock, the vctrl ripple's harmonics through the oscillator's measured gain (schematic) |
-| bandwidth, ratios 0, 1, 2 | 1.5 to 2.5 MHz | 1.937, 1.971, 1.946 MHz | 1.808, 1.831, 1.814 MHz | 1.805, 1.803, 1.649 MHz | model bench, model fitted to the blocks with the extracted ring, whole CI run of commit ae3fae0 |
-| phase margin, ratios 0, 1, 2 | at least 55 degrees | 62.9, 62.9, 63.1 degrees | 64.3, 64.2, 64.4 degrees | 61.8, 61.9, 62.2 degrees | same |
-| cold start to lock, every ratio and closing case | at most 40 us | 30.09 us | 30.31 us | 29.96 us | same |
-| pump charge near lock over the programmed current | 0.85 to 1.15 | **0.826** | **0.756** | 0.863 | same |
-| lock on transistors, worst phase error over ten reference cycles | at most 100 ps | 34.51 ps | 22.8 ps | 46.22 ps | loop bench, run T (every block on transistors, the divider ring extracted, from lock with fb 50 ps late), whole CI run of commit ae3fae0 |
-| count error over those ten cycles | at most 1 cycle | 0.0039 | 0.0043 | 0.0009 | same |
-| first correction toward zero, last ten below the start | 1 | 1 | 1 | 1 | same |
-| settling, worst error over the ten cycles before the last ten of 56 | at most 100 ps | 43.4 ps | 73.3 ps | 11.9 ps | loop bench, run S (model of the oscillator and dividers fitted at the corner with the extracted ring; detector, pump, filter and bias schematic), same run |
-| start error of the settling run | at least 1 ns | 1.276 ns | 1.284 ns | 1.268 ns | same |
-| model against transistors, largest difference of the phase-error curves | at most 20 % | **52.1 %** | **67.0 %** | **57.5 %** | loop bench, run T against the fitted run from its start, same run |
-| power at 1.2 GHz, lane loads | at most 24 mW | 14.4 mW | 13.2 mW | 16.0 mW | loop bench, run T, same run |
+| integrated jitter at the phases, 10 kHz to 15 MHz | at most 12 ps (stretch 9 ps) | 6.34 ps | | | noise bench, whole CI run of commit e93ce1e: an estimate from kicked sensitivities of the oscillator and the extracted divider ring, device noise from .noise at bias points over the cycle, pump and filter noise and the fitted loop at the pump table's codes (the noise budget note gives the shares at an earlier table, 5.80 ps) |
+| reference spur, in lock | at most -35 dBc | -82.56 dBc | -63.76 dBc | -72.01 dBc | spur bench, whole CI run of commit e93ce1e: detector, pump, filter and bias schematic in lock, the vctrl ripple's harmonics through the oscillator's measured gain (schematic) |
+| reference spur at vctrl 0.6 and 1.8 V | printed | -60.72, -57.36 dBc | -60.37, -51.78 dBc | -60.82, -60.39 dBc | same |
+| bandwidth, ratios 0, 1, 2 | 1.5 to 2.5 MHz | 1.954, 1.987, 1.962 MHz | 2.051, 2.078, 2.059 MHz | 1.676, 1.674, 1.675 MHz | model bench, model fitted to the blocks with the extracted ring, pump gain fitted within 0.1 ns of the zero-charge point, oscillator lag as a pole, whole CI run of commit e93ce1e |
+| phase margin, ratios 0, 1, 2 | at least 55 degrees | 58.05, 57.96, 58.23 degrees | 56.88, 56.74, 56.97 degrees | 58.44, 58.57, 58.67 degrees | same |
+| cold start to lock, every ratio and closing case | at most 40 us | 30.09 us | 30.31 us | 29.96 us | same; vctrl stays within 1.00 to 1.55 V in every cold start and closing case |
+| pump charge over the programmed current at 1 ns, worst over vctrl 0.6, 1.2, 1.8 V and both sides | 0.85 to 1.15 | **0.679** | **0.519** | **0.628** | pump bench, whole CI run of commit e93ce1e, schematic, at the pump table's code (10, 13, 8) |
+| pump charge within 0.1 ns of the zero-charge point, same | 0.9 to 1.1 | **0.807** | **0.729** | **0.653** | same |
+| pump up against down current, vctrl 0.6 to 1.8 V | at most 2 % | 1.456 % | 1.908 % | 1.809 % | same |
+| static phase offset, vctrl 0.6 to 1.8 V | within 10 ps | **41.1 ps** | **56.3 ps** | **67.9 ps** | same |
+| model's pump gain, small-signal near lock and large-signal | printed | 1.067, 0.819 | 0.999, 0.764 | 0.989, 0.876 | model bench, same run |
+| lock on transistors, worst phase error over the ten reference cycles after plants of 100 ps either way at the detector | at most 100 ps | 79.58 ps | 84.87 ps | 86.06 ps | loop bench, run T (every block on transistors, the divider ring extracted, two runs from lock), whole CI run of commit e93ce1e |
+| oscillator cycles between the reference edges of those ten cycles, against 10 N | at most 1 cycle | 0.138 | 0.141 | 0.181 | same |
+| each sign's first correction toward zero by at least a tenth, and the ten edges below the start | 1 | 1 | 1 | 1 | same |
+| half-difference of the two signs at the last edge, share of the plant | at most 30 % | 11.53 % | 9.33 % | 14.76 % | same |
+| first correction of the half-difference against the fitted runs' | within 10 % | 3.36 % | 3.72 % | 0.87 % | same |
+| settling, worst error over the ten cycles before the last ten of 56 | at most 100 ps | 46.44 ps | 83.64 ps | 13.11 ps | loop bench, run S (model of the oscillator and dividers fitted at the corner with the extracted ring; detector, pump, filter and bias schematic), same run |
+| start error of the settling run | at least 1 ns | 1.251 ns | 1.251 ns | 1.253 ns | same |
+| model against transistors, half-difference of the two run T curves against that of the fitted runs from run T's state | at most 20 % | 4.27 % | 4.12 % | 1.89 % | loop bench, same run |
+| power at 1.2 GHz, lane loads | at most 24 mW | 14.3 mW | 13.1 mW | 15.9 mW | loop bench, run T, same run |
 | divider ring power at vddr | stretch 0.8 mW | 0.772 mW | 0.715 mW | 0.889 mW | same |
 | bias start-up to ok, both supply orders | at most 1 us | 0.29 to 0.32 us | 0.51 to 0.56 us | 0.14 us | bias start-up bench, schematic |
 | worst HBT Vce in the bias cell, static | at most 1.5 V | 1.03 V | 0.99 V | 1.02 V | same, also at 125 C with 2.625 V |
@@ -76,10 +83,10 @@ The whole CI run of commit fab9a72 (26.1 minutes on 8 cores, 149.8 core-minutes)
 | logic through the OpenROAD flow, violations after detailed routing | 0 | 0 | | | flow bench, `signoff sim` on commit ad2947a (the flow times its own slow and fast Liberty corners) |
 | logic setup and hold slack, slow and fast, 5 % derate | at least 0 ns | setup 3.262 ns (slow), 4.795 ns (fast); hold 0.356 ns (slow), 0.116 ns (fast) | | | same |
 | derate read back from the flow's timing | at least 5 % | 5 % | | | same |
-| logic bench, failures and cases | 0, at least 6 | 0 of 22 | | | logic bench (Icarus) |
+| logic bench, failures and cases | 0, at least 6 | 0 of 23 | | | logic bench (Icarus) |
 | output bits unknown after reset | 0 | 0 | | | same |
 
-The loop, model, noise and spur figures are from the whole CI run of commit ae3fae0, whose loop bench took 15.0, 13.9 and 18.5 minutes at tt, slow and fast, whose model bench took 7.8 to 8.5 minutes a corner, and whose noise bench took 5.2 minutes, on 8 cores shared with the other benches. Fitted loop parameters at tt (model bench, same run): pump_unit_a 10.2 uA, pump offset +6.4 ps, compliance 0.27 to 2.10 V, R1 19.94 kOhm, C1 24.03 pF, C2 0.532 pF with the pump and oscillator inputs, divider delay 664 ps, wide threshold 842 ps, bias ok after 0.60 us. The pump's dn turn-off driver was weakened in commit 18ca121 to cancel most of its static offset (note on the pump's static offset at slow).
+The loop, model, noise, spur and pump figures are from the whole CI run of commit e93ce1e (51.7 minutes on 8 cores, 215.3 core-minutes), whose loop bench took 10.6, 20.5 and 24.5 minutes wall at tt, slow and fast (26.5, 26.1 and 30.1 processor minutes), whose model bench took 7.3 to 8.0 processor minutes a corner and whose pump bench took 1.9 to 2.3. Fitted loop parameters at tt (model bench, same run): pump gain 1.067 within 0.1 ns of lock and 0.819 at large errors, oscillator lag 6.77 ns (8.28 ns at slow, 5.78 ns at fast). The loop bench's fitted runs draw 81 to 85 nA from vctrl to hold run T's start, worth 13 to 20 ps of static offset, whose origin is not found (pending as `loop_filter_leak`). The pump is the landed one: a cascoded pump was built and measured but not adopted (pump gain attempts).
 
 ## Control registers
 
