@@ -42,3 +42,7 @@ The totals of run B did not fall with them, because the machine itself ran slowe
 The wall time rose from 28 to 39 minutes. signoff starts the benches in the order of the rows of the locked limits file, so the loop bench, the longest, starts after the vco, ilfd, phases, noise, spur and model benches. In run B its three corners then ran alone for the last ten minutes, one ngspice process each, where they used to run their parts side by side. The extra lanes of run C brought the loop bench's wall time at tt and slow down to 8.7 and 10.3 minutes, but with six benches at once its fast corner started only 12 minutes into the run and ran alone to its end, so the whole run took 39 minutes again.
 
 The processor time of the whole run (151.1 core-minutes in run C) is still far above the 100 core-minutes that a 2-core machine 2.3 times slower needs to stay inside CI's 120 minutes. The attempts and the largest consumers are recorded in the attempts on CI processor time, and the item stands in the pending list as `ci_time`.
+
+## After the loop bench's two run T signs
+
+The whole CI run of commit e93ce1e took 215.3 core-minutes (213.6 user, 1.7 system) and 51.7 minutes on 8 cores. Its benches, in processor minutes at tt, slow and fast: loop 26.5, 26.1 and 30.1 (two run T signs and their fitted runs a corner, 10.6 to 24.5 minutes wall), phases 20.2 in ten tt samples and 2.4 and 2.1, model 7.3, 7.4 and 8.0 with the oscillator's lag deck, ilfd 6.6, 6.6 and 7.7, spur 5.2, 5.9 and 7.4 with its walks at both ends of the vctrl window, pump 2.3, 2.2 and 1.9 (new), vco 1.9, 2.6 and 2.3, noise 5.4, drift 4.5, flow 4.2 and logic 0.2. The loop bench rose by about 35 core-minutes and the spur bench by about 10, so `ci_time` stays on the pending list with the larger figure.
