@@ -47,17 +47,19 @@ Figures from the schematic (transistor netlists with estimated wire loads), from
 | settling from 1.25 ns: worst error over the ten cycles before the last ten of 56 | 46.4 ps | 83.6 ps | 13.1 ps | at most 100 ps (own row) | loop bench, run S: model of the oscillator and dividers fitted at the corner, the rest schematic |
 | phase error at the start of the settling run | 1.251 ns | 1.251 ns | 1.253 ns | at least 1 ns | same |
 | model against transistors, half-difference of the two run T curves against that of the fitted runs from their state | 4.27 % | 4.12 % | 1.89 % | at most 20 % | loop bench, run T against the fitted runs |
-| loop bandwidth, ratios 0, 1, 2 | 1.954, 1.987, 1.962 MHz | 2.051, 2.078, 2.059 MHz | 1.676, 1.674, 1.675 MHz | 1.5 to 2.5 MHz | model bench, whole CI run of commit e93ce1e, model fitted to the blocks with the extracted ring, pump gain fitted within 0.1 ns of lock, oscillator lag included |
+| loop bandwidth (open-loop unity-gain frequency), ratios 0, 1, 2 | 1.954, 1.987, 1.962 MHz | 2.051, 2.078, 2.059 MHz | 1.676, 1.674, 1.675 MHz | 1.5 to 2.5 MHz | model bench, whole CI run of commit e93ce1e, model fitted to the blocks with the extracted ring, pump gain fitted within 0.1 ns of lock, oscillator lag included |
 | phase margin, ratios 0, 1, 2 | 58.1, 58.0, 58.2 deg | 56.9, 56.7, 57.0 deg | 58.4, 58.6, 58.7 deg | at least 55 deg | same |
 | cold start to lock, every ratio and closing case | 30.09 us | 30.31 us | 29.96 us | at most 40 us | same |
 | pump charge over the programmed current at 1 ns and within 0.1 ns of lock, worst over vctrl 0.6, 1.2 and 1.8 V | **0.679**, **0.807** | **0.519**, **0.729** | **0.628**, **0.653** | 0.85 to 1.15 and 0.9 to 1.1 (own rows) | pump bench, whole CI run of commit e93ce1e, schematic |
 | pump up against down current over vctrl 0.6 to 1.8 V; static phase offset | 1.46 %; **41.1 ps** | 1.91 %; **56.3 ps** | 1.81 %; **67.9 ps** | at most 2 %; within 10 ps (own rows) | same |
-| bias start-up to ok, either supply order | 0.29 to 0.32 us | 0.51 to 0.56 us | 0.14 us | at most 1 us (own row) | bias start-up bench, schematic |
-| worst HBT Vce in the bias cell, static and during the ramps | 1.03, 1.11 V | 0.99, 1.00 V | 1.02, 1.12 V | 1.5 and 1.6 V (own rows) | same, also at 125 C with 2.625 V |
+| bias start-up to ok, either supply order | 0.29 to 0.32 us | 0.51 to 0.56 us | 0.14 us | at most 1 us (own row) | bias start-up bench, schematic, 1 us ramps, one supply 1 us after the other |
+| worst HBT Vce in the bias cell, static and during the ramps | 1.03, 1.11 V | 0.99, 1.00 V | 1.02, 1.12 V | 1.5 and 1.6 V (own rows) | same, 1 us ramps, one supply 1 us after the other, also at 125 C with 2.625 V |
 | counter, first edge after reset, ratios 6, 7, 8 | 6.0, 7.0, 8.0 periods | same | same | within 0.5 (own rows) | tspc_div_range bench, schematic |
 | logic bench | 0 failures in 23 cases, no unknown output after reset | | | 0, at least 6, 0 | logic bench (Icarus) |
 | logic through the OpenROAD flow: route violations, worst setup and hold slack at the slow and fast Liberty corners, derate read back | 0; 3.262 ns (slow); 0.116 ns (fast); 5 % | | | 0, at least 0 ns, at least 0 ns, at least 5 % | flow bench, `signoff sim` on commit ad2947a, and with the Gray crossing bound by one fb period after commit c339ddc (same slacks; the crossing has 5.317 ns of slack at slow) |
 | vctrl for 1.2 GHz with the band found at the other temperature extreme | 1.476 V (hot), 0.885 V (cold) | | | 0.6 to 1.8 V (own row) | drift bench, typical process, schematic |
+
+With slower ramps in which vddh rises with or after vdd, the bias cell's error amplifier xqs exceeds 1.6 V of collector-emitter voltage during the ramp (failing). At slow transistors and -40 C the drawn divider ring fails: its node slicers do not give a full swing, so the feedback pair and the six phases stop following the ring, and the trim search cannot succeed (Corner crossings, section Drawn divider ring at slowcold).
 
 The loop, model, noise, spur and pump figures come from the whole CI run of commit e93ce1e, which gave SIGNOFF PASS for the drawn ring and SIGNOFF OPEN for the rest (46 of 50 rows, the four misses on the pending list, faults 3 of 3) in 51.7 minutes on 8 cores and 215.3 core-minutes of processor time, against the 100 core-minutes that a 2-core machine needs (pending as `ci_time`, note on CI processor time). The loop bench takes the specification's two-run form, since the single transistor run needed 66.5 to 96.8 minutes a corner: a settling run with the oscillator and dividers fitted at the corner (run S), and ten reference cycles with every block on transistors, started in lock with 100 ps planted either way at the detector's inputs (run T, two runs). In the CI run of commit e93ce1e it took 10.6, 20.5 and 24.5 minutes at tt, slow and fast (26.5, 26.1 and 30.1 processor minutes), against its limit of 95, with its parts beside it on the run's extra lanes while they were free. The lock transient of run S at the typical corner in that run is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
 

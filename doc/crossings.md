@@ -45,6 +45,10 @@ A limit is the specification's where a row holds the figure, and otherwise the a
 
 ## Findings
 
+### Drawn divider ring at slowcold
+
+At slow transistors and -40 C the drawn divider ring fails: its node slicers do not give a full swing, so the feedback pair and the six phases stop following the ring, and the trim search cannot succeed. This was seen on the extracted ring with the bias cell's own vddr and its lane, cml_div2 and counter loads, in a deck outside `make crossings`; the table above predates the ring's phase correction and its drawn layout, so its slowcold column does not show it. The specification's ranges include this crossing, so the drawn ring does not meet them. A repair of the slicers is not built yet.
+
 ### Divider ring trim range at fasthot
 
 At fasthot the free-running ring spans 457.9 to 1033.6 MHz over the trim codes, so 450 MHz (ratio code 0) lies 1.8% below the slowest code, and the trim search ends at code 31 with that residual. The ring runs faster when hot on the bias cell's vddr (see the note Divider ring centre over temperature), and ff transistors with bcs capacitors add to that. At the sign-off fast corner the same process is cold, so the corner does not show it. The fix belongs to the ring and bias cells: a flatter vddr slope, as that note asks, or more capacitance at the top of the trim bank. The ring's locking margin at 450 MHz at fasthot was not run.

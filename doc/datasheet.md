@@ -15,6 +15,8 @@ Every figure below names its run and its source. Schematic figures are transisto
 | ratio N | 24, 28, 32 for 0.9, 1.05, 1.2 GHz |
 | corners simulated | tt (1.2 / 2.5 V, 27 C), slow (ss, wcs, 1.14 / 2.375 V, 125 C), fast (ff, bcs, 1.26 / 2.625 V, -40 C); none signed off yet |
 
+At slow transistors and -40 C the drawn divider ring fails: its node slicers do not give a full swing, so the feedback pair and the six phases stop following the ring, and the trim search cannot succeed. The specification's ranges allow this crossing (ss with wcs passives, vdd 1.14 V, vddh 2.375 V), and no repair of the slicers is built yet (Corner crossings, section Drawn divider ring at slowcold; `crossings` in `signoff/pending`).
+
 ## Ports of pll_top
 
 | port | direction | function |
@@ -34,7 +36,7 @@ Every figure below names its run and its source. Schematic figures are transisto
 | ph0..ph5 | out | the six phases, ph0 on node 1 |
 | fb | out | feedback clock to the detector and the logic |
 | wide | out | high for the next reference period after up or dn stayed high past the detector's sampling delay (threshold 0.45 ns of phase offset at tt in `benches/pfd_wide.sp`; the model bench's coarser offset walk reads 0.84 ns, and the two are not reconciled yet) |
-| ok | out | bias up |
+| ok | out | bias core running (not a supply monitor) |
 | vctrl | analog | control voltage, window 0.6 to 1.8 V |
 
 ## Results
@@ -56,7 +58,7 @@ The whole CI run of commit e93ce1e gave the ilfd margins, the oscillator bands a
 | integrated jitter at the phases, 10 kHz to 15 MHz | at most 12 ps (stretch 9 ps) | 6.34 ps | | | noise bench, whole CI run of commit e93ce1e: an estimate from kicked sensitivities of the oscillator and the extracted divider ring, device noise from .noise at bias points over the cycle, pump and filter noise and the fitted loop at the pump table's codes (the noise budget note gives the shares at an earlier table, 5.80 ps) |
 | reference spur, in lock | at most -35 dBc | -82.56 dBc | -63.76 dBc | -72.01 dBc | spur bench, whole CI run of commit e93ce1e: detector, pump, filter and bias schematic in lock, the vctrl ripple's harmonics through the oscillator's measured gain (schematic) |
 | reference spur at vctrl 0.6 and 1.8 V | printed | -60.72, -57.36 dBc | -60.37, -51.78 dBc | -60.82, -60.39 dBc | same |
-| bandwidth, ratios 0, 1, 2 | 1.5 to 2.5 MHz | 1.954, 1.987, 1.962 MHz | 2.051, 2.078, 2.059 MHz | 1.676, 1.674, 1.675 MHz | model bench, model fitted to the blocks with the extracted ring, pump gain fitted within 0.1 ns of the zero-charge point, oscillator lag as a pole, whole CI run of commit e93ce1e |
+| bandwidth (open-loop unity-gain frequency), ratios 0, 1, 2 | 1.5 to 2.5 MHz | 1.954, 1.987, 1.962 MHz | 2.051, 2.078, 2.059 MHz | 1.676, 1.674, 1.675 MHz | model bench, model fitted to the blocks with the extracted ring, pump gain fitted within 0.1 ns of the zero-charge point, oscillator lag as a pole, whole CI run of commit e93ce1e |
 | phase margin, ratios 0, 1, 2 | at least 55 degrees | 58.05, 57.96, 58.23 degrees | 56.88, 56.74, 56.97 degrees | 58.44, 58.57, 58.67 degrees | same |
 | cold start to lock, every ratio and closing case | at most 40 us | 30.09 us | 30.31 us | 29.96 us | same; vctrl stays within 1.00 to 1.55 V in every cold start and closing case |
 | pump charge over the programmed current at 1 ns, worst over vctrl 0.6, 1.2, 1.8 V and both sides | 0.85 to 1.15 | **0.679** | **0.519** | **0.628** | pump bench, whole CI run of commit e93ce1e, schematic, at the pump table's code (10, 13, 8) |
@@ -74,9 +76,9 @@ The whole CI run of commit e93ce1e gave the ilfd margins, the oscillator bands a
 | model against transistors, half-difference of the two run T curves against that of the fitted runs from run T's state | at most 20 % | 4.27 % | 4.12 % | 1.89 % | loop bench, same run |
 | power at 1.2 GHz, lane loads | at most 24 mW | 14.3 mW | 13.1 mW | 15.9 mW | loop bench, run T, same run |
 | divider ring power at vddr | stretch 0.8 mW | 0.772 mW | 0.715 mW | 0.889 mW | same |
-| bias start-up to ok, both supply orders | at most 1 us | 0.29 to 0.32 us | 0.51 to 0.56 us | 0.14 us | bias start-up bench, schematic |
+| bias start-up to ok, both supply orders | at most 1 us | 0.29 to 0.32 us | 0.51 to 0.56 us | 0.14 us | bias start-up bench, schematic, 1 us ramps, one supply 1 us after the other |
 | worst HBT Vce in the bias cell, static | at most 1.5 V | 1.03 V | 0.99 V | 1.02 V | same, also at 125 C with 2.625 V |
-| worst HBT Vce in the bias cell, during the ramps | at most 1.6 V | 1.11 V | 1.00 V | 1.12 V | same |
+| worst HBT Vce in the bias cell, during the ramps | at most 1.6 V | 1.11 V | 1.00 V | 1.12 V | same, 1 us ramps, one supply 1 us after the other |
 | counter ratio at 1 GHz, and first edge after reset | 6, 7, 8 | 6, 7, 8 | 6, 7, 8 | 6, 7, 8 | tspc_div_range bench, schematic |
 | vctrl for 1.2 GHz with the band found at the other temperature extreme | 0.6 to 1.8 V | 1.476 V at 125 C, 0.885 V at -40 C | | | drift bench, typical process, schematic |
 | divider ring still locked after the same change | locked | locked both ways | | | same |
@@ -86,11 +88,13 @@ The whole CI run of commit e93ce1e gave the ilfd margins, the oscillator bands a
 | logic bench, failures and cases | 0, at least 6 | 0 of 23 | | | logic bench (Icarus) |
 | output bits unknown after reset | 0 | 0 | | | same |
 
+With slower ramps in which vddh rises with or after vdd, the bias cell's error amplifier xqs exceeds 1.6 V of collector-emitter voltage during the ramp (failing).
+
 The loop, model, noise, spur and pump figures are from the whole CI run of commit e93ce1e (51.7 minutes on 8 cores, 215.3 core-minutes), whose loop bench took 10.6, 20.5 and 24.5 minutes wall at tt, slow and fast (26.5, 26.1 and 30.1 processor minutes), whose model bench took 7.3 to 8.0 processor minutes a corner and whose pump bench took 1.9 to 2.3. Fitted loop parameters at tt (model bench, same run): pump gain 1.067 within 0.1 ns of lock and 0.819 at large errors, oscillator lag 6.77 ns (8.28 ns at slow, 5.78 ns at fast). The loop bench's fitted runs draw 81 to 85 nA from vctrl to hold run T's start, worth 13 to 20 ps of static offset, whose origin is not found (pending as `loop_filter_leak`). The pump is the landed one: a cascoded pump was built and measured but not adopted (pump gain attempts).
 
 ## Control registers
 
-pll_ctrl runs on the reference clock. Writes take effect on the rising reference edge, and reg_rdata follows reg_addr one cycle later.
+pll_ctrl runs on the reference clock. Release pll_ctrl's reset, or restart it through CTRL, only once vdd and vddh are both within their 5 % range; ok does not show that the supplies are up. Writes take effect on the rising reference edge, and reg_rdata follows reg_addr one cycle later.
 
 | address | register | bits | reset | function |
 |---|---|---|---|---|

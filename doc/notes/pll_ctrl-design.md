@@ -2,6 +2,8 @@
 
 pll_ctrl runs on the reference clock (37.5 MHz). It calibrates the divider ring's trim and the oscillator's band by counting fb, picks the pump code from a table, checks that the ring follows the oscillator, closes the loop and watches lock. rtl/pll_ctrl_cosim.sv wraps it for d_cosim in the model.
 
+Release pll_ctrl's reset, or restart it through CTRL, only once vdd and vddh are both within their 5 % range; ok does not show that the supplies are up. ok shows that the bias core runs, and with slow supply ramps it can rise while vddr is still far below its level, so a trim search started then would count the ring on a low supply.
+
 ## Counting fb
 
 fb is counted by a 10-bit binary counter in its own clock domain, which also registers the count's Gray code. The Gray register is sampled into the reference domain through two flip-flops and converted back to binary. Since exactly one bit of the Gray code changes per fb edge, a sample taken during a change is either the old or the new count. A window's count is the difference of two samples, so the synchroniser's latency cancels. The longest window (128 cycles) at the fastest fb (about 170 MHz in the band search) counts about 580, inside the counter's 1024. ok and wide are synchronised by two flip-flops each.
