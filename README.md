@@ -59,8 +59,6 @@ Figures from the schematic (transistor netlists with estimated wire loads), from
 | logic through the OpenROAD flow: route violations, worst setup and hold slack at the slow and fast Liberty corners, derate read back | 0; 3.262 ns (slow); 0.116 ns (fast); 5 % | | | 0, at least 0 ns, at least 0 ns, at least 5 % | flow bench, `signoff sim` on commit ad2947a, and with the Gray crossing bound by one fb period after commit c339ddc (same slacks; the crossing has 5.317 ns of slack at slow) |
 | vctrl for 1.2 GHz with the band found at the other temperature extreme | 1.476 V (hot), 0.885 V (cold) | | | 0.6 to 1.8 V (own row) | drift bench, typical process, schematic |
 
-With slower ramps in which vddh rises with or after vdd, the bias cell's error amplifier xqs exceeds 1.6 V of collector-emitter voltage during the ramp (failing). At slow transistors and -40 C the drawn divider ring fails: its node slicers do not give a full swing, so the feedback pair and the six phases stop following the ring, and the trim search cannot succeed (Corner crossings, section Drawn divider ring at slowcold).
-
 The loop, model, noise, spur and pump figures come from the whole CI run of commit e93ce1e, which gave SIGNOFF PASS for the drawn ring and SIGNOFF OPEN for the rest (46 of 50 rows, the four misses on the pending list, faults 3 of 3) in 51.7 minutes on 8 cores and 215.3 core-minutes of processor time, against the 100 core-minutes that a 2-core machine needs (pending as `ci_time`, note on CI processor time). The loop bench takes the specification's two-run form, since the single transistor run needed 66.5 to 96.8 minutes a corner: a settling run with the oscillator and dividers fitted at the corner (run S), and ten reference cycles with every block on transistors, started in lock with 100 ps planted either way at the detector's inputs (run T, two runs). In the CI run of commit e93ce1e it took 10.6, 20.5 and 24.5 minutes at tt, slow and fast (26.5, 26.1 and 30.1 processor minutes), against its limit of 95, with its parts beside it on the run's extra lanes while they were free. The lock transient of run S at the typical corner in that run is in `doc/plots/lock_transient.png`, and the oscillator bands in `doc/plots/vco_bands.png`.
 
 Every row of the specification that is not met yet, and every part not built yet, is listed with its reason in `signoff/pending`, which CI prints.

@@ -47,7 +47,7 @@ A limit is the specification's where a row holds the figure, and otherwise the a
 
 ### Drawn divider ring at slowcold
 
-At slow transistors and -40 C the drawn divider ring fails: its node slicers do not give a full swing, so the feedback pair and the six phases stop following the ring, and the trim search cannot succeed. This was seen on the extracted ring with the bias cell's own vddr and its lane, cml_div2 and counter loads, in a deck outside `make crossings`; the table above predates the ring's phase correction and its drawn layout, so its slowcold column does not show it. The specification's ranges include this crossing, so the drawn ring does not meet them. A repair of the slicers is not built yet.
+At slow transistors and -40 C the drawn divider ring fails: its node slicers do not give a full swing, so the feedback pair and the six phases stop following the ring, and the trim search cannot succeed. This was seen on the extracted ring with the bias cell's own vddr and its lane, cml_div2 and counter loads, in a deck outside `make crossings`; the table above predates the ring's phase correction and its drawn layout, so its slowcold column does not show it. The specification's ranges include this crossing, so the drawn ring does not meet them. A repair of the slicers is not built yet (note ilfd: node slicers at slow and cold).
 
 ### Divider ring trim range at fasthot
 

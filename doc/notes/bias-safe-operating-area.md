@@ -38,7 +38,7 @@ Start-up bench, schematic. Static is the value at the end of the 20 us run, tran
 | slowcold | tools/deck.tcl | 1.121 / 0.982 V (xqa) | 1.202 / 0.988 V (xqa) | 0.439 / 0.379 | 0.375 / 0.317 |
 | fasthot | tools/deck.tcl | 0.894 / 0.891 V (xqa) | 0.944 / 0.920 V (xqs, xqa at 125 C) | 0.223 / 0.213 | 0.062 / 0.123 |
 
-With the bench's ramps (1 us ramps, one supply 1 us after the other), the highest collector-emitter voltage is now that of xqa, about one hv NMOS gate voltage, and no npn13G2 comes within 0.3 V of 1.5 V. With slower ramps in which vddh rises with or after vdd, xqs exceeds 1.6 V during the ramp (failing), because its collector vg, held by xc_b, follows vddh through xmp_g while the vddr loop is not yet regulating. The hv devices take the rest of vddh, which is within their rating.
+With the bench's ramps (1 us ramps, one supply 1 us after the other), the highest collector-emitter voltage is now that of xqa, about one hv NMOS gate voltage, and no npn13G2 comes within 0.3 V of 1.5 V. With slower ramps in which vddh rises with or after vdd, xqs exceeds 1.6 V during the ramp (failing; note Bias cell: xqs during slow supply ramps). The hv devices take the rest of vddh, which is within their rating.
 
 The outputs moved by at most 0.2 % (ivco and icml at fast), and vddr by 0.5 to 1.5 mV.
 

@@ -2,7 +2,7 @@
 
 pll_ctrl runs on the reference clock (37.5 MHz). It calibrates the divider ring's trim and the oscillator's band by counting fb, picks the pump code from a table, checks that the ring follows the oscillator, closes the loop and watches lock. rtl/pll_ctrl_cosim.sv wraps it for d_cosim in the model.
 
-Release pll_ctrl's reset, or restart it through CTRL, only once vdd and vddh are both within their 5 % range; ok does not show that the supplies are up. ok shows that the bias core runs, and with slow supply ramps it can rise while vddr is still far below its level, so a trim search started then would count the ring on a low supply.
+Release pll_ctrl's reset, or restart it through CTRL, only once vdd and vddh are both within their 5 % range; ok does not show that the supplies are up.
 
 ## Counting fb
 
